@@ -1,0 +1,319 @@
+import os
+import subprocess
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+PLL = ROOT / "spice" / "sapsyn_pll.spice"
+COSIM = [ROOT / "benches" / "cosim" / "sapsyn_mash_cosim.sv", ROOT / "rtl" / "sapsyn_mash.sv"]
+DIVIDER_MODEL = [ROOT / "benches" / "behavioural" / "sapsyn_divider_model.sv", ROOT / "rtl" / "sapsyn_mash.sv"]
+
+BLOCKS = ("pfd", "cp", "lf", "bias", "vco", "mmd", "retime", "outbuf")
+FREQUENCY = 1.1875e9
+REFERENCE_PERIOD = 20e-9
+RATIO = 23.75
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=12\n"
+BUFFER = "sky130_fd_sc_hd__buf_2"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Behaviour:
+    """Stand-ins for blocks that are not simulated as transistors."""
+    icp: float = 50e-6
+    c1: float = 75e-12
+    r1: float = 11e3
+    c2: float = 2.8e-12
+    r3: float = 6e3
+    c3: float = 1e-12
+    vco_centre: float = 0.9
+    vco_curve: tuple = (FREQUENCY, 0.25 * FREQUENCY)
+    divider_start: int = 24
+    reset_delay: float = 200e-12
+
+
+@dataclass
+class LoopSetup:
+    band: int
+    trim: int
+    vctrl: float
+    reference_edges: list
+    stop: float
+    transistor: tuple = BLOCKS
+    behaviour: Behaviour = field(default_factory=Behaviour)
+    park_sel: int = 1
+    filter_node: str = ""
+    ring_node: str = ""
+    reset_release: float = 5e-9
+    waveforms: str = "loop.txt"
+    save_all_points: bool = True
+
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in reversed(range(width))]
+
+
+def write_spiceinit(folder):
+    (Path(folder) / ".spiceinit").write_text(SPICEINIT)
+
+
+def compile_logic(folder, sources, name, defines=()):
+    target = Path(folder) / f"{name}.vvp"
+    command = ["iverilog", "-g2012", "-o", str(target)]
+    command += [f"-D{define}" for define in defines]
+    command += [str(source) for source in sources]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SimulationError(f"iverilog failed: {result.stderr.strip()}")
+    return target
+
+
+def run_ngspice(deck, log=None):
+    """Run ngspice in batch mode beside the deck and return the wall time in seconds."""
+    deck = Path(deck)
+    log = Path(log) if log else deck.with_suffix(".log")
+    start = time.monotonic()
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
+                                stdout=stream, stderr=subprocess.STDOUT)
+    elapsed = time.monotonic() - start
+    text = log.read_text(errors="replace")
+    failed = result.returncode != 0 or any(
+        marker in text for marker in ("Error:", "error:", "doAnalyses:", "simulation(s) aborted",
+                                      "Timestep too small", "can not be reused"))
+    if failed:
+        tail = "\n".join(text.splitlines()[-15:])
+        raise SimulationError(f"ngspice failed on {deck.name} (exit {result.returncode}):\n{tail}")
+    return elapsed
+
+
+def read_columns(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path.name} was not written")
+    with open(path) as stream:
+        header = stream.readline().split()
+        data = np.loadtxt(stream, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != len(header):
+        raise SimulationError(f"{path.name} holds no usable waveform")
+    if len(header) != len(names) + 1:
+        raise SimulationError(f"{path.name} has columns {header}, expected time and {names}")
+    columns = {"time": data[:, 0]}
+    for index, name in enumerate(names, 1):
+        columns[name] = data[:, index]
+    return columns
+
+
+def reference_source(edges, stop, edge_time=100e-12):
+    """PWL pulse train with a rising edge at each given time and 50 % duty."""
+    points = [(0.0, 0.0)]
+    for start in edges:
+        if start + REFERENCE_PERIOD / 2 > stop:
+            break
+        high = start + REFERENCE_PERIOD / 2
+        points += [(start, 0.0), (start + edge_time, 1.0), (high, 1.0), (high + edge_time, 0.0)]
+    lines = ["vrefsrc refsrc 0 pwl("]
+    for moment, level in points:
+        lines.append(f"+ {moment:.6e} {'{vdd}' if level else '0'}")
+    lines.append("+ )")
+    return "\n".join(lines)
+
+
+def buffer_line(name, source, output, load="vddd"):
+    return f"x{name} {source} 0 0 {load} {load} {output} {BUFFER}"
+
+
+def loop_deck(folder, header, netlist, setup, logic_vvp, title="sapsyn loop"):
+    """Write the closed-loop deck and return its path and the vectors it writes."""
+    folder = Path(folder)
+    transistor = set(setup.transistor)
+    unknown = transistor - set(BLOCKS)
+    if unknown:
+        raise ValueError(f"unknown blocks {sorted(unknown)}")
+    whole = transistor == set(BLOCKS)
+    oscillator = {"vco", "mmd", "retime"}
+    if transistor & oscillator not in (set(), oscillator):
+        raise ValueError("the oscillator, divider and retime flop are simulated together")
+    if "outbuf" in transistor and "vco" not in transistor:
+        raise ValueError("the output buffer needs the transistor oscillator")
+    lines = [f"* {title}", f".include {header}", f".include {netlist}"]
+    if whole:
+        lines.append(f".include {PLL}")
+    lines += [".option method=trap klu", "", "* supplies", "vana vdda 0 {vdd}", "vdig vddd 0 {vdd}", ""]
+
+    lines.append("* reference")
+    if "pfd" in transistor:
+        lines += [reference_source(setup.reference_edges, setup.stop), buffer_line("bref", "refsrc", "ref")]
+    else:
+        lines.append(reference_source(setup.reference_edges, setup.stop).replace("vrefsrc refsrc", "vref ref", 1))
+    lines.append("")
+
+    controls = {f"band{k}": bit for k, bit in zip(range(3, -1, -1), bits(setup.band, 4))}
+    controls.update({f"trim{k}": bit for k, bit in zip(range(4, -1, -1), bits(setup.trim, 5))})
+    controls.update({"park": 0, "park_sel1": setup.park_sel >> 1 & 1, "park_sel0": setup.park_sel & 1,
+                     "en_bias": 1, "en_vco": 1, "en_out": 1})
+    level = {1: "high", 0: "low"}
+    pin = {name: level[bit] for name, bit in controls.items()}
+    if transistor & {"cp", "bias", "vco", "outbuf"}:
+        lines += ["* static controls from two kit buffers", "vhighsrc highsrc 0 {vdd}", "vlowsrc lowsrc 0 0",
+                  buffer_line("bhigh", "highsrc", "high"), buffer_line("blow", "lowsrc", "low"), ""]
+
+    lines += ["* logic", "vrstsrc rstsrc 0 pwl(0 0 {:.4e} 0 {:.4e} {{vdd}})".format(
+        setup.reset_release, setup.reset_release + 100e-12),
+        ".model todigital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)",
+        ".model toanalog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50e-12 t_fall=50e-12)"]
+    ratio_digital = " ".join(f"dratio{k}" for k in range(5, -1, -1))
+    if "mmd" in transistor:
+        ratio_source = " ".join(f"ratio{k}src" for k in range(5, -1, -1))
+        lines += ["aadc [fb rstsrc] [dfb drst] todigital",
+                  f"alogic [dfb drst] [{ratio_digital}] logic",
+                  f"adac [{ratio_digital}] [{ratio_source}] toanalog"]
+        lines += [buffer_line(f"bratio{k}", f"ratio{k}src", f"ratio{k}") for k in range(5, -1, -1)]
+        lines.append(buffer_line("bclkdiv", "fb", "clkdivload"))
+    else:
+        ratio_source = " ".join(f"ratio{k}" for k in range(5, -1, -1))
+        threshold_digital = " ".join(f"dthreshold{k}" for k in range(15, -1, -1))
+        threshold_source = " ".join(f"threshold{k}" for k in range(15, -1, -1))
+        weights = "+".join(f"{1 << k}*v(threshold{k})" for k in range(15, -1, -1))
+        lines += ["aadc [fb rstsrc] [dfb drst] todigital",
+                  f"alogic [dfb drst] [{threshold_digital} {ratio_digital}] logic",
+                  f"adac [{threshold_digital} {ratio_digital}] [{threshold_source} {ratio_source}] toanalog",
+                  f"bthreshold threshold 0 v={{({weights})/vdd}}"]
+    lines.append(f'.model logic d_cosim simulation="ivlng" sim_args=["{logic_vvp}"] delay=1e-12')
+    if "pfd" in transistor:
+        lines += [buffer_line("bupm", "upm", "upmload"), buffer_line("bdnm", "dnm", "dnmload")]
+    lines.append("")
+
+    ratio_pins = " ".join(f"ratio{k}" for k in range(5, -1, -1))
+    band_pins = " ".join(pin[f"band{k}"] for k in range(3, -1, -1))
+    trim_pins = " ".join(pin[f"trim{k}"] for k in range(4, -1, -1))
+    if whole:
+        lines += ["* synthesiser", f"xpll vdda 0 ref {ratio_pins} {band_pins} {trim_pins}",
+                  f"+ {pin['park']} {pin['park_sel1']} {pin['park_sel0']} {pin['en_bias']} {pin['en_vco']} {pin['en_out']}",
+                  "+ fb upm dnm clk_out sapsyn_pll", "cload clk_out 0 0.2p", ""]
+        node = {name: f"xpll.{name}" for name in ("ck", "vctrl", "vcp")}
+        node.update(ref="ref", fb="fb")
+    else:
+        lines += _mixed_blocks(setup, transistor, pin, ratio_pins, band_pins, trim_pins)
+        node = {"ck": "ck", "phase": "phase", "vctrl": "vctrl", "vcp": "vcp", "ref": "ref", "fb": "fb"}
+
+    lines.append("* preset")
+    initial = [f"v({node['vcp']})={setup.vctrl:.4f}", f"v({node['vctrl']})={setup.vctrl:.4f}"]
+    if "lf" in transistor:
+        if not setup.filter_node:
+            raise ValueError("the filter's capacitor node must be named")
+        prefix = "xpll.xlf" if whole else "xlf"
+        initial.append(f"v({prefix}.{setup.filter_node})={setup.vctrl:.4f}")
+    else:
+        initial.append(f"v(lfc1)={setup.vctrl:.4f}")
+    if "vco" in transistor:
+        if setup.ring_node:
+            prefix = "xpll.xvco" if whole else "xvco"
+            initial.append(f"v({prefix}.{setup.ring_node})=0")
+    else:
+        initial.append("v(phase)=0")
+    lines += [".ic " + " ".join(initial), ""]
+
+    clock = "ck" if "vco" in transistor else "phase"
+    names = ["ref", "fb", clock, "vctrl", "vcp", "supply"] + [f"ratio{k}" for k in range(5, -1, -1)]
+    vectors = [f"v({node['ref']})", f"v({node['fb']})", f"v({node[clock]})", f"v({node['vctrl']})",
+               f"v({node['vcp']})", "i(vana)"] + [f"v(ratio{k})" for k in range(5, -1, -1)]
+    # with no transistor at the oscillator's rate, the detector's edges set the step
+    step = 1.0 / FREQUENCY / (1 if "pfd" in transistor and "vco" not in transistor else 50)
+    lines += [f".save {' '.join(vectors)}", ".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran {step:.4e} {setup.stop:.6e} 0 {step:.4e}",
+              f"wrdata {setup.waveforms} {' '.join(vectors)}", "rusage trantime traniter tranpoints",
+              ".endc", ".end", ""]
+    deck = folder / "loop.sp"
+    deck.write_text("\n".join(lines))
+    return deck, names
+
+
+def _mixed_blocks(setup, transistor, pin, ratio_pins, band_pins, trim_pins):
+    b = setup.behaviour
+    lines = ["* detector"]
+    if "pfd" in transistor:
+        lines.append("xpfd vdda 0 ref fb up upb dn dnb upm dnm sapsyn_pfd")
+    else:
+        lines += ["apfdin [ref fb] [dref dfb] todigital", "aone one tiehigh", ".model tiehigh d_pullup(load=1e-12)",
+                  "aup one dref null dreset dup dupb flop", "adn one dfb null dreset ddn ddnb flop",
+                  "areset [dup ddn] dreset resetgate",
+                  ".model flop d_dff(clk_delay=10e-12 set_delay=10e-12 reset_delay=10e-12)",
+                  f".model resetgate d_and(rise_delay={b.reset_delay:.3e} fall_delay=10e-12)",
+                  "apfdout [dup dupb ddn ddnb] [up upb dn dnb] toanalog"]
+
+    lines.append("* pump")
+    if "cp" in transistor:
+        lines.append(f"xcp vdda 0 up upb dn dnb iref {trim_pins} {pin['park']} vpark vcp sapsyn_cp")
+    else:
+        lines.append(f"bcp 0 vcp i={{{b.icp:.4e}*(v(up)-v(dn))/vdd}}")
+        if "pfd" in transistor:
+            lines += ["cswitch1 up 0 20f", "cswitch2 upb 0 20f", "cswitch3 dn 0 20f", "cswitch4 dnb 0 20f"]
+
+    lines.append("* filter")
+    if "lf" in transistor:
+        lines.append("xlf vcp vctrl 0 sapsyn_lf")
+    else:
+        lines += [f"rlf1 vcp lfc1 {b.r1:.4e}", f"clf1 lfc1 0 {b.c1:.4e}", f"clf2 vcp 0 {b.c2:.4e}",
+                  f"rlf3 vcp vctrl {b.r3:.4e}", f"clf3 vctrl 0 {b.c3:.4e}"]
+
+    lines.append("* bias and oscillator")
+    if "bias" in transistor:
+        lines.append(f"xbias vdda 0 {pin['en_bias']} vctrl {pin['park_sel1']} {pin['park_sel0']} iref vbp vbn vpark sapsyn_bias")
+        if "cp" not in transistor:
+            lines.append("xirefload iref iref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58")
+    elif "cp" in transistor:
+        lines += ["iiref vdda iref 10u", "vvpark vpark 0 0.85"]
+    if "vco" in transistor:
+        lines.append(f"xvco vdda 0 {pin['en_vco']} vbp vbn {band_pins} ck sapsyn_vco")
+    else:
+        if "bias" in transistor:
+            lines += ["cvbpload vbp vdda 1p", "cvbnload vbn 0 1p"]
+        offset = f"(v(vctrl)-{b.vco_centre:.4f})"
+        curve = f"{b.vco_curve[-1]:.6e}"
+        for coefficient in reversed(b.vco_curve[:-1]):
+            curve = f"{coefficient:.6e}+{offset}*({curve})"
+        # the oscillator phase is kept in cycles on a 1 F capacitor
+        lines += [f"bphase 0 phase i={{{curve}}}", "cphase phase 0 1"]
+
+    lines.append("* divider and retime")
+    if "mmd" in transistor:
+        lines += [f"xmmd vdda 0 ck {ratio_pins} mod sapsyn_mmd", "xretime vdda 0 ck mod fb sapsyn_retime"]
+    else:
+        edge = "bfb {} 0 v={{vdd/2*(1+tanh((v(phase)-v(threshold))/0.02))*(v(rstsrc) > vdd/2 ? 1 : 0)}}"
+        if "pfd" in transistor:
+            lines += [edge.format("fbsrc"), buffer_line("bfb", "fbsrc", "fb")]
+        else:
+            lines.append(edge.format("fb"))
+
+    lines.append("* output")
+    if "outbuf" in transistor:
+        lines += [f"xoutbuf vdda 0 {pin['en_out']} ck clk_out sapsyn_outbuf", "cload clk_out 0 0.2p"]
+    lines.append("")
+    return lines
+
+
+def kit_cell(name):
+    """The .subckt text of one standard cell from the kit's netlist."""
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    lines = library.read_text().splitlines()
+    start = next((k for k, line in enumerate(lines) if line.split()[:2] == [".subckt", name]), None)
+    if start is None:
+        raise SimulationError(f"{name} is not in the kit's netlist")
+    stop = next(k for k in range(start, len(lines)) if lines[k].startswith(".ends"))
+    return "\n".join(lines[start:stop + 1]) + "\n"
+
+
+def build_netlist(path, blocks):
+    """Cell file like the one signoff hands over: the named leaf blocks and the kit buffer."""
+    parts = [(ROOT / "spice" / f"sapsyn_{block}.spice").read_text() for block in blocks]
+    parts.append(kit_cell(BUFFER))
+    Path(path).write_text("\n".join(parts))
+    return Path(path)

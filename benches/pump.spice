@@ -1,0 +1,176 @@
+sapsyn_cp pump bench
+.include ../spice/sapsyn_cp.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.csparam supply={vdd}
+
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+
+* pump controls through kit cells
+vup up_level 0 dc 0 pwl(0 0 20n 0 20.05n {vdd} 20.25n {vdd} 20.3n 0 40n 0 40.05n {vdd} 41.05n {vdd} 41.1n 0)
+vupb upb_level 0 dc {vdd} pwl(0 {vdd} 20n {vdd} 20.05n 0 20.25n 0 20.3n {vdd} 40n {vdd} 40.05n 0 41.05n 0 41.1n {vdd})
+vdn dn_level 0 dc 0 pwl(0 0 20n 0 20.05n {vdd} 20.25n {vdd} 20.3n 0 50n 0 50.05n {vdd} 51.05n {vdd} 51.1n 0)
+vdnb dnb_level 0 dc {vdd} pwl(0 {vdd} 20n {vdd} 20.05n 0 20.25n 0 20.3n {vdd} 50n {vdd} 50.05n 0 51.05n 0 51.1n {vdd})
+xup_buf up_level vss vss vdd vdd up sky130_fd_sc_hd__buf_1
+xupb_buf upb_level vss vss vdd vdd upb sky130_fd_sc_hd__buf_1
+xdn_buf dn_level vss vss vdd vdd dn sky130_fd_sc_hd__buf_1
+xdnb_buf dnb_level vss vss vdd vdd dnb sky130_fd_sc_hd__buf_1
+vtrim4 trim4_level 0 {vdd}
+vtrim3 trim3_level 0 0
+vtrim2 trim2_level 0 0
+vtrim1 trim1_level 0 0
+vtrim0 trim0_level 0 {vdd}
+vpark park_level 0 0
+xtrim4 trim4_level vss vss vdd vdd trim4 sky130_fd_sc_hd__buf_1
+xtrim3 trim3_level vss vss vdd vdd trim3 sky130_fd_sc_hd__buf_1
+xtrim2 trim2_level vss vss vdd vdd trim2 sky130_fd_sc_hd__buf_1
+xtrim1 trim1_level vss vss vdd vdd trim1 sky130_fd_sc_hd__buf_1
+xtrim0 trim0_level vss vss vdd vdd trim0 sky130_fd_sc_hd__buf_1
+xpark park_level vss vss vdd vdd park sky130_fd_sc_hd__buf_1
+
+* bias current stands in for sapsyn_bias
+iref vdd iref 10u
+vvpark vpark 0 0.85
+vvcp vcp 0 0.85
+
+xdut vdd vss up upb dn dnb iref trim4 trim3 trim2 trim1 trim0 park vpark vcp sapsyn_cp
+
+.control
+let low = 0.35
+let high = supply - 0.35
+let points = floor((high - low)/0.01 + 0.5) + 1
+let up_current = vector(points)*0 - 1
+let down_current = vector(points)*0 - 1
+let control = vector(points)*0 - 1
+let up_trim = -1
+let down_trim = -1
+let trim_current = vector(32)*0 - 1
+let pair_charge = 1
+let up_on = -1
+let down_on = -1
+
+* up and down currents over vcp at code 17
+destroy all
+alter vup dc = $&supply
+alter vupb dc = 0
+alter vdn dc = 0
+alter vdnb dc = $&supply
+dc vvcp $&low $&high 0.01
+let const.up_current = i(vvcp)
+let const.control = v(vcp)
+destroy all
+alter vup dc = 0
+alter vupb dc = $&supply
+alter vdn dc = $&supply
+alter vdnb dc = 0
+dc vvcp $&low $&high 0.01
+let const.down_current = -i(vvcp)
+setplot const
+let good = (length(up_current) eq points)*(length(down_current) eq points)
+let icp_sweep = (up_current + down_current)/2
+let middle = (control gt 0.8499)*(control lt 0.8501)
+let icp_mid = mean(icp_sweep*middle)/mean(middle)
+let inner = (control gt 0.4499)*(control lt 1.2501)
+let mismatch = abs(up_current - down_current)/icp_mid*100
+let mismatch_inner = vecmax(mismatch*inner)
+let mismatch_wide = vecmax(mismatch)
+let good = good*(mean(middle)*length(middle) eq 1)*(vecmin(up_current) gt 0)*(vecmin(down_current) gt 0)
+
+* trim sweep at vcp 0.85
+let code = 0
+while code < 32
+  let bit4 = floor(code/16) - 2*floor(code/32)
+  let bit3 = floor(code/8) - 2*floor(code/16)
+  let bit2 = floor(code/4) - 2*floor(code/8)
+  let bit1 = floor(code/2) - 2*floor(code/4)
+  let bit0 = code - 2*floor(code/2)
+  alter vtrim4 dc = bit4*supply
+  alter vtrim3 dc = bit3*supply
+  alter vtrim2 dc = bit2*supply
+  alter vtrim1 dc = bit1*supply
+  alter vtrim0 dc = bit0*supply
+  destroy all
+  alter vup dc = $&supply
+  alter vupb dc = 0
+  alter vdn dc = 0
+  alter vdnb dc = $&supply
+  op
+  let const.up_trim = i(vvcp)
+  destroy all
+  alter vup dc = 0
+  alter vupb dc = $&supply
+  alter vdn dc = $&supply
+  alter vdnb dc = 0
+  op
+  let const.down_trim = -i(vvcp)
+  setplot const
+  let trim_current[code] = (up_trim + down_trim)/2
+  let up_trim = -1
+  let down_trim = -1
+  let code = code + 1
+end
+let good = good*(vecmin(trim_current) gt 0)
+let ratio = trim_current/trim_current[17]
+let step = vector(31)
+let index = 0
+while index < 31
+  let step[index] = (ratio[index + 1]/ratio[index] - 1)*100
+  let index = index + 1
+end
+let step_min = vecmin(step)
+let step_max = vecmax(step)
+let trim_low = ratio[0]
+let trim_high = ratio[31]
+alter vtrim4 dc = $&supply
+alter vtrim3 dc = 0
+alter vtrim2 dc = 0
+alter vtrim1 dc = 0
+alter vtrim0 dc = $&supply
+
+* pulse pair, then one sided pulses
+alter vup dc = 0
+alter vupb dc = $&supply
+alter vdn dc = 0
+alter vdnb dc = $&supply
+let half = supply/2
+let rise_target = 0.9*icp_mid
+let fall_target = -0.9*icp_mid
+set half = $&half
+set rise_target = $&rise_target
+set fall_target = $&fall_target
+destroy all
+tran 5p 60n
+meas tran pair_charge integ i(vvcp) from=19n to=35n
+meas tran up_on trig v(upb) val=$half fall=1 td=39n targ i(vvcp) val=$rise_target rise=1 td=39n
+meas tran down_on trig v(dn) val=$half rise=1 td=49n targ i(vvcp) val=$fall_target fall=1 td=49n
+let const.pair_charge = pair_charge
+let const.up_on = up_on
+let const.down_on = down_on
+setplot const
+let good = good*(up_on gt 0)*(down_on gt 0)*(abs(pair_charge) lt 1e-12)
+
+if good eq 1
+  let mismatch_pct = mismatch_inner
+  let mismatch_wide_pct = mismatch_wide
+  let icp_ua = icp_mid*1e6
+  let trim_step_min_pct = step_min
+  let trim_step_max_pct = step_max
+  let pair_charge_fc = pair_charge*1e15
+  let turn_on_up_ps = up_on*1e12
+  let turn_on_down_ps = down_on*1e12
+  echo "mismatch_pct = $&mismatch_pct"
+  echo "mismatch_wide_pct = $&mismatch_wide_pct"
+  echo "icp_ua = $&icp_ua"
+  echo "trim_step_min_pct = $&trim_step_min_pct"
+  echo "trim_step_max_pct = $&trim_step_max_pct"
+  echo "trim_low = $&trim_low"
+  echo "trim_high = $&trim_high"
+  echo "pair_charge_fc = $&pair_charge_fc"
+  echo "turn_on_up_ps = $&turn_on_up_ps"
+  echo "turn_on_down_ps = $&turn_on_down_ps"
+else
+  echo "pump bench: an analysis or a measure failed, no figures printed"
+end
+.endc
+.end

@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it
+and worked from the requirements and the plan alone. A second review of the
+plan followed. Each accepted finding is listed with its failing case, its
+severity, the fix and the test or run that covers it. Findings R1 to R13 keep
+the numbers of the first review. The cases of the second review are numbered
+S1 to S6.
+
+A covering part that is not built yet is named as such, and its row or part
+stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Typical range of 0.45 to 1.6 GHz with corners of ±30 % leaves 1.12 to
+       1.23 GHz at ss and 0.585 GHz at ff, against 0.6 to 1.2 GHz.
+     - serious
+     - The schematic with wire loads reaches at least 0.44 to 1.72 GHz at
+       typical, 0.57 to 1.32 GHz at every corner, 25 % fine range, band
+       steps of at most 15 %.
+     - Tuning bench (``make tuning``) at tt, table in the README. The rows
+       band_low, band_high and band_overlap wait for the blocks bench.
+   * - R2
+     - The band search can keep a band that needs vctrl below the pump's
+       compliance, and a 4-step search never counts band 0.
+     - serious
+     - Count the neighbouring band after the search and keep the nearer
+       count. cal_fail comes from the gain counts at 0.45 and 1.25 V.
+     - Not built yet (logic bench cases at each end band and between two
+       bands).
+   * - R3
+     - Gain counts at W = 128 were 15.4 apart, and the pump current followed
+       the beta multiplier, so bandwidth moved by 1.5 times over temperature.
+     - serious
+     - Park voltages of 0.45 and 1.25 V, W = 256, windows opened on a
+       clk_div edge. The pump reference is a fraction of vdd across a
+       res_high_po resistor matched to R1.
+     - The iref resistor and R1 use the same res_high_po segment. The
+       bandwidth and phase-margin rows wait for the model.
+   * - R4
+     - At N = 12.01 the ratio reached the divider with one oscillator period
+       to spare.
+     - serious
+     - The logic presents the ratio one divider cycle ahead, and the divider
+       holds it in its own register clocked by its output.
+     - Divider bench (ratio 5 right after 32, at 1.2 times the oscillator's
+       expected top). The flow's setup slack is not built yet.
+   * - R5
+     - The zero-seed cycle row was false for words that are 2 mod 4.
+     - serious
+     - The zero-seed row holds multiples of 4, and a stretch row prints the
+       words that are 2 mod 4. Cycles are measured on the four accumulators.
+     - mash bench.
+   * - R6
+     - A word change in the middle of the triangle left a permanent offset
+       down to 598 MHz.
+     - serious
+     - NDIV, SSC_STEP and the spread enable take effect only at the top of
+       the triangle.
+     - Not built yet (logic bench case).
+   * - R7
+     - Integer mode accepted a fraction or spread.
+     - minor
+     - cfg_err, and the word is not applied.
+     - Not built yet (logic bench case).
+   * - R8
+     - A written SEED was loaded only at reset.
+     - minor
+     - SEED is loaded whenever the modulator starts or a word takes effect.
+     - Modulator tests against the reference with a non-default seed and a
+       load in the middle of a run. The 2^16-sample row waits for the logic
+       bench.
+   * - R9
+     - Logic power at the 6 ns timing period overstates it 3.3 times.
+     - minor
+     - Power with clk_div at 20 ns and activity from the logic bench.
+     - Not built yet (flow).
+   * - R10
+     - The transistor loop's run time assumed the step is never cut.
+     - minor
+     - Time a 300-cycle slice first. Above 30 minutes a corner, use the
+       two-run alternative.
+     - Loop bench, which prints its estimate before the full run.
+   * - R11
+     - An endpoint count over 1.5 µs cannot resolve 20 ppm.
+     - minor
+     - Least-squares fit of the output phase over the settled window.
+     - Loop bench, fout_err_ppm, and the tests of the measurement.
+   * - R12
+     - The small-angle phase spectrum is wrong for a triangle that moves the
+       phase by tens of radians.
+     - minor
+     - Spectrum of exp(jφ).
+     - Not built yet (model).
+   * - R13
+     - Linear trim steps were 6.2 % at the low end.
+     - minor
+     - Equal ratio steps of about 3.5 %.
+     - Pump bench, trim_step_min_pct and trim_step_max_pct.

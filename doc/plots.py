@@ -1,0 +1,98 @@
+#!/usr/bin/env python3
+import csv
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+FIGURE = re.compile(r"^\s*f_b(\d+)_v(\d+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def read_comment(path):
+    with open(path) as handle:
+        first = handle.readline()
+    return first[1:].strip() if first.startswith("#") else ""
+
+
+def record_tuning(log_path, out_path, corner, vdd):
+    points = {}
+    for line in Path(log_path).read_text().splitlines():
+        match = FIGURE.match(line)
+        if match:
+            points[(int(match[1]), int(match[2]))] = float(match[3])
+    if len(points) != 16 * 5:
+        raise SystemExit(f"{log_path}: expected 80 tuning figures, found {len(points)}")
+    vctrl = [0.35, 0.45, 0.85, 1.25, vdd - 0.35]
+    with open(out_path, "w", newline="") as handle:
+        handle.write(f"# tuning bench, {corner}, schematic with estimated wire loads, from {log_path}\n")
+        writer = csv.writer(handle)
+        writer.writerow(["band", "vctrl_v", "f_ghz"])
+        for band in range(16):
+            for index, volts in enumerate(vctrl):
+                writer.writerow([band, f"{volts:.3f}", f"{points[(band, index)] / 1e9:.5f}"])
+
+
+def plot_tuning(csv_path, png_path):
+    curves = {}
+    with open(csv_path) as handle:
+        rows = csv.DictReader(line for line in handle if not line.startswith("#"))
+        for row in rows:
+            curves.setdefault(int(row["band"]), []).append((float(row["vctrl_v"]), float(row["f_ghz"])))
+    if len(curves) != 16:
+        raise SystemExit(f"{csv_path}: expected 16 bands, found {len(curves)}")
+    figure, axes = plt.subplots(figsize=(5.5, 4), dpi=90)
+    for band, points in sorted(curves.items()):
+        points.sort()
+        axes.plot([p[0] for p in points], [p[1] for p in points], marker=".", linewidth=1, label=str(band))
+    axes.axhspan(0.6, 1.2, color="0.9", zorder=0)
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title(read_comment(csv_path)[:70], fontsize=7)
+    axes.legend(fontsize=5, ncol=2, title="band", title_fontsize=6, loc="upper left")
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(png_path)
+
+
+def plot_lock(csv_path, png_path):
+    columns = {}
+    with open(csv_path) as handle:
+        rows = csv.DictReader(line for line in handle if not line.startswith("#"))
+        for row in rows:
+            for key, value in row.items():
+                columns.setdefault(key, []).append(float(value))
+    for key in ("t_us", "vctrl_v", "phase_err_ps"):
+        if key not in columns:
+            raise SystemExit(f"{csv_path}: column {key} missing")
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(5.5, 4), dpi=90)
+    top.plot(columns["t_us"], columns["vctrl_v"], linewidth=0.8)
+    top.set_ylabel("vctrl (V)")
+    top.set_title(read_comment(csv_path)[:70], fontsize=7)
+    bottom.plot(columns["t_us"], [value / 1000 for value in columns["phase_err_ps"]], linewidth=0.8)
+    bottom.set_ylabel("phase error (ns)")
+    bottom.set_xlabel("time (us)")
+    for axes in (top, bottom):
+        axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(png_path)
+
+
+def main(argv):
+    if len(argv) >= 4 and argv[1] == "record-tuning":
+        corner = argv[4] if len(argv) > 4 else "tt"
+        vdd = {"tt": 1.8, "ss": 1.71, "ff": 1.89}[corner]
+        record_tuning(argv[2], argv[3], corner, vdd)
+    elif len(argv) == 4 and argv[1] == "tuning":
+        plot_tuning(argv[2], argv[3])
+    elif len(argv) == 4 and argv[1] == "lock":
+        plot_lock(argv[2], argv[3])
+    else:
+        raise SystemExit("usage: plots.py record-tuning LOG CSV [CORNER] | tuning CSV PNG | lock CSV PNG")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,165 @@
+module sapsyn_mash #(
+  parameter int WIDTH = 18,
+  parameter logic [5:0] RATIO_RESET = 6'd24
+) (
+  input  logic                    clk_div,
+  input  logic                    rst_n,
+  input  logic                    enable,
+  input  logic                    frac_en,
+  input  logic [WIDTH+5:0]        ndiv,
+  input  logic [WIDTH-1:0]        seed,
+  input  logic                    load,
+  output logic [5:0]              ratio,
+  output logic signed [4:0]       y
+);
+
+  localparam int LOW  = WIDTH / 2;
+  localparam int HIGH = WIDTH - LOW;
+
+  logic [5:0]       integer_part;
+  logic [WIDTH-1:0] seed_odd;
+  logic             running;
+  logic             running_last;
+  logic             restart;
+  logic [1:0]       started;
+
+  logic [LOW-1:0]   low1, low2, low3, low4;
+  logic [LOW-1:0]   low1_next, low2_next, low3_next, low4_next;
+  logic [HIGH-1:0]  high1, high2, high3, high4;
+  logic [HIGH-1:0]  high1_next, high2_next, high3_next, high4_next;
+  logic [HIGH-1:0]  word_high_last;
+  logic             half1, half2, half3, half4;
+  logic             half1_next, half2_next, half3_next, half4_next;
+  logic             c1, c2, c3, c4;
+
+  logic [3:0]        c1_delay;
+  logic [2:0]        c2_delay;
+  logic [1:0]        c3_delay;
+  logic              c4_delay;
+  logic              c4_last;
+  logic signed [2:0] sum3, sum3_last;
+  logic signed [3:0] sum2, sum2_last;
+  logic signed [4:0] y_next, y_stage;
+  logic [5:0]        integer_delay [6];
+
+  assign integer_part = ndiv[WIDTH+5:WIDTH];
+  assign seed_odd     = seed | WIDTH'(1);
+  assign running      = enable & frac_en;
+  assign restart      = load | (running & ~running_last);
+
+  // Every adder is half a word wide. The low halves carry into the high halves
+  // through a register, so every high half runs one clock behind its low half,
+  // and each stage adds the registered sums of the stage before it, one clock
+  // behind that stage. Stage 2 waits while stage 1 still holds the seed, and
+  // the other stages see zeros until their first input arrives. Ratio follows
+  // the reference seven clocks late.
+  assign {half1_next, low1_next} = {1'b0, low1} + {1'b0, ndiv[LOW-1:0]};
+  assign {half2_next, low2_next} = {1'b0, low2} + {1'b0, started[0] ? low1 : '0};
+  assign {half3_next, low3_next} = {1'b0, low3} + {1'b0, low2};
+  assign {half4_next, low4_next} = {1'b0, low4} + {1'b0, low3};
+
+  assign {c1, high1_next} = {1'b0, high1} + {1'b0, word_high_last} + (HIGH+1)'(half1);
+  assign {c2, high2_next} = {1'b0, high2} + {1'b0, started[1] ? high1 : '0} + (HIGH+1)'(half2);
+  assign {c3, high3_next} = {1'b0, high3} + {1'b0, high2} + (HIGH+1)'(half3);
+  assign {c4, high4_next} = {1'b0, high4} + {1'b0, high3} + (HIGH+1)'(half4);
+
+  // noise cancellation on carries realigned to stage 4
+  assign sum3   = $signed({2'b00, c3_delay[1]}) + $signed({2'b00, c4_delay}) - $signed({2'b00, c4_last});
+  assign sum2   = $signed({3'b000, c2_delay[2]}) + 4'(sum3) - 4'(sum3_last);
+  assign y_next = $signed({4'b0000, c1_delay[3]}) + 5'(sum2) - 5'(sum2_last);
+
+  always_ff @(posedge clk_div or negedge rst_n) begin
+    if (!rst_n) begin
+      running_last   <= 1'b0;
+      started        <= '0;
+      low1           <= '0;
+      low2           <= '0;
+      low3           <= '0;
+      low4           <= '0;
+      high1          <= '0;
+      high2          <= '0;
+      high3          <= '0;
+      high4          <= '0;
+      word_high_last <= '0;
+      half1          <= 1'b0;
+      half2          <= 1'b0;
+      half3          <= 1'b0;
+      half4          <= 1'b0;
+      c1_delay       <= '0;
+      c2_delay       <= '0;
+      c3_delay       <= '0;
+      c4_delay       <= 1'b0;
+      c4_last        <= 1'b0;
+      sum3_last      <= '0;
+      sum2_last      <= '0;
+      y_stage        <= '0;
+      y              <= '0;
+      ratio          <= RATIO_RESET;
+      for (int i = 0; i < 6; i++) integer_delay[i] <= RATIO_RESET;
+    end else begin
+      running_last <= running;
+
+      if (restart) begin
+        started        <= '0;
+        low1           <= seed_odd[LOW-1:0];
+        low2           <= '0;
+        low3           <= '0;
+        low4           <= '0;
+        high1          <= seed_odd[WIDTH-1:LOW];
+        high2          <= '0;
+        high3          <= '0;
+        high4          <= '0;
+        word_high_last <= '0;
+        half1          <= 1'b0;
+        half2          <= 1'b0;
+        half3          <= 1'b0;
+        half4          <= 1'b0;
+        c1_delay       <= '0;
+        c2_delay       <= '0;
+        c3_delay       <= '0;
+        c4_delay       <= 1'b0;
+        c4_last        <= 1'b0;
+        sum3_last      <= '0;
+        sum2_last      <= '0;
+        y_stage        <= '0;
+      end else if (running) begin
+        started        <= {started[0], 1'b1};
+        low1           <= low1_next;
+        low2           <= low2_next;
+        low3           <= low3_next;
+        low4           <= low4_next;
+        high1          <= high1_next;
+        high2          <= high2_next;
+        high3          <= high3_next;
+        high4          <= high4_next;
+        word_high_last <= ndiv[WIDTH-1:LOW];
+        half1          <= half1_next;
+        half2          <= half2_next;
+        half3          <= half3_next;
+        half4          <= half4_next;
+        c1_delay       <= {c1_delay[2:0], c1};
+        c2_delay       <= {c2_delay[1:0], c2};
+        c3_delay       <= {c3_delay[0], c3};
+        c4_delay       <= c4;
+        c4_last        <= c4_delay;
+        sum3_last      <= sum3;
+        sum2_last      <= sum2;
+        y_stage        <= y_next;
+      end else begin
+        y_stage        <= '0;
+      end
+
+      // integer part delayed to meet the fraction it came with
+      if (restart || !running) begin
+        for (int i = 0; i < 6; i++) integer_delay[i] <= integer_part;
+      end else begin
+        integer_delay[0] <= integer_part;
+        for (int i = 1; i < 6; i++) integer_delay[i] <= integer_delay[i-1];
+      end
+
+      y     <= y_stage;
+      ratio <= integer_delay[5] + 6'(y_stage);
+    end
+  end
+
+endmodule

@@ -1,0 +1,121 @@
+* sapsyn bias, v-to-i, pump and park references
+.subckt sapsyn_bias vdd vss en vctrl park_sel1 park_sel0 iref vbp vbn vpark
+
+* enable
+xeninvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic size
+xeninvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
+
+* beta multiplier
+xbetan1 nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, long for matching
+xbetan2 pb nb beta vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ four units
+xbetar beta vss vss sky130_fd_pr__res_high_po_1p41 l=58 $ sets 10 ua
+xbetap1 nb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for matching
+xbetap2 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for matching
+xbetaoffp pb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ off switch
+xbetaoffn nb enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ off switch
+
+* start-up
+xstartp kick enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak load, under 1 ua
+xstartn kick nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ outpulls the load once nb is up
+xstartoff kick enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ off switch
+xstartkick pb kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small kick current
+
+* reference divider
+xref12 vdd ref11 vss sky130_fd_pr__res_high_po_0p35 l=16 $ twelve equal parts
+xref11 ref11 ref10 vss sky130_fd_pr__res_high_po_0p35 l=16 $ twelve equal parts
+xref10 ref10 ref9 vss sky130_fd_pr__res_high_po_0p35 l=16 $ twelve equal parts
+xref9 ref9 ref8 vss sky130_fd_pr__res_high_po_0p35 l=16 $ twelve equal parts
+xref8 ref8 ref7 vss sky130_fd_pr__res_high_po_0p35 l=16 $ twelve equal parts
+xref7 ref7 ref6 vss sky130_fd_pr__res_high_po_0p35 l=16 $ twelve equal parts
+xref6 ref6 ref5 vss sky130_fd_pr__res_high_po_0p35 l=16 $ twelve equal parts
+xref5 ref5 ref4 vss sky130_fd_pr__res_high_po_0p35 l=16 $ twelve equal parts
+xref4 ref4 vlow vss sky130_fd_pr__res_high_po_0p35 l=16 $ twelve equal parts
+xref3 vlow vpair vss sky130_fd_pr__res_high_po_0p35 l=16 $ twelve equal parts
+xref2 vpair ref1 vss sky130_fd_pr__res_high_po_0p35 l=16 $ twelve equal parts
+xref1 ref1 refsw vss sky130_fd_pr__res_high_po_0p35 l=16 $ twelve equal parts
+xrefsw refsw en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off switch, drop negligible
+xlowfilt vlow vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ filters divider noise
+xpairfilt vpair vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ filters divider noise
+
+* pump reference
+xotail otail pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 ua tail
+xoinp odiode vlow otail otail sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ standard vt lifts the tail so the output reaches the pass gate
+xoinn ogate rset otail otail sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the other input
+xoloadd odiode odiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long load
+xoloado ogate odiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long load
+xocomp ogate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ dominant pole
+xooff ogate enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ off switch
+xpass idiode ogate rset vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ low vt keeps its gate inside the amplifier swing
+xrset1 rset rs1 vss sky130_fd_pr__res_high_po_1p41 l=22.7 $ same segment as r1
+xrset2 rs1 rs2 vss sky130_fd_pr__res_high_po_1p41 l=22.7 $ same segment as r1
+xrset3 rs2 rs3 vss sky130_fd_pr__res_high_po_1p41 l=22.7 $ same segment as r1
+xrset4 rs3 rs4 vss sky130_fd_pr__res_high_po_1p41 l=22.7 $ same segment as r1
+xrset5 rs4 rs5 vss sky130_fd_pr__res_high_po_1p41 l=22.7 $ same segment as r1
+xrset6 rs5 rs6 vss sky130_fd_pr__res_high_po_1p41 l=22.7 $ same segment as r1
+xrset7 rs6 rs7 vss sky130_fd_pr__res_high_po_1p41 l=22.7 $ same segment as r1
+xrset8 rs7 vss vss sky130_fd_pr__res_high_po_1p41 l=22.7 $ same segment as r1
+xidiode idiode idiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for matching
+xiout iref idiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one to one copy
+xioff idiode en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ off switch
+
+* v-to-i, fixed part
+xfixed vbn idiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18.4 l=2 nf=4 ad=5.336 as=5.336 pd=39.12 ps=39.12
+
+* v-to-i, upper range
+xvin vsum vctrl vsrc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ low vt, on from about 0.45 v
+xvinr vsrc vinsw vss sky130_fd_pr__res_high_po_1p41 l=41 $ sets the slope above 0.6 v
+xvinsw vinsw en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off switch, under 1 % of the resistor
+
+* v-to-i, lower range
+xptail ptail idiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.4 l=2 ad=1.856 as=1.856 pd=13.38 ps=13.38
+xpr1 ptail ps1 vss sky130_fd_pr__res_high_po_1p41 l=3.3 $ degeneration
+xpr2 ptail ps2 vss sky130_fd_pr__res_high_po_1p41 l=3.3 $ degeneration
+xpin1 vss vctrl ps1 ptail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ pfet pair works below the nfet threshold
+xpin2 pout vpair ps2 ptail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ matches the input side
+xpoutd pout pout vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ long for matching
+xpoutm vsum pout vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ one to one copy
+
+* sum and ring bias diodes
+xsumd vsum vsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ wide, keeps vsum high for the input nfet
+xsumm vbn vsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ one to one copy
+xvbnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ quarter of a ring starver
+xvbnm vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the vbn diode
+xvbpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ quarter of a ring starver
+cwsum vsum vss 4f
+cwvbp vbp vss 4f
+cwvbn vbn vss 4f
+
+* park divider
+xparkr1 vdd p125 vss sky130_fd_pr__res_high_po_1p41 l=23.0 $ 5.5 k, 18 k string settles 80 pf in 2 us
+xparkr2 p125 p85 vss sky130_fd_pr__res_high_po_1p41 l=16.4 $ 4 k
+xparkr3 p85 p45 vss sky130_fd_pr__res_high_po_1p41 l=16.4 $ 4 k
+xparkr4 p45 parksw vss sky130_fd_pr__res_high_po_1p41 l=18.4 $ 4.5 k
+xparksw parksw en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ off switch, about 50 ohm
+
+* park select
+xs1invn sel1b park_sel1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic size
+xs1invp sel1b park_sel1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
+xs0invn sel0b park_sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic size
+xs0invp sel0b park_sel0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
+xlown1 pick45 park_sel1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic size
+xlown2 pick45 park_sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic size
+xlowp1 lowm park_sel1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
+xlowp2 pick45 park_sel0 lowm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
+xhighn1 pick125 sel1b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic size
+xhighn2 pick125 park_sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic size
+xhighp1 highm sel1b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
+xhighp2 pick125 park_sel0 highm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
+xl45invn pick45b pick45 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic size
+xl45invp pick45b pick45 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
+xl125invn pick125b pick125 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic size
+xl125invp pick125b pick125 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
+
+* park mux
+xtg45n p45 pick45 vpark vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small against the string
+xtg45p p45 pick45b vpark vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ small against the string
+xtg85n p85 park_sel0 vpark vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small against the string
+xtg85p p85 sel0b vpark vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ small against the string
+xtg125n p125 pick125 vpark vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small against the string
+xtg125p p125 pick125b vpark vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ small against the string
+cwpark vpark vss 10f
+.ends sapsyn_bias
