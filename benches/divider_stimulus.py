@@ -1,8 +1,6 @@
-"""Write benches/divider.spice, the divider's ratio test, from the ratio sequence below.
+"""Writes benches/divider.spice from the ratio sequence below."""
 
-Run from anywhere: python3 benches/divider_stimulus.py
-"""
-
+import argparse
 import sys
 from pathlib import Path
 
@@ -25,7 +23,9 @@ REACTION_PERIODS = 1
 REACTION_DELAY = 2e-10
 RAMP = 1e-10
 
-MASH_PERIODS = 0
+# each bit changes a little after the one below it, as on a real bus
+BIT_SKEW = 5e-12
+
 MASH_RATIOS = (15.5, 23.75)
 
 
@@ -45,11 +45,11 @@ def mash_slice(n, count):
     return mash.ratios(ndiv, count, seed=1)
 
 
-def loaded_sequence():
+def loaded_sequence(mash_periods):
     sequence = sweep()
     for n in MASH_RATIOS:
-        if MASH_PERIODS:
-            sequence += mash_slice(n, MASH_PERIODS)
+        if mash_periods:
+            sequence += mash_slice(n, mash_periods)
     return sequence
 
 
@@ -71,27 +71,33 @@ def change_points(sequence, periods):
 
 
 def pwl_source(bit, sequence, changes):
+    """A behavioural source, since a pwl voltage source sets a breakpoint at every corner and a
+    time point that lands a rounding step short of one stops ngspice with a timestep too small."""
     level = (sequence[0] >> bit) & 1
-    points = [f"0 {level}"]
+    volts = ("0", "{vdd}")
+    points = [f"0, {volts[level]}"]
     for when, ratio in changes:
         new = (ratio >> bit) & 1
         if new != level:
-            points.append(f"{{{when}*tck+{REACTION_DELAY:g}}} {level}")
-            points.append(f"{{{when}*tck+{REACTION_DELAY + RAMP:g}}} {new}")
+            start = REACTION_DELAY + bit * BIT_SKEW
+            points.append(f"{{tshift+{when}*tck+{start:g}}}, {volts[level]}")
+            points.append(f"{{tshift+{when}*tck+{start + RAMP:g}}}, {volts[new]}")
             level = new
+    # the function extrapolates its last segment, so it ends on a flat one
+    points.append(f"{{tshift+1}}, {volts[level]}")
     lines = []
-    line = f"vratio{bit} level{bit} 0 pwl("
+    line = f"bratio{bit} word{bit} 0 v=pwl(time, "
     for point in points:
         if len(line) + len(point) > 100:
             lines.append(line.rstrip())
             line = "+ "
-        line += point + " "
-    lines.append(line.rstrip() + ") td={tshift}")
+        line += point + ", "
+    lines.append(line.rstrip().rstrip(",") + ")")
     return lines
 
 
-def deck():
-    sequence = [FIRST] + loaded_sequence()
+def deck(mash_periods=0):
+    sequence = [FIRST] + loaded_sequence(mash_periods)
     periods = expected_periods(sequence)
     changes = change_points(sequence, periods)
     if not all(5 <= ratio <= 32 for ratio in sequence):
@@ -114,16 +120,15 @@ def deck():
         "vfrequency frequency 0 {fck}",
         "",
         "* clock through kit inverters, from a sine so that the source adds no breakpoints",
-        "vclock clocksource 0 sin({vdd/2} {vdd/2} {fck})",
+        "vclock clocksource 0 sin({vdd/2} {vdd/2} {fck} 0 0 90)",
         "xclock1 clocksource 0 0 vdd vdd clockmid sky130_fd_sc_hd__inv_2",
         "xclock2 clockmid 0 0 vdd vdd ck sky130_fd_sc_hd__inv_2",
         "",
-        "* ratio word through kit buffers, levels in units of vdd",
+        "* ratio word through kit buffers",
     ]
     for bit in range(6):
         for line in pwl_source(bit, sequence, changes):
             lines.append(line)
-        lines.append(f"bratio{bit} word{bit} 0 v=v(level{bit})*{{vdd}}")
         lines.append(f"xbuffer{bit} word{bit} 0 0 vdd vdd ratio{bit} sky130_fd_sc_hd__buf_1")
     lines += [
         "",
@@ -132,12 +137,12 @@ def deck():
         "xretime mod 0 0 vdd vdd retimed sky130_fd_sc_hd__inv_1",
         "croute mod 0 10f",
         "",
-        ".options method=trap klu",
+        ".options method=trap",
         ".save v(mod) v(frequency) v(vdd)",
         "",
         ".control",
-        "op",
-        "let period = 1/v(frequency)",
+        "tran 1e-12 1e-11 0 1e-12 uic",
+        "let period = 1/v(frequency)[0]",
         "let step = period/50",
         "set period = $&period",
         f"let first = {SETTLE_PERIODS}*period",
@@ -146,20 +151,30 @@ def deck():
         "set first = $&first",
         "set longer = $&longer",
         "",
-        "* anchor edge with the first ratio held",
-        "tran $step $first 0 $step",
-        "let period = $period",
+        "* anchor edge with the first ratio held, counted first so that no measure fails, and every run\n* starts from zero (uic) so that both runs start alike",
+        "tran $step $first 0 $step uic",
         "let half = v(vdd)[0]/2",
+        "let high = v(mod) gt half",
+        "let points = length(high)",
+        "let rising = high[1, points - 1] - high[0, points - 2]",
+        "let rises = mean(rising gt 0.5)*(points - 1)",
+        f"if rises lt {ANCHOR_EDGE}",
+        "  tran $step $longer 0 $step uic",
+        "  let half = v(vdd)[0]/2",
+        "  let high = v(mod) gt half",
+        "  let points = length(high)",
+        "  let rising = high[1, points - 1] - high[0, points - 2]",
+        "  let rises = mean(rising gt 0.5)*(points - 1)",
+        "end",
+        f"if rises lt {ANCHOR_EDGE}",
+        "  echo divider bench: no anchor edge",
+        "  quit 1",
+        "end",
+        "let period = $period",
         "let anchor = -1",
         f"meas tran anchor when v(mod)=$&half rise={ANCHOR_EDGE}",
-        "if anchor < 0",
-        "  tran $step $longer 0 $step",
-        "  let half = v(vdd)[0]/2",
-        "  let anchor = -1",
-        f"  meas tran anchor when v(mod)=$&half rise={ANCHOR_EDGE}",
-        "end",
-        "if anchor < 0",
-        "  echo divider bench: no anchor edge",
+        "if anchor lt 0",
+        "  echo divider bench: anchor measure failed",
         "  quit 1",
         "end",
         "set anchor = $&anchor",
@@ -169,7 +184,7 @@ def deck():
         "* whole sequence, changes timed from the anchor",
         "alterparam tshift=$anchor",
         "reset",
-        "tran $step $stop 0 $step",
+        "tran $step $stop 0 $step uic",
         "let period = $period",
         "let half = v(vdd)[0]/2",
         f"compose expected values {' '.join(str(p) for p in periods)}",
@@ -182,14 +197,14 @@ def deck():
         f"  let rise = {ANCHOR_EDGE} + k",
         "  let edge = -1",
         "  meas tran edge when v(mod)=$&half rise=$&rise",
-        "  if edge < 0",
+        "  if edge lt 0",
         "    echo divider bench: edge $&rise missing",
         "    quit 1",
         "  end",
         "  let edges[k] = edge",
         "  let k = k + 1",
         "end",
-        "if abs(edges[0] - $anchor) > period/4",
+        "if abs(edges[0] - $anchor) gt period/4",
         "  echo divider bench: anchor edge moved",
         "  quit 1",
         "end",
@@ -201,7 +216,7 @@ def deck():
         "  let cycles = (edges[k + 1] - edges[k])/period",
         "  let whole = floor(cycles + 0.5)",
         "  let ratio = expected[k]",
-        "  if abs(cycles - whole) > 0.25 | whole <> ratio",
+        "  if abs(cycles - whole) gt 0.25 | whole <> ratio",
         "    let errors = errors + 1",
         "    echo period $&k expected $&ratio counted $&cycles",
         "  end",
@@ -219,4 +234,10 @@ def deck():
 
 
 if __name__ == "__main__":
-    DECK.write_text(deck())
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--mash-periods", type=int, default=0,
+                        help="modulator periods at each of N = 15.5 and 23.75 after the sweep; "
+                             "the committed deck has none, to keep a corner near 5 minutes")
+    parser.add_argument("--output", type=Path, default=DECK)
+    arguments = parser.parse_args()
+    arguments.output.write_text(deck(arguments.mash_periods))

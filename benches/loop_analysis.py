@@ -8,111 +8,173 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from model.measure import (MeasureError, align, average_power, counts_between, crossings,  # noqa: E402
-                           frequency_fit, lock_run, phase_errors, quantisation_phase, sample_bus,
-                           step_response)
+from model.measure import (MeasureError, align, average_power, correction_signs, counts_between,  # noqa: E402
+                           crossings, frequency_fit, lock_run, phase_crossings, phase_errors, quantisation_phase,
+                           sample_bus, step_response)
 
 LOCK_WINDOW = 50e-12
 LOCK_CYCLES = 100
 SETTLE_BAND = 0.05
+CHECKED_CYCLES = 10
+SIGN_THRESHOLD = 150e-12
 
 
 @dataclass
-class LoopFigures:
+class Edges:
+    time: np.ndarray
+    reference: np.ndarray
+    divided: np.ndarray
+    clock: np.ndarray
+    counted: np.ndarray
+    applied: np.ndarray
+    first: int
+    offset: int
+
+
+@dataclass
+class SettlingFigures:
     initial_error: float
     lock_cycles: int
     locked: int
     fout_err_ppm: float
-    power_analog_mw: float
     settle_us: float
     overshoot_pct: float
     ratio_mismatches: int
     pipeline_offset: int
     locked_error_rms: float
+    vctrl_locked: float
     times: np.ndarray
     corrected: np.ndarray
     vctrl_time: np.ndarray
     vctrl: np.ndarray
 
 
-def cycle_edges(time, phase):
-    """Times at which a behavioural oscillator's phase, in cycles, passes each whole cycle."""
-    if np.any(np.diff(phase) < 0):
-        raise MeasureError("the oscillator's phase runs backwards")
-    whole = np.arange(np.ceil(phase[0]), np.floor(phase[-1]) + 1)
-    return np.interp(whole, phase, time)
+@dataclass
+class CycleFigures:
+    initial_error: float
+    counts_checked: int
+    count_errors: int
+    signs_checked: int
+    sign_errors: int
+    power_analog_mw: float
+    pipeline_offset: int
 
 
-def analyse(columns, vdd, frequency, ratio, reference_period, step_time, step, power=True):
-    """Loop figures from the waveforms of one closed-loop run."""
+def edges(columns, vdd, ratio, reference_period):
+    """Edges of a run and the ratio that the modulator presented for each divider period."""
     time = columns["time"]
     half = vdd / 2
     hysteresis = 0.1 * vdd
     reference = crossings(time, columns["ref"], half, "rise", hysteresis)
     divided = crossings(time, columns["fb"], half, "rise", hysteresis)
     if "phase" in columns:
-        clock = cycle_edges(time, columns["phase"])
+        clock = phase_crossings(time, columns["phase"])
     else:
         clock = crossings(time, columns["ck"], half, "rise", hysteresis)
-    period = reference_period / ratio
-    if reference.size < LOCK_CYCLES + 30 or divided.size < 3 or clock.size < 3:
+    if reference.size < 2 or divided.size < 3 or clock.size < 3:
         raise MeasureError("too few edges in the run")
 
-    # ratio actually applied to each divider period
-    counted = counts_between(divided, clock, period / 2)
-    readable = divided[:-1] + reference_period / 2 < time[-1]
-    read_at = divided[:-1][readable] + reference_period / 2
+    # the bus is read half a reference period after each divided edge, well clear of its changes
+    counted = counts_between(divided, clock, reference_period / ratio / 2)
+    read_at = divided[:-1] + reference_period / 2
+    read_at = read_at[read_at < time[-1]]
     bus = [columns[f"ratio{k}"] for k in range(5, -1, -1)]
     presented = sample_bus(time, bus, read_at, half)
     offset, _ = align(presented, counted)
     first = max(0, -offset)
     last = min(counted.size, presented.size - offset)
     applied = presented[first + offset:last + offset]
+    return Edges(time, reference, divided, clock, counted, applied, first, offset)
 
-    # phase error with the modulator's own phase taken out
-    raw, paired = phase_errors(reference, divided)
+
+def corrected_errors(run, ratio, reference_period):
+    """Reference edge times, raw and corrected phase errors (divided minus reference)."""
+    raw, paired = phase_errors(run.reference, run.divided)
     initial = raw[0]
-    skipped = max(0, first - paired)
-    raw, paired, reference = raw[skipped:], paired + skipped, reference[skipped:]
-    quantisation = quantisation_phase(applied, ratio, period)
-    usable = min(raw.size, quantisation.size - (paired - first))
+    skipped = max(0, run.first - paired)
+    raw, paired, reference = raw[skipped:], paired + skipped, run.reference[skipped:]
+    quantisation = quantisation_phase(run.applied, ratio, reference_period / ratio)
+    usable = min(raw.size, quantisation.size - (paired - run.first))
+    if usable < 2:
+        raise MeasureError("too few reference cycles with known ratios")
     raw = raw[:usable]
-    corrected = raw - quantisation[paired - first:paired - first + usable]
-    times = reference[:usable]
+    corrected = raw - quantisation[paired - run.first:paired - run.first + usable]
+    return reference[:usable], raw, corrected, initial, paired
+
+
+def analyse_settling(columns, vdd, frequency, ratio, reference_period, step_time, step):
+    """Lock, frequency and phase-step figures of a settling run."""
+    run = edges(columns, vdd, ratio, reference_period)
+    times, _, corrected, initial, _ = corrected_errors(run, ratio, reference_period)
 
     before = times < step_time
     if np.count_nonzero(before) < LOCK_CYCLES:
         raise MeasureError("fewer reference cycles before the step than the lock needs")
-    run = lock_run(corrected[before], LOCK_WINDOW, LOCK_CYCLES)
+    held = lock_run(corrected[before], LOCK_WINDOW, LOCK_CYCLES)
     window_start = times[before][-LOCK_CYCLES]
     window_stop = times[before][-1]
 
     # divider periods inside the lock window must match the modulator
-    periods = (divided[first:last] >= window_start) & (divided[first:last] < window_stop)
-    mismatches = int(np.count_nonzero(counted[first:last][periods] != applied[periods]))
-    locked = int(run >= LOCK_CYCLES and mismatches == 0)
+    starts = run.divided[run.first:run.first + run.applied.size]
+    inside = (starts >= window_start) & (starts < window_stop)
+    mismatches = int(np.count_nonzero(run.counted[run.first:run.first + run.applied.size][inside]
+                                      != run.applied[inside]))
+    locked = int(held >= LOCK_CYCLES and mismatches == 0)
 
-    inside = (clock >= window_start) & (clock <= window_stop)
-    fout = frequency_fit(clock[inside])
-    supplied = average_power(time, -columns["supply"], vdd, window_start, window_stop) if power else np.nan
+    clock = run.clock[(run.clock >= window_start) & (run.clock <= window_stop)]
+    fout = frequency_fit(clock)
     settle, overshoot = step_response(times, corrected, step_time, step, SETTLE_BAND)
-    locked_error = corrected[before][-LOCK_CYCLES:]
+    window = (run.time >= window_start) & (run.time <= window_stop)
 
-    return LoopFigures(
+    return SettlingFigures(
         initial_error=float(initial),
-        lock_cycles=int(run),
+        lock_cycles=int(held),
         locked=locked,
         fout_err_ppm=float((fout / frequency - 1) * 1e6),
-        power_analog_mw=float(supplied * 1e3),
         settle_us=float(settle * 1e6),
         overshoot_pct=float(overshoot * 100),
         ratio_mismatches=mismatches,
-        pipeline_offset=int(offset),
-        locked_error_rms=float(np.std(locked_error)),
+        pipeline_offset=int(run.offset),
+        locked_error_rms=float(np.std(corrected[before][-LOCK_CYCLES:])),
+        vctrl_locked=float(np.mean(columns["vctrl"][window])),
         times=times,
         corrected=corrected,
-        vctrl_time=time,
+        vctrl_time=run.time,
         vctrl=columns["vctrl"],
+    )
+
+
+def analyse_cycles(columns, vdd, ratio, reference_period, cycles=CHECKED_CYCLES):
+    """Divider count and pump sign over the first reference cycles of a short transistor run.
+
+    The divider periods that start at the first cycles compared edges are
+    counted against the modulator, and the pump's step in every compared
+    cycle is checked against that cycle's error.
+    """
+    run = edges(columns, vdd, ratio, reference_period)
+    times, raw, _, initial, paired = corrected_errors(run, ratio, reference_period)
+    if times.size < cycles + 1:
+        raise MeasureError(f"{times.size} reference cycles, fewer than the {cycles + 1} to check")
+    times, raw = times[:cycles + 1], raw[:cycles + 1]
+
+    # divider periods between compared edges
+    periods = np.arange(paired, paired + cycles)
+    if periods[0] < run.first or periods[-1] >= run.first + run.applied.size:
+        raise MeasureError("a compared divider period has no known ratio")
+    count_errors = int(np.count_nonzero(run.counted[periods] != run.applied[periods - run.first]))
+
+    divided = run.divided[paired:paired + cycles + 1]
+    judged, wrong = correction_signs(run.time, columns["vcp"], times, divided, SIGN_THRESHOLD)
+
+    power = average_power(run.time, -columns["supply"], vdd, times[0], times[-1])
+    return CycleFigures(
+        initial_error=float(initial),
+        counts_checked=int(periods.size),
+        count_errors=count_errors,
+        signs_checked=judged,
+        sign_errors=wrong,
+        power_analog_mw=float(power * 1e3),
+        pipeline_offset=int(run.offset),
     )
 
 

@@ -1,4 +1,5 @@
 import os
+import shutil
 import subprocess
 import time
 from dataclasses import dataclass, field
@@ -8,7 +9,6 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 PLL = ROOT / "spice" / "sapsyn_pll.spice"
-COSIM = [ROOT / "benches" / "cosim" / "sapsyn_mash_cosim.sv", ROOT / "rtl" / "sapsyn_mash.sv"]
 DIVIDER_MODEL = [ROOT / "benches" / "behavioural" / "sapsyn_divider_model.sv", ROOT / "rtl" / "sapsyn_mash.sv"]
 
 BLOCKS = ("pfd", "cp", "lf", "bias", "vco", "mmd", "retime", "outbuf")
@@ -17,6 +17,10 @@ REFERENCE_PERIOD = 20e-9
 RATIO = 23.75
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=12\n"
 BUFFER = "sky130_fd_sc_hd__buf_2"
+
+# log lines that mean a run cannot be trusted even when ngspice exits cleanly
+FAILURES = ("Error:", "error:", "doAnalyses:", "simulation(s) aborted", "Timestep too small", "can not be reused",
+            "Unable to open input file", "mismatched XSPICE/co-simulator", "IC on non-existent node")
 
 
 class SimulationError(RuntimeError):
@@ -34,8 +38,8 @@ class Behaviour:
     c3: float = 1e-12
     vco_centre: float = 0.9
     vco_curve: tuple = (FREQUENCY, 0.25 * FREQUENCY)
-    divider_start: int = 24
     reset_delay: float = 200e-12
+    edge_width: float = 0.02
 
 
 @dataclass
@@ -43,16 +47,20 @@ class LoopSetup:
     band: int
     trim: int
     vctrl: float
-    reference_edges: list
+    vdd: float
     stop: float
     transistor: tuple = BLOCKS
     behaviour: Behaviour = field(default_factory=Behaviour)
     park_sel: int = 1
-    filter_node: str = ""
-    ring_node: str = ""
-    reset_release: float = 5e-9
+    filter_node: str = "zero"
+    ring_node: str = "r1"
+    idle_nodes: tuple = ("upn", "dnn")
+    reset_release: float = 0.5e-9
+    lag: float = 3e-9
+    step_cycle: int = 0
+    step: float = 2e-9
+    steps_per_cycle: int = 50
     waveforms: str = "loop.txt"
-    save_all_points: bool = True
 
 
 def bits(value, width):
@@ -85,8 +93,7 @@ def run_ngspice(deck, log=None):
     elapsed = time.monotonic() - start
     text = log.read_text(errors="replace")
     failed = result.returncode != 0 or any(
-        marker in text for marker in ("Error:", "error:", "doAnalyses:", "simulation(s) aborted",
-                                      "Timestep too small", "can not be reused"))
+        marker in text for marker in FAILURES)
     if failed:
         tail = "\n".join(text.splitlines()[-15:])
         raise SimulationError(f"ngspice failed on {deck.name} (exit {result.returncode}):\n{tail}")
@@ -111,19 +118,32 @@ def read_columns(path, names):
     return columns
 
 
-def reference_source(edges, stop, edge_time=100e-12):
-    """PWL pulse train with a rising edge at each given time and 50 % duty."""
-    points = [(0.0, 0.0)]
-    for start in edges:
-        if start + REFERENCE_PERIOD / 2 > stop:
-            break
-        high = start + REFERENCE_PERIOD / 2
-        points += [(start, 0.0), (start + edge_time, 1.0), (high, 1.0), (high + edge_time, 0.0)]
-    lines = ["vrefsrc refsrc 0 pwl("]
-    for moment, level in points:
-        lines.append(f"+ {moment:.6e} {'{vdd}' if level else '0'}")
-    lines.append("+ )")
-    return "\n".join(lines)
+def reference_source(setup, node):
+    """Reference that follows the divider's first two edges after reset, lagging each by setup.lag.
+
+    One pulse answers the first divided edge, and the 50 MHz train starts from
+    the second, so the divider's start-up period leaves no error. Each start
+    time is integrated in nanoseconds on a 1 F capacitor, far above the node
+    tolerance. The phase step comes a quarter period before edge
+    setup.step_cycle of the train, while the reference is low.
+    """
+    period = REFERENCE_PERIOD * 1e9
+    lag = f"{setup.lag * 1e9:.6f}"
+    first = f"(time*1e9-v(start1)-{lag})"
+    elapsed = "(time*1e9-v(start2))"
+    if setup.step_cycle:
+        moment = setup.lag * 1e9 + (setup.step_cycle - 0.25) * period
+        lag = f"({lag}+({elapsed} > {moment:.6f} ? {setup.step * 1e9:.6f} : 0))"
+    wave = "vdd/2*(1+tanh(sin(2*pi*({})/{:.6f})/0.05))"
+    pulse = f"({first} < {0.75 * period:.6f} ? {wave.format(first, period)} : 0)"
+    train = wave.format(f"{elapsed}-{lag}", period)
+    return ["afirst one dfb null dreset dseen1 dseen1b flop", "asecond dseen1 dfb null dreset dseen2 dseen2b flop",
+            "ainvert drst dreset inverter", "aseen [dseen1 dseen2] [seen1 seen2] toanalog",
+            "bstart1 0 start1 i={time > 0 && v(seen1) < vdd/2 ? 1e9 : 0}", "cstart1 start1 0 1",
+            "rstart1 start1 0 1e12",
+            "bstart2 0 start2 i={time > 0 && v(seen2) < vdd/2 ? 1e9 : 0}", "cstart2 start2 0 1",
+            "rstart2 start2 0 1e12",
+            f"b{node} {node} 0 v={{v(seen2) > vdd/2 ? {train} : (v(seen1) > vdd/2 ? {pulse} : 0)}}"]
 
 
 def buffer_line(name, source, output, load="vddd"):
@@ -131,7 +151,7 @@ def buffer_line(name, source, output, load="vddd"):
 
 
 def loop_deck(folder, header, netlist, setup, logic_vvp, title="sapsyn loop"):
-    """Write the closed-loop deck and return its path and the vectors it writes."""
+    """Write the closed-loop deck and return its path and the names of the vectors it writes."""
     folder = Path(folder)
     transistor = set(setup.transistor)
     unknown = transistor - set(BLOCKS)
@@ -148,11 +168,20 @@ def loop_deck(folder, header, netlist, setup, logic_vvp, title="sapsyn loop"):
         lines.append(f".include {PLL}")
     lines += [".option method=trap klu", "", "* supplies", "vana vdda 0 {vdd}", "vdig vddd 0 {vdd}", ""]
 
+    lines += ["* digital models",
+              ".model todigital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)",
+              ".model toanalog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50e-12 t_fall=50e-12)",
+              ".model flop d_dff(clk_delay=10e-12 set_delay=10e-12 reset_delay=10e-12 rise_delay=10e-12 fall_delay=10e-12)",
+              ".model inverter d_inverter(rise_delay=1e-12 fall_delay=1e-12)",
+              ".model tiehigh d_pullup(load=1e-12)", "aone one tiehigh",
+              "vrstsrc rstsrc 0 pwl(0 0 {:.4e} 0 {:.4e} {{vdd}})".format(
+                  setup.reset_release, setup.reset_release + 100e-12), ""]
+
     lines.append("* reference")
     if "pfd" in transistor:
-        lines += [reference_source(setup.reference_edges, setup.stop), buffer_line("bref", "refsrc", "ref")]
+        lines += reference_source(setup, "refsrc") + [buffer_line("bref", "refsrc", "ref")]
     else:
-        lines.append(reference_source(setup.reference_edges, setup.stop).replace("vrefsrc refsrc", "vref ref", 1))
+        lines += reference_source(setup, "ref")
     lines.append("")
 
     controls = {f"band{k}": bit for k, bit in zip(range(3, -1, -1), bits(setup.band, 4))}
@@ -165,10 +194,7 @@ def loop_deck(folder, header, netlist, setup, logic_vvp, title="sapsyn loop"):
         lines += ["* static controls from two kit buffers", "vhighsrc highsrc 0 {vdd}", "vlowsrc lowsrc 0 0",
                   buffer_line("bhigh", "highsrc", "high"), buffer_line("blow", "lowsrc", "low"), ""]
 
-    lines += ["* logic", "vrstsrc rstsrc 0 pwl(0 0 {:.4e} 0 {:.4e} {{vdd}})".format(
-        setup.reset_release, setup.reset_release + 100e-12),
-        ".model todigital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)",
-        ".model toanalog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50e-12 t_fall=50e-12)"]
+    lines.append("* logic")
     ratio_digital = " ".join(f"dratio{k}" for k in range(5, -1, -1))
     if "mmd" in transistor:
         ratio_source = " ".join(f"ratio{k}src" for k in range(5, -1, -1))
@@ -186,7 +212,13 @@ def loop_deck(folder, header, netlist, setup, logic_vvp, title="sapsyn loop"):
                   f"alogic [dfb drst] [{threshold_digital} {ratio_digital}] logic",
                   f"adac [{threshold_digital} {ratio_digital}] [{threshold_source} {ratio_source}] toanalog",
                   f"bthreshold threshold 0 v={{({weights})/vdd}}"]
-    lines.append(f'.model logic d_cosim simulation="ivlng" sim_args=["{logic_vvp}"] delay=1e-12')
+
+    # ngspice lowercases the netlist, quoted paths too, so the logic is copied beside the deck
+    local = folder / "logic.vvp"
+    if Path(logic_vvp).resolve() != local.resolve():
+        shutil.copyfile(logic_vvp, local)
+    delay = "100e-12" if "mmd" in transistor else "400e-12"
+    lines.append(f'.model logic d_cosim simulation="ivlng" sim_args=["logic.vvp"] delay={delay}')
     if "pfd" in transistor:
         lines += [buffer_line("bupm", "upm", "upmload"), buffer_line("bdnm", "dnm", "dnmload")]
     lines.append("")
@@ -199,34 +231,30 @@ def loop_deck(folder, header, netlist, setup, logic_vvp, title="sapsyn loop"):
                   f"+ {pin['park']} {pin['park_sel1']} {pin['park_sel0']} {pin['en_bias']} {pin['en_vco']} {pin['en_out']}",
                   "+ fb upm dnm clk_out sapsyn_pll", "cload clk_out 0 0.2p", ""]
         node = {name: f"xpll.{name}" for name in ("ck", "vctrl", "vcp")}
-        node.update(ref="ref", fb="fb")
+        prefix = "xpll.x"
     else:
         lines += _mixed_blocks(setup, transistor, pin, ratio_pins, band_pins, trim_pins)
-        node = {"ck": "ck", "phase": "phase", "vctrl": "vctrl", "vcp": "vcp", "ref": "ref", "fb": "fb"}
+        node = {name: name for name in ("ck", "phase", "vctrl", "vcp")}
+        prefix = "x"
+    node.update(ref="ref", fb="fb")
 
     lines.append("* preset")
     initial = [f"v({node['vcp']})={setup.vctrl:.4f}", f"v({node['vctrl']})={setup.vctrl:.4f}"]
     if "lf" in transistor:
-        if not setup.filter_node:
-            raise ValueError("the filter's capacitor node must be named")
-        prefix = "xpll.xlf" if whole else "xlf"
-        initial.append(f"v({prefix}.{setup.filter_node})={setup.vctrl:.4f}")
+        initial.append(f"v({prefix}lf.{setup.filter_node})={setup.vctrl:.4f}")
     else:
         initial.append(f"v(lfc1)={setup.vctrl:.4f}")
     if "vco" in transistor:
-        if setup.ring_node:
-            prefix = "xpll.xvco" if whole else "xvco"
-            initial.append(f"v({prefix}.{setup.ring_node})=0")
-    else:
-        initial.append("v(phase)=0")
+        initial.append(f"v({prefix}vco.{setup.ring_node})=0")
+    if "pfd" in transistor:
+        initial += [f"v({prefix}pfd.{name})={setup.vdd:.4f}" for name in setup.idle_nodes]
     lines += [".ic " + " ".join(initial), ""]
 
     clock = "ck" if "vco" in transistor else "phase"
     names = ["ref", "fb", clock, "vctrl", "vcp", "supply"] + [f"ratio{k}" for k in range(5, -1, -1)]
     vectors = [f"v({node['ref']})", f"v({node['fb']})", f"v({node[clock]})", f"v({node['vctrl']})",
                f"v({node['vcp']})", "i(vana)"] + [f"v(ratio{k})" for k in range(5, -1, -1)]
-    # with no transistor at the oscillator's rate, the detector's edges set the step
-    step = 1.0 / FREQUENCY / (1 if "pfd" in transistor and "vco" not in transistor else 50)
+    step = 1.0 / FREQUENCY / setup.steps_per_cycle
     lines += [f".save {' '.join(vectors)}", ".control", "set wr_singlescale", "set wr_vecnames",
               f"tran {step:.4e} {setup.stop:.6e} 0 {step:.4e}",
               f"wrdata {setup.waveforms} {' '.join(vectors)}", "rusage trantime traniter tranpoints",
@@ -242,10 +270,9 @@ def _mixed_blocks(setup, transistor, pin, ratio_pins, band_pins, trim_pins):
     if "pfd" in transistor:
         lines.append("xpfd vdda 0 ref fb up upb dn dnb upm dnm sapsyn_pfd")
     else:
-        lines += ["apfdin [ref fb] [dref dfb] todigital", "aone one tiehigh", ".model tiehigh d_pullup(load=1e-12)",
-                  "aup one dref null dreset dup dupb flop", "adn one dfb null dreset ddn ddnb flop",
-                  "areset [dup ddn] dreset resetgate",
-                  ".model flop d_dff(clk_delay=10e-12 set_delay=10e-12 reset_delay=10e-12)",
+        lines += ["apfdin [ref] [dref] todigital",
+                  "aup one dref null dpfdreset dup dupb flop", "adn one dfb null dpfdreset ddn ddnb flop",
+                  "areset [dup ddn] dpfdreset resetgate",
                   f".model resetgate d_and(rise_delay={b.reset_delay:.3e} fall_delay=10e-12)",
                   "apfdout [dup dupb ddn ddnb] [up upb dn dnb] toanalog"]
 
@@ -281,13 +308,14 @@ def _mixed_blocks(setup, transistor, pin, ratio_pins, band_pins, trim_pins):
         for coefficient in reversed(b.vco_curve[:-1]):
             curve = f"{coefficient:.6e}+{offset}*({curve})"
         # the oscillator phase is kept in cycles on a 1 F capacitor
-        lines += [f"bphase 0 phase i={{{curve}}}", "cphase phase 0 1"]
+        lines += [f"bphase 0 phase i={{time > 0 ? {curve} : 0}}", "cphase phase 0 1", "rphase phase 0 1e12"]
 
     lines.append("* divider and retime")
     if "mmd" in transistor:
         lines += [f"xmmd vdda 0 ck {ratio_pins} mod sapsyn_mmd", "xretime vdda 0 ck mod fb sapsyn_retime"]
     else:
-        edge = "bfb {} 0 v={{vdd/2*(1+tanh((v(phase)-v(threshold))/0.02))*(v(rstsrc) > vdd/2 ? 1 : 0)}}"
+        edge = ("bfb {} 0 v={{vdd/2*(1+tanh((v(phase)-v(threshold))/" + f"{b.edge_width:.4f}"
+                + "))*(v(rstsrc) > vdd/2 ? 1 : 0)}}")
         if "pfd" in transistor:
             lines += [edge.format("fbsrc"), buffer_line("bfb", "fbsrc", "fb")]
         else:

@@ -57,7 +57,7 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     alterparam point = $k
     reset
     let tstep = 1/(50*$fboundv)
-    let tstop = 20/$flastv
+    let tstop = 18/$flastv
     tran $&tstep $&tstop 0 $&tstep
     let tfirst = -1
     let tlast = -1
@@ -71,7 +71,14 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       else
         echo error: f_b{$band}_v{$k} under 50 steps a cycle
       end
-      let fnext = 1.3*freq
+      let grow = 1.4
+      if $k = 0
+        let grow = 1.15
+      end
+      if $k = 3
+        let grow = 1.2
+      end
+      let fnext = grow*freq
       set flastv = "$&freq"
       set fboundv = "$&fnext"
       if $band = 7 & $k = 2

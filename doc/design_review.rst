@@ -109,3 +109,68 @@ First review
      - minor
      - Equal ratio steps of about 3.5 %.
      - Pump bench, trim_step_min_pct and trim_step_max_pct.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At N = 15.5 the ratio keeps crossing 15/16, so a cell that was
+       bypassed rejoins in an unknown state, and no bench counted such
+       periods.
+     - serious
+     - Bypassed cells are held in a defined state, so the first period after
+       a change is the new ratio.
+     - Divider bench, which crosses 7/8, 15/16 and 31/32 in both directions
+       and counts every period.
+   * - S2
+     - Recalibration after a new word can search the band while the
+       modulator still runs the old word, because the word waits for the top
+       of the triangle.
+     - serious
+     - Recalibration parks the loop, loads pending words, restarts the
+       triangle at its top and counts only after the clk_div domain
+       acknowledges.
+     - Not built yet (logic). Listed in ``signoff/pending``.
+   * - S3
+     - A band chosen at one temperature extreme may leave the control
+       voltage outside the pump's compliance at the other.
+     - serious
+     - The ring's fixed current comes from the vdd/R reference, which cut
+       the drift at fixed vctrl from about ±12 % to about ±4 % (tt, 1.8 V).
+       Chosen at −40 °C, band 1 needs 0.712 V there and 0.431 V at 125 °C,
+       inside the compliance but below the 0.45 V gain-count voltage.
+     - Measured once with the tuning bench at −40 and 125 °C. A drift row is
+       not built yet and is listed in ``signoff/pending``.
+   * - S4
+     - The band rows count frequencies between 0.35 and 0.45 V and between
+       1.25 V and the top of the compliance, which the calibration rejects.
+     - serious
+     - Band figures are taken only over control voltages inside both the
+       compliance and 0.45 to 1.25 V. At tt, ss and ff the bands cover 0.6
+       to 1.2 GHz inside that window.
+     - Not built yet (blocks bench). The rule is listed in
+       ``signoff/pending``.
+   * - S5
+     - Compliance defined by the same 2 % made the pump mismatch row unable
+       to fail.
+     - serious
+     - The pump bench takes mismatch_pct over the fixed range 0.45 to 1.25 V
+       and prints the range 0.35 V to vdd − 0.35 V beside it.
+     - Pump bench at every corner and in eight mismatch samples.
+   * - S6
+     - Clearing the fractional and spread bits together applies the integer
+       mode at once, with the triangle's word below N, so the ratio drops by
+       one.
+     - serious
+     - The fractional bit takes effect at the top of the triangle, with the
+       word, SSC_STEP and the spread enable.
+     - Not built yet (logic). Listed in ``signoff/pending``.

@@ -28,7 +28,7 @@ def record_tuning(log_path, out_path, corner, vdd):
         raise SystemExit(f"{log_path}: expected 80 tuning figures, found {len(points)}")
     vctrl = [0.35, 0.45, 0.85, 1.25, vdd - 0.35]
     with open(out_path, "w", newline="") as handle:
-        handle.write(f"# tuning bench, {corner}, schematic with estimated wire loads, from {log_path}\n")
+        handle.write(f"# tuning bench (make tuning), {corner}, schematic with estimated wire loads\n")
         writer = csv.writer(handle)
         writer.writerow(["band", "vctrl_v", "f_ghz"])
         for band in range(16):

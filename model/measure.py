@@ -66,6 +66,18 @@ def crossings(time, value, level, edge="rise", hysteresis=0.0):
     return time[kept] + fraction * (time[kept + 1] - time[kept])
 
 
+def phase_crossings(time, phase):
+    """Times at which a phase in cycles passes each whole cycle, by linear interpolation."""
+    time = _times(time, "time")
+    phase = _vector(phase, "phase")
+    if phase.size != time.size:
+        raise MeasureError("time and phase differ in length")
+    if np.any(np.diff(phase) < 0):
+        raise MeasureError("the phase runs backwards")
+    whole = np.arange(np.ceil(phase[0]), np.floor(phase[-1]) + 1)
+    return np.interp(whole, phase, time)
+
+
 def counts_between(edges, clock_edges, shift):
     """Clock edges in each interval (edges[j] - shift, edges[j + 1] - shift]."""
     edges = _times(edges, "edges")
@@ -157,6 +169,32 @@ def lock_run(error, window, centre_span):
     if outside.size == 0:
         return error.size
     return error.size - 1 - int(outside[-1])
+
+
+def correction_signs(time, control, reference, divided, threshold, before=0.5e-9, after=1.5e-9):
+    """Cycles judged and cycles whose pump step has the wrong sign.
+
+    reference and divided are paired edges. A cycle is judged when its error
+    (divided minus reference) exceeds threshold, and its correction is right
+    when the control voltage moves across the detector's pulse, from before
+    the earlier edge to after the later one, the same way as the error.
+    """
+    time = _times(time, "time")
+    control = _vector(control, "control voltage")
+    reference = _vector(reference, "reference edges", 1)
+    divided = _vector(divided, "divided edges", 1)
+    if control.size != time.size:
+        raise MeasureError("time and control voltage differ in length")
+    if reference.size != divided.size:
+        raise MeasureError("reference and divided edges are not paired")
+    opening = np.minimum(reference, divided) - before
+    closing = np.maximum(reference, divided) + after
+    if opening[0] < time[0] or closing[-1] > time[-1]:
+        raise MeasureError("a detector pulse lies outside the waveform")
+    error = divided - reference
+    change = np.interp(closing, time, control) - np.interp(opening, time, control)
+    judged = np.abs(error) > threshold
+    return int(np.count_nonzero(judged)), int(np.count_nonzero(change[judged] * error[judged] <= 0))
 
 
 def frequency_fit(edges):

@@ -1,4 +1,3 @@
-* sapsyn bias, v-to-i, pump and park references
 .subckt sapsyn_bias vdd vss en vctrl park_sel1 park_sel0 iref vbp vbn vpark
 
 * enable
@@ -8,7 +7,7 @@ xeninvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * beta multiplier
 xbetan1 nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, long for matching
 xbetan2 pb nb beta vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ four units
-xbetar beta vss vss sky130_fd_pr__res_high_po_1p41 l=58 $ sets 10 ua
+xbetar beta vss vss sky130_fd_pr__res_high_po_1p41 l=58 $ 13.6 k gives about 9 ua
 xbetap1 nb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for matching
 xbetap2 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for matching
 xbetaoffp pb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ off switch
@@ -38,7 +37,7 @@ xlowfilt vlow vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ filters divider noise
 xpairfilt vpair vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ filters divider noise
 
 * pump reference
-xotail otail pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 ua tail
+xotail otail pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 9 ua from the beta multiplier
 xoinp odiode vlow otail otail sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ standard vt lifts the tail so the output reaches the pass gate
 xoinn ogate rset otail otail sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the other input
 xoloadd odiode odiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long load
@@ -46,33 +45,33 @@ xoloado ogate odiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=
 xocomp ogate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ dominant pole
 xooff ogate enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ off switch
 xpass idiode ogate rset vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ low vt keeps its gate inside the amplifier swing
-xrset1 rset rs1 vss sky130_fd_pr__res_high_po_1p41 l=22.7 $ same segment as r1
-xrset2 rs1 rs2 vss sky130_fd_pr__res_high_po_1p41 l=22.7 $ same segment as r1
-xrset3 rs2 rs3 vss sky130_fd_pr__res_high_po_1p41 l=22.7 $ same segment as r1
-xrset4 rs3 rs4 vss sky130_fd_pr__res_high_po_1p41 l=22.7 $ same segment as r1
-xrset5 rs4 rs5 vss sky130_fd_pr__res_high_po_1p41 l=22.7 $ same segment as r1
-xrset6 rs5 rs6 vss sky130_fd_pr__res_high_po_1p41 l=22.7 $ same segment as r1
-xrset7 rs6 rs7 vss sky130_fd_pr__res_high_po_1p41 l=22.7 $ same segment as r1
-xrset8 rs7 vss vss sky130_fd_pr__res_high_po_1p41 l=22.7 $ same segment as r1
-xidiode idiode idiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for matching
-xiout iref idiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one to one copy
+xrset1 rset rs1 vss sky130_fd_pr__res_high_po_1p41 l=22.7 $ 5.5 k segments, 44 k sets 10 ua at vdd/4
+xrset2 rs1 rs2 vss sky130_fd_pr__res_high_po_1p41 l=22.7 $ 5.5 k segments
+xrset3 rs2 rs3 vss sky130_fd_pr__res_high_po_1p41 l=22.7 $ 5.5 k segments
+xrset4 rs3 rs4 vss sky130_fd_pr__res_high_po_1p41 l=22.7 $ 5.5 k segments
+xrset5 rs4 rs5 vss sky130_fd_pr__res_high_po_1p41 l=22.7 $ 5.5 k segments
+xrset6 rs5 rs6 vss sky130_fd_pr__res_high_po_1p41 l=22.7 $ 5.5 k segments
+xrset7 rs6 rs7 vss sky130_fd_pr__res_high_po_1p41 l=22.7 $ 5.5 k segments
+xrset8 rs7 vss vss sky130_fd_pr__res_high_po_1p41 l=22.7 $ 5.5 k segments
+xidiode idiode idiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for matching, sets every copy below
+xiout iref idiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.88 l=2 ad=1.1252 as=1.1252 pd=8.34 ps=8.34 $ trims the copy to 10 ua
 xioff idiode en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ off switch
 
-* v-to-i, fixed part
-xfixed vbn idiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18.4 l=2 nf=4 ad=5.336 as=5.336 pd=39.12 ps=39.12
+* v-to-i, fixed part from the pump reference
+xfixed vbn idiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18.4 l=2 nf=4 ad=5.336 as=5.336 pd=39.12 ps=39.12 $ 4.6 copies, about 47 ua, sets the band centre
 
 * v-to-i, upper range
 xvin vsum vctrl vsrc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ low vt, on from about 0.45 v
-xvinr vsrc vinsw vss sky130_fd_pr__res_high_po_1p41 l=41 $ sets the slope above 0.6 v
+xvinr vsrc vinsw vss sky130_fd_pr__res_high_po_1p41 l=41 $ 9.7 k sets the slope above 0.6 v
 xvinsw vinsw en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off switch, under 1 % of the resistor
 
 * v-to-i, lower range
-xptail ptail idiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.4 l=2 ad=1.856 as=1.856 pd=13.38 ps=13.38
-xpr1 ptail ps1 vss sky130_fd_pr__res_high_po_1p41 l=3.3 $ degeneration
-xpr2 ptail ps2 vss sky130_fd_pr__res_high_po_1p41 l=3.3 $ degeneration
-xpin1 vss vctrl ps1 ptail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ pfet pair works below the nfet threshold
+xptail ptail idiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.4 l=2 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 1.6 copies, about 16 ua
+xpr1 ptail ps1 vss sky130_fd_pr__res_high_po_1p41 l=3.3 $ light degeneration widens the pair range
+xpr2 ptail ps2 vss sky130_fd_pr__res_high_po_1p41 l=3.3 $ light degeneration widens the pair range
+xpin1 vss vctrl ps1 ptail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ pfet pair keeps the gain below the nfet threshold
 xpin2 pout vpair ps2 ptail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ matches the input side
-xpoutd pout pout vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ long for matching
+xpoutd pout pout vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ low vt leaves drain room for the pair
 xpoutm vsum pout vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ one to one copy
 
 * sum and ring bias diodes
@@ -86,10 +85,10 @@ cwvbp vbp vss 4f
 cwvbn vbn vss 4f
 
 * park divider
-xparkr1 vdd p125 vss sky130_fd_pr__res_high_po_1p41 l=23.0 $ 5.5 k, 18 k string settles 80 pf in 2 us
-xparkr2 p125 p85 vss sky130_fd_pr__res_high_po_1p41 l=16.4 $ 4 k
-xparkr3 p85 p45 vss sky130_fd_pr__res_high_po_1p41 l=16.4 $ 4 k
-xparkr4 p45 parksw vss sky130_fd_pr__res_high_po_1p41 l=18.4 $ 4.5 k
+xparkr1 vdd p125 vss sky130_fd_pr__res_high_po_1p41 l=17.63 $ 4.3 k, 14 k string settles 80 pf within 2 us
+xparkr2 p125 p85 vss sky130_fd_pr__res_high_po_1p41 l=12.51 $ 3.2 k
+xparkr3 p85 p45 vss sky130_fd_pr__res_high_po_1p41 l=12.51 $ 3.2 k
+xparkr4 p45 parksw vss sky130_fd_pr__res_high_po_1p41 l=14.03 $ 3.5 k
 xparksw parksw en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ off switch, about 50 ohm
 
 * park select

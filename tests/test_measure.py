@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from model.measure import (MeasureError, align, average_power, counts_between, crossings,
-                           frequency_fit, lock_run, phase_errors, quantisation_phase,
+from model.measure import (MeasureError, align, average_power, correction_signs, counts_between, crossings,
+                           frequency_fit, lock_run, phase_crossings, phase_errors, quantisation_phase,
                            sample_bus, step_response)
 
 
@@ -50,6 +50,17 @@ def test_crossings_reject_garbled_waveforms(time, value):
 def test_crossings_reject_an_unknown_edge():
     with pytest.raises(MeasureError):
         crossings([0.0, 1.0], [0.0, 1.0], 0.5, "both")
+
+
+def test_phase_crossings_of_a_ramp():
+    time = np.array([0.0, 1e-9, 3e-9])
+    phase = np.array([0.5, 1.5, 5.5])
+    assert phase_crossings(time, phase) == pytest.approx([0.5e-9, 1.25e-9, 1.75e-9, 2.25e-9, 2.75e-9])
+
+
+def test_phase_crossings_reject_a_phase_running_backwards():
+    with pytest.raises(MeasureError):
+        phase_crossings([0.0, 1.0, 2.0], [0.0, 2.0, 1.5])
 
 
 # divider periods and the ratio bus
@@ -154,6 +165,37 @@ def test_lock_run_uses_the_mean_as_centre():
 def test_lock_run_rejects_too_few_cycles():
     with pytest.raises(MeasureError):
         lock_run(np.zeros(50), 50e-12, 100)
+
+
+# pump correction
+
+def pump_case():
+    reference = np.array([20e-9, 40e-9, 60e-9, 80e-9])
+    divided = reference + np.array([-1e-9, 2e-9, 0.05e-9, -3e-9])
+    time = np.linspace(0.0, 100e-9, 10001)
+    control = np.full(time.size, 0.9)
+    for late, error in zip(np.maximum(reference, divided), divided - reference):
+        control += np.where(time > late, 0.01 * np.sign(error), 0.0)
+    return time, control, reference, divided
+
+
+def test_correction_signs_follow_the_error():
+    time, control, reference, divided = pump_case()
+    assert correction_signs(time, control, reference, divided, 150e-12) == (3, 0)
+
+
+def test_correction_signs_catch_a_swapped_pump():
+    time, control, reference, divided = pump_case()
+    assert correction_signs(time, 1.8 - control, reference, divided, 150e-12) == (3, 3)
+    assert correction_signs(time, control, divided, reference, 150e-12) == (3, 3)
+
+
+def test_correction_signs_reject_unpaired_edges():
+    time, control, reference, divided = pump_case()
+    with pytest.raises(MeasureError):
+        correction_signs(time, control, reference, divided[:-1], 150e-12)
+    with pytest.raises(MeasureError):
+        correction_signs(time[:5000], control[:5000], reference, divided, 150e-12)
 
 
 # frequency

@@ -1,13 +1,14 @@
 import argparse
 import os
 import sys
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import loop  # noqa: E402
 import loop_deck as deck  # noqa: E402
-from loop_analysis import MeasureError, plot  # noqa: E402
+from loop_analysis import MeasureError, analyse_settling, average_power, crossings, plot  # noqa: E402
 
 
 def main():
@@ -16,11 +17,13 @@ def main():
     parser.add_argument("--dir", default=str(deck.ROOT / "build" / "behavioural"), help="run folder")
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
     parser.add_argument("--transistor", default="", help="blocks simulated as transistors, comma separated")
-    parser.add_argument("--band", type=int, default=8)
+    parser.add_argument("--band", type=int, default=3)
     parser.add_argument("--trim", type=int, default=loop.NOMINAL_TRIM)
     parser.add_argument("--vctrl", type=float, default=0.9, help="preset control voltage")
+    parser.add_argument("--gain", type=float, default=0.25, help="oscillator gain, fraction of 1.1875 GHz per volt")
     parser.add_argument("--frequency-error", type=float, default=-0.3,
                         help="behavioural oscillator's error at the preset voltage, percent")
+    parser.add_argument("--latency", type=int, default=1, help="divider periods from a presented ratio to its use")
     parser.add_argument("--before", type=int, default=loop.CYCLES_BEFORE_STEP)
     parser.add_argument("--after", type=int, default=loop.CYCLES_AFTER_STEP)
     arguments = parser.parse_args()
@@ -31,22 +34,38 @@ def main():
     folder = Path(arguments.dir)
     folder.mkdir(parents=True, exist_ok=True)
     deck.write_spiceinit(folder)
+    began = time.monotonic()
     try:
         netlist = deck.build_netlist(folder / "cells.spice", transistor)
         frequency = deck.FREQUENCY * (1 + arguments.frequency_error / 100)
-        behaviour = deck.Behaviour(vco_centre=arguments.vctrl, vco_curve=(frequency, 0.25 * frequency))
-        setup = deck.LoopSetup(band=arguments.band, trim=arguments.trim, vctrl=arguments.vctrl,
-                               reference_edges=[], stop=0.0, transistor=transistor, behaviour=behaviour,
-                               filter_node=loop.FILTER_NODE, ring_node=loop.RING_NODE)
+        behavioural_detector = "pfd" not in transistor
+        behaviour = deck.Behaviour(vco_centre=arguments.vctrl,
+                                   vco_curve=(frequency, arguments.gain * deck.FREQUENCY),
+                                   edge_width=0.02 if behavioural_detector else loop.SETTLING_EDGE)
+        stop = 2 * 24 / deck.FREQUENCY + loop.PRESET_ERROR + (arguments.before + arguments.after) * deck.REFERENCE_PERIOD
+        setup = deck.LoopSetup(band=arguments.band, trim=arguments.trim, vctrl=arguments.vctrl, vdd=arguments.vdd,
+                               stop=stop, transistor=transistor, behaviour=behaviour, lag=loop.PRESET_ERROR,
+                               step_cycle=arguments.before, step=loop.STEP,
+                               steps_per_cycle=50 if behavioural_detector else loop.SETTLING_STEPS)
         if "mmd" in transistor:
             logic = loop.build_modulator(folder)
         else:
-            logic = loop.build_divider_model(folder, behaviour.divider_start)
-        figures, _, minutes = loop.closed_loop(folder, arguments.header, netlist, arguments.vdd, setup, logic,
-                                               before=arguments.before, after=arguments.after,
-                                               report=loop.print_figure)
-        loop.report_figures(figures, loop.print_figure)
-        loop.print_figure("run_minutes", minutes)
+            logic = loop.build_divider_model(folder, arguments.latency)
+        path, names = deck.loop_deck(folder, arguments.header, netlist, setup, logic, "sapsyn behavioural loop")
+        deck.run_ngspice(path)
+        columns = deck.read_columns(folder / setup.waveforms, names)
+        reference = crossings(columns["time"], columns["ref"], arguments.vdd / 2, "rise", 0.1 * arguments.vdd)
+        if reference.size < 2:
+            raise MeasureError("the run has no reference train")
+        step_time = reference[1] + (arguments.before - 0.25) * deck.REFERENCE_PERIOD
+        figures = analyse_settling(columns, arguments.vdd, deck.FREQUENCY, deck.RATIO, deck.REFERENCE_PERIOD,
+                                   step_time, loop.STEP)
+        loop.report_settling(figures, "behavioural")
+        if transistor:
+            window = reference[reference < step_time][-100:]
+            power = average_power(columns["time"], -columns["supply"], arguments.vdd, window[0], window[-1])
+            loop.print_figure("power_transistor_blocks_mw", power * 1e3)
+        loop.print_figure("run_minutes", (time.monotonic() - began) / 60)
         plot(figures, folder / "loop.png", f"sapsyn loop, transistor blocks: {', '.join(transistor) or 'none'}")
     except (MeasureError, deck.SimulationError, OSError, ValueError) as error:
         print(f"behavioural loop: {error}", file=sys.stderr)

@@ -3,11 +3,17 @@
 `ifndef SAPSYN_DIVIDER_START
 `define SAPSYN_DIVIDER_START 16'd24
 `endif
+`ifndef SAPSYN_DIVIDER_LATENCY
+`define SAPSYN_DIVIDER_LATENCY 1
+`endif
 
 // Phase-threshold divider around the real modulator. The bench raises the
 // divided clock when the oscillator's phase (in cycles) reaches threshold, so
-// edge k lands after ratio_0 + ... + ratio_(k-1) cycles, and the threshold
-// moves on 0.4 ns later to leave the detector a pulse of that width.
+// edge k lands after ratio_0 + ... + ratio_(k-1) cycles. A ratio presented
+// after divided edge j sets the period that starts LATENCY edges later. The
+// pulse width
+// comes from the d_cosim output delay, because a delay inside the module lets
+// Icarus run ahead of a time step that ngspice later rejects.
 module sapsyn_divider_model (
   input  logic [1:0]  controls,
   output logic [21:0] outputs
@@ -16,6 +22,7 @@ module sapsyn_divider_model (
   logic        clk_div, rst_n;
   logic [5:0]  ratio;
   logic [15:0] threshold = `SAPSYN_DIVIDER_START;
+  logic [5:0]  ratio_late = 6'd24;
 
   assign {clk_div, rst_n} = controls;
   assign outputs = {threshold, ratio};
@@ -32,7 +39,9 @@ module sapsyn_divider_model (
     .y       ()
   );
 
-  always @(posedge clk_div)
-    threshold <= #0.4 threshold + 16'(ratio);
+  always @(posedge clk_div) begin
+    ratio_late <= ratio;
+    threshold  <= threshold + 16'(`SAPSYN_DIVIDER_LATENCY == 1 ? ratio : ratio_late);
+  end
 
 endmodule

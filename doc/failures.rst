@@ -1,0 +1,139 @@
+Design failures
+===============
+
+Each entry names what failed, its cause and the fix. Figures come from
+schematic simulations at the corner named.
+
+Modulator
+---------
+
+Single-cycle modulator missed its clock
+   The first modulator chained four 18-bit accumulators and the noise
+   cancellation in one clk_div cycle. A rough synthesis and timing run
+   (Yosys, OpenROAD repair, ideal clocks, ss_100C_1v60 Liberty) gave
+   −14.9 ns of slack at 6 ns. The stages are now pipelined with 9-bit
+   half-width adders, and the carries are realigned before the noise
+   cancellation, so the output is unchanged sample for sample.
+
+Integer part ran ahead of the fraction
+   Pipelining alone applied the integer part of N six clocks before the
+   fraction that went with it. A spread that crosses an integer then gave a
+   phase error of about nine oscillator periods. The integer part now goes
+   through a matching delay line, and a test steps the spread across an
+   integer boundary.
+
+Co-simulation hung without its compiled model
+   ngspice printed zeros and then hung when the d_cosim .vvp file was
+   missing. The build step now comes before every run, and the test checks
+   the file first.
+
+Charge pump
+-----------
+
+Trim saturated at high codes
+   Codes 27 and above at tt gave 1.52 times nominal instead of 1.6. The
+   coarse switches had too little gate drive and pushed the 28-unit leg into
+   triode. The switches are now 4 µm low-threshold nfets.
+
+Pulse-pair charge from skewed drivers
+   In the first pump bench, up and dn came through buf_1 and their
+   complements through inv_1. The skew of about 50 ps opened a
+   break-before-make gap and gave −2.2 fC a comparison. The bench now drives
+   both polarities through identical cells, and the charge is 0.11 fC at tt.
+
+Reference ripple moved the up current
+   The replica amplifier moved vbp by 1.6 mV for a 10 mV step of vcp, about
+   1 % of the up current. A 275 kΩ and 1 pF filter at its vcp input and
+   2 µA tails bring this to 0.56 mV.
+
+Mismatch and trim steps in the sample runs
+   Samples reached 4.4 % mismatch at the top of the wide range, and one trim
+   step fell to 2.61 %. The replica amplifier's offset and small trim units
+   caused them. Larger amplifier pairs and mirrors and 2/8 µm trim units
+   bring the worst sample to 1.39 % and the smallest step to 2.84 %.
+
+Dummy follower overshoot
+   The follower that holds the dummy node overshot by about 40 % at ff with
+   1.9 pF on the node. The node now carries 4 pF.
+
+Up sources out of the amplifier's range
+   Standard-threshold up sources pushed vbp to about 0.2 V at ss, cold, at
+   high trim. Low-threshold pfets with a larger area replace them.
+
+Oscillator and bias
+-------------------
+
+Ring ran unstarved
+   The beta multiplier's resistor was 3 kΩ, which gave 50 µA instead of
+   10 µA, so the starving devices never limited the ring. The resistor is now
+   13.6 kΩ.
+
+V-to-I converter saturated above 1.2 V
+   The input nfet's drain sat on the vbp diode, about 1 V below vdd, and ran
+   out of headroom. A separate wide summing diode, mirrored into vbn, gives
+   it the headroom.
+
+Low-range pair starved
+   The pfet pair that keeps the gain up below the nfet's threshold fed a
+   standard-threshold diode at 0.6 V and had no current left at its 0.3 V
+   reference. A low-threshold diode replaces it.
+
+Pump reference delivered 6.7 µA
+   The reference amplifier's low-threshold input pair left its tail below
+   the gate voltage that the pass device needed, so the loop did not close.
+   A standard-threshold pair with a low-threshold pass device closes it, and
+   the output copy is trimmed to 10 µA.
+
+Temperature drift of ±12 %
+   With the ring's fixed current from the beta multiplier, the frequency at
+   fixed vctrl drifted by ±12 % from −40 to 125 °C, and the fine range at ss
+   was 17.5 %. The fixed current and the pair's tail now come from the vdd/R
+   reference, and the drift is about ±4 %.
+
+Lowest band too high at ff
+   Band 15 started at 0.607 GHz at ff. The bank has 5 % more capacitance, the
+   fixed current is 11 % lower and the V-to-I gain 10 % higher.
+
+Floating wire loads in the ring stage
+   Two wire-load capacitors in the stage subcircuit named a vss node that was
+   not one of its ports, so they floated. The stage now has a vss port.
+
+Tuning bench lost points at high passives
+   The bench bounds the time step from the previous point's frequency, and a
+   factor of 1.2 was too tight for the step from 0.45 to 0.85 V. The bound
+   now grows with each step.
+
+Detector, retime flop and output buffer
+---------------------------------------
+
+Detector reset pulse of 550 ps
+   The first reset delay used long-channel inverters. A short two-inverter
+   chain replaces it.
+
+Detector pulse spread of two to one over corners
+   Slow ramps on heavily loaded nodes made the reset delay follow the
+   thresholds (150, 214 and 303 ps at ff, tt and ss). Larger NAND3 gates and
+   a two-stage delay with a strong last stage bring the ratio to 1.66. A
+   delay from a res_high_po resistor and a MIM capacitor was worse (2.05),
+   because both go high at ss, and a MOS gate capacitor was no better.
+
+Skew between up and upb
+   A weak inverter drove the pass-gate branch, and up and upb were 35 to
+   50 ps apart. One splitting inverter now feeds an inverting branch and a
+   pass-gate branch of equal strength, held complementary by a weak
+   cross-coupled pair, and the skew is 9 ps or less.
+
+Width offset near zero phase error
+   The late side's output chain had not settled when the reset arrived, so
+   the width difference was 8 to 12 ps off near zero. NAND3 devices of 6 µm
+   instead of 3 µm halve it. The remaining gain bump of +4 to +6 ps and −2
+   to −4 ps at ±300 ps is left for the model to take in.
+
+Retime output glitch
+   q rose to 0.2 V on every clock edge while d was low, because the output
+   stage began to discharge before the precharge node fell. A 2 µm evaluate
+   stack brings the glitch to 0.04 V.
+
+Output buffer edges at ss
+   The output pfet was weak and the edges took 13.3 % of the period at ss.
+   Wider output and gate pfets give 11.4 % and a duty of 50.0 %.
