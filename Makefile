@@ -6,9 +6,14 @@ CONFIG := signoff/sapsyn.toml
 
 check: build test signoff
 
-build: build/cosim/sapsyn_mash.vvp
+$(PYTHON): requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
-build/cosim/sapsyn_mash.vvp: rtl/sapsyn_mash.sv benches/cosim/sapsyn_mash_cosim.sv benches/cosim/build.py benches/cosim/build.sh
+build: $(PYTHON) build/cosim/sapsyn_mash.vvp
+
+build/cosim/sapsyn_mash.vvp: $(PYTHON) rtl/sapsyn_mash.sv benches/cosim/sapsyn_mash_cosim.sv benches/cosim/build.py benches/cosim/build.sh
 	bash benches/cosim/build.sh $@
 
 test: build
@@ -22,23 +27,25 @@ signoff: build
 	@cat signoff/pending
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
+LOOP_RUN := build/signoff/sapsyn.sim.loop/spec/loop/$(CORNER)
+
+# figures go to runs/ and the settling run's plot to doc/
 loop: build
 	signoff sim $(CONFIG) loop --corner $(CORNER)
-	$(PYTHON) benches/record_loop.py build/signoff/sapsyn.sim.loop/spec/loop/$(CORNER) runs/loop_$(CORNER).csv
-	$(PYTHON) doc/plots.py lock runs/loop_$(CORNER).csv doc/lock_transient.png
+	grep -E '^[a-z_0-9]+ = ' $(LOOP_RUN)/command.log > runs/loop_$(CORNER).txt
+	cp $(LOOP_RUN)/loop.png doc/lock_transient_$(CORNER).png
 
-tuning:
+tuning: $(PYTHON)
 	signoff sim $(CONFIG) tuning --corner $(CORNER)
 	$(PYTHON) doc/plots.py record-tuning build/signoff/sapsyn.sim.tuning/spec/tuning/$(CORNER)/run.log runs/tuning_$(CORNER).csv $(CORNER)
 
-plots:
+plots: $(PYTHON)
 	$(PYTHON) doc/plots.py tuning runs/tuning_tt.csv doc/tuning_tt.png
-	$(PYTHON) doc/plots.py lock runs/loop_tt.csv doc/lock_transient.png
 
 bench: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-pump divider mash:
+pump divider mash: $(PYTHON)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 clean:

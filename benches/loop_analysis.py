@@ -12,7 +12,7 @@ from model.measure import (MeasureError, align, average_power, correction_signs,
                            crossings, frequency_fit, lock_run, phase_crossings, phase_errors, quantisation_phase,
                            sample_bus, step_response)
 
-LOCK_WINDOW = 50e-12
+LOCK_WINDOW = 100e-12
 LOCK_CYCLES = 100
 SETTLE_BAND = 0.05
 CHECKED_CYCLES = 10

@@ -137,3 +137,64 @@ Retime output glitch
 Output buffer edges at ss
    The output pfet was weak and the edges took 13.3 % of the period at ss.
    Wider output and gate pfets give 11.4 % and a duty of 50.0 %.
+
+Divider
+-------
+
+Static flop slave did not flip
+   With keepers of 1 µm length the slave of the ratio register stayed near
+   0.67 V, because the keeper was as strong as the transmission gate.
+   Keepers of 2 µm, a stronger master inverter and a 0.84 µm slave gate make
+   it flip.
+
+A register bit reverted after loading
+   A flop's held internal node drove another flop's input gate, and the two
+   weak keepers fought until the bit went back. Only inverter outputs now
+   drive flop inputs.
+
+Whole sequence failed at 2.1 GHz, tt
+   A triangle clock source through the kit inverters gave the first cell a
+   low phase of about 30 %, too short for it. The bench now uses a sine
+   source, which gives a duty of about 50 %. The first cell needs a low phase
+   of about 40 % or more at the top frequency, so the oscillator tap's duty
+   matters.
+
+Bench stopped by the solver
+   KLU stopped with "timestep too small" in a kit buffer, and plain PWL
+   sources did the same at 0.5 and 2.0 to 2.5 GHz, where time points landed
+   a rounding step short of a corner. The bench uses the default solver, and
+   the ratio bits come from a behavioural pwl source that ends on a flat
+   segment.
+
+Last edges missing at ss
+   The stop time was counted from zero instead of from the anchor edge, so
+   the last periods were cut off. The stop time now follows the anchor.
+
+Anchor edge moved between runs
+   The divider's operating point is not unique (latches and floating TSPC
+   nodes), so two runs started in different phases. Both now start from zero
+   with uic, which also removed a 14-minute stall in DC stepping at ff,
+   1.71 V, 125 °C.
+
+Wrong periods at ss, cold
+   At ss, 1.71 V, −40 °C, ratios 7, 15 and 5 gave 15, 31 and 21. The run
+   flops that remove cells from the chain were fed straight from NOR gates,
+   too weak to overdrive the flop's keeper there. An inverter now sits
+   between each NOR and its run flop.
+
+First cell too slow
+   The first version reached only 2.3 GHz at tt, limited by the loop from
+   cell 0 to cell 1 and back within one clock. Lighter clocked devices in
+   cell 1 and stronger drivers for its clock and end-of-cycle output bring
+   it to 2.6 GHz.
+
+Loop bench
+----------
+
+Lock window narrower than the residual phase error
+   The first lock criterion allowed ±50 ps about the mean of the corrected
+   phase error. In the settling run at tt the corrected error has 20 ps rms
+   with peaks of 54 ps in lock, so a run with a 3 ns start and a 2 ns step
+   was judged unlocked in one run and locked in another with a control
+   voltage 0.3 mV apart. The window is now ±100 ps, five times the rms and
+   0.12 of an oscillator period, which still rejects both disturbances.

@@ -58,29 +58,6 @@ def plot_tuning(csv_path, png_path):
     figure.savefig(png_path)
 
 
-def plot_lock(csv_path, png_path):
-    columns = {}
-    with open(csv_path) as handle:
-        rows = csv.DictReader(line for line in handle if not line.startswith("#"))
-        for row in rows:
-            for key, value in row.items():
-                columns.setdefault(key, []).append(float(value))
-    for key in ("t_us", "vctrl_v", "phase_err_ps"):
-        if key not in columns:
-            raise SystemExit(f"{csv_path}: column {key} missing")
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(5.5, 4), dpi=90)
-    top.plot(columns["t_us"], columns["vctrl_v"], linewidth=0.8)
-    top.set_ylabel("vctrl (V)")
-    top.set_title(read_comment(csv_path)[:70], fontsize=7)
-    bottom.plot(columns["t_us"], [value / 1000 for value in columns["phase_err_ps"]], linewidth=0.8)
-    bottom.set_ylabel("phase error (ns)")
-    bottom.set_xlabel("time (us)")
-    for axes in (top, bottom):
-        axes.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(png_path)
-
-
 def main(argv):
     if len(argv) >= 4 and argv[1] == "record-tuning":
         corner = argv[4] if len(argv) > 4 else "tt"
@@ -88,10 +65,8 @@ def main(argv):
         record_tuning(argv[2], argv[3], corner, vdd)
     elif len(argv) == 4 and argv[1] == "tuning":
         plot_tuning(argv[2], argv[3])
-    elif len(argv) == 4 and argv[1] == "lock":
-        plot_lock(argv[2], argv[3])
     else:
-        raise SystemExit("usage: plots.py record-tuning LOG CSV [CORNER] | tuning CSV PNG | lock CSV PNG")
+        raise SystemExit("usage: plots.py record-tuning LOG CSV [CORNER] | tuning CSV PNG")
 
 
 if __name__ == "__main__":
