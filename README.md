@@ -29,7 +29,7 @@ Every figure below comes from `signoff run signoff/sapsyn.toml` inside `.ci/run`
 | divider_ratios_checked | at least 28 | 28 | 28 | 28 | divider bench |
 | reference_cycle_odd, _even, _even_zero_seed, _even2_zero_seed | 2^20, 2^19, below 2^19, 2^19 | 1,048,576, 524,288, 262,144, 524,288 | | | mash bench (exact integer reference) |
 
-At tt the ±100 ps lock window of the section below was set after this CI run, whose 50 ps window gave `locked = 0` with 4 cycles in the window. The tt figure above comes from the same run's waveforms analysed again with the 100 ps window (197 cycles in the window). At ff the transistor run's operating point did not converge (gmin and source stepping failed) and the bench reached its 40-minute limit, so nothing was measured there.
+At ff the transistor run's operating point did not converge (gmin and source stepping failed) and the bench reached its time limit, so nothing was measured there. An earlier CI run with a ±50 ps lock window judged tt unlocked (4 cycles in the window) on the same waveforms, which led to the present window (see doc/failures.rst).
 
 The pump bench also prints the trim: Icp is 50.2 µA at the nominal code 17, 0.555 and 1.62 times nominal at codes 0 and 31, and every step between adjacent codes lies between 3.05 and 3.96 % at every corner. The divider bench clocks the divider at 2.1, 1.6 and 2.6 GHz at tt, ss and ff (1.2 times the oscillator's expected top) and loads every ratio from 5 to 32, with 32 followed by 5 and crossings of 7/8, 15/16 and 31/32 in both directions.
 
@@ -65,7 +65,7 @@ Before the full transistor run, a 360-oscillator-cycle slice with every block as
 - The settling run keeps the detector, pump, filter and bias as transistors and replaces the oscillator and divider with behavioural models fitted at that corner: the oscillator follows the measured tuning curve of the chosen band (a cubic about the operating point), and the divider is a counter in Icarus with the transistor divider's latency. It gives `locked`, `fout_err_ppm`, `settle_us` and `overshoot_pct`, at 10 steps an oscillator cycle.
 - The transistor run starts every block as transistors in lock, for ten reference cycles at 50 steps an oscillator cycle. It checks that every divided period has the count that the modulator applied and that each pump correction has the sign of the phase error. It gives `power_analog_mw`, the average of the analog supply over those cycles.
 
-The settling run takes 10 steps an oscillator cycle rather than the 50 used elsewhere, because its oscillator is behavioural and the run would otherwise take several times as long. One settling run at tt with 50 steps, made outside CI, gave settle_us 1.290 and overshoot_pct 16.65 against 1.288 and 16.61 at 10 steps in CI, and locked with the 50 ps window then in use. In that CI run the loop bench took 32.7 minutes at tt and 29.7 at ss, with the slice estimating 368 and 305 minutes for a whole transistor run.
+The settling run takes 10 steps an oscillator cycle rather than the 50 used elsewhere, because its oscillator is behavioural and the run would otherwise take several times as long. One settling run at tt with 50 steps, made outside CI, gave settle_us 1.290 and overshoot_pct 16.65 against 1.288 and 16.61 at 10 steps in CI, and locked. In the CI run behind the table the loop bench took 37.3 minutes at tt and 31.7 at ss, with the slice estimating 340 and 290 minutes for a whole transistor run. The bench's limit is 60 minutes a corner.
 
 The divided clock's phase error is the rising edge of fb less that of ref, each reference cycle. The modulator's quantisation phase, the running sum of (ratio − 23.75) oscillator periods over the ratios actually applied, is subtracted. `locked` is 1 only when this corrected error stays within ±100 ps of its mean over the last 100 reference cycles before the step, for at least 100 consecutive reference cycles, every divided period in that window has the count that the modulator applied, and the transistor run has no count or sign error. `fout_err_ppm` comes from a least-squares line through the oscillator's edge times over the same window. After the step, `settle_us` is the time until the corrected error stays within 5 % of the step from its final value, and `overshoot_pct` is the peak excursion beyond the final value as a share of the step.
 
