@@ -198,3 +198,39 @@ Lock window narrower than the residual phase error
    was judged unlocked in one run and locked in another with a control
    voltage 0.3 mV apart. The window is now ±100 ps, five times the rms and
    0.12 of an oscillator period, which still rejects both disturbances.
+
+Two co-simulated modules in one deck
+   A second d_cosim instance stopped with "This VVP simulation has already
+   run", because only one Icarus instance runs in ngspice. The behavioural
+   divider and the modulator share one module.
+
+Compiled model not found
+   ngspice lowercased the quoted path of the .vvp file, and the
+   co-simulator silently got no ports. The file is copied beside each deck,
+   and that warning now fails the run.
+
+Time reversal from a delay in the Verilog
+   A delay inside the module let Icarus run ahead of time steps that ngspice
+   later rejected. The delay is now the co-simulator's output delay.
+
+Reference lagged by 1 ns
+   The XSPICE flip-flop's default output delay of 1 ns added to the preset
+   phase error. Every bridge and gate delay is now set explicitly.
+
+Timing estimate of 7,840 minutes
+   The log line for time points was parsed as the run time. The parse now
+   matches the whole label.
+
+Operating point failed at ff
+   Gmin and source stepping failed, and the transient fallback ran for over
+   25 minutes, with the behavioural reference source driving the kit buffer
+   directly. A 100 Ω series resistor cured it in a scratch run. The change
+   is not yet in the bench, so ff stays unmeasured.
+
+Irregular divider start-up edges
+   After the operating point the divider's first periods are 4, 47 or 63
+   cycles, and they move with every change of operating point, which can
+   upset the ten-cycle count and sign checks. Letting the reference answer
+   the first four divided edges and skipping them in the checks is the
+   intended fix. It has run only on the behavioural bench, so it is not yet
+   in the bench.
