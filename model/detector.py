@@ -1,0 +1,40 @@
+"""Tri-state phase-frequency detector with its state carried from edge to edge.
+
+The detector holds up (+1), dn (-1) or neither (0) for each of many
+independent loops at once. An edge that finds its own output already
+asserted is lost, which is how a cycle slips. A comparison ends on the
+other input's edge, and its error is e = t_fb - t_ref.
+"""
+
+import numpy as np
+
+UP, IDLE, DN = 1, 0, -1
+
+
+class Detector:
+    def __init__(self, count):
+        self.state = np.zeros(count, dtype=int)
+        self.since = np.zeros(count)
+        self.ended = np.full(count, -np.inf)
+
+    def _edge(self, mask, time, own):
+        time = np.broadcast_to(np.asarray(time, dtype=float), self.state.shape)
+        starts = mask & (self.state == IDLE)
+        ends = mask & (self.state == -own)
+        error = np.where(ends, own * (self.since - time), 0.0)
+        self.state = np.where(starts, own, np.where(ends, IDLE, self.state))
+        self.since = np.where(starts, time, self.since)
+        self.ended = np.where(ends, time, self.ended)
+        return ends, error
+
+    def reference(self, mask, time):
+        """Reference edges; returns the loops whose comparison ended and its error."""
+        return self._edge(mask, time, UP)
+
+    def divided(self, mask, time):
+        return self._edge(mask, time, DN)
+
+    def monitors(self, time, reset_delay):
+        """up and dn levels at time, both held high for the reset delay after a comparison."""
+        resetting = time < self.ended + reset_delay
+        return (self.state == UP) | resetting, (self.state == DN) | resetting
