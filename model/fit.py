@@ -189,9 +189,15 @@ class Fit:
         return self.bands[code]
 
     def icp(self, trim):
-        if not 0 <= trim < TRIM_CODES:
-            raise FitError(f"trim code {trim} is outside 0 to {TRIM_CODES - 1}")
-        return float(self.icp_a[trim])
+        """Pump current at a trim code, or at an array of them."""
+        codes = np.asarray(trim)
+        if codes.dtype.kind not in "iu" or np.any((codes < 0) | (codes >= TRIM_CODES)):
+            raise FitError(f"trim code {trim} is not a whole number from 0 to {TRIM_CODES - 1}")
+        return self.icp_a[codes] if codes.ndim else float(self.icp_a[codes])
+
+    def pump_gain(self, trim, span=1e-9):
+        """Slope of the charge curve about zero error at a trim, in amperes."""
+        return float((self.charge(span, trim) - self.charge(-span, trim)) / (2 * span))
 
     def charge(self, error_s, trim):
         """Net charge of one comparison at this trim, from the measured curve.

@@ -1,0 +1,256 @@
+"""Sampled loop model, one reference cycle at a time, and its linear analysis.
+
+Many independent loops run side by side, each with its own band, trim and
+ratio sequence. Every loop goes from event to event (a reference edge or a
+divided edge) with the pump current constant in between, so the filter's
+step is exact. The oscillator's phase follows the band's tuning curve,
+linearised about vctrl at the start of each step, and a divided edge falls
+where the phase has counted the ratio that the modulator applied.
+"""
+
+import math
+
+import numpy as np
+from scipy.optimize import brentq
+
+from model import mash, measure, trim_law
+from model.detector import Detector
+from model.filter import Filter, transimpedance
+from model.fit import TUNING_GRID_V, FitError
+
+SEARCH_PARK_V = 0.85
+GAIN_PARK_V = (0.45, 1.25)
+SPREAD_DEPTH = 0.005
+SPREAD_HALF = 800
+NEWTON_STEPS = 3
+SETTLE_BAND = 0.05
+
+
+class LoopError(ValueError):
+    pass
+
+
+# operating point and trim
+
+def lock_vctrl(fit, band, ndiv):
+    vctrl = fit.band(band).vctrl_for(ndiv * fit.reference_hz)
+    low, high = fit.compliance_v
+    if not low <= vctrl <= high:
+        raise FitError(f"band {band} holds N = {ndiv} only at {vctrl:.3f} V, outside the pump's compliance")
+    return vctrl
+
+
+def operating_point(fit, ndiv):
+    """Band whose count at the middle park voltage is nearest the target, and its lock vctrl."""
+    target = ndiv * fit.reference_hz
+    band = min(fit.bands, key=lambda code: abs(fit.band(code).frequency(SEARCH_PARK_V) - target))
+    return band, lock_vctrl(fit, band, ndiv)
+
+
+def gain_counts(fit, band, ndiv):
+    """clk_div edges over the gain window with vctrl parked low and high, as the logic counts them."""
+    tuning = fit.band(band)
+    return tuple(math.floor(trim_law.WINDOW * tuning.frequency(v) / (ndiv * fit.reference_hz))
+                 for v in GAIN_PARK_V)
+
+
+def trim_for(fit, band, ndiv):
+    return trim_law.trim_code(*gain_counts(fit, band, ndiv))
+
+
+# linear analysis
+
+def open_loop(fit, band, ndiv, trim, frequency_hz, pump_a=None):
+    """Open-loop gain with the half-period sampling delay, the filter's third pole included."""
+    pump = fit.pump_gain(trim) if pump_a is None else pump_a
+    kvco = fit.band(band).gain(lock_vctrl(fit, band, ndiv))
+    s = 2j * np.pi * np.asarray(frequency_hz, dtype=float)
+    delay = np.exp(-s * 0.5 * fit.reference_period_s)
+    return pump * transimpedance(fit.filter, frequency_hz) * kvco / (ndiv * s) * delay
+
+
+def bandwidth_phase_margin(fit, band, ndiv, trim, pump_a=None):
+    """Open-loop unity-gain frequency and the phase margin there."""
+    def excess(f):
+        return math.log(abs(open_loop(fit, band, ndiv, trim, f, pump_a)))
+
+    low, high = 1e3, 0.5 * fit.reference_hz
+    if excess(low) < 0 or excess(high) > 0:
+        raise LoopError("the open-loop gain does not cross unity below half the reference")
+    crossing = brentq(excess, low, high, xtol=1.0, rtol=1e-9)
+    sweep = np.geomspace(low, crossing, 400)
+    phase = np.unwrap(np.angle(open_loop(fit, band, ndiv, trim, sweep, pump_a)))
+    return crossing, 180.0 + math.degrees(phase[-1])
+
+
+def reference_difference(fit, ratios, target_hz=1e6):
+    """D_REF that centres the trimmed bandwidth on target_hz over the given ratios.
+
+    For each ratio the pump current giving target_hz is found, and with it
+    the count difference that code 17 would need. The result is the
+    geometric middle of the smallest and largest of these.
+    """
+    nominal = fit.pump_gain(trim_law.NOMINAL)
+    wanted = []
+    for ndiv in ratios:
+        band, _ = operating_point(fit, ndiv)
+        low, high = gain_counts(fit, band, ndiv)
+        pump = brentq(lambda current: bandwidth_phase_margin(fit, band, ndiv, 17, current)[0] - target_hz,
+                      0.05 * nominal, 20 * nominal, rtol=1e-6)
+        difference = trim_law.WINDOW * (fit.band(band).frequency(GAIN_PARK_V[1])
+                                        - fit.band(band).frequency(GAIN_PARK_V[0])) / (ndiv * fit.reference_hz)
+        wanted.append(pump * difference / nominal)
+    return math.sqrt(min(wanted) * max(wanted))
+
+
+# ratio sequences
+
+def integer_ratios(ndiv, count):
+    return np.full(count, int(ndiv))
+
+
+def fractional_ratios(ndiv, count, seed=1):
+    return np.array(mash.ratios(mash.ndiv_word(ndiv), count, seed))
+
+
+def spread_ratios(ndiv, count, seed=1, depth=SPREAD_DEPTH):
+    """Ratios under the triangle down-spread, which starts at its top and steps once a divided cycle."""
+    word = mash.ndiv_word(ndiv)
+    step = round(depth * word / SPREAD_HALF)
+    modulator = mash.Modulator(seed)
+    mask = (1 << mash.WIDTH) - 1
+    offset, result = 0, np.empty(count, dtype=int)
+    for k in range(count):
+        applied = word - offset
+        result[k] = (applied >> mash.WIDTH) + modulator.step(applied & mask)
+        offset += step if k % (2 * SPREAD_HALF) < SPREAD_HALF else -step
+    return result
+
+
+# sampled loop
+
+class Tuning:
+    """Tuning curves of each loop's band, on the fit's fine vctrl grid."""
+
+    def __init__(self, fit, bands):
+        self.grid = np.stack([fit.band(code).grid_hz for code in bands])
+        self.rows = np.arange(len(bands))
+        self.top = self.grid.shape[1] - 2
+
+    def at(self, vctrl):
+        position = np.clip(vctrl / TUNING_GRID_V, 0, self.top + 1 - 1e-9)
+        index = np.minimum(position.astype(int), self.top)
+        low, high = self.grid[self.rows, index], self.grid[self.rows, index + 1]
+        slope = (high - low) / TUNING_GRID_V
+        return low + slope * (position - index) * TUNING_GRID_V, slope
+
+
+def simulate(fit, bands, trims, ratios, cycles, start_vctrl, initial_error_s=0.0, step_s=0.0, step_cycle=None):
+    """Reference edges, divided edges and oscillator phase (cycles) at each reference edge.
+
+    Every loop starts with its filter settled at start_vctrl and its first
+    divided edge initial_error_s after the first reference edge, at time 0.
+    From reference edge step_cycle on, the reference is later by step_s.
+    """
+    ratios = np.atleast_2d(np.asarray(ratios))
+    count = ratios.shape[0]
+    if ratios.shape[1] < cycles:
+        raise LoopError(f"{ratios.shape[1]} ratios for {cycles} cycles")
+    bands, trims = np.broadcast_to(bands, count), np.broadcast_to(trims, count)
+    period = fit.reference_period_s
+    step_cycle = cycles if step_cycle is None else step_cycle
+    network = Filter(fit.filter)
+    tuning = Tuning(fit, bands)
+    pump = fit.icp(np.asarray(trims))
+    detector = Detector(count)
+    rows = np.arange(count)
+
+    modal = network.settled(np.broadcast_to(np.asarray(start_vctrl, dtype=float), count))
+    start_hz, _ = tuning.at(network.vctrl(modal))
+    time = np.full(count, -0.5 * period)
+    phase = -(0.5 * period + initial_error_s) * start_hz
+    target = np.zeros(count)
+    next_ref = np.zeros(count, dtype=int)
+    next_fb = np.zeros(count, dtype=int)
+    ref_s = np.full((count, cycles), np.nan)
+    fb_s = np.full((count, cycles), np.nan)
+    phase_at_ref = np.full((count, cycles), np.nan)
+
+    # a divided edge may trail the last reference edge, so two more reference edges are allowed
+    while np.any(((next_ref < cycles) | (next_fb < cycles)) & (next_ref < cycles + 2)):
+        vctrl = network.vctrl(modal)
+        frequency, gain = tuning.at(vctrl)
+        current = fit.leak_a + pump * detector.state
+
+        def advanced(duration):
+            after, area = network.advance(modal, duration, current)
+            return after, phase + frequency * duration + gain * (area - vctrl * duration)
+
+        # next reference edge, and the divided edge if it comes first
+        reference = next_ref * period + np.where(next_ref >= step_cycle, step_s, 0.0)
+        span = reference - time
+        _, phase_then = advanced(span)
+        divided_first = phase_then >= target
+        duration = np.clip((target - phase) / frequency, 0.0, span)
+        for _ in range(NEWTON_STEPS):
+            after, reached = advanced(duration)
+            rate = frequency + gain * (network.vctrl(after) - vctrl)
+            duration = np.clip(duration - (reached - target) / rate, 0.0, span)
+        duration = np.where(divided_first, duration, span)
+        modal, phase = advanced(duration)
+        phase = np.where(divided_first, target, phase)
+        time = time + duration
+
+        # detector, with the charge curve topping up each finished comparison
+        ended_ref, error_ref = detector.reference(~divided_first, time)
+        ended_fb, error_fb = detector.divided(divided_first, time)
+        ended, error = ended_ref | ended_fb, error_ref + error_fb
+        if ended.any():
+            extra = fit.charge(error, trims) - pump * error
+            modal = network.inject(modal, np.where(ended, extra, 0.0))
+        modal = network.clip(modal, 0.0, fit.vdd)
+
+        # records
+        kept = ~divided_first & (next_ref < cycles)
+        ref_s[rows[kept], next_ref[kept]] = time[kept]
+        phase_at_ref[rows[kept], next_ref[kept]] = phase[kept]
+        kept = divided_first & (next_fb < cycles)
+        fb_s[rows[kept], next_fb[kept]] = time[kept]
+        target = target + np.where(divided_first, ratios[rows, np.minimum(next_fb, ratios.shape[1] - 1)], 0)
+        next_ref += ~divided_first
+        next_fb += divided_first
+
+    return {"ref_s": ref_s, "fb_s": fb_s, "phase_cycles": phase_at_ref}
+
+
+def corrected_error(run, ratios, ndiv, reference_period):
+    """Divided minus reference edge, less the modulator's quantisation phase (the loop bench's definition)."""
+    ratios = np.atleast_2d(ratios)
+    cycles = run["ref_s"].shape[1]
+    quantisation = np.array([measure.quantisation_phase(row[:cycles - 1], ndiv, reference_period / ndiv)
+                             for row in ratios])
+    return run["fb_s"] - run["ref_s"] - quantisation
+
+
+def step_response(fit, band, ndiv, trim, step_s, cycles_before, cycles_after, seed=1):
+    """Response of the locked fractional loop to a reference phase step (positive: reference later)."""
+    cycles = cycles_before + cycles_after
+    ratios = fractional_ratios(ndiv, cycles + 1, seed)
+    run = simulate(fit, band, trim, ratios, cycles, lock_vctrl(fit, band, ndiv), step_s=step_s,
+                   step_cycle=cycles_before)
+    times = run["ref_s"][0]
+    error = corrected_error(run, ratios, ndiv, fit.reference_period_s)[0]
+    if not np.all(np.isfinite(error)):
+        raise LoopError("a reference cycle had no divided edge")
+    settle, overshoot = measure.step_response(times, error, times[cycles_before], step_s, SETTLE_BAND)
+    return {"times_s": times, "error_s": error, "settle_us": settle * 1e6, "overshoot_pct": overshoot * 100}
+
+
+def residual_rms_ps(fit, band, ndiv, trim, cycles, seed=1, settle=200):
+    """rms of the locked corrected error, the modulator's noise through the loop."""
+    ratios = fractional_ratios(ndiv, settle + cycles + 1, seed)
+    run = simulate(fit, band, trim, ratios, settle + cycles, lock_vctrl(fit, band, ndiv))
+    error = corrected_error(run, ratios, ndiv, fit.reference_period_s)[0, settle:]
+    if not np.all(np.isfinite(error)):
+        raise LoopError("a reference cycle had no divided edge")
+    return float(np.std(error) * 1e12)
