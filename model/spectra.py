@@ -1,0 +1,86 @@
+"""Spur and spread measurements on the output phase of a run.
+
+Both work on the spectrum of the output signal exp(j phi), so a large phase
+swing (the triangle moves it by tens of radians) is measured as it is.
+"""
+
+import numpy as np
+from scipy.signal import windows
+
+LOBE_BINS = 4
+MINIMUM_SAMPLES = 64
+MINIMUM_RBW_BINS = 4
+
+
+class SpectrumError(ValueError):
+    pass
+
+
+def _phase(phase_rad, sample_hz):
+    try:
+        phase = np.asarray(phase_rad, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise SpectrumError("the phase is not numeric") from error
+    if phase.ndim != 1 or phase.size < MINIMUM_SAMPLES:
+        raise SpectrumError(f"the phase must be one row of at least {MINIMUM_SAMPLES} samples")
+    if not np.all(np.isfinite(phase)):
+        raise SpectrumError("the phase holds a value that is not finite")
+    if not np.isfinite(sample_hz) or sample_hz <= 0:
+        raise SpectrumError("the sample rate must be positive")
+    return phase
+
+
+def power_spectrum(signal, window):
+    """Power in each bin, scaled so that the bins sum to the signal's mean power."""
+    spectrum = np.fft.fft(signal * window)
+    return np.abs(spectrum) ** 2 / (signal.size * np.sum(window ** 2))
+
+
+def spur(phase_rad, sample_hz):
+    """Largest spur against the carrier, in dBc, and its offset in Hz.
+
+    The phase's mean and linear trend are taken out, so the carrier sits in
+    bin 0. Each tone's power is the sum over its window lobe (4-term
+    Blackman-Harris, 4 bins either side), which does not depend on where the
+    tone falls between bins. A spur closer than two lobes to the carrier is
+    not resolved.
+    """
+    phase = _phase(phase_rad, sample_hz)
+    index = np.arange(phase.size)
+    phase = phase - np.polyval(np.polyfit(index, phase, 1), index)
+    power = power_spectrum(np.exp(1j * phase), windows.blackmanharris(phase.size, sym=False))
+
+    def lobe(centre):
+        return power[np.arange(centre - LOBE_BINS, centre + LOBE_BINS + 1) % power.size].sum()
+
+    offsets = np.fft.fftfreq(phase.size)
+    outside = np.abs(offsets) * phase.size > 2 * LOBE_BINS
+    if not np.any(outside):
+        raise SpectrumError("the run is too short to resolve any spur")
+    peak = int(np.flatnonzero(outside)[np.argmax(power[outside])])
+    return 10 * np.log10(lobe(peak) / lobe(0)), offsets[peak] * sample_hz
+
+
+def spur_dbc(phase_rad, sample_hz):
+    return spur(phase_rad, sample_hz)[0]
+
+
+def spread_gain_db(phase_rad, sample_hz, rbw_hz=1e5):
+    """Peak reduction against an unspread carrier, in a resolution bandwidth of rbw_hz.
+
+    The spectrum of exp(j phi) is summed over every window of rbw_hz
+    (circularly), and the largest sum is compared with the total power, which
+    an unspread carrier would put into one resolution bandwidth. No window is
+    applied, because a time window would weight the frequencies of a sweep,
+    so the run should span whole periods of the profile.
+    """
+    phase = _phase(phase_rad, sample_hz)
+    bins = int(round(rbw_hz * phase.size / sample_hz))
+    if bins < MINIMUM_RBW_BINS:
+        raise SpectrumError(f"the run resolves {sample_hz / phase.size:.0f} Hz, too coarse for {rbw_hz:.0f} Hz")
+    if bins >= phase.size:
+        raise SpectrumError("the resolution bandwidth covers the whole spectrum")
+    power = power_spectrum(np.exp(1j * phase), np.ones(phase.size))
+    wrapped = np.concatenate((power, power[:bins - 1]))
+    sums = np.convolve(wrapped, np.ones(bins), "valid")
+    return -10 * np.log10(sums.max() / power.sum())

@@ -1,0 +1,84 @@
+import numpy as np
+import pytest
+from scipy.special import j0, j1
+
+from model.spectra import SpectrumError, spread_gain_db, spur, spur_dbc
+
+RATE = 50e6
+COUNT = 8192
+TIME = np.arange(COUNT) / RATE
+
+
+def tone(amplitude, offset):
+    return amplitude * np.sin(2 * np.pi * offset * TIME + 0.3)
+
+
+def flat(count=6400):
+    """Phase of a Zadoff-Chu sequence, whose spectrum is exactly flat over the sample rate."""
+    index = np.arange(count)
+    return np.pi * index * index / count
+
+
+def triangle(width, period=1600, periods=4):
+    """Phase of a carrier swept down by width and back in a triangle of period samples."""
+    index = np.arange(period * periods)
+    position = index % period
+    frequency = -width * np.minimum(position, period - position) / (period / 2)
+    return 2 * np.pi * np.cumsum(frequency) / RATE
+
+
+def test_a_tone_of_known_level_and_offset():
+    level, offset = spur(tone(0.02, 1.2345e6), RATE)
+    assert level == pytest.approx(20 * np.log10(j1(0.02) / j0(0.02)), abs=0.2)
+    assert abs(offset) == pytest.approx(1.2345e6, abs=RATE / COUNT)
+
+
+def test_twice_the_deviation_is_six_db_more():
+    assert spur_dbc(tone(0.04, 3.1e6), RATE) - spur_dbc(tone(0.02, 3.1e6), RATE) == pytest.approx(6.02, abs=0.2)
+
+
+@pytest.mark.parametrize("first, second", [((0.02, 1e6), (0.005, 4e6)), ((0.005, 1e6), (0.02, 4e6))])
+def test_the_larger_of_two_spurs_is_reported(first, second):
+    level, offset = spur(tone(*first) + tone(*second), RATE)
+    larger = max(first, second)
+    assert level == pytest.approx(20 * np.log10(larger[0] / 2), abs=0.3)
+    assert abs(offset) == pytest.approx(larger[1], abs=RATE / COUNT)
+
+
+def test_a_frequency_offset_does_not_move_the_answer():
+    ramp = 2 * np.pi * 37e3 * TIME
+    assert spur_dbc(tone(0.02, 2e6) + ramp, RATE) == pytest.approx(spur_dbc(tone(0.02, 2e6), RATE), abs=0.05)
+
+
+def test_a_flat_spread_of_known_width():
+    assert spread_gain_db(flat(), 3e6) == pytest.approx(10 * np.log10(3e6 / 1e5), abs=0.1)
+    assert spread_gain_db(flat(), 6e6) == pytest.approx(10 * np.log10(6e6 / 1e5), abs=0.1)
+    assert spread_gain_db(flat(), 6e6, rbw_hz=2e5) == pytest.approx(10 * np.log10(6e6 / 2e5), abs=0.1)
+    assert spread_gain_db(np.zeros(6400), RATE) == pytest.approx(0.0, abs=0.01)
+
+
+def test_a_triangle_spread_loses_to_its_turning_points():
+    # the sweep's two visits of each frequency add coherently near the turning points
+    gain = spread_gain_db(triangle(3e6), RATE)
+    assert 10 < gain < 10 * np.log10(3e6 / 1e5) - 1
+    assert spread_gain_db(triangle(6e6), RATE) - gain == pytest.approx(3.0, abs=0.8)
+
+
+@pytest.mark.parametrize("phase", [
+    np.full(COUNT, np.nan),
+    np.zeros((2, COUNT)),
+    np.zeros(10),
+    ["a"] * 100,
+])
+def test_garbled_phase_fails(phase):
+    with pytest.raises(SpectrumError):
+        spur_dbc(phase, RATE)
+    with pytest.raises(SpectrumError):
+        spread_gain_db(phase, RATE)
+
+
+def test_bad_rates_fail():
+    with pytest.raises(SpectrumError):
+        spur_dbc(np.zeros(COUNT), 0.0)
+    with pytest.raises(SpectrumError):
+        spread_gain_db(np.zeros(200), RATE)
