@@ -1,0 +1,132 @@
+module sapsyn_ratio #(
+  parameter int WIDTH = 18
+) (
+  input  logic             clk_div,
+  input  logic             rst_n,
+  input  logic             hold,
+  input  logic             word_req,
+  input  logic [WIDTH+5:0] word_ndiv,
+  input  logic [WIDTH-1:0] word_seed,
+  input  logic [9:0]       word_step,
+  input  logic             word_frac,
+  input  logic             word_spread,
+  input  logic             word_immediate,
+  output logic             word_ack,
+  output logic [11:0]      edges_gray,
+  output logic [5:0]       ratio
+);
+
+  logic             hold_sync;
+  logic             req_sync;
+  logic             req_seen;
+
+  logic [WIDTH+5:0] next_ndiv, ndiv;
+  logic [WIDTH-1:0] next_seed, seed;
+  logic [9:0]       next_step, step;
+  logic             next_frac, frac;
+  logic             next_spread, spread;
+  logic             next_immediate;
+  logic             next_valid;
+  logic             capture;
+  logic             apply;
+  logic             load;
+
+  logic [19:0]      offset;
+  logic             top;
+  logic [WIDTH+5:0] word;
+  logic [11:0]      edges;
+  logic [11:0]      edges_next;
+  logic signed [4:0] y;
+
+  sapsyn_sync #(.WIDTH(2)) u_sync (
+    .clk   (clk_div),
+    .rst_n (rst_n),
+    .d     ({hold, word_req}),
+    .q     ({hold_sync, req_sync})
+  );
+
+  // word handshake
+  assign capture = req_sync != req_seen;
+  assign apply   = next_valid && (next_immediate || top);
+
+  always_ff @(posedge clk_div or negedge rst_n) begin
+    if (!rst_n) begin
+      req_seen       <= 1'b0;
+      word_ack       <= 1'b0;
+      next_valid     <= 1'b0;
+      next_immediate <= 1'b0;
+      next_ndiv      <= {6'd24, WIDTH'(0)};
+      next_seed      <= WIDTH'(1);
+      next_step      <= '0;
+      next_frac      <= 1'b0;
+      next_spread    <= 1'b0;
+      ndiv           <= {6'd24, WIDTH'(0)};
+      seed           <= WIDTH'(1);
+      step           <= '0;
+      frac           <= 1'b0;
+      spread         <= 1'b0;
+      load           <= 1'b0;
+    end else begin
+      word_ack <= req_seen;
+      load     <= apply;
+
+      if (capture) begin
+        req_seen       <= req_sync;
+        next_ndiv      <= word_ndiv;
+        next_seed      <= word_seed;
+        next_step      <= word_step;
+        next_frac      <= word_frac;
+        next_spread    <= word_spread;
+        next_immediate <= word_immediate;
+      end
+      next_valid <= capture | (next_valid & ~apply);
+
+      if (apply) begin
+        ndiv   <= next_ndiv;
+        seed   <= next_seed;
+        step   <= next_step;
+        frac   <= next_frac;
+        spread <= next_spread;
+      end
+    end
+  end
+
+  // triangle, held at its top while parked
+  sapsyn_spread u_spread (
+    .clk_div (clk_div),
+    .rst_n   (rst_n),
+    .run     (spread & ~hold_sync),
+    .restart (apply),
+    .step    (step),
+    .offset  (offset),
+    .top     (top)
+  );
+
+  assign word = ndiv - (WIDTH+6)'(offset);
+
+  sapsyn_mash #(.WIDTH(WIDTH)) u_mash (
+    .clk_div (clk_div),
+    .rst_n   (rst_n),
+    .enable  (~hold_sync),
+    .frac_en (frac),
+    .ndiv    (word),
+    .seed    (seed),
+    .load    (load),
+    .ratio   (ratio),
+    .y       (y)
+  );
+
+  // edge count for the reference domain
+  assign edges_next = edges + 12'd1;
+
+  always_ff @(posedge clk_div or negedge rst_n) begin
+    if (!rst_n) begin
+      edges      <= '0;
+      edges_gray <= '0;
+    end else begin
+      edges      <= edges_next;
+      edges_gray <= edges_next ^ (edges_next >> 1);
+    end
+  end
+
+endmodule

@@ -1,0 +1,144 @@
+module sapsyn_regs (
+  input  logic        clk_ref,
+  input  logic        rst_n,
+
+  input  logic [7:0]  paddr,
+  input  logic        psel,
+  input  logic        penable,
+  input  logic        pwrite,
+  input  logic [31:0] pwdata,
+  output logic [31:0] prdata,
+  output logic        pready,
+
+  input  logic        locked,
+  input  logic        lol,
+  input  logic        cal_fail,
+  input  logic [3:0]  state,
+  input  logic [3:0]  band,
+  input  logic [4:0]  trim,
+  input  logic [11:0] gain_count,
+
+  output logic        enable,
+  output logic        frac_en,
+  output logic        spread_en,
+  output logic        relock,
+  output logic [23:0] ndiv,
+  output logic [17:0] seed,
+  output logic [9:0]  ssc_step,
+  output logic        recalibrate,
+  output logic        word_written,
+  output logic        lol_clear,
+  output logic        cfg_err
+);
+
+  localparam logic [7:0] ADDR_CTRL     = 8'h00;
+  localparam logic [7:0] ADDR_NDIV     = 8'h04;
+  localparam logic [7:0] ADDR_SEED     = 8'h08;
+  localparam logic [7:0] ADDR_SSC_STEP = 8'h0C;
+  localparam logic [7:0] ADDR_STATUS   = 8'h10;
+
+  localparam logic [23:0] N_MIN      = 24'd12 << 18;
+  localparam logic [23:0] N_MAX      = 24'd24 << 18;
+  localparam logic [23:0] SPREAD_MIN = 24'd3166700;   // 12.08 rounded up to 2^-18
+  localparam int          HALF       = 800;
+
+  // round(N / 160000) gives 0.5 % of N over HALF steps; exact for every N from 12 to 24
+  localparam logic [20:0] STEP_SCALE = 21'd1717987;
+  localparam int          STEP_SHIFT = 38;
+
+  logic        write;
+  logic [23:0] new_ndiv;
+  logic [9:0]  new_step;
+  logic [47:0] step_product;
+  logic        ctrl_legal, ndiv_legal, step_legal;
+
+  function automatic logic legal(input logic [23:0] n, input logic frac, input logic spread,
+                                 input logic [9:0] step);
+    logic [24:0] bottom;
+    bottom = 25'(N_MIN) + 25'(step) * 25'(HALF);
+    legal = n >= N_MIN && n <= N_MAX
+            && !(frac == 1'b0 && (n[17:0] != '0 || spread))
+            && !(spread && (n < SPREAD_MIN || 25'(n) < bottom));
+  endfunction
+
+  assign write        = psel & penable & pwrite;
+  assign pready       = 1'b1;
+  assign new_ndiv     = pwdata[23:0];
+  assign step_product = 48'(new_ndiv) * 48'(STEP_SCALE) + (48'd1 << (STEP_SHIFT - 1));
+  assign new_step     = step_product[STEP_SHIFT +: 10];
+  assign ctrl_legal   = legal(ndiv, pwdata[1], pwdata[2], ssc_step);
+  assign ndiv_legal   = legal(new_ndiv, frac_en, spread_en, new_step);
+  assign step_legal   = legal(ndiv, frac_en, spread_en, pwdata[9:0]);
+
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      enable       <= 1'b0;
+      frac_en      <= 1'b0;
+      spread_en    <= 1'b0;
+      relock       <= 1'b0;
+      ndiv         <= N_MAX;
+      seed         <= 18'd1;
+      ssc_step     <= 10'd39;
+      recalibrate  <= 1'b0;
+      word_written <= 1'b0;
+      lol_clear    <= 1'b0;
+      cfg_err      <= 1'b0;
+    end else begin
+      recalibrate  <= 1'b0;
+      word_written <= 1'b0;
+      lol_clear    <= 1'b0;
+
+      if (write) begin
+        case (paddr)
+          ADDR_CTRL: begin
+            cfg_err <= ~ctrl_legal;
+            if (ctrl_legal) begin
+              enable       <= pwdata[0];
+              frac_en      <= pwdata[1];
+              spread_en    <= pwdata[2];
+              recalibrate  <= pwdata[3];
+              relock       <= pwdata[4];
+              word_written <= pwdata[1] != frac_en || pwdata[2] != spread_en;
+            end
+          end
+          ADDR_NDIV: begin
+            cfg_err <= ~ndiv_legal;
+            if (ndiv_legal) begin
+              ndiv         <= new_ndiv;
+              ssc_step     <= new_step;
+              word_written <= 1'b1;
+            end
+          end
+          ADDR_SEED: begin
+            seed         <= pwdata[17:0] | 18'd1;
+            word_written <= 1'b1;
+          end
+          ADDR_SSC_STEP: begin
+            cfg_err <= ~step_legal;
+            if (step_legal) begin
+              ssc_step     <= pwdata[9:0];
+              word_written <= 1'b1;
+            end
+          end
+          ADDR_STATUS: lol_clear <= pwdata[1];
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  always_comb begin
+    prdata = '0;
+    if (psel) begin
+      case (paddr)
+        ADDR_CTRL:     prdata = {27'd0, relock, 1'b0, spread_en, frac_en, enable};
+        ADDR_NDIV:     prdata = {8'd0, ndiv};
+        ADDR_SEED:     prdata = {14'd0, seed};
+        ADDR_SSC_STEP: prdata = {22'd0, ssc_step};
+        ADDR_STATUS:   prdata = {3'd0, gain_count, trim, band, state, cfg_err, cal_fail, lol, locked};
+        default:       prdata = '0;
+      endcase
+    end
+  end
+
+endmodule

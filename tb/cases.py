@@ -1,0 +1,425 @@
+"""Self-checking cases of the logic bench, sapsyn_ctrl around the plant."""
+
+import json
+import os
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import Timer
+
+from model import mash, trim_law
+from tb import harness
+from tb.harness import (ADDR_CTRL, ADDR_NDIV, ADDR_SEED, ADDR_SSC_STEP, ADDR_STATUS, ENABLE, FAIL, FRACTIONAL,
+                        OUTPUTS, RECALIBRATE, RELOCK, SPREAD, TRACK, Bench, ndiv_word)
+
+LOCK_LIMIT_US = 40.0
+PARK_MIDDLE_V = 0.85
+SEARCH = 3
+HALF = 800
+COUNTING = 3
+
+# a 400-cycle average carries up to 5 oscillator periods of modulator phase at each end
+WINDOW = 400
+PHASE_CYCLES = 10
+
+# band frequency scales standing for a ring slow enough that N = 24 lands on band 0,
+# fast enough that N = 12 lands on band 15, and beyond every band at either end
+SLOW_RING = 0.76
+FAST_RING = 1.45
+TOO_SLOW_RING = 0.6
+TOO_FAST_RING = 2.0
+
+
+def record(name, figure):
+    """Adds a figure to the bench's file of figures."""
+    path = os.environ.get("SAPSYN_FIGURES")
+    if not path:
+        return
+    path = Path(path)
+    figures = json.loads(path.read_text()) if path.exists() else {}
+    figures[name] = figure
+    path.write_text(json.dumps(figures, indent=1) + "\n")
+
+
+def nearest_band(fit, n):
+    """Band whose frequency at the middle park voltage is nearest the target."""
+    target = n * fit.reference_hz
+    return min(fit.bands, key=lambda code: abs(float(fit.band(code).frequency(PARK_MIDDLE_V)) - target))
+
+
+def expected_trim(fit, band, n):
+    """Trim law on the exact gain counts of the band's tuning, within a count of what the logic counts."""
+    counts = [trim_law.WINDOW * float(fit.band(band).frequency(v)) / (n * fit.reference_hz) for v in (0.45, 1.25)]
+    return trim_law.trim_code(*counts)[0]
+
+
+def unknown_outputs(dut):
+    return [name for name in OUTPUTS if not getattr(dut, name).value.is_resolvable]
+
+
+async def hold_lock(bench, cycles):
+    """Checks that lock holds, with no loss of lock, for the given cycles."""
+    for _ in range(cycles // 10):
+        await bench.cycles(10)
+        assert bench.signal("locked") == 1, f"lock dropped at cycle {bench.loop.cycle}"
+        assert bench.signal("lol") == 0, "loss of lock flagged in steady lock"
+
+
+class FrequencyWatch:
+    """Oscillator frequency averaged over a sliding window of reference cycles."""
+
+    def __init__(self, loop, window):
+        self.window = window
+        self.samples = []
+        self.averages = []
+        loop.on_cycle.append(self)
+
+    def __call__(self, loop):
+        self.samples.append((loop.time_s, loop.oscillator_cycles))
+        if len(self.samples) > self.window:
+            start_time, start_cycles = self.samples[-1 - self.window]
+            self.averages.append((loop.oscillator_cycles - start_cycles) / (loop.time_s - start_time))
+
+
+async def cold_start_case(dut, n, spread, scale=1.0):
+    fit = harness.load_fit(scale=scale)
+    bench = Bench(dut, fit)
+    await bench.reset()
+    lock_us = await bench.cold_start(n, spread=spread)
+    band = bench.signal("band")
+    dut._log.info(f"N = {n}, spread {spread}: lock in {lock_us:.2f} us, band {band}, trim {bench.signal('trim')}")
+    record(f"lock_time_us_{n}_{'spread' if spread else 'plain'}{'' if scale == 1.0 else f'_ring_{scale}'}", lock_us)
+    assert lock_us <= LOCK_LIMIT_US, f"lock took {lock_us:.2f} us"
+    assert band == nearest_band(fit, n), f"band {band}, the nearest is {nearest_band(fit, n)}"
+    assert bench.signal("cal_fail") == 0 and bench.signal("cfg_err") == 0 and bench.signal("park") == 0
+    trim, wanted = bench.signal("trim"), expected_trim(fit, band, n)
+    assert abs(trim - wanted) <= 1, f"trim {trim}, the law gives {wanted} from the tuning"
+
+    watch = FrequencyWatch(bench.loop, WINDOW)
+    await hold_lock(bench, 800)
+    assert bench.signal("en_out") == 1
+    low = min(watch.averages) / (n * fit.reference_hz) - 1
+    high = max(watch.averages) / (n * fit.reference_hz) - 1
+    tolerance = PHASE_CYCLES / (WINDOW * n)
+    depth = 0.005 if spread else 0.0
+    dut._log.info(f"average frequency {low * 100:+.3f} to {high * 100:+.3f} % of N f_ref")
+    assert -depth - tolerance <= low and high <= tolerance, \
+        f"average frequency {low * 100:+.3f} to {high * 100:+.3f} % of N f_ref"
+    bench.stop()
+    return bench
+
+
+# reset first, while nothing has driven the outputs
+
+@cocotb.test()
+async def reset_outputs_known(dut):
+    dut.rst_n.value = 0
+    for name in ("clk_ref", "clk_div", "psel", "penable", "pwrite", "paddr", "pwdata", "upm", "dnm"):
+        getattr(dut, name).value = 0
+    await Timer(1, unit="ns")
+    unknown = set(unknown_outputs(dut))
+
+    bench = Bench(dut)
+    await bench.reset()
+    for _ in range(50):
+        await bench.cycles(1)
+        unknown |= set(unknown_outputs(dut))
+    await bench.write(ADDR_CTRL, FRACTIONAL)
+    await bench.write(ADDR_CTRL, FRACTIONAL | ENABLE)
+    for _ in range(300):
+        await bench.cycles(1)
+        unknown |= set(unknown_outputs(dut))
+    bench.stop()
+    record("reset_unknown_outputs", len(unknown))
+    assert not unknown, f"unknown outputs: {sorted(unknown)}"
+
+
+# cold starts
+
+@cocotb.test()
+async def cold_start_12_08(dut):
+    await cold_start_case(dut, 12.08, spread=False)
+
+
+@cocotb.test()
+async def cold_start_12_08_spread(dut):
+    await cold_start_case(dut, 12.08, spread=True)
+
+
+@cocotb.test()
+async def cold_start_18_5(dut):
+    await cold_start_case(dut, 18.5, spread=False)
+
+
+@cocotb.test()
+async def cold_start_18_5_spread(dut):
+    await cold_start_case(dut, 18.5, spread=True)
+
+
+@cocotb.test()
+async def cold_start_23_75(dut):
+    await cold_start_case(dut, 23.75, spread=False)
+
+
+@cocotb.test()
+async def cold_start_23_75_spread(dut):
+    await cold_start_case(dut, 23.75, spread=True)
+
+
+# band search at the ends and between bands
+
+@cocotb.test()
+async def band_0_at_the_top(dut):
+    bench = await cold_start_case(dut, 24, spread=False, scale=SLOW_RING)
+    assert bench.signal("band") == 0
+
+
+@cocotb.test()
+async def band_15_at_the_bottom(dut):
+    bench = await cold_start_case(dut, 12, spread=False, scale=FAST_RING)
+    assert bench.signal("band") == 15
+
+
+@cocotb.test()
+async def target_between_two_bands(dut):
+    # 1.095 GHz lies between bands 2 and 3 at the middle voltage, nearer band 3,
+    # which the search reaches only through its neighbour count
+    fit = harness.load_fit()
+    frequencies = [float(fit.band(code).frequency(PARK_MIDDLE_V)) for code in (2, 3)]
+    target = 21.9 * fit.reference_hz
+    assert frequencies[0] > target > frequencies[1] and target - frequencies[1] < frequencies[0] - target, \
+        "the fit no longer puts N = 21.9 between bands 2 and 3, nearer 3"
+    bench = await cold_start_case(dut, 21.9, spread=False)
+    assert bench.signal("band") == 3
+
+
+async def beyond_every_band(dut, n, scale):
+    bench = Bench(dut, harness.load_fit(scale=scale))
+    await bench.reset()
+    ctrl = await bench.configure(n, fractional=True)
+    await bench.write(ADDR_CTRL, ctrl)
+    await bench.until(lambda: bench.state() == FAIL, 2500, "the calibration failure")
+    assert bench.signal("cal_fail") == 1
+    for _ in range(30):
+        await bench.cycles(10)
+        assert bench.signal("park") == 1 and bench.signal("locked") == 0 and bench.signal("cal_fail") == 1
+    status = await bench.read(ADDR_STATUS)
+    assert status & 0b100, f"STATUS {status:#x} does not show cal_fail"
+    bench.stop()
+
+
+@cocotb.test()
+async def target_beyond_every_band(dut):
+    record("cal_fail_flagged", 0)
+    await beyond_every_band(dut, 24, TOO_SLOW_RING)
+    record("cal_fail_flagged", 1)
+
+
+@cocotb.test()
+async def target_below_every_band(dut):
+    await beyond_every_band(dut, 12, TOO_FAST_RING)
+
+
+# words and modes
+
+@cocotb.test()
+async def illegal_words(dut):
+    bench = Bench(dut)
+    await bench.reset()
+
+    async def rejected(address, data):
+        before = [await bench.read(a) for a in (ADDR_CTRL, ADDR_NDIV, ADDR_SSC_STEP)]
+        await bench.write(address, data)
+        await bench.cycles(2)
+        assert bench.signal("cfg_err") == 1, f"{data:#x} at {address:#x} was not flagged"
+        after = [await bench.read(a) for a in (ADDR_CTRL, ADDR_NDIV, ADDR_SSC_STEP)]
+        assert after == before, f"{data:#x} at {address:#x} was applied"
+
+    async def accepted(address, data):
+        await bench.write(address, data)
+        await bench.cycles(2)
+        assert bench.signal("cfg_err") == 0, f"{data:#x} at {address:#x} was flagged"
+
+    # integer mode: a fraction or spread is refused
+    await accepted(ADDR_NDIV, ndiv_word(20))
+    await rejected(ADDR_NDIV, ndiv_word(20.5))
+    await rejected(ADDR_CTRL, SPREAD)
+    await rejected(ADDR_CTRL, SPREAD | ENABLE)
+
+    # ratio range, and spread below 12.08
+    await rejected(ADDR_NDIV, ndiv_word(11.5))
+    await rejected(ADDR_NDIV, ndiv_word(24) + 1)
+    await accepted(ADDR_CTRL, FRACTIONAL | SPREAD)
+    await rejected(ADDR_NDIV, ndiv_word(12.05))
+    await accepted(ADDR_NDIV, ndiv_word(12.08))
+    assert await bench.read(ADDR_SSC_STEP) == 20
+    await rejected(ADDR_SSC_STEP, 200)
+    await accepted(ADDR_NDIV, ndiv_word(24))
+    assert await bench.read(ADDR_SSC_STEP) == 39
+    await accepted(ADDR_NDIV, ndiv_word(23.75))
+    await rejected(ADDR_CTRL, 0)
+    await accepted(ADDR_CTRL, FRACTIONAL)
+    await accepted(ADDR_NDIV, ndiv_word(12.02))
+    await rejected(ADDR_CTRL, FRACTIONAL | SPREAD)
+
+    # SEED bit 0 reads 1
+    await bench.write(ADDR_SEED, 12344)
+    assert await bench.read(ADDR_SEED) == 12345
+    bench.stop()
+
+
+async def applied_ratios(bench, count):
+    bench.loop.ratios = []
+    bench.loop.keep_ratios = True
+    await bench.until(lambda: len(bench.loop.ratios) >= count, 4 * count, f"{count} divided periods")
+    bench.loop.keep_ratios = False
+    return list(bench.loop.ratios)
+
+
+def find(sequence, prefix):
+    for start in range(len(sequence) - len(prefix) + 1):
+        if sequence[start:start + len(prefix)] == prefix:
+            return start
+    return None
+
+
+@cocotb.test()
+async def written_seed_reaches_the_modulator(dut):
+    bench = Bench(dut)
+    await bench.reset()
+    word = ndiv_word(17.3)
+    seed = 12345
+    bench.loop.keep_ratios = True
+    await bench.cold_start(17.3, seed=seed)
+    ratios = list(bench.loop.ratios)
+    expected = mash.ratios(word, 600, seed=seed)
+    start = find(ratios, expected[:64])
+    assert start is not None, "the modulator's sequence with SEED 12345 never appeared"
+    tail = ratios[start:start + 600]
+    assert tail == expected[:len(tail)], "the sequence left the reference after its start"
+    assert find(ratios, mash.ratios(word, 64, seed=1)) is None, "the sequence of seed 1 appeared"
+
+    # a new seed in lock is loaded at the next top of the (idle) triangle
+    await bench.write(ADDR_SEED, 777)
+    ratios = await applied_ratios(bench, 700)
+    expected = mash.ratios(word, 600, seed=777)
+    start = find(ratios, expected[:64])
+    assert start is not None, "the modulator's sequence with SEED 777 never appeared"
+    assert ratios[start:start + 600] == expected[:len(ratios[start:start + 600])]
+    bench.stop()
+
+
+@cocotb.test()
+async def word_rewritten_at_the_bottom(dut):
+    # N = 24 with spread, rewritten to 12.08 at the bottom of the triangle
+    bench = Bench(dut)
+    await bench.reset()
+    await bench.cold_start(24, spread=True, relock=True)
+    spread = dut.u_ratio.u_spread
+    await bench.until(lambda: harness.value(spread.phase) == HALF, 2 * 1600, "the bottom of the triangle")
+
+    lowest = []
+    changes = []
+
+    def watch(loop):
+        lowest.append(harness.value(dut.u_ratio.word))
+        if harness.value(dut.u_ratio.ndiv) != watch.ndiv:
+            watch.ndiv = harness.value(dut.u_ratio.ndiv)
+            changes.append(harness.value(spread.offset))
+    watch.ndiv = harness.value(dut.u_ratio.ndiv)
+    bench.loop.on_cycle.append(watch)
+
+    new = ndiv_word(12.08)
+    await bench.write(ADDR_NDIV, new)
+    assert await bench.read(ADDR_SSC_STEP) == 20
+    await bench.until(lambda: bool(changes), 1700, "the new word taking effect")
+    assert changes[0] == 0, f"the word took effect at offset {changes[0]}, not at the top"
+    await bench.until(lambda: bench.signal("lol") == 1, 500, "loss of lock after the jump in N")
+    await bench.until(lambda: bench.signal("locked") == 1, 2500, "lock again at N = 12.08")
+    await hold_lock_after_relock(bench)
+    bench.loop.on_cycle.remove(watch)
+    floor = min(lowest[len(lowest) // 2:])
+    assert floor >= new - HALF * 20, f"the word reached {floor / 2 ** 18:.5f}"
+    assert min(lowest) >= 12 << 18, f"the word reached {min(lowest) / 2 ** 18:.5f}"
+    bench.stop()
+
+
+async def hold_lock_after_relock(bench):
+    for _ in range(20):
+        await bench.cycles(10)
+        assert bench.signal("locked") == 1
+
+
+@cocotb.test()
+async def recalibration_after_a_new_word(dut):
+    bench = Bench(dut)
+    await bench.reset()
+    await bench.cold_start(18.5, spread=True)
+    new = ndiv_word(21.3)
+    await bench.write(ADDR_NDIV, new)
+    await bench.write(ADDR_CTRL, ENABLE | FRACTIONAL | SPREAD | RECALIBRATE)
+    started = bench.loop.time_s
+
+    window = dut.u_sequencer.u_window
+    await bench.until(lambda: bench.signal("park") == 1, 10, "the loop parking")
+    await bench.until(lambda: harness.value(window.phase) == COUNTING, 400, "the first count")
+    assert harness.value(dut.u_ratio.ndiv) == new, "the first count began before the new word was loaded"
+    assert harness.value(dut.u_ratio.u_spread.phase) == 0, "the triangle was not at its top"
+    assert harness.value(dut.u_ratio.word) == new
+    await bench.until(lambda: bench.signal("locked") == 1, 2500, "lock after recalibration")
+    lock_us = (bench.loop.time_s - started) * 1e6
+    record("lock_time_us_recalibration_21.3_spread", lock_us)
+    assert lock_us <= LOCK_LIMIT_US
+    assert bench.signal("band") == nearest_band(bench.fit, 21.3)
+    bench.stop()
+
+
+@cocotb.test()
+async def spread_and_fraction_cleared_together(dut):
+    bench = Bench(dut)
+    await bench.reset()
+    await bench.cold_start(20, spread=True)
+    watch = FrequencyWatch(bench.loop, WINDOW)
+    spread = dut.u_ratio.u_spread
+    await bench.until(lambda: harness.value(spread.phase) == HALF, 2 * 1600, "the bottom of the triangle")
+    await bench.write(ADDR_CTRL, ENABLE)
+    assert bench.signal("cfg_err") == 0
+    await bench.cycles(2400)
+    assert harness.value(dut.u_ratio.frac) == 0 and harness.value(dut.u_ratio.spread) == 0
+    assert bench.signal("locked") == 1 and bench.signal("lol") == 0
+    low, high = min(watch.averages), max(watch.averages)
+    dut._log.info(f"average frequency {low / 1e9:.5f} to {high / 1e9:.5f} GHz")
+    tolerance = PHASE_CYCLES / (WINDOW * 20)
+    assert low >= 0.995e9 * (1 - tolerance) and high <= 1.0e9 * (1 + tolerance), \
+        f"the clock left 0.995 to 1 GHz: {low / 1e9:.5f} to {high / 1e9:.5f} GHz"
+    bench.stop()
+
+
+async def loss_of_lock(dut, relock):
+    bench = Bench(dut)
+    await bench.reset()
+    await bench.cold_start(18.5, relock=relock)
+    bench.loop.scale = 1.1
+    await bench.until(lambda: bench.signal("lol") == 1, 200, "loss of lock after a 10 % jump")
+    if relock:
+        await bench.until(lambda: bench.state() == SEARCH, 100, "the search restarting")
+        await bench.until(lambda: bench.signal("locked") == 1, 2500, "lock again")
+        assert bench.signal("lol") == 1, "lol is not sticky"
+        await bench.write(ADDR_STATUS, 0b10)
+        await bench.cycles(2)
+        assert bench.signal("lol") == 0
+    else:
+        for _ in range(50):
+            await bench.cycles(10)
+            assert bench.state() == TRACK and bench.signal("park") == 0 and bench.signal("lol") == 1
+    bench.stop()
+
+
+@cocotb.test()
+async def loss_of_lock_with_relock(dut):
+    await loss_of_lock(dut, relock=True)
+
+
+@cocotb.test()
+async def loss_of_lock_without_relock(dut):
+    await loss_of_lock(dut, relock=False)
