@@ -91,7 +91,8 @@ async def cold_start_case(dut, n, spread, scale=1.0):
     record(f"lock_time_us_{n}_{'spread' if spread else 'plain'}{'' if scale == 1.0 else f'_ring_{scale}'}", lock_us)
     assert lock_us <= LOCK_LIMIT_US, f"lock took {lock_us:.2f} us"
     assert band == nearest_band(fit, n), f"band {band}, the nearest is {nearest_band(fit, n)}"
-    assert bench.signal("cal_fail") == 0 and bench.signal("cfg_err") == 0 and bench.signal("park") == 0
+    assert bench.signal("cal_fail") == 0, f"cal_fail set in lock (trim {bench.signal('trim')})"
+    assert bench.signal("cfg_err") == 0 and bench.signal("park") == 0
     trim, wanted = bench.signal("trim"), expected_trim(fit, band, n)
     assert abs(trim - wanted) <= 1, f"trim {trim}, the law gives {wanted} from the tuning"
 
@@ -291,21 +292,21 @@ async def written_seed_reaches_the_modulator(dut):
     seed = 12345
     bench.loop.keep_ratios = True
     await bench.cold_start(17.3, seed=seed)
+    await bench.cycles(700)
     ratios = list(bench.loop.ratios)
     expected = mash.ratios(word, 600, seed=seed)
     start = find(ratios, expected[:64])
     assert start is not None, "the modulator's sequence with SEED 12345 never appeared"
-    tail = ratios[start:start + 600]
-    assert tail == expected[:len(tail)], "the sequence left the reference after its start"
+    assert ratios[start:start + 600] == expected, "the sequence left the reference after its start"
     assert find(ratios, mash.ratios(word, 64, seed=1)) is None, "the sequence of seed 1 appeared"
 
-    # a new seed in lock is loaded at the next top of the (idle) triangle
+    # a new seed in lock is loaded at the next top of the idle triangle
     await bench.write(ADDR_SEED, 777)
     ratios = await applied_ratios(bench, 700)
     expected = mash.ratios(word, 600, seed=777)
     start = find(ratios, expected[:64])
     assert start is not None, "the modulator's sequence with SEED 777 never appeared"
-    assert ratios[start:start + 600] == expected[:len(ratios[start:start + 600])]
+    assert ratios[start:start + 600] == expected, "the sequence left the reference after SEED 777"
     bench.stop()
 
 
@@ -318,14 +319,16 @@ async def word_rewritten_at_the_bottom(dut):
     spread = dut.u_ratio.u_spread
     await bench.until(lambda: harness.value(spread.phase) == HALF, 2 * 1600, "the bottom of the triangle")
 
-    lowest = []
+    words = []
     changes = []
 
     def watch(loop):
-        lowest.append(harness.value(dut.u_ratio.word))
-        if harness.value(dut.u_ratio.ndiv) != watch.ndiv:
-            watch.ndiv = harness.value(dut.u_ratio.ndiv)
+        ndiv = harness.value(dut.u_ratio.ndiv)
+        if ndiv != watch.ndiv:
+            watch.ndiv = ndiv
             changes.append(harness.value(spread.offset))
+        if changes:
+            words.append(harness.value(dut.u_ratio.word))
     watch.ndiv = harness.value(dut.u_ratio.ndiv)
     bench.loop.on_cycle.append(watch)
 
@@ -338,9 +341,7 @@ async def word_rewritten_at_the_bottom(dut):
     await bench.until(lambda: bench.signal("locked") == 1, 2500, "lock again at N = 12.08")
     await hold_lock_after_relock(bench)
     bench.loop.on_cycle.remove(watch)
-    floor = min(lowest[len(lowest) // 2:])
-    assert floor >= new - HALF * 20, f"the word reached {floor / 2 ** 18:.5f}"
-    assert min(lowest) >= 12 << 18, f"the word reached {min(lowest) / 2 ** 18:.5f}"
+    assert min(words) >= new - HALF * 20, f"the word reached {min(words) / 2 ** 18:.5f}"
     bench.stop()
 
 
