@@ -66,6 +66,7 @@ module sapsyn_sequencer #(
   logic               busy;
   logic               load_sent;
   logic               dirty;
+  logic               send, send_load;
 
   logic               window_start, window_long, window_done;
   logic [11:0]        window_count;
@@ -84,7 +85,9 @@ module sapsyn_sequencer #(
   logic [4:0]         trim_code;
   logic               lock_run, lock_locked, lock_lost;
 
-  assign busy     = word_req != word_ack;
+  assign busy      = word_req != word_ack;
+  assign send_load = step == LOAD && !busy && !load_sent;
+  assign send      = send_load || (step == TRACK && dirty && !busy);
   assign state    = step;
   assign lock_run = step == TRACK;
   assign locked   = lock_locked;
@@ -116,7 +119,7 @@ module sapsyn_sequencer #(
     .ratio      (word_ndiv[23:18]),
     .ndiv       (word_ndiv),
     .done       (trim_done),
-    .code       (trim_code),
+    .trim       (trim_code),
     .clamped    (trim_clamped),
     .outside    (trim_outside)
   );
@@ -131,11 +134,9 @@ module sapsyn_sequencer #(
     .lost    (lock_lost)
   );
 
+  // pending words go to the divided-clock domain at once for a load, or in lock to wait for the top
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
-      step           <= IDLE;
-      timer          <= '0;
-      load_sent      <= 1'b0;
       dirty          <= 1'b0;
       word_req       <= 1'b0;
       word_ndiv      <= 24'd24 << 18;
@@ -144,6 +145,25 @@ module sapsyn_sequencer #(
       word_frac      <= 1'b0;
       word_spread    <= 1'b0;
       word_immediate <= 1'b0;
+    end else begin
+      dirty <= word_written | (dirty & ~send);
+      if (send) begin
+        word_req       <= ~word_req;
+        word_ndiv      <= ndiv;
+        word_seed      <= seed;
+        word_step      <= ssc_step;
+        word_frac      <= frac_en;
+        word_spread    <= spread_en;
+        word_immediate <= send_load;
+      end
+    end
+  end
+
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      step           <= IDLE;
+      timer          <= '0;
+      load_sent      <= 1'b0;
       hold           <= 1'b1;
       window_start   <= 1'b0;
       window_long    <= 1'b0;
@@ -168,7 +188,6 @@ module sapsyn_sequencer #(
       window_start <= 1'b0;
       trim_start   <= 1'b0;
 
-      if (word_written) dirty <= 1'b1;
       if (lol_clear) lol <= 1'b0;
 
       if (!enable) begin
@@ -206,16 +225,8 @@ module sapsyn_sequencer #(
 
           // every pending word at once, then the search once it is acknowledged
           LOAD: begin
-            if (!busy && !load_sent) begin
-              word_req       <= ~word_req;
-              word_ndiv      <= ndiv;
-              word_seed      <= seed;
-              word_step      <= ssc_step;
-              word_frac      <= frac_en;
-              word_spread    <= spread_en;
-              word_immediate <= 1'b1;
-              load_sent      <= 1'b1;
-              dirty          <= word_written;
+            if (send_load) begin
+              load_sent <= 1'b1;
             end else if (!busy && load_sent) begin
               step         <= SEARCH;
               bit_index    <= 2'd3;
@@ -306,17 +317,6 @@ module sapsyn_sequencer #(
 
           TRACK: begin
             if (lock_locked) en_out <= 1'b1;
-
-            if (dirty && !busy) begin
-              word_req       <= ~word_req;
-              word_ndiv      <= ndiv;
-              word_seed      <= seed;
-              word_step      <= ssc_step;
-              word_frac      <= frac_en;
-              word_spread    <= spread_en;
-              word_immediate <= 1'b0;
-              dirty          <= word_written;
-            end
 
             if (lock_lost) begin
               lol <= 1'b1;

@@ -7,7 +7,7 @@ module sapsyn_trim (
   input  logic [5:0]  ratio,
   input  logic [23:0] ndiv,
   output logic        done,
-  output logic [4:0]  code,
+  output logic [4:0]  trim,
   output logic        clamped,
   output logic        outside
 );
@@ -44,7 +44,7 @@ module sapsyn_trim (
       index   <= '0;
       total   <= '0;
       done    <= 1'b0;
-      code    <= NOMINAL;
+      trim    <= NOMINAL;
       clamped <= 1'b0;
       outside <= 1'b0;
     end else begin
@@ -66,10 +66,10 @@ module sapsyn_trim (
           busy <= 1'b0;
           done <= 1'b1;
           if (difference <= 0) begin
-            code    <= NOMINAL;
+            trim    <= NOMINAL;
             clamped <= 1'b1;
           end else begin
-            code    <= total[4:0];
+            trim    <= total[4:0];
             clamped <= clamped | below;
           end
         end
