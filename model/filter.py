@@ -8,21 +8,8 @@ of any length with a constant pump current is exact and cheap.
 import numpy as np
 
 C1_NODE, VCP, VCTRL = 0, 1, 2
-SERIES_LIMIT = 1e-4
-
-
-def phi1(x):
-    """(e^x - 1) / x"""
-    small = np.abs(x) < SERIES_LIMIT
-    safe = np.where(small, 1.0, x)
-    return np.where(small, 1.0 + x / 2 + x * x / 6, np.expm1(safe) / safe)
-
-
-def phi2(x):
-    """(e^x - 1 - x) / x^2"""
-    small = np.abs(x) < SERIES_LIMIT
-    safe = np.where(small, 1.0, x)
-    return np.where(small, 0.5 + x / 6 + x * x / 24, (np.expm1(safe) - safe) / (safe * safe))
+HOLD_RATE = -1e-3
+SHORTEST_S = 1e-18
 
 
 def state_matrices(filter_values):
@@ -56,8 +43,9 @@ class Filter:
         rates = rates.real
         modes = modes.real
 
-        # the network has one integrator, whose rate eig leaves at rounding level
-        rates[np.argmin(np.abs(rates))] = 0.0
+        # the network's integrator is given a 1000 s leak, so that no rate is
+        # zero and the step needs no series for (e^x - 1) / x
+        rates[np.argmin(np.abs(rates))] = HOLD_RATE
         self.rates = rates
         self.from_modes = modes
         self.to_modes = np.linalg.inv(modes)
@@ -82,10 +70,12 @@ class Filter:
         """State after duration with a constant current into vcp, and the integral of vctrl over it."""
         duration = np.asarray(duration, dtype=float)[..., None]
         current = np.asarray(current, dtype=float)[..., None]
-        x = self.rates * duration
-        first, second = phi1(x), phi2(x)
+        x = self.rates * (duration + SHORTEST_S)
+        growth = np.expm1(x)
+        first = growth / x
+        second = (growth - x) / (x * x)
         drive = self.input * current
-        after = np.exp(x) * modal + duration * first * drive
+        after = modal + growth * modal + duration * first * drive
         area = (duration * first * modal + duration * duration * second * drive) @ self.vctrl_row
         return after, area
 

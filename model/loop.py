@@ -22,7 +22,7 @@ SEARCH_PARK_V = 0.85
 GAIN_PARK_V = (0.45, 1.25)
 SPREAD_DEPTH = 0.005
 SPREAD_HALF = 800
-NEWTON_STEPS = 3
+NEWTON_STEPS = 2
 SETTLE_BAND = 0.05
 
 
@@ -254,3 +254,43 @@ def residual_rms_ps(fit, band, ndiv, trim, cycles, seed=1, settle=200):
     if not np.all(np.isfinite(error)):
         raise LoopError("a reference cycle had no divided edge")
     return float(np.std(error) * 1e12)
+
+
+def quantisation_start(ratios, ndiv, reference_hz, span=1024):
+    """Initial error that puts a loop at the mean of its quantisation phase, so it starts settled."""
+    ratios = np.atleast_2d(ratios)
+    ndiv = np.broadcast_to(np.asarray(ndiv, dtype=float), ratios.shape[:1])
+    mean = np.mean(np.cumsum(ratios[:, :span] - ndiv[:, None], axis=1), axis=1)
+    return -mean / (ndiv * reference_hz)
+
+
+def reference_spur_dbc(fit, band, ndiv, trim, harmonics=3):
+    """Largest reference spur of the locked integer loop, from the pump's pulses in one period.
+
+    The static error balances the comparison's charge against the leakage.
+    The up and dn currents differ by the charge at zero error over the reset
+    delay, and each harmonic of the net current, through the filter, frequency
+    modulates the oscillator.
+    """
+    period, delay = fit.reference_period_s, fit.reset_delay_s
+    error = brentq(lambda e: float(fit.charge(e, trim)) + fit.leak_a * period,
+                   fit.charge_error_s[0], fit.charge_error_s[-1], xtol=1e-16)
+    mismatch = float(fit.charge(0.0, trim)) / delay
+    up, dn = fit.icp(trim) + mismatch / 2, fit.icp(trim) - mismatch / 2
+    if error >= 0:
+        up_span, dn_span = (0.0, error + delay), (error, error + delay)
+    else:
+        up_span, dn_span = (0.0, delay), (error, delay)
+    kvco = fit.band(band).gain(lock_vctrl(fit, band, ndiv))
+    worst = -np.inf
+    for n in range(1, harmonics + 1):
+        omega = 2 * np.pi * n / period
+
+        def pulse(start, stop):
+            return (np.exp(-1j * omega * start) - np.exp(-1j * omega * stop)) / (1j * omega) / period
+
+        current = up * pulse(*up_span) - dn * pulse(*dn_span)
+        ripple = abs(current * transimpedance(fit.filter, n / period))
+        if ripple > 0:
+            worst = max(worst, 20 * np.log10(kvco * ripple * period / n))
+    return worst

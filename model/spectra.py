@@ -5,9 +5,11 @@ swing (the triangle moves it by tens of radians) is measured as it is.
 """
 
 import numpy as np
+from scipy.ndimage import median_filter
 from scipy.signal import windows
 
 LOBE_BINS = 4
+FOUND_RATIO = 4.0
 MINIMUM_SAMPLES = 64
 MINIMUM_RBW_BINS = 4
 
@@ -37,28 +39,43 @@ def power_spectrum(signal, window):
 
 
 def spur(phase_rad, sample_hz):
-    """Largest spur against the carrier, in dBc, and its offset in Hz.
+    """Largest spur against the carrier, in dBc, its offset in Hz, and whether a line was found.
 
     The phase's mean and linear trend are taken out, so the carrier sits in
-    bin 0. Each tone's power is the sum over its window lobe (4-term
-    Blackman-Harris, 4 bins either side), which does not depend on where the
-    tone falls between bins. A spur closer than two lobes to the carrier is
-    not resolved.
+    bin 0. A tone's power is the sum over its window lobe (4-term
+    Blackman-Harris, 4 bins either side), which does not depend on where it
+    falls between bins. The noise floor is the running median of the bins
+    (a sixty-fourth of the record either side, at least 64 bins), and a
+    spur is a peak whose lobe holds FOUND_RATIO times the floor's share,
+    reported with the floor taken out. With no such peak the level that a
+    spur would have needed is returned instead, as an upper bound. A spur
+    closer than two lobes to the carrier is not resolved.
     """
     phase = _phase(phase_rad, sample_hz)
-    index = np.arange(phase.size)
+    count = phase.size
+    index = np.arange(count)
     phase = phase - np.polyval(np.polyfit(index, phase, 1), index)
-    power = power_spectrum(np.exp(1j * phase), windows.blackmanharris(phase.size, sym=False))
+    power = power_spectrum(np.exp(1j * phase), windows.blackmanharris(count, sym=False))
 
-    def lobe(centre):
-        return power[np.arange(centre - LOBE_BINS, centre + LOBE_BINS + 1) % power.size].sum()
+    width = 2 * LOBE_BINS + 1
+    lobes = np.convolve(np.concatenate((power[-LOBE_BINS:], power, power[:LOBE_BINS])), np.ones(width), "valid")
+    span = max(64, count // 64)
+    floor = width * median_filter(power, size=2 * span + 1, mode="wrap") / np.log(2)
+    carrier = lobes[0]
 
-    offsets = np.fft.fftfreq(phase.size)
-    outside = np.abs(offsets) * phase.size > 2 * LOBE_BINS
+    offsets = np.fft.fftfreq(count)
+    outside = np.abs(offsets) * count > 2 * LOBE_BINS
     if not np.any(outside):
         raise SpectrumError("the run is too short to resolve any spur")
-    peak = int(np.flatnonzero(outside)[np.argmax(power[outside])])
-    return 10 * np.log10(lobe(peak) / lobe(0)), offsets[peak] * sample_hz
+    neighbours = np.max([np.roll(power, shift) for shift in range(-LOBE_BINS, LOBE_BINS + 1) if shift], axis=0)
+    found = outside & (power >= neighbours) & (lobes > FOUND_RATIO * floor)
+    if np.any(found):
+        levels = np.where(found, lobes - floor, 0.0)
+        peak, detected = int(np.argmax(levels)), True
+    else:
+        levels = np.where(outside, FOUND_RATIO * floor, 0.0)
+        peak, detected = int(np.argmax(levels)), False
+    return 10 * np.log10(levels[peak] / carrier), offsets[peak] * sample_hz, detected
 
 
 def spur_dbc(phase_rad, sample_hz):

@@ -28,7 +28,8 @@ def triangle(width, period=1600, periods=4):
 
 
 def test_a_tone_of_known_level_and_offset():
-    level, offset = spur(tone(0.02, 1.2345e6), RATE)
+    level, offset, found = spur(tone(0.02, 1.2345e6), RATE)
+    assert found
     assert level == pytest.approx(20 * np.log10(j1(0.02) / j0(0.02)), abs=0.2)
     assert abs(offset) == pytest.approx(1.2345e6, abs=RATE / COUNT)
 
@@ -39,10 +40,22 @@ def test_twice_the_deviation_is_six_db_more():
 
 @pytest.mark.parametrize("first, second", [((0.02, 1e6), (0.005, 4e6)), ((0.005, 1e6), (0.02, 4e6))])
 def test_the_larger_of_two_spurs_is_reported(first, second):
-    level, offset = spur(tone(*first) + tone(*second), RATE)
+    level, offset, _ = spur(tone(*first) + tone(*second), RATE)
     larger = max(first, second)
     assert level == pytest.approx(20 * np.log10(larger[0] / 2), abs=0.3)
     assert abs(offset) == pytest.approx(larger[1], abs=RATE / COUNT)
+
+
+def test_a_tone_is_found_in_noise_and_noise_alone_gives_a_bound():
+    noise = np.random.default_rng(5).normal(0.0, 1e-3, COUNT)
+    level, offset, found = spur(tone(0.01, 2.5e6) + noise, RATE)
+    assert found and level == pytest.approx(20 * np.log10(0.005), abs=0.3)
+    assert abs(offset) == pytest.approx(2.5e6, abs=RATE / COUNT)
+    # white phase noise of variance s^2 puts s^2 / COUNT in each bin, nine bins to a lobe, and the
+    # bound is the running floor's highest point, a little above its mean
+    bound, _, found = spur(noise, RATE)
+    assert not found
+    assert 0 < bound - 10 * np.log10(10 * 9 * 1e-6 / COUNT) < 2.5
 
 
 def test_a_frequency_offset_does_not_move_the_answer():

@@ -1,0 +1,150 @@
+"""Model figures of one corner's fit, as the blocks bench prints them.
+
+`python -m model.figures FIT.json` prints `name = value` lines. Every
+figure is a model estimate from the fit, with the band and trim that the
+logic would choose at each ratio.
+"""
+
+import math
+import sys
+
+import numpy as np
+
+from model import loop, mash, noise, spectra
+from model.fit import FitError, load
+
+RATIOS = [12 + k / 32 for k in range(12 * 32 + 1)]
+BANDWIDTH_CENTRE_HZ = 1e6
+TOP_RATIO = 24.0
+SPUR_WORDS = 1000
+SPUR_SETTLE = 512
+SPUR_CYCLES = 8192
+SPUR_SEED = 7
+SPREAD_CARRIERS_HZ = (0.604e9, 0.7e9, 0.8e9, 0.9e9, 1.0e9, 1.1e9, 1.2e9)
+SPREAD_SETTLE = 800
+SPREAD_PERIODS = 4
+NO_SPUR_DBC = -200.0
+
+
+def choice(fit, ndiv):
+    band, _ = loop.operating_point(fit, ndiv)
+    trim, _ = loop.trim_for(fit, band, ndiv)
+    return band, trim
+
+
+def worst_margin(values):
+    """Smallest phase margin."""
+    return min(values)
+
+
+def worst_bandwidth(values):
+    """Bandwidth farthest from the 1 MHz centre, on either side."""
+    return max(values, key=lambda value: abs(value - BANDWIDTH_CENTRE_HZ))
+
+
+def dynamics(fit):
+    results = []
+    for ndiv in RATIOS:
+        band, trim = choice(fit, ndiv)
+        results.append(loop.bandwidth_phase_margin(fit, band, ndiv, trim))
+    return worst_bandwidth([bw for bw, _ in results]), worst_margin([pm for _, pm in results])
+
+
+def spur_words(count=None, seed=SPUR_SEED):
+    """6.18 words: near-integer at every integer part, near simple fractions, then random."""
+    count = SPUR_WORDS if count is None else count
+    unit = 1 << mash.WIDTH
+    steps = [1, 3, 7, 64, 262, 393, 524, 786, 1311, 2621, 5243, 13107]
+    integers = list(range(mash.N_MIN, mash.N_MAX))
+    words = {integer * unit + fraction for integer in integers for step in steps for fraction in (step, unit - step)}
+    centres = (unit // 2, unit // 4, 3 * unit // 4, unit // 3, 2 * unit // 3, unit // 8)
+    offsets = [centre + sign * step for centre in centres for step in steps for sign in (1, -1)]
+    words.update(integers[k % len(integers)] * unit + offset for k, offset in enumerate(offsets))
+    generator = np.random.default_rng(seed)
+    while len(words) < count:
+        words.add(int(generator.integers(mash.N_MIN * unit + 1, mash.N_MAX * unit)))
+    words = sorted(words)
+    return [words[k] for k in np.linspace(0, len(words) - 1, count).round().astype(int)]
+
+
+def output_phase(run, ndiv, reference_hz, start):
+    """Output phase in rad at each reference edge, against a carrier of ndiv times the reference."""
+    ndiv = np.asarray(ndiv, dtype=float)[:, None]
+    phase = run["phase_cycles"][:, start:] - ndiv * reference_hz * run["ref_s"][:, start:]
+    if not np.all(np.isfinite(phase)):
+        raise loop.LoopError("a run lost a reference edge")
+    return 2 * math.pi * phase
+
+
+def locked_runs(fit, ratios_of, ndivs, cycles):
+    choices = [choice(fit, ndiv) for ndiv in ndivs]
+    bands = np.array([band for band, _ in choices])
+    trims = np.array([trim for _, trim in choices])
+    ratios = np.array([ratios_of(ndiv) for ndiv in ndivs], dtype=np.int16)
+    start = np.array([loop.lock_vctrl(fit, band, ndiv) for band, ndiv in zip(bands, ndivs)])
+    initial = loop.quantisation_start(ratios, np.asarray(ndivs), fit.reference_hz)
+    return loop.simulate(fit, bands, trims, ratios, cycles, start, initial_error_s=initial)
+
+
+def fractional_spur(fit):
+    ndivs = [word / (1 << mash.WIDTH) for word in spur_words()]
+    cycles = SPUR_SETTLE + SPUR_CYCLES
+    run = locked_runs(fit, lambda ndiv: loop.fractional_ratios(ndiv, cycles + 1), ndivs, cycles)
+    phase = output_phase(run, ndivs, fit.reference_hz, SPUR_SETTLE)
+    # a run with no line found contributes the level a line would have needed
+    found = [spectra.spur(row, fit.reference_hz) for row in phase]
+    worst = int(np.argmax([level for level, _, _ in found]))
+    return found[worst][0], ndivs[worst], found[worst][2]
+
+
+def spread_gain(fit):
+    unit = 1 << mash.WIDTH
+    ndivs = [round(carrier / fit.reference_hz * unit) / unit for carrier in SPREAD_CARRIERS_HZ]
+    period = 2 * loop.SPREAD_HALF
+    cycles = SPREAD_SETTLE + SPREAD_PERIODS * period
+    run = locked_runs(fit, lambda ndiv: loop.spread_ratios(ndiv, cycles + 1), ndivs, cycles)
+    phase = output_phase(run, ndivs, fit.reference_hz, SPREAD_SETTLE)
+    gains = [spectra.spread_gain_db(row, fit.reference_hz) for row in phase]
+    return min(gains), ndivs[int(np.argmin(gains))]
+
+
+def corner_figures(fit):
+    bw, pm = dynamics(fit)
+    band, trim = choice(fit, TOP_RATIO)
+    spur, spur_ndiv, spur_line = fractional_spur(fit)
+    gain, gain_ndiv = spread_gain(fit)
+    reference = loop.reference_spur_dbc(fit, band, TOP_RATIO, trim)
+    return {
+        "pm_deg": pm,
+        "bw_mhz": bw / 1e6,
+        "jitter_int_ps": noise.jitter_rms_ps(fit, band, TOP_RATIO, trim),
+        "spur_frac_dbc": spur,
+        "spur_frac_ndiv": spur_ndiv,
+        "spur_frac_is_line": int(spur_line),
+        "spread_gain_db": gain,
+        "spread_gain_ndiv": gain_ndiv,
+        "jitter_frac_ps": noise.jitter_rms_ps(fit, band, TOP_RATIO, trim, fractional=True),
+        "ref_spur_dbc": max(reference, NO_SPUR_DBC),
+    }
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python -m model.figures FIT.json", file=sys.stderr)
+        return 2
+    try:
+        figures = corner_figures(load(argv[0]))
+    except (FitError, loop.LoopError, spectra.SpectrumError, ValueError) as error:
+        print(f"figures: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"figures: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
