@@ -7,8 +7,10 @@ cycles, the ratio being the one on ratio[5:0] just before the edge that
 starts the period.
 """
 
+import json
 import math
 import os
+from pathlib import Path
 
 import cocotb
 from cocotb.triggers import FallingEdge, Timer
@@ -56,12 +58,14 @@ def fit_path():
 
 def load_fit(path=None, scale=1.0):
     """The fit, with every band's frequencies scaled when a case asks for a slower or faster ring."""
-    fit = fit_module.load(path or fit_path())
-    if scale != 1.0:
-        for band in fit.bands.values():
-            band.freq_hz = band.freq_hz * scale
-            band.grid_hz = band.grid_hz * scale
-    return fit
+    path = path or fit_path()
+    fit = fit_module.load(path)
+    if scale == 1.0:
+        return fit
+    data = json.loads(Path(path).read_text())
+    for band in data["bands"]:
+        band["freq_hz"] = [frequency * scale for frequency in band["freq_hz"]]
+    return fit_module.Fit(data, f"{fit.source} with bands scaled by {scale}")
 
 
 def value(handle):

@@ -116,3 +116,39 @@ def test_modulator_run_reads_its_samples(tmp_path):
     assert len(rows) == 40 and cycle == 0
     ratios = [ratio for ratio, _, _ in rows[logic.LATENCY:]]
     assert ratios == logic.mash.ratios(word, 40 - logic.LATENCY, width=10)
+
+
+# averages of the cases
+
+class Stub:
+    def __init__(self):
+        self.on_cycle = []
+        self.time_s = 0.0
+        self.oscillator_cycles = 0.0
+
+
+def test_frequency_watch_averages_over_its_window():
+    from tb.cases import FrequencyWatch
+
+    loop = Stub()
+    watch = FrequencyWatch(loop, 4)
+    for frequency in [1.0e9] * 6 + [0.9e9] * 4:
+        loop.time_s += 20e-9
+        loop.oscillator_cycles += frequency * 20e-9
+        loop.on_cycle[0](loop)
+    assert watch.averages[0] == pytest.approx(1.0e9, rel=1e-12)
+    assert watch.averages[2] == pytest.approx(0.975e9, rel=1e-12)
+    assert watch.averages[-1] == pytest.approx(0.9e9, rel=1e-12)
+    assert len(watch.averages) == 6
+
+
+def test_nearest_band_and_trim_from_the_first_cut_fit():
+    from tb import cases, harness
+
+    fit = harness.load_fit(ROOT / "tests" / "cases" / "fit_tt_first_cut.json")
+    assert cases.nearest_band(fit, 23.75) == 2
+    assert cases.nearest_band(fit, 21.9) == 3
+    assert cases.nearest_band(fit, 12.08) == 10
+    slow = harness.load_fit(ROOT / "tests" / "cases" / "fit_tt_first_cut.json", scale=cases.SLOW_RING)
+    assert cases.nearest_band(slow, 24) == 0
+    assert cases.expected_trim(fit, 2, 23.75) > cases.expected_trim(fit, 2, 12.5) > 0
