@@ -67,13 +67,13 @@ def spur_words(count=None, seed=SPUR_SEED):
     return [words[k] for k in np.linspace(0, len(words) - 1, count).round().astype(int)]
 
 
-def output_phase(run, ndiv, reference_hz, start):
-    """Output phase in rad at each reference edge, against a carrier of ndiv times the reference."""
+def output_phase(run, ndiv, fit, start):
+    """Output phase in rad against a carrier of ndiv times the reference, the sampling's images taken out."""
     ndiv = np.asarray(ndiv, dtype=float)[:, None]
-    phase = run["phase_cycles"][:, start:] - ndiv * reference_hz * run["ref_s"][:, start:]
+    phase = run["phase_cycles"][:, start:] - ndiv * fit.reference_hz * run["ref_s"][:, start:]
     if not np.all(np.isfinite(phase)):
         raise loop.LoopError("a run lost a reference edge")
-    return 2 * math.pi * phase
+    return loop.continuous_phase(2 * math.pi * phase, fit)
 
 
 def locked_runs(fit, ratios_of, ndivs, cycles):
@@ -90,7 +90,7 @@ def fractional_spur(fit):
     ndivs = [word / (1 << mash.WIDTH) for word in spur_words()]
     cycles = SPUR_SETTLE + SPUR_CYCLES
     run = locked_runs(fit, lambda ndiv: loop.fractional_ratios(ndiv, cycles + 1), ndivs, cycles)
-    phase = output_phase(run, ndivs, fit.reference_hz, SPUR_SETTLE)
+    phase = output_phase(run, ndivs, fit, SPUR_SETTLE)
     # a run with no line found contributes the level a line would have needed
     found = [spectra.spur(row, fit.reference_hz) for row in phase]
     worst = int(np.argmax([level for level, _, _ in found]))
@@ -103,7 +103,7 @@ def spread_gain(fit):
     period = 2 * loop.SPREAD_HALF
     cycles = SPREAD_SETTLE + SPREAD_PERIODS * period
     run = locked_runs(fit, lambda ndiv: loop.spread_ratios(ndiv, cycles + 1), ndivs, cycles)
-    phase = output_phase(run, ndivs, fit.reference_hz, SPREAD_SETTLE)
+    phase = output_phase(run, ndivs, fit, SPREAD_SETTLE)
     gains = [spectra.spread_gain_db(row, fit.reference_hz) for row in phase]
     return min(gains), ndivs[int(np.argmin(gains))]
 

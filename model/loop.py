@@ -294,3 +294,34 @@ def reference_spur_dbc(fit, band, ndiv, trim, harmonics=3):
         if ripple > 0:
             worst = max(worst, 20 * np.log10(kvco * ripple * period / n))
     return worst
+
+
+def sampling_gain(fit, frequency_hz):
+    """Output phase seen at the reference edges over the continuous output phase, in magnitude.
+
+    The pump's charges reach the output phase through g(t), the filter and
+    oscillator's response to a unit charge. Sampled once a reference period,
+    g's images fold onto each other, so near half the reference the samples
+    overstate the continuous phase. The gain is T G_d / G, the same for
+    every band and trim because Kvco cancels.
+    """
+    network = Filter(fit.filter)
+    weights = network.vctrl_row * network.input
+    period = fit.reference_period_s
+    s = 2j * np.pi * np.asarray(frequency_hz, dtype=float)[..., None]
+    delay = np.exp(-s * period)
+    x = network.rates * period
+    sampled = period * np.expm1(x) / x * delay / ((1 - np.exp(x) * delay) * (1 - delay))
+    continuous = 1 / (s * (s - network.rates))
+    return np.abs(period * (weights * sampled).sum(axis=-1) / (weights * continuous).sum(axis=-1))
+
+
+def continuous_phase(phase, fit):
+    """Output phase samples with the folded images taken out, for the spectrum within half the reference."""
+    phase = np.atleast_2d(phase)
+    index = np.arange(phase.shape[1])
+    trend = np.array([np.polyval(np.polyfit(index, row, 1), index) for row in phase])
+    frequency = np.fft.rfftfreq(phase.shape[1], fit.reference_period_s)
+    gain = np.ones_like(frequency)
+    gain[1:] = sampling_gain(fit, frequency[1:])
+    return trend + np.fft.irfft(np.fft.rfft(phase - trend, axis=1) / gain, phase.shape[1], axis=1)

@@ -8,8 +8,9 @@ import numpy as np
 from scipy.ndimage import median_filter
 from scipy.signal import windows
 
-LOBE_BINS = 4
-FOUND_RATIO = 4.0
+LOBE_BINS = 2
+CARRIER_BINS = 8
+FOUND_RATIO = 6.0
 MINIMUM_SAMPLES = 64
 MINIMUM_RBW_BINS = 4
 
@@ -42,29 +43,29 @@ def spur(phase_rad, sample_hz):
     """Largest spur against the carrier, in dBc, its offset in Hz, and whether a line was found.
 
     The phase's mean and linear trend are taken out, so the carrier sits in
-    bin 0. A tone's power is the sum over its window lobe (4-term
-    Blackman-Harris, 4 bins either side), which does not depend on where it
-    falls between bins. The noise floor is the running median of the bins
-    (a sixty-fourth of the record either side, at least 64 bins), and a
-    spur is a peak whose lobe holds FOUND_RATIO times the floor's share,
-    reported with the floor taken out. With no such peak the level that a
-    spur would have needed is returned instead, as an upper bound. A spur
-    closer than two lobes to the carrier is not resolved.
+    bin 0. A tone's power is the sum over its Hann window lobe (2 bins either
+    side), which hardly depends on where it falls between bins. The noise
+    floor is the running median of the bins (a thirty-second of the record
+    either side, at least 64 bins), and a spur is a peak whose lobe holds
+    FOUND_RATIO times the floor's share, reported with the floor taken out.
+    With no such peak the level that a spur would have needed is returned
+    instead, as an upper bound. Offsets within CARRIER_BINS of the carrier
+    are not searched.
     """
     phase = _phase(phase_rad, sample_hz)
     count = phase.size
     index = np.arange(count)
     phase = phase - np.polyval(np.polyfit(index, phase, 1), index)
-    power = power_spectrum(np.exp(1j * phase), windows.blackmanharris(count, sym=False))
+    power = power_spectrum(np.exp(1j * phase), windows.hann(count, sym=False))
 
     width = 2 * LOBE_BINS + 1
     lobes = np.convolve(np.concatenate((power[-LOBE_BINS:], power, power[:LOBE_BINS])), np.ones(width), "valid")
-    span = max(64, count // 64)
+    span = max(64, count // 32)
     floor = width * median_filter(power, size=2 * span + 1, mode="wrap") / np.log(2)
     carrier = lobes[0]
 
     offsets = np.fft.fftfreq(count)
-    outside = np.abs(offsets) * count > 2 * LOBE_BINS
+    outside = np.abs(offsets) * count > CARRIER_BINS
     if not np.any(outside):
         raise SpectrumError("the run is too short to resolve any spur")
     neighbours = np.max([np.roll(power, shift) for shift in range(-LOBE_BINS, LOBE_BINS + 1) if shift], axis=0)

@@ -120,3 +120,24 @@ def test_residual_is_the_modulators_noise_through_the_loop():
     residual = loop.residual_rms_ps(FIT, 2, 23.75, 17, 300)
     assert 5 < residual < 60
     assert loop.residual_rms_ps(FIT, 2, 23.75, 17, 300, seed=3) == pytest.approx(residual, rel=0.3)
+
+
+def test_sampling_gain_is_the_sampled_over_the_continuous_loop():
+    gains = loop.sampling_gain(FIT, [1e4, 20e6, 25e6])
+    assert gains[0] == pytest.approx(1.0, abs=1e-4)
+    assert 1.2 < gains[1] < gains[2] < 3.0
+    # near half the reference the sampled loop gain is the folded sum of the continuous one
+    folded = sum(loop.open_loop(FIT, 2, 24, 17, 25e6 + m * 50e6) / np.exp(-1j * np.pi * (25e6 + m * 50e6) * PERIOD)
+                 for m in range(-40, 40))
+    continuous = abs(loop.open_loop(FIT, 2, 24, 17, 25e6))
+    assert gains[2] == pytest.approx(abs(folded) / continuous, rel=0.1)
+
+
+def test_continuous_phase_keeps_low_offsets_and_trims_high_ones():
+    index = np.arange(4096)
+    slow = 0.01 * np.sin(2 * np.pi * 64 * index / index.size) + 1e-4 * index
+    fast = 0.01 * np.sin(2 * np.pi * 2000 * index / index.size)
+    assert np.allclose(loop.continuous_phase(slow, FIT)[0], slow, atol=1e-4)
+    trimmed = loop.continuous_phase(fast, FIT)[0]
+    ratio = np.std(trimmed) / np.std(fast)
+    assert ratio == pytest.approx(1 / loop.sampling_gain(FIT, 2000 / index.size * 50e6), rel=0.01)

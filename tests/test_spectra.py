@@ -51,11 +51,11 @@ def test_a_tone_is_found_in_noise_and_noise_alone_gives_a_bound():
     level, offset, found = spur(tone(0.01, 2.5e6) + noise, RATE)
     assert found and level == pytest.approx(20 * np.log10(0.005), abs=0.3)
     assert abs(offset) == pytest.approx(2.5e6, abs=RATE / COUNT)
-    # white phase noise of variance s^2 puts s^2 / COUNT in each bin, nine bins to a lobe, and the
+    # white phase noise of variance s^2 puts s^2 / COUNT in each bin, five bins to a lobe, and the
     # bound is the running floor's highest point, a little above its mean
     bound, _, found = spur(noise, RATE)
     assert not found
-    assert 0 < bound - 10 * np.log10(10 * 9 * 1e-6 / COUNT) < 2.5
+    assert 0 < bound - 10 * np.log10(6 * 5 * 1e-6 / COUNT) < 2.5
 
 
 def test_a_frequency_offset_does_not_move_the_answer():
