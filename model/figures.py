@@ -11,7 +11,7 @@ import sys
 import numpy as np
 
 from model import loop, mash, noise, spectra
-from model.fit import FitError, load
+from model.fit import Fit, FitError, load
 
 RATIOS = [12 + k / 32 for k in range(12 * 32 + 1)]
 BANDWIDTH_CENTRE_HZ = 1e6
@@ -109,6 +109,9 @@ def spread_gain(fit):
 
 
 def corner_figures(fit):
+    """Figures of a fit, given as a Fit or as the fit file's dictionary."""
+    if isinstance(fit, dict):
+        fit = Fit(fit, "fit")
     bw, pm = dynamics(fit)
     band, trim = choice(fit, TOP_RATIO)
     spur, spur_ndiv, spur_line = fractional_spur(fit)

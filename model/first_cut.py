@@ -5,6 +5,7 @@ in for the blocks bench's fit until that is recorded: the tuning is measured,
 everything else is nominal, and its noise entries are the jitter budget's.
 """
 
+import argparse
 import csv
 import json
 import sys
@@ -78,16 +79,16 @@ def first_cut(tuning_path):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python -m model.first_cut TUNING.csv OUT.json", file=sys.stderr)
-        return 2
+    parser = argparse.ArgumentParser(description="first-cut fit from the recorded tuning")
+    parser.add_argument("tuning")
+    parser.add_argument("output")
+    arguments = parser.parse_args(argv)
     try:
-        data = first_cut(argv[0])
+        data = first_cut(arguments.tuning)
     except FitError as error:
         print(f"first_cut: {error}", file=sys.stderr)
         return 1
-    with open(argv[1], "w") as handle:
+    with open(arguments.output, "w") as handle:
         json.dump(data, handle, indent=1)
         handle.write("\n")
     return 0

@@ -37,7 +37,7 @@ def test_reduced_figures_of_the_first_cut(monkeypatch):
     monkeypatch.setattr(figures, "SPREAD_CARRIERS_HZ", (0.604e9, 1.2e9))
     monkeypatch.setattr(figures, "SPREAD_PERIODS", 2)
     monkeypatch.setattr(figures, "SPREAD_SETTLE", 200)
-    result = figures.corner_figures(load(FIRST_CUT))
+    result = figures.corner_figures(json.loads(open(FIRST_CUT).read()))
     assert 55 < result["pm_deg"] < 65
     assert 0.9 < result["bw_mhz"] < 1.1
     assert 5 < result["jitter_int_ps"] < result["jitter_frac_ps"] < 30
