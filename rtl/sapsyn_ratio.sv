@@ -29,10 +29,16 @@ module sapsyn_ratio #(
   logic             next_valid;
   logic             capture;
   logic             apply;
-  logic             load;
+  logic [2:0]       apply_delay;
 
-  logic [19:0]      offset;
+  logic [9:0]       offset_low, offset_high;
+  logic             carry_up, carry_down;
   logic             top;
+  logic [10:0]      word_low_sum;
+  logic [9:0]       word_low;
+  logic             word_borrow;
+  logic [9:0]       offset_whole;
+  logic [WIDTH-5:0] ndiv_high;
   logic [WIDTH+5:0] word;
   logic [11:0]      edges;
   logic [11:0]      edges_next;
@@ -65,10 +71,10 @@ module sapsyn_ratio #(
       step           <= '0;
       frac           <= 1'b0;
       spread         <= 1'b0;
-      load           <= 1'b0;
+      apply_delay    <= '0;
     end else begin
-      word_ack <= req_seen;
-      load     <= apply;
+      word_ack    <= req_seen;
+      apply_delay <= {apply_delay[1:0], apply};
 
       if (capture) begin
         req_seen       <= req_sync;
@@ -93,16 +99,37 @@ module sapsyn_ratio #(
 
   // triangle, held at its top while parked
   sapsyn_spread u_spread (
-    .clk_div (clk_div),
-    .rst_n   (rst_n),
-    .run     (spread & ~hold_sync),
-    .restart (apply),
-    .step    (step),
-    .offset  (offset),
-    .top     (top)
+    .clk_div     (clk_div),
+    .rst_n       (rst_n),
+    .run         (spread & ~hold_sync),
+    .restart     (apply),
+    .step        (step),
+    .offset_low  (offset_low),
+    .offset_high (offset_high),
+    .carry_up    (carry_up),
+    .carry_down  (carry_down),
+    .top         (top)
   );
 
-  assign word = ndiv - (WIDTH+6)'(offset);
+  // word less the offset in two halves, two clocks behind the triangle; the
+  // modulator reloads once the new word has come through
+  assign word_low_sum = {1'b0, ndiv[9:0]} - {1'b0, offset_low};
+
+  always_ff @(posedge clk_div or negedge rst_n) begin
+    if (!rst_n) begin
+      word_low     <= '0;
+      word_borrow  <= 1'b0;
+      offset_whole <= '0;
+      ndiv_high    <= {6'd24, (WIDTH-10)'(0)};
+      word         <= {6'd24, WIDTH'(0)};
+    end else begin
+      word_low     <= word_low_sum[9:0];
+      word_borrow  <= word_low_sum[10];
+      offset_whole <= offset_high + 10'(carry_up) - 10'(carry_down);
+      ndiv_high    <= ndiv[WIDTH+5:10];
+      word         <= {ndiv_high - (WIDTH-4)'(offset_whole) - (WIDTH-4)'(word_borrow), word_low};
+    end
+  end
 
   sapsyn_mash #(.WIDTH(WIDTH)) u_mash (
     .clk_div (clk_div),
@@ -111,7 +138,7 @@ module sapsyn_ratio #(
     .frac_en (frac),
     .ndiv    (word),
     .seed    (seed),
-    .load    (load),
+    .load    (apply_delay[2]),
     .ratio   (ratio),
     .y       (y)
   );

@@ -52,13 +52,16 @@ module sapsyn_regs (
   logic [47:0] step_product;
   logic        ctrl_legal, ndiv_legal, step_legal;
 
+  // The bottom of the triangle needs no check when NDIV is written, since the
+  // step then set keeps it above 12 for every N from 12.08. Leaving it out
+  // keeps the step's multiplier off the path to cfg_err.
   function automatic logic legal(input logic [23:0] n, input logic frac, input logic spread,
-                                 input logic [9:0] step);
+                                 input logic [9:0] step, input logic bottom_checked);
     logic [24:0] bottom;
     bottom = 25'(N_MIN) + 25'(step) * 25'(HALF);
     legal = n >= N_MIN && n <= N_MAX
             && !(frac == 1'b0 && (n[17:0] != '0 || spread))
-            && !(spread && (n < SPREAD_MIN || 25'(n) < bottom));
+            && !(spread && (n < SPREAD_MIN || (bottom_checked && 25'(n) < bottom)));
   endfunction
 
   assign write        = psel & penable & pwrite;
@@ -66,9 +69,9 @@ module sapsyn_regs (
   assign new_ndiv     = pwdata[23:0];
   assign step_product = 48'(new_ndiv) * 48'(STEP_SCALE) + (48'd1 << (STEP_SHIFT - 1));
   assign new_step     = step_product[STEP_SHIFT +: 10];
-  assign ctrl_legal   = legal(ndiv, pwdata[1], pwdata[2], ssc_step);
-  assign ndiv_legal   = legal(new_ndiv, frac_en, spread_en, new_step);
-  assign step_legal   = legal(ndiv, frac_en, spread_en, pwdata[9:0]);
+  assign ctrl_legal   = legal(ndiv, pwdata[1], pwdata[2], ssc_step, 1'b1);
+  assign ndiv_legal   = legal(new_ndiv, frac_en, spread_en, '0, 1'b0);
+  assign step_legal   = legal(ndiv, frac_en, spread_en, pwdata[9:0], 1'b1);
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin

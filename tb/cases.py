@@ -18,6 +18,9 @@ SEARCH = 3
 HALF = 800
 COUNTING = 3
 
+# every case ends within this much simulated time, so a stuck sequence fails
+case = cocotb.test(timeout_time=400, timeout_unit="us")
+
 # a 400-cycle average carries up to 5 oscillator periods of modulator phase at each end
 WINDOW = 400
 PHASE_CYCLES = 10
@@ -112,7 +115,7 @@ async def cold_start_case(dut, n, spread, scale=1.0):
 
 # reset first, while nothing has driven the outputs
 
-@cocotb.test()
+@case
 async def reset_outputs_known(dut):
     dut.rst_n.value = 0
     for name in ("clk_ref", "clk_div", "psel", "penable", "pwrite", "paddr", "pwdata", "upm", "dnm"):
@@ -137,51 +140,51 @@ async def reset_outputs_known(dut):
 
 # cold starts
 
-@cocotb.test()
+@case
 async def cold_start_12_08(dut):
     await cold_start_case(dut, 12.08, spread=False)
 
 
-@cocotb.test()
+@case
 async def cold_start_12_08_spread(dut):
     await cold_start_case(dut, 12.08, spread=True)
 
 
-@cocotb.test()
+@case
 async def cold_start_18_5(dut):
     await cold_start_case(dut, 18.5, spread=False)
 
 
-@cocotb.test()
+@case
 async def cold_start_18_5_spread(dut):
     await cold_start_case(dut, 18.5, spread=True)
 
 
-@cocotb.test()
+@case
 async def cold_start_23_75(dut):
     await cold_start_case(dut, 23.75, spread=False)
 
 
-@cocotb.test()
+@case
 async def cold_start_23_75_spread(dut):
     await cold_start_case(dut, 23.75, spread=True)
 
 
 # band search at the ends and between bands
 
-@cocotb.test()
+@case
 async def band_0_at_the_top(dut):
     bench = await cold_start_case(dut, 24, spread=False, scale=SLOW_RING)
     assert bench.signal("band") == 0
 
 
-@cocotb.test()
+@case
 async def band_15_at_the_bottom(dut):
     bench = await cold_start_case(dut, 12, spread=False, scale=FAST_RING)
     assert bench.signal("band") == 15
 
 
-@cocotb.test()
+@case
 async def target_between_two_bands(dut):
     # 1.095 GHz lies between bands 2 and 3 at the middle voltage, nearer band 3,
     # which the search reaches only through its neighbour count
@@ -209,21 +212,21 @@ async def beyond_every_band(dut, n, scale):
     bench.stop()
 
 
-@cocotb.test()
+@case
 async def target_beyond_every_band(dut):
     record("cal_fail_flagged", 0)
     await beyond_every_band(dut, 24, TOO_SLOW_RING)
     record("cal_fail_flagged", 1)
 
 
-@cocotb.test()
+@case
 async def target_below_every_band(dut):
     await beyond_every_band(dut, 12, TOO_FAST_RING)
 
 
 # words and modes
 
-@cocotb.test()
+@case
 async def illegal_words(dut):
     bench = Bench(dut)
     await bench.reset()
@@ -284,7 +287,7 @@ def find(sequence, prefix):
     return None
 
 
-@cocotb.test()
+@case
 async def written_seed_reaches_the_modulator(dut):
     bench = Bench(dut)
     await bench.reset()
@@ -310,7 +313,7 @@ async def written_seed_reaches_the_modulator(dut):
     bench.stop()
 
 
-@cocotb.test()
+@case
 async def word_rewritten_at_the_bottom(dut):
     # N = 24 with spread, rewritten to 12.08 at the bottom of the triangle
     bench = Bench(dut)
@@ -319,28 +322,31 @@ async def word_rewritten_at_the_bottom(dut):
     spread = dut.u_ratio.u_spread
     await bench.until(lambda: harness.value(spread.phase) == HALF, 2 * 1600, "the bottom of the triangle")
 
+    # sampled on every divided edge, before the edge
     words = []
     changes = []
 
     def watch(loop):
         ndiv = harness.value(dut.u_ratio.ndiv)
         if ndiv != watch.ndiv:
+            changes.append(watch.phase)
             watch.ndiv = ndiv
-            changes.append(harness.value(spread.offset))
+        watch.phase = harness.value(spread.phase)
         if changes:
             words.append(harness.value(dut.u_ratio.word))
     watch.ndiv = harness.value(dut.u_ratio.ndiv)
-    bench.loop.on_cycle.append(watch)
+    watch.phase = None
+    bench.loop.on_divided.append(watch)
 
     new = ndiv_word(12.08)
     await bench.write(ADDR_NDIV, new)
     assert await bench.read(ADDR_SSC_STEP) == 20
     await bench.until(lambda: bool(changes), 1700, "the new word taking effect")
-    assert changes[0] == 0, f"the word took effect at offset {changes[0]}, not at the top"
+    assert changes[0] == 0, f"the word took effect at phase {changes[0]} of the triangle, not at its top"
     await bench.until(lambda: bench.signal("lol") == 1, 500, "loss of lock after the jump in N")
     await bench.until(lambda: bench.signal("locked") == 1, 2500, "lock again at N = 12.08")
     await hold_lock_after_relock(bench)
-    bench.loop.on_cycle.remove(watch)
+    bench.loop.on_divided.remove(watch)
     assert min(words) >= new - HALF * 20, f"the word reached {min(words) / 2 ** 18:.5f}"
     bench.stop()
 
@@ -351,7 +357,7 @@ async def hold_lock_after_relock(bench):
         assert bench.signal("locked") == 1
 
 
-@cocotb.test()
+@case
 async def recalibration_after_a_new_word(dut):
     bench = Bench(dut)
     await bench.reset()
@@ -375,7 +381,7 @@ async def recalibration_after_a_new_word(dut):
     bench.stop()
 
 
-@cocotb.test()
+@case
 async def spread_and_fraction_cleared_together(dut):
     bench = Bench(dut)
     await bench.reset()
@@ -416,11 +422,11 @@ async def loss_of_lock(dut, relock):
     bench.stop()
 
 
-@cocotb.test()
+@case
 async def loss_of_lock_with_relock(dut):
     await loss_of_lock(dut, relock=True)
 
 
-@cocotb.test()
+@case
 async def loss_of_lock_without_relock(dut):
     await loss_of_lock(dut, relock=False)

@@ -10,7 +10,7 @@ from tb.harness import Bench
 LIMIT_CYCLES = 5000
 
 
-@cocotb.test()
+@cocotb.test(timeout_time=LIMIT_CYCLES * 20e-3 + 50, timeout_unit="us")
 async def cold_start(dut):
     n = float(os.environ["SAPSYN_NDIV"])
     spread = os.environ.get("SAPSYN_SPREAD") == "1"

@@ -19,6 +19,8 @@ from model import fit as fit_module
 from model.plant import Plant
 
 REFERENCE_PERIOD_PS = 20_000
+RATIO_MIN = 5
+RATIO_MAX = 32
 PS = 1e-12
 
 ADDR_CTRL = 0x00
@@ -85,6 +87,7 @@ class Loop:
         self.cycle = 0
         self.time_s = 0.0
         self.on_cycle = []
+        self.on_divided = []
         self.ratios = []
         self.keep_ratios = False
         self.oscillator_cycles = 0.0
@@ -144,8 +147,12 @@ class Loop:
                     high = True
                     fb_times.append(event_time)
                     ratio = value(dut.ratio)
+                    if not RATIO_MIN <= ratio <= RATIO_MAX:
+                        raise HarnessError(f"the logic presented ratio {ratio} at {event_time * 1e6:.3f} us")
                     if self.keep_ratios:
                         self.ratios.append(ratio)
+                    for hook in list(self.on_divided):
+                        hook(self)
                     done = 0.0
             elif event_time == next_rise:
                 dut.clk_ref.value = 1
