@@ -1,0 +1,223 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import noise  # noqa: E402
+from loop_deck import SimulationError  # noqa: E402
+from model.measure import MeasureError  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+KELVIN = 300.0
+
+
+def sinusoid_table(dc=0.1, amplitude=0.5, count=30, seed=3):
+    rng = np.random.default_rng(seed)
+    phases = np.mod((np.arange(count) + rng.uniform(-0.3, 0.3, count)) / count, 1.0)
+    return phases, dc + amplitude * np.sin(2 * np.pi * phases)
+
+
+# impulse sensitivity
+
+def test_sinusoidal_isf_gives_rms_and_dc():
+    phases, gamma = sinusoid_table()
+    rms, dc = noise.isf_figures(phases, gamma)
+    assert rms == pytest.approx(math.sqrt(0.1 ** 2 + 0.5 ** 2 / 2), rel=0.01)
+    assert dc == pytest.approx(0.1, rel=0.02)
+
+
+def test_negative_dc_keeps_its_sign():
+    phases, gamma = sinusoid_table(dc=-0.1)
+    _, dc = noise.isf_figures(phases, gamma)
+    assert dc == pytest.approx(-0.1, rel=0.02)
+
+
+def test_isf_scales_shift_by_qmax_over_charge():
+    gamma = noise.isf([0.1, 0.5], [0.02, -0.01], charge=2e-15, qmax=100e-15)
+    assert gamma == pytest.approx([1.0, -0.5])
+    with pytest.raises(MeasureError):
+        noise.isf([0.1], [0.02], charge=0.0, qmax=100e-15)
+
+
+def test_isf_interpolates_across_the_wrap():
+    phases = np.arange(20) / 20 + 0.02
+    gamma = np.where(np.arange(20) == 19, 1.0, 0.0)
+    gamma[0] = 3.0
+    value = noise.isf_at(phases, gamma, np.array([0.0, 0.02, 0.97]))
+    assert value == pytest.approx([2.2, 3.0, 1.0])
+
+
+@pytest.mark.parametrize("change", ["short", "long", "nan", "outside", "duplicate", "gap"])
+def test_garbled_or_short_table_fails(change):
+    phases, gamma = sinusoid_table()
+    if change == "short":
+        phases, gamma = phases[:19], gamma[:19]
+    elif change == "long":
+        phases, gamma = np.linspace(0, 1, 51, endpoint=False), np.zeros(51)
+    elif change == "nan":
+        gamma[4] = np.nan
+    elif change == "outside":
+        phases[2] = 1.0
+    elif change == "duplicate":
+        phases[3] = phases[4]
+    else:
+        phases = np.linspace(0, 0.8, 30)
+    with pytest.raises(MeasureError):
+        noise.isf_figures(phases, gamma)
+
+
+def test_delay_steps_recover_each_kick_under_drift():
+    period = 1e-9
+    reference = np.arange(400) * period / 2
+    kicks = period * (10 + 6 * np.arange(25) + 0.3)
+    steps = 1e-12 * np.sin(np.arange(25))
+    drifts = 0.02e-12 * np.cos(np.arange(25))
+    delay = np.zeros_like(reference)
+    for kick, step, drift in zip(kicks, steps, drifts):
+        later = reference > kick + period
+        delay[later] += step + drift * (reference[later] - kick) / period
+    before, measured = noise.delay_steps(reference, reference + delay, kicks, period, 3)
+    assert measured == pytest.approx(steps, abs=1e-18)
+    assert before[0] == pytest.approx(0.0, abs=1e-18)
+    expected = sum(step + drift * (kicks[5] - kick) / period for kick, step, drift in zip(kicks[:5], steps, drifts))
+    assert before[5] == pytest.approx(expected, abs=1e-18)
+
+
+def test_delay_steps_reject_unpaired_edges():
+    period = 1e-9
+    reference = np.arange(100) * period / 2
+    with pytest.raises(MeasureError):
+        noise.delay_steps(reference, reference[:-1], [10e-9], period)
+    with pytest.raises(MeasureError):
+        noise.delay_steps(reference, reference + period / 2, [10e-9], period)
+
+
+def test_kick_phase_follows_the_kicked_copy():
+    rises = np.arange(50) * 1e-9
+    phases = noise.kick_phases([10.25e-9, 20.5e-9], rises, 1e-9, [0.0, 0.1e-9])
+    assert phases == pytest.approx([0.25, 0.4])
+
+
+def test_kick_source_carries_the_charge():
+    line = noise.kick_source([1e-9, 2e-9], charge=3e-15)
+    values = np.array(line.split("pwl(")[1].rstrip(")").split(), dtype=float).reshape(-1, 2)
+    charge = np.trapezoid(values[:, 1], values[:, 0])
+    assert charge == pytest.approx(6e-15, rel=1e-6)
+
+
+# phase noise
+
+def test_hajimiri_matches_leeson_for_an_lc_tank():
+    resistance, capacitance, amplitude, centre, offset = 1e3, 1e-12, 1.0, 1e9, 1e6
+    kt = BOLTZMANN * KELVIN
+    power = amplitude ** 2 / (2 * resistance)
+    quality = 2 * np.pi * centre * resistance * capacitance
+    leeson = 10 * math.log10(2 * kt / power * (centre / (2 * quality * offset)) ** 2)
+    hajimiri = noise.hajimiri_dbc(1 / math.sqrt(2), capacitance * amplitude, 4 * kt / resistance, offset)
+    assert hajimiri == pytest.approx(leeson, abs=0.1)
+
+
+def test_hajimiri_scales_with_noise_and_sources():
+    base = noise.hajimiri_dbc(0.5, 1e-13, 1e-23, 1e6)
+    assert noise.hajimiri_dbc(0.5, 1e-13, 2e-23, 1e6) - base == pytest.approx(3.0103, abs=1e-3)
+    assert noise.hajimiri_dbc(0.5, 1e-13, 1e-23, 1e6, sources=3) - base == pytest.approx(4.7712, abs=1e-3)
+    assert noise.hajimiri_dbc(0.5, 1e-13, 1e-23, 2e6) - base == pytest.approx(-6.0206, abs=1e-3)
+    with pytest.raises(MeasureError):
+        noise.hajimiri_dbc(0.5, 1e-13, -1e-23, 1e6)
+
+
+def test_stationary_source_reduces_to_hajimiri():
+    points = np.arange(400) / 400
+    qmax, white, device_corner = 1e-13, 1e-23, 1e8
+    gamma = 0.05 + 0.6 * np.sin(2 * np.pi * points)
+    rms = math.sqrt(0.05 ** 2 + 0.6 ** 2 / 2)
+    white_sum, flicker_sum = noise.cyclostationary(gamma / qmax, {"m1": np.full(400, white)},
+                                                   {"m1": np.full(400, white * device_corner / noise.OFFSET)})
+    total, corner = noise.ring_phase_noise(white_sum, flicker_sum, stages=1)
+    assert corner == pytest.approx(device_corner * (0.05 / rms) ** 2, rel=1e-3)
+    expected = noise.hajimiri_dbc(rms, qmax, white, noise.OFFSET) + 10 * math.log10(1 + corner / noise.OFFSET)
+    assert total == pytest.approx(expected, abs=0.01)
+
+
+def test_flicker_of_devices_on_opposite_halves_does_not_cancel():
+    points = np.arange(1000) / 1000
+    gamma = np.sin(2 * np.pi * points)
+    first = np.where(points < 0.5, 1.0, 0.0)
+    white = {"n": first, "p": 1 - first}
+    _, flicker_sum = noise.cyclostationary(gamma, white, {"n": first, "p": 1 - first})
+    assert flicker_sum == pytest.approx(2 / np.pi ** 2, rel=1e-3)
+    _, lumped = noise.cyclostationary(gamma, {"np": np.ones(1000)}, {"np": np.ones(1000)})
+    assert lumped < 1e-6
+
+
+def test_cyclostationary_rejects_mismatched_devices():
+    with pytest.raises(MeasureError):
+        noise.cyclostationary(np.ones(4), {"a": np.ones(4)}, {"b": np.ones(4)})
+    with pytest.raises(MeasureError):
+        noise.cyclostationary(np.ones(4), {"a": np.ones(3)}, {"a": np.ones(3)})
+
+
+def test_pump_noise_scales_with_on_fraction():
+    in2, corner = noise.pump_in_lock(1e-22, 1e-22 * 1e5, 0.2e-9, 20e-9)
+    assert in2 == pytest.approx(1e-24)
+    assert corner == pytest.approx(1e3)
+    with pytest.raises(MeasureError):
+        noise.pump_in_lock(1e-22, 1e-17, 30e-9, 20e-9)
+
+
+def test_vtoi_noise_is_pooled_over_bias_points():
+    vn2, corner = noise.referred_to_control([1e-20, 4e-20, 0.0], [1e-15, 4e-15, 0.0], [1e-8, 4e-8, 0.0])
+    assert vn2 == pytest.approx(1e-12)
+    assert corner == pytest.approx(1e5)
+    with pytest.raises(MeasureError):
+        noise.referred_to_control([1e-20], [1e-15], [0.0])
+
+
+# noise tables
+
+def table():
+    mos = "onoise.m.xvco.xstage1.xinvn.msky130_fd_pr__nfet_01v8"
+    resistor = "onoise_r.xbias.xbetar.x0.rbody"
+    entries = {mos: [4e-12, 3e-12], mos + ".1overf": [3e-12, 1e-12], mos + ".id": [2.6e-12, 2.8e-12],
+               resistor: [2e-12, 1e-12], resistor + "_1overf": [1e-12, 0.0], resistor + "_thermal": [1.7e-12, 1e-12]}
+    entries["onoise_spectrum"] = [math.sqrt(4e-12 ** 2 + 2e-12 ** 2), math.sqrt(3e-12 ** 2 + 1e-12 ** 2)]
+    entries["frequency"] = [1e6, 1e9]
+    return {name: np.array(values) for name, values in entries.items()}, mos, resistor
+
+
+def test_device_noise_splits_totals_and_flicker():
+    values, mos, resistor = table()
+    devices = noise.device_noise(values)
+    assert set(devices) == {mos, resistor}
+    total, flicker = devices[mos]
+    assert total == pytest.approx([16e-24, 9e-24])
+    assert flicker == pytest.approx([9e-24, 1e-24])
+    assert noise.instance(mos) == "xvco"
+    assert noise.instance(resistor) == "xbias"
+
+
+def test_device_noise_fails_on_a_missed_source():
+    values, mos, _ = table()
+    del values[mos + ".1overf"]
+    with pytest.raises(MeasureError):
+        noise.device_noise(values)
+    values, _, _ = table()
+    del values["onoise_spectrum"]
+    with pytest.raises(MeasureError):
+        noise.device_noise(values)
+
+
+def test_read_table(tmp_path):
+    path = tmp_path / "point.txt"
+    path.write_text(" frequency onoise_spectrum\n 1e6 2e-12\n 1e9 1e-12\n")
+    values = noise.read_table(path)
+    assert values["onoise_spectrum"] == pytest.approx([2e-12, 1e-12])
+    path.write_text(" frequency onoise_spectrum\n 1e6 2e-12 5\n")
+    with pytest.raises(SimulationError):
+        noise.read_table(path)
+    with pytest.raises(SimulationError):
+        noise.read_table(tmp_path / "missing.txt")
