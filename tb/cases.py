@@ -84,6 +84,20 @@ class FrequencyWatch:
             self.averages.append((loop.oscillator_cycles - start_cycles) / (loop.time_s - start_time))
 
 
+def check_profile(words, top, step):
+    """The word on the modulator follows the triangle exactly, from its top."""
+    if step == 0:
+        assert set(words) == {top}, "the word moved with spread off"
+        return
+    assert top in words, "the triangle never reached its top"
+    start = words.index(top)
+    period = words[start:start + 2 * HALF]
+    assert len(period) == 2 * HALF, "the profile was cut short"
+    wanted = [top - step * min(k, 2 * HALF - k) for k in range(2 * HALF)]
+    bad = [k for k in range(len(wanted)) if period[k] != wanted[k]]
+    assert not bad, f"{len(bad)} words off the triangle, first {period[bad[0]]} for {wanted[bad[0]]} at {bad[0]}"
+
+
 async def cold_start_case(dut, n, spread, scale=1.0):
     fit = harness.load_fit(scale=scale)
     bench = Bench(dut, fit)
@@ -100,8 +114,11 @@ async def cold_start_case(dut, n, spread, scale=1.0):
     assert abs(trim - wanted) <= 1, f"trim {trim}, the law gives {wanted} from the tuning"
 
     watch = FrequencyWatch(bench.loop, WINDOW)
-    await hold_lock(bench, 800)
+    words = []
+    bench.loop.on_divided.append(lambda loop: words.append(harness.value(dut.u_ratio.word)))
+    await hold_lock(bench, 4 * HALF + 100 if spread else HALF)
     assert bench.signal("en_out") == 1
+    check_profile(words, ndiv_word(n), harness.value(dut.u_ratio.step) if spread else 0)
     low = min(watch.averages) / (n * fit.reference_hz) - 1
     high = max(watch.averages) / (n * fit.reference_hz) - 1
     tolerance = PHASE_CYCLES / (WINDOW * n)

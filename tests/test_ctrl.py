@@ -152,3 +152,18 @@ def test_nearest_band_and_trim_from_the_first_cut_fit():
     slow = harness.load_fit(ROOT / "tests" / "cases" / "fit_tt_first_cut.json", scale=cases.SLOW_RING)
     assert cases.nearest_band(slow, 24) == 0
     assert cases.expected_trim(fit, 2, 23.75) > cases.expected_trim(fit, 2, 12.5) > 0
+
+
+def test_profile_check_takes_the_triangle_and_refuses_a_bent_one():
+    from tb.cases import HALF, check_profile
+
+    top, step = 20 << 18, 33
+    triangle = [top - step * min(k, 2 * HALF - k) for k in range(2 * HALF)]
+    check_profile(triangle[900:] + triangle * 2, top, step)
+    with pytest.raises(AssertionError):
+        check_profile(triangle[:HALF] + [w - 1 for w in triangle[HALF:]] + triangle, top, step)
+    with pytest.raises(AssertionError):
+        check_profile(triangle, top, 2 * step)
+    with pytest.raises(AssertionError):
+        check_profile(triangle[:HALF], top, step)
+    check_profile([top] * 10, top, 0)
