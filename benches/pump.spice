@@ -1,6 +1,5 @@
 sapsyn_cp pump bench
 .include ../spice/sapsyn_cp.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .csparam supply={vdd}
 
@@ -46,38 +45,15 @@ let control = vector(points)*0 - 1
 let up_trim = -1
 let down_trim = -1
 let trim_current = vector(32)*0 - 1
+let mismatch_code = vector(3)*0 - 1
+let mismatch_wide_code = vector(3)*0 - 1
 let pair_charge = 1
 let up_on = -1
 let down_on = -1
+let good = 1
 
-* up and down currents over vcp at code 17
-destroy all
-alter vup dc = $&supply
-alter vupb dc = 0
-alter vdn dc = 0
-alter vdnb dc = $&supply
-dc vvcp $&low $&high 0.01
-let const.up_current = i(vvcp)
-let const.control = v(vcp)
-destroy all
-alter vup dc = 0
-alter vupb dc = $&supply
-alter vdn dc = $&supply
-alter vdnb dc = 0
-dc vvcp $&low $&high 0.01
-let const.down_current = -i(vvcp)
-setplot const
-let good = (length(up_current) eq points)*(length(down_current) eq points)
-let icp_sweep = (up_current + down_current)/2
-let middle = (control gt 0.8499)*(control lt 0.8501)
-let icp_mid = mean(icp_sweep*middle)/mean(middle)
-let inner = (control gt 0.4499)*(control lt 1.2501)
-let mismatch = abs(up_current - down_current)/icp_mid*100
-let mismatch_inner = vecmax(mismatch*inner)
-let mismatch_wide = vecmax(mismatch)
-let good = good*(mean(middle)*length(middle) eq 1)*(vecmin(up_current) gt 0)*(vecmin(down_current) gt 0)
-
-* trim sweep at vcp 0.85
+* trim sweep at vcp 0.85, and up and down currents over vcp at codes 0, 17 and 31
+let swept = 0
 let code = 0
 while code < 32
   let bit4 = floor(code/16) - 2*floor(code/32)
@@ -105,37 +81,64 @@ while code < 32
   op
   let const.down_trim = -i(vvcp)
   setplot const
+  let good = good*(up_trim gt 0)*(down_trim gt 0)
   let trim_current[code] = (up_trim + down_trim)/2
   let up_trim = -1
   let down_trim = -1
+
+  if (code eq 0) | (code eq 17) | (code eq 31)
+    destroy all
+    alter vup dc = $&supply
+    alter vupb dc = 0
+    alter vdn dc = 0
+    alter vdnb dc = $&supply
+    dc vvcp $&low $&high 0.01
+    let const.up_current = i(vvcp)
+    let const.control = v(vcp)
+    destroy all
+    alter vup dc = 0
+    alter vupb dc = $&supply
+    alter vdn dc = $&supply
+    alter vdnb dc = 0
+    dc vvcp $&low $&high 0.01
+    let const.down_current = -i(vvcp)
+    setplot const
+    let good = good*(length(up_current) eq points)*(length(down_current) eq points)
+    let middle = (control gt 0.8499)*(control lt 0.8501)
+    let inner = (control gt 0.4499)*(control lt 1.2501)
+    let good = good*(mean(middle)*length(middle) eq 1)*(vecmin(up_current) gt 0)*(vecmin(down_current) gt 0)
+    let icp_mid = mean((up_current + down_current)/2*middle)/mean(middle)
+    let mismatch = abs(up_current - down_current)/icp_mid*100
+    let mismatch_code[swept] = vecmax(mismatch*inner)
+    let mismatch_wide_code[swept] = vecmax(mismatch)
+    let up_current = vector(points)*0 - 1
+    let down_current = vector(points)*0 - 1
+    let control = vector(points)*0 - 1
+    let swept = swept + 1
+  end
   let code = code + 1
 end
-let good = good*(vecmin(trim_current) gt 0)
-let ratio = trim_current/trim_current[17]
+let good = good*(swept eq 3)*(vecmin(trim_current) gt 0)
 let step = vector(31)
 let index = 0
 while index < 31
-  let step[index] = (ratio[index + 1]/ratio[index] - 1)*100
+  let step[index] = (trim_current[index + 1]/trim_current[index] - 1)*100
   let index = index + 1
 end
-let step_min = vecmin(step)
-let step_max = vecmax(step)
-let trim_low = ratio[0]
-let trim_high = ratio[31]
 alter vtrim4 dc = $&supply
 alter vtrim3 dc = 0
 alter vtrim2 dc = 0
 alter vtrim1 dc = 0
 alter vtrim0 dc = $&supply
 
-* pulse pair, then one sided pulses
+* pulse pair, then one sided pulses, at code 17
 alter vup dc = 0
 alter vupb dc = $&supply
 alter vdn dc = 0
 alter vdnb dc = $&supply
 let half = supply/2
-let rise_target = 0.9*icp_mid
-let fall_target = -0.9*icp_mid
+let rise_target = 0.9*trim_current[17]
+let fall_target = -0.9*trim_current[17]
 set half = $&half
 set rise_target = $&rise_target
 set fall_target = $&fall_target
@@ -150,27 +153,37 @@ let const.down_on = down_on
 setplot const
 let good = good*(up_on gt 0)*(down_on gt 0)*(abs(pair_charge) lt 1e-12)
 
+* the row takes the worst of the three codes
 if good eq 1
-  let mismatch_pct = mismatch_inner
-  let mismatch_wide_pct = mismatch_wide
-  let icp_ua = icp_mid*1e6
-  let trim_step_min_pct = step_min
-  let trim_step_max_pct = step_max
+  let mismatch_pct = vecmax(mismatch_code)
+  let mismatch_wide_pct = vecmax(mismatch_wide_code)
+  let mismatch_code0_pct = mismatch_code[0]
+  let mismatch_code17_pct = mismatch_code[1]
+  let mismatch_code31_pct = mismatch_code[2]
+  let icp17_ua = trim_current[17]*1e6
+  let icp_min_ua = trim_current[0]*1e6
+  let icp_max_ua = trim_current[31]*1e6
+  let trim_step_min_pct = vecmin(step)
+  let trim_step_max_pct = vecmax(step)
   let pair_charge_fc = pair_charge*1e15
   let turn_on_up_ps = up_on*1e12
   let turn_on_down_ps = down_on*1e12
   echo "mismatch_pct = $&mismatch_pct"
   echo "mismatch_wide_pct = $&mismatch_wide_pct"
-  echo "icp_ua = $&icp_ua"
+  echo "mismatch_code17_pct = $&mismatch_code17_pct"
+  echo "mismatch_code0_pct = $&mismatch_code0_pct"
+  echo "mismatch_code31_pct = $&mismatch_code31_pct"
+  echo "icp17_ua = $&icp17_ua"
+  echo "icp_min_ua = $&icp_min_ua"
+  echo "icp_max_ua = $&icp_max_ua"
   echo "trim_step_min_pct = $&trim_step_min_pct"
   echo "trim_step_max_pct = $&trim_step_max_pct"
-  echo "trim_low = $&trim_low"
-  echo "trim_high = $&trim_high"
   echo "pair_charge_fc = $&pair_charge_fc"
   echo "turn_on_up_ps = $&turn_on_up_ps"
   echo "turn_on_down_ps = $&turn_on_down_ps"
 else
   echo "pump bench: an analysis or a measure failed, no figures printed"
+  quit 1
 end
 .endc
 .end

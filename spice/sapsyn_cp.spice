@@ -2,14 +2,14 @@
 
 * reference and fine trim
 XMiref iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=25 mult=25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 25 units at 0.4 ua, long for matching
-XMfine_base fine_sum iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=25 mult=25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unity with the reference
-XMfine0 fine0 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 of 25 units, 4 % a step
-XMfine_switch0 fine0 trim0 fine_sum vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries under 2 ua
-XMfine1 fine1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 of 25 units
-XMfine_switch1 fine1 trim1 fine_sum vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries under 2 ua
-XMfine2 fine2 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 of 25 units
-XMfine_switch2 fine2 trim2 fine_sum vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries under 2 ua
-XMfine_load fine_sum fine_sum vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=45 mult=45 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 45 units, so the base leg gives 50/45
+XMfine_base fine_sum iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=27 mult=27 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 27 units, so the fine steps run 3.7 to 3.4 %
+XMfine0 fine0 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 of 27 units
+XMfine_switch0 fine0 trim0 fine_sum vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries under 1 ua
+XMfine1 fine1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 of 27 units
+XMfine_switch1 fine1 trim1 fine_sum vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries under 1 ua
+XMfine_load fine_sum fine_sum vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=47 mult=47 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 47 units, the load while trim2 is high
+XMfine_extra fine_extra fine_sum vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 7 more while trim2 is low, 54/47 is 1.149, four steps
+XMfine_extra_switch fine_extra trim2 fine_sum vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drain side, so its drop leaves the load's gate alone
 
 * coarse trim in steps of 1.32
 XMcoarse_base vbn fine_sum vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=50 mult=50 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ always on
@@ -21,11 +21,11 @@ XMcoarse_switch1b coarse1 trim4 vbn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 a
 XMcoarse_switch2 coarse2 trim4 vbn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for headroom above vbn
 XMcoarse_switch3a coarse3 trim3 coarse3_mid vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for headroom above vbn
 XMcoarse_switch3b coarse3_mid trim4 vbn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for headroom above vbn
-XMsink_diode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ down sources mirror it 2.5 times
+XMsink_diode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 m=3 mult=3 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ down sources mirror it 5/3 times at equal density, 30 ua at code 17
 
 * pump core
 XMdown_source down vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 m=5 mult=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ wl 100 um2 gives 0.35 % sigma against the replica
-XMdown_on vcp dn down vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 30 mv drop at 80 ua, 4 ff gate
+XMdown_on vcp dn down vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 20 mv drop at 49 ua, 4 ff gate
 XMdown_off dummy dnb down vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the on switch
 XMup_source upper vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=8 m=8 mult=8 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt keeps vbp off the rail, wl 384 um2
 XMup_on vcp upb upper vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps the source drain low at low vcp
@@ -63,7 +63,7 @@ XMhold_b_out hold_d hold_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 a
 XMhold_d hold_d hold_d vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output sink mirror
 XMhold_d_out vbp hold_d vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sinks from the output
 XCcomp vbp hold_zero sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ miller, splits the vbp and replica poles
-XRzero hold_zero replica vss sky130_fd_pr__res_high_po_1p41 l=20.5 $ 5 k, above 1/gm of the replica source, removes the rhp zero
+XRzero hold_zero replica vss sky130_fd_pr__res_high_po_1p41 l=33 $ 8 k, above 1/gm of the replica source at code 0, removes the rhp zero
 
 * dummy follower
 XMfollow_ntail follow_ns iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=25 mult=25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 ua
