@@ -28,9 +28,11 @@ def require_simulator():
 
 
 def build(folder):
-    from cocotb_tools.runner import get_runner
-
     require_simulator()
+    try:
+        from cocotb_tools.runner import get_runner
+    except ImportError as error:
+        raise SimulationError(f"cocotb is not installed ({error})") from None
     runner = get_runner("icarus")
     build_dir = Path(folder) / "sim_build"
     log = Path(folder) / "build.log"
