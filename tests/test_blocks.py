@@ -1,0 +1,365 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("blocks_bench", ROOT / "benches" / "blocks.py")
+blocks = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(blocks)
+MeasureError = blocks.MeasureError
+
+
+def square(frequency, cycles, points, vdd=1.8):
+    time = np.linspace(0, cycles / frequency, cycles * points + 1)
+    return time, vdd / 2 * (1 + np.tanh(4 * np.sin(2 * np.pi * frequency * time)))
+
+
+# ring frequency
+
+def test_ring_frequency_known():
+    time, ck = square(1.25e9, 12, 64)
+    assert blocks.ring_frequency(time, ck, 1.8) == pytest.approx(1.25e9, rel=1e-4)
+
+
+def test_ring_frequency_skips_the_start():
+    time, ck = square(1e9, 14, 64)
+    slow = time < 4e-9
+    stretched = np.where(slow, time * 2, time + 4e-9)
+    assert blocks.ring_frequency(stretched, ck, 1.8) == pytest.approx(1e9, rel=1e-4)
+
+
+def test_ring_frequency_rejects_coarse_steps_and_few_edges():
+    time, ck = square(1e9, 12, 40)
+    with pytest.raises(MeasureError, match="coarser"):
+        blocks.ring_frequency(time, ck, 1.8)
+    time, ck = square(1e9, 6, 64)
+    with pytest.raises(MeasureError, match="fewer"):
+        blocks.ring_frequency(time, ck, 1.8)
+
+
+# pump compliance
+
+def pump_curves(vdd=1.8):
+    vcp = np.round(np.arange(0.1, vdd - 0.1 + 1e-9, 0.01), 3)
+    up = 50e-6 * (1 - np.clip(vcp - 1.5, 0, None) * 0.45)
+    down = 50e-6 * (1 - np.clip(0.3 - vcp, 0, None) * 2.5)
+    return vcp, up, down
+
+
+def test_compliance_edges():
+    vcp, up, down = pump_curves()
+    low, high, nominal = blocks.compliance(vcp, up, down, 1.8)
+    # down is 2 % low at 0.292 V and up at 1.544 V
+    assert low == pytest.approx(0.30, abs=1e-9)
+    assert high == pytest.approx(1.54, abs=1e-9)
+    assert nominal == pytest.approx(50e-6)
+
+
+def test_compliance_swapped_halves():
+    vcp, up, down = pump_curves()
+    low, high, _ = blocks.compliance(vcp, down, up, 1.8)
+    assert (low, high) == pytest.approx((0.30, 1.54))
+
+
+def test_compliance_spread_limit():
+    vcp, up, _ = pump_curves()
+    sagging = 50e-6 * (1 - 0.1 * np.abs(vcp - 0.9))
+    low, high, _ = blocks.compliance(vcp, sagging, sagging, 1.8)
+    assert (low, high) == pytest.approx((0.4, 1.4))
+
+
+def test_compliance_garbled():
+    vcp, up, down = pump_curves()
+    with pytest.raises(MeasureError):
+        blocks.compliance(vcp[::-1], up, down, 1.8)
+    with pytest.raises(MeasureError):
+        blocks.compliance(vcp, up[:-1], down, 1.8)
+    with pytest.raises(MeasureError):
+        blocks.compliance(vcp, up, 0.9 * up, 1.8)
+
+
+def test_band_window():
+    assert blocks.band_window((0.3, 1.5)) == (0.45, 1.25)
+    assert blocks.band_window((0.5, 1.2)) == (0.5, 1.2)
+    with pytest.raises(MeasureError):
+        blocks.band_window((1.3, 1.5))
+
+
+# band figures on a made-up table
+
+VCTRL = [0.35, 0.45, 0.85, 1.25, 1.45]
+
+
+def linear_table(tops, gain=0.5):
+    """Bands f = top * (1 + gain * (v - 1.25)), so the window ends are exact."""
+    return np.array([[top * (1 + gain * (v - 1.25)) for v in VCTRL] for top in tops])
+
+
+def test_band_figures_known():
+    table = linear_table([1.8e9, 1.5e9, 1.3e9])
+    low, high, overlap = blocks.band_figures(VCTRL, table, (0.45, 1.25))
+    assert high == pytest.approx(1.8e9)
+    assert low == pytest.approx(1.3e9 * 0.6)
+    # band 0 starts at 1.08 GHz, band 1 ends at 1.5; band 1 starts at 0.9, band 2 ends at 1.3
+    assert overlap == pytest.approx(100 * (1.5 / 1.08 - 1))
+
+
+def test_band_figures_smallest_overlap_either_end():
+    first = blocks.band_figures(VCTRL, linear_table([2.0e9, 1.3e9, 1.0e9]), (0.45, 1.25))[2]
+    last = blocks.band_figures(VCTRL, linear_table([2.0e9, 1.7e9, 1.1e9]), (0.45, 1.25))[2]
+    assert first == pytest.approx(100 * (1.3 / 1.2 - 1))
+    assert last == pytest.approx(100 * (1.1 / 1.02 - 1))
+
+
+def test_band_figures_narrower_window():
+    table = linear_table([1.8e9, 1.5e9])
+    low, high, _ = blocks.band_figures(VCTRL, table, (0.5, 1.2))
+    assert high == pytest.approx(1.8e9 * (1 - 0.025))
+    assert low == pytest.approx(1.5e9 * (1 - 0.375))
+
+
+def test_band_figures_reject_garbled_tables():
+    with pytest.raises(MeasureError):
+        blocks.band_figures(VCTRL, linear_table([1.8e9])[:, :4], (0.45, 1.25))
+    table = linear_table([1.8e9, 1.5e9])
+    table[1, 2] = np.nan
+    with pytest.raises(MeasureError):
+        blocks.band_figures(VCTRL, table, (0.45, 1.25))
+    table = linear_table([1.8e9, 1.5e9])
+    table[0] = table[0][::-1]
+    with pytest.raises(MeasureError, match="upward"):
+        blocks.band_figures(VCTRL, table, (0.45, 1.25))
+
+
+def test_vctrl_for_inside_and_beyond():
+    vctrl = [0.35, 0.85, 1.45]
+    frequency = [0.8e9, 1.0e9, 1.24e9]
+    assert blocks.vctrl_for(vctrl, frequency, 0.9e9) == pytest.approx(0.6, abs=2e-3)
+    assert blocks.vctrl_for(vctrl, frequency, 0.76e9) == pytest.approx(0.25)
+    assert blocks.vctrl_for(vctrl, frequency, 1.32e9) == pytest.approx(1.65)
+
+
+def test_nearest_band():
+    assert blocks.nearest_band([1.5e9, 1.3e9, 1.1e9], 1.19e9) == 2
+    assert blocks.nearest_band([1.5e9, 1.3e9, 1.1e9], 1.21e9) == 1
+    assert blocks.nearest_band([1.3e9, 1.1e9], 1.2e9) == 0
+
+
+# drift search
+
+def drift_case(cold_scale, hot_scale):
+    middles = [1.6e9 / 1.15 ** band for band in range(8)]
+    vctrl = np.array([0.35, 0.6, 0.85, 1.1, 1.45])
+
+    def curves(scale):
+        return {band: (vctrl, scale * middle * (1 + 0.4 * (vctrl - 0.85))) for band, middle in enumerate(middles)}
+
+    return [cold_scale * m for m in middles], [hot_scale * m for m in middles], curves(cold_scale), curves(hot_scale)
+
+
+def test_drift_known():
+    middle_cold, middle_hot, curves_cold, curves_hot = drift_case(1.05, 0.95)
+    targets = [1.0e9]
+    chosen = blocks.drift_choices(middle_cold, middle_hot, targets)
+    # cold middles 1.68, 1.461, 1.270, 1.104, 0.960; hot 1.52, 1.322, 1.149, 0.999
+    assert chosen == ([4], [3])
+    low, high = blocks.drift_extremes(*chosen, curves_cold, curves_hot, targets)
+    band4 = 1.6e9 / 1.15 ** 4
+    band3 = 1.6e9 / 1.15 ** 3
+    # band 4 chosen cold must reach 1 GHz hot, band 3 chosen hot must come down to it cold
+    assert high == pytest.approx(0.85 + (1e9 / (0.95 * band4) - 1) / 0.4)
+    assert low == pytest.approx(0.85 + (1e9 / (1.05 * band3) - 1) / 0.4)
+    assert low == pytest.approx(0.6133, abs=1e-3)
+    assert high == pytest.approx(1.2267, abs=1e-3)
+
+
+def test_drift_both_directions():
+    middle_cold, middle_hot, curves_cold, curves_hot = drift_case(0.95, 1.05)
+    targets = [1.0e9]
+    chosen = blocks.drift_choices(middle_cold, middle_hot, targets)
+    swapped = blocks.drift_choices(middle_hot, middle_cold, targets)
+    assert chosen == swapped[::-1]
+    assert blocks.drift_extremes(*chosen, curves_cold, curves_hot, targets) == pytest.approx(
+        blocks.drift_extremes(*swapped, curves_hot, curves_cold, targets))
+
+
+def test_drift_missing_curve():
+    middle_cold, middle_hot, curves_cold, curves_hot = drift_case(1.05, 0.95)
+    del curves_hot[4]
+    chosen = blocks.drift_choices(middle_cold, middle_hot, [1.0e9])
+    with pytest.raises(MeasureError, match="band 4"):
+        blocks.drift_extremes(*chosen, curves_cold, curves_hot, [1.0e9])
+
+
+def test_operating_point_and_trim():
+    table = linear_table([1.8e9, 1.5e9, 1.3e9])
+    band, lock, trim = blocks.operating_point(VCTRL, table, 1.2e9)
+    # band 2 is 1.105 GHz at 0.85 V, band 1 1.2 GHz
+    assert band == 1
+    assert lock == pytest.approx(0.85, abs=1e-3)
+    counts = [256 * 1.5e9 * (1 + 0.5 * (v - 1.25)) / 1.2e9 for v in (0.45, 1.25)]
+    assert trim == blocks.trim_law.trim_code(*counts)[0]
+
+
+# charge of one comparison
+
+def test_slot_charges_known():
+    time = np.linspace(0, 200e-9, 200001)
+    leak = 1e-9
+    current = np.full_like(time, leak)
+    current[(time >= 70e-9) & (time < 72e-9)] += 50e-6
+    current[(time >= 120e-9) & (time < 121e-9)] -= 50e-6
+    charges, baseline = blocks.slot_charges(time, current, [0, 50e-9, 100e-9, 150e-9], 50e-9)
+    assert baseline == pytest.approx(leak, rel=1e-3)
+    assert charges == pytest.approx([100e-15, -50e-15, 0], abs=2e-16)
+
+
+def test_slot_charges_garbled():
+    time = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(MeasureError):
+        blocks.slot_charges(time, np.zeros(1000), [0, 50e-9], 50e-9)
+    with pytest.raises(MeasureError):
+        blocks.slot_charges(time, np.zeros(1001), [0, 80e-9], 50e-9)
+
+
+def test_pulse_width():
+    time = np.linspace(0, 10e-9, 10001)
+    value = np.where((time > 3e-9) & (time < 3.2e-9), 1.8, 0.0)
+    assert blocks.pulse_width(time, value, 1.8, 2e-9) == pytest.approx(0.2e-9, abs=2e-12)
+    with pytest.raises(MeasureError):
+        blocks.pulse_width(time, value, 1.8, 4e-9)
+
+
+def test_held_means():
+    time = np.linspace(0, 4e-6, 4001)
+    value = np.where(time < 2e-6, 1.0, 3.0)
+    assert blocks.held_means(time, value, [2e-6, 4e-6], 0.5e-6) == pytest.approx([1.0, 3.0], abs=5e-3)
+    with pytest.raises(MeasureError):
+        blocks.held_means(time, value, [5e-6], 0.5e-6)
+
+
+# filter values from an .ac
+
+def filter_data(r1=11e3, c1=75e-12, c2=2.8e-12, r3=4e3, c3=1e-12):
+    frequency = np.logspace(2, 10, 161)
+    s = 2j * np.pi * frequency
+    held = 1 / (r1 + 1 / (s * c1)) + s * c2 + 1 / r3
+    vctrl = np.full_like(held, 1 / r3)
+    transfer = 1 / (1 + s * r3 * c3)
+    return frequency, held, vctrl, transfer
+
+
+def test_fit_filter_known():
+    values = blocks.fit_filter(*filter_data())
+    assert values["r1_ohm"] == pytest.approx(11e3, rel=1e-3)
+    assert values["c1_f"] == pytest.approx(75e-12, rel=1e-3)
+    assert values["c2_f"] == pytest.approx(2.8e-12, rel=1e-3)
+    assert values["r3_ohm"] == pytest.approx(4e3, rel=1e-6)
+    assert values["c3_f"] == pytest.approx(1e-12, rel=1e-3)
+
+
+def test_fit_filter_follows_r1():
+    assert blocks.fit_filter(*filter_data(r1=22e3))["r1_ohm"] == pytest.approx(22e3, rel=1e-3)
+
+
+def test_fit_filter_garbled():
+    frequency, held, vctrl, transfer = filter_data()
+    with pytest.raises(MeasureError):
+        blocks.fit_filter(frequency[:-1], held, vctrl, transfer)
+    held[5] = np.nan
+    with pytest.raises(MeasureError):
+        blocks.fit_filter(frequency, held, vctrl, transfer)
+
+
+# divider counts
+
+def test_divider_periods_known():
+    period = 0.4e-9
+    ratios = [5, 6, 32, 5, 7]
+    time = np.arange(0, (sum(ratios) + 10) * period, period / 40)
+    ck = 0.9 * (1 + np.tanh(6 * np.sin(2 * np.pi * time / period)))
+    starts = (1 + np.cumsum([0] + ratios)) * period + 0.55 * period
+    mod = np.zeros_like(time)
+    for start in starts:
+        mod[(time >= start) & (time < start + 2 * period)] = 1.8
+    assert list(blocks.divider_periods(time, ck, mod, 1.8)) == ratios
+
+
+def test_divider_misses():
+    sequence = [5] * 6 + [5, 6, 7, 32, 5, 16] + [16] * 3
+    checked = range(6, 12)
+    counted = [9, 9] + sequence[:-2]
+    assert blocks.divider_misses(sequence, counted, checked) == (0, 2)
+    wrong = list(counted)
+    wrong[2 + 9] = 31
+    assert blocks.divider_misses(sequence, wrong, checked)[0] == 1
+    with pytest.raises(MeasureError):
+        blocks.divider_misses(sequence, counted[:5], checked)
+
+
+# decks
+
+def test_header_at(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.include models\n.temp 27\n.param vdd=1.8\n")
+    text = blocks.header_at(header, tmp_path, -40.0).read_text()
+    assert ".temp -40\n" in text and ".temp 27" not in text
+    header.write_text("* tt\n.param vdd=1.8\n")
+    with pytest.raises(blocks.BenchError):
+        blocks.header_at(header, tmp_path, 125.0)
+
+
+def test_code_sources_hold_each_code():
+    lines = blocks.code_sources([17, 16], 1.8, 1e-6, 1e-6)
+    assert lines[0].startswith("vtrim4src") and "pwl(0 1.8000)" in lines[0]
+    assert lines[4].startswith("vtrim0src") and "2.000000e-06 1.8000" in lines[4] and lines[4].endswith(" 0.0000)")
+
+
+def test_scheduler_order_and_missing_need():
+    scheduler = blocks.Scheduler()
+    scheduler.add("a", lambda results: 1)
+    scheduler.add("b", lambda results: results["a"] + 1, ["a"])
+    assert scheduler.run() == {"a": 1, "b": 2}
+    scheduler = blocks.Scheduler()
+    scheduler.add("b", lambda results: 1, ["nothing"])
+    with pytest.raises(blocks.BenchError):
+        scheduler.run()
+
+
+# recording a fit
+
+def made_up_fit():
+    return {
+        "generated": "made up for the test",
+        "corner": "tt", "vdd": 1.8, "temp_c": 27.0, "reference_hz": 50e6, "compliance_v": [0.3, 1.5],
+        "bands": [{"band": band, "vctrl_v": [0.3, 0.85, 1.5], "freq_hz": [f * 0.8, f, f * 1.25]}
+                  for band, f in enumerate([1.5e9, 1.3e9])],
+        "pump": {"icp_a": [30e-6 * 1.035 ** (k - 17) for k in range(32)], "leak_a": 1e-12, "charge_trim": 17,
+                 "charge_error_s": [-19.8e-9, 0.0, 19.8e-9], "charge_c": [-594e-15, 0.0, 594e-15]},
+        "detector": {"reset_delay_s": 2e-10},
+        "filter": {"r1_ohm": 11e3, "c1_f": 75e-12, "c2_f": 2.8e-12, "r3_ohm": 4e3, "c3_f": 1e-12},
+    }
+
+
+def test_record_names_the_run(tmp_path):
+    import json
+    source, target = tmp_path / "fit.json", tmp_path / "fit_tt.json"
+    source.write_text(json.dumps(made_up_fit()))
+    assert blocks.record(source, target) == 0
+    first = target.read_text().splitlines()[1]
+    assert first.startswith(' "generated": "generated by the blocks bench') and "without divider, noise" in first
+    assert json.loads(target.read_text())["bands"][1]["freq_hz"][1] == 1.3e9
+
+
+def test_record_refuses_a_garbled_fit(tmp_path):
+    import json
+    source, target = tmp_path / "fit.json", tmp_path / "fit_tt.json"
+    data = made_up_fit()
+    del data["filter"]
+    source.write_text(json.dumps(data))
+    assert blocks.record(source, target) == 1
+    source.write_text("{not json")
+    assert blocks.record(source, target) == 1
+    assert not target.exists()
