@@ -158,33 +158,9 @@ async def reset_outputs_known(dut):
 # cold starts
 
 @case
-async def cold_start_12_08(dut):
-    await cold_start_case(dut, 12.08, spread=False)
-
-
-@case
-async def cold_start_12_08_spread(dut):
-    await cold_start_case(dut, 12.08, spread=True)
-
-
-@case
-async def cold_start_18_5(dut):
-    await cold_start_case(dut, 18.5, spread=False)
-
-
-@case
-async def cold_start_18_5_spread(dut):
-    await cold_start_case(dut, 18.5, spread=True)
-
-
-@case
-async def cold_start_23_75(dut):
-    await cold_start_case(dut, 23.75, spread=False)
-
-
-@case
-async def cold_start_23_75_spread(dut):
-    await cold_start_case(dut, 23.75, spread=True)
+@cocotb.parametrize(n=[12.08, 18.5, 23.75], spread=[False, True])
+async def cold_start(dut, n, spread):
+    await cold_start_case(dut, n, spread)
 
 
 # band search at the ends and between bands
