@@ -236,8 +236,8 @@ def step_response(fit, band, ndiv, trim, step_s, cycles_before, cycles_after, se
     """Response of the locked fractional loop to a reference phase step (positive: reference later)."""
     cycles = cycles_before + cycles_after
     ratios = fractional_ratios(ndiv, cycles + 1, seed)
-    run = simulate(fit, band, trim, ratios, cycles, lock_vctrl(fit, band, ndiv), step_s=step_s,
-                   step_cycle=cycles_before)
+    run = simulate(fit, band, trim, ratios, cycles, lock_vctrl(fit, band, ndiv),
+                   quantisation_start(ratios, ndiv, fit.reference_hz), step_s, cycles_before)
     times = run["ref_s"][0]
     error = corrected_error(run, ratios, ndiv, fit.reference_period_s)[0]
     if not np.all(np.isfinite(error)):
@@ -249,7 +249,8 @@ def step_response(fit, band, ndiv, trim, step_s, cycles_before, cycles_after, se
 def residual_rms_ps(fit, band, ndiv, trim, cycles, seed=1, settle=200):
     """rms of the locked corrected error, the modulator's noise through the loop."""
     ratios = fractional_ratios(ndiv, settle + cycles + 1, seed)
-    run = simulate(fit, band, trim, ratios, settle + cycles, lock_vctrl(fit, band, ndiv))
+    run = simulate(fit, band, trim, ratios, settle + cycles, lock_vctrl(fit, band, ndiv),
+                   quantisation_start(ratios, ndiv, fit.reference_hz))
     error = corrected_error(run, ratios, ndiv, fit.reference_period_s)[0, settle:]
     if not np.all(np.isfinite(error)):
         raise LoopError("a reference cycle had no divided edge")
