@@ -94,8 +94,8 @@ def reference_difference(fit, ratios, target_hz=1e6):
     wanted = []
     for ndiv in ratios:
         band, _ = operating_point(fit, ndiv)
-        low, high = gain_counts(fit, band, ndiv)
-        pump = brentq(lambda current: bandwidth_phase_margin(fit, band, ndiv, 17, current)[0] - target_hz,
+        pump = brentq(lambda current: bandwidth_phase_margin(fit, band, ndiv, trim_law.NOMINAL, current)[0]
+                      - target_hz,
                       0.05 * nominal, 20 * nominal, rtol=1e-6)
         difference = trim_law.WINDOW * (fit.band(band).frequency(GAIN_PARK_V[1])
                                         - fit.band(band).frequency(GAIN_PARK_V[0])) / (ndiv * fit.reference_hz)
@@ -104,10 +104,6 @@ def reference_difference(fit, ratios, target_hz=1e6):
 
 
 # ratio sequences
-
-def integer_ratios(ndiv, count):
-    return np.full(count, int(ndiv))
-
 
 def fractional_ratios(ndiv, count, seed=1):
     return np.array(mash.ratios(mash.ndiv_word(ndiv), count, seed))
@@ -232,6 +228,14 @@ def corrected_error(run, ratios, ndiv, reference_period):
     return run["fb_s"] - run["ref_s"] - quantisation
 
 
+def quantisation_start(ratios, ndiv, reference_hz, span=1024):
+    """Initial error that puts a loop at the mean of its quantisation phase, so it starts settled."""
+    ratios = np.atleast_2d(ratios)
+    ndiv = np.broadcast_to(np.asarray(ndiv, dtype=float), ratios.shape[:1])
+    mean = np.mean(np.cumsum(ratios[:, :span] - ndiv[:, None], axis=1), axis=1)
+    return -mean / (ndiv * reference_hz)
+
+
 def step_response(fit, band, ndiv, trim, step_s, cycles_before, cycles_after, seed=1):
     """Response of the locked fractional loop to a reference phase step (positive: reference later)."""
     cycles = cycles_before + cycles_after
@@ -255,14 +259,6 @@ def residual_rms_ps(fit, band, ndiv, trim, cycles, seed=1, settle=200):
     if not np.all(np.isfinite(error)):
         raise LoopError("a reference cycle had no divided edge")
     return float(np.std(error) * 1e12)
-
-
-def quantisation_start(ratios, ndiv, reference_hz, span=1024):
-    """Initial error that puts a loop at the mean of its quantisation phase, so it starts settled."""
-    ratios = np.atleast_2d(ratios)
-    ndiv = np.broadcast_to(np.asarray(ndiv, dtype=float), ratios.shape[:1])
-    mean = np.mean(np.cumsum(ratios[:, :span] - ndiv[:, None], axis=1), axis=1)
-    return -mean / (ndiv * reference_hz)
 
 
 def reference_spur_dbc(fit, band, ndiv, trim, harmonics=3):
