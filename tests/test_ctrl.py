@@ -167,3 +167,14 @@ def test_profile_check_takes_the_triangle_and_refuses_a_bent_one():
     with pytest.raises(AssertionError):
         check_profile(triangle[:HALF], top, step)
     check_profile([top] * 10, top, 0)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--fit", "missing.json", "--ndiv", "23.75"], "cannot read the fit"),
+    (["--fit", "runs/fit_tt.json", "--ndiv", "24.5"], "outside 12 to 24"),
+])
+def test_cold_start_refuses_bad_input(tmp_path, arguments, message):
+    result = subprocess.run([sys.executable, "-m", "tb.coldstart", *arguments, "--folder", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0 and message in result.stderr
+    assert "lock_time_us" not in result.stdout
