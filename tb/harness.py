@@ -119,6 +119,8 @@ class Loop:
         ratio = value(dut.ratio)
         high = False
 
+        # The monitors are driven at the falling edge and clk_ref falls 1 ps later,
+        # so that the logic's falling-edge capture takes this cycle's levels.
         next_rise = reference
         next_plant = reference + period / 2
         next_fall = next_plant + PS
