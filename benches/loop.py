@@ -1,9 +1,12 @@
 import argparse
 import importlib.util
+import json
 import math
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -11,23 +14,40 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import loop_deck as deck  # noqa: E402
-from loop_analysis import (MeasureError, analyse_cycles, analyse_settling, average_power, crossings,  # noqa: E402
-                           plot)
+from loop_analysis import (LOCK_CYCLES, MeasureError, analyse_cycles, average_power, crossings, plot,  # noqa: E402
+                           step_settling)
 
-STEP = 2e-9
-PRESET_ERROR = 3e-9
-CYCLES_BEFORE_STEP = 300
-CYCLES_AFTER_STEP = 150
-SLICE_CYCLES = 360
+from model import trim_law  # noqa: E402
+
+STEP = 5e-9
+PRESET_ERROR = 1e-9
+SETTLING_ANSWERED = 12
+CYCLES_BEFORE_STEP = 200
+CYCLES_AFTER_STEP = 120
 CHECK_LAG = 0.2e-9
-NOMINAL_TRIM = 17
+CHECK_CYCLES = 12
+DIVIDER_LATENCY = 2
+START_PERIODS = 32
+BIAS_START = 60e-9
+PUMP_START = 1.2e-6
 COMPLIANCE_MARGIN = 0.35
-TUNING_STOP = 40e-9
-TUNING_SKIP = 10e-9
+GAIN_VOLTAGES = (0.45, 1.25)
+TUNING_STOP = 120e-9
+TUNING_SKIP = 90e-9
+TUNING_DRIFT = 1e-3
 SETTLING_STEPS = 10
 SETTLING_EDGE = 0.2
-WHOLE_RUN_LIMIT = 30.0
-RING_NODE = "r1"
+WORKERS = 3
+
+
+@dataclass
+class Tuning:
+    band: int
+    vctrl: float
+    curve: tuple
+    points: np.ndarray
+    frequencies: np.ndarray
+    counts: tuple
 
 
 def build_modulator(folder):
@@ -63,9 +83,10 @@ def timing_summary(log):
 
 def tuning_deck(folder, header, netlist, copies, name):
     lines = [f"* sapsyn oscillator tuning, {name}", f".include {header}", f".include {netlist}",
-             ".option method=trap klu", "", "vana vdda 0 {vdd}", "vdig vddd 0 {vdd}",
-             "vhighsrc highsrc 0 {vdd}", "vlowsrc lowsrc 0 0",
-             deck.buffer_line("bhigh", "highsrc", "high"), deck.buffer_line("blow", "lowsrc", "low"), ""]
+             ".option method=trap klu", "", deck.supply_line("vana", "vdda", deck.RAMP),
+             deck.supply_line("vdig", "vddd", deck.RAMP), deck.supply_line("vhighsrc", "highsrc", deck.RAMP),
+             "vlowsrc lowsrc 0 0", deck.buffer_line("bhigh", "highsrc", "high"),
+             deck.buffer_line("blow", "lowsrc", "low"), ""]
     level = {1: "high", 0: "low"}
     vectors = []
     initial = []
@@ -81,52 +102,50 @@ def tuning_deck(folder, header, netlist, copies, name):
                       f"xoutbuf{index} vdda 0 high ck{index} out{index} sapsyn_outbuf",
                       f"cload{index} out{index} 0 0.2p"]
         vectors.append(f"v(ck{index})")
-        initial.append(f"v(xvco{index}.{RING_NODE})=0")
+        initial.append(f"v(xvco{index}.r1)={deck.RING_KICK:.2f}")
     step = 1.0 / deck.FREQUENCY / 50
     lines += ["", ".ic " + " ".join(initial), f".save {' '.join(vectors)}", ".control", "set wr_singlescale",
-              "set wr_vecnames", f"tran {step:.4e} {TUNING_STOP:.4e} 0 {step:.4e}",
+              "set wr_vecnames", f"tran {step:.4e} {TUNING_STOP:.4e} 0 {step:.4e} uic",
               f"wrdata {name}.txt {' '.join(vectors)}", ".endc", ".end", ""]
     path = Path(folder) / f"{name}.sp"
     path.write_text("\n".join(lines))
     return path
 
 
-def tuning_frequencies(folder, header, netlist, copies, vdd, name):
-    path = tuning_deck(folder, header, netlist, copies, name)
+def ring_frequency(folder, header, netlist, copy, vdd, name):
+    path = tuning_deck(folder, header, netlist, [copy], name)
     deck.run_ngspice(path)
-    names = [f"ck{k}" for k in range(len(copies))]
-    columns = deck.read_columns(Path(folder) / f"{name}.txt", names)
-    frequencies = []
-    for name in names:
-        edges = crossings(columns["time"], columns[name], vdd / 2, "rise", 0.1 * vdd)
-        edges = edges[edges > TUNING_SKIP]
-        if edges.size < 10:
-            raise MeasureError(f"{name} does not oscillate")
-        frequencies.append((edges.size - 1) / (edges[-1] - edges[0]))
-    return np.array(frequencies)
+    columns = deck.read_columns(Path(folder) / f"{name}.txt", ["ck0"])
+    edges = crossings(columns["time"], columns["ck0"], vdd / 2, "rise", 0.1 * vdd)
+    edges = edges[edges > TUNING_SKIP]
+    if edges.size < 10:
+        raise MeasureError(f"{name} does not oscillate")
+    half = edges.size // 2
+    early, late = ((half - 1) / (part[-1] - part[0]) for part in (edges[:half], edges[-half:]))
+    if abs(late / early - 1) > TUNING_DRIFT:
+        raise MeasureError(f"{name} is still settling after {TUNING_SKIP * 1e9:.0f} ns")
+    return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def tune(folder, header, netlist, vdd, target=deck.FREQUENCY):
-    """Band whose compliance range holds the target nearest its middle, its control voltage and curve.
+def tuning_frequencies(folder, header, netlist, copies, vdd, name):
+    """Frequency of each (band, vctrl, loaded) copy, one ring a run.
 
-    Four bands at the middle voltage place the target, since the period is
-    close to linear in the band code. The band found and its neighbours are
-    then measured at four voltages across the pump's compliance, with the
-    retime flop and the output buffer loading ck.
+    Rings in one deck force each other's time steps, so a deck of six takes
+    far longer than six decks of one.
     """
-    middle = vdd / 2
-    probes = [0, 5, 10, 15]
-    first = tuning_frequencies(folder, header, netlist, [(band, middle, False) for band in probes], vdd,
-                               "tuning_bands")
-    fit = np.polyfit(probes, 1 / first, 2)
-    codes = np.arange(16)
-    nearest = int(codes[np.argmin(np.abs(np.log(np.polyval(fit, codes) * target)))])
-    bands = [band for band in (nearest - 1, nearest, nearest + 1) if 0 <= band < 16]
-    points = np.linspace(COMPLIANCE_MARGIN, vdd - COMPLIANCE_MARGIN, 4)
-    copies = [(band, vctrl, True) for band in bands for vctrl in points]
-    curves = tuning_frequencies(folder, header, netlist, copies, vdd, "tuning_curves")
-    curves = curves.reshape(len(bands), points.size)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = [pool.submit(ring_frequency, folder, header, netlist, copy, vdd, f"{name}{index}")
+                for index, copy in enumerate(copies)]
+        return np.array([job.result() for job in jobs])
 
+
+def gain_counts(frequencies, ratio=deck.RATIO):
+    """clk_div edges over the trim law's window at each frequency, the modulator's wander taken out."""
+    return tuple(float(trim_law.WINDOW * f / (ratio / deck.REFERENCE_PERIOD)) for f in frequencies)
+
+
+def choose_band(bands, points, curves, target, middle):
+    """Band whose compliance range holds the target nearest the middle voltage, its voltage and cubic."""
     choices = []
     for band, curve in zip(bands, curves):
         if np.any(np.diff(curve) <= 0):
@@ -142,76 +161,172 @@ def tune(folder, header, netlist, vdd, target=deck.FREQUENCY):
     if not choices:
         raise MeasureError("no band holds the target within the pump's compliance")
     _, band, vctrl, coefficients = min(choices)
+    return band, vctrl, coefficients
+
+
+def tune(folder, header, netlist, vdd, target=deck.FREQUENCY):
+    """Chosen band, its control voltage, its curve about that voltage and its gain counts.
+
+    Four bands at the middle voltage place the target, since the period is
+    close to linear in the band code. The band found and its neighbours are
+    then measured across the pump's compliance and at the two gain-count
+    voltages, with the retime flop and the output buffer loading ck.
+    """
+    middle = vdd / 2
+    probes = [0, 5, 10, 15]
+    first = tuning_frequencies(folder, header, netlist, [(band, middle, False) for band in probes], vdd,
+                               "tuning_probe")
+    fit = np.polyfit(probes, 1 / first, 2)
+    codes = np.arange(16)
+    nearest = int(codes[np.argmin(np.abs(np.log(np.polyval(fit, codes) * target)))])
+    bands = [band for band in (nearest - 1, nearest, nearest + 1) if 0 <= band < 16]
+    points = np.union1d(np.linspace(COMPLIANCE_MARGIN, vdd - COMPLIANCE_MARGIN, 4), GAIN_VOLTAGES)
+    copies = [(band, vctrl, True) for band in bands for vctrl in points]
+    curves = tuning_frequencies(folder, header, netlist, copies, vdd, "tuning_curve")
+    curves = curves.reshape(len(bands), points.size)
+    band, vctrl, coefficients = choose_band(bands, points, curves, target, middle)
 
     # curve about vctrl, lowest order first
     curve = tuple(float(np.polyval(np.polyder(coefficients, order), vctrl) / math.factorial(order))
                   for order in range(4))
-    return band, vctrl, curve
+    frequencies = curves[bands.index(band)]
+    counts = gain_counts([frequencies[np.flatnonzero(np.isclose(points, v))[0]] for v in GAIN_VOLTAGES])
+    return Tuning(band, vctrl, curve, points, frequencies, counts)
+
+
+def choose_trim(fit, tuning):
+    """Trim code that the logic would load, and whether the law clamped it."""
+    try:
+        from model.fit import Fit
+        from model.loop import trim_for
+    except ImportError:
+        return trim_law.trim_code(*tuning.counts)
+    return trim_for(Fit(fit, "loop bench", required=("reference_hz", "bands")), tuning.band, deck.RATIO)
 
 
 # runs
 
-def settling_run(folder, header, netlist, vdd, band, vctrl, curve, latency):
+def start_time(frequency, hold=0.0, answered=deck.ANSWERED):
+    """Time allowed for the bias to start after the ramp, the divider's hold and its answered edges."""
+    return max(BIAS_START, hold) + answered * START_PERIODS / frequency
+
+
+def settling_run(folder, header, netlist, vdd, tuning, trim, latency):
     """Behavioural oscillator and divider fitted at the corner, transistor detector, pump, filter and bias."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck.write_spiceinit(folder)
-    behaviour = deck.Behaviour(vco_centre=vctrl, vco_curve=curve, edge_width=SETTLING_EDGE)
-    stop = 2 * 24 / curve[0] + PRESET_ERROR + (CYCLES_BEFORE_STEP + CYCLES_AFTER_STEP) * deck.REFERENCE_PERIOD
-    setup = deck.LoopSetup(band=band, trim=NOMINAL_TRIM, vctrl=vctrl, vdd=vdd, stop=stop,
-                           transistor=("pfd", "cp", "lf", "bias"), behaviour=behaviour, lag=PRESET_ERROR,
+    behaviour = deck.Behaviour(vco_centre=tuning.vctrl, vco_curve=tuning.curve, edge_width=SETTLING_EDGE)
+    stop = (start_time(tuning.curve[0], PUMP_START, SETTLING_ANSWERED) + PRESET_ERROR
+            + (CYCLES_BEFORE_STEP + CYCLES_AFTER_STEP) * deck.REFERENCE_PERIOD)
+    # the divider waits in reset until the pump's mirrors have charged, since the pump is weak before that,
+    # and the reference answers the modulator's first periods, whose running sum starts several cycles short
+    setup = deck.LoopSetup(band=tuning.band, trim=trim, vctrl=tuning.vctrl, vdd=vdd, stop=stop,
+                           reset_release=PUMP_START, transistor=("pfd", "cp", "lf", "bias"), behaviour=behaviour,
+                           lag=PRESET_ERROR, answered=SETTLING_ANSWERED,
                            step_cycle=CYCLES_BEFORE_STEP, step=STEP, steps_per_cycle=SETTLING_STEPS)
     path, names = deck.loop_deck(folder, header, netlist, setup, build_divider_model(folder, latency),
                                  "sapsyn loop settling run, behavioural oscillator and divider")
     wall = deck.run_ngspice(path)
     columns = deck.read_columns(folder / setup.waveforms, names)
-    reference = crossings(columns["time"], columns["ref"], vdd / 2, "rise", 0.1 * vdd)
-    if reference.size < 2:
-        raise MeasureError("the settling run has no reference train")
-    step_time = reference[1] + (CYCLES_BEFORE_STEP - 0.25) * deck.REFERENCE_PERIOD
-    figures = analyse_settling(columns, vdd, deck.FREQUENCY, deck.RATIO, deck.REFERENCE_PERIOD, step_time, STEP)
+    figures, _ = step_settling(columns, vdd, deck.FREQUENCY, deck.RATIO, deck.REFERENCE_PERIOD, SETTLING_ANSWERED,
+                               CYCLES_BEFORE_STEP, STEP)
     return figures, wall / 60
 
 
-def transistor_run(folder, header, netlist, vdd, band, vctrl):
-    """Every block as transistors, started close to lock, timed as the slice for the whole run."""
+def transistor_run(folder, header, netlist, vdd, tuning, trim):
+    """Every block as transistors from the supply ramp, through the start-up edges and ten compared cycles."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck.write_spiceinit(folder)
-    stop = SLICE_CYCLES / deck.FREQUENCY
-    setup = deck.LoopSetup(band=band, trim=NOMINAL_TRIM, vctrl=vctrl, vdd=vdd, stop=stop, lag=CHECK_LAG)
+    stop = start_time(deck.FREQUENCY) + CHECK_CYCLES * deck.REFERENCE_PERIOD
+    setup = deck.LoopSetup(band=tuning.band, trim=trim, vctrl=tuning.vctrl, vdd=vdd, stop=stop, lag=CHECK_LAG)
     path, names = deck.loop_deck(folder, header, netlist, setup, build_modulator(folder),
                                  "sapsyn loop, every block as transistors")
     wall = deck.run_ngspice(path)
-    seconds, _ = timing_summary(path.with_suffix(".log"))
-    whole = PRESET_ERROR + 2 * 32 / deck.FREQUENCY + (CYCLES_BEFORE_STEP + CYCLES_AFTER_STEP) * deck.REFERENCE_PERIOD
-    estimate = (wall - seconds + seconds * whole / stop) / 60
+    seconds, points = timing_summary(path.with_suffix(".log"))
     columns = deck.read_columns(folder / setup.waveforms, names)
-    figures = analyse_cycles(columns, vdd, deck.RATIO, deck.REFERENCE_PERIOD)
-    return figures, estimate, wall / 60
+    figures = analyse_cycles(columns, vdd, deck.RATIO, deck.REFERENCE_PERIOD, deck.ANSWERED - 1)
+    return figures, seconds / points, wall / 60
 
 
-def whole_run(folder, header, netlist, vdd, band, vctrl):
-    """Every block as transistors through lock and the phase step, when that fits the time limit."""
+def whole_run(folder, header, netlist, vdd, tuning, trim):
+    """Every block as transistors through lock and the phase step; hours long, so never part of sign-off."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck.write_spiceinit(folder)
-    stop = PRESET_ERROR + 2 * 32 / deck.FREQUENCY + (CYCLES_BEFORE_STEP + CYCLES_AFTER_STEP) * deck.REFERENCE_PERIOD
-    setup = deck.LoopSetup(band=band, trim=NOMINAL_TRIM, vctrl=vctrl, vdd=vdd, stop=stop, lag=PRESET_ERROR,
+    stop = start_time(deck.FREQUENCY) + PRESET_ERROR + (CYCLES_BEFORE_STEP + CYCLES_AFTER_STEP) * deck.REFERENCE_PERIOD
+    setup = deck.LoopSetup(band=tuning.band, trim=trim, vctrl=tuning.vctrl, vdd=vdd, stop=stop, lag=PRESET_ERROR,
                            step_cycle=CYCLES_BEFORE_STEP, step=STEP)
     path, names = deck.loop_deck(folder, header, netlist, setup, build_modulator(folder),
                                  "sapsyn loop, every block as transistors, lock and phase step")
     deck.run_ngspice(path)
     columns = deck.read_columns(folder / setup.waveforms, names)
-    reference = crossings(columns["time"], columns["ref"], vdd / 2, "rise", 0.1 * vdd)
-    if reference.size < 2:
-        raise MeasureError("the whole run has no reference train")
-    step_time = reference[1] + (CYCLES_BEFORE_STEP - 0.25) * deck.REFERENCE_PERIOD
-    figures = analyse_settling(columns, vdd, deck.FREQUENCY, deck.RATIO, deck.REFERENCE_PERIOD, step_time, STEP)
-    window = reference[reference < step_time][-100:]
+    figures, step_time = step_settling(columns, vdd, deck.FREQUENCY, deck.RATIO, deck.REFERENCE_PERIOD,
+                                       deck.ANSWERED, CYCLES_BEFORE_STEP, STEP)
+    window = figures.times[figures.times < step_time][-LOCK_CYCLES:]
     power = average_power(columns["time"], -columns["supply"], vdd, window[0], window[-1])
     return figures, power
 
+
+# model comparison
+
+def corner_fit(tuning, vdd, corner="corner", temperature=27.0):
+    """The part of this run's fit that the loop bench measures itself."""
+    return {
+        "generated": "written by the loop bench (benches/loop.py); schematic",
+        "corner": corner,
+        "vdd": vdd,
+        "temp_c": temperature,
+        "reference_hz": 1 / deck.REFERENCE_PERIOD,
+        "compliance_v": [COMPLIANCE_MARGIN, vdd - COMPLIANCE_MARGIN],
+        "bands": [{"band": tuning.band, "vctrl_v": [float(v) for v in tuning.points],
+                   "freq_hz": [float(f) for f in tuning.frequencies]}],
+    }
+
+
+def block_fit(folder, header, netlist, vdd, trim):
+    """Pump, detector and filter parts of the fit, measured with the blocks bench's own functions."""
+    try:
+        from blocks import charge_curve, run_filter, run_pump
+    except ImportError as error:
+        raise ImportError(f"the blocks bench's measurements are not available ({error})") from error
+    folder = Path(folder)
+    pump = run_pump(folder / "pump", header, netlist, vdd)
+    charge = charge_curve(folder / "charge", header, netlist, vdd, trim)
+    return {
+        "compliance_v": pump["compliance_v"],
+        "pump": {"icp_a": pump["icp_a"], "leak_a": pump["leak_a"], "charge_trim": trim,
+                 "charge_error_s": charge["charge_error_s"], "charge_c": charge["charge_c"]},
+        "detector": {"reset_delay_s": charge["reset_delay_s"]},
+        "filter": run_filter(folder / "filter", header, netlist, vdd),
+    }
+
+
+def relative_error_pct(model, measured):
+    if not (math.isfinite(model) and math.isfinite(measured)) or measured == 0:
+        raise MeasureError(f"cannot compare the model's {model} with the transistors' {measured}")
+    return abs(model - measured) / abs(measured) * 100
+
+
+def compare(data, band, trim, settling, report):
+    from model import loop as loop_model
+    from model.fit import DYNAMICS, Fit
+
+    fit = Fit(data, "loop bench", required=DYNAMICS)
+    response = loop_model.step_response(fit, band, deck.RATIO, trim, STEP, CYCLES_BEFORE_STEP, CYCLES_AFTER_STEP,
+                                        seed=1)
+    residual = loop_model.residual_rms_ps(fit, band, deck.RATIO, trim, LOCK_CYCLES, seed=1)
+    measured = settling.locked_error_rms * 1e12
+    report("settle_model_us", response["settle_us"])
+    report("overshoot_model_pct", response["overshoot_pct"])
+    report("settle_err_pct", relative_error_pct(response["settle_us"], settling.settle_us))
+    report("overshoot_err_pct", relative_error_pct(response["overshoot_pct"], settling.overshoot_pct))
+    report("residual_model_ps", residual)
+    report("residual_err_pct", relative_error_pct(residual, measured))
+
+
+# report
 
 def print_figure(name, value):
     if isinstance(value, (int, np.integer)):
@@ -223,10 +338,10 @@ def print_figure(name, value):
 def report_settling(figures, prefix="settling", report=print_figure):
     report(f"{prefix}_initial_error_ns", figures.initial_error * 1e9)
     report(f"{prefix}_lock_cycles", figures.lock_cycles)
-    report(f"{prefix}_locked_error_rms_ps", figures.locked_error_rms * 1e12)
     report(f"{prefix}_ratio_mismatches", figures.ratio_mismatches)
     report(f"{prefix}_pipeline_offset", figures.pipeline_offset)
     report(f"{prefix}_vctrl_locked", figures.vctrl_locked)
+    report("residual_rms_ps", figures.locked_error_rms * 1e12)
     report("fout_offset_ppm", figures.fout_err_ppm)
     report("fout_err_ppm", abs(figures.fout_err_ppm))
     report("settle_us", figures.settle_us)
@@ -243,7 +358,7 @@ def report_cycles(figures, report=print_figure):
     report("power_analog_mw", figures.power_analog_mw)
 
 
-def replot(folder, title):
+def replot(folder, title, answered=SETTLING_ANSWERED):
     """Lock-transient plot from the waveforms that a loop run left in folder."""
     folder = Path(folder)
     path = folder / "loop.txt"
@@ -255,69 +370,101 @@ def replot(folder, title):
         names.append("supply" if name == "vana" else name)
     columns = deck.read_columns(path, names)
     vdd = float(np.max(columns["ref"]))
-    reference = crossings(columns["time"], columns["ref"], vdd / 2, "rise", 0.1 * vdd)
-    # the first gap follows the divider's start-up period
-    gaps = np.diff(reference)[1:]
-    if gaps.size == 0 or gaps.max() < deck.REFERENCE_PERIOD + STEP / 2:
-        raise MeasureError(f"{path.name} holds no reference phase step")
-    jump = int(np.argmax(gaps)) + 1
-    step_time = reference[jump] + 0.75 * deck.REFERENCE_PERIOD
-    figures = analyse_settling(columns, vdd, deck.FREQUENCY, deck.RATIO, deck.REFERENCE_PERIOD, step_time, STEP)
+    figures, _ = step_settling(columns, vdd, deck.FREQUENCY, deck.RATIO, deck.REFERENCE_PERIOD, answered,
+                               CYCLES_BEFORE_STEP, STEP)
     plot(figures, folder / "loop.png", title)
     return folder / "loop.png"
 
 
-def main():
-    if len(sys.argv) > 1:
-        parser = argparse.ArgumentParser(description="lock-transient plot of a finished loop run")
-        parser.add_argument("--plot", required=True, help="run folder holding loop.txt")
-        parser.add_argument("--title", default="sapsyn loop")
-        arguments = parser.parse_args()
-        try:
-            print(replot(arguments.plot, arguments.title))
-        except (MeasureError, deck.SimulationError, OSError) as error:
-            print(f"loop: {error}", file=sys.stderr)
-            return 1
-        return 0
-
+def corner_environment():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        corner = os.environ.get("SIGNOFF_CORNER", "corner")
+        return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"]),
+                float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_TEMP"]))
     except (KeyError, ValueError) as error:
-        print(f"loop: the signoff environment is incomplete ({error})", file=sys.stderr)
-        return 2
-    folder.mkdir(parents=True, exist_ok=True)
-    deck.write_spiceinit(folder)
-    began = time.monotonic()
-    try:
-        band, vctrl, curve = tune(folder, header, netlist, vdd)
-        print_figure("band", band)
-        print_figure("vctrl0", vctrl)
-        print_figure("kvco_mhz_per_v", curve[1] / 1e6)
+        raise MeasureError(f"the signoff environment is incomplete ({error})") from error
 
-        # timing slice, which is also the ten-cycle run on transistors when the whole run is too long
-        checks, estimate, _ = transistor_run(folder / "transistor", header, netlist, vdd, band, vctrl)
-        print_figure("minutes_per_corner_estimate", estimate)
-        if estimate <= WHOLE_RUN_LIMIT:
-            figures, power = whole_run(folder / "whole", header, netlist, vdd, band, vctrl)
+
+def bench(header, netlist, folder, vdd, corner, temperature):
+    began = time.monotonic()
+    tuning = tune(folder, header, netlist, vdd)
+    fit = corner_fit(tuning, vdd, corner, temperature)
+    trim, clamped = choose_trim(fit, tuning)
+    print_figure("band", tuning.band)
+    print_figure("vctrl0", tuning.vctrl)
+    print_figure("kvco_mhz_per_v", tuning.curve[1] / 1e6)
+    print_figure("count_low", tuning.counts[0])
+    print_figure("count_high", tuning.counts[1])
+    print_figure("trim", trim)
+    print_figure("trim_clamped", int(clamped))
+    print_figure("tuning_minutes", (time.monotonic() - began) / 60)
+
+    # the two runs side by side, and the blocks that the model needs on the third core
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        cycles = pool.submit(transistor_run, folder / "transistor", header, netlist, vdd, tuning, trim)
+        settling = pool.submit(settling_run, folder / "settling", header, netlist, vdd, tuning, trim,
+                               DIVIDER_LATENCY)
+        blocks = pool.submit(block_fit, folder / "blocks", header, netlist, vdd, trim)
+        checks, step_seconds, transistor_minutes = cycles.result()
+        settled, settling_minutes = settling.result()
+
+        # the behavioural divider must apply each ratio as late as the transistor divider
+        if settled.pipeline_offset != checks.pipeline_offset:
+            print(f"loop: rerunning the settling run, the transistor divider's offset is {checks.pipeline_offset}",
+                  file=sys.stderr)
+            settled, minutes = settling_run(folder / "settling", header, netlist, vdd, tuning, trim,
+                                            -checks.pipeline_offset)
+            settling_minutes += minutes
+
+        report_settling(settled)
+        report_cycles(checks)
+        print_figure("transistor_ms_per_step", step_seconds * 1e3)
+        print_figure("transistor_minutes", transistor_minutes)
+        print_figure("settling_minutes", settling_minutes)
+        plot(settled, folder / "loop.png", f"sapsyn settling run at N = 23.75, {corner}")
+        locked = (settled.locked and checks.count_errors == 0 and checks.sign_errors == 0
+                  and checks.signs_checked > 0)
+        print_figure("locked", int(locked))
+
+        try:
+            fit.update(blocks.result())
+            missing = None
+        except ImportError as error:
+            missing = str(error)
+
+    (folder / "fit.json").write_text(json.dumps(fit, indent=1))
+    if missing:
+        print(f"loop: no model comparison, {missing}", file=sys.stderr)
+    else:
+        compare(fit, tuning.band, trim, settled, print_figure)
+    print_figure("run_minutes", (time.monotonic() - began) / 60)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="transistor loop at one corner, or the plot of a finished run")
+    parser.add_argument("--plot", help="run folder holding loop.txt")
+    parser.add_argument("--title", default="sapsyn loop")
+    parser.add_argument("--answered", type=int, default=SETTLING_ANSWERED,
+                        help=f"divided edges the reference answers ({deck.ANSWERED} in a whole run)")
+    parser.add_argument("--whole", action="store_true", help="every block as transistors through the step")
+    arguments = parser.parse_args()
+    try:
+        if arguments.plot:
+            print(replot(arguments.plot, arguments.title, arguments.answered))
+            return 0
+        header, netlist, folder, vdd, corner, temperature = corner_environment()
+        folder.mkdir(parents=True, exist_ok=True)
+        deck.write_spiceinit(folder)
+        if arguments.whole:
+            tuning = tune(folder, header, netlist, vdd)
+            trim, _ = choose_trim(corner_fit(tuning, vdd, corner, temperature), tuning)
+            figures, power = whole_run(folder / "whole", header, netlist, vdd, tuning, trim)
             report_settling(figures, "whole")
             print_figure("power_analog_mw", power * 1e3)
             print_figure("locked", figures.locked)
             plot(figures, folder / "loop.png", f"sapsyn transistor loop at N = 23.75, {corner}")
         else:
-            settling, _ = settling_run(folder / "settling", header, netlist, vdd, band, vctrl, curve,
-                                       -checks.pipeline_offset)
-            report_settling(settling)
-            report_cycles(checks)
-            plot(settling, folder / "loop.png", f"sapsyn settling run at N = 23.75, {corner}")
-            locked = (settling.locked and checks.count_errors == 0 and checks.sign_errors == 0
-                      and checks.signs_checked > 0)
-            print_figure("locked", int(locked))
-        print_figure("run_minutes", (time.monotonic() - began) / 60)
-    except (MeasureError, deck.SimulationError, OSError, ValueError) as error:
+            bench(header, netlist, folder, vdd, corner, temperature)
+    except (MeasureError, deck.SimulationError, OSError, ValueError, KeyError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
     return 0

@@ -144,15 +144,46 @@ def analyse_settling(columns, vdd, frequency, ratio, reference_period, step_time
     )
 
 
-def analyse_cycles(columns, vdd, ratio, reference_period, cycles=CHECKED_CYCLES):
+def step_lead(step, reference_period):
+    """Fraction of a reference period before a train edge at which a phase step of step is applied.
+
+    The reference is low from half a period before each rising edge. The step
+    delays the train, so it lands in the middle of the span where the
+    reference is low both before and after it, and no edge is added or lost.
+    """
+    share = step / reference_period
+    if not 0 < share < 0.5:
+        raise MeasureError(f"a step of {step * 1e9:.3g} ns does not fit in the reference's low half")
+    return (0.5 - share) / 2
+
+
+def step_settling(columns, vdd, frequency, ratio, reference_period, answered, step_cycle, step):
+    """Settling figures of a run whose train starts at reference edge answered and steps before edge step_cycle.
+
+    The response is timed from the first reference edge that carries the
+    step, as in the model. Returns the figures and that edge's time.
+    """
+    reference = crossings(columns["time"], columns["ref"], vdd / 2, "rise", 0.1 * vdd)
+    if reference.size <= answered + step_cycle:
+        raise MeasureError(f"{reference.size} reference edges, too few to reach the step")
+    moment = reference[answered - 1] + (step_cycle - step_lead(step, reference_period)) * reference_period
+    step_time = reference[np.searchsorted(reference, moment)]
+    figures = analyse_settling(columns, vdd, frequency, ratio, reference_period, step_time, step)
+    return figures, step_time
+
+
+def analyse_cycles(columns, vdd, ratio, reference_period, skip, cycles=CHECKED_CYCLES):
     """Divider count and pump sign over the first reference cycles of a short transistor run.
 
-    The divider periods that start at the first cycles compared edges are
-    counted against the modulator, and the pump's step in every compared
-    cycle is checked against that cycle's error.
+    The first skip reference edges answer the divider's start-up edges and
+    are passed over. The divider periods that start at the next cycles
+    compared edges are counted against the modulator, and the pump's step in
+    every compared cycle is checked against that cycle's error.
     """
     run = edges(columns, vdd, ratio, reference_period)
     times, raw, _, initial, paired = corrected_errors(run, ratio, reference_period)
+    passed = max(0, skip - int(np.searchsorted(run.reference, times[0])))
+    times, raw, paired = times[passed:], raw[passed:], paired + passed
     if times.size < cycles + 1:
         raise MeasureError(f"{times.size} reference cycles, fewer than the {cycles + 1} to check")
     times, raw = times[:cycles + 1], raw[:cycles + 1]

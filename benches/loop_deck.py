@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from loop_analysis import step_lead
+
 ROOT = Path(__file__).resolve().parent.parent
 PLL = ROOT / "spice" / "sapsyn_pll.spice"
 DIVIDER_MODEL = [ROOT / "benches" / "behavioural" / "sapsyn_divider_model.sv", ROOT / "rtl" / "sapsyn_mash.sv"]
@@ -17,6 +19,22 @@ REFERENCE_PERIOD = 20e-9
 RATIO = 23.75
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=12\n"
 BUFFER = "sky130_fd_sc_hd__buf_2"
+ANSWERED = 4
+RAMP = 1e-9
+RESET_RELEASE = 3e-9
+
+# latch and dynamic nodes that the preset names
+PFD_NODES = ("a1", "a2", "a3", "b1", "b2", "b3", "upn", "dnn", "reset", "resetd", "u1", "u2", "u4", "v1", "v2", "v4")
+RING_NODES = ("r2", "r3", "vddr", "vssr", "tap")
+RING_KICK = 0.5
+MMD_NODES = tuple(f"{name}{k}" for name in ("o", "ob", "e", "eb") for k in range(5)) + tuple(
+    f"{name}{k}" for name in ("r", "rb") for k in range(6)) + ("run2", "run3", "run4", "runb2", "runb3", "runb4")
+MMD_CELL_NODES = {f"cell{k}": ("xa", "ya", "xb", "yb", "q2b", "xc", "yc") for k in range(5)}
+MMD_CELL_NODES.update({f"reg{k}": ("ckb", "m", "mb") for k in range(6)})
+MMD_CELL_NODES.update({f"run{k}": ("ckb", "m", "mb") for k in (2, 3, 4)})
+RETIME_NODES = ("m1", "x", "y", "qb")
+# the pump's sensed copy of vcp and its dummy output settle over hundreds of nanoseconds
+PUMP_FILTER_NODES = ("vcp_slow", "dummy")
 
 # log lines that mean a run cannot be trusted even when ngspice exits cleanly
 FAILURES = ("Error:", "error:", "doAnalyses:", "simulation(s) aborted", "Timestep too small", "can not be reused",
@@ -52,11 +70,10 @@ class LoopSetup:
     transistor: tuple = BLOCKS
     behaviour: Behaviour = field(default_factory=Behaviour)
     park_sel: int = 1
-    filter_node: str = "zero"
-    ring_node: str = "r1"
-    idle_nodes: tuple = ("upn", "dnn")
-    reset_release: float = 0.5e-9
+    ramp: float = RAMP
+    reset_release: float = RESET_RELEASE
     lag: float = 3e-9
+    answered: int = ANSWERED
     step_cycle: int = 0
     step: float = 2e-9
     steps_per_cycle: int = 50
@@ -119,35 +136,74 @@ def read_columns(path, names):
 
 
 def reference_source(setup, node):
-    """Reference that follows the divider's first two edges after reset, lagging each by setup.lag.
+    """Reference that answers the divider's first edges after reset, then runs at 50 MHz.
 
-    One pulse answers the first divided edge, and the 50 MHz train starts from
-    the second, so the divider's start-up period leaves no error. Each start
-    time is integrated in nanoseconds on a 1 F capacitor, far above the node
-    tolerance. The phase step comes a quarter period before edge
-    setup.step_cycle of the train, while the reference is low.
+    Each of the first setup.answered divided edges gets a reference pulse setup.lag
+    later, so that the divider's irregular start-up periods leave no error,
+    and the train starts from the last of them. Its start time is integrated
+    in nanoseconds on a 1 F capacitor, far above the node tolerance. The phase
+    step comes while the reference is low, before edge setup.step_cycle of
+    the train.
     """
     period = REFERENCE_PERIOD * 1e9
     lag = f"{setup.lag * 1e9:.6f}"
-    first = f"(time*1e9-v(start1)-{lag})"
-    elapsed = "(time*1e9-v(start2))"
+    elapsed = "(time*1e9-v(start))"
     if setup.step_cycle:
-        moment = setup.lag * 1e9 + (setup.step_cycle - 0.25) * period
+        moment = setup.lag * 1e9 + (setup.step_cycle - step_lead(setup.step, REFERENCE_PERIOD)) * period
         lag = f"({lag}+({elapsed} > {moment:.6f} ? {setup.step * 1e9:.6f} : 0))"
-    wave = "vdd/2*(1+tanh(sin(2*pi*({})/{:.6f})/0.05))"
-    pulse = f"({first} < {0.75 * period:.6f} ? {wave.format(first, period)} : 0)"
-    train = wave.format(f"{elapsed}-{lag}", period)
-    return ["afirst one dfb null dreset dseen1 dseen1b flop", "asecond dseen1 dfb null dreset dseen2 dseen2b flop",
-            "ainvert drst dreset inverter", "aseen [dseen1 dseen2] [seen1 seen2] toanalog",
-            "bstart1 0 start1 i={time > 0 && v(seen1) < vdd/2 ? 1e9 : 0}", "cstart1 start1 0 1",
-            "rstart1 start1 0 1e12",
-            "bstart2 0 start2 i={time > 0 && v(seen2) < vdd/2 ? 1e9 : 0}", "cstart2 start2 0 1",
-            "rstart2 start2 0 1e12",
-            f"b{node} {node} 0 v={{v(seen2) > vdd/2 ? {train} : (v(seen1) > vdd/2 ? {pulse} : 0)}}"]
+    train = f"vdd/2*(1+tanh(sin(2*pi*({elapsed}-{lag})/{period:.6f})/0.05))"
+    lines = ["ainvert drst dreset inverter"]
+    previous = "one"
+    for index in range(1, setup.answered + 1):
+        lines.append(f"aseen{index} {previous} dfb null dreset dseen{index} dseen{index}b flop")
+        previous = f"dseen{index}"
+    lines += [f"aanswer dfb danswer answer", f".model answer d_buffer(rise_delay={setup.lag:.4e} fall_delay={setup.lag:.4e})",
+              f"aseen [{previous} danswer] [seen answer] toanalog",
+              "bstart 0 start i={time > 0 && v(seen) < vdd/2 ? 1e9 : 0}", "cstart start 0 1", "rstart start 0 1e12",
+              f"b{node} {node} 0 v={{v(seen) > vdd/2 ? {train} : v(answer)}}"]
+    return lines
 
 
 def buffer_line(name, source, output, load="vddd"):
     return f"x{name} {source} 0 0 {load} {load} {output} {BUFFER}"
+
+
+def supply_line(name, node, ramp):
+    return f"{name} {node} 0 pwl(0 0 {ramp:.4e} {{vdd}})"
+
+
+def initial_conditions(setup, transistor, node, prefix):
+    """Node voltages at the start of the supply ramp.
+
+    Every run starts with the supplies at zero and uic, because the
+    detector's latches and the divider's dynamic nodes have no unique
+    operating point. Every latch and dynamic node is therefore given 0 V,
+    consistent with the unpowered state, and the filter and the pump's
+    own filter nodes hold the preset control voltage on their capacitors. One ring node starts at RING_KICK so
+    that the ring's start does not rest on rounding errors to break its
+    symmetry.
+    """
+    vctrl = f"{setup.vctrl:.4f}"
+    initial = [f"v({node['vcp']})={vctrl}", f"v({node['vctrl']})={vctrl}"]
+    if "lf" in transistor:
+        initial.append(f"v({prefix}lf.zero)={vctrl}")
+    else:
+        initial.append(f"v(lfc1)={vctrl}")
+    if "cp" in transistor:
+        initial += [f"v({prefix}cp.{name})={vctrl}" for name in PUMP_FILTER_NODES]
+    nodes = []
+    if "pfd" in transistor:
+        nodes += [f"{prefix}pfd.{name}" for name in PFD_NODES]
+    if "vco" in transistor:
+        nodes += [f"{prefix}vco.{name}" for name in RING_NODES]
+    if "mmd" in transistor:
+        nodes += [f"{prefix}mmd.{name}" for name in MMD_NODES]
+        nodes += [f"{prefix}mmd.x{cell}.{name}" for cell, names in MMD_CELL_NODES.items() for name in names]
+        nodes += [f"{prefix}retime.{name}" for name in RETIME_NODES]
+    initial += [f"v({name})=0" for name in nodes]
+    if "vco" in transistor:
+        initial.append(f"v({prefix}vco.r1)={RING_KICK:.2f}")
+    return initial
 
 
 def loop_deck(folder, header, netlist, setup, logic_vvp, title="sapsyn loop"):
@@ -166,7 +222,8 @@ def loop_deck(folder, header, netlist, setup, logic_vvp, title="sapsyn loop"):
     lines = [f"* {title}", f".include {header}", f".include {netlist}"]
     if whole:
         lines.append(f".include {PLL}")
-    lines += [".option method=trap klu", "", "* supplies", "vana vdda 0 {vdd}", "vdig vddd 0 {vdd}", ""]
+    lines += [".option method=trap klu", "", "* supplies", supply_line("vana", "vdda", setup.ramp),
+              supply_line("vdig", "vddd", setup.ramp), ""]
 
     lines += ["* digital models",
               ".model todigital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)",
@@ -191,7 +248,8 @@ def loop_deck(folder, header, netlist, setup, logic_vvp, title="sapsyn loop"):
     level = {1: "high", 0: "low"}
     pin = {name: level[bit] for name, bit in controls.items()}
     if transistor & {"cp", "bias", "vco", "outbuf"}:
-        lines += ["* static controls from two kit buffers", "vhighsrc highsrc 0 {vdd}", "vlowsrc lowsrc 0 0",
+        lines += ["* static controls from two kit buffers", supply_line("vhighsrc", "highsrc", setup.ramp),
+                  "vlowsrc lowsrc 0 0",
                   buffer_line("bhigh", "highsrc", "high"), buffer_line("blow", "lowsrc", "low"), ""]
 
     lines.append("* logic")
@@ -238,17 +296,7 @@ def loop_deck(folder, header, netlist, setup, logic_vvp, title="sapsyn loop"):
         prefix = "x"
     node.update(ref="ref", fb="fb")
 
-    lines.append("* preset")
-    initial = [f"v({node['vcp']})={setup.vctrl:.4f}", f"v({node['vctrl']})={setup.vctrl:.4f}"]
-    if "lf" in transistor:
-        initial.append(f"v({prefix}lf.{setup.filter_node})={setup.vctrl:.4f}")
-    else:
-        initial.append(f"v(lfc1)={setup.vctrl:.4f}")
-    if "vco" in transistor:
-        initial.append(f"v({prefix}vco.{setup.ring_node})=0")
-    if "pfd" in transistor:
-        initial += [f"v({prefix}pfd.{name})={setup.vdd:.4f}" for name in setup.idle_nodes]
-    lines += [".ic " + " ".join(initial), ""]
+    lines += ["* preset", ".ic " + " ".join(initial_conditions(setup, transistor, node, prefix)), ""]
 
     clock = "ck" if "vco" in transistor else "phase"
     names = ["ref", "fb", clock, "vctrl", "vcp", "supply"] + [f"ratio{k}" for k in range(5, -1, -1)]
@@ -256,7 +304,7 @@ def loop_deck(folder, header, netlist, setup, logic_vvp, title="sapsyn loop"):
                f"v({node['vcp']})", "i(vana)"] + [f"v(ratio{k})" for k in range(5, -1, -1)]
     step = 1.0 / FREQUENCY / setup.steps_per_cycle
     lines += [f".save {' '.join(vectors)}", ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran {step:.4e} {setup.stop:.6e} 0 {step:.4e}",
+              f"tran {step:.4e} {setup.stop:.6e} 0 {step:.4e} uic",
               f"wrdata {setup.waveforms} {' '.join(vectors)}", "rusage trantime traniter tranpoints",
               ".endc", ".end", ""]
     deck = folder / "loop.sp"
@@ -290,6 +338,9 @@ def _mixed_blocks(setup, transistor, pin, ratio_pins, band_pins, trim_pins):
     else:
         lines += [f"rlf1 vcp lfc1 {b.r1:.4e}", f"clf1 lfc1 0 {b.c1:.4e}", f"clf2 vcp 0 {b.c2:.4e}",
                   f"rlf3 vcp vctrl {b.r3:.4e}", f"clf3 vctrl 0 {b.c3:.4e}"]
+    # vcp is held at the preset through 100 ohm until the divider's release, so that the charge the supply
+    # ramp couples in through the V-to-I input does not move the integrating capacitor
+    lines.append(f"bpreset vcp 0 i={{v(rstsrc) < vdd/2 ? (v(vcp)-{setup.vctrl:.4f})/100 : 0}}")
 
     lines.append("* bias and oscillator")
     if "bias" in transistor:
@@ -307,8 +358,8 @@ def _mixed_blocks(setup, transistor, pin, ratio_pins, band_pins, trim_pins):
         curve = f"{b.vco_curve[-1]:.6e}"
         for coefficient in reversed(b.vco_curve[:-1]):
             curve = f"{coefficient:.6e}+{offset}*({curve})"
-        # the oscillator phase is kept in cycles on a 1 F capacitor
-        lines += [f"bphase 0 phase i={{time > 0 ? {curve} : 0}}", "cphase phase 0 1", "rphase phase 0 1e12"]
+        # the oscillator phase is kept in cycles on a 1 F capacitor, and counts from the divider's release
+        lines += [f"bphase 0 phase i={{v(rstsrc) > vdd/2 ? {curve} : 0}}", "cphase phase 0 1", "rphase phase 0 1e12"]
 
     lines.append("* divider and retime")
     if "mmd" in transistor:

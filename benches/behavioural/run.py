@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import loop  # noqa: E402
 import loop_deck as deck  # noqa: E402
-from loop_analysis import MeasureError, analyse_settling, average_power, crossings, plot  # noqa: E402
+from loop_analysis import LOCK_CYCLES, MeasureError, average_power, plot, step_settling  # noqa: E402
 
 
 def main():
@@ -42,7 +42,7 @@ def main():
         behaviour = deck.Behaviour(vco_centre=arguments.vctrl,
                                    vco_curve=(frequency, arguments.gain * deck.FREQUENCY),
                                    edge_width=0.02 if behavioural_detector else loop.SETTLING_EDGE)
-        stop = 2 * 24 / deck.FREQUENCY + loop.PRESET_ERROR + (arguments.before + arguments.after) * deck.REFERENCE_PERIOD
+        stop = loop.start_time(frequency) + loop.PRESET_ERROR + (arguments.before + arguments.after) * deck.REFERENCE_PERIOD
         setup = deck.LoopSetup(band=arguments.band, trim=arguments.trim, vctrl=arguments.vctrl, vdd=arguments.vdd,
                                stop=stop, transistor=transistor, behaviour=behaviour, lag=loop.PRESET_ERROR,
                                step_cycle=arguments.before, step=loop.STEP,
@@ -54,15 +54,11 @@ def main():
         path, names = deck.loop_deck(folder, arguments.header, netlist, setup, logic, "sapsyn behavioural loop")
         deck.run_ngspice(path)
         columns = deck.read_columns(folder / setup.waveforms, names)
-        reference = crossings(columns["time"], columns["ref"], arguments.vdd / 2, "rise", 0.1 * arguments.vdd)
-        if reference.size < 2:
-            raise MeasureError("the run has no reference train")
-        step_time = reference[1] + (arguments.before - 0.25) * deck.REFERENCE_PERIOD
-        figures = analyse_settling(columns, arguments.vdd, deck.FREQUENCY, deck.RATIO, deck.REFERENCE_PERIOD,
-                                   step_time, loop.STEP)
+        figures, step_time = step_settling(columns, arguments.vdd, deck.FREQUENCY, deck.RATIO, deck.REFERENCE_PERIOD,
+                                           deck.ANSWERED, arguments.before, loop.STEP)
         loop.report_settling(figures, "behavioural")
         if transistor:
-            window = reference[reference < step_time][-100:]
+            window = figures.times[figures.times < step_time][-LOCK_CYCLES:]
             power = average_power(columns["time"], -columns["supply"], arguments.vdd, window[0], window[-1])
             loop.print_figure("power_transistor_blocks_mw", power * 1e3)
         loop.print_figure("run_minutes", (time.monotonic() - began) / 60)

@@ -1,0 +1,108 @@
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import loop  # noqa: E402
+import loop_deck as deck  # noqa: E402
+from model import trim_law  # noqa: E402
+
+
+def write_deck(folder, transistor=deck.BLOCKS, **options):
+    logic = Path(folder) / "stand_in.vvp"
+    logic.write_text("")
+    setup = deck.LoopSetup(band=2, trim=21, vctrl=0.905, vdd=1.8, stop=100e-9, transistor=transistor, **options)
+    path, _ = deck.loop_deck(folder, "header.spice", "cells.spice", setup, logic)
+    return path.read_text()
+
+
+def initial_values(text):
+    line = next(line for line in text.splitlines() if line.startswith(".ic "))
+    return dict(re.findall(r"v\(([^)]+)\)=([-0-9.e]+)", line))
+
+
+# start from a supply ramp
+
+def test_whole_deck_starts_from_a_ramp_without_an_operating_point(tmp_path):
+    text = write_deck(tmp_path)
+    assert re.search(r"^tran .* uic$", text, re.M)
+    for source in ("vana vdda", "vdig vddd", "vhighsrc highsrc"):
+        assert f"{source} 0 pwl(0 0 1.0000e-09 {{vdd}})" in text
+    release = re.search(r"^vrstsrc rstsrc 0 pwl\(0 0 ([0-9.e-]+) 0", text, re.M)
+    assert float(release.group(1)) > deck.RAMP
+
+
+def test_whole_deck_presets_the_filter_and_clears_every_latch(tmp_path):
+    values = initial_values(write_deck(tmp_path))
+    for node in ("xpll.vcp", "xpll.vctrl", "xpll.xlf.zero", "xpll.xcp.vcp_slow", "xpll.xcp.dummy"):
+        assert float(values.pop(node)) == pytest.approx(0.905)
+    assert float(values.pop("xpll.xvco.r1")) == pytest.approx(deck.RING_KICK)
+    for name in ("a1", "a2", "a3", "b1", "b2", "b3", "upn", "dnn", "reset", "resetd"):
+        assert f"xpll.xpfd.{name}" in values
+    assert "xpll.xmmd.xcell0.xa" in values and "xpll.xmmd.xreg5.m" in values and "xpll.xretime.y" in values
+    assert all(float(value) == 0 for value in values.values())
+
+
+def test_settling_deck_presets_only_the_transistor_blocks(tmp_path):
+    values = initial_values(write_deck(tmp_path, transistor=("pfd", "cp", "lf", "bias")))
+    assert float(values["xlf.zero"]) == pytest.approx(0.905)
+    assert "xpfd.a1" in values
+    assert not any(node.startswith(("xvco", "xmmd", "xretime")) for node in values)
+
+
+def test_reference_steps_while_low_before_the_named_edge(tmp_path):
+    text = write_deck(tmp_path, transistor=("pfd", "cp", "lf", "bias"), lag=3e-9, step_cycle=200, step=5e-9)
+    moment = float(re.search(r"> ([0-9.]+) \? 5\.000000", text).group(1))
+    assert moment == pytest.approx(3 + (200 - 0.125) * 20)
+
+
+# trim from the gain counts
+
+def test_gain_counts_of_the_target_fill_the_window():
+    assert loop.gain_counts([1.1875e9, 2 * 1.1875e9]) == pytest.approx((256.0, 512.0))
+
+
+def tuning(low, high):
+    points = np.array([0.35, 0.45, 0.8167, 1.1833, 1.25, 1.45])
+    frequencies = low + (high - low) * (points - 0.45) / 0.8
+    return loop.Tuning(2, 0.905, (1.1875e9, 4.27e8, 0.0, 0.0), points, frequencies, loop.gain_counts([low, high]))
+
+
+def trim_of(low, high):
+    measured = tuning(low, high)
+    return loop.choose_trim(loop.corner_fit(measured, 1.8), measured)
+
+
+def test_trim_follows_the_measured_gain():
+    code, clamped = trim_of(0.999e9, 1.326e9)
+    steep_code, _ = trim_of(0.999e9, 1.426e9)
+    difference = loop.gain_counts([1.326e9])[0] - loop.gain_counts([0.999e9])[0]
+    assert difference == pytest.approx(256 * 0.327 / 1.1875, rel=1e-9)
+    assert code == trim_law.trim_code(215, 285)[0]
+    assert not clamped
+    assert steep_code < code
+
+
+def test_trim_of_a_flat_or_a_steep_curve_is_clamped():
+    assert trim_of(0.999e9, 1.005e9)[1]
+    assert trim_of(0.5e9, 1.5e9)[1]
+
+
+# settling run's hold
+
+def test_reference_answers_as_many_edges_as_told(tmp_path):
+    for answered in (4, 12):
+        text = write_deck(tmp_path, transistor=("pfd", "cp", "lf", "bias"), answered=answered)
+        assert len(re.findall(r"^aseen\d+ ", text, re.M)) == answered
+        assert f"aseen{answered} dseen{answered - 1} dfb" in text
+
+
+def test_settling_deck_holds_vcp_and_the_phase_until_release(tmp_path):
+    text = write_deck(tmp_path, transistor=("pfd", "cp", "lf", "bias"), reset_release=1.2e-6)
+    assert "vrstsrc rstsrc 0 pwl(0 0 1.2000e-06 0" in text
+    assert re.search(r"^bpreset vcp 0 i=\{v\(rstsrc\) < vdd/2 \? \(v\(vcp\)-0\.9050\)/100 : 0\}$", text, re.M)
+    assert re.search(r"^bphase 0 phase i=\{v\(rstsrc\) > vdd/2 \? ", text, re.M)
