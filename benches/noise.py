@@ -294,11 +294,11 @@ def kick_source(kicks, charge=KICK_CHARGE):
     return f"ikick 0 xvcok.{KICKED_NODE} pwl(" + " ".join(points) + ")"
 
 
-def isf_deck(folder, header, netlist, vdd, band, vctrl, period, kicks, stop):
+def isf_deck(folder, header, netlist, vdd, band, vctrl, period, kicks, stop, charge=KICK_CHARGE):
     """Reference and kicked copies, each with its own bias, so that they cannot pull each other."""
     lines = _deck_head(f"sapsyn ring impulse sensitivity, {len(kicks)} kicks on {KICKED_NODE}", header, netlist, vdd)
     lines += [".option method=trap", f"vctrl vctrl 0 {vctrl:.4f}", "", "* reference copy"] + _ring_copy("r", band, "vctrl")
-    lines += ["", "* kicked copy"] + _ring_copy("k", band, "vctrl") + [kick_source(kicks)]
+    lines += ["", "* kicked copy"] + _ring_copy("k", band, "vctrl") + [kick_source(kicks, charge)]
     vectors = ["v(ckr)", "v(ckk)"] + [f"v(xvcor.{node})" for node in RING_NODES] + [f"v(xvcok.{KICKED_NODE})"]
     step = period / STEPS_PER_CYCLE
     lines += ["", f".ic v(xvcor.{KICKED_NODE})=0 v(xvcok.{KICKED_NODE})=0", f".save {' '.join(vectors)}",
@@ -385,12 +385,12 @@ def ring_frequency(folder, header, netlist, vdd, band, vctrl, guess=1.2e9):
 
 
 def ring_isf(folder, header, netlist, vdd, band, vctrl, frequency, kicks=KICKS, spacing=KICK_SPACING,
-             read_cycles=READ_CYCLES):
+             read_cycles=READ_CYCLES, charge=KICK_CHARGE):
     period = 1 / frequency
     start = SETTLE_CYCLES * period
     kick_times = start + period * (np.arange(kicks) * spacing + np.arange(kicks) / kicks)
     stop = kick_times[-1] + spacing * period
-    path, names = isf_deck(folder, header, netlist, vdd, band, vctrl, period, kick_times, stop)
+    path, names = isf_deck(folder, header, netlist, vdd, band, vctrl, period, kick_times, stop, charge)
     run_ngspice(path)
     columns = read_columns(Path(folder) / "isf.txt", names)
     t = columns["time"]
@@ -416,7 +416,7 @@ def ring_isf(folder, header, netlist, vdd, band, vctrl, frequency, kicks=KICKS, 
             - np.interp(before, t, columns[f"kicked_{KICKED_NODE}"]) + np.interp(before - delays, t, node))
     if np.any(jump <= 0):
         raise MeasureError("a kick did not raise the node")
-    capacitance = float(np.median(KICK_CHARGE / jump))
+    capacitance = float(np.median(charge / jump))
     last = (t >= rises[-2]) & (t <= rises[-1])
     swing = float(node[last].max() - node[last].min())
     qmax = capacitance * swing
@@ -425,8 +425,8 @@ def ring_isf(folder, header, netlist, vdd, band, vctrl, frequency, kicks=KICKS, 
     cycle = np.arange(BIAS_POINTS) / BIAS_POINTS
     at = rises[-2] + cycle * (rises[-1] - rises[-2])
     waveform = [np.interp(at, t, columns[f"ref_{node_name}"]) for node_name in RING_NODES]
-    return dict(period=period, phases=phases, shifts=shifts, capacitance=capacitance, swing=swing, qmax=qmax,
-                cycle=cycle, waveform=np.array(waveform).T)
+    return dict(period=period, phases=phases, shifts=shifts, charge=charge, capacitance=capacitance, swing=swing,
+                qmax=qmax, cycle=cycle, waveform=np.array(waveform).T)
 
 
 def bias_points(folder, header, netlist, vdd, band, vctrl, frequency, waveform):
@@ -508,12 +508,12 @@ def measure(folder, header, netlist, vdd, band, vctrl, icp_trim=17, reset_delay=
     ring = ring_isf(folder, header, netlist, vdd, band, vctrl, frequency)
     isf_minutes = (time.monotonic() - began) / 60
     frequency = 1 / ring["period"]
-    gamma = isf(ring["phases"], ring["shifts"], KICK_CHARGE, ring["qmax"])
+    gamma = isf(ring["phases"], ring["shifts"], ring["charge"], ring["qmax"])
     gamma_rms, gamma_dc = isf_figures(ring["phases"], gamma)
 
     ring_white, ring_flicker, bias = bias_points(folder, header, netlist, vdd, band, vctrl, frequency,
                                                  ring["waveform"])
-    sensitivity = isf_at(ring["phases"], ring["shifts"] / KICK_CHARGE, ring["cycle"])
+    sensitivity = isf_at(ring["phases"], ring["shifts"] / ring["charge"], ring["cycle"])
     white_sum, flicker_sum = cyclostationary(sensitivity, ring_white, ring_flicker)
     l_1mhz, corner = ring_phase_noise(white_sum, flicker_sum)
     vn2, vtoi_corner = referred_to_control(*bias)
@@ -534,7 +534,7 @@ def measure(folder, header, netlist, vdd, band, vctrl, icp_trim=17, reset_delay=
                 raise MeasureError(f"{key} is not finite")
 
     details = {"vctrl_v": vctrl, "gamma_rms": gamma_rms, "gamma_dc": gamma_dc, "qmax_c": ring["qmax"],
-               "node_capacitance_f": ring["capacitance"], "swing_v": ring["swing"], "kick_charge_c": KICK_CHARGE,
+               "node_capacitance_f": ring["capacitance"], "swing_v": ring["swing"], "kick_charge_c": ring["charge"],
                "kick_phases": ring["phases"].tolist(), "kick_gamma": gamma.tolist(),
                "white_l_1mhz_dbc_hz": hajimiri_dbc(1.0, 1.0, white_sum, OFFSET, STAGES),
                "ring_in2_effective_a2_hz": white_sum * ring["qmax"] ** 2 / gamma_rms ** 2,
