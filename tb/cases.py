@@ -56,6 +56,22 @@ def expected_trim(fit, band, n):
     return trim_law.trim_code(*counts)[0]
 
 
+def gain_count(fit, band, n):
+    """Difference of the two counts at the integer ratio the logic holds during calibration."""
+    held = int(n)
+    return sum(sign * trim_law.WINDOW * float(fit.band(band).frequency(v)) / (held * fit.reference_hz)
+               for sign, v in ((-1, 0.45), (1, 1.25)))
+
+
+def check_status(status, locked, band, trim, state, gain):
+    fields = {"locked": status & 1, "lol": status >> 1 & 1, "cal_fail": status >> 2 & 1,
+              "cfg_err": status >> 3 & 1, "state": status >> 4 & 0xF, "band": status >> 8 & 0xF,
+              "trim": status >> 12 & 0x1F, "gain": status >> 17 & 0xFFF}
+    wanted = {"locked": locked, "lol": 0, "cal_fail": 0, "cfg_err": 0, "state": state, "band": band, "trim": trim}
+    assert {name: fields[name] for name in wanted} == wanted, f"STATUS {status:#010x} reads {fields}"
+    assert abs(fields["gain"] - gain) <= 2, f"STATUS gain count {fields['gain']}, the tuning gives {gain:.1f}"
+
+
 def unknown_outputs(dut):
     return [name for name in OUTPUTS if not getattr(dut, name).value.is_resolvable]
 
@@ -112,6 +128,10 @@ async def cold_start_case(dut, n, spread, scale=1.0):
     assert bench.signal("cfg_err") == 0 and bench.signal("park") == 0
     trim, wanted = bench.signal("trim"), expected_trim(fit, band, n)
     assert abs(trim - wanted) <= 1, f"trim {trim}, the law gives {wanted} from the tuning"
+
+    status = await bench.read(ADDR_STATUS)
+    check_status(status, locked=1, band=band, trim=trim, state=TRACK,
+                 gain=gain_count(fit, band, n))
 
     watch = FrequencyWatch(bench.loop, WINDOW)
     words = []
