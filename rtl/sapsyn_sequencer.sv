@@ -1,6 +1,7 @@
 module sapsyn_sequencer #(
   parameter int BIAS_CYCLES  = 100,
-  parameter int CLOSE_CYCLES = 25
+  parameter int CLOSE_CYCLES = 25,
+  parameter int ACK_CYCLES   = 250
 ) (
   input  logic        clk_ref,
   input  logic        rst_n,
@@ -201,6 +202,7 @@ module sapsyn_sequencer #(
       end else if (recalibrate && step != IDLE && step != BIAS) begin
         step      <= LOAD;
         load_sent <= 1'b0;
+        timer     <= 8'(ACK_CYCLES - 1);
         hold      <= 1'b1;
         park      <= 1'b1;
         park_sel  <= PARK_MIDDLE;
@@ -220,13 +222,20 @@ module sapsyn_sequencer #(
             if (timer == '0) begin
               step      <= LOAD;
               load_sent <= 1'b0;
+              timer     <= 8'(ACK_CYCLES - 1);
             end
           end
 
-          // every pending word at once, then the search once it is acknowledged
+          // every pending word at once, then the search once it is acknowledged;
+          // no acknowledgement means no divided clock, which fails the calibration
           LOAD: begin
+            timer <= timer - 8'd1;
             if (send_load) begin
               load_sent <= 1'b1;
+              timer     <= 8'(ACK_CYCLES - 1);
+            end else if (busy && timer == '0) begin
+              step     <= FAIL;
+              cal_fail <= 1'b1;
             end else if (!busy && load_sent) begin
               step         <= SEARCH;
               bit_index    <= 2'd3;
@@ -323,6 +332,7 @@ module sapsyn_sequencer #(
               if (relock) begin
                 step      <= LOAD;
                 load_sent <= 1'b0;
+                timer     <= 8'(ACK_CYCLES - 1);
                 hold      <= 1'b1;
                 park      <= 1'b1;
                 park_sel  <= PARK_MIDDLE;

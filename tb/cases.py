@@ -237,6 +237,18 @@ async def target_below_every_band(dut):
     await beyond_every_band(dut, 12, TOO_FAST_RING)
 
 
+@case
+async def dead_oscillator_fails_calibration(dut):
+    bench = Bench(dut)
+    await bench.reset()
+    bench.loop.scale = 0.0
+    ctrl = await bench.configure(18.5)
+    await bench.write(ADDR_CTRL, ctrl)
+    await bench.until(lambda: bench.state() == FAIL, 600, "the calibration failure without a divided clock")
+    assert bench.signal("cal_fail") == 1 and bench.signal("park") == 1 and bench.signal("locked") == 0
+    bench.stop()
+
+
 # words and modes
 
 @case
