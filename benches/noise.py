@@ -499,6 +499,8 @@ def measure(folder, header, netlist, vdd, band, vctrl, icp_trim=17, reset_delay=
     flicker corner. reset_delay, when given, is the pump's both-on time in
     lock, otherwise it is measured on the detector loaded by the pump.
     """
+    if not (0 <= band < 16 and 0 <= icp_trim < 32 and 0 < vctrl < vdd):
+        raise MeasureError(f"band {band}, trim {icp_trim} or vctrl {vctrl} V out of range")
     folder = Path(folder) / "noise"
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)

@@ -25,7 +25,8 @@ def sinusoid_table(dc=0.1, amplitude=0.5, count=30, seed=3):
 
 def test_sinusoidal_isf_gives_rms_and_dc():
     phases, gamma = sinusoid_table()
-    rms, dc = noise.isf_figures(phases, gamma)
+    charge, qmax = 2e-15, 80e-15
+    rms, dc = noise.isf_figures(phases, noise.isf(phases, gamma * charge / qmax, charge, qmax))
     assert rms == pytest.approx(math.sqrt(0.1 ** 2 + 0.5 ** 2 / 2), rel=0.01)
     assert dc == pytest.approx(0.1, rel=0.02)
 
@@ -221,3 +222,10 @@ def test_read_table(tmp_path):
         noise.read_table(path)
     with pytest.raises(SimulationError):
         noise.read_table(tmp_path / "missing.txt")
+
+
+@pytest.mark.parametrize("band, trim, vctrl", [(16, 17, 0.9), (-1, 17, 0.9), (2, 32, 0.9), (2, 17, 1.9)])
+def test_measure_rejects_controls_out_of_range(tmp_path, band, trim, vctrl):
+    with pytest.raises(MeasureError):
+        noise.measure(tmp_path, "nokit.spice", "cells.spice", 1.8, band, vctrl, trim)
+    assert not (tmp_path / "noise").exists()
