@@ -195,7 +195,8 @@ def referred_to_control(white, flicker_k, gain2):
     white, flicker_k, gain2 = (np.asarray(v, dtype=float) for v in (white, flicker_k, gain2))
     if not (white.shape == flicker_k.shape == gain2.shape) or white.size < 1:
         raise MeasureError("V-to-I densities and gains differ in shape")
-    if np.any(white < 0) or np.any(flicker_k < 0) or np.any(gain2 < 0) or not np.all(np.isfinite(white + flicker_k + gain2)):
+    stacked = np.concatenate([white, flicker_k, gain2])
+    if np.any(stacked < 0) or not np.all(np.isfinite(stacked)):
         raise MeasureError("V-to-I densities or gains are negative or not finite")
     if not (white.sum() > 0 and gain2.sum() > 0):
         raise MeasureError("the V-to-I shows no noise or no gain")
@@ -276,7 +277,7 @@ def _ring_copy(suffix, band, control):
 
 def probe_deck(folder, header, netlist, vdd, band, vctrl, guess):
     lines = _deck_head("sapsyn ring frequency probe", header, netlist, vdd)
-    lines += [".option method=trap", f"vctrl vctrl 0 {vctrl:.4f}"] + _ring_copy("", band, "vctrl")
+    lines += [".option method=trap klu", f"vctrl vctrl 0 {vctrl:.4f}"] + _ring_copy("", band, "vctrl")
     step = 1 / guess / PROBE_STEPS
     lines += ["", f".ic v(xvco.{KICKED_NODE})=0", ".save v(ck)", ".control", "set wr_singlescale", "set wr_vecnames",
               f"tran {step:.4e} {PROBE_CYCLES / guess:.4e} 0 {step:.4e}", "wrdata probe.txt v(ck)", ".endc", ".end", ""]
@@ -297,7 +298,8 @@ def kick_source(kicks, charge=KICK_CHARGE):
 def isf_deck(folder, header, netlist, vdd, band, vctrl, period, kicks, stop, charge=KICK_CHARGE):
     """Reference and kicked copies, each with its own bias, so that they cannot pull each other."""
     lines = _deck_head(f"sapsyn ring impulse sensitivity, {len(kicks)} kicks on {KICKED_NODE}", header, netlist, vdd)
-    lines += [".option method=trap", f"vctrl vctrl 0 {vctrl:.4f}", "", "* reference copy"] + _ring_copy("r", band, "vctrl")
+    lines += [".option method=trap klu", f"vctrl vctrl 0 {vctrl:.4f}", "", "* reference copy"]
+    lines += _ring_copy("r", band, "vctrl")
     lines += ["", "* kicked copy"] + _ring_copy("k", band, "vctrl") + [kick_source(kicks, charge)]
     vectors = ["v(ckr)", "v(ckk)"] + [f"v(xvcor.{node})" for node in RING_NODES] + [f"v(xvcok.{KICKED_NODE})"]
     step = period / STEPS_PER_CYCLE
@@ -315,7 +317,8 @@ def bias_point_deck(folder, header, netlist, vdd, band, vctrl, frequency, points
     r1, r2 and r3 are held by sources, and the current into r1 passes
     through a 1 ohm transresistance, so the output noise is the node's
     short-circuit noise current. vctrl is the input, so the input-referred
-    noise gives the V-to-I transfer too.
+    noise gives the V-to-I transfer too. The noise decks keep the default
+    sparse solver, because KLU breaks .noise.
     """
     lines = _deck_head("sapsyn ring and V-to-I noise at the cycle's bias points", header, netlist, vdd)
     lines += [f"vctrl vctrl 0 dc {vctrl:.4f} ac 1"] + _ring_copy("", band, "vctrl")
@@ -349,11 +352,12 @@ def pump_deck(folder, header, netlist, vdd, vctrl, trim):
 def detector_deck(folder, header, netlist, vdd, trim):
     """Reference and feedback edges together, detector loaded by the pump, from a supply ramp."""
     lines = [f"* sapsyn detector reset pulse, ref and fb together", f".include {header}", f".include {netlist}",
-             ".option method=trap", "",
+             ".option method=trap klu", "",
              "vana vdda 0 pwl(0 0 1n {vdd})", "vdig vddd 0 pwl(0 0 1n {vdd})",
              "vhighsrc highsrc 0 pwl(0 0 1n {vdd})", "vlowsrc lowsrc 0 0",
              buffer_line("bhigh", "highsrc", "high"), buffer_line("blow", "lowsrc", "low")]
-    edges = " ".join(f"{t:.4e} 0 {t + 50e-12:.4e} {{vdd}} {t + 5e-9:.4e} {{vdd}} {t + 5.05e-9:.4e} 0" for t in PFD_EDGES)
+    edges = " ".join(f"{t:.4e} 0 {t + 50e-12:.4e} {{vdd}} {t + 5e-9:.4e} {{vdd}} {t + 5.05e-9:.4e} 0"
+                     for t in PFD_EDGES)
     lines += [f"vrefsrc refsrc 0 pwl(0 0 {edges})", f"vfbsrc fbsrc 0 pwl(0 0 {edges})",
               buffer_line("bref", "refsrc", "ref"), buffer_line("bfb", "fbsrc", "fb"),
               "xpfd vdda 0 ref fb up upb dn dnb upm dnm sapsyn_pfd",
