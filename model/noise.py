@@ -37,7 +37,11 @@ def _resistor_transfers(values, frequency_hz):
 
 
 def phase_noise_by_source(fit, band, ndiv, trim, offsets_hz, fractional=False):
-    """Output phase noise in dBc/Hz at each offset, for every source and in total."""
+    """Output phase noise in dBc/Hz at each offset, for every source and in total.
+
+    The ring's entry gives its whole noise at 1 MHz, white and upconverted
+    flicker, at the carrier where it was measured.
+    """
     if fit.noise is None:
         raise FitError(f"{fit.source} has no noise entries")
     offsets = np.asarray(offsets_hz, dtype=float)
@@ -52,11 +56,14 @@ def phase_noise_by_source(fit, band, ndiv, trim, offsets_hz, fractional=False):
     # a disturbance at vctrl, in rad^2/Hz of output phase per V^2/Hz
     control = (kvco / offsets) ** 2 * rejected
 
-    ring = 2 * 10 ** (noise["vco_l_1mhz_dbc_hz"] / 10) * (carrier / noise["vco_freq_hz"]) ** 2
+    # the ring's entry is its whole noise at 1 MHz, flicker included, so its white part is smaller
+    corner = noise["vco_flicker_corner_hz"]
+    ring = (2 * 10 ** (noise["vco_l_1mhz_dbc_hz"] / 10) / (1 + corner / 1e6)
+            * (carrier / noise["vco_freq_hz"]) ** 2)
     kelvin = fit.temp_c + 273.15
     resistors = _resistor_transfers(fit.filter, offsets)
     density = {
-        "ring": ring * (1e6 / offsets) ** 2 * (1 + noise["vco_flicker_corner_hz"] / offsets) * rejected,
+        "ring": ring * (1e6 / offsets) ** 2 * (1 + corner / offsets) * rejected,
         "pump": noise["pump_in2_a2_hz"] * (1 + noise["pump_flicker_corner_hz"] / offsets)
         * np.abs(transimpedance(fit.filter, offsets)) ** 2 * control,
         "vtoi": noise["vtoi_vn2_v2_hz"] * (1 + noise["vtoi_flicker_corner_hz"] / offsets) * control,

@@ -23,10 +23,16 @@ def test_reference_floor_passes_in_band_times_n_squared():
 
 def test_ring_noise_passes_far_out_and_scales_with_the_carrier():
     result = noise.phase_noise_by_source(FIT, BAND, 24, TRIM, [20e6])
-    expected = -92 + 20 * np.log10(1e6 / 20e6) + 10 * np.log10(1 + 3e5 / 20e6)
+    expected = -92 - 10 * np.log10(1 + 3e5 / 1e6) + 20 * np.log10(1e6 / 20e6) + 10 * np.log10(1 + 3e5 / 20e6)
     assert result["ring"][0] == pytest.approx(expected, abs=0.2)
     lower = noise.phase_noise_by_source(FIT, BAND, 20, TRIM, [20e6])
     assert result["ring"][0] - lower["ring"][0] == pytest.approx(20 * np.log10(24 / 20), abs=0.3)
+
+
+def test_ring_entry_is_the_whole_noise_at_one_megahertz():
+    open_loop = noise.phase_noise_by_source(FIT, BAND, 24, TRIM, [1e6])
+    gain = loop.open_loop(FIT, BAND, 24, TRIM, 1e6)
+    assert open_loop["ring"][0] - 20 * np.log10(abs(1 / (1 + gain))) == pytest.approx(-92, abs=0.05)
 
 
 def test_ring_noise_is_suppressed_inside_the_loop():
