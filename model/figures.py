@@ -76,11 +76,10 @@ def output_phase(run, ndiv, fit, start):
     return loop.continuous_phase(2 * math.pi * phase, fit)
 
 
-def locked_runs(fit, ratios_of, ndivs, cycles):
+def locked_runs(fit, ratios, ndivs, cycles):
     choices = [choice(fit, ndiv) for ndiv in ndivs]
     bands = np.array([band for band, _ in choices])
     trims = np.array([trim for _, trim in choices])
-    ratios = np.array([ratios_of(ndiv) for ndiv in ndivs], dtype=np.int16)
     start = np.array([loop.lock_vctrl(fit, band, ndiv) for band, ndiv in zip(bands, ndivs)])
     initial = loop.quantisation_start(ratios, np.asarray(ndivs), fit.reference_hz)
     return loop.simulate(fit, bands, trims, ratios, cycles, start, initial_error_s=initial)
@@ -89,7 +88,7 @@ def locked_runs(fit, ratios_of, ndivs, cycles):
 def fractional_spur(fit):
     ndivs = [word / (1 << mash.WIDTH) for word in spur_words()]
     cycles = SPUR_SETTLE + SPUR_CYCLES
-    run = locked_runs(fit, lambda ndiv: loop.fractional_ratios(ndiv, cycles + 1), ndivs, cycles)
+    run = locked_runs(fit, loop.many_fractional_ratios(ndivs, cycles + 1), ndivs, cycles)
     phase = output_phase(run, ndivs, fit, SPUR_SETTLE)
     # a run with no line found contributes the level a line would have needed
     found = [spectra.spur(row, fit.reference_hz) for row in phase]
@@ -102,7 +101,7 @@ def spread_gain(fit):
     ndivs = [round(carrier / fit.reference_hz * unit) / unit for carrier in SPREAD_CARRIERS_HZ]
     period = 2 * loop.SPREAD_HALF
     cycles = SPREAD_SETTLE + SPREAD_PERIODS * period
-    run = locked_runs(fit, lambda ndiv: loop.spread_ratios(ndiv, cycles + 1), ndivs, cycles)
+    run = locked_runs(fit, np.array([loop.spread_ratios(ndiv, cycles + 1) for ndiv in ndivs]), ndivs, cycles)
     phase = output_phase(run, ndivs, fit, SPREAD_SETTLE)
     gains = [spectra.spread_gain_db(row, fit.reference_hz) for row in phase]
     return min(gains), ndivs[int(np.argmin(gains))]

@@ -22,7 +22,7 @@ SEARCH_PARK_V = 0.85
 GAIN_PARK_V = (0.45, 1.25)
 SPREAD_DEPTH = 0.005
 SPREAD_HALF = 800
-NEWTON_STEPS = 2
+NEWTON_STEPS = 1
 SETTLE_BAND = 0.05
 
 
@@ -107,6 +107,30 @@ def reference_difference(fit, ratios, target_hz=1e6):
 
 def fractional_ratios(ndiv, count, seed=1):
     return np.array(mash.ratios(mash.ndiv_word(ndiv), count, seed))
+
+
+def many_fractional_ratios(ndivs, count, seed=1):
+    """Ratios of many constant words at once, clock for clock the reference modulator's."""
+    words = np.array([mash.ndiv_word(ndiv) for ndiv in ndivs], dtype=np.int64)
+    mask = (1 << mash.WIDTH) - 1
+    fraction, integer = words & mask, words >> mash.WIDTH
+    first, second, third, fourth = (np.full(words.size, seed if k == 0 else 0, dtype=np.int64) for k in range(4))
+    carry4_last = sum3_last = sum2_last = np.zeros(words.size, dtype=np.int64)
+    result = np.empty((words.size, count), dtype=np.int16)
+    for k in range(count):
+        first = first + fraction
+        carry1, first = first >> mash.WIDTH, first & mask
+        second = second + first
+        carry2, second = second >> mash.WIDTH, second & mask
+        third = third + second
+        carry3, third = third >> mash.WIDTH, third & mask
+        fourth = fourth + third
+        carry4, fourth = fourth >> mash.WIDTH, fourth & mask
+        sum3 = carry3 + carry4 - carry4_last
+        sum2 = carry2 + sum3 - sum3_last
+        result[:, k] = integer + carry1 + sum2 - sum2_last
+        carry4_last, sum3_last, sum2_last = carry4, sum3, sum2
+    return result
 
 
 def spread_ratios(ndiv, count, seed=1, depth=SPREAD_DEPTH):

@@ -141,3 +141,10 @@ def test_continuous_phase_keeps_low_offsets_and_trims_high_ones():
     trimmed = loop.continuous_phase(fast, FIT)[0]
     ratio = np.std(trimmed) / np.std(fast)
     assert ratio == pytest.approx(1 / loop.sampling_gain(FIT, 2000 / index.size * 50e6), rel=0.01)
+
+
+def test_many_words_at_once_follow_the_reference_modulator():
+    ndivs = [12 + 1 / (1 << 18), 17.3125, 23.75, 24 - 3 / (1 << 18), 19.0]
+    together = loop.many_fractional_ratios(ndivs, 3000, seed=5)
+    for row, ndiv in zip(together, ndivs):
+        assert list(row) == list(loop.fractional_ratios(ndiv, 3000, seed=5))
