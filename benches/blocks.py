@@ -44,8 +44,9 @@ MEASURED_CYCLES = 3
 RUN_CYCLES = 10
 FIRST_BOUND_HZ = 2.5e9
 FIRST_LOW_HZ = 0.8e9
-# the ring speeds up by well under this share of f per volt, and a band step is under 30 %
-GROWTH_PER_VOLT = 0.6
+# the ring speeds up by under this share of f per volt at the foot of its curve, and a band step is under 30 %
+GROWTH_PER_VOLT = 0.8
+SLOPE_MARGIN = 1.1
 BAND_STEP_LIMIT = 1.3
 HINT_LOW = 0.5
 RETRY_LOW = 0.25
@@ -402,9 +403,16 @@ def tuning_control(bands, voltages, vdd, stem, hints=None):
         if band in hints:
             lines += [f"set fbound = {hints[band]:.6e}", f"set flow = {hints[band] * HINT_LOW:.6e}"]
         for index, volts in enumerate(voltages):
+            step = volts - voltages[index - 1]
+            if index == 1:
+                lines += [f"let fnext = $fnow*{1 + GROWTH_PER_VOLT * step:.4f}"]
+            elif index > 1:
+                # the curve flattens as vctrl rises, so the last slope bounds the next
+                earlier = voltages[index - 1] - voltages[index - 2]
+                lines += [f"let slope = ($fnow/$fprevious - 1)/{earlier:.4f}",
+                          f"let fnext = $fnow*(1 + {SLOPE_MARGIN}*slope*{step:.4f})"]
             if index:
-                grow = 1 + GROWTH_PER_VOLT * (volts - voltages[index - 1])
-                lines += [f"let fnext = $fnow*{grow:.4f}", 'set fbound = "$&fnext"', "set flow = $fnow"]
+                lines += ['set fbound = "$&fnext"', "set fprevious = $fnow", "set flow = $fnow"]
             lines += [f"alter vctrl dc = {volts:.4f}", *run, f"if rises <= {SKIP_CYCLES + MEASURED_CYCLES + 1}",
                       f"let fnext = $flow*{RETRY_LOW}", 'set flow = "$&fnext"', "destroy all", *run, "end",
                       "let fover = $fnow/$fbound", "if fover > 1", "let fnext = $fnow*1.05", 'set fbound = "$&fnext"',
