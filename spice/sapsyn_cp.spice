@@ -9,7 +9,7 @@ XMfine1 fine1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=2 mult=2 ad=0.58 as
 XMfine_switch1 fine1 trim1 fine_sum vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries under 1 ua
 XMfine_load fine_sum fine_sum vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=47 mult=47 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 47 units, the load while trim2 is high
 XMfine_extra fine_extra fine_sum vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 7 more while trim2 is low, 54/47 is 1.149, four steps
-XMfine_extra_switch fine_extra trim2 fine_sum vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drain side, so its drop leaves the load's gate alone
+XMfine_extra_switch fine_extra trim2 fine_sum vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drain side, and long, so that its leakage when off stays out of the load at 125 c
 
 * coarse trim in steps of 1.32
 XMcoarse_base vbn fine_sum vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=50 mult=50 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ always on
