@@ -87,6 +87,13 @@ def kick_phases(kick_times, rises, period, delays):
     return np.mod((shifted - rises[index]) / period, 1.0)
 
 
+def phase_shifts(steps, period):
+    """Phase shift in radians from each delay step, a later edge being a phase lag."""
+    if not period > 0:
+        raise MeasureError("the period must be positive")
+    return -2 * np.pi * np.asarray(steps, dtype=float) / period
+
+
 def _periodic(phases, values):
     phases = np.asarray(phases, dtype=float)
     values = np.asarray(values, dtype=float)
@@ -410,7 +417,7 @@ def ring_isf(folder, header, netlist, vdd, band, vctrl, frequency, kicks=KICKS, 
         raise MeasureError(f"the copies differ by {delays[0] * 1e12:.3f} ps before the first kick")
     middle = kick_times + KICK_EDGE + KICK_WIDTH / 2
     phases = kick_phases(middle, rises, period, delays)
-    shifts = -2 * np.pi * steps / period
+    shifts = phase_shifts(steps, period)
 
     # node capacitance from the step that each kick leaves on the node, the copies' delay taken out
     node = columns[f"ref_{KICKED_NODE}"]

@@ -97,6 +97,10 @@ def test_delay_steps_reject_unpaired_edges():
         noise.delay_steps(reference, reference + period / 2, [10e-9], period)
 
 
+def test_later_edge_is_a_phase_lag():
+    assert noise.phase_shifts([1e-12, -2e-12], 1e-9) == pytest.approx([-2e-3 * np.pi, 4e-3 * np.pi])
+
+
 def test_kick_phase_follows_the_kicked_copy():
     rises = np.arange(50) * 1e-9
     phases = noise.kick_phases([10.25e-9, 20.5e-9], rises, 1e-9, [0.0, 0.1e-9])
