@@ -96,14 +96,22 @@ def fractional_spur(fit):
     return found[worst][0], ndivs[worst], found[worst][2]
 
 
-def spread_gain(fit):
+def carrier_ratios(fit, carriers_hz):
     unit = 1 << mash.WIDTH
-    ndivs = [round(carrier / fit.reference_hz * unit) / unit for carrier in SPREAD_CARRIERS_HZ]
+    return [round(carrier / fit.reference_hz * unit) / unit for carrier in carriers_hz]
+
+
+def spread_phases(fit, ndivs, depth=loop.SPREAD_DEPTH):
+    """Output phase over whole triangle periods at each ratio, with the spread at depth (0 for none)."""
     period = 2 * loop.SPREAD_HALF
     cycles = SPREAD_SETTLE + SPREAD_PERIODS * period
-    run = locked_runs(fit, np.array([loop.spread_ratios(ndiv, cycles + 1) for ndiv in ndivs]), ndivs, cycles)
-    phase = output_phase(run, ndivs, fit, SPREAD_SETTLE)
-    gains = [spectra.spread_gain_db(row, fit.reference_hz) for row in phase]
+    ratios = np.array([loop.spread_ratios(ndiv, cycles + 1, depth=depth) for ndiv in ndivs])
+    return output_phase(locked_runs(fit, ratios, ndivs, cycles), ndivs, fit, SPREAD_SETTLE)
+
+
+def spread_gain(fit):
+    ndivs = carrier_ratios(fit, SPREAD_CARRIERS_HZ)
+    gains = [spectra.spread_gain_db(row, fit.reference_hz) for row in spread_phases(fit, ndivs)]
     return min(gains), ndivs[int(np.argmin(gains))]
 
 

@@ -83,14 +83,12 @@ def spur_dbc(phase_rad, sample_hz):
     return spur(phase_rad, sample_hz)[0]
 
 
-def spread_gain_db(phase_rad, sample_hz, rbw_hz=1e5):
-    """Peak reduction against an unspread carrier, in a resolution bandwidth of rbw_hz.
+def resolution_spectrum(phase_rad, sample_hz, rbw_hz=1e5):
+    """Offsets in Hz and the share of the power in a resolution bandwidth of rbw_hz about each.
 
-    The spectrum of exp(j phi) is summed over every window of rbw_hz
-    (circularly), and the largest sum is compared with the total power, which
-    an unspread carrier would put into one resolution bandwidth. No window is
-    applied, because a time window would weight the frequencies of a sweep,
-    so the run should span whole periods of the profile.
+    The spectrum of exp(j phi) is summed over rbw_hz (circularly) with no
+    window, because a time window would weight the frequencies of a sweep,
+    so the run should span whole periods of any profile.
     """
     phase = _phase(phase_rad, sample_hz)
     bins = int(round(rbw_hz * phase.size / sample_hz))
@@ -99,6 +97,18 @@ def spread_gain_db(phase_rad, sample_hz, rbw_hz=1e5):
     if bins >= phase.size:
         raise SpectrumError("the resolution bandwidth covers the whole spectrum")
     power = power_spectrum(np.exp(1j * phase), np.ones(phase.size))
-    wrapped = np.concatenate((power, power[:bins - 1]))
-    sums = np.convolve(wrapped, np.ones(bins), "valid")
-    return -10 * np.log10(sums.max() / power.sum())
+    wrapped = np.concatenate((power[-(bins // 2):], power, power[:bins - 1 - bins // 2]))
+    sums = np.convolve(wrapped, np.ones(bins), "valid") / power.sum()
+    offsets = np.fft.fftfreq(phase.size, 1 / sample_hz)
+    order = np.argsort(offsets)
+    return offsets[order], sums[order]
+
+
+def spread_gain_db(phase_rad, sample_hz, rbw_hz=1e5):
+    """Peak reduction against an unspread carrier, in a resolution bandwidth of rbw_hz.
+
+    The largest share of the power in any resolution bandwidth is compared
+    with the whole, which an unspread carrier would put into one.
+    """
+    _, shares = resolution_spectrum(phase_rad, sample_hz, rbw_hz)
+    return -10 * np.log10(shares.max())

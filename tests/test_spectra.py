@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 from scipy.special import j0, j1
 
-from model.spectra import SpectrumError, spread_gain_db, spur, spur_dbc
+from model.spectra import SpectrumError, resolution_spectrum, spread_gain_db, spur, spur_dbc
 
 RATE = 50e6
 COUNT = 8192
@@ -95,3 +95,19 @@ def test_bad_rates_fail():
         spur_dbc(np.zeros(COUNT), 0.0)
     with pytest.raises(SpectrumError):
         spread_gain_db(np.zeros(200), RATE)
+
+
+def test_resolution_spectrum_puts_a_down_spread_below_the_carrier():
+    offsets, shares = resolution_spectrum(triangle(3e6), RATE)
+    assert np.all(np.diff(offsets) > 0)
+    weighted = np.sum(offsets * shares) / np.sum(shares)
+    assert weighted == pytest.approx(-1.5e6, rel=0.05)
+    assert np.max(shares[offsets > 0.2e6]) < 1e-3 and np.max(shares[offsets < -3.2e6]) < 1e-3
+
+
+def test_resolution_spectrum_of_a_flat_spread_and_of_a_pure_carrier():
+    _, shares = resolution_spectrum(flat(), 3e6)
+    assert shares == pytest.approx(np.full(shares.size, 1e5 / 3e6), rel=0.02)
+    offsets, shares = resolution_spectrum(2 * np.pi * 0.5e6 * np.arange(6400) / RATE, RATE)
+    assert shares[np.argmin(np.abs(offsets - 0.5e6))] == pytest.approx(1.0)
+    assert np.all(shares[np.abs(offsets - 0.5e6) > 1e5] < 1e-20)
