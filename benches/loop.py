@@ -30,6 +30,10 @@ DIVIDER_LATENCY = 2
 START_PERIODS = 32
 BIAS_START = 60e-9
 PUMP_START = 1.2e-6
+RING_START = 10e-9
+START_STEPS = 2
+STARTED = ("pfd", "cp", "lf", "bias")
+STARTED_NETS = ("up", "upb", "dn", "dnb", "iref", "vpark", "vbp", "vbn", "vcp", "vctrl")
 COMPLIANCE_MARGIN = 0.35
 GAIN_VOLTAGES = (0.45, 1.25)
 TUNING_STOP = 120e-9
@@ -206,9 +210,31 @@ def choose_trim(fit, tuning):
 
 # runs
 
-def start_time(frequency, hold=0.0, answered=deck.ANSWERED):
-    """Time allowed for the bias to start after the ramp, the divider's hold and its answered edges."""
-    return max(BIAS_START, hold) + answered * START_PERIODS / frequency
+def start_time(frequency, hold=BIAS_START, answered=deck.ANSWERED):
+    """Time allowed for the start (the bias after a ramp, or a hold) and the divider's answered edges."""
+    return hold + answered * START_PERIODS / frequency
+
+
+def start_state(folder, header, netlist, vdd, tuning, trim):
+    """Node voltages of the detector, pump, filter and bias once they have started from the supply ramp.
+
+    The pump's mirrors take most of a microsecond to charge after the ramp,
+    and until then its corrections are too weak to check. These blocks are
+    started alone, with the behavioural oscillator held, which costs little,
+    and the whole loop then starts from their state.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck.write_spiceinit(folder)
+    behaviour = deck.Behaviour(vco_centre=tuning.vctrl, vco_curve=tuning.curve, edge_width=SETTLING_EDGE)
+    setup = deck.LoopSetup(band=tuning.band, trim=trim, vctrl=tuning.vctrl, vdd=vdd, stop=PUMP_START,
+                           reset_release=2 * PUMP_START, transistor=STARTED, behaviour=behaviour, lag=CHECK_LAG,
+                           capture=True, steps_per_cycle=START_STEPS)
+    path, _ = deck.loop_deck(folder, header, netlist, setup, build_divider_model(folder, DIVIDER_LATENCY),
+                             "sapsyn loop start-up of the detector, pump, filter and bias")
+    wall = deck.run_ngspice(path)
+    state = deck.read_state(folder / deck.STATE_FILE, tuple(f"x{block}." for block in STARTED), STARTED_NETS)
+    return {f"xpll.{name}": value for name, value in state.items()}, wall / 60
 
 
 def settling_run(folder, header, netlist, vdd, tuning, trim, latency):
@@ -222,7 +248,7 @@ def settling_run(folder, header, netlist, vdd, tuning, trim, latency):
     # the divider waits in reset until the pump's mirrors have charged, since the pump is weak before that,
     # and the reference answers the modulator's first periods, whose running sum starts several cycles short
     setup = deck.LoopSetup(band=tuning.band, trim=trim, vctrl=tuning.vctrl, vdd=vdd, stop=stop,
-                           reset_release=PUMP_START, transistor=("pfd", "cp", "lf", "bias"), behaviour=behaviour,
+                           reset_release=PUMP_START, transistor=STARTED, behaviour=behaviour,
                            lag=PRESET_ERROR, answered=SETTLING_ANSWERED,
                            step_cycle=CYCLES_BEFORE_STEP, step=STEP, steps_per_cycle=SETTLING_STEPS)
     path, names = deck.loop_deck(folder, header, netlist, setup, build_divider_model(folder, latency),
@@ -235,35 +261,37 @@ def settling_run(folder, header, netlist, vdd, tuning, trim, latency):
 
 
 def transistor_run(folder, header, netlist, vdd, tuning, trim):
-    """Every block as transistors from the supply ramp, through the start-up edges and ten compared cycles."""
+    """Every block as transistors from the started bias and pump, through the start-up edges and ten compared cycles."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    state, start_minutes = start_state(folder / "start", header, netlist, vdd, tuning, trim)
     deck.write_spiceinit(folder)
-    stop = start_time(deck.FREQUENCY) + CHECK_CYCLES * deck.REFERENCE_PERIOD
-    setup = deck.LoopSetup(band=tuning.band, trim=trim, vctrl=tuning.vctrl, vdd=vdd, stop=stop, lag=CHECK_LAG)
+    stop = start_time(deck.FREQUENCY, RING_START) + CHECK_CYCLES * deck.REFERENCE_PERIOD
+    setup = deck.LoopSetup(band=tuning.band, trim=trim, vctrl=tuning.vctrl, vdd=vdd, stop=stop, lag=CHECK_LAG,
+                           start_state=state)
     path, names = deck.loop_deck(folder, header, netlist, setup, build_modulator(folder),
                                  "sapsyn loop, every block as transistors")
     wall = deck.run_ngspice(path)
     seconds, points = timing_summary(path.with_suffix(".log"))
     columns = deck.read_columns(folder / setup.waveforms, names)
     figures = analyse_cycles(columns, vdd, deck.RATIO, deck.REFERENCE_PERIOD, deck.ANSWERED - 1)
-    return figures, seconds / points, wall / 60
+    return figures, seconds / points, start_minutes + wall / 60
 
 
 def whole_run(folder, header, netlist, vdd, tuning, trim):
     """Every block as transistors through lock and the phase step; hours long, so never part of sign-off."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    state, _ = start_state(folder / "start", header, netlist, vdd, tuning, trim)
     deck.write_spiceinit(folder)
-    stop = start_time(deck.FREQUENCY) + PRESET_ERROR + (CYCLES_BEFORE_STEP + CYCLES_AFTER_STEP) * deck.REFERENCE_PERIOD
+    stop = (start_time(deck.FREQUENCY, RING_START, SETTLING_ANSWERED) + PRESET_ERROR
+            + (CYCLES_BEFORE_STEP + CYCLES_AFTER_STEP) * deck.REFERENCE_PERIOD)
     setup = deck.LoopSetup(band=tuning.band, trim=trim, vctrl=tuning.vctrl, vdd=vdd, stop=stop, lag=PRESET_ERROR,
-                           step_cycle=CYCLES_BEFORE_STEP, step=STEP)
+                           answered=SETTLING_ANSWERED, step_cycle=CYCLES_BEFORE_STEP, step=STEP, start_state=state)
     path, names = deck.loop_deck(folder, header, netlist, setup, build_modulator(folder),
                                  "sapsyn loop, every block as transistors, lock and phase step")
     deck.run_ngspice(path)
     columns = deck.read_columns(folder / setup.waveforms, names)
     figures, step_time = step_settling(columns, vdd, deck.FREQUENCY, deck.RATIO, deck.REFERENCE_PERIOD,
-                                       deck.ANSWERED, CYCLES_BEFORE_STEP, STEP)
+                                       SETTLING_ANSWERED, CYCLES_BEFORE_STEP, STEP)
     window = figures.times[figures.times < step_time][-LOCK_CYCLES:]
     power = average_power(columns["time"], -columns["supply"], vdd, window[0], window[-1])
     return figures, power

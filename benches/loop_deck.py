@@ -21,6 +21,7 @@ SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset noref
 BUFFER = "sky130_fd_sc_hd__buf_2"
 ANSWERED = 4
 RAMP = 1e-9
+STATE_FILE = "start.raw"
 RESET_RELEASE = 3e-9
 
 # latch and dynamic nodes that the preset names
@@ -78,6 +79,9 @@ class LoopSetup:
     step: float = 2e-9
     steps_per_cycle: int = 50
     waveforms: str = "loop.txt"
+    ring: bool = True
+    start_state: dict = None
+    capture: bool = False
 
 
 def bits(value, width):
@@ -140,7 +144,9 @@ def reference_source(setup, node):
 
     Each of the first setup.answered divided edges gets a reference pulse setup.lag
     later, so that the divider's irregular start-up periods leave no error,
-    and the train starts from the last of them. Its start time is integrated
+    and the train starts from the last of them. Divided edges before the
+    reset's release (glitches while the divider starts) get no answer. The
+    train's start time is integrated
     in nanoseconds on a 1 F capacitor, far above the node tolerance. The phase
     step comes while the reference is low, before edge setup.step_cycle of
     the train.
@@ -160,7 +166,7 @@ def reference_source(setup, node):
     lines += [f"aanswer dfb danswer answer", f".model answer d_buffer(rise_delay={setup.lag:.4e} fall_delay={setup.lag:.4e})",
               f"aseen [{previous} danswer] [seen answer] toanalog",
               "bstart 0 start i={time > 0 && v(seen) < vdd/2 ? 1e9 : 0}", "cstart start 0 1", "rstart start 0 1e12",
-              f"b{node} {node} 0 v={{v(seen) > vdd/2 ? {train} : v(answer)}}"]
+              f"b{node} {node} 0 v={{v(seen) > vdd/2 ? {train} : (v(rstsrc) > vdd/2 ? v(answer) : 0)}}"]
     return lines
 
 
@@ -169,6 +175,8 @@ def buffer_line(name, source, output, load="vddd"):
 
 
 def supply_line(name, node, ramp):
+    if ramp is None:
+        return f"{name} {node} 0 {{vdd}}"
     return f"{name} {node} 0 pwl(0 0 {ramp:.4e} {{vdd}})"
 
 
@@ -206,6 +214,53 @@ def initial_conditions(setup, transistor, node, prefix):
     return initial
 
 
+def start_conditions(setup, transistor, node, prefix):
+    """Node voltages at the end of a start-up run, with the filter back at the preset control voltage.
+
+    The start-up run settles the bias and the pump with the ring stopped, so
+    this run starts with its supplies already up. The start-up's supply ramp
+    leaves charge on the filter, which the preset overrides.
+    """
+    state = dict(setup.start_state)
+    vctrl = f"{setup.vctrl:.4f}"
+    filter_nodes = [node["vcp"], node["vctrl"], f"{prefix}lf.zero" if "lf" in transistor else "lfc1"]
+    state.update({name: vctrl for name in filter_nodes})
+    state.update({"vdda": f"{setup.vdd:.4f}", "vddd": f"{setup.vdd:.4f}"})
+    if "vco" in transistor:
+        state[f"{prefix}vco.r1"] = f"{RING_KICK:.2f}"
+    return [f"v({name})={value}" for name, value in state.items()]
+
+
+def read_state(path, prefixes, nets=()):
+    """Last voltage of every named net and every node under the given instance prefixes in an ascii raw file."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path.name} was not written")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + k].split()[1] for k in range(count)]
+        kinds = [lines[start + k].split()[2] for k in range(count)]
+        values = [line for line in lines[lines.index("Values:") + 1:] if line.strip()]
+        if len(values) < count or len(values) % count:
+            raise ValueError(f"{len(values)} values for {count} variables")
+        last = values[-count:]
+        if len(last[0].split()) != 2:
+            raise ValueError("the last point does not start with its index")
+        numbers = [float(line.split()[-1]) for line in last]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise SimulationError(f"{path.name} is not a readable ascii raw file ({error})") from error
+    state = {}
+    for name, kind, value in zip(names, kinds, numbers):
+        name = name[2:-1] if name.startswith("v(") else name
+        if kind == "voltage" and "#" not in name and (name.startswith(prefixes) or name in nets):
+            state[name] = f"{value:.6f}"
+    if not state:
+        raise SimulationError(f"{path.name} holds no node of {prefixes}")
+    return state
+
+
 def loop_deck(folder, header, netlist, setup, logic_vvp, title="sapsyn loop"):
     """Write the closed-loop deck and return its path and the names of the vectors it writes."""
     folder = Path(folder)
@@ -222,8 +277,9 @@ def loop_deck(folder, header, netlist, setup, logic_vvp, title="sapsyn loop"):
     lines = [f"* {title}", f".include {header}", f".include {netlist}"]
     if whole:
         lines.append(f".include {PLL}")
-    lines += [".option method=trap klu", "", "* supplies", supply_line("vana", "vdda", setup.ramp),
-              supply_line("vdig", "vddd", setup.ramp), ""]
+    ramp = None if setup.start_state else setup.ramp
+    lines += [".option method=trap klu", "", "* supplies", supply_line("vana", "vdda", ramp),
+              supply_line("vdig", "vddd", ramp), ""]
 
     lines += ["* digital models",
               ".model todigital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)",
@@ -244,11 +300,11 @@ def loop_deck(folder, header, netlist, setup, logic_vvp, title="sapsyn loop"):
     controls = {f"band{k}": bit for k, bit in zip(range(3, -1, -1), bits(setup.band, 4))}
     controls.update({f"trim{k}": bit for k, bit in zip(range(4, -1, -1), bits(setup.trim, 5))})
     controls.update({"park": 0, "park_sel1": setup.park_sel >> 1 & 1, "park_sel0": setup.park_sel & 1,
-                     "en_bias": 1, "en_vco": 1, "en_out": 1})
+                     "en_bias": 1, "en_vco": int(setup.ring), "en_out": 1})
     level = {1: "high", 0: "low"}
     pin = {name: level[bit] for name, bit in controls.items()}
     if transistor & {"cp", "bias", "vco", "outbuf"}:
-        lines += ["* static controls from two kit buffers", supply_line("vhighsrc", "highsrc", setup.ramp),
+        lines += ["* static controls from two kit buffers", supply_line("vhighsrc", "highsrc", ramp),
                   "vlowsrc lowsrc 0 0",
                   buffer_line("bhigh", "highsrc", "high"), buffer_line("blow", "lowsrc", "low"), ""]
 
@@ -296,17 +352,26 @@ def loop_deck(folder, header, netlist, setup, logic_vvp, title="sapsyn loop"):
         prefix = "x"
     node.update(ref="ref", fb="fb")
 
-    lines += ["* preset", ".ic " + " ".join(initial_conditions(setup, transistor, node, prefix)), ""]
+    if setup.start_state:
+        preset = start_conditions(setup, transistor, node, prefix)
+    else:
+        preset = initial_conditions(setup, transistor, node, prefix)
+    lines += ["* preset", ".ic " + " ".join(preset), ""]
 
     clock = "ck" if "vco" in transistor else "phase"
     names = ["ref", "fb", clock, "vctrl", "vcp", "supply"] + [f"ratio{k}" for k in range(5, -1, -1)]
     vectors = [f"v({node['ref']})", f"v({node['fb']})", f"v({node[clock]})", f"v({node['vctrl']})",
                f"v({node['vcp']})", "i(vana)"] + [f"v(ratio{k})" for k in range(5, -1, -1)]
     step = 1.0 / FREQUENCY / setup.steps_per_cycle
-    lines += [f".save {' '.join(vectors)}", ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran {step:.4e} {setup.stop:.6e} 0 {step:.4e} uic",
-              f"wrdata {setup.waveforms} {' '.join(vectors)}", "rusage trantime traniter tranpoints",
-              ".endc", ".end", ""]
+    if setup.capture:
+        # every node at the last time points, for the next run's initial conditions
+        lines += [".control", "set filetype=ascii", f"tran {step:.4e} {setup.stop:.6e} {setup.stop - 2 * step:.6e} "
+                  f"{step:.4e} uic", f"write {STATE_FILE}", "rusage trantime traniter tranpoints", ".endc", ".end", ""]
+    else:
+        lines += [f".save {' '.join(vectors)}", ".control", "set wr_singlescale", "set wr_vecnames",
+                  f"tran {step:.4e} {setup.stop:.6e} 0 {step:.4e} uic",
+                  f"wrdata {setup.waveforms} {' '.join(vectors)}", "rusage trantime traniter tranpoints",
+                  ".endc", ".end", ""]
     deck = folder / "loop.sp"
     deck.write_text("\n".join(lines))
     return deck, names

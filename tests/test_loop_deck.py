@@ -99,6 +99,7 @@ def test_reference_answers_as_many_edges_as_told(tmp_path):
         text = write_deck(tmp_path, transistor=("pfd", "cp", "lf", "bias"), answered=answered)
         assert len(re.findall(r"^aseen\d+ ", text, re.M)) == answered
         assert f"aseen{answered} dseen{answered - 1} dfb" in text
+        assert ": (v(rstsrc) > vdd/2 ? v(answer) : 0)}" in text
 
 
 def test_settling_deck_holds_vcp_and_the_phase_until_release(tmp_path):
@@ -106,3 +107,57 @@ def test_settling_deck_holds_vcp_and_the_phase_until_release(tmp_path):
     assert "vrstsrc rstsrc 0 pwl(0 0 1.2000e-06 0" in text
     assert re.search(r"^bpreset vcp 0 i=\{v\(rstsrc\) < vdd/2 \? \(v\(vcp\)-0\.9050\)/100 : 0\}$", text, re.M)
     assert re.search(r"^bphase 0 phase i=\{v\(rstsrc\) > vdd/2 \? ", text, re.M)
+
+
+# start from the started blocks' state
+
+RAW = """Title: * start-up
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(xcp.fine_sum)\tvoltage
+\t2\tvcp\tvoltage
+\t3\tvana#branch\tcurrent
+Values:
+ 0\t1.0e-06
+\t0.70
+\t0.90
+\t-1.0e-03
+
+ 1\t1.2e-06
+\t0.64
+\t0.92
+\t-2.0e-03
+
+"""
+
+
+def test_read_state_keeps_the_last_voltage_of_the_named_nodes(tmp_path):
+    path = tmp_path / "start.raw"
+    path.write_text(RAW)
+    assert deck.read_state(path, ("xcp.",), ("vcp",)) == {"xcp.fine_sum": "0.640000", "vcp": "0.920000"}
+    assert deck.read_state(path, ("xcp.",)) == {"xcp.fine_sum": "0.640000"}
+
+
+@pytest.mark.parametrize("text", [RAW.replace(" 1\t1.2e-06\n", ""), RAW.split("Values:")[0], ""])
+def test_read_state_rejects_a_garbled_or_missing_file(tmp_path, text):
+    path = tmp_path / "start.raw"
+    if text:
+        path.write_text(text)
+    with pytest.raises(deck.SimulationError):
+        deck.read_state(path, ("xcp.",), ("vcp",))
+
+
+def test_whole_deck_starts_from_the_state_with_the_supplies_up(tmp_path):
+    state = {"xpll.xcp.fine_sum": "0.640000", "xpll.vcp": "0.931000", "xpll.xlf.zero": "0.931000"}
+    text = write_deck(tmp_path, start_state=state)
+    assert "vana vdda 0 {vdd}" in text and "vdig vddd 0 {vdd}" in text and "vhighsrc highsrc 0 {vdd}" in text
+    values = initial_values(text)
+    assert float(values["xpll.xcp.fine_sum"]) == pytest.approx(0.64)
+    for node in ("xpll.vcp", "xpll.vctrl", "xpll.xlf.zero"):
+        assert float(values[node]) == pytest.approx(0.905)
+    assert float(values["vdda"]) == pytest.approx(1.8)
+    assert float(values["xpll.xvco.r1"]) == pytest.approx(deck.RING_KICK)
