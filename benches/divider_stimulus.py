@@ -16,10 +16,10 @@ FIRST = 5
 ANCHOR_EDGE = 3
 SETTLE_PERIODS = 20
 
-# the truncation error sets the time step, at most a tenth of a period; against a fixed step of
-# a 25th the divided edges moved by under 4 ps at tt
+# the truncation error sets the time step, at most a 15th of a period; against a fixed 50th,
+# no divided period moved by more than 5 ps at ff, where a 10th moved them by 25 ps
 PRINT_STEPS = 25
-LEAST_STEPS = 10
+LEAST_STEPS = 15
 
 # the logic reacts to the retimed output one oscillator period, a clock-to-q and a
 # buffer delay after the divider's own edge
