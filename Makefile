@@ -2,7 +2,7 @@ PYTHON ?= .venv/bin/python
 CORNER ?= tt
 CONFIG := signoff/sapsyn.toml
 
-.PHONY: check build test signoff loop plots bench pump divider tuning mash clean
+.PHONY: check build test signoff loop plots bench pump divider tuning mash logic blocks fit coldstart model-figures first-cut trim-calibrate clean
 
 check: build test signoff
 
@@ -41,6 +41,34 @@ tuning: $(PYTHON)
 
 plots: $(PYTHON)
 	$(PYTHON) doc/plots.py tuning runs/tuning_tt.csv doc/tuning_tt.png
+	$(PYTHON) -m model.plots phase-noise runs/fit_tt.json doc/phase_noise_tt.png
+	$(PYTHON) -m model.plots spectra runs/fit_tt.json doc/spectra_tt.png
+
+FIT ?= runs/fit_tt.json
+N ?= 23.75
+
+# the blocks bench's fit at tt feeds the logic bench and the plots
+fit: build
+	signoff sim $(CONFIG) blocks --corner tt
+	$(PYTHON) benches/blocks.py --record build/signoff/sapsyn.sim.blocks/spec/blocks/tt/fit.json runs/fit_tt.json
+
+blocks: build
+	signoff sim $(CONFIG) blocks --corner $(CORNER)
+
+logic: build
+	signoff sim $(CONFIG) logic
+
+coldstart: build
+	$(PYTHON) -m tb.coldstart --fit $(FIT) --ndiv $(N) --folder build/logic/coldstart
+
+model-figures: $(PYTHON)
+	$(PYTHON) -m model.figures $(FIT)
+
+first-cut: $(PYTHON)
+	$(PYTHON) -m model.first_cut runs/tuning_tt.csv tests/cases/fit_tt_first_cut.json
+
+trim-calibrate: $(PYTHON)
+	$(PYTHON) -m model.trim_law --calibrate $(FIT)
 
 bench: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
