@@ -63,7 +63,7 @@ XMhold_b_out hold_d hold_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 a
 XMhold_d hold_d hold_d vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output sink mirror
 XMhold_d_out vbp hold_d vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sinks from the output
 XCcomp vbp hold_zero sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ miller, splits the vbp and replica poles
-XRzero hold_zero replica vss sky130_fd_pr__res_high_po_1p41 l=33 $ 8 k, above 1/gm of the replica source at code 0, removes the rhp zero
+XRzero hold_zero replica vss sky130_fd_pr__res_high_po_1p41 l=50 $ 12 k, above 1/gm of the replica source at code 0, damps the replica loop at low codes
 
 * dummy follower
 XMfollow_ntail follow_ns iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=25 mult=25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 ua
