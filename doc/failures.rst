@@ -234,3 +234,108 @@ Irregular divider start-up edges
    the first four divided edges and skipping them in the checks is the
    intended fix. It has run only on the behavioural bench, so it is not yet
    in the bench.
+
+Control logic
+-------------
+
+Trim table would not compile
+   Icarus 13 rejected the generated trim table, because it supports
+   neither unpacked nor packed array parameters. The generator now writes
+   a function with a case statement.
+
+Ratio 0 hung the logic bench
+   The high half of the word pipeline reset to 0, so the logic presented
+   ratio 0 at 1.467 µs in the reset case, and the harness looped without
+   advancing simulated time. The high half now resets to NDIV's reset
+   value. The harness raises on any ratio outside 5 to 32, and every case
+   has a limit of 400 µs of simulated time.
+
+Trim two codes off at N = 23.75
+   After the trim law's reference difference moved from 80 to 82.4, the
+   committed table was stale and gave trim 20 against 22 from the law. The
+   table was generated again, and a test now compares it with the
+   generator's output.
+
+Loop model
+----------
+
+Spur figure read the modulator's noise
+   With an ideal pump the largest lobe near 21 MHz read −37.7 dBc, and a
+   threshold of ten times the floor gave a bound of −32.9 dBc. Nothing told
+   lines from the shaped noise, and sampling the phase once a reference
+   period folded images in, overstating the noise 2.04 times at 25 MHz.
+   Lines are now found against a running-median floor, and the sampling
+   images are taken out with the exact sampled-over-continuous gain. The
+   same fit then gives a bound of −40.9 dBc.
+
+Ring noise read as its white level
+   The noise bench gives the ring's whole noise at 1 MHz, flicker included,
+   and the model read it as the white level. With the 3.36 MHz flicker
+   corner at tt this overstated the ring by 6.4 dB (18.6 ps instead of
+   8.9 ps). The entry is now read as the whole noise at 1 MHz, and a test
+   checks it.
+
+Spread gain low on a flat spectrum
+   A Hann window weighted the sweep's frequencies and gave 10.5 dB on a
+   known flat spread of 14.77 dB. The spread gain now takes no window and
+   runs over whole triangle periods.
+
+Noise bench
+-----------
+
+Ring noise misses −92 dBc/Hz at 1 MHz
+   The ring gives −90.3, −89.4 and −89.7 dBc/Hz at 1 MHz at tt, ss and ff
+   (model estimate from schematic device noise, noise bench run once at
+   each corner outside CI). Flicker of the minimum-length inverter nfet
+   and of the 0.5 µm starver sets it. Both nfets at four times the area
+   reached −92.3 dBc/Hz at tt in a scratch copy of the netlist. The ring is
+   re-sized when it is drawn.
+
+V-to-I noise sets the jitter
+   Referred to vctrl, the V-to-I converter gives 213 nV/√Hz white with a
+   3.4 MHz flicker corner at tt, so 38.6 of the model's 39.7 ps of integer
+   jitter. The flicker of the ring's bias diodes, multiplied by the mirror
+   of four to the starvers, and the low gain of 0.13 V/V from vctrl to vbn
+   cause it.
+
+Copies sharing one bias pulled each other
+   In the two-copy kick run the measured phase shift decayed by 17 % over
+   42 cycles, because both rings drew on one bias. Each copy now has its
+   own bias.
+
+Window means read drift as a phase step
+   Means over windows before and after each kick took the slow frequency
+   drift after the kick for a phase step, and the ISF's mean came out 0.082
+   instead of 0.045. Lines are now fitted before and after each kick, and
+   the result was checked against kicks 20 cycles apart.
+
+Blocks bench
+------------
+
+Pump DC sweeps took 500 s
+   The pump's operating point needed gmin stepping at every DC point. Holds
+   of 1.5 µs inside one transient give the same Icp within 0.1 % in 25 s.
+
+Pump current ramp read the compliance early
+   A vcp ramp of 0.02 V/µs put the fall of the up current 0.15 V early,
+   because the replica amplifier lags the ramp. Steps with 1.5 µs holds
+   replaced the ramp.
+
+Divider clock cell missing
+   sky130_fd_sc_hd__inv_2 is not in the bench's cell list, so the divider
+   deck stopped with "unknown subckt". The clock now comes from a tanh
+   source through 200 Ω.
+
+Tuning time step too coarse at ff
+   At ff the curves rise by up to 0.68 of f per volt at their foot, above
+   the 0.6 that the step bound allowed, which forced fewer than 50 steps a
+   cycle and 13 reruns. The bound now follows the last measured slope.
+
+A failed measure stopped the run
+   A .meas out of its interval prints "Error:", which fails the whole
+   ngspice run. Edges are now counted before any measure.
+
+Bench over its core budget
+   The first whole run at tt took 10.1 core-minutes. Fewer tuning points
+   and cycles, fewer divider tries and bounded time steps bring it to 7.0
+   to 8.6 core-minutes a corner.
