@@ -60,6 +60,26 @@ Up sources out of the amplifier's range
    Standard-threshold up sources pushed vbp to about 0.2 V at ss, cold, at
    high trim. Low-threshold pfets with a larger area replace them.
 
+Pump current too high for the measured gain
+   Code 17 gave 50 µA, so the trim law would have asked for codes near the
+   floor and clamped on legal words. The fine base is now 27 units with
+   switched legs of 1 and 2 units, trim2 drops 7 of 54 pfet load units, and
+   the sink diode mirrors 5/3 to the down sources, so code 17 gives
+   30.1 µA and the codes run from 16.8 to 48.8 µA in steps of 3.3 to 3.7 %
+   at tt, ss and ff (pump bench).
+
+Trim2 step shrank at ff, 125 °C
+   At ff, 1.71 V, 125 °C the steps where trim2 toggles were 2.83 % instead
+   of 3.40 %, because the off 0.15 µm trim2 switch leaked into the pfet
+   load. A 0.5 µm switch brings the steps to 3.34 to 3.66 %.
+
+Replica loop rang at code 0
+   After a 100 mV step of vcp at ff, 1.71 V, 125 °C the up current went
+   +5.5 %, −0.4 %, +0.9 % with a 5 kΩ zero resistor, because the replica
+   source's gm is low at 16.8 µA. A 12 kΩ resistor gives +5.1 %, +0.1 %,
+   +0.7 % (scratch transient deck). A larger Miller capacitor stopped the
+   ringing but raised the peak to +7.0 %.
+
 Oscillator and bias
 -------------------
 
