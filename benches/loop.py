@@ -29,15 +29,16 @@ CHECK_CYCLES = 12
 DIVIDER_LATENCY = 2
 START_PERIODS = 32
 BIAS_START = 60e-9
-PUMP_START = 1.2e-6
 RING_START = 10e-9
 START_STEPS = 2
 STARTED = ("pfd", "cp", "lf", "bias")
 STARTED_NETS = ("up", "upb", "dn", "dnb", "iref", "vpark", "vbp", "vbn", "vcp", "vctrl")
 COMPLIANCE_MARGIN = 0.35
 GAIN_VOLTAGES = (0.45, 1.25)
-TUNING_STOP = 120e-9
-TUNING_SKIP = 90e-9
+TUNING_STOP = 60e-9
+TUNING_SKIP = 30e-9
+BIAS_SETTLE = 3e-6
+BIAS_STEP = 1e-9
 TUNING_DRIFT = 1e-3
 SETTLING_STEPS = 10
 SETTLING_EDGE = 0.2
@@ -85,39 +86,69 @@ def timing_summary(log):
 
 # tuning
 
-def tuning_deck(folder, header, netlist, copies, name):
+def tuning_deck(folder, header, netlist, copies, name, bias=None):
+    """Deck of loaded rings, started from a ramp, or with the supplies up and each bias at the given state."""
+    ramp = None if bias else deck.RAMP
     lines = [f"* sapsyn oscillator tuning, {name}", f".include {header}", f".include {netlist}",
-             ".option method=trap klu", "", deck.supply_line("vana", "vdda", deck.RAMP),
-             deck.supply_line("vdig", "vddd", deck.RAMP), deck.supply_line("vhighsrc", "highsrc", deck.RAMP),
+             ".option method=trap klu", "", deck.supply_line("vana", "vdda", ramp),
+             deck.supply_line("vdig", "vddd", ramp), deck.supply_line("vhighsrc", "highsrc", ramp),
              "vlowsrc lowsrc 0 0", deck.buffer_line("bhigh", "highsrc", "high"),
              deck.buffer_line("blow", "lowsrc", "low"), ""]
     level = {1: "high", 0: "low"}
     vectors = []
     initial = []
     for index, (band, vctrl, loaded) in enumerate(copies):
-        band_pins = " ".join(level[bit] for bit in deck.bits(band, 4))
         lines += [f"* band {band} at {vctrl:.3f} V",
                   f"vctrl{index} vctrl{index} 0 {vctrl:.4f}",
                   f"xbias{index} vdda 0 high vctrl{index} low high iref{index} vbp{index} vbn{index} vpark{index} sapsyn_bias",
-                  f"xiref{index} iref{index} iref{index} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-                  f"xvco{index} vdda 0 high vbp{index} vbn{index} {band_pins} ck{index} sapsyn_vco"]
+                  f"xiref{index} iref{index} iref{index} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"]
+        if band is not None:
+            band_pins = " ".join(level[bit] for bit in deck.bits(band, 4))
+            lines.append(f"xvco{index} vdda 0 high vbp{index} vbn{index} {band_pins} ck{index} sapsyn_vco")
+            vectors.append(f"v(ck{index})")
+            initial.append(f"v(xvco{index}.r1)={deck.RING_KICK:.2f}")
         if loaded:
             lines += [f"xretime{index} vdda 0 ck{index} low fb{index} sapsyn_retime",
                       f"xoutbuf{index} vdda 0 high ck{index} out{index} sapsyn_outbuf",
                       f"cload{index} out{index} 0 0.2p"]
-        vectors.append(f"v(ck{index})")
-        initial.append(f"v(xvco{index}.r1)={deck.RING_KICK:.2f}")
-    step = 1.0 / deck.FREQUENCY / 50
-    lines += ["", ".ic " + " ".join(initial), f".save {' '.join(vectors)}", ".control", "set wr_singlescale",
-              "set wr_vecnames", f"tran {step:.4e} {TUNING_STOP:.4e} 0 {step:.4e} uic",
-              f"wrdata {name}.txt {' '.join(vectors)}", ".endc", ".end", ""]
+        if bias:
+            initial += [f"v(xbias{index}.{node})={value}" for node, value in bias.items()]
+    if bias:
+        initial += [f"v({node})={{vdd}}" for node in ("vdda", "vddd", "highsrc")]
+    lines.append("")
+    if initial:
+        lines.append(".ic " + " ".join(initial))
+    if bias:
+        step = 1.0 / deck.FREQUENCY / 50
+        lines += [f".save {' '.join(vectors)}", ".control", "set wr_singlescale", "set wr_vecnames",
+                  f"tran {step:.4e} {TUNING_STOP:.4e} 0 {step:.4e} uic", f"wrdata {name}.txt {' '.join(vectors)}",
+                  ".endc", ".end", ""]
+    else:
+        step = BIAS_STEP
+        lines += [".control", "set filetype=ascii", f"tran {step:.4e} {BIAS_SETTLE:.4e} {BIAS_SETTLE - 2 * step:.4e} "
+                  f"{step:.4e} uic", f"write {deck.STATE_FILE}", ".endc", ".end", ""]
     path = Path(folder) / f"{name}.sp"
     path.write_text("\n".join(lines))
     return path
 
 
-def ring_frequency(folder, header, netlist, copy, vdd, name):
-    path = tuning_deck(folder, header, netlist, [copy], name)
+def started_bias(folder, header, netlist, vdd):
+    """Internal node voltages of the bias once it has started and settled from the supply ramp, alone.
+
+    The bias takes tens of nanoseconds to start and longer to settle, while
+    a ring runs at 50 time steps a cycle, so the rings start from this state.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck.write_spiceinit(folder)
+    path = tuning_deck(folder, header, netlist, [(None, vdd / 2, False)], "bias_start")
+    deck.run_ngspice(path)
+    return {name.split(".", 1)[1]: value
+            for name, value in deck.read_state(folder / deck.STATE_FILE, ("xbias0.",)).items()}
+
+
+def ring_frequency(folder, header, netlist, copy, vdd, name, bias):
+    path = tuning_deck(folder, header, netlist, [copy], name, bias)
     deck.run_ngspice(path)
     columns = deck.read_columns(Path(folder) / f"{name}.txt", ["ck0"])
     edges = crossings(columns["time"], columns["ck0"], vdd / 2, "rise", 0.1 * vdd)
@@ -131,14 +162,14 @@ def ring_frequency(folder, header, netlist, copy, vdd, name):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def tuning_frequencies(folder, header, netlist, copies, vdd, name):
+def tuning_frequencies(folder, header, netlist, copies, vdd, name, bias):
     """Frequency of each (band, vctrl, loaded) copy, one ring a run.
 
     Rings in one deck force each other's time steps, so a deck of six takes
     far longer than six decks of one.
     """
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = [pool.submit(ring_frequency, folder, header, netlist, copy, vdd, f"{name}{index}")
+        jobs = [pool.submit(ring_frequency, folder, header, netlist, copy, vdd, f"{name}{index}", bias)
                 for index, copy in enumerate(copies)]
         return np.array([job.result() for job in jobs])
 
@@ -178,15 +209,16 @@ def tune(folder, header, netlist, vdd, target=deck.FREQUENCY):
     """
     middle = vdd / 2
     probes = [0, 5, 10, 15]
+    bias = started_bias(folder / "bias", header, netlist, vdd)
     first = tuning_frequencies(folder, header, netlist, [(band, middle, False) for band in probes], vdd,
-                               "tuning_probe")
+                               "tuning_probe", bias)
     fit = np.polyfit(probes, 1 / first, 2)
     codes = np.arange(16)
     nearest = int(codes[np.argmin(np.abs(np.log(np.polyval(fit, codes) * target)))])
     bands = [band for band in (nearest - 1, nearest, nearest + 1) if 0 <= band < 16]
     points = np.union1d(np.linspace(COMPLIANCE_MARGIN, vdd - COMPLIANCE_MARGIN, 4), GAIN_VOLTAGES)
     copies = [(band, vctrl, True) for band in bands for vctrl in points]
-    curves = tuning_frequencies(folder, header, netlist, copies, vdd, "tuning_curve")
+    curves = tuning_frequencies(folder, header, netlist, copies, vdd, "tuning_curve", bias)
     curves = curves.reshape(len(bands), points.size)
     band, vctrl, coefficients = choose_band(bands, points, curves, target, middle)
 
@@ -221,36 +253,35 @@ def start_state(folder, header, netlist, vdd, tuning, trim):
     The pump's mirrors take most of a microsecond to charge after the ramp,
     and until then its corrections are too weak to check. These blocks are
     started alone, with the behavioural oscillator held, which costs little,
-    and the whole loop then starts from their state.
+    and both loop runs then start from their state.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck.write_spiceinit(folder)
     behaviour = deck.Behaviour(vco_centre=tuning.vctrl, vco_curve=tuning.curve, edge_width=SETTLING_EDGE)
-    setup = deck.LoopSetup(band=tuning.band, trim=trim, vctrl=tuning.vctrl, vdd=vdd, stop=PUMP_START,
-                           reset_release=2 * PUMP_START, transistor=STARTED, behaviour=behaviour, lag=CHECK_LAG,
+    setup = deck.LoopSetup(band=tuning.band, trim=trim, vctrl=tuning.vctrl, vdd=vdd, stop=BIAS_SETTLE,
+                           reset_release=2 * BIAS_SETTLE, transistor=STARTED, behaviour=behaviour, lag=CHECK_LAG,
                            capture=True, steps_per_cycle=START_STEPS)
     path, _ = deck.loop_deck(folder, header, netlist, setup, build_divider_model(folder, DIVIDER_LATENCY),
                              "sapsyn loop start-up of the detector, pump, filter and bias")
     wall = deck.run_ngspice(path)
     state = deck.read_state(folder / deck.STATE_FILE, tuple(f"x{block}." for block in STARTED), STARTED_NETS)
-    return {f"xpll.{name}": value for name, value in state.items()}, wall / 60
+    return state, wall / 60
 
 
-def settling_run(folder, header, netlist, vdd, tuning, trim, latency):
+def settling_run(folder, header, netlist, vdd, tuning, trim, latency, state):
     """Behavioural oscillator and divider fitted at the corner, transistor detector, pump, filter and bias."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck.write_spiceinit(folder)
     behaviour = deck.Behaviour(vco_centre=tuning.vctrl, vco_curve=tuning.curve, edge_width=SETTLING_EDGE)
-    stop = (start_time(tuning.curve[0], PUMP_START, SETTLING_ANSWERED) + PRESET_ERROR
+    stop = (start_time(tuning.curve[0], RING_START, SETTLING_ANSWERED) + PRESET_ERROR
             + (CYCLES_BEFORE_STEP + CYCLES_AFTER_STEP) * deck.REFERENCE_PERIOD)
-    # the divider waits in reset until the pump's mirrors have charged, since the pump is weak before that,
-    # and the reference answers the modulator's first periods, whose running sum starts several cycles short
+    # the reference answers the modulator's first periods, whose running sum starts several cycles short
     setup = deck.LoopSetup(band=tuning.band, trim=trim, vctrl=tuning.vctrl, vdd=vdd, stop=stop,
-                           reset_release=PUMP_START, transistor=STARTED, behaviour=behaviour,
-                           lag=PRESET_ERROR, answered=SETTLING_ANSWERED,
-                           step_cycle=CYCLES_BEFORE_STEP, step=STEP, steps_per_cycle=SETTLING_STEPS)
+                           transistor=STARTED, behaviour=behaviour, lag=PRESET_ERROR, answered=SETTLING_ANSWERED,
+                           step_cycle=CYCLES_BEFORE_STEP, step=STEP, steps_per_cycle=SETTLING_STEPS,
+                           start_state=state)
     path, names = deck.loop_deck(folder, header, netlist, setup, build_divider_model(folder, latency),
                                  "sapsyn loop settling run, behavioural oscillator and divider")
     wall = deck.run_ngspice(path)
@@ -260,27 +291,28 @@ def settling_run(folder, header, netlist, vdd, tuning, trim, latency):
     return figures, wall / 60
 
 
-def transistor_run(folder, header, netlist, vdd, tuning, trim):
+def transistor_run(folder, header, netlist, vdd, tuning, trim, state):
     """Every block as transistors from the started bias and pump, through the start-up edges and ten compared cycles."""
     folder = Path(folder)
-    state, start_minutes = start_state(folder / "start", header, netlist, vdd, tuning, trim)
+    folder.mkdir(parents=True, exist_ok=True)
     deck.write_spiceinit(folder)
     stop = start_time(deck.FREQUENCY, RING_START) + CHECK_CYCLES * deck.REFERENCE_PERIOD
     setup = deck.LoopSetup(band=tuning.band, trim=trim, vctrl=tuning.vctrl, vdd=vdd, stop=stop, lag=CHECK_LAG,
-                           start_state=state)
+                           start_state={f"xpll.{name}": value for name, value in state.items()})
     path, names = deck.loop_deck(folder, header, netlist, setup, build_modulator(folder),
                                  "sapsyn loop, every block as transistors")
     wall = deck.run_ngspice(path)
     seconds, points = timing_summary(path.with_suffix(".log"))
     columns = deck.read_columns(folder / setup.waveforms, names)
     figures = analyse_cycles(columns, vdd, deck.RATIO, deck.REFERENCE_PERIOD, deck.ANSWERED - 1)
-    return figures, seconds / points, start_minutes + wall / 60
+    return figures, seconds / points, wall / 60
 
 
 def whole_run(folder, header, netlist, vdd, tuning, trim):
     """Every block as transistors through lock and the phase step; hours long, so never part of sign-off."""
     folder = Path(folder)
     state, _ = start_state(folder / "start", header, netlist, vdd, tuning, trim)
+    state = {f"xpll.{name}": value for name, value in state.items()}
     deck.write_spiceinit(folder)
     stop = (start_time(deck.FREQUENCY, RING_START, SETTLING_ANSWERED) + PRESET_ERROR
             + (CYCLES_BEFORE_STEP + CYCLES_AFTER_STEP) * deck.REFERENCE_PERIOD)
@@ -426,11 +458,14 @@ def bench(header, netlist, folder, vdd, corner, temperature):
     print_figure("trim_clamped", int(clamped))
     print_figure("tuning_minutes", (time.monotonic() - began) / 60)
 
+    state, start_minutes = start_state(folder / "start", header, netlist, vdd, tuning, trim)
+    print_figure("start_minutes", start_minutes)
+
     # the two runs side by side, and the blocks that the model needs on the third core
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        cycles = pool.submit(transistor_run, folder / "transistor", header, netlist, vdd, tuning, trim)
+        cycles = pool.submit(transistor_run, folder / "transistor", header, netlist, vdd, tuning, trim, state)
         settling = pool.submit(settling_run, folder / "settling", header, netlist, vdd, tuning, trim,
-                               DIVIDER_LATENCY)
+                               DIVIDER_LATENCY, state)
         blocks = pool.submit(block_fit, folder / "blocks", header, netlist, vdd, trim)
         checks, step_seconds, transistor_minutes = cycles.result()
         settled, settling_minutes = settling.result()
@@ -440,7 +475,7 @@ def bench(header, netlist, folder, vdd, corner, temperature):
             print(f"loop: rerunning the settling run, the transistor divider's offset is {checks.pipeline_offset}",
                   file=sys.stderr)
             settled, minutes = settling_run(folder / "settling", header, netlist, vdd, tuning, trim,
-                                            -checks.pipeline_offset)
+                                            -checks.pipeline_offset, state)
             settling_minutes += minutes
 
         report_settling(settled)
