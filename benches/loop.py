@@ -38,6 +38,7 @@ GAIN_VOLTAGES = (0.45, 1.25)
 TUNING_STOP = 60e-9
 TUNING_SKIP = 30e-9
 BIAS_SETTLE = 3e-6
+BIAS_NETS = ("iref0", "vbp0", "vbn0", "vpark0")
 BIAS_STEP = 1e-9
 TUNING_DRIFT = 1e-3
 SETTLING_STEPS = 10
@@ -112,7 +113,7 @@ def tuning_deck(folder, header, netlist, copies, name, bias=None):
                       f"xoutbuf{index} vdda 0 high ck{index} out{index} sapsyn_outbuf",
                       f"cload{index} out{index} 0 0.2p"]
         if bias:
-            initial += [f"v(xbias{index}.{node})={value}" for node, value in bias.items()]
+            initial += [f"v({node.format(index)})={value}" for node, value in bias.items()]
     if bias:
         initial += [f"v({node})={{vdd}}" for node in ("vdda", "vddd", "highsrc")]
     lines.append("")
@@ -143,8 +144,9 @@ def started_bias(folder, header, netlist, vdd):
     deck.write_spiceinit(folder)
     path = tuning_deck(folder, header, netlist, [(None, vdd / 2, False)], "bias_start")
     deck.run_ngspice(path)
-    return {name.split(".", 1)[1]: value
-            for name, value in deck.read_state(folder / deck.STATE_FILE, ("xbias0.",)).items()}
+    state = deck.read_state(folder / deck.STATE_FILE, ("xbias0.",), BIAS_NETS)
+    return {name.replace("0", "{}", 1) if name in BIAS_NETS else "xbias{}." + name.split(".", 1)[1]: value
+            for name, value in state.items()}
 
 
 def ring_frequency(folder, header, netlist, copy, vdd, name, bias):

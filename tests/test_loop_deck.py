@@ -173,9 +173,11 @@ def test_bias_alone_starts_from_the_ramp_and_writes_its_state(tmp_path):
 
 def test_rings_start_from_the_bias_state_with_the_supplies_up(tmp_path):
     copies = [(2, 0.45, True), (3, 1.25, False)]
-    text = loop.tuning_deck(tmp_path, "header.spice", "cells.spice", copies, "ring", {"nb": "0.83"}).read_text()
+    bias = {"xbias{}.nb": "0.83", "vbp{}": "1.02"}
+    text = loop.tuning_deck(tmp_path, "header.spice", "cells.spice", copies, "ring", bias).read_text()
     assert "vana vdda 0 {vdd}" in text and re.search(r"^tran .* uic$", text, re.M)
     values = initial_values(text)
     assert values["xbias0.nb"] == values["xbias1.nb"] == "0.83"
+    assert values["vbp0"] == values["vbp1"] == "1.02"
     assert float(values["xvco1.r1"]) == pytest.approx(deck.RING_KICK)
     assert text.count("sapsyn_retime") == 1 and "vctrl1 vctrl1 0 1.2500" in text
