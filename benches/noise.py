@@ -408,6 +408,12 @@ def ring_isf(folder, header, netlist, vdd, band, vctrl, frequency, kicks=KICKS, 
 
     reference = _edges(columns, "ckr", vdd)
     kicked = _edges(columns, "ckk", vdd)
+    if reference.size < 2:
+        raise MeasureError("the reference copy has no edges")
+
+    # the kicked copy runs a little ahead, so cut both between the reference's last two edges
+    end = (reference[-2] + reference[-1]) / 2
+    reference, kicked = reference[reference < end], kicked[kicked < end]
     rises = crossings(t, columns[f"ref_{KICKED_NODE}"], vdd / 2, "rise", 0.1 * vdd)
     if rises.size < SETTLE_CYCLES:
         raise MeasureError("the reference ring does not oscillate")
