@@ -38,7 +38,7 @@ GAIN_VOLTAGES = (0.45, 1.25)
 TUNING_STOP = 60e-9
 TUNING_SKIP = 30e-9
 BIAS_SETTLE = 3e-6
-BIAS_NETS = ("iref0", "vbp0", "vbn0", "vpark0")
+BIAS_NETS = ("iref", "vbp", "vbn", "vpark")
 BIAS_STEP = 1e-9
 TUNING_DRIFT = 1e-3
 SETTLING_STEPS = 10
@@ -133,8 +133,8 @@ def tuning_deck(folder, header, netlist, copies, name, bias=None):
     return path
 
 
-def started_bias(folder, header, netlist, vdd):
-    """Internal node voltages of the bias once it has started and settled from the supply ramp, alone.
+def started_bias(folder, header, netlist, vdd, voltages):
+    """Node voltages of the bias at each control voltage once it has started and settled from the supply ramp.
 
     The bias takes tens of nanoseconds to start and longer to settle, while
     a ring runs at 50 time steps a cycle, so the rings start from this state.
@@ -142,15 +142,19 @@ def started_bias(folder, header, netlist, vdd):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck.write_spiceinit(folder)
-    path = tuning_deck(folder, header, netlist, [(None, vdd / 2, False)], "bias_start")
+    path = tuning_deck(folder, header, netlist, [(None, v, False) for v in voltages], "bias_start")
     deck.run_ngspice(path)
-    state = deck.read_state(folder / deck.STATE_FILE, ("xbias0.",), BIAS_NETS)
-    return {name.replace("0", "{}", 1) if name in BIAS_NETS else "xbias{}." + name.split(".", 1)[1]: value
-            for name, value in state.items()}
+    states = {}
+    for index, vctrl in enumerate(voltages):
+        nets = tuple(f"{net}{index}" for net in BIAS_NETS)
+        state = deck.read_state(folder / deck.STATE_FILE, (f"xbias{index}.",), nets)
+        states[round(vctrl, 6)] = {(f"{name[:-len(str(index))]}{{}}" if name in nets
+                                    else "xbias{}." + name.split(".", 1)[1]): value for name, value in state.items()}
+    return states
 
 
 def ring_frequency(folder, header, netlist, copy, vdd, name, bias):
-    path = tuning_deck(folder, header, netlist, [copy], name, bias)
+    path = tuning_deck(folder, header, netlist, [copy], name, bias[round(copy[1], 6)])
     deck.run_ngspice(path)
     columns = deck.read_columns(Path(folder) / f"{name}.txt", ["ck0"])
     edges = crossings(columns["time"], columns["ck0"], vdd / 2, "rise", 0.1 * vdd)
@@ -211,14 +215,14 @@ def tune(folder, header, netlist, vdd, target=deck.FREQUENCY):
     """
     middle = vdd / 2
     probes = [0, 5, 10, 15]
-    bias = started_bias(folder / "bias", header, netlist, vdd)
+    points = np.union1d(np.linspace(COMPLIANCE_MARGIN, vdd - COMPLIANCE_MARGIN, 4), GAIN_VOLTAGES)
+    bias = started_bias(folder / "bias", header, netlist, vdd, np.union1d(points, [middle]))
     first = tuning_frequencies(folder, header, netlist, [(band, middle, False) for band in probes], vdd,
                                "tuning_probe", bias)
     fit = np.polyfit(probes, 1 / first, 2)
     codes = np.arange(16)
     nearest = int(codes[np.argmin(np.abs(np.log(np.polyval(fit, codes) * target)))])
     bands = [band for band in (nearest - 1, nearest, nearest + 1) if 0 <= band < 16]
-    points = np.union1d(np.linspace(COMPLIANCE_MARGIN, vdd - COMPLIANCE_MARGIN, 4), GAIN_VOLTAGES)
     copies = [(band, vctrl, True) for band in bands for vctrl in points]
     curves = tuning_frequencies(folder, header, netlist, copies, vdd, "tuning_curve", bias)
     curves = curves.reshape(len(bands), points.size)
