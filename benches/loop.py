@@ -291,7 +291,7 @@ def settling_run(folder, header, netlist, vdd, tuning, trim, latency, state):
     path, names = deck.loop_deck(folder, header, netlist, setup, build_divider_model(folder, latency),
                                  "sapsyn loop settling run, behavioural oscillator and divider")
     wall = deck.run_ngspice(path)
-    columns = deck.read_columns(folder / setup.waveforms, names)
+    columns = deck.read_columns(folder / setup.waveforms, names, setup.reset_release)
     figures, _ = step_settling(columns, vdd, deck.FREQUENCY, deck.RATIO, deck.REFERENCE_PERIOD, SETTLING_ANSWERED,
                                CYCLES_BEFORE_STEP, STEP)
     return figures, wall / 60
@@ -309,7 +309,7 @@ def transistor_run(folder, header, netlist, vdd, tuning, trim, state):
                                  "sapsyn loop, every block as transistors")
     wall = deck.run_ngspice(path)
     seconds, points = timing_summary(path.with_suffix(".log"))
-    columns = deck.read_columns(folder / setup.waveforms, names)
+    columns = deck.read_columns(folder / setup.waveforms, names, setup.reset_release)
     figures = analyse_cycles(columns, vdd, deck.RATIO, deck.REFERENCE_PERIOD, deck.ANSWERED - 1)
     return figures, seconds / points, wall / 60
 
@@ -327,7 +327,7 @@ def whole_run(folder, header, netlist, vdd, tuning, trim):
     path, names = deck.loop_deck(folder, header, netlist, setup, build_modulator(folder),
                                  "sapsyn loop, every block as transistors, lock and phase step")
     deck.run_ngspice(path)
-    columns = deck.read_columns(folder / setup.waveforms, names)
+    columns = deck.read_columns(folder / setup.waveforms, names, setup.reset_release)
     figures, step_time = step_settling(columns, vdd, deck.FREQUENCY, deck.RATIO, deck.REFERENCE_PERIOD,
                                        SETTLING_ANSWERED, CYCLES_BEFORE_STEP, STEP)
     window = figures.times[figures.times < step_time][-LOCK_CYCLES:]

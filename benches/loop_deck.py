@@ -21,6 +21,7 @@ SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset noref
 BUFFER = "sky130_fd_sc_hd__buf_2"
 ANSWERED = 4
 RAMP = 1e-9
+ANSWER_LAG = 0.2e-9
 STATE_FILE = "start.raw"
 RESET_RELEASE = 3e-9
 
@@ -121,8 +122,8 @@ def run_ngspice(deck, log=None):
     return elapsed
 
 
-def read_columns(path, names):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_columns(path, names, start=None):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, from start on when given."""
     path = Path(path)
     if not path.exists():
         raise SimulationError(f"{path.name} was not written")
@@ -133,6 +134,10 @@ def read_columns(path, names):
         raise SimulationError(f"{path.name} holds no usable waveform")
     if len(header) != len(names) + 1:
         raise SimulationError(f"{path.name} has columns {header}, expected time and {names}")
+    if start is not None:
+        data = data[data[:, 0] >= start]
+        if data.shape[0] < 2:
+            raise SimulationError(f"{path.name} ends before {start:.3g} s")
     columns = {"time": data[:, 0]}
     for index, name in enumerate(names, 1):
         columns[name] = data[:, index]
@@ -142,14 +147,13 @@ def read_columns(path, names):
 def reference_source(setup, node):
     """Reference that answers the divider's first edges after reset, then runs at 50 MHz.
 
-    Each of the first setup.answered divided edges gets a reference pulse setup.lag
-    later, so that the divider's irregular start-up periods leave no error,
-    and the train starts from the last of them. Divided edges before the
-    reset's release (glitches while the divider starts) get no answer. The
-    train's start time is integrated
-    in nanoseconds on a 1 F capacitor, far above the node tolerance. The phase
-    step comes while the reference is low, before edge setup.step_cycle of
-    the train.
+    Each of the first setup.answered divided edges gets a reference pulse
+    ANSWER_LAG later, so that the divider's irregular start-up periods leave
+    almost no error, and the train starts setup.lag after the last of them.
+    Divided edges before the reset's release get no answer. The train's start
+    time is integrated in nanoseconds on a 1 F capacitor, far above the node
+    tolerance. The phase step comes while the reference is low, before edge
+    setup.step_cycle of the train.
     """
     period = REFERENCE_PERIOD * 1e9
     lag = f"{setup.lag * 1e9:.6f}"
@@ -163,7 +167,8 @@ def reference_source(setup, node):
     for index in range(1, setup.answered + 1):
         lines.append(f"aseen{index} {previous} dfb null dreset dseen{index} dseen{index}b flop")
         previous = f"dseen{index}"
-    lines += [f"aanswer dfb danswer answer", f".model answer d_buffer(rise_delay={setup.lag:.4e} fall_delay={setup.lag:.4e})",
+    lines += ["aanswer dfb danswer answer",
+              f".model answer d_buffer(rise_delay={ANSWER_LAG:.4e} fall_delay={ANSWER_LAG:.4e})",
               f"aseen [{previous} danswer] [seen answer] toanalog",
               "bstart 0 start i={time > 0 && v(seen) < vdd/2 ? 1e9 : 0}", "cstart start 0 1", "rstart start 0 1e12",
               f"b{node} {node} 0 v={{v(seen) > vdd/2 ? {train} : (v(rstsrc) > vdd/2 ? v(answer) : 0)}}"]
@@ -228,6 +233,9 @@ def start_conditions(setup, transistor, node, prefix):
     state.update({"vdda": f"{setup.vdd:.4f}", "vddd": f"{setup.vdd:.4f}"})
     if "vco" in transistor:
         state[f"{prefix}vco.r1"] = f"{RING_KICK:.2f}"
+    if "retime" in transistor:
+        # fb starts low, else the reference's answer is high at the reset's release and adds an edge
+        state.update({f"{prefix}retime.qb": f"{setup.vdd:.4f}", node["fb"]: "0"})
     return [f"v({name})={value}" for name, value in state.items()]
 
 
