@@ -72,6 +72,10 @@ SOURCE_EDGE = 50e-12
 INNER_ERRORS = (0.0, 20e-12, 50e-12, 100e-12, 200e-12, 500e-12, 1e-9, 2e-9)
 OUTER_ERRORS = (5e-9, 10e-9, 15e-9)
 CHARGE_STEP = 200e-12
+# the time step is held to CHARGE_GRID from just before each rising input edge until the pump has turned off
+CHARGE_GRID = 10e-12
+CHARGE_LEAD = 50e-12
+CHARGE_TAIL = 1e-9
 
 # filter
 AC_POINTS_PER_DECADE = 20
@@ -516,12 +520,38 @@ def trim_lines(code, vdd):
     return [f"alter vtrim{k}src dc = {vdd * bit:.4f}" for k, bit in zip(range(4, -1, -1), deck.bits(code, 5))]
 
 
-def edge_source(name, node, times, vdd):
-    points = ["0 0"]
+def edge_source(name, node, times, vdd, grid=None):
+    """Pulses rising at times, with extra points every grid seconds about each rising edge.
+
+    The extra points lie on the same waveform, and each is a breakpoint that the time step cannot cross.
+    """
+    corners = [0.0]
     for start in times:
-        points += [f"{start:.6e} 0", f"{start + SOURCE_EDGE:.6e} {vdd:.4f}",
-                   f"{start + PULSE_WIDTH:.6e} {vdd:.4f}", f"{start + PULSE_WIDTH + SOURCE_EDGE:.6e} 0"]
-    return f"{name} {node} 0 pwl({' '.join(points)})"
+        corners += [start, start + SOURCE_EDGE, start + PULSE_WIDTH, start + PULSE_WIDTH + SOURCE_EDGE]
+    corners = np.array(corners)
+    levels = np.zeros(corners.size)
+    levels[2::4] = levels[3::4] = vdd
+    moments = corners
+    if grid:
+        extra = np.concatenate([np.arange(start - CHARGE_LEAD, start + CHARGE_TAIL + grid / 2, grid) for start in times])
+        apart = np.min(np.abs(extra[:, None] - corners[None, :]), axis=1) > grid / 10
+        moments = np.union1d(corners, extra[apart & (extra > 0)])
+        levels = np.interp(moments, corners, levels)
+    points = [f"{moment:.9e} {level:.4f}" for moment, level in zip(moments, levels)]
+    lines = [" ".join(points[k:k + 8]) for k in range(0, len(points), 8)]
+    return f"{name} {node} 0 pwl(" + "\n+ ".join(lines) + ")"
+
+
+def largest_step(time_s, windows):
+    """Largest time step inside any of the windows (start, stop)."""
+    time_s = np.asarray(time_s, dtype=float)
+    largest = 0.0
+    for start, stop in windows:
+        inside = time_s[(time_s >= start) & (time_s <= stop)]
+        if inside.size < 2 or inside[0] - start > (stop - start) / 2 or stop - inside[-1] > (stop - start) / 2:
+            raise MeasureError(f"no waveform from {start:.4e} to {stop:.4e} s")
+        largest = max(largest, float(np.max(np.diff(np.concatenate(([start], inside, [stop]))))))
+    return largest
 
 
 def run_charge(folder, header, netlist, vdd, trim, errors, name):
@@ -532,13 +562,18 @@ def run_charge(folder, header, netlist, vdd, trim, errors, name):
     reference = [start + SLOT_REFERENCE for start in slots[1:]]
     divided = [edge + error for edge, error in zip(reference, errors)]
     stop = slots[-1] + SLOT
-    sources = [edge_source("vrefsrc", "refsrc", reference, vdd), edge_source("vfbsrc", "fbsrc", divided, vdd)]
+    sources = [edge_source("vrefsrc", "refsrc", reference, vdd, CHARGE_GRID),
+               edge_source("vfbsrc", "fbsrc", divided, vdd, CHARGE_GRID)]
     control = trim_lines(trim, vdd) + [f"tran 1e-12 {stop:.6e} 0 {CHARGE_STEP:.3e}",
                                        f"wrdata {name}.txt i(vvcp) v(up) v(dn)"]
     path = top_deck(folder, name, "sapsyn blocks bench, detector and pump charge a comparison", header, netlist,
                     "charge.spice", parameters=sources, control=control)
     deck.run_ngspice(path)
     columns = deck.read_columns(folder / f"{name}.txt", ["current", "up", "dn"])
+    # a coarse step across the switching makes a kink of up to 1.3 fC near zero error
+    windows = [(edge, edge + CHARGE_TAIL) for edge in reference + divided]
+    if largest_step(columns["time"], windows) > CHARGE_GRID * 1.01:
+        raise MeasureError(f"{name}: the time step near a comparison exceeds {CHARGE_GRID * 1e12:g} ps")
     charges, baseline = slot_charges(columns["time"], columns["current"], slots, SLOT)
     return charges, columns, reference, baseline
 

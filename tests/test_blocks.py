@@ -232,6 +232,41 @@ def test_pulse_width():
         blocks.pulse_width(time, value, 1.8, 4e-9)
 
 
+def pwl_points(line):
+    body = line.split("pwl(", 1)[1].rstrip(")").replace("\n+", " ")
+    values = np.array(body.split(), dtype=float)
+    return values[0::2], values[1::2]
+
+
+def test_edge_source_pulses():
+    moments, levels = pwl_points(blocks.edge_source("vx", "x", [10e-9, 30e-9], 1.8))
+    assert moments.size == 9 and np.all(np.diff(moments) > 0)
+    assert np.interp([10e-9, 10.05e-9, 12e-9, 15.05e-9, 29.99e-9, 31e-9], moments, levels) == pytest.approx(
+        [0, 1.8, 1.8, 0, 0, 1.8])
+
+
+def test_edge_source_grid():
+    times = [10e-9, 30e-9]
+    plain = pwl_points(blocks.edge_source("vx", "x", times, 1.8))
+    moments, levels = pwl_points(blocks.edge_source("vx", "x", times, 1.8, 10e-12))
+    assert np.all(np.diff(moments) > 0)
+    probe = np.linspace(0, 40e-9, 40001)
+    assert np.interp(probe, moments, levels) == pytest.approx(np.interp(probe, *plain), abs=1e-4)
+    for start in times:
+        near = moments[(moments >= start - blocks.CHARGE_LEAD) & (moments <= start + blocks.CHARGE_TAIL)]
+        assert np.max(np.diff(near)) <= 10e-12 * 1.001
+        assert near[0] - (start - blocks.CHARGE_LEAD) < 1e-13
+    assert np.count_nonzero((moments > 12e-9) & (moments < 28e-9)) == 2
+
+
+def test_largest_step():
+    time = np.concatenate((np.arange(0, 10e-9, 100e-12), np.arange(10e-9, 11e-9, 5e-12), np.arange(11e-9, 20e-9, 100e-12)))
+    assert blocks.largest_step(time, [(10e-9, 11e-9)]) == pytest.approx(5e-12, rel=1e-3)
+    assert blocks.largest_step(time, [(10e-9, 11e-9), (12e-9, 13e-9)]) == pytest.approx(100e-12, rel=1e-3)
+    with pytest.raises(MeasureError):
+        blocks.largest_step(time, [(25e-9, 26e-9)])
+
+
 def test_held_means():
     time = np.linspace(0, 4e-6, 4001)
     value = np.where(time < 2e-6, 1.0, 3.0)
