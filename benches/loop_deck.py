@@ -22,6 +22,7 @@ BUFFER = "sky130_fd_sc_hd__buf_2"
 ANSWERED = 4
 RAMP = 1e-9
 ANSWER_LAG = 0.2e-9
+ANSWER_WIDTH = 5e-9
 STATE_FILE = "start.raw"
 RESET_RELEASE = 3e-9
 
@@ -167,11 +168,17 @@ def reference_source(setup, node):
     for index in range(1, setup.answered + 1):
         lines.append(f"aseen{index} {previous} dfb null dreset dseen{index} dseen{index}b flop")
         previous = f"dseen{index}"
-    lines += ["aanswer dfb danswer answer",
+
+    # answers are pulses started by divided edges after the release, so that a divided clock already high
+    # at the release (the retime flop starting up) is not answered
+    lines += ["apulse one dfb null dpulsereset dpulse dpulseb flop", "apulsewidth dpulse dpulsed width",
+              "apulseend [dreset dpulsed] dpulsereset orgate", "aanswer dpulse danswer answer",
+              f".model width d_buffer(rise_delay={ANSWER_WIDTH:.4e} fall_delay=1e-12)",
+              ".model orgate d_or(rise_delay=1e-12 fall_delay=1e-12)",
               f".model answer d_buffer(rise_delay={ANSWER_LAG:.4e} fall_delay={ANSWER_LAG:.4e})",
               f"aseen [{previous} danswer] [seen answer] toanalog",
               "bstart 0 start i={time > 0 && v(seen) < vdd/2 ? 1e9 : 0}", "cstart start 0 1", "rstart start 0 1e12",
-              f"b{node} {node} 0 v={{v(seen) > vdd/2 ? {train} : (v(rstsrc) > vdd/2 ? v(answer) : 0)}}"]
+              f"b{node} {node} 0 v={{v(seen) > vdd/2 ? {train} : v(answer)}}"]
     return lines
 
 

@@ -99,7 +99,8 @@ def test_reference_answers_as_many_edges_as_told(tmp_path):
         text = write_deck(tmp_path, transistor=("pfd", "cp", "lf", "bias"), answered=answered)
         assert len(re.findall(r"^aseen\d+ ", text, re.M)) == answered
         assert f"aseen{answered} dseen{answered - 1} dfb" in text
-        assert ": (v(rstsrc) > vdd/2 ? v(answer) : 0)}" in text
+        assert "apulse one dfb null dpulsereset dpulse dpulseb flop" in text
+        assert "apulseend [dreset dpulsed] dpulsereset orgate" in text
 
 
 def test_settling_deck_holds_vcp_and_the_phase_until_release(tmp_path):
