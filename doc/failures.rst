@@ -123,6 +123,55 @@ Tuning bench lost points at high passives
    factor of 1.2 was too tight for the step from 0.45 to 0.85 V. The bound
    now grows with each step.
 
+V-to-I noise, three attempts
+   Integer jitter in the model is 39.7 ps at tt against 12 ps, and the
+   V-to-I converter gives 38.6 ps of it. Three changes to sapsyn_bias were
+   tried in scratch copies, each measured with the noise bench's
+   measurement at tt and taken through the model with the recorded tt fit
+   at N = 24 (model estimates from schematic device noise):
+
+   1. The ring's bias diodes and their output stage doubled (m = 2), so
+      the diodes' flicker is multiplied by 2 instead of 4: 4.11e-14 V²/Hz
+      referred to vctrl with a 2.0 MHz flicker corner, 30.0 ps from the
+      V-to-I and 31.4 ps in all.
+   2. The same at m = 4, so the diodes equal one starver: 3.86e-14 V²/Hz,
+      1.18 MHz, 24.6 and 26.2 ps.
+   3. As 2, with the fixed part's gate fed through a 2 MΩ and 4.8 pF low
+      pass near 15 kHz, shorted for the first 0.8 µs by a timer so that the
+      bias still starts within 2 µs: 8.44e-15 V²/Hz, 4.35 MHz, 18.4 and
+      20.5 ps (18.0 ps at ss and 19.2 ps at ff from the V-to-I).
+
+   Each kept the tuning within 0.3 % at tt, ss and ff, the park voltages,
+   iref and the drift at fixed vctrl. Attempt 3 raised the oscillator and
+   bias power at 1.2 GHz from 1.37 to 2.31 mW and the start-up from 0.11
+   to 0.52 µs at tt. It was not committed. It still misses 12 ps, its
+   diodes' flicker is 83 % of what is left, and a trial of the loop bench
+   on it at tt and ff (with the loop bench as it stood then) judged both
+   corners unlocked on the ten-cycle transistor run's sign checks, a cause
+   that was not traced. A larger cut needs longer starvers in the ring, so
+   that the diodes can grow with them, which comes with the ring's
+   re-sizing when it is drawn.
+
+Stacked bias diodes mistracked the starvers
+   In the attempts above, four 0.5 µm segments in series (w = 12) gave
+   +0.9 to +4.4 % starver current at tt and +12 % at 125 °C. Plain
+   parallel copies at l = 0.5 track.
+
+Wider diode fingers cut the starver current
+   Diodes with 6 µm fingers gave 7 to 9 % less starver current, varying
+   with temperature. Copies of the 3 µm device (m) track.
+
+Filter bypass did not conduct
+   A standard-threshold pfet bypass at idiode (0.89 V) with its gate at
+   0 V barely turned on, and the fixed current took 6.2 µs to settle. A
+   low-threshold transmission gate settles in 0.52 µs.
+
+Noise bench paired the wrong edges
+   The kicked copy runs about 35 ps ahead, so an edge just before the end
+   of the run could reach one copy only, and the run failed with "the
+   copies have 325 and 326 edges" at tt and ff on the third attempt above.
+   Both copies are now cut between the reference's last two edges.
+
 Detector, retime flop and output buffer
 ---------------------------------------
 
