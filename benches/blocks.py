@@ -73,7 +73,7 @@ INNER_ERRORS = (0.0, 20e-12, 50e-12, 100e-12, 200e-12, 500e-12, 1e-9, 2e-9)
 OUTER_ERRORS = (5e-9, 10e-9, 15e-9)
 CHARGE_STEP = 200e-12
 # the time step is held to CHARGE_GRID from just before each rising input edge until the pump has turned off
-CHARGE_GRID = 10e-12
+CHARGE_GRID = 20e-12
 CHARGE_LEAD = 50e-12
 CHARGE_TAIL = 1e-9
 
