@@ -293,7 +293,9 @@ def loop_deck(folder, header, netlist, setup, logic_vvp, title="sapsyn loop"):
     if whole:
         lines.append(f".include {PLL}")
     ramp = None if setup.start_state else setup.ramp
-    lines += [".option method=trap klu", "", "* supplies", supply_line("vana", "vdda", ramp),
+    # a start from the ramp leaves nodes without a path to ground, on which Newton stalls at ss
+    options = ".option method=trap klu" + (" rshunt=1e12" if setup.capture else "")
+    lines += [options, "", "* supplies", supply_line("vana", "vdda", ramp),
               supply_line("vdig", "vddd", ramp), ""]
 
     lines += ["* digital models",
