@@ -198,6 +198,18 @@ Width offset near zero phase error
    instead of 3 µm halve it. The remaining gain bump of +4 to +6 ps and −2
    to −4 ps at ±300 ps is left for the model to take in.
 
+Charge curve kink near zero phase error
+   The blocks bench first simulated the detector and pump's charge curve
+   with a 200 ps maximum step, and the solver crossed the switching in
+   steps of 25 to 30 ps, so each comparison's charge was off by up to
+   1.3 fC. Q(+20 ps) came out at −0.67 fC and the slope near zero at 1.5
+   to 2 times the outer slope, which gave a fractional spur of −32.8 dBc
+   at tt (model, blocks bench). Source points every 20 ps from 50 ps before
+   each rising edge to 1 ns after it now hold the step, and the reduction
+   checks the step there. The curve is then smooth, with an offset of
+   −0.69 fC and a slope of 36 to 40 µA, and the spur is −40.5, −41.1 and
+   −37.4 dBc at tt, ss and ff. The detector was not changed.
+
 Retime output glitch
    q rose to 0.2 V on every clock edge while d was low, because the output
    stage began to discharge before the precharge node fell. A 2 µm evaluate
