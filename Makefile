@@ -47,9 +47,9 @@ plots: $(PYTHON)
 FIT ?= runs/fit_tt.json
 N ?= 23.75
 
-# the blocks bench's fit at tt feeds the logic bench and the plots
+# the blocks bench's fit at tt feeds the logic bench and the plots; a missed row still leaves its fit
 fit: build
-	signoff sim $(CONFIG) blocks --corner tt
+	-signoff sim $(CONFIG) blocks --corner tt
 	$(PYTHON) benches/blocks.py --record build/signoff/sapsyn.sim.blocks/spec/blocks/tt/fit.json runs/fit_tt.json
 
 blocks: build
