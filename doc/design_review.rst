@@ -38,8 +38,9 @@ First review
      - serious
      - Count the neighbouring band after the search and keep the nearer
        count. cal_fail comes from the gain counts at 0.45 and 1.25 V.
-     - Not built yet (logic bench cases at each end band and between two
-       bands).
+     - Logic bench cases band_0_at_the_top, band_15_at_the_bottom,
+       target_between_two_bands and target_beyond_every_band, and lock_time
+       at every corner in the blocks bench.
    * - R3
      - Gain counts at W = 128 were 15.4 apart, and the pump current followed
        the beta multiplier, so bandwidth moved by 1.5 times over temperature.
@@ -47,8 +48,9 @@ First review
      - Park voltages of 0.45 and 1.25 V, W = 256, windows opened on a
        clk_div edge. The pump reference is a fraction of vdd across a
        res_high_po resistor matched to R1.
-     - The iref resistor and R1 use the same res_high_po segment. The
-       bandwidth and phase-margin rows wait for the model.
+     - The iref resistor and R1 use the same res_high_po segment.
+       bandwidth and phase_margin at every ratio and corner in the blocks
+       bench.
    * - R4
      - At N = 12.01 the ratio reached the divider with one oscillator period
        to spare.
@@ -69,19 +71,19 @@ First review
      - serious
      - NDIV, SSC_STEP and the spread enable take effect only at the top of
        the triangle.
-     - Not built yet (logic bench case).
+     - Logic bench case word_rewritten_at_the_bottom.
    * - R7
      - Integer mode accepted a fraction or spread.
      - minor
      - cfg_err, and the word is not applied.
-     - Not built yet (logic bench case).
+     - Logic bench case illegal_words.
    * - R8
      - A written SEED was loaded only at reset.
      - minor
      - SEED is loaded whenever the modulator starts or a word takes effect.
      - Modulator tests against the reference with a non-default seed and a
-       load in the middle of a run. The 2^16-sample row waits for the logic
-       bench.
+       load in the middle of a run, modulator_match over 2^16 samples, and
+       the logic bench case written_seed_reaches_the_modulator.
    * - R9
      - Logic power at the 6 ns timing period overstates it 3.3 times.
      - minor
@@ -103,7 +105,8 @@ First review
        phase by tens of radians.
      - minor
      - Spectrum of exp(jφ).
-     - Not built yet (model).
+     - spread_gain in the blocks bench, and the measurement's test on a
+       known flat spread.
    * - R13
      - Linear trim steps were 6.2 % at the low end.
      - minor
@@ -139,7 +142,7 @@ Second review
      - Recalibration parks the loop, loads pending words, restarts the
        triangle at its top and counts only after the clk_div domain
        acknowledges.
-     - Not built yet (logic). Listed in ``signoff/pending``.
+     - Logic bench case recalibration_after_a_new_word.
    * - S3
      - A band chosen at one temperature extreme may leave the control
        voltage outside the pump's compliance at the other.
@@ -148,8 +151,8 @@ Second review
        the drift at fixed vctrl from about ±12 % to about ±4 % (tt, 1.8 V).
        Chosen at −40 °C, band 1 needs 0.712 V there and 0.431 V at 125 °C,
        inside the compliance but below the 0.45 V gain-count voltage.
-     - Measured once with the tuning bench at −40 and 125 °C. A drift row is
-       not built yet and is listed in ``signoff/pending``.
+     - temperature_drift_low and temperature_drift_high in the blocks bench
+       at every corner. Both miss at ss and stand in ``signoff/pending``.
    * - S4
      - The band rows count frequencies between 0.35 and 0.45 V and between
        1.25 V and the top of the compliance, which the calibration rejects.
@@ -157,8 +160,8 @@ Second review
      - Band figures are taken only over control voltages inside both the
        compliance and 0.45 to 1.25 V. At tt, ss and ff the bands cover 0.6
        to 1.2 GHz inside that window.
-     - Not built yet (blocks bench). The rule is listed in
-       ``signoff/pending``.
+     - band_low, band_high and band_overlap in the blocks bench, taken over
+       that window at every corner.
    * - S5
      - Compliance defined by the same 2 % made the pump mismatch row unable
        to fail.
@@ -173,4 +176,100 @@ Second review
      - serious
      - The fractional bit takes effect at the top of the triangle, with the
        word, SSC_STEP and the spread enable.
-     - Not built yet (logic). Listed in ``signoff/pending``.
+     - Logic bench case spread_and_fraction_cleared_together.
+
+Review of the first loop
+------------------------
+
+A third review read the revised plan and the first loop's recorded figures
+and worked cases by hand with the measured numbers. The repairs after it
+follow the findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The top at ss and −40 °C is 0.71 of typical and the bottom at ff 1.51
+       of typical, so a drawn ring, whose wiring shrinks the bank's ratio,
+       cannot cover the corners with steps of at most 15 %.
+     - serious
+     - Band steps of at most 18 % and a fine range of at least 30 % at every
+       corner. The drawn ring gets a larger unit capacitor and stronger
+       stages.
+     - band_low, band_high and band_overlap in the blocks bench at tt, ss
+       and ff on the schematic. The drawn ring and ring_band_high are not
+       built yet.
+   * - V2
+     - The trim law asked for 29 µA at band 9 against 27.9 µA at code 0, so
+       legal words would clamp and set cal_fail.
+     - serious
+     - Code 17 gives 30 µA, and the codes run from 17 to 49 µA in equal
+       ratio steps near 3.5 %.
+     - Pump bench (icp17_ua, icp_min_ua, icp_max_ua, trim steps) at every
+       corner, the logic bench's cold starts at N = 12.08, 18.5 and 23.75,
+       and bandwidth at every ratio in the blocks bench.
+   * - V3
+     - A band chosen at −40 °C must absorb the whole drift at 125 °C, which
+       at ss reaches below the compliance, and the modulator's wander in
+       the counts moves the choice near a midpoint.
+     - serious
+     - The logic holds the modulator at the integer part during its counts
+       and compares counts against the whole word. The ring's fine range
+       over the compliance is re-sized for drift when it is drawn.
+     - temperature_drift_low and temperature_drift_high in the blocks bench.
+       Both miss at ss on the first-cut ring and stand in
+       ``signoff/pending``.
+   * - V4
+     - Close released the loop from the last gain-count voltage, up to 16 %
+       off frequency, outside every measured charge curve.
+     - serious
+     - Close releases from the middle park voltage, where the band was
+       chosen. The charge curve is measured over ±(T_ref − reset delay), and
+       the model carries the detector's state between cycles.
+     - lock_time in the blocks bench at every corner, and the logic bench's
+       cold starts.
+   * - V5
+     - The transistor loop's operating point failed at ff.
+     - serious
+     - Every transistor run starts from a supply ramp with initial
+       conditions on every latch, dynamic node and filter node.
+     - loop_lock and loop_frequency at ff in the loop bench.
+
+Repairs of the loop bench
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Case
+     - Fix
+     - Covered by
+   * - The divider's first periods after the ramp are irregular, and upset
+       the count and sign checks.
+     - The reference answers the divider's first edges, and the checks
+       skip them.
+     - Count and sign checks of the ten-cycle transistor run at every
+       corner.
+   * - The loop bench took 37 minutes at tt with its two runs in series.
+     - The ten-cycle transistor run and the settling run go side by side,
+       and the settling run is shorter.
+     - The bench's run_minutes at every corner, and the bench's limit.
+   * - Benches named a fixed kit folder.
+     - The pump and divider decks get the kit cells through their cell
+       lists.
+     - Every bench at every corner.
+   * - The settling time disagreed with a linear calculation.
+     - See the loop bench's failure notes.
+     - model_settling at every corner.
+   * - The lock window had no reason from the model.
+     - The loop bench prints the locked residual beside the model's own
+       prediction of it.
+     - residual_rms_ps, residual_model_ps and residual_err_pct at every
+       corner.

@@ -304,17 +304,60 @@ Timing estimate of 7,840 minutes
 
 Operating point failed at ff
    Gmin and source stepping failed, and the transient fallback ran for over
-   25 minutes, with the behavioural reference source driving the kit buffer
-   directly. A 100 Ω series resistor cured it in a scratch run. The change
-   is not yet in the bench, so ff stays unmeasured.
+   25 minutes, because the detector's latches and the divider's dynamic
+   nodes have no unique operating point. A 100 Ω series resistor on the
+   reference cured it in one scratch run and was dropped. Every run now
+   starts without an operating point: a short run brings the detector,
+   pump, filter and bias up from a 1 ns supply ramp with uic (latch,
+   dynamic and ring nodes at 0 V, filter at the preset), and both loop runs
+   start from its node voltages with the supplies up.
 
 Irregular divider start-up edges
-   After the operating point the divider's first periods are 4, 47 or 63
-   cycles, and they move with every change of operating point, which can
-   upset the ten-cycle count and sign checks. Letting the reference answer
-   the first four divided edges and skipping them in the checks is the
-   intended fix. It has run only on the behavioural bench, so it is not yet
-   in the bench.
+   After the start the divider's first periods are 4, 47 or 63 cycles, and
+   they upset the count and sign checks (6 of 11 sign errors at ff in a
+   scratch run). The reference now answers the divider's first 4 edges in
+   the transistor run and 12 in the settling run, 0.2 ns late, and the
+   checks skip the answered edges.
+
+Pump too weak after the ramp
+   The trim mirror's gate (about 23 pF, fed by about 11 µA) leaves the pump
+   nearly off for about 0.85 µs after the ramp, and the ramp couples about
+   0.56 pC into the filter. In the first ff run this gave fout_err_ppm of
+   26.3. The started-state run holds vcp at the preset until release.
+
+Start glitches paired the wrong edges
+   Kit buffers and the retime flop start high when the supplies are already
+   up, which gave 11 of 11 and then 9 of 11 false sign errors at ff, and
+   "error does not move with the step" at tt. Waveforms are now read from
+   the reset's release, fb starts low, and the answers are pulses.
+
+Modulator start burst
+   After reset the co-simulated modulator applies 23 for seven periods,
+   which puts a 3.6 ns phase step on the loop at the start. Answering 12
+   edges in the settling run covers it.
+
+Settling time set by the modulator's residual
+   The first loop's settle_us of 1.29 µs disagreed with a linear
+   calculation of 0.94 µs at the same gain. The locked residual (20 ps rms,
+   54 ps peaks) is 1 to 2.7 % of a 2 ns step, so the last crossing of the
+   ±5 % band was set partly by the modulator's noise. The model with the
+   same residual read 1.17 µs for a 2 ns step against 0.915 µs with the
+   residual subtracted, so the linear figure is the noise-free one. The
+   step is now 5 ns, inside the detector's linear range, and the residual
+   moves the settling time by at most 2.6 % at tt.
+
+Newton stalled at ss
+   The ramp-start run averaged 34 iterations a step at ss. A shunt of
+   1 TΩ on every node of the start-up decks brings it to 3.3.
+
+Several rings in one tuning deck
+   Six rings in one deck took 14 times as long as one ring. The tuning
+   runs one ring a deck, three decks at a time.
+
+Settling run too short for the frequency figure
+   With 200 reference cycles before the step, fout_err_ppm at tt came out
+   at 20.08, just over its limit. The settling run keeps 250 cycles before
+   the step.
 
 Control logic
 -------------
