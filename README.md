@@ -1,43 +1,78 @@
 # sapsyn
 
-sapsyn is a spread-spectrum fractional-N clock generator for the general clocks of a system on chip, designed at transistor level in SKY130. It makes 0.6 to 1.2 GHz from a 50 MHz crystal reference at 1.8 V ±5 % from −40 to 125 °C. An 18-bit MASH 1-1-1-1 modulator, whose first accumulator starts from an odd seed, sets the divider's instantaneous ratio, so fractional spurs are suppressed without dither. A triangle profile adds 0.5 % down-spread, and logic calibrates the loop by itself.
+sapsyn is a spread-spectrum fractional-N clock generator for the general clocks of a system on chip, designed at transistor level in SKY130. It makes 0.6 to 1.2 GHz from a 50 MHz crystal reference at 1.8 V ±5 % from −40 to 125 °C. An 18-bit MASH 1-1-1-1 modulator, whose first accumulator starts from an odd seed, sets the divider's instantaneous ratio, so fractional spurs are suppressed without dither. A triangle profile adds 0.5 % down-spread, and the control logic calibrates the loop by itself: it searches the band, measures the oscillator's gain, trims the pump current and watches lock.
 
-The analog blocks are hand-written ngspice subcircuits in `spice/`, one block a file. The modulator is synthesisable SystemVerilog in `rtl/`. The reference modulator and the loop measurements are Python in `model/`, and the benches are in `benches/`.
+The analog blocks are hand-written ngspice subcircuits in `spice/`, one block a file. The control logic is synthesisable SystemVerilog in `rtl/`, with its cocotb testbench in `tb/`. The reference modulator, the sampled loop model and the measurements are Python in `model/`, and the benches are in `benches/`.
 
 ```
 ref 50 MHz -> [kit buffer] -> pfd -> up/dn -> cp -> vcp -> lf -> vctrl -> bias (V-to-I) -> vbp/vbn -> vco -> ck -> outbuf -> clk_out (0.2 pF)
                                ^                                                                        |
                                +------ fb <- retime <- mmd (ratio 5..32) <-----------------------------+
                                                  |          ^ ratio[5:0]
-                                                 +- clk_div -> modulator (rtl/sapsyn_mash.sv)
+                                                 +- clk_div -> sapsyn_ctrl: modulator, triangle, sequencer, band search, trim, lock, registers
 ```
 
 ## Results
 
-Every figure below comes from `signoff run signoff/sapsyn.toml` inside `.ci/run`, at the corner named, on the schematic (transistors with junction areas and estimated wire loads). No block is drawn yet, so no figure comes from an extracted layout, and the loop model is not built yet, so no figure is a model estimate.
+Every figure below comes from `signoff run signoff/sapsyn.toml` in the run of `.ci/run` on a clean clone at the end of this work, at the corner named. "Schematic" means transistors with junction areas and estimated wire loads; no block is drawn yet, so no figure comes from an extracted layout. "Model" means the sampled loop model fitted from that corner's own blocks bench run, and its jitter is an estimate from simulated device noise. Bold figures miss their limit and stand in `signoff/pending` with their reasons; the verdict is SIGNOFF OPEN.
 
-| Row | Limit | tt | ss | ff | Run |
+| Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| first_lock, loop_lock (`locked`) | 1 | 1 | 1 | not measured | loop bench, settling run and ten-cycle transistor run |
-| loop_frequency (`fout_err_ppm`) | at most 20 ppm | 0.70 | 7.1 | not measured | loop bench, settling run |
-| power_analog (`power_analog_mw`) | at most 14 mW | 3.45 | 2.94 | not measured | loop bench, ten-cycle transistor run |
-| settle_us after a 2 ns phase step | for the model comparison | 1.29 µs | 1.07 µs | not measured | loop bench, settling run |
-| overshoot_pct after the step | for the model comparison | 16.6 % | 13.6 % | not measured | loop bench, settling run |
-| pump_mismatch (`mismatch_pct`, 0.45 to 1.25 V) | at most 2 % | 0.010 | 0.005 | 0.005 | pump bench |
-| pump_mismatch_samples | at most 3 % | 0.17 to 0.76 (8 samples) | | | pump bench, tt, fixed seeds |
-| divider_ratios (`ratio_errors`) | 0 | 0 | 0 | 0 | divider bench, 45 periods |
-| divider_ratios_checked | at least 28 | 28 | 28 | 28 | divider bench |
-| reference_cycle_odd, _even, _even_zero_seed, _even2_zero_seed | 2^20, 2^19, below 2^19, 2^19 | 1,048,576, 524,288, 262,144, 524,288 | | | mash bench (exact integer reference) |
+| band_low | at most 0.6 GHz | 0.386 | 0.267 | 0.586 | schematic, blocks bench |
+| band_high | at least 1.2 GHz | 1.7 | 1.33 | 2.28 | schematic, blocks bench |
+| band_overlap | at least 1.0 % | 13.6 | 7.92 | 16.8 | schematic, blocks bench |
+| phase_margin | at least 50 deg | 60.1 | 58.1 | 60.3 | model, blocks bench |
+| bandwidth | at least 0.7 and at most 1.3 MHz | 1.06 | 0.854 | 1.15 | model, blocks bench |
+| jitter_integer | at most 12 ps | **40.0** | **40.2** | **41.3** | model estimate from schematic device noise, blocks bench |
+| spur_fractional | at most -35 dBc | -40.5 | -41.1 | -37.4 | model, blocks bench |
+| spread_gain | at least 10 dB | 12.3 | 12.3 | 12.3 | model, blocks bench |
+| lock_time | at most 40 µs | 26.6 | 27.2 | 26.5 | RTL in Icarus around the model, blocks bench |
+| divider_margin | at least 1.1 | 1.4 | 1.4 | 1.1 | schematic, blocks bench |
+| jitter_fractional (stretch) | at most 45 ps | 42.4 | 41.2 | **45.2** | model estimate, blocks bench |
+| reference_spur (stretch) | at most -40 dBc | -90.1 | -94.4 | -86.7 | model, blocks bench |
+| first_lock | at least 1 | 1 |  |  | schematic, loop bench |
+| loop_lock | at least 1 | 1 | 1 | 1 | schematic, loop bench |
+| loop_frequency | at most 20 ppm | 5.35 | 12.9 | 0.139 | schematic, loop bench |
+| model_settling | at most 20 % | 2.56 | 4.24 | 0.414 | model against schematic, loop bench |
+| model_overshoot | at most 20 % | 8.6 | 9.95 | 7.24 | model against schematic, loop bench |
+| power_analog | at most 14 mW | 3.38 |  |  | schematic, loop bench |
+| pump_mismatch | at most 2 % | 0.0101 | 0.0414 | 0.0105 | schematic, pump bench |
+| pump_mismatch_samples | at most 3 % | 0.166 to 1.25 (8 samples) |  |  | schematic, pump bench |
+| divider_ratios | at most 0 | 0 | 0 | 0 | schematic, divider bench |
+| divider_ratios_checked | at least 28 | 28 | 28 | 28 | schematic, divider bench |
+| reference_cycle_odd | 1,048,576 | 1,048,576 |  |  | exact reference, mash bench |
+| reference_cycle_even | 524,288 | 524,288 |  |  | exact reference, mash bench |
+| reference_cycle_even_zero_seed | at most 524287 | 262,144 |  |  | exact reference, mash bench |
+| reference_cycle_even2_zero_seed (stretch) | 524,288 | 524,288 |  |  | exact reference, mash bench |
+| logic_bench | at most 0 | 0 |  |  | RTL in Icarus, logic bench |
+| logic_bench_tests | at least 5 | 22 |  |  | RTL in Icarus, logic bench |
+| modulator_match | at most 0 | 0 |  |  | RTL in Icarus, logic bench |
+| modulator_samples | at least 65536 | 65536 |  |  | RTL in Icarus, logic bench |
+| modulator_cycle_10bit | 4,096 | 4096 |  |  | RTL in Icarus, logic bench |
+| reset_unknowns | at most 0 | 0 |  |  | RTL in Icarus, logic bench |
+| calibration_failure | at least 1 | 1 |  |  | RTL in Icarus, logic bench |
+| temperature_drift_low | at least 0.35 V | 0.426 | **0.283** | 0.498 | schematic, blocks bench |
+| temperature_drift_high | at most 1.36 V | 1.21 | **1.401** | 0.975 | schematic, blocks bench |
+| power_logic, flow rows, goal power_total_mw | as locked | not built | | | flow |
 
-At ff the transistor run's operating point did not converge (gmin and source stepping failed) and the bench reached its time limit, so nothing was measured there. An earlier CI run with a ±50 ps lock window judged tt unlocked (4 cycles in the window) on the same waveforms, which led to the present window (see doc/failures.rst).
+The loop bench's other figures in that run:
 
-The pump bench also prints the trim: Icp is 50.2 µA at the nominal code 17, 0.555 and 1.62 times nominal at codes 0 and 31, and every step between adjacent codes lies between 3.05 and 3.96 % at every corner. The divider bench clocks the divider at 2.1, 1.6 and 2.6 GHz at tt, ss and ff (1.2 times the oscillator's expected top) and loads every ratio from 5 to 32, with 32 followed by 5 and crossings of 7/8, 15/16 and 31/32 in both directions.
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, trim | 2, 21 | 0, 26 | 6, 19 |
+| settle_us, transistors and model | 1.199, 1.169 | 1.173, 1.124 | 1.167, 1.162 |
+| overshoot_pct, transistors and model | 13.8, 12.6 | 11.9, 10.7 | 16.4, 15.2 |
+| residual_rms_ps, transistors and model | 14.1, 15.1 | 11.7, 10.1 | 22.1, 22.9 |
+| power_analog_mw (ten-cycle transistor run) | 3.38 | 2.91 | 3.99 |
+| run_minutes | 12.0 | 11.6 | 12.8 |
 
-Rows not yet met, and parts not yet built, are listed with their reasons in `signoff/pending`, which CI prints.
+The settling and residual figures come from noiseless runs, with the modulator's quantisation as their only disturbance, and are not random jitter. The blocks bench took 8.6, 7.8 and 9.2 core-minutes at tt, ss and ff.
+
+The integer jitter is set by the V-to-I converter (38.6 ps of the 39.7 ps at tt in the model), whose ring-bias diodes' flicker reaches vctrl through a mirror of four and a low gain from vctrl to vbn, and the ring adds 8.9 ps at −90.3 dBc/Hz at 1 MHz. Three changes to the bias, each recorded in `doc/failures.rst`, reached 20.5 ps at best, and the rest needs longer starvers in the ring, which is re-sized when it is drawn. The drift rows miss at ss on the first-cut ring, as the plan's drift analysis foresaw, and are held to the re-sized ring too.
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the design machines and in CI. `signoff run signoff/sapsyn.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification's limits in `signoff/sapsyn.limits.toml`, an unchanged copy of the locked limits. Its last line gives the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+The project needs the `signoff` command, which is installed on the design machines and in CI. `signoff run signoff/sapsyn.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification's limits in `signoff/sapsyn.limits.toml`, an unchanged copy of the locked limits, and to the project's own drift rows in `signoff/sapsyn.toml`. It also plants three faults in copies of the project: R1 at half its length (caught by bandwidth in the blocks bench), a pump down source of the wrong width (pump_mismatch) and a reversed trim comparison in the logic (logic_bench). Its last line gives the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 | Corner | Process | vdd | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -45,29 +80,97 @@ The project needs the `signoff` command, which is installed on the design machin
 | ss | ss | 1.71 V | 125 °C | high |
 | ff | ff | 1.89 V | −40 °C | low |
 
+CI (`bash .ci/run` on a clean clone with an empty HOME, on this 8-core machine) took 22 minutes of wall time. That run printed 0 core-minutes, because `times` ran in a subshell that had no children; the script now reads it in its own shell, and the core-minutes await the next run. The benches' minutes a corner in that run, with every bench and corner running side by side:
+
+| Bench | Minutes a corner |
+|---|---|
+| loop (wall, three ngspice processes) | 12.0, 11.6, 12.8 at tt, ss, ff |
+| blocks (core-minutes) | 8.6, 7.8, 9.2 |
+| pump | 2.9, 2.0, 3.2 |
+| divider | 1.5, 1.4, 1.5 |
+| logic (once) | 0.7 |
+| mash (once) | 0.5 |
+
+The three faults took 8.5 minutes of wall time after the benches.
+
 ## Set-up
 
-Two commands do all the set-up on a fresh machine with the design tools (ngspice, Icarus Verilog and `signoff`):
+Two commands do all the set-up on a fresh machine with the design tools (ngspice, Icarus Verilog, Yosys and `signoff`):
 
 ```
 make loop         # the transistor loop at the typical corner, its figures and the lock-transient plot
 make check        # what CI runs: build, tests, signoff run
 ```
 
-Both make a virtual environment in `.venv` with the pinned packages of `requirements.txt` when it is missing. CI runs `bash .ci/run`, which installs any missing system package with apt and then runs `make check`. `make check` compiles the co-simulated modulator, runs the tests in `tests/`, runs `signoff run signoff/sapsyn.toml`, prints `signoff/pending`, and fails when the verdict is FAIL or ERROR. Other targets: `make tuning`, `make pump`, `make divider`, `make mash` (one bench at `CORNER=tt`, `ss` or `ff`) and `make plots`.
+Both make a virtual environment in `.venv` with the pinned packages of `requirements.txt` when it is missing. CI runs `bash .ci/run`, which installs any missing system package with apt, runs `make check`, and prints its wall time and core-minutes. `make check` compiles the co-simulated modulator, runs the tests in `tests/`, runs `signoff run signoff/sapsyn.toml`, prints `signoff/pending`, and fails when the verdict is FAIL or ERROR. Other targets: `make blocks`, `make tuning`, `make pump`, `make divider` (one bench at `CORNER=tt`, `ss` or `ff`), `make logic`, `make mash`, `make fit` (the blocks bench's fit at tt into `runs/`), `make coldstart N=18.5`, `make model-figures`, `make trim-calibrate` and `make plots`.
+
+## Control logic
+
+sapsyn_ctrl runs its sequencer, band search, trim, lock detector and registers on clk_ref, and its modulator, triangle and ratio register on clk_div. Words cross to clk_div through a toggle handshake with two-flop synchronisers, and the divided-clock edge count comes back in Gray code. The ratio is presented one divider cycle ahead, and the divider takes it into its own register on its output edge.
+
+| Address | Register | Bits | Reset |
+|---|---|---|---|
+| 0x00 | CTRL | 0 enable, 1 fractional, 2 spread, 3 recalibrate (pulse, reads 0), 4 relock | 0 |
+| 0x04 | NDIV | 23:0, N in 6.18 fixed point, 12 to 24 | 24.0 |
+| 0x08 | SEED | 17:0, first-stage seed, bit 0 reads 1 | 1 |
+| 0x0C | SSC_STEP | 9:0, triangle step in 2^-18 a cycle; every NDIV write sets round(NDIV / 160000), which gives 0.5 % of N | 39 |
+| 0x10 | STATUS | 0 locked, 1 lol (sticky, write 1 to clear), 2 cal_fail, 3 cfg_err, 7:4 state, 11:8 band, 16:12 trim, 28:17 gain-count difference | 0 |
+
+The APB port answers in one cycle (pready is always 1). cfg_err reflects the last write to CTRL, NDIV or SSC_STEP, and a rejected write changes nothing: N outside 12 to 24, spread with N below 12.08 or with a step that would take N below 12, and a fraction or spread in integer mode. NDIV, SSC_STEP, the spread enable and the fractional enable take effect together at the top of the triangle, where the modulator also reloads SEED. The state codes are 0 idle, 1 bias, 2 load, 3 search, 4 neighbour, 5 gain low, 6 gain high, 7 trim, 8 close, 9 track and 10 fail.
+
+Start-up after enable:
+
+| Step | Action |
+|---|---|
+| Bias | en_bias, en_vco, park at 0.85 V, 2 µs |
+| Load | the word is loaded into the clk_div domain, and the first count waits for its acknowledgement |
+| Search | successive approximation over the 4 band bits at 0.85 V, W = 64, then the neighbouring band, keeping the nearer count |
+| Gain | counts over W = 256 at 0.45 V and 1.25 V, each window opened on a clk_div edge |
+| Trim | trim = 17 + round(ln(D_REF / D) / ln 1.0347) from the count difference D, clamped to 0 to 31 (`model/trim_law.py`, whose generated table is `rtl/sapsyn_trim_table.svh`) |
+| Close | park moved back to 0.85 V, then released with the pump on |
+| Track | lock after 4 windows of 32 cycles that each count 32 ± 1 with upm and dnm low at every falling clk_ref edge |
+
+During the counts the modulator is held at the integer part of N, and the counts are compared against the whole word, so the modulator's wander does not move the band choice. A target outside the chosen band's two gain counts, a clamped trim, or a clk_div domain that does not acknowledge a load within 250 cycles sets cal_fail and leaves the loop parked. Loss of lock (a window off by 2 or more, or the phase window missed 4 times) sets lol, and with relock set the sequencer starts again from the band search.
+
+The logic bench (`benches/logic.py`, 22 cases in `tb/cases.py`) runs the RTL in Icarus under cocotb around the model's plant (`model/plant.py`), fitted at tt from the recorded fit `runs/fit_tt.json`. The plant takes one sample a reference cycle, and the harness makes clk_div from the oscillator frequency and the ratio the RTL presents. The cases cover cold starts at N = 12.08, 18.5 and 23.75 with spread on and off, each end band and a target between two bands, targets beyond every band (cal_fail), a word rewritten at the bottom of the triangle, illegal words, a written seed, recalibration with spread on, spread and fraction cleared in one write, loss of lock with and without relock, 2^16 modulator samples against the exact reference, the 10-bit build's cycle of 2^12, and a reset test that fails on any unknown output. The end-band and beyond-every-band cases scale the fitted ring in the harness, because no legal N lands on band 0 or 15 with the tt fit. In the case that clears spread and fraction together at N = 20, the clock stayed between 0.99557 and 1.00008 GHz (logic bench run in this session). That case counts the cycles of each 400-cycle window and allows 10 oscillator cycles a window beyond 0.995 to 1 GHz, so it accepts 0.9938 to 1.0013 GHz, which is wider than the plan's own bound. Lock times in the logic bench, from the enabling write, were 26.5 to 27.3 µs in every cold start (model).
+
+## Loop model
+
+`model/loop.py` is a sampled loop with one sample a reference cycle. Each cycle the pump charge follows the phase error through the detector and pump's measured charge curve, scaled by the trim in use, with the detector's state carried between cycles, and the filter (R1 and C1 in series with C2 at vcp, R3 and C3 to vctrl) responds exactly, from edge to edge. The oscillator follows the fitted tuning table of its band, and the ratios come from the reference modulator and the triangle. Bandwidth and phase margin come from the continuous-time open loop with a half-period sampling delay and the third pole, which gives about 3.5° less margin than the exact sampled loop. Phase noise comes from the closed-loop transfer of each source (`model/noise.py`), the ring's from its impulse sensitivity function and .noise at 24 bias points of its cycle (`benches/noise.py`), and spurs and spread from the spectrum of the output phase and of exp(jφ) (`model/spectra.py`). Every figure of the model is a model estimate, and its jitter comes from simulated device noise.
+
+![phase noise by source at tt](doc/phase_noise_tt.png)
+
+## The blocks bench
+
+`benches/blocks.py` measures every leaf block at the corner that `signoff` gives, writes the corner's fit to its run folder and runs the model and the logic on it. It measures the tuning of all 16 bands with the retime flop, output buffer and 0.2 pF loading the ring, between the pump's measured compliance and 0.45 to 1.25 V (the band rows are taken over the narrower of the two), the same bands at −40 and 125 °C for the drift rows, the divider's highest working frequency on a short ratio list (5, 6, 7, 8, 15, 16, 31, 32, 5) at two or three frequencies, the pump current at every trim code, the detector and pump's charge curve over ±(T_ref − reset delay), the filter's elements from an .ac of sapsyn_lf, and the devices' noise. The model then gives phase margin and bandwidth at every ratio 12 to 24 after the trim the logic would choose, jitter, the largest spur over 1,000 words including near-integer ones, spread gain at carriers from 0.604 to 1.2 GHz, and `tb.coldstart` runs the RTL's cold start around the fit at N = 12.08 and 23.75. `make fit` records the fit at tt as `runs/fit_tt.json`, and `make plots` draws the phase-noise and spectra plots from it.
+
+div_margin is the highest frequency ratio that passed, so it is a lower bound with a resolution of about 0.3. The divider bench covers every ratio at 1.2 times the oscillator's expected top.
 
 ## The loop bench
 
-`benches/loop.py` is the command bench `loop`. At each corner it reads the corner's models and the block netlists that `signoff` supplies, measures the oscillator's tuning around 1.1875 GHz with the bias, retime flop and output buffer loading it, and keeps the band whose range within the pump's compliance holds the target nearest its middle. It then presets that band, trim code 17 (Icp of 50 µA) and the filter's node voltages at the measured control voltage, with a phase error of 3 ns between the reference and the divided clock, and runs the loop at N = 23.75 with the modulator co-simulated in Icarus through d_cosim. The reference and every code reach the blocks through kit buffers. After 300 reference cycles the reference steps by 2 ns, and the run goes on for 150 more.
+`benches/loop.py` runs at each corner. It measures the oscillator's tuning around 1.1875 GHz with the bias, retime flop and output buffer loading it, keeps the band whose range within the pump's compliance holds the target nearest its middle, measures that band at 0.45 and 1.25 V, and takes the trim from the logic's law. A short run then brings the detector, pump, filter and bias up from a 1 ns supply ramp with initial conditions (latch, dynamic and ring nodes at 0 V, the filter at the measured control voltage), because those nodes have no unique operating point. Two runs start from its node voltages, side by side, at N = 23.75 with the modulator co-simulated in Icarus through d_cosim:
 
-Before the full transistor run, a 360-oscillator-cycle slice with every block as transistors is timed. Its estimate is near 200 minutes a corner (`minutes_per_corner_estimate`), above the 30 minutes that the specification allows, so its two-run alternative stands in:
+- The settling run keeps the detector, pump, filter and bias as transistors and replaces the oscillator and divider with behavioural models fitted at that corner (a cubic about the operating point of the chosen band, and a counter with the transistor divider's latency), at 10 steps an oscillator cycle. After 250 reference cycles the reference steps by 5 ns, and the run goes on for 120 more. It gives `locked`, `fout_err_ppm`, `settle_us`, `overshoot_pct` and `residual_rms_ps`.
+- The transistor run has every block as transistors for ten reference cycles at 50 steps an oscillator cycle. It checks that every divided period has the count that the modulator applied and that each pump correction has the sign of the phase error, and gives `power_analog_mw`.
 
-- The settling run keeps the detector, pump, filter and bias as transistors and replaces the oscillator and divider with behavioural models fitted at that corner: the oscillator follows the measured tuning curve of the chosen band (a cubic about the operating point), and the divider is a counter in Icarus with the transistor divider's latency. It gives `locked`, `fout_err_ppm`, `settle_us` and `overshoot_pct`, at 10 steps an oscillator cycle.
-- The transistor run starts every block as transistors in lock, for ten reference cycles at 50 steps an oscillator cycle. It checks that every divided period has the count that the modulator applied and that each pump correction has the sign of the phase error. It gives `power_analog_mw`, the average of the analog supply over those cycles.
+The reference answers the divider's first divided edges (4 in the transistor run, 12 in the settling run, which also covers the modulator's start), and the checks skip them. The whole transistor loop for 370 reference cycles would take hours a corner (40 ms a time step in the first loop), so the specification's two-run alternative is the bench. The bench's `--whole` option builds that whole run, which has not been run.
 
-The settling run takes 10 steps an oscillator cycle rather than the 50 used elsewhere, because its oscillator is behavioural and the run would otherwise take several times as long. One settling run at tt with 50 steps, made outside CI, gave settle_us 1.290 and overshoot_pct 16.65 against 1.288 and 16.61 at 10 steps in CI, and locked. In the CI run behind the table the loop bench took 37.3 minutes at tt and 31.7 at ss, with the slice estimating 340 and 290 minutes for a whole transistor run. The bench's limit is 60 minutes a corner.
+The divided clock's phase error is the rising edge of fb less that of ref, each reference cycle, with the modulator's quantisation phase subtracted. `locked` is 1 only when this corrected error stays within ±100 ps of its mean for at least 100 consecutive reference cycles before the step, every divided period in that window has the count that the modulator applied, and the transistor run has no count or sign error. The window is five to seven times the locked residual, which the model predicts from the bench's own fit within 14 % (residual_rms_ps against residual_model_ps). `fout_err_ppm` comes from a least-squares line through the oscillator's edge times over the same window. After the step, `settle_us` is read where the corrected error last leaves ±5 % of the step about its final value, interpolated between reference cycles, and `overshoot_pct` is the peak excursion beyond the final value as a share of the step. The bench then builds its own fit from the chosen band's tuning and its own runs of the pump, charge curve and filter (functions shared with the blocks bench), and the model's step response with the same modulator sequence and the same definitions gives `settle_err_pct` and `overshoot_err_pct`.
 
-The divided clock's phase error is the rising edge of fb less that of ref, each reference cycle. The modulator's quantisation phase, the running sum of (ratio − 23.75) oscillator periods over the ratios actually applied, is subtracted. `locked` is 1 only when this corrected error stays within ±100 ps of its mean over the last 100 reference cycles before the step, for at least 100 consecutive reference cycles, every divided period in that window has the count that the modulator applied, and the transistor run has no count or sign error. `fout_err_ppm` comes from a least-squares line through the oscillator's edge times over the same window. After the step, `settle_us` is the time until the corrected error stays within 5 % of the step from its final value, and `overshoot_pct` is the peak excursion beyond the final value as a share of the step.
+![lock transient at tt](doc/lock_transient_tt.png)
+
+## Charge pump
+
+The pump's trim steps its current in equal ratios near 3.5 % about 30 µA at code 17, so the trim law never clamps on a legal word. The pump bench sweeps vcp at codes 0, 17 and 31 and takes mismatch_pct as the worst of the three over 0.45 to 1.25 V, with the range 0.35 V to vdd − 0.35 V printed beside it.
+
+| Pump bench, schematic | mismatch_pct | 0.35 V to vdd − 0.35 V | Icp at code 17 (µA) | code 0 | code 31 | steps (%) |
+|---|---|---|---|---|---|---|
+| tt | 0.010 | 0.086 | 30.13 | 16.77 | 48.83 | 3.34 to 3.67 |
+| ss | 0.041 | 0.095 | 30.14 | 16.78 | 48.82 | 3.34 to 3.67 |
+| ff | 0.011 | 0.097 | 30.17 | 16.79 | 48.89 | 3.33 to 3.67 |
+| tt, 8 mismatch samples | 0.17 to 1.25 | 0.32 to 1.25 | 29.83 to 30.13 | 16.58 to 16.78 | 48.49 to 48.91 | 3.16 to 4.02 |
+
+These come from `signoff sim` runs of the pump bench in this session, with an ideal 10 µA reference. The divider bench loads every ratio from 5 to 32, with 32 followed by 5 and the crossings of 7/8, 15/16 and 31/32 in both directions, 39 periods in all, clocked at 2.1, 1.6 and 2.6 GHz at tt, ss and ff.
 
 ## Tuning
 
@@ -92,21 +195,21 @@ The oscillator is a three-stage current-starved ring with a 4-bit binary bank of
 | 14 | 0.384 | 0.405 | 0.482 | 0.560 | 0.593 |
 | 15 | 0.366 | 0.386 | 0.459 | 0.534 | 0.566 |
 
-At the typical corner the bands cover 0.366 to 1.781 GHz over the pump's compliance (0.35 V to vdd − 0.35 V) and 0.386 to 1.701 GHz between the calibration's park voltages of 0.45 and 1.25 V. The largest step between adjacent bands is 14.7 % and the smallest overlap 13.7 % within 0.45 to 1.25 V. The same bench run once at ss covered 0.253 to 1.355 GHz, and at ff 0.554 to 2.444 GHz. The oscillator's gain is 0.32 to 0.40 times f per volt, above the planned 0.25, so the trim will need to set the pump current to about 0.6 to 0.8 of nominal once the logic trims it.
+At the typical corner the bands cover 0.366 to 1.781 GHz over the pump's compliance (0.35 V to vdd − 0.35 V) and 0.386 to 1.701 GHz between the calibration's park voltages of 0.45 and 1.25 V. The largest step between adjacent bands is 14.7 % and the smallest overlap 13.7 % within 0.45 to 1.25 V. The same bench run once at ss covered 0.253 to 1.355 GHz, and at ff 0.554 to 2.444 GHz. The oscillator's gain is 0.32 to 0.40 times f per volt, above the first plan's 0.25, which is why code 17 now gives 30 µA. At tt the model's trim runs from code 17 to 22 over N = 12 to 24 on bands 2 to 10 (model, recorded fit at tt).
 
 ![tuning curves](doc/tuning_tt.png)
 
 ## Crossings
 
-Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow: ss at 1.71 V and −40 °C, ff at 1.71 V and 125 °C with low passives, and tt with high and with low passives. All results are from the schematic.
+Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow: ss at 1.71 V and −40 °C, ff at 1.71 V and 125 °C with low passives, and tt with high and with low passives. All results are from the schematic. The pump row comes from the re-sized pump (pump bench, run once in this session); the other blocks did not change since their crossing runs of the first loop.
 
 | Block and bench | ss, 1.71 V, −40 °C | ff, 1.71 V, 125 °C | tt, high passives | tt, low passives |
 |---|---|---|---|---|
 | Oscillator and bias, tuning bench | 0.230 to 1.270 GHz, misses the planned 1.32 GHz top; 0.6 to 1.2 GHz covered within 0.45 to 1.25 V | 0.508 to 2.008 GHz | 0.279 to 1.696 GHz, band-0 step 19 %, above the planned 15 % | 0.489 to 1.879 GHz |
-| Pump, pump bench (`mismatch_pct`) | 0.017 % | 0.166 % | 0.010 % | 0.010 % |
+| Pump, pump bench (`mismatch_pct`; Icp at codes 0, 17, 31) | 0.015 %; 16.5, 29.6, 48.0 µA | 0.170 %; 16.9, 30.3, 49.1 µA | 0.010 %; 16.8, 30.1, 48.8 µA | 0.010 %; 16.8, 30.1, 48.8 µA |
 | Detector, reset pulse at zero error | 261 ps | 216 ps | as tt | as tt |
 | Retime flop | works to 2.6 GHz | works to 3.5 GHz | as tt | as tt |
 | Output buffer, duty and worst edge at 1.2 GHz | 51.4 %, 11.4 % | 50.6 %, 9.9 % | as tt | as tt |
 | Divider, divider bench | 0 errors, 28 ratios | 0 errors, 28 ratios | 0 errors, 28 ratios | 0 errors, 28 ratios |
 
-The detector, retime flop, output buffer and divider contain no kit resistors or capacitors, so the passive crossings leave them as at tt. The two oscillator misses are against the plan's own margins, not against a row, and stand in `signoff/pending` until the oscillator is re-centred.
+The detector, retime flop, output buffer, divider and pump contain no kit resistors or capacitors on their signal paths, so the passive crossings leave them as at tt (the pump bench feeds an ideal 10 µA reference, and in the chip Icp follows the bias's vdd/R reference by design). The two oscillator misses are against the plan's own margins, not against a row, and stand in `signoff/pending` until the oscillator is re-centred.
