@@ -463,7 +463,11 @@ def _mixed_blocks(setup, transistor, pin, ratio_pins, band_pins, trim_pins):
 
 def kit_cell(name):
     """The .subckt text of one standard cell from the kit's netlist."""
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    if not os.environ.get("PDK_ROOT"):
+        raise SimulationError("PDK_ROOT is not set, so the kit's cells cannot be found")
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    if not library.is_file():
+        raise SimulationError(f"the kit's cell netlist is missing: {library}")
     lines = library.read_text().splitlines()
     start = next((k for k, line in enumerate(lines) if line.split()[:2] == [".subckt", name]), None)
     if start is None:

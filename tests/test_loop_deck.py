@@ -183,3 +183,15 @@ def test_rings_start_from_the_bias_state_with_the_supplies_up(tmp_path):
     assert values["vbp0"] == values["vbp1"] == "1.02"
     assert float(values["xvco1.r1"]) == pytest.approx(deck.RING_KICK)
     assert text.count("sapsyn_retime") == 1 and "vctrl1 vctrl1 0 1.2500" in text
+
+
+def test_kit_cell_needs_the_kit_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(deck.SimulationError):
+        deck.kit_cell(deck.BUFFER)
+
+
+def test_kit_cell_refuses_a_missing_kit(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(deck.SimulationError):
+        deck.kit_cell(deck.BUFFER)
