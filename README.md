@@ -23,7 +23,7 @@ Every figure below comes from `signoff run signoff/sapsyn.toml` in the run of `.
 | band_overlap | at least 1.0 % | 13.6 | 7.92 | 16.8 | schematic, blocks bench |
 | phase_margin | at least 50 deg | 60.1 | 58.1 | 60.3 | model, blocks bench |
 | bandwidth | at least 0.7 and at most 1.3 MHz | 1.06 | 0.854 | 1.15 | model, blocks bench |
-| jitter_integer | at most 12 ps | **40.0** | **40.2** | **41.3** | model estimate from schematic device noise, blocks bench |
+| jitter_integer | at most 12 ps | **40.0** | **40.0** | **41.3** | model estimate from schematic device noise, blocks bench |
 | spur_fractional | at most -35 dBc | -40.5 | -41.1 | -37.4 | model, blocks bench |
 | spread_gain | at least 10 dB | 12.3 | 12.3 | 12.3 | model, blocks bench |
 | lock_time | at most 40 µs | 26.6 | 27.2 | 26.5 | RTL in Icarus around the model, blocks bench |
@@ -64,9 +64,9 @@ The loop bench's other figures in that run:
 | overshoot_pct, transistors and model | 13.8, 12.6 | 11.9, 10.7 | 16.4, 15.2 |
 | residual_rms_ps, transistors and model | 14.1, 15.1 | 11.7, 10.1 | 22.1, 22.9 |
 | power_analog_mw (ten-cycle transistor run) | 3.38 | 2.91 | 3.99 |
-| run_minutes | 12.0 | 11.6 | 12.8 |
+| run_minutes | 12.4 | 11.7 | 13.7 |
 
-The settling and residual figures come from noiseless runs, with the modulator's quantisation as their only disturbance, and are not random jitter. The blocks bench took 8.6, 7.8 and 9.2 core-minutes at tt, ss and ff.
+The settling and residual figures come from noiseless runs, with the modulator's quantisation as their only disturbance, and are not random jitter.
 
 The integer jitter is set by the V-to-I converter (38.6 ps of the 39.7 ps at tt in the model), whose ring-bias diodes' flicker reaches vctrl through a mirror of four and a low gain from vctrl to vbn, and the ring adds 8.9 ps at −90.3 dBc/Hz at 1 MHz. Three changes to the bias, each recorded in `doc/failures.rst`, reached 20.5 ps at best, and the rest needs longer starvers in the ring, which is re-sized when it is drawn. The drift rows miss at ss on the first-cut ring, as the plan's drift analysis foresaw, and are held to the re-sized ring too.
 
@@ -80,18 +80,18 @@ The project needs the `signoff` command, which is installed on the design machin
 | ss | ss | 1.71 V | 125 °C | high |
 | ff | ff | 1.89 V | −40 °C | low |
 
-CI (`bash .ci/run` on a clean clone with an empty HOME, on this 8-core machine) took 22 minutes of wall time. That run printed 0 core-minutes, because `times` ran in a subshell that had no children; the script now reads it in its own shell, and the core-minutes await the next run. The benches' minutes a corner in that run, with every bench and corner running side by side:
+CI (`bash .ci/run` on a clean clone with an empty HOME and a copy of the shared folder beside it, on this 8-core machine) took 23 minutes of wall time and 125 core-minutes, within the 45 minutes and 200 core-minutes that keep it inside CI's limit on a 2-core machine. The benches' minutes a corner in that run, with every bench and corner running side by side:
 
 | Bench | Minutes a corner |
 |---|---|
-| loop (wall, three ngspice processes) | 12.0, 11.6, 12.8 at tt, ss, ff |
-| blocks (core-minutes) | 8.6, 7.8, 9.2 |
-| pump | 2.9, 2.0, 3.2 |
-| divider | 1.5, 1.4, 1.5 |
-| logic (once) | 0.7 |
-| mash (once) | 0.5 |
+| loop (wall, three ngspice processes) | 12.4, 11.7, 13.7 at tt, ss, ff |
+| blocks (core-minutes) | 7.7, 7.2, 8.5 |
+| pump | 2.5, 2.1, 2.9 |
+| divider | 2.4, 2.0, 1.9 |
+| logic (once) | 0.9 |
+| mash (once) | 0.6 |
 
-The three faults took 8.5 minutes of wall time after the benches.
+The three faults took 8.6 minutes of wall time after the benches.
 
 ## Set-up
 
