@@ -215,35 +215,28 @@ class Bench:
 
     # register port, driven from the falling edge of clk_ref
 
-    async def write(self, address, data):
+    async def access(self, address, write, data=0):
         dut = self.dut
         await FallingEdge(dut.clk_ref)
         dut.paddr.value = address
         dut.pwdata.value = data
-        dut.pwrite.value = 1
+        dut.pwrite.value = int(write)
         dut.psel.value = 1
         dut.penable.value = 0
         await FallingEdge(dut.clk_ref)
         dut.penable.value = 1
         await FallingEdge(dut.clk_ref)
+        read = value(dut.prdata)
         dut.psel.value = 0
         dut.penable.value = 0
         dut.pwrite.value = 0
+        return read
+
+    async def write(self, address, data):
+        await self.access(address, True, data)
 
     async def read(self, address):
-        dut = self.dut
-        await FallingEdge(dut.clk_ref)
-        dut.paddr.value = address
-        dut.pwrite.value = 0
-        dut.psel.value = 1
-        dut.penable.value = 0
-        await FallingEdge(dut.clk_ref)
-        dut.penable.value = 1
-        await FallingEdge(dut.clk_ref)
-        data = value(dut.prdata)
-        dut.psel.value = 0
-        dut.penable.value = 0
-        return data
+        return await self.access(address, False)
 
     async def cycles(self, count):
         for _ in range(count):
