@@ -70,7 +70,7 @@ Pump current too high for the measured gain
 
 Trim2 step shrank at ff, 125 °C
    At ff, 1.71 V, 125 °C the steps where trim2 toggles were 2.83 % instead
-   of 3.40 %, because the off 0.15 µm trim2 switch leaked into the pfet
+   of 3.40 % (pump bench at that crossing), because the off 0.15 µm trim2 switch leaked into the pfet
    load. A 0.5 µm switch brings the steps to 3.34 to 3.66 %.
 
 Replica loop rang at code 0
@@ -384,7 +384,8 @@ Loop model
 ----------
 
 Spur figure read the modulator's noise
-   With an ideal pump the largest lobe near 21 MHz read −37.7 dBc, and a
+   With an ideal pump (model, first-cut fit) the largest lobe near 21 MHz
+   read −37.7 dBc, and a
    threshold of ten times the floor gave a bound of −32.9 dBc. Nothing told
    lines from the shaped noise, and sampling the phase once a reference
    period folded images in, overstating the noise 2.04 times at 25 MHz.
@@ -395,7 +396,7 @@ Spur figure read the modulator's noise
 Ring noise read as its white level
    The noise bench gives the ring's whole noise at 1 MHz, flicker included,
    and the model read it as the white level. With the 3.36 MHz flicker
-   corner at tt this overstated the ring by 6.4 dB (18.6 ps instead of
+   corner at tt (model, recorded tt fit) this overstated the ring by 6.4 dB (18.6 ps instead of
    8.9 ps). The entry is now read as the whole noise at 1 MHz, and a test
    checks it.
 
@@ -460,6 +461,6 @@ A failed measure stopped the run
    ngspice run. Edges are now counted before any measure.
 
 Bench over its core budget
-   The first whole run at tt took 10.1 core-minutes. Fewer tuning points
+   The first whole blocks bench run at tt took 10.1 core-minutes. Fewer tuning points
    and cycles, fewer divider tries and bounded time steps bring it to 7.0
    to 8.6 core-minutes a corner.

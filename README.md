@@ -64,7 +64,7 @@ The loop bench's other figures in that run:
 | overshoot_pct, transistors and model | 13.8, 12.6 | 11.9, 10.7 | 16.4, 15.2 |
 | residual_rms_ps, transistors and model | 14.1, 15.1 | 11.7, 10.1 | 22.1, 22.9 |
 | power_analog_mw (ten-cycle transistor run) | 3.38 | 2.91 | 3.99 |
-| run_minutes | 12.4 | 11.7 | 13.7 |
+| run_minutes | 11.3 | 10.5 | 11.5 |
 
 The settling and residual figures come from noiseless runs, with the modulator's quantisation as their only disturbance, and are not random jitter.
 
@@ -80,16 +80,16 @@ The project needs the `signoff` command, which is installed on the design machin
 | ss | ss | 1.71 V | 125 °C | high |
 | ff | ff | 1.89 V | −40 °C | low |
 
-CI (`bash .ci/run` on a clean clone with an empty HOME and a copy of the shared folder beside it, on this 8-core machine) took 23 minutes of wall time and 125 core-minutes, within the 45 minutes and 200 core-minutes that keep it inside CI's limit on a 2-core machine. The benches' minutes a corner in that run, with every bench and corner running side by side:
+CI (`bash .ci/run` on a clean clone with an empty HOME and a copy of the shared folder beside it, on this 8-core machine) took 20 minutes of wall time and 113 core-minutes, within the 45 minutes and 200 core-minutes that keep it inside CI's limit on a 2-core machine. The benches' minutes a corner in that run, with every bench and corner running side by side:
 
 | Bench | Minutes a corner |
 |---|---|
-| loop (wall, three ngspice processes) | 12.4, 11.7, 13.7 at tt, ss, ff |
-| blocks (core-minutes) | 7.7, 7.2, 8.5 |
-| pump | 2.5, 2.1, 2.9 |
-| divider | 2.4, 2.0, 1.9 |
-| logic (once) | 0.9 |
-| mash (once) | 0.6 |
+| loop (wall, three ngspice processes) | 11.3, 10.5, 11.5 at tt, ss, ff |
+| blocks (core-minutes) | 8.0, 7.6, 8.6 |
+| pump | 2.9, 2.0, 3.3 |
+| divider | 1.6, 1.2, 1.1 |
+| logic (once) | 0.5 |
+| mash (once) | 0.4 |
 
 The three faults took 8.6 minutes of wall time after the benches.
 
