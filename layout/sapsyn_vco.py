@@ -1,0 +1,641 @@
+import sys
+
+import klayout.db as db
+
+# device sizes, as in spice/sapsyn_vco.spice (um)
+STARVE_P_W, STARVE_P_L, STARVE_P_NF = 24.0, 0.5, 4
+INV_P_W, INV_P_L = 6.0, 0.15
+INV_N_W, INV_N_L = 3.0, 0.15
+STARVE_N_W, STARVE_N_L, STARVE_N_NF = 12.0, 0.5, 2
+UNIT_CAP = 1.385
+SWITCH_W, SWITCH_L = 0.6, 0.15
+TAP_W, TAP_L = 1.0, 0.15
+OUT_P_W, OUT_N_W, OUT_L = 4.0, 2.0, 0.15
+EN_P_W, EN_N_W, EN_L = 1.0, 0.5, 0.15
+HEAD_W, HEAD_L, HEAD_NF = 20.0, 0.15, 4
+FOOT_W, FOOT_L, FOOT_NF = 10.0, 0.15, 2
+DECAP_SIDE = 20.0
+FILTER_SIDE = 22.0
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
+    "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "subcut": (81, 53),
+}
+LABEL_PURPOSE = 5
+
+# drawing rules used below
+GRID = 0.005
+END = 0.29          # end diffusion with one contact column
+SD = 0.34           # inner source or drain with one contact column
+TAP_MID = 0.7       # tap drain wide enough for its wire between the gate contacts
+DIFF_GAP = 0.27
+NWELL_GAP = 1.27
+IMPLANT = 0.125
+WELL = 0.18
+PAD = 0.32          # met1 or met2 landing around a via
+BAR = 0.4           # poly bar joining gates
+PLATE_GAP = 1.2     # between MIM bottom plates
+CAPM_GAP = 0.84     # between MIM units on one plate
+CAP_KEEP = 1.34     # unrelated met3 to capm
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("sapsyn_vco")
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(layer, x1, y1, x2, y2):
+    box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+    top.shapes(layout.layer(*LAYERS[layer])).insert(box)
+
+
+def square(layer, x, y, half):
+    rect(layer, x - half, y - half, x + half, y + half)
+
+
+def label(layer, x, y, text):
+    top.shapes(layout.layer(LAYERS[layer][0], LABEL_PURPOSE)).insert(db.DText(text, snap(x), snap(y)))
+
+
+def spread(low, high, size, space):
+    """centres of as many cuts of one size as fit between low and high"""
+    count = int((high - low - size) / (size + space) + 1e-6) + 1
+    span = count * size + (count - 1) * space
+    first = snap(low + (high - low - span) / 2 + size / 2)
+    return [first + index * (size + space) for index in range(count)]
+
+
+# contacts and vias
+
+def contact_column(x, low, high):
+    centres = spread(low + 0.06, high - 0.06, 0.17, 0.17)
+    for y in centres:
+        square("licon", x, y, 0.085)
+    li_low, li_high = centres[0] - 0.175, centres[-1] + 0.175
+    rect("li", x - 0.085, li_low, x + 0.085, li_high)
+    return li_low, li_high
+
+
+def metal1_column(x, low, high):
+    centres = spread(low, high, 0.17, 0.19)
+    for y in centres:
+        square("mcon", x, y, 0.085)
+    rect("met1", x - 0.115, centres[0] - 0.145, x + 0.115, centres[-1] + 0.145)
+    return centres[0] - 0.145, centres[-1] + 0.145
+
+
+def via1(x, y):
+    square("via", x, y, 0.075)
+    square("met1", x, y, PAD / 2)
+    square("met2", x, y, PAD / 2)
+
+
+def via2(x, y):
+    square("via2", x, y, 0.1)
+    square("met2", x, y, 0.185)
+    rect("met3", x - 0.2, y - 0.35, x + 0.2, y + 0.35)
+
+
+def via3(x, y):
+    square("via3", x, y, 0.1)
+    rect("met3", x - 0.2, y - 0.35, x + 0.2, y + 0.35)
+    rect("met4", x - 0.2, y - 0.35, x + 0.2, y + 0.35)
+
+
+def poly_contact(x, y):
+    square("poly", x, y, 0.165)
+    square("licon", x, y, 0.085)
+    square("npc", x, y, 0.185)
+    square("li", x, y, 0.165)
+    square("mcon", x, y, 0.085)
+    square("met1", x, y, PAD / 2)
+
+
+def gate_contact(gate, y, side):
+    """poly contact beside a gate line, joined to it by a short poly jog"""
+    x = (gate[0] - 0.4 + 0.075) if side < 0 else (gate[1] + 0.4 - 0.075)
+    rect("poly", min(x - 0.165, gate[0]), y - 0.165, max(x + 0.165, gate[1]), y + 0.165)
+    poly_contact(x, y)
+    return x
+
+
+def drain_line(x, width_p, width_n):
+    """p and n drains joined by one met1 line across the tracks"""
+    low_p, high_p = contact_column(x, P0, P0 + width_p)
+    low_n, high_n = contact_column(x, -width_n, 0)
+    metal1_column(x, low_p, high_p)
+    metal1_column(x, low_n, high_n)
+    rect("met1", x - 0.115, low_n, x + 0.115, high_p)
+
+
+# devices
+
+def strip(x0, y0, width, kind, gates, regions):
+    """one diffusion with vertical gates; returns region and gate spans"""
+    spans, cursor = [], x0
+    gate_spans = []
+    for index, region in enumerate(regions):
+        spans.append((cursor, cursor + region))
+        cursor += region
+        if index < len(gates):
+            gate_spans.append((cursor, cursor + gates[index]))
+            cursor += gates[index]
+    rect("diff", x0, y0, cursor, y0 + width)
+    implant = "psdm" if kind == "p" else "nsdm"
+    rect(implant, x0 - IMPLANT, y0 - IMPLANT, cursor + IMPLANT, y0 + width + IMPLANT)
+    for gate in gate_spans:
+        rect("poly", gate[0], y0 - 0.13, gate[1], y0 + width + 0.13)
+    return spans, gate_spans
+
+
+def centre(span):
+    return snap((span[0] + span[1]) / 2)
+
+
+def fingers(count, length):
+    return [length] * count, [END] + [SD] * (count - 1) + [END]
+
+
+def tap_row(x1, x2, y, kind):
+    """substrate or well tap 0.41 tall from y, contacted on met1"""
+    rect("tap", x1, y, x2, y + 0.41)
+    implant = "nsdm" if kind == "n" else "psdm"
+    rect(implant, x1 - IMPLANT, y - IMPLANT, x2 + IMPLANT, y + 0.41 + IMPLANT)
+    centres = spread(x1 + 0.06, x2 - 0.06, 0.17, 0.17)
+    for x in centres:
+        square("licon", x, y + 0.205, 0.085)
+    rect("li", x1, y + 0.035, x2, y + 0.375)
+    mcons = spread(x1 + 0.06, x2 - 0.06, 0.17, 0.19)
+    for x in mcons:
+        square("mcon", x, y + 0.205, 0.085)
+    rect("met1", mcons[0] - 0.145, y + 0.06, mcons[-1] + 0.145, y + 0.35)
+
+
+def mim(x, y, width, length, pitch=0.4):
+    """capm with its via3 array and met4 top plate; the met3 plate is drawn by the caller"""
+    rect("capm", x, y, x + width, y + length)
+    xs = spread(x + 0.14, x + width - 0.14, 0.2, pitch - 0.2)
+    ys = spread(y + 0.14, y + length - 0.14, 0.2, pitch - 0.2)
+    for cx in xs:
+        for cy in ys:
+            square("via3", cx, cy, 0.1)
+    rect("met4", xs[0] - 0.165, ys[0] - 0.165, xs[-1] + 0.165, ys[-1] + 0.165)
+
+
+# vertical plan, n diffusions end at y = 0 and p diffusions start at P0
+TRACKS = {"en": 1.05, "r3": 1.9, "r2": 2.75, "r1": 3.6}
+TAP_WIRE = 0.4
+P0 = 4.3
+STARVE_P_F = STARVE_P_W / STARVE_P_NF
+STARVE_N_F = STARVE_N_W / STARVE_N_NF
+P_TOP = P0 + max(STARVE_P_F, INV_P_W)
+N_BOTTOM = -max(STARVE_N_F, INV_N_W)
+VBP_Y = P0 + STARVE_P_F + 0.2 + BAR / 2
+VBN_Y = -STARVE_N_F - 0.2 - BAR / 2
+NTAP_Y = max(P_TOP, VBP_Y + BAR / 2) + 0.3
+PTAP_Y = min(N_BOTTOM, VBN_Y - BAR / 2) - 0.3 - 0.41
+VDDR_Y = NTAP_Y + 0.41 + 0.18 + 0.45
+VDD_Y = VDDR_Y + 0.9
+VSSR_Y = PTAP_Y - 0.18 - 0.45
+VSS_Y = VSSR_Y - 0.9
+RAIL = 0.5
+
+assert STARVE_P_NF % 2 == 0 and STARVE_N_NF % 2 == 0, "starvers need an even finger count"
+
+
+def stage(x0, node, previous):
+    """starved inverter driving node from previous; returns its right edge"""
+    gates_p, regions_p = fingers(STARVE_P_NF, STARVE_P_L)
+    gates_n, regions_n = fingers(STARVE_N_NF, STARVE_N_L)
+    width_p = sum(gates_p) + sum(regions_p)
+    width_n = sum(gates_n) + sum(regions_n)
+    left = x0 + WELL
+    x_inv = left + max(width_p, width_n) + DIFF_GAP
+
+    # starvers and inverter
+    starve_p, starve_p_gates = strip(left, P0, STARVE_P_F, "p", gates_p, regions_p)
+    rect("lvtn", left - WELL, P0 - WELL, left + width_p + WELL, P0 + STARVE_P_F + WELL)
+    starve_n, starve_n_gates = strip(x_inv - DIFF_GAP - width_n, -STARVE_N_F, STARVE_N_F, "n", gates_n, regions_n)
+    inv_p, inv_p_gate = strip(x_inv, P0, INV_P_W, "p", [INV_P_L], [END, END])
+    inv_n, _ = strip(x_inv, -INV_N_W, INV_N_W, "n", [INV_N_L], [END, END])
+    gate = inv_p_gate[0]
+    rect("poly", gate[0], -INV_N_W - 0.13, gate[1], P0 + INV_P_W + 0.13)
+    right = inv_p[-1][1]
+
+    # bias bars
+    rect("poly", starve_p[0][0], VBP_Y - BAR / 2, starve_p_gates[-1][1], VBP_Y + BAR / 2)
+    rect("poly", starve_n[0][0], VBN_Y - BAR / 2, starve_n_gates[-1][1], VBN_Y + BAR / 2)
+    for gate_span in starve_p_gates:
+        rect("poly", gate_span[0], P0, gate_span[1], VBP_Y)
+    for gate_span in starve_n_gates:
+        rect("poly", gate_span[0], VBN_Y, gate_span[1], 0)
+    rect("psdm", left - IMPLANT, P0 - IMPLANT, right + IMPLANT, P0 + min(STARVE_P_F, INV_P_W) + IMPLANT)
+    rect("nsdm", x_inv - DIFF_GAP - width_n - IMPLANT, -min(STARVE_N_F, INV_N_W) - IMPLANT, right + IMPLANT, IMPLANT)
+    rect("npc", starve_p[0][0], VBP_Y - 0.185, starve_p_gates[-1][1], VBP_Y + 0.185)
+    rect("npc", starve_n[0][0], VBN_Y - 0.185, starve_n_gates[-1][1], VBN_Y + 0.185)
+
+    # p side: sp on even regions, vddr on odd ones
+    strap_p = P0 + min(STARVE_P_F, INV_P_W) / 2
+    for index, span in enumerate(starve_p):
+        x = centre(span)
+        low, high = contact_column(x, P0, P0 + STARVE_P_F)
+        if index % 2:
+            metal1_column(x, low, high)
+            rect("met1", x - 0.115, low, x + 0.115, NTAP_Y + 0.2)
+        else:
+            metal1_column(x, low, min(high, VBP_Y - 0.45))
+            via1(x, strap_p)
+            poly_contact(x, VBP_Y)
+            via1(x, VBP_Y)
+    x_sp = centre(inv_p[0])
+    low, high = contact_column(x_sp, P0, P0 + INV_P_W)
+    metal1_column(x_sp, low, high)
+    via1(x_sp, strap_p)
+    rect("met2", centre(starve_p[0]) - PAD / 2, strap_p - PAD / 2, x_sp + PAD / 2, strap_p + PAD / 2)
+
+    # n side: sn on even regions, vssr on odd ones
+    strap_n = -min(STARVE_N_F, INV_N_W) / 2
+    for index, span in enumerate(starve_n):
+        x = centre(span)
+        low, high = contact_column(x, -STARVE_N_F, 0)
+        if index % 2:
+            metal1_column(x, low, high)
+            rect("met1", x - 0.115, PTAP_Y + 0.2, x + 0.115, high)
+        else:
+            metal1_column(x, max(low, VBN_Y + 0.45), high)
+            via1(x, strap_n)
+            poly_contact(x, VBN_Y)
+            via1(x, VBN_Y)
+    x_sn = centre(inv_n[0])
+    low, high = contact_column(x_sn, -INV_N_W, 0)
+    metal1_column(x_sn, low, high)
+    via1(x_sn, strap_n)
+    rect("met2", centre(starve_n[0]) - PAD / 2, strap_n - PAD / 2, x_sn + PAD / 2, strap_n + PAD / 2)
+
+    # ring node: both drains, one met1 line across the tracks
+    x_out = centre(inv_p[1])
+    drain_line(x_out, INV_P_W, INV_N_W)
+    via1(x_out, TRACKS[node])
+    via1(gate_contact(gate, TRACKS[previous], -1), TRACKS[previous])
+
+    # wells and taps
+    well_left, well_right = left - WELL, right + WELL
+    rect("nwell", well_left, P0 - WELL, well_right, NTAP_Y + 0.41 + WELL)
+    tap_row(left, right, NTAP_Y, "n")
+    rect("met1", left + 0.2, NTAP_Y, left + 0.43, VDDR_Y)
+    via1(left + 0.315, VDDR_Y)
+    n_left = min(left, x_inv - DIFF_GAP - width_n)
+    tap_row(n_left, right, PTAP_Y, "p")
+    rect("met1", n_left + 0.2, VSSR_Y, n_left + 0.43, PTAP_Y + 0.41)
+    via1(n_left + 0.315, VSSR_Y)
+    rect("subcut", n_left - 0.3, PTAP_Y - 0.3, right + 0.3, 0.3)
+    return well_right
+
+
+def tap_copy(x0, node, output, slice_right):
+    """nand of the ring node and en, drawn alike on every node"""
+    left = x0 + WELL
+    gates = [TAP_L, TAP_L]
+    tap_p, gate_spans = strip(left, P0, TAP_W, "p", gates, [END, TAP_MID, END])
+    tap_n, _ = strip(left, -TAP_W, TAP_W, "n", gates, [END, TAP_MID, END])
+    for gate in gate_spans:
+        rect("poly", gate[0], -TAP_W - 0.13, gate[1], P0 + TAP_W + 0.13)
+    right = tap_p[-1][1]
+
+    ntap = P0 + TAP_W + 0.3
+    ptap = -TAP_W - 0.3 - 0.41
+    for index in (0, 2):
+        x = centre(tap_p[index])
+        low, high = contact_column(x, P0, P0 + TAP_W)
+        metal1_column(x, low, high)
+        rect("met1", x - 0.115, low, x + 0.115, ntap + 0.2)
+    x_vss = centre(tap_n[2])
+    low, high = contact_column(x_vss, -TAP_W, 0)
+    metal1_column(x_vss, low, high)
+    rect("met1", x_vss - 0.115, ptap + 0.2, x_vss + 0.115, high)
+
+    # output: p drain in the middle, n drain on the left
+    x_mid = centre(tap_p[1])
+    low_p, high_p = contact_column(x_mid, P0, P0 + TAP_W)
+    metal1_column(x_mid, low_p, high_p)
+    x_left = centre(tap_n[0])
+    low_n, high_n = contact_column(x_left, -TAP_W, 0)
+    metal1_column(x_left, low_n, high_n)
+    rect("met1", x_mid - 0.115, TAP_WIRE - 0.115, x_mid + 0.115, high_p)
+    rect("met1", x_left - 0.115, low_n, x_left + 0.115, TAP_WIRE + 0.115)
+    rect("met1", x_left - 0.115, TAP_WIRE - 0.115, slice_right, TAP_WIRE + 0.115)
+    label("met1", x_mid, TAP_WIRE, output)
+
+    via1(gate_contact(gate_spans[0], TRACKS[node], -1), TRACKS[node])
+    via1(gate_contact(gate_spans[1], TRACKS["en"], 1), TRACKS["en"])
+
+    # wells and taps: vdd well above, vss taps below
+    rect("nwell", left - WELL, P0 - WELL, right + WELL, ntap + 0.41 + WELL)
+    tap_row(left, right, ntap, "n")
+    tap_row(left, right, ptap, "p")
+    x_rail = left + 0.315
+    rect("met1", x_rail - 0.115, ntap, x_rail + 0.115, VDD_Y)
+    via1(x_rail, VDD_Y)
+    rect("met1", x_rail - 0.115, VSS_Y, x_rail + 0.115, ptap + 0.41)
+    via1(x_rail, VSS_Y)
+    return left - WELL, right + WELL
+
+
+# bank geometry: bit3 in columns A and B, bit2 in C, bit1 and bit0 below them
+UNIT_PITCH = UNIT_CAP + CAPM_GAP
+PLATE_STEP = UNIT_CAP + PLATE_GAP + 0.28
+
+
+def switch_group(x0, y0, count, bit_y, li_x_offset=0.0):
+    gates, regions = fingers(count, SWITCH_L)
+    spans, gate_spans = strip(x0, y0, SWITCH_W, "n", gates, regions)
+    rect("poly", gate_spans[0][0], y0 + SWITCH_W + 0.2, gate_spans[-1][1], y0 + SWITCH_W + 0.2 + BAR)
+    for gate_span in gate_spans:
+        rect("poly", gate_span[0], y0, gate_span[1], y0 + SWITCH_W + 0.2)
+    bar_y = y0 + SWITCH_W + 0.2 + BAR / 2
+    x_pc = centre(gate_spans[0]) + li_x_offset
+    rect("poly", x_pc - 0.165, bar_y - 0.165, x_pc + 0.165, bar_y + 0.165)
+    square("licon", x_pc, bar_y, 0.085)
+    square("npc", x_pc, bar_y, 0.185)
+    rect("li", x_pc - 0.085, bar_y - 0.165, x_pc + 0.085, bit_y + 0.165)
+    square("mcon", x_pc, bit_y, 0.085)
+    drains = []
+    for index, span in enumerate(spans):
+        x = centre(span)
+        low, high = contact_column(x, y0, y0 + SWITCH_W)
+        m_low, m_high = metal1_column(x, low, high)
+        if index % 2:
+            via1(x, y0 + SWITCH_W / 2)
+            drains.append(x)
+        else:
+            rect("met1", x - 0.115, y0 - 0.3 - 0.2, x + 0.115, m_high)
+    return spans[-1][1], drains
+
+
+def bank(x0, y_top, band_lines, y_levels):
+    """four-bit binary MIM bank with its switches; returns the met4 landing"""
+    capm_top = y_top - 0.14
+    col = [x0, x0 + UNIT_PITCH, x0 + UNIT_PITCH + UNIT_CAP + PLATE_GAP + 0.28]
+    rows = [capm_top - UNIT_CAP - index * UNIT_PITCH for index in range(4)]
+    row4 = rows[3] - PLATE_GAP - 0.28 - UNIT_CAP
+
+    for y in rows:
+        for x in col:
+            mim(x, y, UNIT_CAP, UNIT_CAP)
+    for x in col[:2]:
+        mim(x, row4, UNIT_CAP, UNIT_CAP)
+    mim(col[2], row4, UNIT_CAP, UNIT_CAP)
+
+    # bottom plates
+    rect("met3", col[0] - 0.14, rows[3] - 0.14, col[1] + UNIT_CAP + 0.14, y_top)
+    rect("met3", col[2] - 0.14, rows[3] - 0.14, col[2] + UNIT_CAP + 0.14, y_top)
+    rect("met3", col[0] - 0.14, row4 - 0.14, col[1] + UNIT_CAP + 0.14, row4 + UNIT_CAP + 0.14)
+    tab = row4 - 0.5
+    rect("met3", col[2] - 0.14, tab, col[2] + UNIT_CAP + 0.14, row4 + UNIT_CAP + 0.14)
+
+    # top plates
+    for x in col:
+        rect("met4", x + 0.0275, row4 + 0.0275, x + UNIT_CAP - 0.0275, y_top - 0.14 - 0.0275)
+    rect("met4", col[0] + 0.0275, y_top - 0.14 - 0.0275 - 0.5, col[2] + UNIT_CAP - 0.0275, y_top - 0.14 - 0.0275)
+
+    # landing points of each bit on its plate
+    gap_y = rows[3] + UNIT_CAP + CAPM_GAP / 2
+    landing = {
+        3: (col[0] + 0.3, gap_y),
+        2: (col[2] + 0.3, gap_y),
+        1: (col[0] + UNIT_CAP + CAPM_GAP / 2, row4 + UNIT_CAP / 2),
+        0: (col[2] + UNIT_CAP - 0.3, tab + 0.165),
+    }
+    for x, y in landing.values():
+        via2(x, y)
+
+    # switches in one row under the bank, groups in the order 3 1 2 0
+    y_sw = band_lines[3] - 0.4 - BAR - 0.2 - SWITCH_W
+    x = x0 - 0.14
+    ends = {}
+    for bit in (3, 1, 2, 0):
+        right, drains = switch_group(x, y_sw, 2 ** bit, band_lines[bit])
+        ends[bit] = drains
+        x = right + DIFF_GAP
+    rect("nsdm", x0 - 0.14 - IMPLANT, y_sw - IMPLANT, x - DIFF_GAP + IMPLANT, y_sw + SWITCH_W + IMPLANT)
+    tap_row(x0 - 0.14, x - DIFF_GAP, y_sw - 0.3 - 0.41, "p")
+
+    # drains joined on met2 and lifted to their plates
+    strap, level1, level2, level0 = y_levels
+    for bit, drains in ends.items():
+        for d in drains:
+            rect("met2", d - 0.16, y_sw + SWITCH_W / 2, d + 0.16, strap + 0.16)
+        rect("met2", drains[0] - 0.16, strap - 0.16, drains[-1] + 0.16, strap + 0.16)
+    lx, ly = landing[3]
+    rect("met2", lx - 0.16, strap - 0.16, ends[3][0] + 0.16, strap + 0.16)
+    rect("met2", lx - 0.16, strap - 0.16, lx + 0.16, ly + 0.16)
+    route = {1: level1, 2: level2, 0: level0}
+    for bit, level in route.items():
+        lx, ly = landing[bit]
+        start = ends[bit][0]
+        rect("met2", start - 0.16, strap - 0.16, start + 0.16, level + 0.16)
+        rect("met2", min(lx, start) - 0.16, level - 0.16, max(lx, start) + 0.16, level + 0.16)
+        rect("met2", lx - 0.16, level - 0.16, lx + 0.16, ly + 0.16)
+    return x - DIFF_GAP, y_sw - 0.3 - 0.41
+
+
+def main(path):
+    nodes = ["r1", "r2", "r3"]
+    taps = {"r1": "dum1", "r2": "dum2", "r3": "tap"}
+
+    # slice pitch from the widest of its parts
+    gates_p, regions_p = fingers(STARVE_P_NF, STARVE_P_L)
+    stage_width = 2 * WELL + sum(gates_p) + sum(regions_p) + DIFF_GAP + 2 * END + INV_P_L
+    tap_width = 2 * WELL + 2 * END + TAP_MID + 2 * TAP_L
+    switch_width = sum(sum(fingers(2 ** bit, SWITCH_L)[0]) + sum(fingers(2 ** bit, SWITCH_L)[1]) for bit in (1, 2, 3))
+    switch_width += 2 * END + SWITCH_L + 3 * DIFF_GAP
+    pitch = snap(max(stage_width + tap_width + 2 * NWELL_GAP, switch_width + 0.65,
+                     2 * UNIT_PITCH + UNIT_CAP + 0.28 + 0.28 + PLATE_GAP + 0.3) + 0.05)
+
+    bank_top = VSS_Y - RAIL / 2 - 0.8
+    rows_height = 4 * UNIT_CAP + 3 * CAPM_GAP + 0.28 + PLATE_GAP + UNIT_CAP + 0.14 + 0.5
+    tab_bottom = bank_top - rows_height
+    level0 = tab_bottom - 0.5
+    level2 = level0 - 0.6
+    level1 = level2 - 0.6
+    strap = level1 - 0.6
+    band_lines = {bit: strap - 0.6 - index * 0.5 for index, bit in enumerate((0, 1, 2, 3))}
+
+    for index, node in enumerate(nodes):
+        x0 = index * pitch
+        previous = nodes[index - 1]
+        stage_right = stage(x0, node, previous)
+        tap_left, tap_right = tap_copy(stage_right + NWELL_GAP, node, taps[node], x0 + pitch - 0.3)
+        x_drop = snap((stage_right + tap_left) / 2)
+        bank(x0 + 0.3, bank_top, band_lines, (strap, level1, level2, level0))
+        via2(x_drop, TRACKS[node])
+        via3(x_drop, TRACKS[node])
+        rect("met4", x_drop - 0.2, bank_top - 0.7, x_drop + 0.2, TRACKS[node])
+        label("met2", x0 + 1.0, TRACKS[node], node)
+
+    core_right = 3 * pitch
+    for name, y in TRACKS.items():
+        if name != "en":
+            rect("met2", 0.2, y - 0.16, core_right - 0.2, y + 0.16)
+
+    # rails and lines across the core
+    for y in (VDD_Y, VDDR_Y, VSSR_Y, VSS_Y):
+        rect("met2", 0.2, y - RAIL / 2, core_right, y + RAIL / 2)
+    for y in (VBP_Y, VBN_Y):
+        rect("met2", 0.2, y - 0.16, core_right - 0.2, y + 0.16)
+    for bit, y in band_lines.items():
+        rect("met1", 0.0, y - 0.15, core_right, y + 0.15)
+    switch_tap = band_lines[3] - 0.4 - BAR - 0.2 - SWITCH_W - 0.3 - 0.41
+    rect("met1", 0.0, switch_tap + 0.06, core_right, switch_tap + 0.35)
+
+    right = right_block(core_right, pitch, band_lines, switch_tap)
+    capacitors(right, core_right)
+    for name, y in (("vdd", VDD_Y), ("vddr", VDDR_Y), ("vssr", VSSR_Y), ("vss", VSS_Y), ("vbp", VBP_Y), ("vbn", VBN_Y)):
+        label("met2", 0.5, y, name)
+    layout.write(path)
+
+
+def right_block(core_right, pitch, band_lines, switch_tap):
+    """output inverter, enable inverter and the head over the foot"""
+    block_left = core_right + NWELL_GAP
+    ntap = P0 + max(OUT_P_W, EN_P_W, HEAD_W / HEAD_NF) + 0.3
+    ptap = -max(OUT_N_W, EN_N_W, FOOT_W / FOOT_NF) - 0.3 - 0.41
+
+    def inverter(left, width_p, width_n, length):
+        p, gate = strip(left, P0, width_p, "p", [length], [END, END])
+        n, _ = strip(left, -width_n, width_n, "n", [length], [END, END])
+        gate = gate[0]
+        rect("poly", gate[0], -width_n - 0.13, gate[1], P0 + width_p + 0.13)
+        for span, low_y, high_y, rail in ((p[0], P0, P0 + width_p, ntap + 0.2), (n[0], -width_n, 0, ptap + 0.2)):
+            x = centre(span)
+            low, high = contact_column(x, low_y, high_y)
+            metal1_column(x, low, high)
+            rect("met1", x - 0.115, min(low, rail), x + 0.115, max(high, rail))
+        x_out = centre(p[1])
+        drain_line(x_out, width_p, width_n)
+        return gate, x_out, p[1][1]
+
+    # output inverter on tap
+    gate, x_ck, right = inverter(block_left + WELL, OUT_P_W, OUT_N_W, OUT_L)
+    x_pc = gate_contact(gate, TAP_WIRE, -1)
+    rect("met1", core_right - 0.4, TAP_WIRE - 0.115, x_pc, TAP_WIRE + 0.115)
+    label("met1", x_ck, TRACKS["r2"], "ck")
+
+    # enable inverter on en
+    gate, x_enb, right = inverter(right + 0.8, EN_P_W, EN_N_W, EN_L)
+    x_pc = gate_contact(gate, TRACKS["en"], -1)
+    via1(x_pc, TRACKS["en"])
+
+    # head and foot
+    left = right + 0.8
+    gates, regions = fingers(HEAD_NF, HEAD_L)
+    head_w = HEAD_W / HEAD_NF
+    head, head_gates = strip(left, P0, head_w, "p", gates, regions)
+    bar = P0 - 0.2 - BAR / 2
+    rect("poly", head_gates[0][0], bar - BAR / 2, head_gates[-1][1], bar + BAR / 2)
+    for gate_span in head_gates:
+        rect("poly", gate_span[0], bar, gate_span[1], P0)
+    x_pc = centre(head_gates[0])
+    poly_contact(x_pc, bar)
+    rect("met1", x_enb - 0.115, bar - 0.115, x_pc, bar + 0.115)
+    for index, span in enumerate(head):
+        x = centre(span)
+        low, high = contact_column(x, P0, P0 + head_w)
+        metal1_column(x, low, high)
+        if index % 2:
+            via1(x, P0 + head_w / 2)
+            rect("met2", x - 0.16, P0 + head_w / 2, x + 0.16, VDDR_Y)
+        else:
+            rect("met1", x - 0.115, low, x + 0.115, ntap + 0.2)
+
+    gates, regions = fingers(FOOT_NF, FOOT_L)
+    foot_w = FOOT_W / FOOT_NF
+    foot, foot_gates = strip(left, -foot_w, foot_w, "n", gates, regions)
+    bar = 0.2 + BAR / 2
+    rect("poly", foot_gates[0][0], bar - BAR / 2, foot_gates[-1][1], bar + BAR / 2)
+    for gate_span in foot_gates:
+        rect("poly", gate_span[0], 0, gate_span[1], bar)
+    x_pc = centre(foot_gates[0])
+    poly_contact(x_pc, bar)
+    rect("met1", x_pc - 0.115, bar, x_pc + 0.115, TRACKS["en"])
+    via1(x_pc, TRACKS["en"])
+    for index, span in enumerate(foot):
+        x = centre(span)
+        low, high = contact_column(x, -foot_w, 0)
+        metal1_column(x, low, high)
+        if index % 2:
+            via1(x, -foot_w / 2)
+            rect("met2", x - 0.16, VSSR_Y, x + 0.16, -foot_w / 2)
+        else:
+            rect("met1", x - 0.115, ptap + 0.2, x + 0.115, high)
+    right = max(head[-1][1], foot[-1][1])
+    rect("met2", 0.2, TRACKS["en"] - 0.16, x_pc + 0.16, TRACKS["en"] + 0.16)
+    label("met2", 0.5, TRACKS["en"], "en")
+
+    # well, taps and their rails
+    rect("nwell", block_left, P0 - WELL, right + WELL, ntap + 0.41 + WELL)
+    tap_row(block_left + WELL, right, ntap, "n")
+    tap_row(block_left + WELL, right, ptap, "p")
+    x_rail = block_left + WELL + 0.315
+    rect("met1", x_rail - 0.115, ntap, x_rail + 0.115, VDD_Y)
+    via1(x_rail, VDD_Y)
+    rect("met1", x_rail - 0.115, VSS_Y, x_rail + 0.115, ptap + 0.41)
+    via1(x_rail, VSS_Y)
+
+    # switch taps and band lines end here
+    via1(x_rail, switch_tap + 0.205)
+    rect("met1", core_right, switch_tap + 0.06, x_rail + 0.16, switch_tap + 0.35)
+    rect("met2", x_rail - 0.16, switch_tap + 0.205, x_rail + 0.16, VSS_Y)
+    for bit, y in band_lines.items():
+        rect("met1", core_right, y - 0.15, right + WELL, y + 0.15)
+        label("met1", right, y, "band%d" % bit)
+    return right + WELL
+
+
+def capacitors(block_right, core_right):
+    """bias filters beside the core, rail decaps beyond them"""
+    y_mid = 2.0
+    filter_left = block_right + 3.0
+    decap_left = filter_left + FILTER_SIDE + 3.2
+    x_gap = filter_left + FILTER_SIDE + 1.6
+    filt_p = (filter_left, y_mid + 0.75)
+    filt_n = (filter_left, y_mid - 0.75 - FILTER_SIDE)
+    decap_p = (decap_left, y_mid + 0.75 + (FILTER_SIDE - DECAP_SIDE) / 2)
+    decap_n = (decap_left, y_mid - 0.75 - (FILTER_SIDE + DECAP_SIDE) / 2)
+    for x, y in (filt_p, filt_n):
+        mim(x, y, FILTER_SIDE, FILTER_SIDE, 1.0)
+        rect("met3", x - 0.64, y - 0.14, x + FILTER_SIDE + 0.14, y + FILTER_SIDE + 0.14)
+    for x, y in (decap_p, decap_n):
+        mim(x, y, DECAP_SIDE, DECAP_SIDE, 1.0)
+    rect("met3", decap_left - 0.14, decap_n[1] - 0.14, decap_left + DECAP_SIDE + 0.64, decap_p[1] + DECAP_SIDE + 0.14)
+
+    # bottom plates: vdd under vbp, vss under the rest
+    for x, y in ((filter_left - 0.35, VDD_Y), (filter_left - 0.35, VSS_Y), (decap_left + DECAP_SIDE + 0.35, VSS_Y)):
+        via2(x, y)
+    rect("met2", 0.2, VDD_Y - RAIL / 2, filter_left - 0.35, VDD_Y + RAIL / 2)
+    rect("met2", 0.2, VSS_Y - RAIL / 2, decap_left + DECAP_SIDE + 0.35, VSS_Y + RAIL / 2)
+
+    # top plates
+    for y in (VBP_Y, VBN_Y):
+        x_via = filter_left - 1.6
+        via2(core_right - 0.5, y)
+        rect("met3", core_right - 0.7, y - 0.2, x_via, y + 0.2)
+        via3(x_via, y)
+        rect("met4", x_via, y - 0.35, filter_left + 1.0, y + 0.35)
+    for y in (VDDR_Y, VSSR_Y):
+        rect("met2", 0.2, y - RAIL / 2, x_gap, y + RAIL / 2)
+        via2(x_gap, y)
+        via3(x_gap, y)
+        rect("met4", x_gap, y - 0.35, decap_left + 1.0, y + 0.35)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit("usage: sapsyn_vco.py OUTPUT.gds")
+    main(sys.argv[1])
