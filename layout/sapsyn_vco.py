@@ -189,9 +189,11 @@ def mim(x, y, width, length, pitch=0.4):
 
 
 # vertical plan, n diffusions end at y = 0 and p diffusions start at P0
-TRACKS = {"en": 1.05, "r3": 1.9, "r2": 2.75, "r1": 3.6}
+TRACK_PITCH = 1.1  # wide spacing keeps the ring nodes from coupling to each other
+TRACK_WIDTH = 0.2
+TRACKS = {name: 1.05 + index * TRACK_PITCH for index, name in enumerate(("en", "r3", "r2", "r1"))}
 TAP_WIRE = 0.4
-P0 = 4.3
+P0 = TRACKS["r1"] + 0.7
 STARVE_P_F = STARVE_P_W / STARVE_P_NF
 STARVE_N_F = STARVE_N_W / STARVE_N_NF
 P_TOP = P0 + max(STARVE_P_F, INV_P_W)
@@ -282,7 +284,8 @@ def stage(x0, node, previous):
     x_out = centre(inv_p[1])
     drain_line(x_out, INV_P_W, INV_N_W)
     via1(x_out, TRACKS[node])
-    via1(gate_contact(gate, TRACKS[previous], -1), TRACKS[previous])
+    x_input = gate_contact(gate, TRACKS[previous], -1)
+    via1(x_input, TRACKS[previous])
 
     # wells and taps
     well_left, well_right = left - WELL, right + WELL
@@ -295,7 +298,7 @@ def stage(x0, node, previous):
     rect("met1", n_left + 0.2, VSSR_Y, n_left + 0.43, PTAP_Y + 0.41)
     via1(n_left + 0.315, VSSR_Y)
     rect("subcut", n_left - 0.3, PTAP_Y - 0.3, right + 0.3, 0.3)
-    return well_right
+    return well_right, x_input
 
 
 def tap_copy(x0, node, output, slice_right):
@@ -332,8 +335,10 @@ def tap_copy(x0, node, output, slice_right):
     rect("met1", x_left - 0.115, TAP_WIRE - 0.115, slice_right, TAP_WIRE + 0.115)
     label("met1", x_mid, TAP_WIRE, output)
 
-    via1(gate_contact(gate_spans[0], TRACKS[node], -1), TRACKS[node])
-    via1(gate_contact(gate_spans[1], TRACKS["en"], 1), TRACKS["en"])
+    x_node = gate_contact(gate_spans[0], TRACKS[node], -1)
+    via1(x_node, TRACKS[node])
+    x_en = gate_contact(gate_spans[1], TRACKS["en"], 1)
+    via1(x_en, TRACKS["en"])
 
     # wells and taps: vdd well above, vss taps below
     rect("nwell", left - WELL, P0 - WELL, right + WELL, ntap + 0.41 + WELL)
@@ -344,7 +349,7 @@ def tap_copy(x0, node, output, slice_right):
     via1(x_rail, VDD_Y)
     rect("met1", x_rail - 0.115, VSS_Y, x_rail + 0.115, ptap + 0.41)
     via1(x_rail, VSS_Y)
-    return left - WELL, right + WELL
+    return left - WELL, x_node, x_en
 
 
 # bank geometry: bit3 in columns A and B, bit2 in C, bit1 and bit0 below them
@@ -385,12 +390,10 @@ def bank(x0, y_top, band_lines, y_levels):
     rows = [capm_top - UNIT_CAP - index * UNIT_PITCH for index in range(4)]
     row4 = rows[3] - PLATE_GAP - 0.28 - UNIT_CAP
 
-    for y in rows:
+    # one via3 a unit: met4 over capm is counted again by the extraction
+    for y in rows + [row4]:
         for x in col:
-            mim(x, y, UNIT_CAP, UNIT_CAP)
-    for x in col[:2]:
-        mim(x, row4, UNIT_CAP, UNIT_CAP)
-    mim(col[2], row4, UNIT_CAP, UNIT_CAP)
+            mim(x, y, UNIT_CAP, UNIT_CAP, pitch=2 * UNIT_CAP)
 
     # bottom plates
     rect("met3", col[0] - 0.14, rows[3] - 0.14, col[1] + UNIT_CAP + 0.14, y_top)
@@ -399,10 +402,12 @@ def bank(x0, y_top, band_lines, y_levels):
     tab = row4 - 0.5
     rect("met3", col[2] - 0.14, tab, col[2] + UNIT_CAP + 0.14, row4 + UNIT_CAP + 0.14)
 
-    # top plates
+    # top plates joined by narrow links, since met4 over a bottom plate adds to the ring node
+    link = 0.4
+    y_link = rows[0] + UNIT_CAP / 2
     for x in col:
-        rect("met4", x + 0.0275, row4 + 0.0275, x + UNIT_CAP - 0.0275, y_top - 0.14 - 0.0275)
-    rect("met4", col[0] + 0.0275, y_top - 0.14 - 0.0275 - 0.5, col[2] + UNIT_CAP - 0.0275, y_top - 0.14 - 0.0275)
+        rect("met4", x + UNIT_CAP / 2 - link / 2, row4 + UNIT_CAP / 2, x + UNIT_CAP / 2 + link / 2, y_link)
+    rect("met4", col[0] + UNIT_CAP / 2, y_link - link / 2, col[2] + UNIT_CAP / 2, y_link + link / 2)
 
     # landing points of each bit on its plate
     gap_y = rows[3] + UNIT_CAP + CAPM_GAP / 2
@@ -442,7 +447,7 @@ def bank(x0, y_top, band_lines, y_levels):
         rect("met2", start - 0.16, strap - 0.16, start + 0.16, level + 0.16)
         rect("met2", min(lx, start) - 0.16, level - 0.16, max(lx, start) + 0.16, level + 0.16)
         rect("met2", lx - 0.16, level - 0.16, lx + 0.16, ly + 0.16)
-    return x - DIFF_GAP, y_sw - 0.3 - 0.41
+    return y_link
 
 
 def main(path):
@@ -467,22 +472,27 @@ def main(path):
     strap = level1 - 0.6
     band_lines = {bit: strap - 0.6 - index * 0.5 for index, bit in enumerate((0, 1, 2, 3))}
 
+    inputs, node_pads, en_pads = [], [], []
     for index, node in enumerate(nodes):
         x0 = index * pitch
         previous = nodes[index - 1]
-        stage_right = stage(x0, node, previous)
-        tap_left, tap_right = tap_copy(stage_right + NWELL_GAP, node, taps[node], x0 + pitch - 0.3)
+        stage_right, x_input = stage(x0, node, previous)
+        tap_left, x_node, x_en = tap_copy(stage_right + NWELL_GAP, node, taps[node], x0 + pitch - 0.3)
+        inputs.append(x_input)
+        node_pads.append(x_node)
+        en_pads.append(x_en)
         x_drop = snap((stage_right + tap_left) / 2)
-        bank(x0 + 0.3, bank_top, band_lines, (strap, level1, level2, level0))
+        y_link = bank(x0 + 0.3, bank_top, band_lines, (strap, level1, level2, level0))
         via2(x_drop, TRACKS[node])
         via3(x_drop, TRACKS[node])
-        rect("met4", x_drop - 0.2, bank_top - 0.7, x_drop + 0.2, TRACKS[node])
-        label("met2", x0 + 1.0, TRACKS[node], node)
+        rect("met4", x_drop - 0.2, y_link, x_drop + 0.2, TRACKS[node])
 
+    # every ring track spans the same length, set by the longest, r3 from the last tap back to the first input
     core_right = 3 * pitch
-    for name, y in TRACKS.items():
-        if name != "en":
-            rect("met2", 0.2, y - 0.16, core_right - 0.2, y + 0.16)
+    for node in nodes:
+        y = TRACKS[node]
+        rect("met2", inputs[0] - PAD / 2, y - TRACK_WIDTH / 2, node_pads[-1] + PAD / 2, y + TRACK_WIDTH / 2)
+        label("met2", inputs[0], y, node)
 
     # rails and lines across the core
     for y in (VDD_Y, VDDR_Y, VSSR_Y, VSS_Y):
@@ -494,14 +504,14 @@ def main(path):
     switch_tap = band_lines[3] - 0.4 - BAR - 0.2 - SWITCH_W - 0.3 - 0.41
     rect("met1", 0.0, switch_tap + 0.06, core_right, switch_tap + 0.35)
 
-    right = right_block(core_right, pitch, band_lines, switch_tap)
+    right = right_block(core_right, en_pads[0], band_lines, switch_tap)
     capacitors(right, core_right)
     for name, y in (("vdd", VDD_Y), ("vddr", VDDR_Y), ("vssr", VSSR_Y), ("vss", VSS_Y), ("vbp", VBP_Y), ("vbn", VBN_Y)):
         label("met2", 0.5, y, name)
     layout.write(path)
 
 
-def right_block(core_right, pitch, band_lines, switch_tap):
+def right_block(core_right, en_start, band_lines, switch_tap):
     """output inverter, enable inverter and the head over the foot"""
     block_left = core_right + NWELL_GAP
     ntap = P0 + max(OUT_P_W, EN_P_W, HEAD_W / HEAD_NF) + 0.3
@@ -575,8 +585,8 @@ def right_block(core_right, pitch, band_lines, switch_tap):
         else:
             rect("met1", x - 0.115, ptap + 0.2, x + 0.115, high)
     right = max(head[-1][1], foot[-1][1])
-    rect("met2", 0.2, TRACKS["en"] - 0.16, x_pc + 0.16, TRACKS["en"] + 0.16)
-    label("met2", 0.5, TRACKS["en"], "en")
+    rect("met2", en_start - PAD / 2, TRACKS["en"] - TRACK_WIDTH / 2, x_pc + PAD / 2, TRACKS["en"] + TRACK_WIDTH / 2)
+    label("met2", en_start, TRACKS["en"], "en")
 
     # well, taps and their rails
     rect("nwell", block_left, P0 - WELL, right + WELL, ntap + 0.41 + WELL)
