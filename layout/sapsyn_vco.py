@@ -357,18 +357,19 @@ UNIT_PITCH = UNIT_CAP + CAPM_GAP
 PLATE_STEP = UNIT_CAP + PLATE_GAP + 0.28
 
 
-def switch_group(x0, y0, count, bit_y, li_x_offset=0.0):
+def switch_group(x0, y0, count, bit_y, tap_y):
+    """switches of one bit: gates on a bar below, sources up to the tap row, drains on met2"""
     gates, regions = fingers(count, SWITCH_L)
     spans, gate_spans = strip(x0, y0, SWITCH_W, "n", gates, regions)
-    rect("poly", gate_spans[0][0], y0 + SWITCH_W + 0.2, gate_spans[-1][1], y0 + SWITCH_W + 0.2 + BAR)
+    bar_y = y0 - 0.2 - BAR / 2
+    rect("poly", gate_spans[0][0], bar_y - BAR / 2, gate_spans[-1][1], bar_y + BAR / 2)
     for gate_span in gate_spans:
-        rect("poly", gate_span[0], y0, gate_span[1], y0 + SWITCH_W + 0.2)
-    bar_y = y0 + SWITCH_W + 0.2 + BAR / 2
-    x_pc = centre(gate_spans[0]) + li_x_offset
+        rect("poly", gate_span[0], bar_y, gate_span[1], y0)
+    x_pc = centre(gate_spans[0])
     rect("poly", x_pc - 0.165, bar_y - 0.165, x_pc + 0.165, bar_y + 0.165)
     square("licon", x_pc, bar_y, 0.085)
     square("npc", x_pc, bar_y, 0.185)
-    rect("li", x_pc - 0.085, bar_y - 0.165, x_pc + 0.085, bit_y + 0.165)
+    rect("li", x_pc - 0.085, bit_y - 0.165, x_pc + 0.085, bar_y + 0.165)
     square("mcon", x_pc, bit_y, 0.085)
     drains = []
     for index, span in enumerate(spans):
@@ -379,11 +380,11 @@ def switch_group(x0, y0, count, bit_y, li_x_offset=0.0):
             via1(x, y0 + SWITCH_W / 2)
             drains.append(x)
         else:
-            rect("met1", x - 0.115, y0 - 0.3 - 0.2, x + 0.115, m_high)
+            rect("met1", x - 0.115, m_low, x + 0.115, tap_y + 0.2)
     return spans[-1][1], drains
 
 
-def bank(x0, y_top, band_lines, y_levels):
+def bank(x0, y_top, band_lines, y_levels, y_sw, tap_y):
     """four-bit binary MIM bank with its switches; returns the met4 landing"""
     capm_top = y_top - 0.14
     col = [x0, x0 + UNIT_PITCH, x0 + UNIT_PITCH + UNIT_CAP + PLATE_GAP + 0.28]
@@ -421,15 +422,14 @@ def bank(x0, y_top, band_lines, y_levels):
         via2(x, y)
 
     # switches in one row under the bank, groups in the order 3 1 2 0
-    y_sw = band_lines[3] - 0.4 - BAR - 0.2 - SWITCH_W
     x = x0 - 0.14
     ends = {}
     for bit in (3, 1, 2, 0):
-        right, drains = switch_group(x, y_sw, 2 ** bit, band_lines[bit])
+        right, drains = switch_group(x, y_sw, 2 ** bit, band_lines[bit], tap_y)
         ends[bit] = drains
         x = right + DIFF_GAP
     rect("nsdm", x0 - 0.14 - IMPLANT, y_sw - IMPLANT, x - DIFF_GAP + IMPLANT, y_sw + SWITCH_W + IMPLANT)
-    tap_row(x0 - 0.14, x - DIFF_GAP, y_sw - 0.3 - 0.41, "p")
+    tap_row(x0 - 0.14, x - DIFF_GAP, tap_y, "p")
 
     # drains joined on met2 and lifted to their plates
     strap, level1, level2, level0 = y_levels
@@ -470,7 +470,9 @@ def main(path):
     level2 = level0 - 0.6
     level1 = level2 - 0.6
     strap = level1 - 0.6
-    band_lines = {bit: strap - 0.6 - index * 0.5 for index, bit in enumerate((0, 1, 2, 3))}
+    switch_tap = strap - 0.3 - 0.41
+    y_sw = switch_tap - 0.3 - SWITCH_W
+    band_lines = {bit: y_sw - 0.2 - BAR - 0.35 - index * 0.5 for index, bit in enumerate((3, 2, 1, 0))}
 
     inputs, node_pads, en_pads = [], [], []
     for index, node in enumerate(nodes):
@@ -482,7 +484,7 @@ def main(path):
         node_pads.append(x_node)
         en_pads.append(x_en)
         x_drop = snap((stage_right + tap_left) / 2)
-        y_link = bank(x0 + 0.3, bank_top, band_lines, (strap, level1, level2, level0))
+        y_link = bank(x0 + 0.3, bank_top, band_lines, (strap, level1, level2, level0), y_sw, switch_tap)
         via2(x_drop, TRACKS[node])
         via3(x_drop, TRACKS[node])
         rect("met4", x_drop - 0.2, y_link, x_drop + 0.2, TRACKS[node])
@@ -501,7 +503,6 @@ def main(path):
         rect("met2", 0.2, y - 0.16, core_right - 0.2, y + 0.16)
     for bit, y in band_lines.items():
         rect("met1", 0.0, y - 0.15, core_right, y + 0.15)
-    switch_tap = band_lines[3] - 0.4 - BAR - 0.2 - SWITCH_W - 0.3 - 0.41
     rect("met1", 0.0, switch_tap + 0.06, core_right, switch_tap + 0.35)
 
     right = right_block(core_right, en_pads[0], band_lines, switch_tap)
