@@ -4,8 +4,8 @@ import klayout.db as db
 
 # device sizes, as in spice/sapsyn_vco.spice (um)
 STARVE_P_W, STARVE_P_L, STARVE_P_NF = 24.0, 0.5, 4
-INV_P_W, INV_P_L = 6.0, 0.15
-INV_N_W, INV_N_L = 3.0, 0.15
+INV_P_W, INV_P_L, INV_P_NF = 6.0, 0.15, 1
+INV_N_W, INV_N_L, INV_N_NF = 3.0, 0.15, 1
 STARVE_N_W, STARVE_N_L, STARVE_N_NF = 12.0, 0.5, 2
 UNIT_CAP = 1.385
 SWITCH_W, SWITCH_L = 0.6, 0.15
@@ -196,8 +196,8 @@ TAP_WIRE = 0.4
 P0 = TRACKS["r1"] + 0.7
 STARVE_P_F = STARVE_P_W / STARVE_P_NF
 STARVE_N_F = STARVE_N_W / STARVE_N_NF
-P_TOP = P0 + max(STARVE_P_F, INV_P_W)
-N_BOTTOM = -max(STARVE_N_F, INV_N_W)
+P_TOP = P0 + max(STARVE_P_F, INV_P_W / INV_P_NF)
+N_BOTTOM = -max(STARVE_N_F, INV_N_W / INV_N_NF)
 VBP_Y = P0 + STARVE_P_F + 0.2 + BAR / 2
 VBN_Y = -STARVE_N_F - 0.2 - BAR / 2
 NTAP_Y = max(P_TOP, VBP_Y + BAR / 2) + 0.3
@@ -208,97 +208,113 @@ VSSR_Y = PTAP_Y - 0.18 - 0.45
 VSS_Y = VSSR_Y - 0.9
 RAIL = 0.5
 
-assert STARVE_P_NF % 2 == 0 and STARVE_N_NF % 2 == 0, "starvers need an even finger count"
+
+
+def strip_width(count, length):
+    gates, regions = fingers(count, length)
+    return sum(gates) + sum(regions)
+
+
+def half_stage(kind, x_inv, node):
+    """starver and inverter of one polarity, drains on the node track; returns the strips' span"""
+    if kind == "p":
+        sign, edge, bias_y, tap_y = 1, P0, VBP_Y, NTAP_Y
+        starve = (STARVE_P_W / STARVE_P_NF, STARVE_P_L, STARVE_P_NF)
+        inverter = (INV_P_W / INV_P_NF, INV_P_L, INV_P_NF)
+    else:
+        sign, edge, bias_y, tap_y = -1, 0.0, VBN_Y, PTAP_Y
+        starve = (STARVE_N_W / STARVE_N_NF, STARVE_N_L, STARVE_N_NF)
+        inverter = (INV_N_W / INV_N_NF, INV_N_L, INV_N_NF)
+
+    def far(width):
+        return edge + sign * width
+
+    def column(x, width):
+        return contact_column(x, min(edge, far(width)), max(edge, far(width)))
+
+    # starver right-aligned to the inverter
+    finger, length, count = starve
+    gates, regions = fingers(count, length)
+    x_starve = x_inv - DIFF_GAP - strip_width(count, length)
+    spans, gate_spans = strip(x_starve, min(edge, far(finger)), finger, kind, gates, regions)
+    if kind == "p":
+        rect("lvtn", x_starve - WELL, P0 - WELL, spans[-1][1] + WELL, P0 + finger + WELL)
+    rect("poly", spans[0][0], bias_y - BAR / 2, gate_spans[-1][1], bias_y + BAR / 2)
+    rect("npc", spans[0][0], bias_y - 0.185, gate_spans[-1][1], bias_y + 0.185)
+    for gate in gate_spans:
+        rect("poly", gate[0], edge, gate[1], bias_y)
+
+    inv_finger, inv_length, inv_count = inverter
+    gates, regions = fingers(inv_count, inv_length)
+    inv_spans, inv_gates = strip(x_inv, min(edge, far(inv_finger)), inv_finger, kind, gates, regions)
+    right = inv_spans[-1][1]
+    implant = "psdm" if kind == "p" else "nsdm"
+    common = far(min(finger, inv_finger) + IMPLANT)
+    rect(implant, x_starve - IMPLANT, edge - sign * IMPLANT, right + IMPLANT, common)
+
+    # further inverter fingers join the first one on a bar at the bus side
+    if inv_count > 1:
+        input_y = edge - sign * (0.2 + BAR / 2)
+        rect("poly", inv_gates[0][0], input_y - BAR / 2, inv_gates[-1][1], input_y + BAR / 2)
+        for gate in inv_gates:
+            rect("poly", gate[0], input_y, gate[1], edge)
+
+    # starver: sp or sn on even regions, the switched rail on odd ones
+    strap = edge + sign * min(finger, inv_finger) / 2
+    sources = []
+    for index, span in enumerate(spans):
+        x = centre(span)
+        low, high = column(x, finger)
+        if index % 2:
+            metal1_column(x, low, high)
+            rect("met1", x - 0.115, min(low, tap_y + 0.2), x + 0.115, max(high, tap_y + 0.2))
+        else:
+            if kind == "p":
+                metal1_column(x, low, min(high, bias_y - 0.45))
+            else:
+                metal1_column(x, max(low, bias_y + 0.45), high)
+            poly_contact(x, bias_y)
+            via1(x, bias_y)
+            sources.append(x)
+
+    # inverter: sources to the strap, drains to the node track
+    for index, span in enumerate(inv_spans):
+        x = centre(span)
+        low, high = column(x, inv_finger)
+        metal1_column(x, low, high)
+        if index % 2:
+            rect("met1", x - 0.115, min(low, TRACKS[node]), x + 0.115, max(high, TRACKS[node]))
+            via1(x, TRACKS[node])
+        else:
+            sources.append(x)
+    for x in sources:
+        via1(x, strap)
+    rect("met2", sources[0] - PAD / 2, strap - PAD / 2, sources[-1] + PAD / 2, strap + PAD / 2)
+    return x_starve, right
 
 
 def stage(x0, node, previous):
-    """starved inverter driving node from previous; returns its right edge"""
-    gates_p, regions_p = fingers(STARVE_P_NF, STARVE_P_L)
-    gates_n, regions_n = fingers(STARVE_N_NF, STARVE_N_L)
-    width_p = sum(gates_p) + sum(regions_p)
-    width_n = sum(gates_n) + sum(regions_n)
-    left = x0 + WELL
-    x_inv = left + max(width_p, width_n) + DIFF_GAP
+    """starved inverter driving node from previous; returns its right edge and input contact"""
+    x_inv = x0 + WELL + max(strip_width(STARVE_P_NF, STARVE_P_L), strip_width(STARVE_N_NF, STARVE_N_L)) + DIFF_GAP
+    p_left, p_right = half_stage("p", x_inv, node)
+    n_left, n_right = half_stage("n", x_inv, node)
 
-    # starvers and inverter
-    starve_p, starve_p_gates = strip(left, P0, STARVE_P_F, "p", gates_p, regions_p)
-    rect("lvtn", left - WELL, P0 - WELL, left + width_p + WELL, P0 + STARVE_P_F + WELL)
-    starve_n, starve_n_gates = strip(x_inv - DIFF_GAP - width_n, -STARVE_N_F, STARVE_N_F, "n", gates_n, regions_n)
-    inv_p, inv_p_gate = strip(x_inv, P0, INV_P_W, "p", [INV_P_L], [END, END])
-    inv_n, _ = strip(x_inv, -INV_N_W, INV_N_W, "n", [INV_N_L], [END, END])
-    gate = inv_p_gate[0]
-    rect("poly", gate[0], -INV_N_W - 0.13, gate[1], P0 + INV_P_W + 0.13)
-    right = inv_p[-1][1]
-
-    # bias bars
-    rect("poly", starve_p[0][0], VBP_Y - BAR / 2, starve_p_gates[-1][1], VBP_Y + BAR / 2)
-    rect("poly", starve_n[0][0], VBN_Y - BAR / 2, starve_n_gates[-1][1], VBN_Y + BAR / 2)
-    for gate_span in starve_p_gates:
-        rect("poly", gate_span[0], P0, gate_span[1], VBP_Y)
-    for gate_span in starve_n_gates:
-        rect("poly", gate_span[0], VBN_Y, gate_span[1], 0)
-    rect("psdm", left - IMPLANT, P0 - IMPLANT, right + IMPLANT, P0 + min(STARVE_P_F, INV_P_W) + IMPLANT)
-    rect("nsdm", x_inv - DIFF_GAP - width_n - IMPLANT, -min(STARVE_N_F, INV_N_W) - IMPLANT, right + IMPLANT, IMPLANT)
-    rect("npc", starve_p[0][0], VBP_Y - 0.185, starve_p_gates[-1][1], VBP_Y + 0.185)
-    rect("npc", starve_n[0][0], VBN_Y - 0.185, starve_n_gates[-1][1], VBN_Y + 0.185)
-
-    # p side: sp on even regions, vddr on odd ones
-    strap_p = P0 + min(STARVE_P_F, INV_P_W) / 2
-    for index, span in enumerate(starve_p):
-        x = centre(span)
-        low, high = contact_column(x, P0, P0 + STARVE_P_F)
-        if index % 2:
-            metal1_column(x, low, high)
-            rect("met1", x - 0.115, low, x + 0.115, NTAP_Y + 0.2)
-        else:
-            metal1_column(x, low, min(high, VBP_Y - 0.45))
-            via1(x, strap_p)
-            poly_contact(x, VBP_Y)
-            via1(x, VBP_Y)
-    x_sp = centre(inv_p[0])
-    low, high = contact_column(x_sp, P0, P0 + INV_P_W)
-    metal1_column(x_sp, low, high)
-    via1(x_sp, strap_p)
-    rect("met2", centre(starve_p[0]) - PAD / 2, strap_p - PAD / 2, x_sp + PAD / 2, strap_p + PAD / 2)
-
-    # n side: sn on even regions, vssr on odd ones
-    strap_n = -min(STARVE_N_F, INV_N_W) / 2
-    for index, span in enumerate(starve_n):
-        x = centre(span)
-        low, high = contact_column(x, -STARVE_N_F, 0)
-        if index % 2:
-            metal1_column(x, low, high)
-            rect("met1", x - 0.115, PTAP_Y + 0.2, x + 0.115, high)
-        else:
-            metal1_column(x, max(low, VBN_Y + 0.45), high)
-            via1(x, strap_n)
-            poly_contact(x, VBN_Y)
-            via1(x, VBN_Y)
-    x_sn = centre(inv_n[0])
-    low, high = contact_column(x_sn, -INV_N_W, 0)
-    metal1_column(x_sn, low, high)
-    via1(x_sn, strap_n)
-    rect("met2", centre(starve_n[0]) - PAD / 2, strap_n - PAD / 2, x_sn + PAD / 2, strap_n + PAD / 2)
-
-    # ring node: both drains, one met1 line across the tracks
-    x_out = centre(inv_p[1])
-    drain_line(x_out, INV_P_W, INV_N_W)
-    via1(x_out, TRACKS[node])
-    x_input = gate_contact(gate, TRACKS[previous], -1)
+    # input: the first gates of both inverters share one poly line across the bus
+    first = (x_inv + END, x_inv + END + min(INV_P_L, INV_N_L))
+    rect("poly", first[0], 0, first[1], P0)
+    x_input = gate_contact(first, TRACKS[previous], -1)
     via1(x_input, TRACKS[previous])
 
     # wells and taps
-    well_left, well_right = left - WELL, right + WELL
-    rect("nwell", well_left, P0 - WELL, well_right, NTAP_Y + 0.41 + WELL)
-    tap_row(left, right, NTAP_Y, "n")
-    rect("met1", left + 0.2, NTAP_Y, left + 0.43, VDDR_Y)
-    via1(left + 0.315, VDDR_Y)
-    n_left = min(left, x_inv - DIFF_GAP - width_n)
-    tap_row(n_left, right, PTAP_Y, "p")
+    rect("nwell", p_left - WELL, P0 - WELL, p_right + WELL, NTAP_Y + 0.41 + WELL)
+    tap_row(p_left, p_right, NTAP_Y, "n")
+    rect("met1", p_left + 0.2, NTAP_Y, p_left + 0.43, VDDR_Y)
+    via1(p_left + 0.315, VDDR_Y)
+    tap_row(n_left, n_right, PTAP_Y, "p")
     rect("met1", n_left + 0.2, VSSR_Y, n_left + 0.43, PTAP_Y + 0.41)
     via1(n_left + 0.315, VSSR_Y)
-    rect("subcut", n_left - 0.3, PTAP_Y - 0.3, right + 0.3, 0.3)
-    return well_right, x_input
+    rect("subcut", n_left - 0.3, PTAP_Y - 0.3, n_right + 0.3, 0.3)
+    return max(p_right, n_right) + WELL, x_input
 
 
 def tap_copy(x0, node, output, slice_right):
@@ -384,7 +400,7 @@ def switch_group(x0, y0, count, bit_y, tap_y):
     return spans[-1][1], drains
 
 
-def bank(x0, y_top, band_lines, y_levels, y_sw, tap_y):
+def bank(x0, y_top, band_lines, y_levels, y_sw, tap_y, x_drop):
     """four-bit binary MIM bank with its switches; returns the met4 landing"""
     capm_top = y_top - 0.14
     col = [x0, x0 + UNIT_PITCH, x0 + UNIT_PITCH + UNIT_CAP + PLATE_GAP + 0.28]
@@ -408,7 +424,7 @@ def bank(x0, y_top, band_lines, y_levels, y_sw, tap_y):
     y_link = rows[0] + UNIT_CAP / 2
     for x in col:
         rect("met4", x + UNIT_CAP / 2 - link / 2, row4 + UNIT_CAP / 2, x + UNIT_CAP / 2 + link / 2, y_link)
-    rect("met4", col[0] + UNIT_CAP / 2, y_link - link / 2, col[2] + UNIT_CAP / 2, y_link + link / 2)
+    rect("met4", min(col[0] + UNIT_CAP / 2, x_drop - 0.2), y_link - link / 2, max(col[2] + UNIT_CAP / 2, x_drop + 0.2), y_link + link / 2)
 
     # landing points of each bit on its plate
     gap_y = rows[3] + UNIT_CAP + CAPM_GAP / 2
@@ -455,13 +471,12 @@ def main(path):
     taps = {"r1": "dum1", "r2": "dum2", "r3": "tap"}
 
     # slice pitch from the widest of its parts
-    gates_p, regions_p = fingers(STARVE_P_NF, STARVE_P_L)
-    stage_width = 2 * WELL + sum(gates_p) + sum(regions_p) + DIFF_GAP + 2 * END + INV_P_L
+    stage_width = 2 * WELL + DIFF_GAP + max(strip_width(STARVE_P_NF, STARVE_P_L), strip_width(STARVE_N_NF, STARVE_N_L))
+    stage_width += max(strip_width(INV_P_NF, INV_P_L), strip_width(INV_N_NF, INV_N_L))
     tap_width = 2 * WELL + 2 * END + TAP_MID + 2 * TAP_L
-    switch_width = sum(sum(fingers(2 ** bit, SWITCH_L)[0]) + sum(fingers(2 ** bit, SWITCH_L)[1]) for bit in (1, 2, 3))
-    switch_width += 2 * END + SWITCH_L + 3 * DIFF_GAP
-    pitch = snap(max(stage_width + tap_width + 2 * NWELL_GAP, switch_width + 0.65,
-                     2 * UNIT_PITCH + UNIT_CAP + 0.28 + 0.28 + PLATE_GAP + 0.3) + 0.05)
+    switch_width = sum(strip_width(2 ** bit, SWITCH_L) for bit in range(4)) + 3 * DIFF_GAP
+    bank_width = 2 * UNIT_PITCH + UNIT_CAP + 0.28 + 0.28 + PLATE_GAP
+    pitch = snap(max(stage_width + tap_width + 2 * NWELL_GAP, switch_width + 0.65, bank_width + 0.3) + 0.05)
 
     bank_top = VSS_Y - RAIL / 2 - 0.8
     rows_height = 4 * UNIT_CAP + 3 * CAPM_GAP + 0.28 + PLATE_GAP + UNIT_CAP + 0.14 + 0.5
@@ -484,7 +499,7 @@ def main(path):
         node_pads.append(x_node)
         en_pads.append(x_en)
         x_drop = snap((stage_right + tap_left) / 2)
-        y_link = bank(x0 + 0.3, bank_top, band_lines, (strap, level1, level2, level0), y_sw, switch_tap)
+        y_link = bank(x0 + 0.3, bank_top, band_lines, (strap, level1, level2, level0), y_sw, switch_tap, x_drop)
         via2(x_drop, TRACKS[node])
         via3(x_drop, TRACKS[node])
         rect("met4", x_drop - 0.2, y_link, x_drop + 0.2, TRACKS[node])
