@@ -370,7 +370,6 @@ def tap_copy(x0, node, output, slice_right):
 
 # bank geometry: bit3 in columns A and B, bit2 in C, bit1 and bit0 below them
 UNIT_PITCH = UNIT_CAP + CAPM_GAP
-PLATE_STEP = UNIT_CAP + PLATE_GAP + 0.28
 
 
 def switch_group(x0, y0, count, bit_y, tap_y):
@@ -626,10 +625,16 @@ def right_block(core_right, en_start, band_lines, switch_tap):
 
 def capacitors(block_right, core_right):
     """bias filters beside the core, rail decaps beyond them"""
-    y_mid = 2.0
+    y_mid = snap((VBP_Y + VBN_Y) / 2)
+    top_span = (y_mid + 0.75 + 0.5, y_mid + 0.75 + min(FILTER_SIDE, DECAP_SIDE) - 0.5)
+    bottom_span = (y_mid - 0.75 - min(FILTER_SIDE, DECAP_SIDE) + 0.5, y_mid - 0.75 - 0.5)
+    for y in (VBP_Y, VDD_Y, VDDR_Y):
+        assert top_span[0] < y < top_span[1], "upper capacitors too small to reach the rails"
+    for y in (VBN_Y, VSS_Y, VSSR_Y):
+        assert bottom_span[0] < y < bottom_span[1], "lower capacitors too small to reach the rails"
     filter_left = block_right + 3.0
-    decap_left = filter_left + FILTER_SIDE + 3.2
-    x_gap = filter_left + FILTER_SIDE + 1.6
+    x_gap = filter_left + FILTER_SIDE + CAP_KEEP + 0.26
+    decap_left = x_gap + CAP_KEEP + 0.26
     filt_p = (filter_left, y_mid + 0.75)
     filt_n = (filter_left, y_mid - 0.75 - FILTER_SIDE)
     decap_p = (decap_left, y_mid + 0.75 + (FILTER_SIDE - DECAP_SIDE) / 2)
@@ -649,7 +654,7 @@ def capacitors(block_right, core_right):
 
     # top plates
     for y in (VBP_Y, VBN_Y):
-        x_via = filter_left - 1.6
+        x_via = filter_left - CAP_KEEP - 0.26
         via2(core_right - 0.5, y)
         rect("met3", core_right - 0.7, y - 0.2, x_via, y + 0.2)
         via3(x_via, y)
