@@ -191,9 +191,11 @@ def mim(x, y, width, length, pitch=0.4):
 # vertical plan, n diffusions end at y = 0 and p diffusions start at P0
 TRACK_PITCH = 1.1  # wide spacing keeps the ring nodes from coupling to each other
 TRACK_WIDTH = 0.2
-TRACKS = {name: 1.05 + index * TRACK_PITCH for index, name in enumerate(("en", "r3", "r2", "r1"))}
+TRACKS = {name: 1.05 + index * TRACK_PITCH for index, name in enumerate(("r3", "r2", "r1"))}
 TAP_WIRE = 0.4
 P0 = TRACKS["r1"] + 0.7
+EN_Y = P0 + TAP_W + 0.4     # en runs on met3 above the tap copies, out of the ring tracks
+EN_BUS_Y = TRACKS["r3"]     # en in the right block, where the ring tracks have ended
 STARVE_P_F = STARVE_P_W / STARVE_P_NF
 STARVE_N_F = STARVE_N_W / STARVE_N_NF
 P_TOP = P0 + max(STARVE_P_F, INV_P_W / INV_P_NF)
@@ -206,6 +208,8 @@ VDDR_Y = NTAP_Y + 0.41 + 0.18 + 0.45
 VDD_Y = VDDR_Y + 0.9
 VSSR_Y = PTAP_Y - 0.18 - 0.45
 VSS_Y = VSSR_Y - 0.9
+
+assert abs(VBP_Y - EN_Y) >= 1.0, "en and vbp lines too close; widen the starver fingers or move EN_Y"
 RAIL = 0.5
 
 
@@ -327,7 +331,7 @@ def tap_copy(x0, node, output, slice_right):
         rect("poly", gate[0], -TAP_W - 0.13, gate[1], P0 + TAP_W + 0.13)
     right = tap_p[-1][1]
 
-    ntap = P0 + TAP_W + 0.3
+    ntap = EN_Y + 0.5
     ptap = -TAP_W - 0.3 - 0.41
     for index in (0, 2):
         x = centre(tap_p[index])
@@ -353,8 +357,15 @@ def tap_copy(x0, node, output, slice_right):
 
     x_node = gate_contact(gate_spans[0], TRACKS[node], -1)
     via1(x_node, TRACKS[node])
-    x_en = gate_contact(gate_spans[1], TRACKS["en"], 1)
-    via1(x_en, TRACKS["en"])
+
+    # en contacted above the p diffusion, over the tap drain
+    gate = gate_spans[1]
+    x_en = gate[0] - 0.3
+    rect("poly", gate[0], P0 + TAP_W, gate[1], EN_Y + 0.165)
+    rect("poly", x_en - 0.165, EN_Y - 0.165, gate[1], EN_Y + 0.165)
+    poly_contact(x_en, EN_Y)
+    via1(x_en, EN_Y)
+    via2(x_en, EN_Y)
 
     # wells and taps: vdd well above, vss taps below
     rect("nwell", left - WELL, P0 - WELL, right + WELL, ntap + 0.41 + WELL)
@@ -554,8 +565,12 @@ def right_block(core_right, en_start, band_lines, switch_tap):
 
     # enable inverter on en
     gate, x_enb, right = inverter(right + 0.8, EN_P_W, EN_N_W, EN_L)
-    x_pc = gate_contact(gate, TRACKS["en"], -1)
-    via1(x_pc, TRACKS["en"])
+    x_en = gate_contact(gate, EN_BUS_Y, -1)
+    via1(x_en, EN_BUS_Y)
+    via2(x_en, EN_Y)
+    rect("met3", en_start, EN_Y - 0.2, x_en, EN_Y + 0.2)
+    rect("met2", x_en - 0.16, EN_BUS_Y, x_en + 0.16, EN_Y)
+    label("met3", en_start, EN_Y, "en")
 
     # head and foot
     left = right + 0.8
@@ -588,8 +603,8 @@ def right_block(core_right, en_start, band_lines, switch_tap):
         rect("poly", gate_span[0], 0, gate_span[1], bar)
     x_pc = centre(foot_gates[0])
     poly_contact(x_pc, bar)
-    rect("met1", x_pc - 0.115, bar, x_pc + 0.115, TRACKS["en"])
-    via1(x_pc, TRACKS["en"])
+    rect("met1", x_pc - 0.115, bar, x_pc + 0.115, EN_BUS_Y)
+    via1(x_pc, EN_BUS_Y)
     for index, span in enumerate(foot):
         x = centre(span)
         low, high = contact_column(x, -foot_w, 0)
@@ -600,8 +615,7 @@ def right_block(core_right, en_start, band_lines, switch_tap):
         else:
             rect("met1", x - 0.115, ptap + 0.2, x + 0.115, high)
     right = max(head[-1][1], foot[-1][1])
-    rect("met2", en_start - PAD / 2, TRACKS["en"] - TRACK_WIDTH / 2, x_pc + PAD / 2, TRACKS["en"] + TRACK_WIDTH / 2)
-    label("met2", en_start, TRACKS["en"], "en")
+    rect("met2", x_en, EN_BUS_Y - TRACK_WIDTH / 2, x_pc, EN_BUS_Y + TRACK_WIDTH / 2)
 
     # well, taps and their rails
     rect("nwell", block_left, P0 - WELL, right + WELL, ntap + 0.41 + WELL)
