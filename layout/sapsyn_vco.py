@@ -198,8 +198,36 @@ EN_Y = P0 + TAP_W + 0.4     # en runs on met3 above the tap copies, out of the r
 EN_BUS_Y = TRACKS["r3"]     # en in the right block, where the ring tracks have ended
 STARVE_P_F = STARVE_P_W / STARVE_P_NF
 STARVE_N_F = STARVE_N_W / STARVE_N_NF
-P_TOP = P0 + max(STARVE_P_F, INV_P_W / INV_P_NF)
-N_BOTTOM = -max(STARVE_N_F, INV_N_W / INV_N_NF)
+FOLD = 6.0          # a wider starver is drawn in two rows about its bias bar, to keep the slices narrow
+BIAS_PAD = 0.47     # bias bar contact left of the starver
+
+
+def strip_width(count, length):
+    gates, regions = fingers(count, length)
+    return sum(gates) + sum(regions)
+
+
+def starver_rows(count, length, finger):
+    # the far row must stay within 15 um of the well tap beyond it (latch-up)
+    if count < 2 or strip_width(count, length) <= FOLD or 2 * finger + 2 * 0.2 + BAR + 0.3 >= 14.5:
+        return [count]
+    return [(count + 1) // 2, count // 2]
+
+
+def starver_reach(finger, count, length):
+    """height of a starver from the bus side, with its second row if folded"""
+    rows = starver_rows(count, length, finger)
+    return finger if len(rows) == 1 else 2 * finger + 2 * 0.2 + BAR
+
+
+def stage_x_inv():
+    rows_p = starver_rows(STARVE_P_NF, STARVE_P_L, STARVE_P_F)
+    rows_n = starver_rows(STARVE_N_NF, STARVE_N_L, STARVE_N_F)
+    return WELL + BIAS_PAD + max(strip_width(rows_p[0], STARVE_P_L), strip_width(rows_n[0], STARVE_N_L)) + DIFF_GAP
+
+
+P_TOP = P0 + max(starver_reach(STARVE_P_F, STARVE_P_NF, STARVE_P_L), INV_P_W / INV_P_NF)
+N_BOTTOM = -max(starver_reach(STARVE_N_F, STARVE_N_NF, STARVE_N_L), INV_N_W / INV_N_NF)
 VBP_Y = P0 + STARVE_P_F + 0.2 + BAR / 2
 VBN_Y = -STARVE_N_F - 0.2 - BAR / 2
 NTAP_Y = max(P_TOP, VBP_Y + BAR / 2) + 0.3
@@ -214,9 +242,7 @@ RAIL = 0.5
 
 
 
-def strip_width(count, length):
-    gates, regions = fingers(count, length)
-    return sum(gates) + sum(regions)
+node_vias = []   # a p and an n drain in one column share their via to the track
 
 
 def half_stage(kind, x_inv, node):
@@ -236,24 +262,34 @@ def half_stage(kind, x_inv, node):
     def column(x, width):
         return contact_column(x, min(edge, far(width)), max(edge, far(width)))
 
-    # starver right-aligned to the inverter
+    # starver right-aligned to the inverter, its second row beyond the bias bar
     finger, length, count = starve
-    gates, regions = fingers(count, length)
-    x_starve = x_inv - DIFF_GAP - strip_width(count, length)
+    rows = starver_rows(count, length, finger)
+    gates, regions = fingers(rows[0], length)
+    x_starve = x_inv - DIFF_GAP - sum(gates) - sum(regions)
     spans, gate_spans = strip(x_starve, min(edge, far(finger)), finger, kind, gates, regions)
+    outer = []
+    if len(rows) > 1:
+        outer_edge = bias_y + sign * (BAR / 2 + 0.2)
+        outer_low = min(outer_edge, outer_edge + sign * finger)
+        outer, outer_gates = strip(x_starve, outer_low, finger, kind, [length] * rows[1], regions[:rows[1] + 1])
+        for gate in outer_gates:
+            rect("poly", gate[0], bias_y, gate[1], outer_edge)
+    reach = starver_reach(finger, count, length)
     if kind == "p":
-        rect("lvtn", x_starve - WELL, P0 - WELL, spans[-1][1] + WELL, P0 + finger + WELL)
-    rect("poly", spans[0][0], bias_y - BAR / 2, gate_spans[-1][1], bias_y + BAR / 2)
-    rect("npc", spans[0][0], bias_y - 0.185, gate_spans[-1][1], bias_y + 0.185)
+        rect("lvtn", x_starve - WELL, P0 - WELL, spans[-1][1] + WELL, P0 + reach + WELL)
+    rect("poly", x_starve - BIAS_PAD + 0.005, bias_y - BAR / 2, gate_spans[-1][1], bias_y + BAR / 2)
     for gate in gate_spans:
         rect("poly", gate[0], edge, gate[1], bias_y)
+    poly_contact(x_starve - 0.3, bias_y)
+    via1(x_starve - 0.3, bias_y)
 
     inv_finger, inv_length, inv_count = inverter
     gates, regions = fingers(inv_count, inv_length)
     inv_spans, inv_gates = strip(x_inv, min(edge, far(inv_finger)), inv_finger, kind, gates, regions)
     right = inv_spans[-1][1]
     implant = "psdm" if kind == "p" else "nsdm"
-    common = far(min(finger, inv_finger) + IMPLANT)
+    common = far(min(reach, inv_finger) + IMPLANT)
     rect(implant, x_starve - IMPLANT, edge - sign * IMPLANT, right + IMPLANT, common)
 
     # further inverter fingers join the first one on a bar at the bus side
@@ -263,22 +299,22 @@ def half_stage(kind, x_inv, node):
         for gate in inv_gates:
             rect("poly", gate[0], input_y, gate[1], edge)
 
-    # starver: sp or sn on even regions, the switched rail on odd ones
+    # starver: sp or sn on even regions, the switched rail on odd ones, both rows on one met1 column
     strap = edge + sign * min(finger, inv_finger) / 2
     sources = []
     for index, span in enumerate(spans):
         x = centre(span)
         low, high = column(x, finger)
+        metal1_column(x, low, high)
+        if index < len(outer):
+            outer_low_li, outer_high_li = contact_column(x, min(outer_edge, outer_edge + sign * finger),
+                                                         max(outer_edge, outer_edge + sign * finger))
+            metal1_column(x, outer_low_li, outer_high_li)
+            low, high = min(low, outer_low_li), max(high, outer_high_li)
+            rect("met1", x - 0.115, low, x + 0.115, high)
         if index % 2:
-            metal1_column(x, low, high)
             rect("met1", x - 0.115, min(low, tap_y + 0.2), x + 0.115, max(high, tap_y + 0.2))
         else:
-            if kind == "p":
-                metal1_column(x, low, min(high, bias_y - 0.45))
-            else:
-                metal1_column(x, max(low, bias_y + 0.45), high)
-            poly_contact(x, bias_y)
-            via1(x, bias_y)
             sources.append(x)
 
     # inverter: sources to the strap, drains to the node track
@@ -288,7 +324,9 @@ def half_stage(kind, x_inv, node):
         metal1_column(x, low, high)
         if index % 2:
             rect("met1", x - 0.115, min(low, TRACKS[node]), x + 0.115, max(high, TRACKS[node]))
-            via1(x, TRACKS[node])
+            if not any(abs(x - other) < PAD for other in node_vias):
+                via1(x, TRACKS[node])
+                node_vias.append(x)
         else:
             sources.append(x)
     for x in sources:
@@ -299,7 +337,7 @@ def half_stage(kind, x_inv, node):
 
 def stage(x0, node, previous):
     """starved inverter driving node from previous; returns its right edge and input contact"""
-    x_inv = x0 + WELL + max(strip_width(STARVE_P_NF, STARVE_P_L), strip_width(STARVE_N_NF, STARVE_N_L)) + DIFF_GAP
+    x_inv = x0 + stage_x_inv()
     p_left, p_right = half_stage("p", x_inv, node)
     n_left, n_right = half_stage("n", x_inv, node)
 
@@ -481,8 +519,7 @@ def main(path):
     taps = {"r1": "dum1", "r2": "dum2", "r3": "tap"}
 
     # slice pitch from the widest of its parts
-    stage_width = 2 * WELL + DIFF_GAP + max(strip_width(STARVE_P_NF, STARVE_P_L), strip_width(STARVE_N_NF, STARVE_N_L))
-    stage_width += max(strip_width(INV_P_NF, INV_P_L), strip_width(INV_N_NF, INV_N_L))
+    stage_width = stage_x_inv() + WELL + max(strip_width(INV_P_NF, INV_P_L), strip_width(INV_N_NF, INV_N_L))
     tap_width = 2 * WELL + 2 * END + TAP_MID + 2 * TAP_L
     switch_width = sum(strip_width(2 ** bit, SWITCH_L) for bit in range(4)) + 3 * DIFF_GAP
     bank_width = 2 * UNIT_PITCH + UNIT_CAP + 0.28 + 0.28 + PLATE_GAP
@@ -639,20 +676,19 @@ def right_block(core_right, en_start, band_lines, switch_tap):
 
 def capacitors(block_right, core_right):
     """bias filters beside the core, rail decaps beyond them"""
-    y_mid = snap((VBP_Y + VBN_Y) / 2)
-    top_span = (y_mid + 0.75 + 0.5, y_mid + 0.75 + min(FILTER_SIDE, DECAP_SIDE) - 0.5)
-    bottom_span = (y_mid - 0.75 - min(FILTER_SIDE, DECAP_SIDE) + 0.5, y_mid - 0.75 - 0.5)
-    for y in (VBP_Y, VDD_Y, VDDR_Y):
-        assert top_span[0] < y < top_span[1], "upper capacitors too small to reach the rails"
-    for y in (VBN_Y, VSS_Y, VSSR_Y):
-        assert bottom_span[0] < y < bottom_span[1], "lower capacitors too small to reach the rails"
+    # the upper pair spans vbp to vdd and the lower pair vss to vbn, each with 0.5 um to spare
+    side = min(FILTER_SIDE, DECAP_SIDE)
+    low = max(VDD_Y - side - 0.25, VBN_Y + 1.25)
+    high = min(VBP_Y - 1.25, VSS_Y + side + 0.25)
+    assert low <= high, "capacitors too small to reach every rail they serve"
+    y_mid = snap((low + high) / 2)
     filter_left = block_right + 3.0
     x_gap = filter_left + FILTER_SIDE + CAP_KEEP + 0.26
     decap_left = x_gap + CAP_KEEP + 0.26
     filt_p = (filter_left, y_mid + 0.75)
     filt_n = (filter_left, y_mid - 0.75 - FILTER_SIDE)
-    decap_p = (decap_left, y_mid + 0.75 + (FILTER_SIDE - DECAP_SIDE) / 2)
-    decap_n = (decap_left, y_mid - 0.75 - (FILTER_SIDE + DECAP_SIDE) / 2)
+    decap_p = (decap_left, y_mid + 0.75)
+    decap_n = (decap_left, y_mid - 0.75 - DECAP_SIDE)
     for x, y in (filt_p, filt_n):
         mim(x, y, FILTER_SIDE, FILTER_SIDE, 1.0)
         rect("met3", x - 0.64, y - 0.14, x + FILTER_SIDE + 0.14, y + FILTER_SIDE + 0.14)
