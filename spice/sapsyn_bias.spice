@@ -58,11 +58,18 @@ xiout iref idiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.88 l=2 ad=1.1252 as=1.
 xioff idiode en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ off switch
 
 * v-to-i, fixed part from the pump reference
-xfixed vbn idiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18.4 l=2 nf=4 ad=5.336 as=5.336 pd=39.12 ps=39.12 $ 4.6 copies, about 47 ua, sets the band centre
+xfixed vbn idiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a copy, 5 ua floor
+
+* v-to-i, share that falls with temperature
+xtcsrc tctop idiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one copy, 10 ua into the stack
+xtcd2 tctop tctop tcmid vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ wide, near weak inversion for a steep vgs drift
+xtcd1 tcmid tcmid vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ second drop of the stack
+xtcf vsum tctop tcsrc vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ follower leaves about one vgs on the resistor
+xtcr tcsrc vss vss sky130_fd_pr__res_generic_nd w=0.5 l=50 $ 12 k diffusion, its rising resistance adds to the falling vgs
 
 * v-to-i, upper range
 xvin vsum vctrl vsrc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ low vt, on from about 0.45 v
-xvinr vsrc vinsw vss sky130_fd_pr__res_high_po_1p41 l=41 $ 9.7 k sets the slope above 0.6 v
+xvinr vsrc vinsw vss sky130_fd_pr__res_high_po_1p41 l=30 $ 7.1 k sets the slope above 0.6 v
 xvinsw vinsw en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off switch, under 1 % of the resistor
 
 * v-to-i, lower range
@@ -70,7 +77,7 @@ xptail ptail idiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.4 l=2 ad=1.856 as=1.
 xpr1 ptail ps1 vss sky130_fd_pr__res_high_po_1p41 l=3.3 $ light degeneration widens the pair range
 xpr2 ptail ps2 vss sky130_fd_pr__res_high_po_1p41 l=3.3 $ light degeneration widens the pair range
 xpin1 vss vctrl ps1 ptail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ pfet pair keeps the gain below the nfet threshold
-xpin2 pout vpair ps2 ptail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ matches the input side
+xpin2 pout vlow ps2 ptail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ vdd/4 reference centres the pair where the nfet turns on at ss and -40 c
 xpoutd pout pout vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ low vt leaves drain room for the pair
 xpoutm vsum pout vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ one to one copy
 

@@ -3,24 +3,19 @@
 * enable
 xeninvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic size
 xeninvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
-xhead vddr enb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ wide, small drop at peak ring current
-xfoot vssr en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ wide, small drop at peak ring current
+xhead vddr enb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=126.96 ps=126.96 $ about 40 mv at the 1 ma ring current
+xfoot vssr en vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48 $ about 40 mv at the 1 ma ring current
 xdecapp vddr vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ holds the ring rails between edges
 xdecapn vssr vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ holds the ring rails between edges
 
 * bias filter
-xfiltp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ bias noise pole near 80 mhz, far above the loop
-xfiltn vbn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ bias noise pole near 80 mhz, far above the loop
-cwbp vbp vss 4f
-cwbn vbn vss 4f
+xfiltp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ bias noise pole near 40 mhz with the starver gates, far above the loop
+xfiltn vbn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ bias noise pole near 40 mhz with the starver gates, far above the loop
 
 * ring
 xstage1 r3 r1 vddr vssr vbp vbn vss sapsyn_vco_stage
 xstage2 r1 r2 vddr vssr vbp vbn vss sapsyn_vco_stage
 xstage3 r2 r3 vddr vssr vbp vbn vss sapsyn_vco_stage
-cw1 r1 vss 6f
-cw2 r2 vss 6f
-cw3 r3 vss 6f
 
 * band bank on every node
 xbank1 r1 vss band3 band2 band1 band0 sapsyn_vco_bank
@@ -34,7 +29,6 @@ xtapp1 tap r3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xtapp2 tap en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds ck low when disabled
 xoutn ck tap vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives about 35 ff
 xoutp ck tap vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives about 35 ff
-cwtap tap vss 2f
 
 * dummy taps on r1 and r2 keep the three nodes equally loaded
 xdum1n1 dum1 r1 dum1m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of tap
@@ -48,22 +42,19 @@ xdum2p2 dum2 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 .ends sapsyn_vco
 
 .subckt sapsyn_vco_stage in out vddr vssr vbp vbn vss
-xstarvep sp vbp vddr vddr sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32 $ four times the bias diode, long for flicker
-xinvp out in sp vddr sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twice the nfet, speed sets the band 0 top
-xinvn out in sn vssr sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ speed sets the band 0 top
-xstarven sn vbn vssr vssr sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ four times the bias diode, long for flicker
-cwsp sp vss 2f
-cwsn sn vss 2f
+xstarvep sp vbp vddr vddr sky130_fd_pr__pfet_01v8_lvt w=78 l=0.5 nf=13 ad=22.62 as=22.62 pd=163.54 ps=163.54 $ 13 bias diodes, same length so the mirror tracks
+xinvp out in sp vddr sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=5 ad=8.7 as=8.7 pd=62.9 ps=62.9 $ twice the nfet, keeps band 0's fine range at ss
+xinvn out in sn vssr sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74 $ strong against its starver, so band 0 still tunes
+xstarven sn vbn vssr vssr sky130_fd_pr__nfet_01v8 w=39 l=0.5 nf=13 ad=11.31 as=11.31 pd=85.54 ps=85.54 $ 13 bias diodes, same length so the mirror tracks
 .ends sapsyn_vco_stage
 
 .subckt sapsyn_vco_bank node vss bit3 bit2 bit1 bit0
-xcap0 node bottom0 sky130_fd_pr__cap_mim_m3_1 w=1.385 l=1.385 $ unit, just under a 15 % step at band 0
-xcap1 node bottom1 sky130_fd_pr__cap_mim_m3_1 w=1.385 l=1.385 m=2 $ binary copies of the unit
-xcap2 node bottom2 sky130_fd_pr__cap_mim_m3_1 w=1.385 l=1.385 m=4 $ binary copies of the unit
-xcap3 node bottom3 sky130_fd_pr__cap_mim_m3_1 w=1.385 l=1.385 m=8 $ binary copies of the unit
-xswitch0 bottom0 bit0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ about 12 ps with its unit cap, small off cap
-xswitch1 bottom1 bit1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=2 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ scaled with its cap
-xswitch2 bottom2 bit2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=4 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ scaled with its cap
-xswitch3 bottom3 bit3 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ scaled with its cap
-cwbank node vss 2f
+xcap0 node bottom0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ unit of 15 ff, about a 16 % step at band 0 with the node's wiring
+xcap1 node bottom1 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 m=2 $ binary copies of the unit
+xcap2 node bottom2 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 m=4 $ binary copies of the unit
+xcap3 node bottom3 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 m=8 $ binary copies of the unit
+xswitch0 bottom0 bit0 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=3.96 ps=3.96 $ about 4 ps with its unit cap, small off cap
+xswitch1 bottom1 bit1 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 m=2 ad=0.522 as=0.522 pd=3.96 ps=3.96 $ scaled with its cap
+xswitch2 bottom2 bit2 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 m=4 ad=0.522 as=0.522 pd=3.96 ps=3.96 $ scaled with its cap
+xswitch3 bottom3 bit3 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 m=8 ad=0.522 as=0.522 pd=3.96 ps=3.96 $ scaled with its cap
 .ends sapsyn_vco_bank
