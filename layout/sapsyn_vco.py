@@ -3,17 +3,17 @@ import sys
 import klayout.db as db
 
 # device sizes, as in spice/sapsyn_vco.spice (um)
-STARVE_P_W, STARVE_P_L, STARVE_P_NF = 24.0, 0.5, 4
-INV_P_W, INV_P_L, INV_P_NF = 6.0, 0.15, 1
-INV_N_W, INV_N_L, INV_N_NF = 3.0, 0.15, 1
-STARVE_N_W, STARVE_N_L, STARVE_N_NF = 12.0, 0.5, 2
-UNIT_CAP = 1.385
-SWITCH_W, SWITCH_L = 0.6, 0.15
+STARVE_P_W, STARVE_P_L, STARVE_P_NF = 78.0, 0.5, 13
+INV_P_W, INV_P_L, INV_P_NF = 30.0, 0.15, 5
+INV_N_W, INV_N_L, INV_N_NF = 15.0, 0.15, 3
+STARVE_N_W, STARVE_N_L, STARVE_N_NF = 39.0, 0.5, 13
+UNIT_CAP = 2.6
+SWITCH_W, SWITCH_L = 1.8, 0.15
 TAP_W, TAP_L = 1.0, 0.15
 OUT_P_W, OUT_N_W, OUT_L = 4.0, 2.0, 0.15
 EN_P_W, EN_N_W, EN_L = 1.0, 0.5, 0.15
-HEAD_W, HEAD_L, HEAD_NF = 20.0, 0.15, 4
-FOOT_W, FOOT_L, FOOT_NF = 10.0, 0.15, 2
+HEAD_W, HEAD_L, HEAD_NF = 60.0, 0.15, 12
+FOOT_W, FOOT_L, FOOT_NF = 30.0, 0.15, 6
 DECAP_SIDE = 20.0
 FILTER_SIDE = 22.0
 
