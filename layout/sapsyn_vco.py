@@ -439,7 +439,7 @@ def switch_group(x0, y0, count, bit_y, tap_y):
     for index, span in enumerate(spans):
         x = centre(span)
         low, high = contact_column(x, y0, y0 + SWITCH_W)
-        m_low, m_high = metal1_column(x, low, high)
+        m_low, _ = metal1_column(x, low, high)
         if index % 2:
             via1(x, y0 + SWITCH_W / 2)
             drains.append(x)
