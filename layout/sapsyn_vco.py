@@ -237,10 +237,9 @@ VDD_Y = VDDR_Y + 0.9
 VSSR_Y = PTAP_Y - 0.18 - 0.45
 VSS_Y = VSSR_Y - 0.9
 
-assert abs(VBP_Y - EN_Y) >= 1.0, "en and vbp lines too close; widen the starver fingers or move EN_Y"
 RAIL = 0.5
 
-
+assert abs(VBP_Y - EN_Y) >= 1.0, "en and vbp lines too close; widen the starver fingers or move EN_Y"
 
 node_vias = []   # a p and an n drain in one column share their via to the track
 
