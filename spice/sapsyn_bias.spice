@@ -58,7 +58,7 @@ xiout iref idiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.88 l=2 ad=1.1252 as=1.
 xioff idiode en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ off switch
 
 * v-to-i, fixed part from the pump reference
-xfixed vbn idiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a copy, 5 ua floor
+xfixed vbn idiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.6 l=2 nf=2 ad=2.784 as=2.784 pd=20.36 ps=20.36 $ 2.4 copies, 24 ua floor that sets the gain and the trim codes
 
 * v-to-i, share that falls with temperature
 xtcsrc tctop idiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one copy, 10 ua into the stack
@@ -69,7 +69,7 @@ xtcr tcsrc vss vss sky130_fd_pr__res_generic_nd w=0.5 l=50 $ 12 k diffusion, its
 
 * v-to-i, upper range
 xvin vsum vctrl vsrc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ low vt, on from about 0.45 v
-xvinr vsrc vinsw vss sky130_fd_pr__res_high_po_1p41 l=30 $ 7.1 k sets the slope above 0.6 v
+xvinr vsrc vinsw vss sky130_fd_pr__res_high_po_1p41 l=41 $ 9.7 k sets the slope above 0.6 v
 xvinsw vinsw en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off switch, under 1 % of the resistor
 
 * v-to-i, lower range
@@ -83,10 +83,10 @@ xpoutm vsum pout vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9
 
 * sum and ring bias diodes
 xsumd vsum vsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ wide, keeps vsum high for the input nfet
-xsumm vbn vsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ one to one copy
-xvbnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ quarter of a ring starver
-xvbnm vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the vbn diode
-xvbpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ quarter of a ring starver
+xsumm vbn vsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64 $ two to one copy feeds the doubled diodes
+xvbnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ 1/6.5 of a ring starver, wide because its flicker sets the jitter
+xvbnm vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ copy of the vbn diode
+xvbpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ 1/6.5 of a ring starver, wide because its flicker sets the jitter
 cwsum vsum vss 4f
 cwvbp vbp vss 4f
 cwvbn vbn vss 4f
