@@ -49,7 +49,7 @@ xstarven sn vbn vssr vssr sky130_fd_pr__nfet_01v8 w=39 l=0.5 nf=13 ad=11.31 as=1
 .ends sapsyn_vco_stage
 
 .subckt sapsyn_vco_bank node vss bit3 bit2 bit1 bit0
-xcap0 node bottom0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ unit of 15 ff, about a 16 % step at band 0 with the node's wiring
+xcap0 node bottom0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ unit of 15 ff, a 13 % step at band 0 with the drawn wiring, 16 % at high passives
 xcap1 node bottom1 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 m=2 $ binary copies of the unit
 xcap2 node bottom2 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 m=4 $ binary copies of the unit
 xcap3 node bottom3 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 m=8 $ binary copies of the unit
