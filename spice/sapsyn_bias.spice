@@ -58,7 +58,7 @@ xiout iref idiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.88 l=2 ad=1.1252 as=1.
 xioff idiode en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ off switch
 
 * v-to-i, fixed part from the pump reference
-xfixed vbn idiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.6 l=2 nf=2 ad=2.784 as=2.784 pd=20.36 ps=20.36 $ 2.4 copies, 24 ua floor that sets the gain and the trim codes
+xfixed vbn idiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=2 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16 $ 3.5 copies, 35 ua floor that sets the gain and the trim codes
 
 * v-to-i, share that falls with temperature
 xtcsrc tctop idiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one copy, 10 ua into the stack
@@ -69,11 +69,11 @@ xtcr tcsrc vss vss sky130_fd_pr__res_generic_nd w=0.5 l=50 $ 12 k diffusion, its
 
 * v-to-i, upper range
 xvin vsum vctrl vsrc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ low vt, on from about 0.45 v
-xvinr vsrc vinsw vss sky130_fd_pr__res_high_po_1p41 l=41 $ 9.7 k sets the slope above 0.6 v
+xvinr vsrc vinsw vss sky130_fd_pr__res_high_po_1p41 l=36 $ 8.5 k sets the slope above 0.6 v
 xvinsw vinsw en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off switch, under 1 % of the resistor
 
 * v-to-i, lower range
-xptail ptail idiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.4 l=2 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 1.6 copies, about 16 ua
+xptail ptail idiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=7.02 ps=7.02 $ 0.8 copies, 8 ua, so the low range's gain does not exceed the nfet's and the loop bandwidth stays even
 xpr1 ptail ps1 vss sky130_fd_pr__res_high_po_1p41 l=3.3 $ light degeneration widens the pair range
 xpr2 ptail ps2 vss sky130_fd_pr__res_high_po_1p41 l=3.3 $ light degeneration widens the pair range
 xpin1 vss vctrl ps1 ptail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ pfet pair keeps the gain below the nfet threshold
