@@ -2,7 +2,7 @@ PYTHON ?= .venv/bin/python
 CORNER ?= tt
 CONFIG := signoff/sapsyn.toml
 
-.PHONY: check build test signoff loop plots bench pump divider tuning mash logic blocks fit coldstart model-figures first-cut trim-calibrate clean
+.PHONY: check build test signoff layout ring loop plots bench pump divider tuning mash logic blocks fit coldstart model-figures first-cut trim-calibrate clean
 
 check: build test signoff
 
@@ -11,7 +11,16 @@ $(PYTHON): requirements.txt
 	.venv/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-build: $(PYTHON) build/cosim/sapsyn_mash.vvp
+build: $(PYTHON) build/cosim/sapsyn_mash.vvp build/layout/sapsyn_vco.gds
+
+# the drawn ring; the GDS stays in build/
+layout: build/layout/sapsyn_vco.gds
+
+build/layout/sapsyn_vco.gds: $(PYTHON) layout/sapsyn_vco.py
+	$(PYTHON) layout/sapsyn_vco.py $@
+
+ring: build
+	signoff sim signoff/sapsyn_vco.toml ring --corner $(CORNER)
 
 build/cosim/sapsyn_mash.vvp: $(PYTHON) rtl/sapsyn_mash.sv benches/cosim/sapsyn_mash_cosim.sv benches/cosim/build.py benches/cosim/build.sh
 	bash benches/cosim/build.sh $@
@@ -22,9 +31,11 @@ test: build
 # the last line of signoff decides: only SIGNOFF PASS is signed off, OPEN leaves pending rows
 signoff: build
 	mkdir -p build
+	signoff run signoff/sapsyn_vco.toml 2>&1 | tee build/signoff_vco.log
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log
 	@echo "--- signoff/pending"
 	@cat signoff/pending
+	@tail -n 1 build/signoff_vco.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 LOOP_RUN := build/signoff/sapsyn.sim.loop/spec/loop/$(CORNER)
@@ -40,7 +51,8 @@ tuning: $(PYTHON)
 	signoff sim $(CONFIG) tuning --corner $(CORNER)
 	$(PYTHON) doc/plots.py record-tuning build/signoff/sapsyn.sim.tuning/spec/tuning/$(CORNER)/run.log runs/tuning_$(CORNER).csv $(CORNER)
 
-plots: $(PYTHON)
+plots: $(PYTHON) build/layout/sapsyn_vco.gds
+	$(PYTHON) layout/plot.py build/layout/sapsyn_vco.gds doc/layout_vco.png
 	$(PYTHON) doc/plots.py tuning runs/tuning_tt.csv doc/tuning_tt.png
 	$(PYTHON) -m model.plots phase-noise runs/fit_tt.json doc/phase_noise_tt.png
 	$(PYTHON) -m model.plots spectra runs/fit_tt.json doc/spectra_tt.png
