@@ -35,8 +35,10 @@ STARTED = ("pfd", "cp", "lf", "bias")
 STARTED_NETS = ("up", "upb", "dn", "dnb", "iref", "vpark", "vbp", "vbn", "vcp", "vctrl")
 COMPLIANCE_MARGIN = 0.35
 GAIN_VOLTAGES = (0.45, 1.25)
-TUNING_STOP = 100e-9
-TUNING_SKIP = 60e-9
+# an off bank switch leaves its bottom plate to charge through the drain junction, which takes
+# about 100 ns at ss before the ring's frequency holds within TUNING_DRIFT
+TUNING_STOP = 180e-9
+TUNING_SKIP = 120e-9
 BIAS_SETTLE = 3e-6
 BIAS_NETS = ("iref", "vbp", "vbn", "vpark")
 BIAS_STEP = 1e-9
@@ -489,7 +491,8 @@ def bench(header, netlist, folder, vdd, corner, temperature):
         print_figure("transistor_ms_per_step", step_seconds * 1e3)
         print_figure("transistor_minutes", transistor_minutes)
         print_figure("settling_minutes", settling_minutes)
-        plot(settled, folder / "loop.png", f"sapsyn settling run at N = 23.75, {corner}")
+        plot(settled, folder / "loop.png", f"loop bench settling run at N = 23.75, {corner}\ntransistor detector, pump, filter "
+                                             "and bias; oscillator fitted from the extracted ring")
         locked = (settled.locked and checks.count_errors == 0 and checks.sign_errors == 0
                   and checks.signs_checked > 0)
         print_figure("locked", int(locked))

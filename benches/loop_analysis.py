@@ -222,7 +222,7 @@ def plot(figures, path, title):
     bottom.plot(figures.times * 1e6, (figures.corrected - centre) * 1e9, ".-", markersize=2, linewidth=0.6)
     bottom.set_ylabel("corrected phase error (ns)")
     bottom.set_xlabel("time (us)")
-    top.set_title(title)
+    top.set_title(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=110)
     plt.close(figure)

@@ -203,8 +203,9 @@ follow the findings.
        corner. The drawn ring gets a larger unit capacitor and stronger
        stages.
      - band_low, band_high and band_overlap in the blocks bench at tt, ss
-       and ff on the schematic. The drawn ring and ring_band_high are not
-       built yet.
+       and ff on the extracted ring, ring_band_high in the ring bench of
+       ``signoff/sapsyn_vco.toml`` at every corner, and scratch tuning runs
+       of the extracted ring at the four crossings (once, outside CI).
    * - V2
      - The trim law asked for 29 µA at band 9 against 27.9 µA at code 0, so
        legal words would clamp and set cal_fail.
@@ -213,18 +214,20 @@ follow the findings.
        ratio steps near 3.5 %.
      - Pump bench (icp17_ua, icp_min_ua, icp_max_ua, trim steps) at every
        corner, the logic bench's cold starts at N = 12.08, 18.5 and 23.75,
-       and bandwidth at every ratio in the blocks bench.
+       and bandwidth at every ratio in the blocks bench. On the drawn ring
+       the raw codes run from 4 to 21 over tt, ss, ff and the crossings
+       (model with each run's fit, scratch runs outside CI).
    * - V3
      - A band chosen at −40 °C must absorb the whole drift at 125 °C, which
        at ss reaches below the compliance, and the modulator's wander in
        the counts moves the choice near a midpoint.
      - serious
      - The logic holds the modulator at the integer part during its counts
-       and compares counts against the whole word. The ring's fine range
-       over the compliance is re-sized for drift when it is drawn.
-     - temperature_drift_low and temperature_drift_high in the blocks bench.
-       Both miss at ss on the first-cut ring and stand in
-       ``signoff/pending``.
+       and compares counts against the whole word. The drawn ring's fine
+       range and the V-to-I's drift compensation were re-sized for drift.
+     - temperature_drift_low and temperature_drift_high in the blocks bench
+       at every corner on the extracted ring. A share of the ring's fixed
+       current that falls with temperature compensates the ring's own drift.
    * - V4
      - Close released the loop from the last gain-count voltage, up to 16 %
        off frequency, outside every measured charge curve.

@@ -172,6 +172,96 @@ Noise bench paired the wrong edges
    copies have 325 and 326 edges" at tt and ff on the third attempt above.
    Both copies are now cut between the reference's last two edges.
 
+Drawn ring
+----------
+
+Figures in this section come from the ring bench (``signoff sim
+signoff/sapsyn_vco.toml ring``), the blocks bench and scratch tuning decks,
+on the ring extracted by Magic from ``build/layout/sapsyn_vco.gds`` with
+capacitance only, unless a line says schematic.
+
+First layout failed five rules
+   The first DRC and LVS run of the drawn ring failed: the starver gates
+   stopped 0.07 µm short of their bias bars and floated, implants of strips
+   0.27 µm apart left 0.02 µm gaps, li spacing failed at the output
+   inverter's contact, a via2 sat 0.135 µm from capm (Magic measures from
+   the enlarged via), and the head and foot bars touched diffusion. The
+   gates now run into the bars, implants bridge the gaps, and the tab and
+   tap wire moved.
+
+Extracted ring at 0.54 of its schematic
+   The first extracted ring ran at 1.255 GHz at tt against 2.328 GHz for the
+   bare schematic, with 16 to 17 fF of wiring on each ring node, from 29 µm
+   tracks at a 0.85 µm pitch (2.4 fF between nodes) and met4 over the bank's
+   bottom plates. Shorter tracks at a 1.1 µm pitch, switch drains that
+   cross no band line and en moved out of the track area took the wiring to
+   13 fF and the ring to 1.390 GHz (0.60 of the schematic). A met1 input
+   line for the multi-finger inverters raised the coupling between nodes
+   from 1.49 to 1.82 fF and was replaced by poly with bars. Swapping the
+   track order twice evens the coupling of r2 (5.3 fF against 3.7 fF for r1
+   and r3) but cost 0.75 % of the top, and was not kept.
+
+Trial sizes opened bank units
+   A stage wider than the bank left the met4 link short of its drop, so
+   bank units were open in LVS, and a two-row starver with 8 µm fingers
+   failed Magic's latch-up rule (LU.3). The link now reaches the drop, and
+   a starver folds only while every p-diffusion stays within 14.5 µm of a
+   well tap.
+
+Ring ran faster when hot at a fixed bias
+   On the first-cut ring at ss, the frequency at 0.85 V was 12 to 14 % higher
+   at 125 °C than at −40 °C, with the V-to-I current flat within 1 %, and a
+   temperature-flat ideal current still gave 11 to 12 %, because the starved
+   stages switch at a lower threshold when hot. temperature_drift read 0.282
+   and 1.398 V at ss. A share of the fixed current that falls with
+   temperature (two stacked low-threshold diodes and a follower over a
+   12 kΩ diffusion resistor) makes the total current fall 13 to 15 % from
+   cold to hot. The drift became 0.573 and 1.172 V at ss (schematic with
+   20 fF of estimated wiring a node), and 0.532 and 1.172 V on the extracted
+   ring.
+
+Flat gain at ss and −40 °C
+   The low-range pair saturated before the input nfet turned on, so the
+   current rose only from 53.1 to 56.1 µA between 0.45 and 0.6 V. The pair's
+   reference moved to vdd/4.
+
+Re-centring on the extracted ring, three attempts
+   The bank's ratio and the top of band 0 were set from extracted tuning
+   curves at tt, ss and ff and at the crossings.
+
+   1. Stronger stages (starvers 78 and 39 µm at 0.5 µm, inverters 30 and
+      15 µm), a 2.6 µm unit capacitor and the drift share above: fine range
+      46 to 61 % and overlaps 28 to 45 %, so the raw trim codes reached −2
+      at ff and clamped targets, and the blocks bench at tt gave 44.6 ps of
+      integer jitter and 46.6 ps of fractional jitter (model estimates).
+      The stages are 0.73 of f per relative current against 0.53 before,
+      and the V-to-I's current doubled over 0.45 to 1.25 V.
+   2. A 9.7 kΩ slope resistor, a fixed floor current and the three bias
+      diodes doubled: trim codes 4 to 22, integer jitter 34.5 ps at tt, but
+      the trimmed bandwidth reached 1.289 MHz at ff and spanned 0.813 to
+      1.12 MHz at ss, because the tuning slope fell about 1.45 times along
+      each band.
+   3. The pair's tail halved and the floor raised to 35 µA: bands 0.383 to
+      1.695, 0.278 to 1.344 and 0.549 to 2.312 GHz at tt, ss and ff, steps of
+      at most 15.9 % and fine ranges of at least 35.6 % there and at the
+      crossings, bandwidth 1.000 to 1.218 MHz over every ratio and corner,
+      and trim codes 4 to 21 (model). This is the committed ring.
+
+Bare schematic beyond the divider
+   With the wire loads removed and the layout not yet simulated, the
+   blocks bench at tt reached 2.41 GHz at the top, and div_margin read 0.8.
+   It reads 1.1 on the extracted ring, whose top is 1.86 GHz.
+
+Loop bench's tuning still settling at ss
+   The loop bench at ss stopped with "tuning_probe1 is still settling after
+   60 ns": band 5's frequency rose from 0.619 to 0.656 GHz over the first
+   100 ns. The bottoms of the off bank capacitors float, start at 0 V and
+   swing about 0.4 V below ground, where the switch's drain junction
+   conducts, so they take about 100 ns to settle (scratch probe of the
+   bench's tuning deck at ss). The tuning runs now last 180 ns and measure
+   after 120 ns, and the loop bench locks at tt, ss and ff on the extracted
+   ring.
+
 Detector, retime flop and output buffer
 ---------------------------------------
 

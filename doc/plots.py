@@ -28,7 +28,7 @@ def record_tuning(log_path, out_path, corner, vdd):
         raise SystemExit(f"{log_path}: expected 80 tuning figures, found {len(points)}")
     vctrl = [0.35, 0.45, 0.85, 1.25, vdd - 0.35]
     with open(out_path, "w", newline="") as handle:
-        handle.write(f"# tuning bench (make tuning), {corner}, schematic with estimated wire loads\n")
+        handle.write(f"# tuning bench (make tuning), {corner}, extracted ring, other blocks schematic\n")
         writer = csv.writer(handle)
         writer.writerow(["band", "vctrl_v", "f_ghz"])
         for band in range(16):
@@ -51,7 +51,7 @@ def plot_tuning(csv_path, png_path):
     axes.axhspan(0.6, 1.2, color="0.9", zorder=0)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title(read_comment(csv_path)[:70], fontsize=7)
+    axes.set_title(read_comment(csv_path)[:90], fontsize=7)
     axes.legend(fontsize=5, ncol=2, title="band", title_fontsize=6, loc="upper left")
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()

@@ -1,8 +1,9 @@
-"""First-cut fit at tt from the recorded tuning and the plan's nominal block values.
+"""First-cut fit at tt from a recorded tuning table and the plan's nominal block values.
 
-`python -m model.first_cut runs/tuning_tt.csv OUT.json` writes it. It stands
-in for the blocks bench's fit until that is recorded: the tuning is measured,
-everything else is nominal, and its noise entries are the jitter budget's.
+`python -m model.first_cut tests/cases/tuning_tt_first_cut.csv OUT.json` writes
+it from the first-cut ring's tuning, which the tests and the logic bench's
+fallback keep as a fixed case: the tuning is measured, everything else is
+nominal, and its noise entries are the jitter budget's.
 """
 
 import argparse

@@ -199,14 +199,16 @@ async def band_15_at_the_bottom(dut):
 
 @case
 async def target_between_two_bands(dut):
-    # 1.095 GHz lies between bands 2 and 3 at the middle voltage, nearer band 3,
-    # which the search reaches only through its neighbour count
+    # a target between bands 2 and 3 at the middle voltage, nearer band 3, which the
+    # search reaches only through its neighbour count; N follows the fit, because a
+    # re-centred ring moves the bands
     fit = harness.load_fit()
     frequencies = [float(fit.band(code).frequency(PARK_MIDDLE_V)) for code in (2, 3)]
-    target = 21.9 * fit.reference_hz
+    n = round((frequencies[1] + 0.4 * (frequencies[0] - frequencies[1])) / fit.reference_hz, 2)
+    target = n * fit.reference_hz
     assert frequencies[0] > target > frequencies[1] and target - frequencies[1] < frequencies[0] - target, \
-        "the fit no longer puts N = 21.9 between bands 2 and 3, nearer 3"
-    bench = await cold_start_case(dut, 21.9, spread=False)
+        f"N = {n} is not between bands 2 and 3, nearer 3"
+    bench = await cold_start_case(dut, n, spread=False)
     assert bench.signal("band") == 3
 
 

@@ -22,7 +22,7 @@ def test_first_cut_loads_and_matches_its_generator():
     assert fit.icp(0) == pytest.approx(30e-6 * 17 / 49 * (49 / 17) ** (14 / 31))
     assert fit.icp(31) / fit.icp(0) == pytest.approx(49 / 17)
     stored = json.loads(open(FIRST_CUT).read())
-    assert stored == json.loads(json.dumps(first_cut("runs/tuning_tt.csv")))
+    assert stored == json.loads(json.dumps(first_cut("tests/cases/tuning_tt_first_cut.csv")))
 
 
 def test_tuning_follows_the_measured_points():

@@ -72,7 +72,7 @@ The integer jitter is set by the V-to-I converter (38.6 ps of the 39.7 ps at tt 
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the design machines and in CI. `signoff run signoff/sapsyn.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification's limits in `signoff/sapsyn.limits.toml`, an unchanged copy of the locked limits, and to the project's own drift rows in `signoff/sapsyn.toml`. It also plants three faults in copies of the project: R1 at half its length (caught by bandwidth in the blocks bench), a pump down source of the wrong width (pump_mismatch) and a reversed trim comparison in the logic (logic_bench). Its last line gives the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+The project needs the `signoff` command, which is installed on the design machines and in CI. `signoff run signoff/sapsyn.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification's limits in `signoff/sapsyn.limits.toml`, an unchanged copy of the locked limits, and to the project's own drift rows in `signoff/sapsyn.toml`. It also plants three faults in copies of the project: R1 at half its length (caught by bandwidth in the blocks bench), a pump down source of the wrong width (pump_mismatch) and a reversed trim comparison in the logic (logic_bench). `signoff run signoff/sapsyn_vco.toml` judges the drawn ring alone (DRC, LVS, extraction, ring_band_high at every corner and the layout fault). The last line of each run gives its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 | Corner | Process | vdd | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -95,14 +95,14 @@ The three faults took 8.6 minutes of wall time after the benches.
 
 ## Set-up
 
-Two commands do all the set-up on a fresh machine with the design tools (ngspice, Icarus Verilog, Yosys and `signoff`):
+Two commands do all the set-up on a fresh machine with the design tools (ngspice, Icarus Verilog, Yosys, Magic, netgen and `signoff`):
 
 ```
 make loop         # the transistor loop at the typical corner, its figures and the lock-transient plot
 make check        # what CI runs: build, tests, signoff run
 ```
 
-Both make a virtual environment in `.venv` with the pinned packages of `requirements.txt` when it is missing. CI runs `bash .ci/run`, which installs any missing system package with apt, runs `make check`, and prints its wall time and core-minutes. `make check` compiles the co-simulated modulator, runs the tests in `tests/`, runs `signoff run signoff/sapsyn.toml`, prints `signoff/pending`, and fails when the verdict is FAIL or ERROR. Other targets: `make blocks`, `make tuning`, `make pump`, `make divider` (one bench at `CORNER=tt`, `ss` or `ff`), `make logic`, `make mash`, `make fit` (the blocks bench's fit at tt into `runs/`), `make coldstart N=18.5`, `make model-figures`, `make trim-calibrate` and `make plots`.
+Both make a virtual environment in `.venv` with the pinned packages of `requirements.txt` when it is missing. CI runs `bash .ci/run`, which installs any missing system package with apt, runs `make check`, and prints its wall time and core-minutes. `make check` compiles the co-simulated modulator, draws the ring's layout, runs the tests in `tests/`, runs `signoff run` on `signoff/sapsyn_vco.toml` and `signoff/sapsyn.toml`, prints `signoff/pending`, and fails when either verdict is FAIL or ERROR. Other targets: `make layout`, `make ring`, `make blocks`, `make tuning`, `make pump`, `make divider` (one bench at `CORNER=tt`, `ss` or `ff`), `make logic`, `make mash`, `make fit` (the blocks bench's fit at tt into `runs/`), `make coldstart N=18.5`, `make model-figures`, `make trim-calibrate` and `make plots`.
 
 ## Control logic
 
@@ -132,7 +132,7 @@ Start-up after enable:
 
 During the counts the modulator is held at the integer part of N, and the counts are compared against the whole word, so the modulator's wander does not move the band choice. A target outside the chosen band's two gain counts, a clamped trim, or a clk_div domain that does not acknowledge a load within 250 cycles sets cal_fail and leaves the loop parked. Loss of lock (a window off by 2 or more, or the phase window missed 4 times) sets lol, and with relock set the sequencer starts again from the band search.
 
-The logic bench (`benches/logic.py`, 22 cases in `tb/cases.py`) runs the RTL in Icarus under cocotb around the model's plant (`model/plant.py`), fitted at tt from the recorded fit `runs/fit_tt.json`. The plant takes one sample a reference cycle, and the harness makes clk_div from the oscillator frequency and the ratio the RTL presents. The cases cover cold starts at N = 12.08, 18.5 and 23.75 with spread on and off, each end band and a target between two bands, targets beyond every band (cal_fail), a word rewritten at the bottom of the triangle, illegal words, a written seed, recalibration with spread on, spread and fraction cleared in one write, loss of lock with and without relock, 2^16 modulator samples against the exact reference, the 10-bit build's cycle of 2^12, and a reset test that fails on any unknown output. The end-band and beyond-every-band cases scale the fitted ring in the harness, because no legal N lands on band 0 or 15 with the tt fit. In the case that clears spread and fraction together at N = 20, the clock stayed between 0.99557 and 1.00008 GHz (logic bench run in this session). That case counts the cycles of each 400-cycle window and allows 10 oscillator cycles a window beyond 0.995 to 1 GHz, so it accepts 0.9938 to 1.0013 GHz, which is wider than the plan's own bound. Lock times in the logic bench, from the enabling write, were 26.5 to 27.3 µs in every cold start (model).
+The logic bench (`benches/logic.py`, 22 cases in `tb/cases.py`) runs the RTL in Icarus under cocotb around the model's plant (`model/plant.py`), fitted at tt from the recorded fit `runs/fit_tt.json`. The plant takes one sample a reference cycle, and the harness makes clk_div from the oscillator frequency and the ratio the RTL presents. The cases cover cold starts at N = 12.08, 18.5 and 23.75 with spread on and off, each end band and a target between two bands, targets beyond every band (cal_fail), a word rewritten at the bottom of the triangle, illegal words, a written seed, recalibration with spread on, spread and fraction cleared in one write, loss of lock with and without relock, 2^16 modulator samples against the exact reference, the 10-bit build's cycle of 2^12, and a reset test that fails on any unknown output. The end-band and beyond-every-band cases scale the fitted ring in the harness, because no legal N lands on band 0 or 15 with the tt fit. In the case that clears spread and fraction together at N = 20, the clock stayed between 0.99557 and 1.00008 GHz (logic bench run in this session). That case counts the cycles of each 400-cycle window and allows 10 oscillator cycles a window beyond 0.995 to 1 GHz, so it accepts 0.9938 to 1.0013 GHz, which is wider than the plan's own bound. The case with a target between two bands takes its N from the fit, 40 % of the way from band 3 towards band 2 at the middle park voltage (N = 21.6 with the recorded tt fit), because the re-centred ring moved the bands away from the fixed N = 21.9 that the case used before. Lock times in the logic bench, from the enabling write, were 26.0 to 27.2 µs in every cold start (model, `make logic` on the recorded tt fit of the extracted ring).
 
 ## Loop model
 
@@ -174,30 +174,47 @@ These come from `signoff sim` runs of the pump bench in this session, with an id
 
 ## Tuning
 
-The oscillator is a three-stage current-starved ring with a 4-bit binary bank of MIM capacitors on every node. The bands set the range and the control voltage tunes within a band. The table gives the frequency in GHz of every band from the tuning bench (`make tuning`, typical corner, schematic with estimated wire loads), recorded in `runs/tuning_tt.csv` and plotted in `doc/tuning_tt.png`.
+The oscillator is a three-stage current-starved ring with a 4-bit binary bank of MIM capacitors on every node. The bands set the range and the control voltage tunes within a band. The table gives the frequency in GHz of every band from the tuning bench (`make tuning`, typical corner, ring extracted from its layout, other blocks schematic), recorded in `runs/tuning_tt.csv` and plotted in `doc/tuning_tt.png`.
 
 | Band | 0.35 V | 0.45 V | 0.85 V | 1.25 V | 1.45 V |
 |---|---|---|---|---|---|
-| 0 | 1.259 | 1.313 | 1.510 | 1.701 | 1.781 |
-| 1 | 1.087 | 1.136 | 1.316 | 1.492 | 1.566 |
-| 2 | 0.954 | 0.999 | 1.164 | 1.326 | 1.394 |
-| 3 | 0.850 | 0.891 | 1.043 | 1.192 | 1.255 |
-| 4 | 0.766 | 0.804 | 0.944 | 1.082 | 1.140 |
-| 5 | 0.697 | 0.732 | 0.861 | 0.990 | 1.044 |
-| 6 | 0.639 | 0.672 | 0.792 | 0.912 | 0.963 |
-| 7 | 0.590 | 0.621 | 0.733 | 0.846 | 0.894 |
-| 8 | 0.548 | 0.577 | 0.682 | 0.788 | 0.833 |
-| 9 | 0.512 | 0.539 | 0.638 | 0.738 | 0.781 |
-| 10 | 0.480 | 0.505 | 0.599 | 0.694 | 0.734 |
-| 11 | 0.452 | 0.476 | 0.565 | 0.655 | 0.693 |
-| 12 | 0.427 | 0.449 | 0.534 | 0.620 | 0.656 |
-| 13 | 0.405 | 0.426 | 0.507 | 0.588 | 0.623 |
-| 14 | 0.384 | 0.405 | 0.482 | 0.560 | 0.593 |
-| 15 | 0.366 | 0.386 | 0.459 | 0.534 | 0.566 |
+| 0 | 1.168 | 1.206 | 1.452 | 1.690 | 1.794 |
+| 1 | 1.025 | 1.060 | 1.286 | 1.506 | 1.603 |
+| 2 | 0.905 | 0.936 | 1.142 | 1.345 | 1.435 |
+| 3 | 0.816 | 0.845 | 1.036 | 1.224 | 1.308 |
+| 4 | 0.735 | 0.762 | 0.936 | 1.111 | 1.189 |
+| 5 | 0.678 | 0.703 | 0.866 | 1.030 | 1.103 |
+| 6 | 0.621 | 0.644 | 0.795 | 0.947 | 1.016 |
+| 7 | 0.580 | 0.602 | 0.744 | 0.888 | 0.953 |
+| 8 | 0.536 | 0.556 | 0.688 | 0.822 | 0.883 |
+| 9 | 0.503 | 0.522 | 0.647 | 0.774 | 0.831 |
+| 10 | 0.475 | 0.493 | 0.611 | 0.732 | 0.786 |
+| 11 | 0.449 | 0.466 | 0.579 | 0.694 | 0.746 |
+| 12 | 0.423 | 0.439 | 0.546 | 0.654 | 0.704 |
+| 13 | 0.404 | 0.419 | 0.521 | 0.625 | 0.673 |
+| 14 | 0.385 | 0.399 | 0.496 | 0.596 | 0.641 |
+| 15 | 0.369 | 0.383 | 0.476 | 0.572 | 0.616 |
 
-At the typical corner the bands cover 0.366 to 1.781 GHz over the pump's compliance (0.35 V to vdd − 0.35 V) and 0.386 to 1.701 GHz between the calibration's park voltages of 0.45 and 1.25 V. The largest step between adjacent bands is 14.7 % and the smallest overlap 13.7 % within 0.45 to 1.25 V. The same bench run once at ss covered 0.253 to 1.355 GHz, and at ff 0.554 to 2.444 GHz. The oscillator's gain is 0.32 to 0.40 times f per volt, above the first plan's 0.25, which is why code 17 now gives 30 µA. At tt the model's trim runs from code 17 to 22 over N = 12 to 24 on bands 2 to 10 (model, recorded fit at tt).
+At the typical corner the bands cover 0.369 to 1.794 GHz over the pump's compliance (0.35 V to vdd − 0.35 V) and 0.383 to 1.690 GHz between the calibration's park voltages of 0.45 and 1.25 V. The largest step between adjacent bands is 13.8 %, the smallest overlap 24.9 % and the smallest fine range 40 % within 0.45 to 1.25 V. Scratch tuning runs of the extracted ring at the crossings (once, outside CI) covered 0.283 to 1.279 GHz at ss, 1.71 V and −40 °C, 0.478 to 1.947 GHz at ff, 1.71 V and 125 °C, 0.307 to 1.593 GHz at tt with high passives and 0.483 to 1.810 GHz at tt with low passives, with steps of at most 15.9 % and fine ranges of at least 35.6 %. A share of the ring's fixed current falls with temperature, because the starved stages run faster when hot at a fixed current, so the drift rows hold at every corner. The model's trim codes run from 4 to 21 over tt, ss, ff and the crossings, well inside 0 to 31.
 
 ![tuning curves](doc/tuning_tt.png)
+
+## Layout
+
+The ring with its band bank is the one drawn block. `layout/sapsyn_vco.py` draws it with klayout.db into `build/layout/sapsyn_vco.gds` (`make layout`; the GDS is never committed), and `signoff run signoff/sapsyn_vco.toml` checks it alone: the kit's KLayout DRC deck and Magic's full rules, Magic's extraction with capacitance only, netgen LVS against `spice/sapsyn_vco.spice`, and the row ring_band_high from the ring bench (`benches/ring.spice`: band 0, 1.25 V into the V-to-I converter, the retime flop, the output buffer and 0.2 pF on the extracted ring). The layout key of sapsyn_vco in `signoff/sapsyn.toml` makes the blocks, loop and tuning benches simulate the extracted ring, while every other block keeps its schematic with estimated wire loads.
+
+Each ring node has its own slice with its stage, its bank with the switches beside their capacitors, and its tap copy, so the tap on r3 and the dummies on r1 and r2 are identical. The nodes are joined by three met2 tracks of equal length, 1.1 µm apart. The enable, head and foot, output inverter, bias filter and rail decaps sit to the side. The stage nfets' bodies are on vssr, so they sit in a substrate-cut region tapped to vssr, and the substrate resistance between that region and the vss taps is not extracted. The layout is 103 × 62 µm (6,411 µm²), with 536 fF of extracted wiring, about 26 fF on each ring node.
+
+| Ring, drawn | tt | ss | ff |
+|---|---|---|---|
+| ring_band_high, extracted (GHz) | 1.689 | 1.338 | 2.303 |
+| the same on the schematic (GHz) | 2.166 | 1.707 | 3.013 |
+
+These come from `signoff sim signoff/sapsyn_vco.toml ring` at each corner, with and without `--schematic`, in this session. The planted layout fault (`tests/faults/layout_bank_bits.patch`) gates the switches of bank bits 1 and 2 from each other's band line, and LVS catches it.
+
+An off bank switch leaves its capacitor's bottom plate floating, and the plate's swing reaches about 0.4 V below ground, where the switch's drain junction conducts, before it settles over about 100 ns at ss. The loop bench's tuning runs wait 120 ns for it (scratch probe of the loop bench's tuning deck at ss).
+
+![layout of sapsyn_vco](doc/layout_vco.png)
 
 ## Crossings
 
