@@ -17,6 +17,7 @@ build: $(PYTHON) build/cosim/sapsyn_mash.vvp build/layout/sapsyn_vco.gds
 layout: build/layout/sapsyn_vco.gds
 
 build/layout/sapsyn_vco.gds: $(PYTHON) layout/sapsyn_vco.py
+	mkdir -p $(dir $@)
 	$(PYTHON) layout/sapsyn_vco.py $@
 
 ring: build
