@@ -503,8 +503,10 @@ Ring noise misses −92 dBc/Hz at 1 MHz
    (model estimate from schematic device noise, noise bench run once at
    each corner outside CI). Flicker of the minimum-length inverter nfet
    and of the 0.5 µm starver sets it. Both nfets at four times the area
-   reached −92.3 dBc/Hz at tt in a scratch copy of the netlist. The ring is
-   re-sized when it is drawn.
+   reached −92.3 dBc/Hz at tt in a scratch copy of the netlist. The drawn,
+   re-sized ring (Drawn ring, above) reads −95.7, −95.3 and −93.8 dBc/Hz at
+   tt, ss and ff (model estimate from the extracted ring's device noise,
+   blocks bench).
 
 V-to-I noise sets the jitter
    Referred to vctrl, the V-to-I converter gives 213 nV/√Hz white with a

@@ -14,28 +14,29 @@ ref 50 MHz -> [kit buffer] -> pfd -> up/dn -> cp -> vcp -> lf -> vctrl -> bias (
 
 ## Results
 
-Every figure below comes from `signoff run signoff/sapsyn.toml` in the run of `.ci/run` on a clean clone at the end of this work, at the corner named. "Schematic" means transistors with junction areas and estimated wire loads; no block is drawn yet, so no figure comes from an extracted layout. "Model" means the sampled loop model fitted from that corner's own blocks bench run, and its jitter is an estimate from simulated device noise. Bold figures miss their limit and stand in `signoff/pending` with their reasons; the verdict is SIGNOFF OPEN.
+Every figure below comes from `signoff run signoff/sapsyn.toml` (and, for ring_band_high, `signoff run signoff/sapsyn_vco.toml`) in the run of `.ci/run` on a clean clone at the end of this work, at commit 28feb3d, at the corner named. The ring oscillator is simulated from its layout, extracted by Magic with capacitance only ("extracted ring"); every other block is a schematic with junction areas and estimated wire loads, so the blocks and loop bench figures mix the two. "Model" means the sampled loop model fitted from that corner's own blocks bench run, and its jitter is an estimate from simulated device noise. Bold figures miss their limit and stand in `signoff/pending` with their reasons; the verdicts are SIGNOFF OPEN for the synthesiser and SIGNOFF PASS for the drawn ring.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| band_low | at most 0.6 GHz | 0.386 | 0.267 | 0.586 | schematic, blocks bench |
-| band_high | at least 1.2 GHz | 1.7 | 1.33 | 2.28 | schematic, blocks bench |
-| band_overlap | at least 1.0 % | 13.6 | 7.92 | 16.8 | schematic, blocks bench |
-| phase_margin | at least 50 deg | 60.1 | 58.1 | 60.3 | model, blocks bench |
-| bandwidth | at least 0.7 and at most 1.3 MHz | 1.06 | 0.854 | 1.15 | model, blocks bench |
-| jitter_integer | at most 12 ps | **40.0** | **40.0** | **41.3** | model estimate from schematic device noise, blocks bench |
-| spur_fractional | at most -35 dBc | -40.5 | -41.1 | -37.4 | model, blocks bench |
+| band_low | at most 0.6 GHz | 0.383 | 0.278 | 0.549 | extracted ring, blocks bench |
+| band_high | at least 1.2 GHz | 1.70 | 1.34 | 2.31 | extracted ring, blocks bench |
+| band_overlap | at least 1.0 % | 24.7 | 19.5 | 30.0 | extracted ring, blocks bench |
+| ring_band_high (sapsyn_vco) | at least 1.2 GHz | 1.69 | 1.34 | 2.30 | extracted ring, ring bench |
+| phase_margin | at least 50 deg | 59.3 | 57.2 | 60.0 | model, blocks bench |
+| bandwidth | at least 0.7 and at most 1.3 MHz | 1.15 | 1.09 | 1.22 | model, blocks bench |
+| jitter_integer | at most 12 ps | **31.4** | **32.0** | **34.4** | model estimate from device noise, blocks bench |
+| spur_fractional | at most -35 dBc | -39.8 | -40.9 | -37.0 | model, blocks bench |
 | spread_gain | at least 10 dB | 12.3 | 12.3 | 12.3 | model, blocks bench |
-| lock_time | at most 40 µs | 26.6 | 27.2 | 26.5 | RTL in Icarus around the model, blocks bench |
-| divider_margin | at least 1.1 | 1.4 | 1.4 | 1.1 | schematic, blocks bench |
-| jitter_fractional (stretch) | at most 45 ps | 42.4 | 41.2 | **45.2** | model estimate, blocks bench |
-| reference_spur (stretch) | at most -40 dBc | -90.1 | -94.4 | -86.7 | model, blocks bench |
-| first_lock | at least 1 | 1 |  |  | schematic, loop bench |
-| loop_lock | at least 1 | 1 | 1 | 1 | schematic, loop bench |
-| loop_frequency | at most 20 ppm | 5.35 | 12.9 | 0.139 | schematic, loop bench |
-| model_settling | at most 20 % | 2.56 | 4.24 | 0.414 | model against schematic, loop bench |
-| model_overshoot | at most 20 % | 8.6 | 9.95 | 7.24 | model against schematic, loop bench |
-| power_analog | at most 14 mW | 3.38 |  |  | schematic, loop bench |
+| lock_time | at most 40 µs | 27.2 | 27.2 | 27.2 | RTL in Icarus around the model, blocks bench |
+| divider_margin | at least 1.1 | 1.1 | 1.1 | 1.1 | schematic divider, extracted ring's top, blocks bench |
+| jitter_fractional (stretch) | at most 45 ps | 34.4 | 33.4 | 39.9 | model estimate, blocks bench |
+| reference_spur (stretch) | at most -40 dBc | -89.8 | -94.8 | -85.1 | model, blocks bench |
+| first_lock | at least 1 | 1 |  |  | loop bench |
+| loop_lock | at least 1 | 1 | 1 | 1 | loop bench |
+| loop_frequency | at most 20 ppm | 4.17 | 12.1 | 0.911 | loop bench |
+| model_settling | at most 20 % | 1.41 | 3.13 | 0.054 | model against the loop bench |
+| model_overshoot | at most 20 % | 7.33 | 10.5 | 5.92 | model against the loop bench |
+| power_analog | at most 14 mW | 4.95 |  |  | loop bench, ten-cycle run |
 | pump_mismatch | at most 2 % | 0.0101 | 0.0414 | 0.0105 | schematic, pump bench |
 | pump_mismatch_samples | at most 3 % | 0.166 to 1.25 (8 samples) |  |  | schematic, pump bench |
 | divider_ratios | at most 0 | 0 | 0 | 0 | schematic, divider bench |
@@ -51,24 +52,24 @@ Every figure below comes from `signoff run signoff/sapsyn.toml` in the run of `.
 | modulator_cycle_10bit | 4,096 | 4096 |  |  | RTL in Icarus, logic bench |
 | reset_unknowns | at most 0 | 0 |  |  | RTL in Icarus, logic bench |
 | calibration_failure | at least 1 | 1 |  |  | RTL in Icarus, logic bench |
-| temperature_drift_low | at least 0.35 V | 0.426 | **0.283** | 0.498 | schematic, blocks bench |
-| temperature_drift_high | at most 1.36 V | 1.21 | **1.401** | 0.975 | schematic, blocks bench |
+| temperature_drift_low | at least 0.35 V | 0.659 | 0.532 | 0.597 | extracted ring, blocks bench |
+| temperature_drift_high | at most 1.36 V | 1.00 | 1.17 | 1.06 | extracted ring, blocks bench |
 | power_logic, flow rows, goal power_total_mw | as locked | not built | | | flow |
 
 The loop bench's other figures in that run:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band, trim | 2, 21 | 0, 26 | 6, 19 |
-| settle_us, transistors and model | 1.199, 1.169 | 1.173, 1.124 | 1.167, 1.162 |
-| overshoot_pct, transistors and model | 13.8, 12.6 | 11.9, 10.7 | 16.4, 15.2 |
-| residual_rms_ps, transistors and model | 14.1, 15.1 | 11.7, 10.1 | 22.1, 22.9 |
-| power_analog_mw (ten-cycle transistor run) | 3.38 | 2.91 | 3.99 |
-| run_minutes | 11.3 | 10.5 | 11.5 |
+| band, trim | 2, 15 | 0, 19 | 6, 11 |
+| settle_us, transistors and model | 1.188, 1.205 | 1.161, 1.125 | 1.167, 1.166 |
+| overshoot_pct, transistors and model | 13.8, 12.8 | 12.0, 10.7 | 16.4, 15.4 |
+| residual_rms_ps, transistors and model | 14.0, 14.8 | 12.2, 10.0 | 22.4, 21.6 |
+| power_analog_mw (ten-cycle transistor run) | 4.95 | 4.09 | 6.10 |
+| run_minutes | 22.5 | 19.8 | 23.2 |
 
 The settling and residual figures come from noiseless runs, with the modulator's quantisation as their only disturbance, and are not random jitter.
 
-The integer jitter is set by the V-to-I converter (38.6 ps of the 39.7 ps at tt in the model), whose ring-bias diodes' flicker reaches vctrl through a mirror of four and a low gain from vctrl to vbn, and the ring adds 8.9 ps at −90.3 dBc/Hz at 1 MHz. Three changes to the bias, each recorded in `doc/failures.rst`, reached 20.5 ps at best, and the rest needs longer starvers in the ring, which is re-sized when it is drawn. The drift rows miss at ss on the first-cut ring, as the plan's drift analysis foresaw, and are held to the re-sized ring too.
+The integer jitter is still set by the V-to-I converter, where about half of its part is the vbn bias diode's flicker (blocks bench, model estimate from device noise of the extracted ring and the schematic V-to-I); the ring itself sits at −95.7 dBc/Hz at 1 MHz at tt. Three changes to the bias, each recorded in `doc/failures.rst`, reached 20.5 ps at best in scratch runs, and the re-centred ring's doubled bias diodes gave 2.6 dB less of their noise, so the row stays in `signoff/pending`.
 
 ## Sign-off
 
@@ -80,18 +81,15 @@ The project needs the `signoff` command, which is installed on the design machin
 | ss | ss | 1.71 V | 125 °C | high |
 | ff | ff | 1.89 V | −40 °C | low |
 
-CI (`bash .ci/run` on a clean clone with an empty HOME and a copy of the shared folder beside it, on this 8-core machine) took 20 minutes of wall time and 113 core-minutes, within the 45 minutes and 200 core-minutes that keep it inside CI's limit on a 2-core machine. The benches' minutes a corner in that run, with every bench and corner running side by side:
+CI (`bash .ci/run` on a clean clone with an empty HOME and a copy of the shared folder beside it, on this 8-core machine) took 43.9 minutes of wall time and 221 core-minutes. The wall time is within the 45 minutes, but the core time is over the 200 core-minutes that keep CI inside its limit on a 2-core machine: the blocks and loop benches on the extracted ring take about twice their schematic times, and the bandwidth fault reruns the blocks bench at every corner. This stands in `signoff/pending` (ci_core_time). The benches' minutes a corner in that run, with every bench and corner running side by side:
 
 | Bench | Minutes a corner |
 |---|---|
-| loop (wall, three ngspice processes) | 11.3, 10.5, 11.5 at tt, ss, ff |
-| blocks (core-minutes) | 8.0, 7.6, 8.6 |
-| pump | 2.9, 2.0, 3.3 |
-| divider | 1.6, 1.2, 1.1 |
-| logic (once) | 0.5 |
-| mash (once) | 0.4 |
+| loop (wall, two or three ngspice processes) | 22.5, 19.8, 23.2 at tt, ss, ff |
+| blocks (as the bench prints them) | 18.1, 16.6, 20.5 |
+| ring (sapsyn_vco, three corners together) | 0.5 |
 
-The three faults took 8.6 minutes of wall time after the benches.
+The three faults of `signoff/sapsyn.toml` took 19 minutes of wall time after the benches, and the ring's DRC, LVS, extraction, ring bench and layout fault about 1.5 minutes before them.
 
 ## Set-up
 
