@@ -193,7 +193,7 @@ The oscillator is a three-stage current-starved ring with a 4-bit binary bank of
 | 14 | 0.385 | 0.399 | 0.496 | 0.596 | 0.641 |
 | 15 | 0.369 | 0.383 | 0.476 | 0.572 | 0.616 |
 
-At the typical corner the bands cover 0.369 to 1.794 GHz over the pump's compliance (0.35 V to vdd − 0.35 V) and 0.383 to 1.690 GHz between the calibration's park voltages of 0.45 and 1.25 V. The largest step between adjacent bands is 13.8 %, the smallest overlap 24.9 % and the smallest fine range 40 % within 0.45 to 1.25 V. Scratch tuning runs of the extracted ring at the crossings (once, outside CI) covered 0.283 to 1.279 GHz at ss, 1.71 V and −40 °C, 0.478 to 1.947 GHz at ff, 1.71 V and 125 °C, 0.307 to 1.593 GHz at tt with high passives and 0.483 to 1.810 GHz at tt with low passives, with steps of at most 15.9 % and fine ranges of at least 35.6 %. A share of the ring's fixed current falls with temperature, because the starved stages run faster when hot at a fixed current, so the drift rows hold at every corner. The model's trim codes run from 4 to 21 over tt, ss, ff and the crossings, well inside 0 to 31.
+At the typical corner the bands cover 0.369 to 1.794 GHz over the pump's compliance (0.35 V to vdd − 0.35 V) and 0.383 to 1.690 GHz between the calibration's park voltages of 0.45 and 1.25 V. The largest step between adjacent bands is 13.8 %, the smallest overlap 24.9 % and the smallest fine range 40 % within 0.45 to 1.25 V. Scratch tuning runs of the extracted ring at the crossings (once, outside CI) covered 0.283 to 1.279 GHz at ss, 1.71 V and −40 °C, 0.478 to 1.947 GHz at ff, 1.71 V and 125 °C, 0.307 to 1.593 GHz at tt with high passives and 0.483 to 1.810 GHz at tt with low passives, with steps of at most 15.9 % and fine ranges of at least 35.6 %. A share of the ring's fixed current falls with temperature, because the starved stages run faster when hot at a fixed current, so the drift rows hold at every corner. The model's trim codes, from each of those scratch runs' fits of the extracted ring, run from 4 to 21 over tt, ss, ff and the crossings, well inside 0 to 31.
 
 ![tuning curves](doc/tuning_tt.png)
 
