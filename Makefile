@@ -2,7 +2,7 @@ PYTHON ?= .venv/bin/python
 CORNER ?= tt
 CONFIG := signoff/sapsyn.toml
 
-.PHONY: check build test signoff layout ring loop plots bench pump divider tuning mash logic blocks fit coldstart model-figures first-cut trim-calibrate clean
+.PHONY: check build test signoff layout ring loop plots bench pump divider tuning mash logic blocks drift fit coldstart model-figures first-cut trim-calibrate clean
 
 check: build test signoff
 
@@ -68,6 +68,9 @@ fit: build
 
 blocks: build
 	signoff sim $(CONFIG) blocks --corner $(CORNER)
+
+drift: build
+	signoff sim $(CONFIG) drift --corner $(CORNER)
 
 logic: build
 	signoff sim $(CONFIG) logic

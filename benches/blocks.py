@@ -35,9 +35,6 @@ MIDDLE_PARK = 0.85
 
 # tuning runs
 TUNING_INNER = (0.45, 0.85, 1.25)
-DRIFT_INNER = (0.6, 1.1)
-DRIFT_TEMPERATURES = (-40.0, 125.0)
-TARGETS_HZ = tuple(np.arange(600e6, 1200e6 + 1, 10e6))
 STEPS_PER_CYCLE = 50
 SKIP_CYCLES = 4
 MEASURED_CYCLES = 3
@@ -208,30 +205,6 @@ def nearest_band(table_at_middle, target):
     """Band whose frequency at the middle park voltage is nearest the target; ties go to the lower code."""
     values = np.asarray(table_at_middle, dtype=float)
     return int(np.argmin(np.abs(values - target)))
-
-
-def drift_choices(middle_cold, middle_hot, targets):
-    """Band chosen for each target at each extreme, from every band's frequency at the middle park voltage."""
-    return ([nearest_band(middle_cold, target) for target in targets],
-            [nearest_band(middle_hot, target) for target in targets])
-
-
-def drift_extremes(chosen_cold, chosen_hot, curves_cold, curves_hot, targets):
-    """Lowest and highest control voltage that holds each target at one temperature extreme
-    with the band chosen at the other, over every target and both directions.
-
-    curves_cold and curves_hot map a band to its (vctrl, frequency) points at that extreme.
-    """
-    held = []
-    for chosen, curves in ((chosen_cold, curves_hot), (chosen_hot, curves_cold)):
-        if len(chosen) != len(targets):
-            raise MeasureError("the drift choices do not match the targets")
-        for band, target in zip(chosen, targets):
-            if band not in curves:
-                raise MeasureError(f"band {band} has no tuning curve at the other temperature")
-            vctrl, frequency = curves[band]
-            held.append(vctrl_for(vctrl, frequency, target))
-    return float(min(held)), float(max(held))
 
 
 def operating_point(vctrl, table, target):
@@ -724,38 +697,6 @@ def measure_blocks(folder, header, netlist, vdd, temperature):
                            f"sapsyn blocks bench, tuning at {temperature:g} C")
         return points, table
 
-    def extreme(temperature_c):
-        local = folder / f"drift_{temperature_c:g}"
-        local.mkdir(parents=True, exist_ok=True)
-        return local, header_at(header, local, temperature_c)
-
-    def middle(temperature_c):
-        def task(results):
-            local, local_header = extreme(temperature_c)
-            table = run_tuning(local, local_header, netlist, vdd, bands, [MIDDLE_PARK], "middle",
-                               f"sapsyn blocks bench, every band at {MIDDLE_PARK} V and {temperature_c:g} C")
-            return table[:, 0]
-        return task
-
-    def curves(temperature_c, chooser):
-        def task(results):
-            cold, hot = drift_choices(results["cold_middle"], results["hot_middle"], TARGETS_HZ)
-            needed = sorted(set(hot if chooser == "hot" else cold))
-            own = results["cold_middle" if temperature_c == DRIFT_TEMPERATURES[0] else "hot_middle"]
-            points = [v for v in span(results, DRIFT_INNER) if v != MIDDLE_PARK]
-            local, local_header = extreme(temperature_c)
-            table = run_tuning(local, local_header, netlist, vdd, needed, points, "curve",
-                               f"sapsyn blocks bench, chosen bands at {temperature_c:g} C",
-                               {band: float(own[band]) for band in needed})
-            result = {}
-            for row, band in enumerate(needed):
-                order = np.argsort(points + [MIDDLE_PARK])
-                vctrl = np.array(points + [MIDDLE_PARK])[order]
-                frequency = np.append(table[row], own[band])[order]
-                result[band] = (vctrl, frequency)
-            return result
-        return task
-
     def charge(results):
         points, table = results["tuning"]
         _, _, trim = operating_point(points, table, LOOP_RATIO * REFERENCE_HZ)
@@ -779,15 +720,10 @@ def measure_blocks(folder, header, netlist, vdd, temperature):
         except Exception as error:  # the noise bench is another part's code, so any failure there is reported
             return error
 
-    cold, hot = DRIFT_TEMPERATURES
     scheduler.add("pump", pump)
     scheduler.add("filter", filter_values)
     scheduler.add("tuning", tuning, ["pump"])
-    scheduler.add("cold_middle", middle(cold))
-    scheduler.add("hot_middle", middle(hot))
     scheduler.add("charge", charge, ["tuning"])
-    scheduler.add("hot_curves", curves(hot, "cold"), ["pump", "cold_middle", "hot_middle"])
-    scheduler.add("cold_curves", curves(cold, "hot"), ["pump", "cold_middle", "hot_middle"])
     scheduler.add("noise", noise, ["tuning", "charge"])
     scheduler.add("divider", divider, ["tuning"])
     return scheduler.run()
@@ -798,7 +734,7 @@ def build_fit(results, corner, vdd, temperature, noise=None, source=""):
     pump = results["pump"]
     charge = results["charge"]
     fit = {
-        "generated": f"written by the blocks bench (benches/blocks.py){source}; schematic",
+        "generated": f"written by the blocks bench (benches/blocks.py){source}; ring extracted from its layout, other blocks schematic",
         "corner": corner, "vdd": vdd, "temp_c": temperature, "reference_hz": REFERENCE_HZ,
         "compliance_v": pump["compliance_v"],
         "bands": [{"band": band, "vctrl_v": list(points), "freq_hz": [float(f) for f in table[band]]}
@@ -870,8 +806,6 @@ def main():
         points, table = results["tuning"]
         window = band_window(results["pump"]["compliance_v"])
         low, high, overlap = band_figures(points, table, window)
-        chosen = drift_choices(results["cold_middle"], results["hot_middle"], TARGETS_HZ)
-        drift_low, drift_high = drift_extremes(*chosen, results["cold_curves"], results["hot_curves"], TARGETS_HZ)
     except (MeasureError, BenchError, deck.SimulationError, OSError, ValueError) as error:
         print(f"blocks: {error}", file=sys.stderr)
         return 1
@@ -883,8 +817,6 @@ def main():
     print_figure("band_low_ghz", low / 1e9)
     print_figure("band_high_ghz", high / 1e9)
     print_figure("band_overlap_pct", overlap)
-    print_figure("drift_vctrl_low_v", drift_low)
-    print_figure("drift_vctrl_high_v", drift_high)
     print_figure("oscillator_top_ghz", results["divider"]["top_hz"] / 1e9)
     print_figure("divider_max_ghz", results["divider"]["max_hz"] / 1e9)
     print_figure("div_margin", results["divider"]["margin"])
@@ -947,7 +879,7 @@ def record(source, target):
     data.pop("generated", None)
     missing = [key for key in fit_file.EVERY_PART if key not in data]
     note = (f"generated by the blocks bench (benches/blocks.py), signoff sim signoff/sapsyn.toml blocks "
-            f"--corner {data.get('corner')}, schematic, at commit {revision}; recorded with benches/blocks.py --record"
+            f"--corner {data.get('corner')}, ring extracted from its layout, other blocks schematic, at commit {revision}; recorded with benches/blocks.py --record"
             + (f"; without {', '.join(missing)}" if missing else ""))
     Path(target).write_text(json.dumps({"generated": note, **data}, indent=1) + "\n")
     return 0

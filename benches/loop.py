@@ -211,9 +211,10 @@ def tune(folder, header, netlist, vdd, target=deck.FREQUENCY):
     """Chosen band, its control voltage, its curve about that voltage and its gain counts.
 
     Four bands at the middle voltage place the target, since the period is
-    close to linear in the band code. The band found and its neighbours are
+    close to linear in the band code. The band nearest the target there is
     then measured across the pump's compliance and at the two gain-count
-    voltages, with the retime flop and the output buffer loading ck.
+    voltages, with the retime flop and the output buffer loading ck, and its
+    neighbour on the target's side only when the target lies outside it.
     """
     middle = vdd / 2
     probes = [0, 5, 10, 15]
@@ -224,10 +225,15 @@ def tune(folder, header, netlist, vdd, target=deck.FREQUENCY):
     fit = np.polyfit(probes, 1 / first, 2)
     codes = np.arange(16)
     nearest = int(codes[np.argmin(np.abs(np.log(np.polyval(fit, codes) * target)))])
-    bands = [band for band in (nearest - 1, nearest, nearest + 1) if 0 <= band < 16]
-    copies = [(band, vctrl, True) for band in bands for vctrl in points]
-    curves = tuning_frequencies(folder, header, netlist, copies, vdd, "tuning_curve", bias)
-    curves = curves.reshape(len(bands), points.size)
+    bands = [nearest]
+    curves = [tuning_frequencies(folder, header, netlist, [(nearest, v, True) for v in points], vdd,
+                                 "tuning_curve", bias)]
+    # a higher code adds capacitance and runs slower
+    neighbour = nearest + 1 if target < curves[0][0] else nearest - 1 if target > curves[0][-1] else None
+    if neighbour is not None and 0 <= neighbour < 16:
+        bands.append(neighbour)
+        curves.append(tuning_frequencies(folder, header, netlist, [(neighbour, v, True) for v in points], vdd,
+                                         "tuning_neighbour", bias))
     band, vctrl, coefficients = choose_band(bands, points, curves, target, middle)
 
     # curve about vctrl, lowest order first

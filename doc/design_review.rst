@@ -151,8 +151,9 @@ Second review
        the drift at fixed vctrl from about ±12 % to about ±4 % (tt, 1.8 V).
        Chosen at −40 °C, band 1 needs 0.712 V there and 0.431 V at 125 °C,
        inside the compliance but below the 0.45 V gain-count voltage.
-     - temperature_drift_low and temperature_drift_high in the blocks bench
-       at every corner. Both miss at ss and stand in ``signoff/pending``.
+     - temperature_drift_low and temperature_drift_high in the drift bench
+       at every corner. Both missed at ss on the schematic ring; S4 gives
+       the re-sizing on the drawn ring that meets them.
    * - S4
      - The band rows count frequencies between 0.35 and 0.45 V and between
        1.25 V and the top of the compliance, which the calibration rejects.
@@ -225,7 +226,7 @@ follow the findings.
      - The logic holds the modulator at the integer part during its counts
        and compares counts against the whole word. The drawn ring's fine
        range and the V-to-I's drift compensation were re-sized for drift.
-     - temperature_drift_low and temperature_drift_high in the blocks bench
+     - temperature_drift_low and temperature_drift_high in the drift bench
        at every corner on the extracted ring. A share of the ring's fixed
        current that falls with temperature compensates the ring's own drift.
    * - V4

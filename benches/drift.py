@@ -1,0 +1,142 @@
+"""The drift bench: the oscillator's control voltage when a band chosen at one temperature extreme holds its target at the other.
+
+The calibration picks a band once, at whatever temperature the chip then has, and the loop must hold that
+band's target as the die moves to the other end of -40 to 125 C. At the corner that signoff gives, the bench
+measures every band at the middle park voltage at -40 and at 125 C, chooses the band for each target from 0.6
+to 1.2 GHz at each extreme, and measures the chosen bands' curves at the other extreme across the pump's
+measured compliance (the pump at the corner's own temperature). It prints the lowest and highest control
+voltage that holds a target, and its own core and wall minutes.
+
+It is a bench apart from the blocks bench, since the loop model's rows, whose faults rerun the blocks bench
+at every corner, do not depend on it.
+"""
+
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+BENCHES = Path(__file__).resolve().parent
+if str(BENCHES) not in sys.path:
+    sys.path.insert(0, str(BENCHES))
+
+import blocks  # noqa: E402
+import loop_deck as deck  # noqa: E402
+from loop import print_figure  # noqa: E402
+from model.measure import MeasureError  # noqa: E402
+
+# measured control voltages inside the pump's compliance, besides its ends and the middle park voltage
+DRIFT_INNER = (0.6, 1.1)
+DRIFT_TEMPERATURES = (-40.0, 125.0)
+TARGETS_HZ = tuple(np.arange(600e6, 1200e6 + 1, 10e6))
+
+
+def drift_choices(middle_cold, middle_hot, targets):
+    """Band chosen for each target at each extreme, from every band's frequency at the middle park voltage."""
+    return ([blocks.nearest_band(middle_cold, target) for target in targets],
+            [blocks.nearest_band(middle_hot, target) for target in targets])
+
+
+def drift_extremes(chosen_cold, chosen_hot, curves_cold, curves_hot, targets):
+    """Lowest and highest control voltage that holds each target at one temperature extreme
+    with the band chosen at the other, over every target and both directions.
+
+    curves_cold and curves_hot map a band to its (vctrl, frequency) points at that extreme.
+    """
+    held = []
+    for chosen, curves in ((chosen_cold, curves_hot), (chosen_hot, curves_cold)):
+        if len(chosen) != len(targets):
+            raise MeasureError("the drift choices do not match the targets")
+        for band, target in zip(chosen, targets):
+            if band not in curves:
+                raise MeasureError(f"band {band} has no tuning curve at the other temperature")
+            vctrl, frequency = curves[band]
+            held.append(blocks.vctrl_for(vctrl, frequency, target))
+    return float(min(held)), float(max(held))
+
+
+def measure_drift(folder, header, netlist, vdd):
+    """Every band at the middle park voltage at each extreme, then the bands chosen at one extreme at the other."""
+    folder = Path(folder)
+    bands = list(range(16))
+    cold, hot = DRIFT_TEMPERATURES
+    scheduler = blocks.Scheduler()
+
+    def extreme(temperature_c):
+        local = folder / f"drift_{temperature_c:g}"
+        local.mkdir(parents=True, exist_ok=True)
+        return local, blocks.header_at(header, local, temperature_c)
+
+    def pump(results):
+        return blocks.run_pump(folder / "pump", header, netlist, vdd)
+
+    def middle(temperature_c):
+        def task(results):
+            local, local_header = extreme(temperature_c)
+            table = blocks.run_tuning(local, local_header, netlist, vdd, bands, [blocks.MIDDLE_PARK], "middle",
+                                      f"sapsyn drift bench, every band at {blocks.MIDDLE_PARK} V and {temperature_c:g} C")
+            return table[:, 0]
+        return task
+
+    def curves(temperature_c):
+        # the bands chosen at the other extreme, measured at this one
+        def task(results):
+            chosen_cold, chosen_hot = drift_choices(results["cold_middle"], results["hot_middle"], TARGETS_HZ)
+            needed = sorted(set(chosen_cold if temperature_c == hot else chosen_hot))
+            own = results["cold_middle" if temperature_c == cold else "hot_middle"]
+            low, high = results["pump"]["compliance_v"]
+            points = sorted(set([round(low, 3), round(high, 3)] + [v for v in DRIFT_INNER if low < v < high]))
+            points = [v for v in points if v != blocks.MIDDLE_PARK]
+            local, local_header = extreme(temperature_c)
+            table = blocks.run_tuning(local, local_header, netlist, vdd, needed, points, "curve",
+                                      f"sapsyn drift bench, chosen bands at {temperature_c:g} C",
+                                      {band: float(own[band]) for band in needed})
+            result = {}
+            for row, band in enumerate(needed):
+                order = np.argsort(points + [blocks.MIDDLE_PARK])
+                vctrl = np.array(points + [blocks.MIDDLE_PARK])[order]
+                frequency = np.append(table[row], own[band])[order]
+                result[band] = (vctrl, frequency)
+            return result
+        return task
+
+    scheduler.add("pump", pump)
+    scheduler.add("cold_middle", middle(cold))
+    scheduler.add("hot_middle", middle(hot))
+    scheduler.add("hot_curves", curves(hot), ["pump", "cold_middle", "hot_middle"])
+    scheduler.add("cold_curves", curves(cold), ["pump", "cold_middle", "hot_middle"])
+    return scheduler.run()
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"drift: the signoff environment is incomplete ({error})", file=sys.stderr)
+        return 2
+    folder.mkdir(parents=True, exist_ok=True)
+    began = time.monotonic()
+    try:
+        results = measure_drift(folder, header, netlist, vdd)
+        chosen = drift_choices(results["cold_middle"], results["hot_middle"], TARGETS_HZ)
+        low, high = drift_extremes(*chosen, results["cold_curves"], results["hot_curves"], TARGETS_HZ)
+    except (MeasureError, blocks.BenchError, deck.SimulationError, OSError, ValueError) as error:
+        print(f"drift: {error}", file=sys.stderr)
+        return 1
+    print_figure("drift_vctrl_low_v", low)
+    print_figure("drift_vctrl_high_v", high)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print_figure("bench_minutes", (usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime) / 60)
+    print_figure("bench_wall_minutes", (time.monotonic() - began) / 60)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

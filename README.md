@@ -52,8 +52,8 @@ Every figure below comes from `signoff run signoff/sapsyn.toml` (and, for ring_b
 | modulator_cycle_10bit | 4,096 | 4096 |  |  | RTL in Icarus, logic bench |
 | reset_unknowns | at most 0 | 0 |  |  | RTL in Icarus, logic bench |
 | calibration_failure | at least 1 | 1 |  |  | RTL in Icarus, logic bench |
-| temperature_drift_low | at least 0.35 V | 0.659 | 0.532 | 0.597 | extracted ring, blocks bench |
-| temperature_drift_high | at most 1.36 V | 1.00 | 1.17 | 1.06 | extracted ring, blocks bench |
+| temperature_drift_low | at least 0.35 V | 0.659 | 0.532 | 0.597 | extracted ring, drift bench |
+| temperature_drift_high | at most 1.36 V | 1.00 | 1.17 | 1.06 | extracted ring, drift bench |
 | power_logic, flow rows, goal power_total_mw | as locked | not built | | | flow |
 
 The loop bench's other figures in that run:
@@ -100,7 +100,7 @@ make loop         # the transistor loop at the typical corner, its figures and t
 make check        # what CI runs: build, tests, signoff run
 ```
 
-Both make a virtual environment in `.venv` with the pinned packages of `requirements.txt` when it is missing. CI runs `bash .ci/run`, which installs any missing system package with apt, runs `make check`, and prints its wall time and core-minutes. `make check` compiles the co-simulated modulator, draws the ring's layout, runs the tests in `tests/`, runs `signoff run` on `signoff/sapsyn_vco.toml` and `signoff/sapsyn.toml`, prints `signoff/pending`, and fails when either verdict is FAIL or ERROR. Other targets: `make layout`, `make ring`, `make blocks`, `make tuning`, `make pump`, `make divider` (one bench at `CORNER=tt`, `ss` or `ff`), `make logic`, `make mash`, `make fit` (the blocks bench's fit at tt into `runs/`), `make coldstart N=18.5`, `make model-figures`, `make trim-calibrate` and `make plots`.
+Both make a virtual environment in `.venv` with the pinned packages of `requirements.txt` when it is missing. CI runs `bash .ci/run`, which installs any missing system package with apt, runs `make check`, and prints its wall time and core-minutes. `make check` compiles the co-simulated modulator, draws the ring's layout, runs the tests in `tests/`, runs `signoff run` on `signoff/sapsyn_vco.toml` and `signoff/sapsyn.toml`, prints `signoff/pending`, and fails when either verdict is FAIL or ERROR. Other targets: `make layout`, `make ring`, `make blocks`, `make drift`, `make tuning`, `make pump`, `make divider` (one bench at `CORNER=tt`, `ss` or `ff`), `make logic`, `make mash`, `make fit` (the blocks bench's fit at tt into `runs/`), `make coldstart N=18.5`, `make model-figures`, `make trim-calibrate` and `make plots`.
 
 ## Control logic
 
@@ -140,13 +140,15 @@ The logic bench (`benches/logic.py`, 22 cases in `tb/cases.py`) runs the RTL in 
 
 ## The blocks bench
 
-`benches/blocks.py` measures every leaf block at the corner that `signoff` gives, writes the corner's fit to its run folder and runs the model and the logic on it. It measures the tuning of all 16 bands with the retime flop, output buffer and 0.2 pF loading the ring, between the pump's measured compliance and 0.45 to 1.25 V (the band rows are taken over the narrower of the two), the same bands at −40 and 125 °C for the drift rows, the divider's highest working frequency on a short ratio list (5, 6, 7, 8, 15, 16, 31, 32, 5) at two or three frequencies, the pump current at every trim code, the detector and pump's charge curve over ±(T_ref − reset delay), the filter's elements from an .ac of sapsyn_lf, and the devices' noise. The model then gives phase margin and bandwidth at every ratio 12 to 24 after the trim the logic would choose, jitter, the largest spur over 1,000 words including near-integer ones, spread gain at carriers from 0.604 to 1.2 GHz, and `tb.coldstart` runs the RTL's cold start around the fit at N = 12.08 and 23.75. `make fit` records the fit at tt as `runs/fit_tt.json`, and `make plots` draws the phase-noise and spectra plots from it.
+`benches/blocks.py` measures every leaf block at the corner that `signoff` gives, writes the corner's fit to its run folder and runs the model and the logic on it. It measures the tuning of all 16 bands with the retime flop, output buffer and 0.2 pF loading the ring, between the pump's measured compliance and 0.45 to 1.25 V (the band rows are taken over the narrower of the two), the divider's highest working frequency on a short ratio list (5, 6, 7, 8, 15, 16, 31, 32, 5) at two or three frequencies, the pump current at every trim code, the detector and pump's charge curve over ±(T_ref − reset delay), the filter's elements from an .ac of sapsyn_lf, and the devices' noise. The model then gives phase margin and bandwidth at every ratio 12 to 24 after the trim the logic would choose, jitter, the largest spur over 1,000 words including near-integer ones, spread gain at carriers from 0.604 to 1.2 GHz, and `tb.coldstart` runs the RTL's cold start around the fit at N = 12.08 and 23.75. `make fit` records the fit at tt as `runs/fit_tt.json`, and `make plots` draws the phase-noise and spectra plots from it.
+
+`benches/drift.py`, the drift bench, holds the two drift rows apart from the blocks bench, because a fault on a model row reruns the blocks bench at every corner and the drift rows do not depend on the model. At the corner's process and supply, it measures every band at the middle park voltage of 0.85 V at −40 and at 125 °C, chooses the band for each target from 0.6 to 1.2 GHz in 10 MHz steps at each extreme as the calibration would, measures the chosen bands at the other extreme across the pump's compliance (measured at the corner's own temperature), and prints the lowest and highest control voltage that holds a target (`make drift CORNER=tt`).
 
 div_margin is the highest frequency ratio that passed, so it is a lower bound with a resolution of about 0.3. The divider bench covers every ratio at 1.2 times the oscillator's expected top.
 
 ## The loop bench
 
-`benches/loop.py` runs at each corner. It measures the oscillator's tuning around 1.1875 GHz with the bias, retime flop and output buffer loading it, keeps the band whose range within the pump's compliance holds the target nearest its middle, measures that band at 0.45 and 1.25 V, and takes the trim from the logic's law. A short run then brings the detector, pump, filter and bias up from a 1 ns supply ramp with initial conditions (latch, dynamic and ring nodes at 0 V, the filter at the measured control voltage), because those nodes have no unique operating point. Two runs start from its node voltages, side by side, at N = 23.75 with the modulator co-simulated in Icarus through d_cosim:
+`benches/loop.py` runs at each corner. It measures four bands at the middle voltage, picks the band nearest 1.1875 GHz from them, and measures that band across the pump's compliance and at 0.45 and 1.25 V with the bias, retime flop and output buffer loading the ring (and its neighbour too, only when the target lies outside the band); it keeps the measured band that holds the target nearest the middle of its range, and takes the trim from the logic's law. A short run then brings the detector, pump, filter and bias up from a 1 ns supply ramp with initial conditions (latch, dynamic and ring nodes at 0 V, the filter at the measured control voltage), because those nodes have no unique operating point. Two runs start from its node voltages, side by side, at N = 23.75 with the modulator co-simulated in Icarus through d_cosim:
 
 - The settling run keeps the detector, pump, filter and bias as transistors and replaces the oscillator and divider with behavioural models fitted at that corner (a cubic about the operating point of the chosen band, and a counter with the transistor divider's latency), at 10 steps an oscillator cycle. After 250 reference cycles the reference steps by 5 ns, and the run goes on for 120 more. It gives `locked`, `fout_err_ppm`, `settle_us`, `overshoot_pct` and `residual_rms_ps`.
 - The transistor run has every block as transistors for ten reference cycles at 50 steps an oscillator cycle. It checks that every divided period has the count that the modulator applied and that each pump correction has the sign of the phase error, and gives `power_analog_mw`.
