@@ -556,3 +556,13 @@ Bench over its core budget
    The first whole blocks bench run at tt took 10.1 core-minutes. Fewer tuning points
    and cycles, fewer divider tries and bounded time steps bring it to 7.0
    to 8.6 core-minutes a corner.
+
+CI over its core budget on the extracted ring
+   With the extracted ring, CI took 221 core-minutes, above 200. The blocks
+   bench's drift runs at −40 and 125 °C took about 5 core-minutes a corner
+   and were rerun at every corner by the bandwidth fault, and the loop
+   bench measured three bands across the compliance to choose one. The
+   drift rows now have their own bench, and the loop bench measures only
+   the band that its probes place nearest the target. CI then took 175
+   core-minutes with every figure unchanged. The blocks bench still prints
+   10.7 to 11.7 core-minutes a corner under CI's load.

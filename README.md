@@ -14,7 +14,7 @@ ref 50 MHz -> [kit buffer] -> pfd -> up/dn -> cp -> vcp -> lf -> vctrl -> bias (
 
 ## Results
 
-Every figure below comes from `signoff run signoff/sapsyn.toml` (and, for ring_band_high, `signoff run signoff/sapsyn_vco.toml`) in the run of `.ci/run` on a clean clone at the end of this work, at commit 28feb3d, at the corner named. The ring oscillator is simulated from its layout, extracted by Magic with capacitance only ("extracted ring"); every other block is a schematic with junction areas and estimated wire loads, so the blocks and loop bench figures mix the two. "Model" means the sampled loop model fitted from that corner's own blocks bench run, and its jitter is an estimate from simulated device noise. Bold figures miss their limit and stand in `signoff/pending` with their reasons; the verdicts are SIGNOFF OPEN for the synthesiser and SIGNOFF PASS for the drawn ring.
+Every figure below comes from `signoff run signoff/sapsyn.toml` (and, for ring_band_high, `signoff run signoff/sapsyn_vco.toml`) in the run of `.ci/run` on a clean clone at the end of this work, at commit 43205a8, at the corner named. The ring oscillator is simulated from its layout, extracted by Magic with capacitance only ("extracted ring"); every other block is a schematic with junction areas and estimated wire loads, so the blocks and loop bench figures mix the two. "Model" means the sampled loop model fitted from that corner's own blocks bench run, and its jitter is an estimate from simulated device noise. Bold figures miss their limit and stand in `signoff/pending` with their reasons; the verdicts are SIGNOFF OPEN for the synthesiser and SIGNOFF PASS for the drawn ring.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -65,7 +65,7 @@ The loop bench's other figures in that run:
 | overshoot_pct, transistors and model | 13.8, 12.8 | 12.0, 10.7 | 16.4, 15.4 |
 | residual_rms_ps, transistors and model | 14.0, 14.8 | 12.2, 10.0 | 22.4, 21.6 |
 | power_analog_mw (ten-cycle transistor run) | 4.95 | 4.09 | 6.10 |
-| run_minutes | 22.5 | 19.8 | 23.2 |
+| run_minutes | 15.8 | 14.9 | 17.1 |
 
 The settling and residual figures come from noiseless runs, with the modulator's quantisation as their only disturbance, and are not random jitter.
 
@@ -81,15 +81,15 @@ The project needs the `signoff` command, which is installed on the design machin
 | ss | ss | 1.71 V | 125 °C | high |
 | ff | ff | 1.89 V | −40 °C | low |
 
-CI (`bash .ci/run` on a clean clone with an empty HOME and a copy of the shared folder beside it, on this 8-core machine) took 43.9 minutes of wall time and 221 core-minutes. The wall time is within the 45 minutes, but the core time is over the 200 core-minutes that keep CI inside its limit on a 2-core machine: the blocks and loop benches on the extracted ring take about twice their schematic times, and the bandwidth fault reruns the blocks bench at every corner. This stands in `signoff/pending` (ci_core_time). The benches' minutes a corner in that run, with every bench and corner running side by side:
+CI (`bash .ci/run` on a clean clone with an empty HOME and a copy of the shared folder beside it, on this 8-core machine) took 38.0 minutes of wall time and 175 core-minutes, within the 45 minutes and the 200 core-minutes that keep CI inside its limit on a 2-core machine. The benches' minutes a corner in that run, with every bench and corner running side by side:
 
-| Bench | Minutes a corner |
-|---|---|
-| loop (wall, two or three ngspice processes) | 22.5, 19.8, 23.2 at tt, ss, ff |
-| blocks (as the bench prints them) | 18.1, 16.6, 20.5 |
-| ring (sapsyn_vco, three corners together) | 0.5 |
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| loop (wall, up to three ngspice processes) | 15.8 | 14.9 | 17.1 |
+| blocks (core-minutes, as the bench prints them) | 10.7 | 10.7 | 11.7 |
+| drift (core-minutes, as the bench prints them) | 5.7 | 4.4 | 6.5 |
 
-The three faults of `signoff/sapsyn.toml` took 19 minutes of wall time after the benches, and the ring's DRC, LVS, extraction, ring bench and layout fault about 1.5 minutes before them.
+The spec phase took 18.3 minutes, the three faults of `signoff/sapsyn.toml` 18.2 minutes after it (the bandwidth fault reruns the blocks bench at every corner), and the ring's DRC, LVS, extraction, ring bench and layout fault about half a minute before them. Run alone at tt, the blocks bench took 8.9 core-minutes, the drift bench 5.1 and the loop bench 17.8 (`signoff sim`, one bench at a time, with the same benches).
 
 ## Set-up
 
