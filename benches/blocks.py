@@ -384,10 +384,13 @@ def tuning_control(bands, voltages, vdd, stem, hints=None):
             if index == 1:
                 lines += [f"let fnext = $fnow*{1 + GROWTH_PER_VOLT * step:.4f}"]
             elif index > 1:
-                # the curve flattens as vctrl rises, so the last slope bounds the next
+                # the curve steepens above its foot and flattens higher up, so the bound takes the
+                # larger of the last slope and the foot's growth
                 earlier = voltages[index - 1] - voltages[index - 2]
                 lines += [f"let slope = ($fnow/$fprevious - 1)/{earlier:.4f}",
-                          f"let fnext = $fnow*(1 + {SLOPE_MARGIN}*slope*{step:.4f})"]
+                          f"let growth = {GROWTH_PER_VOLT}", f"if {SLOPE_MARGIN}*slope > growth",
+                          f"let growth = {SLOPE_MARGIN}*slope", "end",
+                          f"let fnext = $fnow*(1 + growth*{step:.4f})"]
             if index:
                 lines += ['set fbound = "$&fnext"', "set fprevious = $fnow", "set flow = $fnow"]
             lines += [f"alter vctrl dc = {volts:.4f}", *run, f"if rises <= {SKIP_CYCLES + MEASURED_CYCLES + 1}",

@@ -16,12 +16,12 @@ from model.measure import MeasureError, crossings  # noqa: E402
 STAGES = 3
 RING_NODES = ("r1", "r2", "r3")
 KICKED_NODE = "r1"
-KICKS = 30
+KICKS = 20
 KICK_RANGE = (20, 50)
 KICK_CHARGE = 2e-15
 KICK_WIDTH = 10e-12
 KICK_EDGE = 2e-12
-KICK_SPACING = 5
+KICK_SPACING = 4
 READ_CYCLES = 3
 SETTLE_CYCLES = 12
 STEPS_PER_CYCLE = 200

@@ -566,3 +566,14 @@ CI over its core budget on the extracted ring
    the band that its probes place nearest the target. CI then took 175
    core-minutes with every figure unchanged. The blocks bench still prints
    10.7 to 11.7 core-minutes a corner under CI's load.
+
+Blocks bench over its core budget on the extracted ring
+   Under CI's load the blocks bench printed 10.7 to 11.7 core-minutes a
+   corner. Every band's third tuning point ran twice, because the bound
+   took the slope of the curve's flat foot (0.25 of f per volt) for the
+   steeper middle (0.6), and the ring's impulse-sensitivity run took 3.5
+   minutes with 30 kicks 5 cycles apart. The bound now takes the larger of
+   the last slope and the foot's growth, and 20 kicks 4 cycles apart give
+   jitter_int_ps 31.46 against 31.45 at tt. The bench took 8.5
+   core-minutes at tt with other runs on the machine, against 8.9 alone
+   before.
