@@ -47,7 +47,7 @@ def phase_noise_figure(fit, path, label):
     axes.set_ylim(-170, -70)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7, loc="lower left")
-    axes.set_title(f"Phase noise at 1.2 GHz by source, model estimate from {label}\\n"
+    axes.set_title(f"Phase noise at 1.2 GHz by source, model estimate from {label}\n"
                    f"band {band}, trim {trim}, {bw / 1e6:.2f} MHz, {pm:.1f} deg, "
                    f"{jitter:.2f} ps rms (10 kHz to 25 MHz)", fontsize=8)
     _save(figure, path, label)
