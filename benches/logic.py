@@ -20,6 +20,8 @@ from tb import simulate  # noqa: E402
 RECORDED_FIT = ROOT / "runs" / "fit_tt.json"
 FIRST_CUT_FIT = ROOT / "tests" / "cases" / "fit_tt_first_cut.json"
 MASH_SOURCES = [ROOT / "rtl" / "sapsyn_mash.sv", ROOT / "tb" / "sapsyn_mash_run.sv"]
+RATIO_SOURCES = [ROOT / "rtl" / name for name in ("sapsyn_ratio.sv", "sapsyn_mash.sv", "sapsyn_spread.sv",
+                                                   "sapsyn_sync.sv")] + [ROOT / "tb" / "sapsyn_ratio_run.sv"]
 
 SAMPLES = 1 << 16
 LATENCY = 7
@@ -28,6 +30,17 @@ SAMPLE_SEED = 12345
 CYCLE_WIDTH = 10
 CYCLE_WORD = (20 << CYCLE_WIDTH) + 1
 CYCLE_BUDGET = 1 << 12
+
+# every later mode against the reference, each with its own word and seed; the
+# spread profiles run through the word handshake, the triangle and the modulator
+MODES = {
+    "dither": dict(ndiv=mash.ndiv_word(19) + 131071, seed=4321, dither=True),
+    "order3": dict(ndiv=mash.ndiv_word(13) + 98765, seed=12345, order=3),
+    "order3_dither": dict(ndiv=mash.ndiv_word(22) + 200001, seed=99, order=3, dither=True),
+    "down_spread": dict(ndiv=mash.ndiv_word(20) + 150001, seed=777, spread=True),
+    "centre_spread": dict(ndiv=mash.ndiv_word(12) + 8001, seed=4321, spread=True, centre=True),
+    "centre_spread_order3": dict(ndiv=mash.ndiv_word(23) + 246255, seed=555, spread=True, centre=True, order=3),
+}
 
 
 class BenchError(RuntimeError):
@@ -48,32 +61,89 @@ def choose_fit(path=None):
     return chosen
 
 
-def run_vvp(folder, width, ndiv, seed, count, name):
+def mode_arguments(order=mash.ORDER, dither=False, spread=False):
+    return ["+order3"] * (order == 3) + ["+dither"] * dither + ["+spread"] * spread
+
+
+def compile_run(folder, name, top, sources, parameters=()):
     build = folder / f"{name}.vvp"
-    out = folder / f"{name}.txt"
-    compiled = subprocess.run(["iverilog", "-g2012", "-s", "sapsyn_mash_run", f"-Psapsyn_mash_run.WIDTH={width}",
-                               "-o", str(build), *map(str, MASH_SOURCES)], capture_output=True, text=True)
+    compiled = subprocess.run(["iverilog", "-g2012", "-s", top, *parameters, "-o", str(build), *map(str, sources)],
+                              capture_output=True, text=True)
     if compiled.returncode != 0:
-        raise BenchError(f"the modulator did not compile:\n{compiled.stderr}")
-    result = subprocess.run(["vvp", "-n", str(build), f"+ndiv={ndiv}", f"+seed={seed}", f"+count={count}",
-                             f"+out={out}"], capture_output=True, text=True, cwd=folder)
+        raise BenchError(f"{top} did not compile:\n{compiled.stderr}")
+    return build
+
+
+def execute(folder, build, name, count, arguments):
+    result = subprocess.run(["vvp", "-n", str(build.resolve()), *arguments, f"+count={count}"],
+                            capture_output=True, text=True, cwd=folder)
     if result.returncode != 0 or f"done {count}" not in result.stdout:
         raise BenchError(f"the modulator run {name} stopped:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return result.stdout
+
+
+def read_rows(lines, count, fields_per_row, source):
+    """Samples numbered from 0, each a line of integers."""
     rows = []
-    for number, line in enumerate(out.read_text().splitlines()):
+    for number, line in enumerate(lines):
         fields = line.split()
-        if len(fields) != 11 or not all(field.lstrip("-").isdigit() for field in fields):
-            raise BenchError(f"{out} line {number + 1} is garbled: {line!r}")
-        index, ratio, y, *state = map(int, fields)
+        if len(fields) != fields_per_row or not all(field.lstrip("-").isdigit() for field in fields):
+            raise BenchError(f"{source} line {number + 1} is garbled: {line!r}")
+        index, *values = map(int, fields)
         if index != number:
-            raise BenchError(f"{out} line {number + 1} holds sample {index}")
-        rows.append((ratio, y, tuple(state)))
+            raise BenchError(f"{source} line {number + 1} holds sample {index}")
+        rows.append(values)
     if len(rows) != count:
-        raise BenchError(f"{out} holds {len(rows)} samples, not {count}")
-    cycle = [line for line in result.stdout.splitlines() if line.startswith("cycle = ")]
-    if len(cycle) != 1:
-        raise BenchError(f"the modulator run {name} printed no cycle")
-    return rows, int(cycle[0].split("=")[1])
+        raise BenchError(f"{source} holds {len(rows)} samples, not {count}")
+    return rows
+
+
+def printed(stdout, name, label):
+    lines = [line for line in stdout.splitlines() if line.startswith(f"{label} = ")]
+    if len(lines) != 1:
+        raise BenchError(f"the modulator run {name} printed no {label}")
+    return int(lines[0].split("=")[1])
+
+
+def run_vvp(folder, width, ndiv, seed, count, name, order=mash.ORDER, dither=False):
+    build = compile_run(folder, name, "sapsyn_mash_run", MASH_SOURCES, [f"-Psapsyn_mash_run.WIDTH={width}"])
+    out = (folder / f"{name}.txt").resolve()
+    stdout = execute(folder, build, name, count,
+                     [f"+ndiv={ndiv}", f"+seed={seed}", f"+out={out}", *mode_arguments(order, dither)])
+    rows = [(ratio, y, tuple(state)) for ratio, y, *state in read_rows(out.read_text().splitlines(), count, 11, out)]
+    return rows, printed(stdout, name, "cycle")
+
+
+def run_ratio_vvp(folder, ndiv, seed, step, count, name, order=mash.ORDER, dither=False, spread=False):
+    """Ratios of the divided-clock domain after one word, and the sample at which the modulator loaded."""
+    build = compile_run(folder, name, "sapsyn_ratio_run", RATIO_SOURCES)
+    stdout = execute(folder, build, name, count,
+                     [f"+ndiv={ndiv}", f"+seed={seed}", f"+step={step}", *mode_arguments(order, dither, spread)])
+    load = printed(stdout, name, "load")
+    if not 0 <= load < count - LATENCY:
+        raise BenchError(f"the modulator run {name} never loaded its word")
+    samples = [line[len("sample "):] for line in stdout.splitlines() if line.startswith("sample ")]
+    return [ratio for ratio, in read_rows(samples, count, 2, f"the run {name}")], load
+
+
+def compare_mode(folder, name, ndiv, seed, order=mash.ORDER, dither=False, spread=False, centre=False):
+    """Mismatches and samples of one mode, from the first modulated clock."""
+    if not spread:
+        rows, _ = run_vvp(folder, 18, ndiv, seed, SAMPLES + LATENCY, f"mode_{name}", order, dither)
+        got = [ratio for ratio, _, _ in rows[LATENCY:]]
+        wanted = mash.ratios(ndiv, SAMPLES, seed=seed, order=order, dither=dither)
+    else:
+        step = mash.spread_step(ndiv)
+        top = mash.profile_top(ndiv, step, centre)
+        ratios, load = run_ratio_vvp(folder, top, seed, step, SAMPLES + 2 * LATENCY, f"mode_{name}",
+                                     order, dither, spread)
+        got = ratios[load + LATENCY:][:SAMPLES]
+        wanted = mash.profile_ratios(ndiv, step, SAMPLES, seed, centre, order, dither, lead=1)
+    return sum(1 for a, b in zip(got, wanted) if a != b) + abs(len(got) - len(wanted)), len(got)
+
+
+def compare_modes(folder):
+    return {name: compare_mode(folder, name, **mode) for name, mode in MODES.items()}
 
 
 def compare_modulator(folder):
@@ -126,9 +196,12 @@ def main():
                                 {"SAPSYN_FIT": str(fit), "SAPSYN_FIGURES": str(figures_path)})
         figures = read_figures(figures_path)
 
-        mismatches, samples = compare_modulator(folder)
-        outcomes.append(("modulator_matches_the_reference", mismatches == 0 and samples == SAMPLES,
-                         f"{mismatches} of {samples} samples differ"))
+        compared = {"plain": compare_modulator(folder), **compare_modes(folder)}
+        for name, (differ, count) in compared.items():
+            outcomes.append((f"modulator_{name}_matches_the_reference", differ == 0 and count == SAMPLES,
+                             f"{differ} of {count} samples differ"))
+        mismatches = sum(differ for differ, _ in compared.values())
+        samples = min(count for _, count in compared.values())
         cycle = cycle_10bit(folder)
         outcomes.append(("ten_bit_cycle", cycle == CYCLE_BUDGET, f"cycle {cycle}"))
     except (BenchError, simulate.SimulationError, mash.CycleError) as error:

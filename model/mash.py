@@ -8,11 +8,22 @@ the same clock.
 
 from itertools import islice
 
+import numpy as np
+
 WIDTH = 18
 INTEGER_BITS = 6
 ORDER = 4
+ORDERS = (3, 4)
 N_MIN = 12
 N_MAX = 24
+
+# dither source: x^18 + x^11 + 1, shifted towards bit 17, which is the dither bit
+LFSR_WIDTH = 18
+LFSR_TAP = 10
+
+# triangle: half a period in divided cycles, and the centre profile's lift in steps
+SPREAD_HALF = 800
+CENTRE_LIFT = SPREAD_HALF // 2
 
 
 class CycleError(Exception):
@@ -25,11 +36,21 @@ def start_state(seed=1, width=WIDTH):
     return (seed, 0, 0, 0)
 
 
-def trajectory(word, seed=1, width=WIDTH):
-    """Yield (accumulators, y) after every clock, starting from the load."""
+def check_order(order):
+    if order not in ORDERS:
+        raise ValueError(f"order {order} is not one of {ORDERS}")
+
+
+def trajectory(word, seed=1, width=WIDTH, order=ORDER):
+    """Yield (accumulators, y) after every clock, starting from the load.
+
+    The third order leaves the fourth accumulator at zero, so its carry never comes.
+    """
     modulus = 1 << width
     if not 0 <= word < modulus:
         raise ValueError(f"word {word} does not fit {width} bits")
+    check_order(order)
+    fourth = order == 4
     a1, a2, a3, a4 = start_state(seed, width)
 
     # y = c1 + (1 - z^-1) (c2 + (1 - z^-1) (c3 + (1 - z^-1) c4)), nested so
@@ -58,7 +79,8 @@ def trajectory(word, seed=1, width=WIDTH):
         else:
             sum3 = 0
 
-        a4 += a3
+        if fourth:
+            a4 += a3
         if a4 >= modulus:
             a4 -= modulus
             sum3 += 1 - c4_last
@@ -73,26 +95,51 @@ def trajectory(word, seed=1, width=WIDTH):
         sum2_last = sum2
 
 
-class Modulator:
-    """Clock-by-clock modulator for a word that may change every clock."""
+def lfsr_next(state):
+    feedback = (state >> (LFSR_WIDTH - 1) ^ state >> LFSR_TAP) & 1
+    return (state << 1 | feedback) & ((1 << LFSR_WIDTH) - 1)
 
-    def __init__(self, seed=1, width=WIDTH):
+
+def dither_bits(seed, count):
+    """Dither bits of the first count clocks after a load from seed, whose bit 0 is forced as in SEED."""
+    state = seed | 1
+    bits = np.empty(count, dtype=np.int64)
+    for k in range(count):
+        bits[k] = state >> (LFSR_WIDTH - 1)
+        state = lfsr_next(state)
+    return bits
+
+
+class Modulator:
+    """Clock-by-clock modulator for a word that may change every clock.
+
+    With dither, the LFSR's bit is added to the first accumulator with the word.
+    """
+
+    def __init__(self, seed=1, width=WIDTH, order=ORDER, dither=False):
+        check_order(order)
         self.width = width
+        self.order = order
+        self.dither = dither
         self.load(seed)
 
     def load(self, seed):
         self.state = start_state(seed, self.width)
+        self.lfsr = seed | 1
         self.c4_last = self.sum3_last = self.sum2_last = 0
 
     def step(self, word):
         modulus = 1 << self.width
         if not 0 <= word < modulus:
             raise ValueError(f"word {word} does not fit {self.width} bits")
+        if self.dither:
+            word += self.lfsr >> (LFSR_WIDTH - 1)
+            self.lfsr = lfsr_next(self.lfsr)
         a1, a2, a3, a4 = self.state
         c1, a1 = divmod(a1 + word, modulus)
         c2, a2 = divmod(a2 + a1, modulus)
         c3, a3 = divmod(a3 + a2, modulus)
-        c4, a4 = divmod(a4 + a3, modulus)
+        c4, a4 = divmod(a4 + a3, modulus) if self.order == 4 else (0, a4)
         self.state = (a1, a2, a3, a4)
 
         sum3 = c3 + c4 - self.c4_last
@@ -102,8 +149,11 @@ class Modulator:
         return y
 
 
-def outputs(word, count, seed=1, width=WIDTH):
-    return [y for _, y in islice(trajectory(word, seed, width), count)]
+def outputs(word, count, seed=1, width=WIDTH, order=ORDER, dither=False):
+    if dither:
+        modulator = Modulator(seed, width, order, dither)
+        return [modulator.step(word) for _ in range(count)]
+    return [y for _, y in islice(trajectory(word, seed, width, order), count)]
 
 
 def split_ndiv(ndiv, width=WIDTH):
@@ -121,14 +171,94 @@ def ndiv_word(n, width=WIDTH):
     return int(word)
 
 
-def ratios(ndiv, count, seed=1, width=WIDTH, fractional=True):
-    """Divider ratios floor(N) + y_k, k = 0 .. count - 1."""
-    integer, fraction = split_ndiv(ndiv, width)
+def check_range(ndiv, width=WIDTH):
     if not N_MIN <= ndiv / (1 << width) <= N_MAX:
         raise ValueError(f"N = {ndiv / (1 << width)} is outside {N_MIN} to {N_MAX}")
+
+
+def ratios(ndiv, count, seed=1, width=WIDTH, fractional=True, order=ORDER, dither=False):
+    """Divider ratios floor(N) + y_k, k = 0 .. count - 1."""
+    integer, fraction = split_ndiv(ndiv, width)
+    check_range(ndiv, width)
     if not fractional:
         return [integer] * count
-    return [integer + y for y in outputs(fraction, count, seed, width)]
+    return [integer + y for y in outputs(fraction, count, seed, width, order, dither)]
+
+
+def many_ratios(ndivs, count, seed=1, order=ORDER, dither=False):
+    """Ratios of many constant 6.18 words at once, clock for clock those of ratios()."""
+    check_order(order)
+    words = np.asarray(ndivs, dtype=np.int64)
+    for ndiv in (words.min(), words.max()):
+        check_range(int(ndiv))
+    mask = (1 << WIDTH) - 1
+    fraction, integer = words & mask, words >> WIDTH
+    bits = dither_bits(seed, count) if dither else np.zeros(count, dtype=np.int64)
+    first = np.full(words.size, seed, dtype=np.int64)
+    second, third, fourth = (np.zeros(words.size, dtype=np.int64) for _ in range(3))
+    carry4 = carry4_last = sum3_last = sum2_last = np.zeros(words.size, dtype=np.int64)
+    result = np.empty((words.size, count), dtype=np.int16)
+    for k in range(count):
+        first = first + fraction + bits[k]
+        carry1, first = first >> WIDTH, first & mask
+        second = second + first
+        carry2, second = second >> WIDTH, second & mask
+        third = third + second
+        carry3, third = third >> WIDTH, third & mask
+        if order == 4:
+            fourth = fourth + third
+            carry4, fourth = fourth >> WIDTH, fourth & mask
+        sum3 = carry3 + carry4 - carry4_last
+        sum2 = carry2 + sum3 - sum3_last
+        result[:, k] = integer + carry1 + sum2 - sum2_last
+        carry4_last, sum3_last, sum2_last = carry4, sum3, sum2
+    return result
+
+
+# spread profiles
+
+def spread_step(ndiv):
+    """SSC_STEP that an NDIV write sets, round(ndiv / 160000) with halves up: 0.5 % of N over the half period."""
+    return (2 * ndiv + 160000) // 320000
+
+
+def centre_spread_legal(ndiv, step):
+    """Both ends of the centre profile within the ratio range, so the bottom stays at or above 0.6 GHz."""
+    lift = CENTRE_LIFT * step
+    return (ndiv - lift >= N_MIN << WIDTH) & (ndiv + lift <= N_MAX << WIDTH)
+
+
+def centre_spread_bounds():
+    """Lowest and highest NDIV that take centre spread with the step that the write sets."""
+    words = np.arange(N_MIN << WIDTH, (N_MAX << WIDTH) + 1, dtype=np.int64)
+    legal = centre_spread_legal(words, spread_step(words))
+    low, high = words[legal][[0, -1]]
+    if not legal[words.searchsorted(low):words.searchsorted(high) + 1].all():
+        raise ValueError("the legal words with centre spread are not one range")
+    return int(low), int(high)
+
+
+def profile_top(ndiv, step, centre=False):
+    """Top of the triangle: N for down-spread, half the depth above it for centre spread."""
+    return ndiv + CENTRE_LIFT * step if centre else ndiv
+
+
+def profile_words(ndiv, step, count, centre=False, lead=0):
+    """Word on the modulator each divided cycle, from lead steps after the top of the triangle."""
+    phase = (np.arange(count) + lead) % (2 * SPREAD_HALF)
+    return profile_top(ndiv, step, centre) - step * np.minimum(phase, 2 * SPREAD_HALF - phase)
+
+
+def profile_ratios(ndiv, step, count, seed=1, centre=False, order=ORDER, dither=False, lead=0):
+    """Ratios of the triangle, the modulator loaded lead steps after its top.
+
+    A word that takes effect at the top reaches the modulator's first clock one
+    step down the triangle, so the logic's sequence has a lead of 1.
+    """
+    modulator = Modulator(seed, order=order, dither=dither)
+    mask = (1 << WIDTH) - 1
+    return [int(word >> WIDTH) + modulator.step(int(word & mask))
+            for word in profile_words(ndiv, step, count, centre, lead)]
 
 
 def _prime_factors(number):
@@ -215,9 +345,9 @@ def measure_cycle(steps, start, budget, settle=0):
     return period
 
 
-def cycle(word, seed=1, width=WIDTH, budget=None):
+def cycle(word, seed=1, width=WIDTH, budget=None, order=ORDER):
     """Cycle of the modulator for a constant word."""
     if budget is None:
         budget = 1 << (width + 2)
-    return measure_cycle(trajectory(word, seed, width), start_state(seed, width),
-                         budget, settle=ORDER - 1)
+    return measure_cycle(trajectory(word, seed, width, order), start_state(seed, width),
+                         budget, settle=order - 1)

@@ -33,6 +33,7 @@ module sapsyn_ctrl (
   logic        rst_ref_n, rst_div_n;
 
   logic        enable, frac_en, spread_en, relock;
+  logic        centre_en, dither_en, order3_en;
   logic [23:0] ndiv;
   logic [17:0] seed;
   logic [9:0]  ssc_step;
@@ -44,7 +45,7 @@ module sapsyn_ctrl (
   logic [23:0] word_ndiv;
   logic [17:0] word_seed;
   logic [9:0]  word_step;
-  logic        word_frac, word_spread, word_immediate;
+  logic        word_frac, word_spread, word_dither, word_order3, word_immediate;
   logic        hold;
 
   logic [11:0] edges_gray, edges_gray_sync, edges;
@@ -73,6 +74,9 @@ module sapsyn_ctrl (
     .enable       (enable),
     .frac_en      (frac_en),
     .spread_en    (spread_en),
+    .centre_en    (centre_en),
+    .dither_en    (dither_en),
+    .order3_en    (order3_en),
     .relock       (relock),
     .ndiv         (ndiv),
     .seed         (seed),
@@ -125,6 +129,9 @@ module sapsyn_ctrl (
     .ssc_step       (ssc_step),
     .frac_en        (frac_en),
     .spread_en      (spread_en),
+    .centre_en      (centre_en),
+    .dither_en      (dither_en),
+    .order3_en      (order3_en),
     .edges          (edges),
     .miss           (upm_sync | dnm_sync),
     .word_req       (word_req),
@@ -134,6 +141,8 @@ module sapsyn_ctrl (
     .word_step      (word_step),
     .word_frac      (word_frac),
     .word_spread    (word_spread),
+    .word_dither    (word_dither),
+    .word_order3    (word_order3),
     .word_immediate (word_immediate),
     .hold           (hold),
     .band           (band),
@@ -160,6 +169,8 @@ module sapsyn_ctrl (
     .word_step      (word_step),
     .word_frac      (word_frac),
     .word_spread    (word_spread),
+    .word_dither    (word_dither),
+    .word_order3    (word_order3),
     .word_immediate (word_immediate),
     .word_ack       (word_ack),
     .edges_gray     (edges_gray),

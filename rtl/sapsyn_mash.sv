@@ -9,6 +9,8 @@ module sapsyn_mash #(
   input  logic [WIDTH+5:0]        ndiv,
   input  logic [WIDTH-1:0]        seed,
   input  logic                    load,
+  input  logic                    dither = 1'b0,
+  input  logic                    order3 = 1'b0,
   output logic [5:0]              ratio,
   output logic signed [4:0]       y
 );
@@ -16,12 +18,18 @@ module sapsyn_mash #(
   localparam int LOW  = WIDTH / 2;
   localparam int HIGH = WIDTH - LOW;
 
+  // dither from x^18 + x^11 + 1, loaded with the odd seed so it never sits at zero
+  localparam int LFSR_WIDTH = 18;
+  localparam int LFSR_TAP   = 10;
+
   logic [5:0]       integer_part;
   logic [WIDTH-1:0] seed_odd;
   logic             running;
   logic             running_last;
   logic             restart;
   logic [1:0]       started;
+  logic [LFSR_WIDTH-1:0] lfsr;
+  logic             dither_bit;
 
   logic [LOW-1:0]   low1, low2, low3, low4;
   logic [LOW-1:0]   low1_next, low2_next, low3_next, low4_next;
@@ -46,14 +54,16 @@ module sapsyn_mash #(
   assign seed_odd     = seed | WIDTH'(1);
   assign running      = enable & frac_en;
   assign restart      = load | (running & ~running_last);
+  assign dither_bit   = dither & lfsr[LFSR_WIDTH-1];
 
   // Every adder is half a word wide. The low halves carry into the high halves
   // through a register, so every high half runs one clock behind its low half,
   // and each stage adds the registered sums of the stage before it, one clock
   // behind that stage. Stage 2 waits while stage 1 still holds the seed, and
   // the other stages see zeros until their first input arrives. Ratio follows
-  // the reference seven clocks late.
-  assign {half1_next, low1_next} = {1'b0, low1} + {1'b0, ndiv[LOW-1:0]};
+  // the reference seven clocks late. The dither bit is the first adder's carry in.
+  // The third order leaves stage 4 at zero, so c4 never comes.
+  assign {half1_next, low1_next} = {1'b0, low1} + {1'b0, ndiv[LOW-1:0]} + (LOW+1)'(dither_bit);
   assign {half2_next, low2_next} = {1'b0, low2} + {1'b0, started[0] ? low1 : '0};
   assign {half3_next, low3_next} = {1'b0, low3} + {1'b0, low2};
   assign {half4_next, low4_next} = {1'b0, low4} + {1'b0, low3};
@@ -72,6 +82,7 @@ module sapsyn_mash #(
     if (!rst_n) begin
       running_last   <= 1'b0;
       started        <= '0;
+      lfsr           <= LFSR_WIDTH'(1);
       low1           <= '0;
       low2           <= '0;
       low3           <= '0;
@@ -101,6 +112,7 @@ module sapsyn_mash #(
 
       if (restart) begin
         started        <= '0;
+        lfsr           <= LFSR_WIDTH'(seed_odd);
         low1           <= seed_odd[LOW-1:0];
         low2           <= '0;
         low3           <= '0;
@@ -124,19 +136,22 @@ module sapsyn_mash #(
         y_stage        <= '0;
       end else if (running) begin
         started        <= {started[0], 1'b1};
+        if (dither) lfsr <= {lfsr[LFSR_WIDTH-2:0], lfsr[LFSR_WIDTH-1] ^ lfsr[LFSR_TAP]};
         low1           <= low1_next;
         low2           <= low2_next;
         low3           <= low3_next;
-        low4           <= low4_next;
         high1          <= high1_next;
         high2          <= high2_next;
         high3          <= high3_next;
-        high4          <= high4_next;
         word_high_last <= ndiv[WIDTH-1:LOW];
         half1          <= half1_next;
         half2          <= half2_next;
         half3          <= half3_next;
-        half4          <= half4_next;
+        if (!order3) begin
+          low4  <= low4_next;
+          high4 <= high4_next;
+          half4 <= half4_next;
+        end
         c1_delay       <= {c1_delay[2:0], c1};
         c2_delay       <= {c2_delay[1:0], c2};
         c3_delay       <= {c3_delay[0], c3};

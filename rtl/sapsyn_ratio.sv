@@ -10,6 +10,8 @@ module sapsyn_ratio #(
   input  logic [9:0]       word_step,
   input  logic             word_frac,
   input  logic             word_spread,
+  input  logic             word_dither,
+  input  logic             word_order3,
   input  logic             word_immediate,
   output logic             word_ack,
   output logic [11:0]      edges_gray,
@@ -25,6 +27,8 @@ module sapsyn_ratio #(
   logic [9:0]       next_step, step;
   logic             next_frac, frac;
   logic             next_spread, spread;
+  logic             next_dither, dither;
+  logic             next_order3, order3;
   logic             next_immediate;
   logic             next_valid;
   logic             capture;
@@ -66,11 +70,15 @@ module sapsyn_ratio #(
       next_step      <= '0;
       next_frac      <= 1'b0;
       next_spread    <= 1'b0;
+      next_dither    <= 1'b0;
+      next_order3    <= 1'b0;
       ndiv           <= {6'd24, WIDTH'(0)};
       seed           <= WIDTH'(1);
       step           <= '0;
       frac           <= 1'b0;
       spread         <= 1'b0;
+      dither         <= 1'b0;
+      order3         <= 1'b0;
       apply_delay    <= '0;
     end else begin
       word_ack    <= req_seen;
@@ -83,6 +91,8 @@ module sapsyn_ratio #(
         next_step      <= word_step;
         next_frac      <= word_frac;
         next_spread    <= word_spread;
+        next_dither    <= word_dither;
+        next_order3    <= word_order3;
         next_immediate <= word_immediate;
       end
       next_valid <= capture | (next_valid & ~apply);
@@ -93,6 +103,8 @@ module sapsyn_ratio #(
         step   <= next_step;
         frac   <= next_frac;
         spread <= next_spread;
+        dither <= next_dither;
+        order3 <= next_order3;
       end
     end
   end
@@ -139,6 +151,8 @@ module sapsyn_ratio #(
     .ndiv    (word),
     .seed    (seed),
     .load    (apply_delay[2]),
+    .dither  (dither),
+    .order3  (order3),
     .ratio   (ratio),
     .y       (y)
   );

@@ -21,6 +21,9 @@ module sapsyn_regs (
   output logic        enable,
   output logic        frac_en,
   output logic        spread_en,
+  output logic        centre_en,
+  output logic        dither_en,
+  output logic        order3_en,
   output logic        relock,
   output logic [23:0] ndiv,
   output logic [17:0] seed,
@@ -42,6 +45,13 @@ module sapsyn_regs (
   localparam logic [23:0] SPREAD_MIN = 24'd3166700;   // 12.08 rounded up to 2^-18
   localparam int          HALF       = 800;
 
+  // centre spread spans N +- CENTRE_LIFT steps; with the step that an NDIV write
+  // sets, both ends stay within 12 to 24 exactly for N from 12 + 8000 / 2^18 to
+  // 24 - 15600 / 2^18 (centre_spread_bounds in model/mash.py)
+  localparam int          CENTRE_LIFT = HALF / 2;
+  localparam logic [23:0] CENTRE_MIN  = 24'd3153728;
+  localparam logic [23:0] CENTRE_MAX  = 24'd6275856;
+
   // round(N / 160000) gives 0.5 % of N over HALF steps; exact for every N from 12 to 24
   localparam logic [20:0] STEP_SCALE = 21'd1717987;
   localparam int          STEP_SHIFT = 38;
@@ -51,33 +61,44 @@ module sapsyn_regs (
   logic [9:0]  new_step;
   logic [47:0] step_product;
   logic        ctrl_legal, ndiv_legal, step_legal;
+  logic [4:0]  current_modes;
 
-  // The bottom of the triangle needs no check when NDIV is written, since the
-  // step then set keeps it above 12 for every N from 12.08. Leaving it out
-  // keeps the step's multiplier off the path to cfg_err.
-  function automatic logic legal(input logic [23:0] n, input logic frac, input logic spread,
-                                 input logic [9:0] step, input logic bottom_checked);
-    logic [24:0] bottom;
+  // The ends of the triangle need no check against the step when NDIV is written,
+  // since the step then set keeps down-spread above 12 for every N from 12.08, and
+  // the centre bounds hold exactly. Leaving it out keeps the step's multiplier off
+  // the path to cfg_err.
+  function automatic logic legal(input logic [23:0] n, input logic [4:0] modes,
+                                 input logic [9:0] step, input logic step_checked);
+    logic        frac, spread, dither, order3, centre;
+    logic [24:0] bottom, lift;
+    {centre, order3, dither, spread, frac} = modes;
     bottom = 25'(N_MIN) + 25'(step) * 25'(HALF);
+    lift   = 25'(step) * 25'(CENTRE_LIFT);
     legal = n >= N_MIN && n <= N_MAX
-            && !(frac == 1'b0 && (n[17:0] != '0 || spread))
-            && !(spread && (n < SPREAD_MIN || (bottom_checked && 25'(n) < bottom)));
+            && !(frac == 1'b0 && (n[17:0] != '0 || spread || dither || order3))
+            && !(spread && !centre && (n < SPREAD_MIN || (step_checked && 25'(n) < bottom)))
+            && !(spread && centre && (step_checked ? (25'(n) < 25'(N_MIN) + lift || 25'(n) + lift > 25'(N_MAX))
+                                                   : (n < CENTRE_MIN || n > CENTRE_MAX)));
   endfunction
 
-  assign write        = psel & penable & pwrite;
-  assign pready       = 1'b1;
-  assign new_ndiv     = pwdata[23:0];
-  assign step_product = 48'(new_ndiv) * 48'(STEP_SCALE) + (48'd1 << (STEP_SHIFT - 1));
-  assign new_step     = step_product[STEP_SHIFT +: 10];
-  assign ctrl_legal   = legal(ndiv, pwdata[1], pwdata[2], ssc_step, 1'b1);
-  assign ndiv_legal   = legal(new_ndiv, frac_en, spread_en, '0, 1'b0);
-  assign step_legal   = legal(ndiv, frac_en, spread_en, pwdata[9:0], 1'b1);
+  assign write         = psel & penable & pwrite;
+  assign pready        = 1'b1;
+  assign new_ndiv      = pwdata[23:0];
+  assign step_product  = 48'(new_ndiv) * 48'(STEP_SCALE) + (48'd1 << (STEP_SHIFT - 1));
+  assign new_step      = step_product[STEP_SHIFT +: 10];
+  assign current_modes = {centre_en, order3_en, dither_en, spread_en, frac_en};
+  assign ctrl_legal    = legal(ndiv, {pwdata[7:5], pwdata[2:1]}, ssc_step, 1'b1);
+  assign ndiv_legal    = legal(new_ndiv, current_modes, '0, 1'b0);
+  assign step_legal    = legal(ndiv, current_modes, pwdata[9:0], 1'b1);
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
       enable       <= 1'b0;
       frac_en      <= 1'b0;
       spread_en    <= 1'b0;
+      centre_en    <= 1'b0;
+      dither_en    <= 1'b0;
+      order3_en    <= 1'b0;
       relock       <= 1'b0;
       ndiv         <= N_MAX;
       seed         <= 18'd1;
@@ -101,7 +122,10 @@ module sapsyn_regs (
               spread_en    <= pwdata[2];
               recalibrate  <= pwdata[3];
               relock       <= pwdata[4];
-              word_written <= pwdata[1] != frac_en || pwdata[2] != spread_en;
+              dither_en    <= pwdata[5];
+              order3_en    <= pwdata[6];
+              centre_en    <= pwdata[7];
+              word_written <= {pwdata[7:5], pwdata[2:1]} != current_modes;
             end
           end
           ADDR_NDIV: begin
@@ -134,7 +158,7 @@ module sapsyn_regs (
     prdata = '0;
     if (psel) begin
       case (paddr)
-        ADDR_CTRL:     prdata = {27'd0, relock, 1'b0, spread_en, frac_en, enable};
+        ADDR_CTRL:     prdata = {24'd0, centre_en, order3_en, dither_en, relock, 1'b0, spread_en, frac_en, enable};
         ADDR_NDIV:     prdata = {8'd0, ndiv};
         ADDR_SEED:     prdata = {14'd0, seed};
         ADDR_SSC_STEP: prdata = {22'd0, ssc_step};

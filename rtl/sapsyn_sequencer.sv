@@ -16,6 +16,9 @@ module sapsyn_sequencer #(
   input  logic [9:0]  ssc_step,
   input  logic        frac_en,
   input  logic        spread_en,
+  input  logic        centre_en,
+  input  logic        dither_en,
+  input  logic        order3_en,
 
   input  logic [11:0] edges,
   input  logic        miss,
@@ -27,6 +30,8 @@ module sapsyn_sequencer #(
   output logic [9:0]  word_step,
   output logic        word_frac,
   output logic        word_spread,
+  output logic        word_dither,
+  output logic        word_order3,
   output logic        word_immediate,
   output logic        hold,
 
@@ -61,6 +66,7 @@ module sapsyn_sequencer #(
   localparam logic [1:0] PARK_LOW    = 2'd0;
   localparam logic [1:0] PARK_MIDDLE = 2'd1;
   localparam logic [1:0] PARK_HIGH   = 2'd2;
+  localparam int         CENTRE_LIFT = 400;
 
   step_t              step;
   logic [7:0]         timer;
@@ -68,6 +74,7 @@ module sapsyn_sequencer #(
   logic               load_sent;
   logic               dirty;
   logic               send, send_load;
+  logic [23:0]        top;
 
   logic               window_start, window_long, window_done;
   logic [11:0]        window_count;
@@ -135,6 +142,10 @@ module sapsyn_sequencer #(
     .lost    (lock_lost)
   );
 
+  // Centre spread sends the top of its triangle, half its depth above N, as the
+  // word. The calibration then counts at the top, as it does for down-spread.
+  assign top = spread_en && centre_en ? ndiv + 24'(ssc_step) * 24'(CENTRE_LIFT) : ndiv;
+
   // pending words go to the divided-clock domain at once for a load, or in lock to wait for the top
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
@@ -145,16 +156,20 @@ module sapsyn_sequencer #(
       word_step      <= '0;
       word_frac      <= 1'b0;
       word_spread    <= 1'b0;
+      word_dither    <= 1'b0;
+      word_order3    <= 1'b0;
       word_immediate <= 1'b0;
     end else begin
       dirty <= word_written | (dirty & ~send);
       if (send) begin
         word_req       <= ~word_req;
-        word_ndiv      <= ndiv;
+        word_ndiv      <= top;
         word_seed      <= seed;
         word_step      <= ssc_step;
         word_frac      <= frac_en;
         word_spread    <= spread_en;
+        word_dither    <= dither_en;
+        word_order3    <= order3_en;
         word_immediate <= send_load;
       end
     end

@@ -9,8 +9,8 @@ from cocotb.triggers import Timer
 
 from model import mash, trim_law
 from tb import harness
-from tb.harness import (ADDR_CTRL, ADDR_NDIV, ADDR_SEED, ADDR_SSC_STEP, ADDR_STATUS, ENABLE, FAIL, FRACTIONAL,
-                        OUTPUTS, RECALIBRATE, RELOCK, SPREAD, TRACK, Bench, ndiv_word)
+from tb.harness import (ADDR_CTRL, ADDR_NDIV, ADDR_SEED, ADDR_SSC_STEP, ADDR_STATUS, CENTRE, DITHER, ENABLE, FAIL,
+                        FRACTIONAL, ORDER3, OUTPUTS, RECALIBRATE, RELOCK, SPREAD, TRACK, Bench, ndiv_word)
 
 LOCK_LIMIT_US = 40.0
 PARK_MIDDLE_V = 0.85
@@ -114,14 +114,23 @@ def check_profile(words, top, step):
     assert not bad, f"{len(bad)} words off the triangle, first {period[bad[0]]} for {wanted[bad[0]]} at {bad[0]}"
 
 
-async def cold_start_case(dut, n, spread, scale=1.0):
+MODE_NAMES = {DITHER: "dither", ORDER3: "order3", CENTRE: "centre"}
+
+
+def mode_label(spread, modes):
+    names = [name for bit, name in MODE_NAMES.items() if modes & bit]
+    return "_".join((["spread"] if spread else []) + names) or "plain"
+
+
+async def cold_start_case(dut, n, spread, scale=1.0, modes=0):
     fit = harness.load_fit(scale=scale)
     bench = Bench(dut, fit)
     await bench.reset()
-    lock_us = await bench.cold_start(n, spread=spread)
+    lock_us = await bench.cold_start(n, spread=spread, modes=modes)
     band = bench.signal("band")
-    dut._log.info(f"N = {n}, spread {spread}: lock in {lock_us:.2f} us, band {band}, trim {bench.signal('trim')}")
-    record(f"lock_time_us_{n}_{'spread' if spread else 'plain'}{'' if scale == 1.0 else f'_ring_{scale}'}", lock_us)
+    label = mode_label(spread, modes)
+    dut._log.info(f"N = {n}, {label}: lock in {lock_us:.2f} us, band {band}, trim {bench.signal('trim')}")
+    record(f"lock_time_us_{n}_{label}{'' if scale == 1.0 else f'_ring_{scale}'}", lock_us)
     assert lock_us <= LOCK_LIMIT_US, f"lock took {lock_us:.2f} us"
     assert band == nearest_band(fit, n), f"band {band}, the nearest is {nearest_band(fit, n)}"
     assert bench.signal("cal_fail") == 0, f"cal_fail set in lock (trim {bench.signal('trim')})"
@@ -138,14 +147,21 @@ async def cold_start_case(dut, n, spread, scale=1.0):
     bench.loop.on_divided.append(lambda loop: words.append(harness.value(dut.u_ratio.word)))
     await hold_lock(bench, 4 * HALF + 100 if spread else HALF)
     assert bench.signal("en_out") == 1
-    check_profile(words, ndiv_word(n), harness.value(dut.u_ratio.step) if spread else 0)
+    assert [harness.value(dut.u_ratio.dither), harness.value(dut.u_ratio.order3)] == \
+        [int(bool(modes & DITHER)), int(bool(modes & ORDER3))], "the modes did not reach the modulator"
+    step = harness.value(dut.u_ratio.step) if spread else 0
+    centre = spread and bool(modes & CENTRE)
+    check_profile(words, mash.profile_top(ndiv_word(n), step, centre), step)
     low = min(watch.averages) / (n * fit.reference_hz) - 1
     high = max(watch.averages) / (n * fit.reference_hz) - 1
     tolerance = PHASE_CYCLES / (WINDOW * n)
     depth = 0.005 if spread else 0.0
+    lift = depth / 2 if centre else 0.0
     dut._log.info(f"average frequency {low * 100:+.3f} to {high * 100:+.3f} % of N f_ref")
-    assert -depth - tolerance <= low and high <= tolerance, \
+    assert lift - depth - tolerance <= low and high <= lift + tolerance, \
         f"average frequency {low * 100:+.3f} to {high * 100:+.3f} % of N f_ref"
+    if centre:
+        assert low < -depth / 4 and high > depth / 4, "the centre profile did not reach both sides of N"
     bench.stop()
     return bench
 
@@ -253,49 +269,167 @@ async def dead_oscillator_fails_calibration(dut):
 
 # words and modes
 
+async def rejected(bench, address, data):
+    """The write sets cfg_err and changes no register."""
+    before = [await bench.read(a) for a in (ADDR_CTRL, ADDR_NDIV, ADDR_SSC_STEP)]
+    await bench.write(address, data)
+    await bench.cycles(2)
+    assert bench.signal("cfg_err") == 1, f"{data:#x} at {address:#x} was not flagged"
+    after = [await bench.read(a) for a in (ADDR_CTRL, ADDR_NDIV, ADDR_SSC_STEP)]
+    assert after == before, f"{data:#x} at {address:#x} was applied"
+
+
+async def accepted(bench, address, data):
+    await bench.write(address, data)
+    await bench.cycles(2)
+    assert bench.signal("cfg_err") == 0, f"{data:#x} at {address:#x} was flagged"
+    if address == ADDR_CTRL:
+        assert await bench.read(ADDR_CTRL) == data & ~RECALIBRATE
+
+
 @case
 async def illegal_words(dut):
     bench = Bench(dut)
     await bench.reset()
 
-    async def rejected(address, data):
-        before = [await bench.read(a) for a in (ADDR_CTRL, ADDR_NDIV, ADDR_SSC_STEP)]
-        await bench.write(address, data)
-        await bench.cycles(2)
-        assert bench.signal("cfg_err") == 1, f"{data:#x} at {address:#x} was not flagged"
-        after = [await bench.read(a) for a in (ADDR_CTRL, ADDR_NDIV, ADDR_SSC_STEP)]
-        assert after == before, f"{data:#x} at {address:#x} was applied"
-
-    async def accepted(address, data):
-        await bench.write(address, data)
-        await bench.cycles(2)
-        assert bench.signal("cfg_err") == 0, f"{data:#x} at {address:#x} was flagged"
-
     # integer mode: a fraction or spread is refused
-    await accepted(ADDR_NDIV, ndiv_word(20))
-    await rejected(ADDR_NDIV, ndiv_word(20.5))
-    await rejected(ADDR_CTRL, SPREAD)
-    await rejected(ADDR_CTRL, SPREAD | ENABLE)
+    await accepted(bench, ADDR_NDIV, ndiv_word(20))
+    await rejected(bench, ADDR_NDIV, ndiv_word(20.5))
+    await rejected(bench, ADDR_CTRL, SPREAD)
+    await rejected(bench, ADDR_CTRL, SPREAD | ENABLE)
 
     # ratio range, and spread below 12.08
-    await rejected(ADDR_NDIV, ndiv_word(11.5))
-    await rejected(ADDR_NDIV, ndiv_word(24) + 1)
-    await accepted(ADDR_CTRL, FRACTIONAL | SPREAD)
-    await rejected(ADDR_NDIV, ndiv_word(12.05))
-    await accepted(ADDR_NDIV, ndiv_word(12.08))
+    await rejected(bench, ADDR_NDIV, ndiv_word(11.5))
+    await rejected(bench, ADDR_NDIV, ndiv_word(24) + 1)
+    await accepted(bench, ADDR_CTRL, FRACTIONAL | SPREAD)
+    await rejected(bench, ADDR_NDIV, ndiv_word(12.05))
+    await accepted(bench, ADDR_NDIV, ndiv_word(12.08))
     assert await bench.read(ADDR_SSC_STEP) == 20
-    await rejected(ADDR_SSC_STEP, 200)
-    await accepted(ADDR_NDIV, ndiv_word(24))
+    await rejected(bench, ADDR_SSC_STEP, 200)
+    await accepted(bench, ADDR_NDIV, ndiv_word(24))
     assert await bench.read(ADDR_SSC_STEP) == 39
-    await accepted(ADDR_NDIV, ndiv_word(23.75))
-    await rejected(ADDR_CTRL, 0)
-    await accepted(ADDR_CTRL, FRACTIONAL)
-    await accepted(ADDR_NDIV, ndiv_word(12.02))
-    await rejected(ADDR_CTRL, FRACTIONAL | SPREAD)
+    await accepted(bench, ADDR_NDIV, ndiv_word(23.75))
+    await rejected(bench, ADDR_CTRL, 0)
+    await accepted(bench, ADDR_CTRL, FRACTIONAL)
+    await accepted(bench, ADDR_NDIV, ndiv_word(12.02))
+    await rejected(bench, ADDR_CTRL, FRACTIONAL | SPREAD)
 
     # SEED bit 0 reads 1
     await bench.write(ADDR_SEED, 12344)
     assert await bench.read(ADDR_SEED) == 12345
+    bench.stop()
+
+
+@case
+async def illegal_mode_words(dut):
+    bench = Bench(dut)
+    await bench.reset()
+    low, high = mash.centre_spread_bounds()
+
+    # dither and the third order need the fractional mode
+    await rejected(bench, ADDR_CTRL, DITHER)
+    await rejected(bench, ADDR_CTRL, ORDER3 | ENABLE)
+    await accepted(bench, ADDR_CTRL, FRACTIONAL | DITHER | ORDER3)
+    await rejected(bench, ADDR_CTRL, DITHER)
+    await accepted(bench, ADDR_CTRL, 0)
+
+    # centre spread: both ends within 12 to 24, with the step that NDIV sets
+    await accepted(bench, ADDR_CTRL, FRACTIONAL)
+    await accepted(bench, ADDR_NDIV, low - 1)
+    assert await bench.read(ADDR_SSC_STEP) == 20
+    await rejected(bench, ADDR_CTRL, FRACTIONAL | SPREAD | CENTRE)
+    await accepted(bench, ADDR_SSC_STEP, 19)
+    await accepted(bench, ADDR_CTRL, FRACTIONAL | SPREAD | CENTRE)
+    await rejected(bench, ADDR_SSC_STEP, 20)
+    await rejected(bench, ADDR_NDIV, low - 1)
+    await accepted(bench, ADDR_NDIV, low)
+    await accepted(bench, ADDR_NDIV, high)
+    assert await bench.read(ADDR_SSC_STEP) == 39
+    await rejected(bench, ADDR_NDIV, high + 1)
+    await rejected(bench, ADDR_NDIV, ndiv_word(24))
+    await rejected(bench, ADDR_SSC_STEP, 40)
+    await accepted(bench, ADDR_SSC_STEP, 38)
+
+    # down-spread keeps its own bounds
+    await accepted(bench, ADDR_NDIV, ndiv_word(12.05))
+    await rejected(bench, ADDR_CTRL, FRACTIONAL | SPREAD)
+    await accepted(bench, ADDR_NDIV, ndiv_word(20))
+    await accepted(bench, ADDR_CTRL, FRACTIONAL | SPREAD)
+    await accepted(bench, ADDR_NDIV, ndiv_word(24))
+    await rejected(bench, ADDR_CTRL, FRACTIONAL | SPREAD | CENTRE | DITHER)
+    await rejected(bench, ADDR_CTRL, ENABLE | SPREAD | CENTRE)
+    bench.stop()
+
+
+# later modes
+
+async def locked_at_the_bottom(dut, n):
+    """Locked with spread and relock, at the bottom of the triangle."""
+    bench = Bench(dut)
+    await bench.reset()
+    await bench.cold_start(n, spread=True, relock=True)
+    await bench.until(lambda: harness.value(dut.u_ratio.u_spread.phase) == HALF, 2 * 1600,
+                      "the bottom of the triangle")
+    return bench
+
+
+class ChangeWatch:
+    """Triangle phase before the divided edge where the fields first change, and the words from there.
+
+    Sampled on every divided edge, before the edge.
+    """
+
+    def __init__(self, dut, fields):
+        self.dut = dut
+        self.fields = fields
+        self.before = fields()
+        self.phase = None
+        self.changes = []
+        self.words = []
+
+    def __call__(self, loop):
+        if not self.changes and self.fields() != self.before:
+            self.changes.append(self.phase)
+        self.phase = harness.value(self.dut.u_ratio.u_spread.phase)
+        if self.changes:
+            self.words.append(harness.value(self.dut.u_ratio.word))
+
+
+# centre spread near both ends of its range, at 0.6005 and 1.1980 GHz at its extremes
+MODE_STARTS = {
+    "dither": (18.5, False, DITHER),
+    "order3": (23.75, False, ORDER3),
+    "centre_low": (12.04, True, CENTRE),
+    "centre_high": (23.9, True, CENTRE),
+    "every_mode": (20.3, True, CENTRE | DITHER | ORDER3),
+}
+
+
+@case
+@cocotb.parametrize(mode=list(MODE_STARTS))
+async def cold_start_with_a_mode(dut, mode):
+    n, spread, modes = MODE_STARTS[mode]
+    await cold_start_case(dut, n, spread, modes=modes)
+
+
+@case
+async def modes_take_effect_at_the_top(dut):
+    bench = await locked_at_the_bottom(dut, 20)
+
+    def fields():
+        return [harness.value(getattr(dut.u_ratio, name)) for name in ("ndiv", "dither", "order3")]
+    watch = ChangeWatch(dut, fields)
+    bench.loop.on_divided.append(watch)
+
+    await bench.write(ADDR_CTRL, ENABLE | FRACTIONAL | SPREAD | RELOCK | CENTRE | DITHER | ORDER3)
+    assert bench.signal("cfg_err") == 0
+    await bench.until(lambda: bool(watch.changes), 1700, "the modes taking effect")
+    assert watch.changes[0] == 0, f"the modes took effect at phase {watch.changes[0]} of the triangle, not at its top"
+    step = harness.value(dut.u_ratio.step)
+    assert fields() == [mash.profile_top(ndiv_word(20), step, centre=True), 1, 1]
+    await hold_lock(bench, 2 * 1600)
+    bench.loop.on_divided.remove(watch)
+    check_profile(watch.words, fields()[0], step)
     bench.stop()
 
 
@@ -343,38 +477,20 @@ async def written_seed_reaches_the_modulator(dut):
 @case
 async def word_rewritten_at_the_bottom(dut):
     # N = 24 with spread, rewritten to 12.08 at the bottom of the triangle
-    bench = Bench(dut)
-    await bench.reset()
-    await bench.cold_start(24, spread=True, relock=True)
-    spread = dut.u_ratio.u_spread
-    await bench.until(lambda: harness.value(spread.phase) == HALF, 2 * 1600, "the bottom of the triangle")
-
-    # sampled on every divided edge, before the edge
-    words = []
-    changes = []
-
-    def watch(loop):
-        ndiv = harness.value(dut.u_ratio.ndiv)
-        if ndiv != watch.ndiv:
-            changes.append(watch.phase)
-            watch.ndiv = ndiv
-        watch.phase = harness.value(spread.phase)
-        if changes:
-            words.append(harness.value(dut.u_ratio.word))
-    watch.ndiv = harness.value(dut.u_ratio.ndiv)
-    watch.phase = None
+    bench = await locked_at_the_bottom(dut, 24)
+    watch = ChangeWatch(dut, lambda: harness.value(dut.u_ratio.ndiv))
     bench.loop.on_divided.append(watch)
 
     new = ndiv_word(12.08)
     await bench.write(ADDR_NDIV, new)
     assert await bench.read(ADDR_SSC_STEP) == 20
-    await bench.until(lambda: bool(changes), 1700, "the new word taking effect")
-    assert changes[0] == 0, f"the word took effect at phase {changes[0]} of the triangle, not at its top"
+    await bench.until(lambda: bool(watch.changes), 1700, "the new word taking effect")
+    assert watch.changes[0] == 0, f"the word took effect at phase {watch.changes[0]} of the triangle, not at its top"
     await bench.until(lambda: bench.signal("lol") == 1, 500, "loss of lock after the jump in N")
     await bench.until(lambda: bench.signal("locked") == 1, 2500, "lock again at N = 12.08")
     await hold_lock_after_relock(bench)
     bench.loop.on_divided.remove(watch)
-    assert min(words) >= new - HALF * 20, f"the word reached {min(words) / 2 ** 18:.5f}"
+    assert min(watch.words) >= new - HALF * 20, f"the word reached {min(watch.words) / 2 ** 18:.5f}"
     bench.stop()
 
 

@@ -34,6 +34,9 @@ FRACTIONAL = 1 << 1
 SPREAD = 1 << 2
 RECALIBRATE = 1 << 3
 RELOCK = 1 << 4
+DITHER = 1 << 5
+ORDER3 = 1 << 6
+CENTRE = 1 << 7
 
 TRACK = 9
 FAIL = 10
@@ -256,19 +259,19 @@ class Bench:
     def state(self):
         return value(self.dut.u_sequencer.step)
 
-    async def configure(self, n, fractional=True, spread=False, relock=False, seed=None):
-        """Word and modes written as software would, before or after enable."""
+    async def configure(self, n, fractional=True, spread=False, relock=False, seed=None, modes=0):
+        """Word and modes written as software would, before or after enable; modes adds CTRL bits."""
         if fractional:
             await self.write(ADDR_CTRL, FRACTIONAL)
         await self.write(ADDR_NDIV, ndiv_word(n))
         if seed is not None:
             await self.write(ADDR_SEED, seed)
         ctrl = ENABLE | (FRACTIONAL if fractional else 0) | (SPREAD if spread else 0) | (RELOCK if relock else 0)
-        return ctrl
+        return ctrl | modes
 
-    async def cold_start(self, n, fractional=True, spread=False, relock=False, seed=None, limit=2500):
+    async def cold_start(self, n, fractional=True, spread=False, relock=False, seed=None, limit=2500, modes=0):
         """Enable and run to lock; returns the lock time in microseconds from the enabling write."""
-        ctrl = await self.configure(n, fractional, spread, relock, seed)
+        ctrl = await self.configure(n, fractional, spread, relock, seed, modes)
         await self.write(ADDR_CTRL, ctrl)
         started = self.loop.time_s
         await self.until(lambda: self.signal("locked") == 1 or self.state() == FAIL, limit, f"lock at N = {n}")

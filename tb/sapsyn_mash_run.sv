@@ -10,6 +10,8 @@ module sapsyn_mash_run #(
   logic              rst_n;
   logic [WIDTH+5:0]  ndiv;
   logic [WIDTH-1:0]  seed;
+  logic              dither = 1'b0;
+  logic              order3 = 1'b0;
   logic [5:0]        ratio;
   logic signed [4:0] y;
 
@@ -25,6 +27,8 @@ module sapsyn_mash_run #(
     .ndiv    (ndiv),
     .seed    (seed),
     .load    (1'b0),
+    .dither  (dither),
+    .order3  (order3),
     .ratio   (ratio),
     .y       (y)
   );
@@ -37,6 +41,8 @@ module sapsyn_mash_run #(
       $display("error: +ndiv, +seed, +count and +out are needed");
       $finish;
     end
+    if ($test$plusargs("dither")) dither = 1'b1;
+    if ($test$plusargs("order3")) order3 = 1'b1;
     file = $fopen(path, "w");
     if (file == 0) begin
       $display("error: cannot write %s", path);
