@@ -92,7 +92,9 @@ DIVIDER_FLOOR = 0.5
 
 COLDSTART_RATIOS = ("12.08", "23.75")
 MODEL_FIGURES = ("pm_deg", "bw_mhz", "jitter_int_ps", "spur_frac_dbc", "spread_gain_db", "jitter_frac_ps",
-                 "ref_spur_dbc")
+                 "ref_spur_dbc", "spur_frac_dither_dbc", "jitter_frac_dither_ps", "spur_frac_order3_dbc",
+                 "jitter_frac_order3_ps", "cycle_order3", "spread_gain_centre_0p604_db", "spread_gain_centre_0p9_db",
+                 "spread_gain_centre_1p2_db")
 
 
 class BenchError(RuntimeError):
@@ -840,10 +842,13 @@ def main():
 
     if noise is not None:
         try:
-            from model.figures import corner_figures
-            figures = corner_figures(fit)
+            from model import figures as model_figures
+            figures = model_figures.corner_figures(fit)
             for name in MODEL_FIGURES:
-                print_figure(name, figures[name])
+                if figures[name] is None:
+                    print(f"note: {name} is not given, because {model_figures.NOT_LEGAL}")
+                else:
+                    print_figure(name, figures[name])
         except Exception as error:  # the model is another part's code
             failures.append(f"model: {error}")
         try:

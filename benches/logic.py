@@ -1,4 +1,4 @@
-"""The logic bench: sapsyn_ctrl in Icarus around the loop model fitted at tt, and the modulator alone.
+"""The logic bench: sapsyn_ctrl in Icarus around the loop model fitted at tt, and the modulator in every mode.
 
 Prints failures, tests, mod_mismatches, mod_samples, cycle_10bit,
 reset_unknown_outputs and cal_fail_flagged as `name = value` lines.
@@ -138,12 +138,20 @@ def compare_mode(folder, name, ndiv, seed, order=mash.ORDER, dither=False, sprea
         ratios, load = run_ratio_vvp(folder, top, seed, step, SAMPLES + 2 * LATENCY, f"mode_{name}",
                                      order, dither, spread)
         got = ratios[load + LATENCY:][:SAMPLES]
-        wanted = mash.profile_ratios(ndiv, step, SAMPLES, seed, centre, order, dither, lead=1)
+        wanted = mash.profile_ratios(ndiv, step, SAMPLES, seed=seed, centre=centre, order=order, dither=dither,
+                                     lead=1)
     return sum(1 for a, b in zip(got, wanted) if a != b) + abs(len(got) - len(wanted)), len(got)
 
 
 def compare_modes(folder):
     return {name: compare_mode(folder, name, **mode) for name, mode in MODES.items()}
+
+
+def tally(compared):
+    """A case for each mode, the mismatches over every mode and the fewest samples that any mode compared."""
+    outcomes = [(f"modulator_{name}_matches_the_reference", differ == 0 and count == SAMPLES,
+                 f"{differ} of {count} samples differ") for name, (differ, count) in compared.items()]
+    return outcomes, sum(differ for differ, _ in compared.values()), min(count for _, count in compared.values())
 
 
 def compare_modulator(folder):
@@ -196,12 +204,8 @@ def main():
                                 {"SAPSYN_FIT": str(fit), "SAPSYN_FIGURES": str(figures_path)})
         figures = read_figures(figures_path)
 
-        compared = {"plain": compare_modulator(folder), **compare_modes(folder)}
-        for name, (differ, count) in compared.items():
-            outcomes.append((f"modulator_{name}_matches_the_reference", differ == 0 and count == SAMPLES,
-                             f"{differ} of {count} samples differ"))
-        mismatches = sum(differ for differ, _ in compared.values())
-        samples = min(count for _, count in compared.values())
+        cases, mismatches, samples = tally({"plain": compare_modulator(folder), **compare_modes(folder)})
+        outcomes += cases
         cycle = cycle_10bit(folder)
         outcomes.append(("ten_bit_cycle", cycle == CYCLE_BUDGET, f"cycle {cycle}"))
     except (BenchError, simulate.SimulationError, mash.CycleError) as error:

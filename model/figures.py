@@ -24,6 +24,10 @@ SPREAD_CARRIERS_HZ = (0.604e9, 0.7e9, 0.8e9, 0.9e9, 1.0e9, 1.1e9, 1.2e9)
 SPREAD_SETTLE = 800
 SPREAD_PERIODS = 4
 NO_SPUR_DBC = -200.0
+CENTRE_CARRIERS_HZ = {"0p604": 0.604e9, "0p9": 0.9e9, "1p2": 1.2e9}
+ORDER3_CYCLE_WORD = 98765
+DITHER_VARIANCE = 0.25
+NOT_LEGAL = "centre spread is not legal at that carrier, where an end of its triangle would leave N = 12 to 24"
 
 
 def choice(fit, ndiv):
@@ -85,10 +89,11 @@ def locked_runs(fit, ratios, ndivs, cycles):
     return loop.simulate(fit, bands, trims, ratios, cycles, start, initial_error_s=initial)
 
 
-def fractional_spur(fit):
-    ndivs = [word / (1 << mash.WIDTH) for word in spur_words()]
+def fractional_spur(fit, order=mash.ORDER, dither=False):
+    words = spur_words()
+    ndivs = [word / (1 << mash.WIDTH) for word in words]
     cycles = SPUR_SETTLE + SPUR_CYCLES
-    run = locked_runs(fit, loop.many_fractional_ratios(ndivs, cycles + 1), ndivs, cycles)
+    run = locked_runs(fit, mash.many_ratios(words, cycles + 1, order=order, dither=dither), ndivs, cycles)
     phase = output_phase(run, ndivs, fit, SPUR_SETTLE)
     # a run with no line found contributes the level a line would have needed
     found = [spectra.spur(row, fit.reference_hz) for row in phase]
@@ -101,11 +106,23 @@ def carrier_ratios(fit, carriers_hz):
     return [round(carrier / fit.reference_hz * unit) / unit for carrier in carriers_hz]
 
 
-def spread_phases(fit, ndivs, depth=loop.SPREAD_DEPTH):
-    """Output phase over whole triangle periods at each ratio, with the spread at depth (0 for none)."""
+def centre_ratios(ndiv, count):
+    """Ratios of the centre profile with the step that an NDIV write sets."""
+    word = mash.ndiv_word(ndiv)
+    return mash.profile_ratios(word, mash.spread_step(word), count, centre=True)
+
+
+def spread_phases(fit, ndivs, depth=loop.SPREAD_DEPTH, centre=False):
+    """Output phase over whole triangle periods at each ratio, with the spread at depth (0 for none).
+
+    The centre profile always has the depth that an NDIV write sets.
+    """
     period = 2 * loop.SPREAD_HALF
     cycles = SPREAD_SETTLE + SPREAD_PERIODS * period
-    ratios = np.array([loop.spread_ratios(ndiv, cycles + 1, depth=depth) for ndiv in ndivs])
+    if centre:
+        ratios = np.array([centre_ratios(ndiv, cycles + 1) for ndiv in ndivs])
+    else:
+        ratios = np.array([loop.spread_ratios(ndiv, cycles + 1, depth=depth) for ndiv in ndivs])
     return output_phase(locked_runs(fit, ratios, ndivs, cycles), ndivs, fit, SPREAD_SETTLE)
 
 
@@ -113,6 +130,58 @@ def spread_gain(fit):
     ndivs = carrier_ratios(fit, SPREAD_CARRIERS_HZ)
     gains = [spectra.spread_gain_db(row, fit.reference_hz) for row in spread_phases(fit, ndivs)]
     return min(gains), ndivs[int(np.argmin(gains))]
+
+
+def centre_spread_gains(fit):
+    """Centre profile's spread gain at each named carrier, None where the profile is not legal."""
+    ndivs = dict(zip(CENTRE_CARRIERS_HZ, carrier_ratios(fit, CENTRE_CARRIERS_HZ.values())))
+    legal = [name for name, ndiv in ndivs.items()
+             if mash.centre_spread_legal(mash.ndiv_word(ndiv), mash.spread_step(mash.ndiv_word(ndiv)))]
+    phases = spread_phases(fit, [ndivs[name] for name in legal], centre=True) if legal else []
+    gains = dict(zip(legal, (spectra.spread_gain_db(row, fit.reference_hz) for row in phases)))
+    return {name: gains.get(name) for name in CENTRE_CARRIERS_HZ}
+
+
+def modulator_jitter_ps(fit, band, ndiv, trim, order=mash.ORDER, dither=False, low_hz=1e4, high_hz=25e6):
+    """rms jitter of the modulator alone through the loop, over the jitter band.
+
+    The last stage's error is white and uniform and reaches the ratio shaped
+    by (1 - z^-1)^order, so the divider's phase, its running sum, carries
+    one difference less. The dither bit reaches the ratio unshaped, in units
+    of 2^-18 with a variance of 1/4.
+    """
+    offsets = np.geomspace(low_hz, high_hz, noise.JITTER_POINTS)
+    open_loop = loop.open_loop(fit, band, ndiv, trim, offsets)
+    passed = np.abs(open_loop / (1 + open_loop)) ** 2
+    difference = 2 * np.sin(np.pi * offsets / fit.reference_hz)
+    density = (2 * math.pi) ** 2 * 2 / (12 * fit.reference_hz) * difference ** (2 * (order - 1))
+    if dither:
+        density += ((2 * math.pi) ** 2 * 2 * DITHER_VARIANCE / (fit.reference_hz * 4.0 ** mash.WIDTH)
+                    / difference ** 2)
+    variance = np.trapezoid(density * passed, offsets)
+    return math.sqrt(variance) / (2 * math.pi * ndiv * fit.reference_hz) * 1e12
+
+
+def fractional_jitter_ps(fit, band, ndiv, trim, order=mash.ORDER, dither=False):
+    """Device noise and the modulator of the given order, with or without dither, at one ratio."""
+    device = noise.jitter_rms_ps(fit, band, ndiv, trim)
+    return math.hypot(device, modulator_jitter_ps(fit, band, ndiv, trim, order, dither))
+
+
+def mode_figures(fit):
+    """Figures of the later modes, beside the ones of the plain modulator."""
+    band, trim = choice(fit, TOP_RATIO)
+    result = {}
+    for name, order, dither in (("dither", mash.ORDER, True), ("order3", 3, False)):
+        spur, spur_ndiv, spur_line = fractional_spur(fit, order, dither)
+        result[f"spur_frac_{name}_dbc"] = spur
+        result[f"spur_frac_{name}_ndiv"] = spur_ndiv
+        result[f"spur_frac_{name}_is_line"] = int(spur_line)
+        result[f"jitter_frac_{name}_ps"] = fractional_jitter_ps(fit, band, TOP_RATIO, trim, order, dither)
+    result["cycle_order3"] = mash.cycle(ORDER3_CYCLE_WORD, order=3)
+    for name, gain in centre_spread_gains(fit).items():
+        result[f"spread_gain_centre_{name}_db"] = gain
+    return result
 
 
 def corner_figures(fit):
@@ -135,6 +204,7 @@ def corner_figures(fit):
         "spread_gain_ndiv": gain_ndiv,
         "jitter_frac_ps": noise.jitter_rms_ps(fit, band, TOP_RATIO, trim, fractional=True),
         "ref_spur_dbc": max(reference, NO_SPUR_DBC),
+        **mode_figures(fit),
     }
 
 
@@ -145,10 +215,13 @@ def main(argv=None):
         return 2
     try:
         figures = corner_figures(load(argv[0]))
-    except (FitError, loop.LoopError, spectra.SpectrumError, ValueError) as error:
+    except (FitError, loop.LoopError, spectra.SpectrumError, mash.CycleError, ValueError) as error:
         print(f"figures: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
+        if value is None:
+            print(f"note: {name} is not given, because {NOT_LEGAL}")
+            continue
         if not math.isfinite(value):
             print(f"figures: {name} is not finite", file=sys.stderr)
             return 1

@@ -21,6 +21,8 @@ class Inputs:
     enable: int = 1
     frac_en: int = 1
     load: int = 0
+    dither: int = 0
+    order3: int = 0
     ndiv: int = 0
     seed: int = 1
 
@@ -53,7 +55,7 @@ class Expected:
         if restart or not running:
             self.integers = deque([integer] * (LATENCY - 1))
         if restart:
-            self.modulator.load(inputs.seed | 1)
+            self.modulator = mash.Modulator(inputs.seed | 1, self.width, 3 if inputs.order3 else 4, inputs.dither)
             self.pending = deque([0] * PIPELINE)
             self.y_stage = 0
         elif running:
@@ -81,12 +83,13 @@ def simulators(tmp_path_factory):
 
 def simulate(simulators, width, vectors):
     folder, built = simulators
-    bits = 4 + (width + 6) + width
+    bits = 6 + (width + 6) + width
     path = folder / f"vectors_{width}_{len(vectors)}.hex"
     with open(path, "w") as handle:
         for v in vectors:
             packed = (v.rst_n << (bits - 1)) | (v.enable << (bits - 2)) | (v.frac_en << (bits - 3))
-            packed |= (v.load << (bits - 4)) | (v.ndiv << width) | v.seed
+            packed |= (v.load << (bits - 4)) | (v.dither << (bits - 5)) | (v.order3 << (bits - 6))
+            packed |= (v.ndiv << width) | v.seed
             handle.write(f"{packed:x}\n")
     command = ["vvp", "-n", str(built[width]), f"+vectors={path}", f"+count={len(vectors)}"]
     result = subprocess.run(command, capture_output=True, text=True, check=True)
@@ -214,12 +217,12 @@ def test_reset_mid_run(simulators):
 
 # ten-bit build
 
-def rtl_cycle(simulators, fraction, period):
+def rtl_cycle(simulators, fraction, period, order3=0):
     """Cycle counted on the RTL's own accumulators and y, once every stage runs."""
     warm = 4
     settle = 2 * LATENCY
-    vectors = [Inputs(rst_n=0, ndiv=ndiv(20, fraction, 10))]
-    vectors += [Inputs(ndiv=ndiv(20, fraction, 10))] * (warm + 2 * period + settle + 1)
+    vectors = [Inputs(rst_n=0, ndiv=ndiv(20, fraction, 10), order3=order3)]
+    vectors += [Inputs(ndiv=ndiv(20, fraction, 10), order3=order3)] * (warm + 2 * period + settle + 1)
     rows = check(simulators, 10, vectors)[1:]
     start = rows[warm][2]
     steps = [(state, y) for y, _, state in rows[warm + 1:]]
@@ -232,6 +235,32 @@ def test_ten_bit_cycle_of_an_odd_word(simulators):
 
 def test_ten_bit_cycle_of_an_even_word(simulators):
     assert rtl_cycle(simulators, 2, 2048) == 2048
+
+
+def test_ten_bit_third_order_cycle_of_an_odd_word(simulators):
+    assert rtl_cycle(simulators, 1, 2048, order3=1) == 2048
+
+
+# later modes
+
+@pytest.mark.parametrize("dither, order3", [(1, 0), (0, 1), (1, 1)])
+def test_modes_for_20000_clocks(simulators, dither, order3):
+    fields = dict(ndiv=ndiv(19, 131071), seed=4321, dither=dither, order3=order3)
+    rows = check(simulators, 18, reset_then(20000, **fields))
+    ratios = [ratio for _, ratio, _ in rows[2 + LATENCY:]]
+    plain = mash.ratios(ndiv(19, 131071), len(ratios), seed=4321)
+    assert ratios != plain
+    assert min(ratios) >= 19 - (3 if order3 else 7) and max(ratios) <= 20 + (3 if order3 else 7)
+
+
+def test_modes_change_at_a_load(simulators):
+    first = dict(ndiv=ndiv(23, 196608), seed=1)
+    second = dict(ndiv=ndiv(14, 54321), seed=777, dither=1, order3=1)
+    vectors = reset_then(1000, **first) + [Inputs(load=1, **second)] + [Inputs(**second)] * 3000
+    vectors += [Inputs(load=1, **first)] + [Inputs(**first)] * 500
+    rows = check(simulators, 18, vectors)
+    after = [ratio for _, ratio, _ in rows[1002 + LATENCY:1002 + LATENCY + 100]]
+    assert after == mash.ratios(ndiv(14, 54321), 100, seed=777, order=3, dither=True)
 
 
 # the comparison itself

@@ -5,13 +5,15 @@ module sapsyn_mash_tb #(
   parameter int DEPTH = 1 << 17
 );
 
-  localparam int VECTOR_BITS = 4 + (WIDTH + 6) + WIDTH;
+  localparam int VECTOR_BITS = 6 + (WIDTH + 6) + WIDTH;
 
   logic                    clk_div = 1'b0;
   logic                    rst_n;
   logic                    enable;
   logic                    frac_en;
   logic                    load;
+  logic                    dither;
+  logic                    order3;
   logic [WIDTH+5:0]        ndiv;
   logic [WIDTH-1:0]        seed;
   logic [5:0]              ratio;
@@ -29,6 +31,8 @@ module sapsyn_mash_tb #(
     .ndiv    (ndiv),
     .seed    (seed),
     .load    (load),
+    .dither  (dither),
+    .order3  (order3),
     .ratio   (ratio),
     .y       (y)
   );
@@ -46,7 +50,7 @@ module sapsyn_mash_tb #(
 
     // inputs change mid-way between clock edges
     for (int k = 0; k < count; k++) begin
-      {rst_n, enable, frac_en, load, ndiv, seed} = vectors[k];
+      {rst_n, enable, frac_en, load, dither, order3, ndiv, seed} = vectors[k];
       #10 clk_div = 1'b1;
       #1 $display("sample %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", k, y, ratio,
                   dut.low1, dut.low2, dut.low3, dut.low4, dut.high1, dut.high2, dut.high3, dut.high4);
