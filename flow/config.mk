@@ -1,0 +1,36 @@
+SAPSYN_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME = sapsyn_ctrl
+export PLATFORM = sky130hd
+
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(sort $(wildcard $(SAPSYN_ROOT)/rtl/*.sv))
+export VERILOG_INCLUDE_DIRS = $(SAPSYN_ROOT)/rtl
+export SDC_FILE = $(SAPSYN_ROOT)/flow/constraint.sdc
+export SAPSYN_SDC = $(SDC_FILE)
+
+# floorplan
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.60
+export CORE_ASPECT_RATIO = 1
+
+# slow and fast corners, each the kit's view just beyond the specification's supply and temperature
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# repair
+export SETUP_SLACK_MARGIN = 0.1
+export HOLD_SLACK_MARGIN = 0.1
+export TNS_END_PERCENT = 100
+export SKIP_LAST_GASP = 1
+export DETAILED_ROUTE_END_ITERATION = 30
+
+# every repair stops after a counted number of moves
+export SAPSYN_REPAIR_ITERATIONS = 600
+export PRE_GLOBAL_ROUTE_TCL = $(SAPSYN_ROOT)/flow/repair.tcl
+
+# the tree is built first, then the constraints are read again with propagated clocks and repaired
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(SAPSYN_ROOT)/flow/post_cts.tcl

@@ -1,0 +1,7 @@
+source [file join [file dirname [info script]] repair.tcl]
+set ::clock_tree_built 1
+read_sdc $::env(SAPSYN_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose
