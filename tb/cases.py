@@ -400,7 +400,7 @@ MODE_STARTS = {
     "dither": (18.5, False, DITHER),
     "order3": (23.75, False, ORDER3),
     "centre_low": (12.04, True, CENTRE),
-    "centre_high": (23.9, True, CENTRE),
+    "centre_top": (23.9, True, CENTRE),
     "every_mode": (20.3, True, CENTRE | DITHER | ORDER3),
 }
 

@@ -1,12 +1,9 @@
-import re
-from pathlib import Path
-
 import numpy as np
 import pytest
+from test_ctrl import regs_constant
 
 from model import mash
 
-ROOT = Path(__file__).resolve().parents[1]
 UNIT = 1 << mash.WIDTH
 
 
@@ -117,13 +114,6 @@ def test_many_ratios_refuse_a_word_out_of_range():
 
 
 # spread profiles
-
-def regs_constant(name):
-    text = (ROOT / "rtl" / "sapsyn_regs.sv").read_text()
-    match = re.search(rf"localparam\s+logic\s*\[[^]]*\]\s+{name}\s*=\s*\d+'d(\d+)", text)
-    assert match, f"sapsyn_regs.sv has no {name}"
-    return int(match.group(1))
-
 
 def test_centre_bounds_in_2_to_the_minus_18():
     low, high = mash.centre_spread_bounds()
