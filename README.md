@@ -108,13 +108,13 @@ sapsyn_ctrl runs its sequencer, band search, trim, lock detector and registers o
 
 | Address | Register | Bits | Reset |
 |---|---|---|---|
-| 0x00 | CTRL | 0 enable, 1 fractional, 2 spread, 3 recalibrate (pulse, reads 0), 4 relock | 0 |
+| 0x00 | CTRL | 0 enable, 1 fractional, 2 spread, 3 recalibrate (pulse, reads 0), 4 relock, 5 dither, 6 third order, 7 centre spread | 0 |
 | 0x04 | NDIV | 23:0, N in 6.18 fixed point, 12 to 24 | 24.0 |
 | 0x08 | SEED | 17:0, first-stage seed, bit 0 reads 1 | 1 |
 | 0x0C | SSC_STEP | 9:0, triangle step in 2^-18 a cycle; every NDIV write sets round(NDIV / 160000), which gives 0.5 % of N | 39 |
 | 0x10 | STATUS | 0 locked, 1 lol (sticky, write 1 to clear), 2 cal_fail, 3 cfg_err, 7:4 state, 11:8 band, 16:12 trim, 28:17 gain-count difference | 0 |
 
-The APB port answers in one cycle (pready is always 1). cfg_err reflects the last write to CTRL, NDIV or SSC_STEP, and a rejected write changes nothing: N outside 12 to 24, spread with N below 12.08 or with a step that would take N below 12, and a fraction or spread in integer mode. NDIV, SSC_STEP, the spread enable and the fractional enable take effect together at the top of the triangle, where the modulator also reloads SEED. The state codes are 0 idle, 1 bias, 2 load, 3 search, 4 neighbour, 5 gain low, 6 gain high, 7 trim, 8 close, 9 track and 10 fail.
+The APB port answers in one cycle (pready is always 1). cfg_err reflects the last write to CTRL, NDIV or SSC_STEP, and a rejected write changes nothing. A write is rejected for N outside 12 to 24, or for a fraction, spread, dither or the third order in integer mode. Down-spread is rejected with N below 12.08 or with a step that would take N below 12. Centre spread is rejected when an end of its triangle (N ± 400 × SSC_STEP, in 2^-18) leaves 12 to 24, so with the step that an NDIV write sets it accepts NDIV from 3,153,728 to 6,275,856 (0.6015 to 1.1970 GHz). NDIV, SSC_STEP and every mode bit take effect together at the top of the triangle, where the modulator also reloads SEED. The state codes are 0 idle, 1 bias, 2 load, 3 search, 4 neighbour, 5 gain low, 6 gain high, 7 trim, 8 close, 9 track and 10 fail.
 
 Start-up after enable:
 
@@ -130,7 +130,25 @@ Start-up after enable:
 
 During the counts the modulator is held at the integer part of N, and the counts are compared against the whole word, so the modulator's wander does not move the band choice. A target outside the chosen band's two gain counts, a clamped trim, or a clk_div domain that does not acknowledge a load within 250 cycles sets cal_fail and leaves the loop parked. Loss of lock (a window off by 2 or more, or the phase window missed 4 times) sets lol, and with relock set the sequencer starts again from the band search.
 
-The logic bench (`benches/logic.py`, 22 cases in `tb/cases.py`) runs the RTL in Icarus under cocotb around the model's plant (`model/plant.py`), fitted at tt from the recorded fit `runs/fit_tt.json`. The plant takes one sample a reference cycle, and the harness makes clk_div from the oscillator frequency and the ratio the RTL presents. The cases cover cold starts at N = 12.08, 18.5 and 23.75 with spread on and off, each end band and a target between two bands, targets beyond every band (cal_fail), a word rewritten at the bottom of the triangle, illegal words, a written seed, recalibration with spread on, spread and fraction cleared in one write, loss of lock with and without relock, 2^16 modulator samples against the exact reference, the 10-bit build's cycle of 2^12, and a reset test that fails on any unknown output. The end-band and beyond-every-band cases scale the fitted ring in the harness, because no legal N lands on band 0 or 15 with the tt fit. In the case that clears spread and fraction together at N = 20, the clock stayed between 0.99557 and 1.00008 GHz (logic bench run in this session). That case counts the cycles of each 400-cycle window and allows 10 oscillator cycles a window beyond 0.995 to 1 GHz, so it accepts 0.9938 to 1.0013 GHz, which is wider than the plan's own bound. The case with a target between two bands takes its N from the fit, 40 % of the way from band 3 towards band 2 at the middle park voltage (N = 21.6 with the recorded tt fit), because the re-centred ring moved the bands away from the fixed N = 21.9 that the case used before. Lock times in the logic bench, from the enabling write, were 26.0 to 27.2 µs in every cold start (model, `make logic` on the recorded tt fit of the extracted ring).
+The logic bench (`benches/logic.py`, 27 cases in `tb/cases.py`) runs the RTL in Icarus under cocotb around the model's plant (`model/plant.py`), fitted at tt from the recorded fit `runs/fit_tt.json`. The plant takes one sample a reference cycle, and the harness makes clk_div from the oscillator frequency and the ratio the RTL presents. The cases cover cold starts at N = 12.08, 18.5 and 23.75 with spread on and off, each end band and a target between two bands, targets beyond every band (cal_fail), a word rewritten at the bottom of the triangle, illegal words, a written seed, recalibration with spread on, spread and fraction cleared in one write, loss of lock with and without relock, cold starts and illegal words in every later mode, mode bits written at the bottom of the triangle, 2^16 samples of every modulator mode against the exact reference, the 10-bit build's cycle of 2^12, and a reset test that fails on any unknown output. The end-band and beyond-every-band cases scale the fitted ring in the harness, because no legal N lands on band 0 or 15 with the tt fit. In the case that clears spread and fraction together at N = 20, the clock stayed between 0.99557 and 1.00008 GHz (logic bench run in this session). That case counts the cycles of each 400-cycle window and allows 10 oscillator cycles a window beyond 0.995 to 1 GHz, so it accepts 0.9938 to 1.0013 GHz, which is wider than the plan's own bound. The case with a target between two bands takes its N from the fit, 40 % of the way from band 3 towards band 2 at the middle park voltage (N = 21.6 with the recorded tt fit), because the re-centred ring moved the bands away from the fixed N = 21.9 that the case used before. Lock times in the logic bench, from the enabling write, were 26.0 to 27.2 µs in every cold start (model, `make logic` on the recorded tt fit of the extracted ring).
+
+### Modulator modes
+
+| CTRL bit | Mode | Output | Legal with |
+|---|---|---|---|
+| none | MASH 1-1-1-1 | −7 to +8 | fractional mode |
+| 5 | dither | −7 to +8 | fractional mode |
+| 6 | third order (MASH 1-1-1) | −3 to +4 | fractional mode |
+| 7 | centre spread | as its order | spread, both ends within 12 to 24 |
+
+Dither adds the top bit of an 18-bit maximal-length LFSR (x^18 + x^11 + 1, period 262,143) to the first accumulator as its carry-in. The LFSR loads SEED at every load, and SEED's bit 0 reads 1, so the all-zero state never occurs and a written seed gives another repeatable sequence. Dither raises the mean ratio by 131,072/262,143 of an LSB (95 Hz at the output), and the cycle rows hold only without it. The third order holds the fourth accumulator at zero, and an odd word then cycles in 524,288. Centre spread lifts the triangle by half its depth, which gives ±0.25 % about N. The top of the triangle is sent as the word, so the calibration counts there.
+
+| Model at tt (`runs/modes_tt.txt`) | MASH 1-1-1-1 | Dither | Third order |
+|---|---|---|---|
+| Largest spur over 1,000 words (dBc) | −39.75 | −39.87 | −41.32 |
+| Fractional jitter at 1.2 GHz (ps, estimate from device noise) | 34.41 | 34.41 | 33.27 |
+
+Centre spread gains 12.05 dB at 0.604 GHz and 13.29 dB at 0.9 GHz (model at tt). It is not legal at 1.2 GHz, where the top of its triangle would pass N = 24, so this mode does not cover the top of the 0.604 to 1.2 GHz range over which spread_gain is judged for down-spread; it stops at 1.197 GHz. The blocks bench prints the mode figures at every corner without rows, and `make record-modes` records them at tt from the recorded fit. Every mode meets the limits of spur_fractional, jitter_fractional and spread_gain wherever it is legal.
 
 ## Loop model
 
