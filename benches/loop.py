@@ -319,7 +319,14 @@ def transistor_run(folder, header, netlist, vdd, tuning, trim, state):
     seconds, points = timing_summary(path.with_suffix(".log"))
     columns = deck.read_columns(folder / setup.waveforms, names, setup.reset_release)
     figures = analyse_cycles(columns, vdd, deck.RATIO, deck.REFERENCE_PERIOD, deck.ANSWERED - 1)
-    return figures, seconds / points, wall / 60
+
+    # each block's current takes the supply's place, so its power covers exactly the compared cycles
+    def cycle_power(current):
+        metered = dict(columns, supply=-current)
+        return analyse_cycles(metered, vdd, deck.RATIO, deck.REFERENCE_PERIOD, deck.ANSWERED - 1).power_analog_mw
+
+    powers = block_powers(columns, cycle_power, figures.power_analog_mw)
+    return figures, powers, seconds / points, wall / 60
 
 
 def whole_run(folder, header, netlist, vdd, tuning, trim):
@@ -340,7 +347,27 @@ def whole_run(folder, header, netlist, vdd, tuning, trim):
                                        SETTLING_ANSWERED, CYCLES_BEFORE_STEP, STEP)
     window = figures.times[figures.times < step_time][-LOCK_CYCLES:]
     power = average_power(columns["time"], -columns["supply"], vdd, window[0], window[-1])
-    return figures, power
+    powers = block_powers(columns, lambda current: average_power(columns["time"], current, vdd, window[0],
+                                                                 window[-1]) * 1e3, power * 1e3)
+    return figures, power, powers
+
+
+def block_powers(columns, power, total_mw, tolerance=0.01):
+    """Power in mW of every metered block, the V-to-I apart from the rest of the bias.
+
+    power(current) gives the mean power of a current drawn from vdd over the
+    run's window. The blocks must add up to the analog supply's total_mw, else
+    some current bypasses the meters.
+    """
+    vtoi = sum(columns[f"vtoi_{device}"] for device in deck.VTOI_DEVICES)
+    currents = {block: (columns["vdda"] - columns[f"rail_{block}"]) / deck.SENSE_OHM
+                for block in deck.METERED.values()}
+    currents["bias"] = currents["bias"] - vtoi
+    currents["vtoi"] = vtoi
+    powers = {block: power(current) for block, current in currents.items()}
+    if not math.isfinite(total_mw) or abs(sum(powers.values()) - total_mw) > tolerance * abs(total_mw):
+        raise MeasureError(f"the blocks draw {sum(powers.values()):.4g} mW against the supply's {total_mw:.4g} mW")
+    return powers
 
 
 # model comparison
@@ -432,6 +459,14 @@ def report_cycles(figures, report=print_figure):
     report("power_analog_mw", figures.power_analog_mw)
 
 
+POWER_ORDER = ("oscillator", "vtoi", "divider", "retime", "output", "pump", "bias", "detector")
+
+
+def report_powers(powers, report=print_figure):
+    for block in POWER_ORDER:
+        report(f"power_{block}_mw", powers[block])
+
+
 def replot(folder, title, answered=SETTLING_ANSWERED):
     """Lock-transient plot from the waveforms that a loop run left in folder."""
     folder = Path(folder)
@@ -481,7 +516,7 @@ def bench(header, netlist, folder, vdd, corner, temperature):
         settling = pool.submit(settling_run, folder / "settling", header, netlist, vdd, tuning, trim,
                                DIVIDER_LATENCY, state)
         blocks = pool.submit(block_fit, folder / "blocks", header, netlist, vdd, trim)
-        checks, step_seconds, transistor_minutes = cycles.result()
+        checks, powers, step_seconds, transistor_minutes = cycles.result()
         settled, settling_minutes = settling.result()
 
         # the behavioural divider must apply each ratio as late as the transistor divider
@@ -494,6 +529,7 @@ def bench(header, netlist, folder, vdd, corner, temperature):
 
         report_settling(settled)
         report_cycles(checks)
+        report_powers(powers)
         print_figure("transistor_ms_per_step", step_seconds * 1e3)
         print_figure("transistor_minutes", transistor_minutes)
         print_figure("settling_minutes", settling_minutes)
@@ -535,9 +571,10 @@ def main():
         if arguments.whole:
             tuning = tune(folder, header, netlist, vdd)
             trim, _ = choose_trim(corner_fit(tuning, vdd, corner, temperature), tuning)
-            figures, power = whole_run(folder / "whole", header, netlist, vdd, tuning, trim)
+            figures, power, powers = whole_run(folder / "whole", header, netlist, vdd, tuning, trim)
             report_settling(figures, "whole")
             print_figure("power_analog_mw", power * 1e3)
+            report_powers(powers)
             print_figure("locked", figures.locked)
             plot(figures, folder / "loop.png", f"sapsyn transistor loop at N = 23.75, {corner}")
         else:

@@ -39,6 +39,17 @@ RETIME_NODES = ("m1", "x", "y", "qb")
 # the pump's sensed copy of vcp and its dummy output settle over hundreds of nanoseconds
 PUMP_FILTER_NODES = ("vcp_slow", "dummy")
 
+# supply meters of the whole run, one for each instance of the top; 0 V sources added half again to the
+# Newton iterations, because their currents join the convergence test, while a 10 mohm sense resistor drops
+# under 0.2 mV and adds none
+SENSE_OHM = 0.01
+METERED = {"xvco": "oscillator", "xmmd": "divider", "xretime": "retime", "xoutbuf": "output", "xcp": "pump",
+           "xbias": "bias", "xpfd": "detector"}
+# the V-to-I's branches inside the bias, every one a pfet with its source on vdd; their drain currents
+# split the bias's meter, because the oscillator's budget includes the V-to-I
+VTOI_DEVICES = ("xfixed", "xtcsrc", "xptail", "xsumd", "xsumm", "xvbpd")
+VTOI_MODEL = "sky130_fd_pr__pfet_01v8_lvt"
+
 # log lines that mean a run cannot be trusted even when ngspice exits cleanly
 FAILURES = ("Error:", "error:", "doAnalyses:", "simulation(s) aborted", "Timestep too small", "can not be reused",
             "Unable to open input file", "mismatched XSPICE/co-simulator", "IC on non-existent node")
@@ -238,6 +249,9 @@ def start_conditions(setup, transistor, node, prefix):
     filter_nodes = [node["vcp"], node["vctrl"], f"{prefix}lf.zero" if "lf" in transistor else "lfc1"]
     state.update({name: vctrl for name in filter_nodes})
     state.update({"vdda": f"{setup.vdd:.4f}", "vddd": f"{setup.vdd:.4f}"})
+    if transistor == set(BLOCKS):
+        # the rails would otherwise start at 0 V under uic and kick every block
+        state.update({f"xpll.vdd_{block}": f"{setup.vdd:.4f}" for block in METERED.values()})
     if "vco" in transistor:
         state[f"{prefix}vco.r1"] = f"{RING_KICK:.2f}"
     if "retime" in transistor:
@@ -276,6 +290,44 @@ def read_state(path, prefixes, nets=()):
     return state
 
 
+def metered_top(source, target):
+    """Copy of the top with each instance fed from vdd through its own sense resistor."""
+    lines = Path(source).read_text().splitlines()
+    inside = False
+    metered = set()
+    result = []
+    for line in lines:
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            missing = set(METERED) - metered
+            if missing:
+                raise ValueError(f"{Path(source).name} has no instance {sorted(missing)} to meter")
+            result += [f"rmeter_{METERED[name]} vdd vdd_{METERED[name]} {SENSE_OHM}" for name in sorted(metered)]
+            inside = False
+        elif inside and words and words[0] in METERED:
+            if words[1] != "vdd":
+                raise ValueError(f"{words[0]} in {Path(source).name} does not take vdd as its first pin")
+            words[1] = f"vdd_{METERED[words[0]]}"
+            metered.add(words[0])
+            line = " ".join(words)
+        elif inside and "vdd" in words[1:]:
+            raise ValueError(f"{Path(source).name} feeds {words[0]} from vdd without a meter")
+        result.append(line)
+    Path(target).write_text("\n".join(result) + "\n")
+    return Path(target)
+
+
+def meter_vectors():
+    """Names and vectors of the whole run's block rails, the supply they hang from and the V-to-I branches."""
+    names = ["vdda"] + [f"rail_{block}" for block in METERED.values()]
+    vectors = ["v(vdda)"] + [f"v(xpll.vdd_{block})" for block in METERED.values()]
+    names += [f"vtoi_{device}" for device in VTOI_DEVICES]
+    vectors += [f"@m.xpll.xbias.{device}.m{VTOI_MODEL}[id]" for device in VTOI_DEVICES]
+    return names, vectors
+
+
 def loop_deck(folder, header, netlist, setup, logic_vvp, title="sapsyn loop"):
     """Write the closed-loop deck and return its path and the names of the vectors it writes."""
     folder = Path(folder)
@@ -291,7 +343,7 @@ def loop_deck(folder, header, netlist, setup, logic_vvp, title="sapsyn loop"):
         raise ValueError("the output buffer needs the transistor oscillator")
     lines = [f"* {title}", f".include {header}", f".include {netlist}"]
     if whole:
-        lines.append(f".include {PLL}")
+        lines.append(f".include {metered_top(PLL, folder / 'sapsyn_pll_metered.spice')}")
     ramp = None if setup.start_state else setup.ramp
     # a start from the ramp leaves nodes without a path to ground, on which Newton stalls at ss
     options = ".option method=trap klu" + (" rshunt=1e12" if setup.capture else "")
@@ -379,6 +431,10 @@ def loop_deck(folder, header, netlist, setup, logic_vvp, title="sapsyn loop"):
     names = ["ref", "fb", clock, "vctrl", "vcp", "supply"] + [f"ratio{k}" for k in range(5, -1, -1)]
     vectors = [f"v({node['ref']})", f"v({node['fb']})", f"v({node[clock]})", f"v({node['vctrl']})",
                f"v({node['vcp']})", "i(vana)"] + [f"v(ratio{k})" for k in range(5, -1, -1)]
+    if whole:
+        meter_names, meters = meter_vectors()
+        names += meter_names
+        vectors += meters
     step = 1.0 / FREQUENCY / setup.steps_per_cycle
     if setup.capture:
         # every node at the last time points, for the next run's initial conditions

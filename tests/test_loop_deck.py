@@ -161,6 +161,7 @@ def test_whole_deck_starts_from_the_state_with_the_supplies_up(tmp_path):
     for node in ("xpll.vcp", "xpll.vctrl", "xpll.xlf.zero"):
         assert float(values[node]) == pytest.approx(0.905)
     assert float(values["vdda"]) == pytest.approx(1.8)
+    assert all(float(values[f"xpll.vdd_{block}"]) == pytest.approx(1.8) for block in deck.METERED.values())
     assert float(values["xpll.xvco.r1"]) == pytest.approx(deck.RING_KICK)
     assert float(values["xpll.xretime.qb"]) == pytest.approx(1.8) and float(values["fb"]) == 0
 
