@@ -18,6 +18,7 @@ NETLISTS = ("schematic", "layout", "configured")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TUNING_HEADER = ["band", "vctrl_v", "f_ghz"]
 BANDS = 16
+UNITS = {"us": "µs"}
 
 # power budget at 1.1875 GHz, typical (sapsyn architecture, Budgets), and the loop bench's figures in each
 BUDGET = (
@@ -59,9 +60,13 @@ LOOP_FIGURES = (
 
 MODE_FIGURES = {
     "spur_frac_dither_dbc": ("largest fractional spur, dithered first stage", "dBc"),
+    "spur_frac_dither_ndiv": ("N of that spur", ""),
+    "spur_frac_dither_is_line": ("1 when that spur is a line, 0 when it is the level a line would need", ""),
     "jitter_frac_dither_ps": ("fractional-mode jitter, dithered first stage (model estimate from simulated device noise)",
                               "ps"),
     "spur_frac_order3_dbc": ("largest fractional spur, third-order modulator", "dBc"),
+    "spur_frac_order3_ndiv": ("N of that spur", ""),
+    "spur_frac_order3_is_line": ("1 when that spur is a line, 0 when it is the level a line would need", ""),
     "jitter_frac_order3_ps": ("fractional-mode jitter, third-order modulator (model estimate from simulated device noise)",
                               "ps"),
     "cycle_order3": ("cycle of an odd word, third-order modulator", "cycles"),
@@ -154,12 +159,16 @@ def read_values(path):
 
 
 def read_figures(path):
-    """The 'name = value' lines of a recorded run, numbers as floats and bare words as text."""
+    """The 'name = value' lines of a recorded run, numbers as floats and bare words as text, and its notes."""
     lines = lines_of(path)
     origin = generator_line(path, lines)
     figures = {}
+    notes = []
     for index, line in enumerate(lines[1:], 2):
         if not line.strip() or line.startswith("#"):
+            continue
+        if line.startswith("note: ") and line[6:].strip():
+            notes.append(line[6:].strip())
             continue
         match = FIGURE_LINE.match(line.strip())
         if not match:
@@ -170,7 +179,7 @@ def read_figures(path):
         figures[name] = text if WORD.match(text) else number(text, f"{path}:{index}")
     if not figures:
         raise DatasheetError(f"{path}: holds no figures")
-    return figures, origin
+    return figures, origin, notes
 
 
 def read_fit(path):
@@ -261,8 +270,13 @@ def margin(row, value):
     return min(distances)
 
 
+def unit_text(row):
+    unit = row.get("unit", "")
+    return f" {UNITS.get(unit, unit)}" if unit else ""
+
+
 def limit_text(row):
-    unit = f" {row['unit']}" if row.get("unit") else ""
+    unit = unit_text(row)
     if "min" in row and "max" in row:
         if row["min"] == row["max"]:
             return f"exactly {fmt(row['min'])}{unit}"
@@ -426,7 +440,7 @@ def describe_ports():
                        "sapsyn_ctrl, and fb returns to it as clk_div.")
     lines += table(["Port", "Direction", "Use"], [
         ["vdd, vss", "supply", "1.8 V ±5 % analog supply and ground"],
-        ["ref", "in", "50 MHz reference, buffered"],
+        ["ref", "in", "50 MHz reference from a kit buffer"],
         ["clk_out", "out", "0.6 to 1.2 GHz output, rated into 0.2 pF"],
         ["fb", "out", "retimed divider output, clk_div of sapsyn_ctrl"],
         ["upm, dnm", "out", "detector monitor outputs for the lock detector"],
@@ -457,7 +471,7 @@ def describe_registers(modes):
     if modes is None:
         extra = "; 5 to 7 reserved for the later modes, not yet recorded"
     else:
-        extra = ", 5 dither, 6 third-order, 7 centre-spread"
+        extra = ", 5 dither, 6 third-order, 7 centre-spread (with 2 set)"
     lines += table(["Address", "Register", "Bits", "Reset"], [
         ["0x00", "CTRL", f"0 enable, 1 fractional, 2 spread, 3 recalibrate (pulse, reads 0), 4 relock{extra}", "0"],
         ["0x04", "NDIV", "23:0, N in 6.18 fixed point, 12 to 24", "24.0"],
@@ -472,7 +486,9 @@ def describe_registers(modes):
         "12.08 or with a step that would take N below 12, or when a fraction or spread is asked in integer mode. "
         "cfg_err reflects the last write to CTRL, NDIV or SSC_STEP, and a rejected write changes nothing. NDIV, "
         "SSC_STEP and the spread and fractional enables take effect together at the top of the triangle, where "
-        "the modulator also reloads SEED.")
+        "the modulator also reloads SEED." + ("" if modes is None else
+        " Dither and the third-order modulator need the fractional mode, and centre spread is legal only where both "
+        "ends of its triangle stay within N = 12 to 24."))
     lines += paragraph("The state codes are 0 idle, 1 bias, 2 load, 3 search, 4 neighbour, 5 gain low, 6 gain high, "
                        "7 trim, 8 close, 9 track and 10 fail.")
     return lines
@@ -523,7 +539,7 @@ def describe_results(rows, values, origin, config, pending, name, extra_origins)
         f"Each row of the specification is given below with its limit at every corner where it is held. The figures "
         f"come from runs/values.csv ({origin}){extra_origins}. Margin is the worst distance inside the limit over "
         f"the corners, in the row's unit, and it is negative for a missed row. A dash marks a corner at which the "
-        f"row is not held, because the figure does not depend on it. Stretch rows gate nothing.")
+        f"row is not held, for the reason that the limits give with the row. Stretch rows gate nothing.")
     lines += results_table(rows, values, lambda row: source_text(row, config))
     missed = [(row, judge(row, values)[2]) for row in rows]
     missed = [(row, status) for row, status in missed if "missed" in status or "not yet recorded" in status]
@@ -535,7 +551,7 @@ def describe_results(rows, values, origin, config, pending, name, extra_origins)
             if "missed" not in status:
                 unrecorded.setdefault(reason, []).append(row["name"])
                 continue
-            unit = f" {row['unit']}" if row.get("unit") else ""
+            unit = unit_text(row)
             lines += paragraph(f"{row['name']} is {status}, with a best recorded figure of "
                                f"{fmt(best_figure(row, values))}{unit} against {limit_text(row)}: {reason}.")
         for reason, names in unrecorded.items():
@@ -640,16 +656,19 @@ def describe_tuning(tuning):
     return lines
 
 
-def describe_figures_file(title, figures, origin, names, path):
+def describe_figures_file(title, recorded, names, path):
     lines = heading(title, "-")
-    if figures is None:
+    if recorded is None:
         return lines + paragraph(f"Not yet recorded ({path}).")
+    figures, origin, notes = recorded
     lines += paragraph(f"From {path} ({origin}).")
     rows = []
     for name, value in figures.items():
         text, unit = names.get(name, (name, ""))
         rows.append([text, fmt(value), unit])
     lines += table(["Figure", "tt", "Unit"], rows, [70, 15, 15])
+    for note in notes:
+        lines += paragraph(f"Note that {note}" + ("" if note.endswith(".") else "."))
     return lines
 
 
@@ -674,7 +693,7 @@ def build(runs, config_path, vco_config_path, pending_path, doc, root=ROOT):
             raise DatasheetError(f"{runs / name}: required, and missing")
     values, origin = read_values(runs / "values.csv")
     fit, fit_origin = read_fit(runs / "fit_tt.json")
-    loop, loop_origin = read_figures(runs / "loop_tt.txt")
+    loop, loop_origin, _ = read_figures(runs / "loop_tt.txt")
     tuning = optional(runs / "tuning_tt.csv", read_tuning)
     flow = optional(runs / "flow.txt", read_figures)
     modes = optional(runs / "modes_tt.txt", read_figures)
@@ -727,10 +746,8 @@ def build(runs, config_path, vco_config_path, pending_path, doc, root=ROOT):
     lines += describe_power(loop, loop_origin, flow[0] if flow else None)
     lines += describe_loop(loop, loop_origin, fit, fit_origin)
     lines += describe_tuning(tuning)
-    lines += describe_figures_file("Later modes", modes[0] if modes else None, modes[1] if modes else "",
-                                   MODE_FIGURES, "runs/modes_tt.txt")
-    lines += describe_figures_file("Logic hardening", flow[0] if flow else None, flow[1] if flow else "",
-                                   FLOW_FIGURES, "runs/flow.txt")
+    lines += describe_figures_file("Later modes", modes, MODE_FIGURES, "runs/modes_tt.txt")
+    lines += describe_figures_file("Logic hardening", flow, FLOW_FIGURES, "runs/flow.txt")
     lines += describe_plots(Path(doc))
     while lines and not lines[-1]:
         lines.pop()
