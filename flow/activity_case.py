@@ -24,7 +24,8 @@ async def locked_activity(dut):
     bench = NetlistBench(dut, harness.load_fit())
     await bench.reset()
     await bench.cold_start(NDIV, spread=True, limit=LOCK_LIMIT_CYCLES)
-    dut._log.info(f"locked at {bench.loop.time_s * 1e6:.2f} us, band {bench.signal('band')}, trim {bench.signal('trim')}")
+    dut._log.info(f"locked at {bench.loop.time_s * 1e6:.2f} us, band {bench.signal('band')}, "
+                  f"trim {bench.signal('trim')}")
     for _ in range(cycles // 10):
         await bench.cycles(10)
         assert bench.signal("locked") == 1, f"lock dropped at cycle {bench.loop.cycle}"

@@ -15,7 +15,8 @@ export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
 export CORE_ASPECT_RATIO = 1
 
-# slow and fast corners, each the kit's view just beyond the specification's supply and temperature
+# the kit has no view at 1.71 V and 125 C, so the slow view is the one at 1.60 V and 100 C,
+# and the fast one is at 1.95 V and -40 C
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
@@ -27,7 +28,7 @@ export TNS_END_PERCENT = 100
 export SKIP_LAST_GASP = 1
 export DETAILED_ROUTE_END_ITERATION = 30
 
-# every repair stops after a counted number of moves
+# every repair after the tree stops after a counted number of moves
 export SAPSYN_REPAIR_ITERATIONS = 600
 export PRE_GLOBAL_ROUTE_TCL = $(SAPSYN_ROOT)/flow/repair.tcl
 

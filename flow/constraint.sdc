@@ -27,8 +27,8 @@ set ref_outputs [get_ports {band[*] trim[*] park park_sel[*] en_bias en_vco en_o
 set_output_delay -clock clk_ref -max 8.0 $ref_outputs
 set_output_delay -clock clk_ref -min 0.0 $ref_outputs
 
-# The divider takes ratio on its next output edge, at least four oscillator periods (6.67 ns at N = 12)
-# after clk_div. Ratio must be valid 5.0 ns after clk_div, leaving 1.67 ns for the wire and the divider's setup.
+# the divider takes ratio on its next output edge, at least four oscillator periods (6.67 ns at N = 12)
+# after clk_div, so ratio must settle 5.0 ns after clk_div and leave 1.67 ns for the wire and the divider's setup
 set_output_delay -clock clk_div -max 1.0 [get_ports {ratio[*]}]
 set_output_delay -clock clk_div -min 0.0 [get_ports {ratio[*]}]
 

@@ -25,10 +25,8 @@ DESIGN = "sapsyn_ctrl"
 CORES = 2
 KIT_LIB = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 TYPICAL_LIB = "sky130_fd_sc_hd__tt_025C_1v80.lib"
-CORNER_LIBS = {"slow": "sky130_fd_sc_hd__ss_100C_1v60.lib", "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib"}
 TOOLS = ("openroad", "yosys", "make", "iverilog", "vvp")
 POWER_DIV_PERIOD_NS = 20.0
-ROUTE_ITERATIONS = 30
 
 
 class FlowError(RuntimeError):
@@ -37,8 +35,19 @@ class FlowError(RuntimeError):
 
 # tools
 
-def check_tools(environment=None, which=shutil.which):
-    """The kit and flow folders from the environment; fails on any missing tool or folder."""
+def corner_libs(config):
+    """The slow and fast Liberty views that the flow's config names in the kit's folder."""
+    found = {}
+    for corner in ("slow", "fast"):
+        match = re.search(rf"^export {corner.upper()}_LIB_FILES\s*=\s*\$\(KIT_LIB\)/(\S+\.lib)\s*$", config, re.M)
+        if not match:
+            raise FlowError(f"the flow's config names no {corner} Liberty view in the kit's folder")
+        found[corner] = match.group(1)
+    return found
+
+
+def check_tools(libraries, environment=None, which=shutil.which):
+    """The kit and flow folders from the environment; fails on any missing tool, folder or view."""
     environment = os.environ if environment is None else environment
     missing = [tool for tool in TOOLS if which(tool) is None]
     if missing:
@@ -48,7 +57,7 @@ def check_tools(environment=None, which=shutil.which):
         raise FlowError(f"FLOW_HOME ({flow_home or 'unset'}) holds no OpenROAD-flow-scripts Makefile")
     pdk_root = environment.get("PDK_ROOT", "")
     libs = Path(pdk_root) / KIT_LIB
-    for name in (TYPICAL_LIB, *CORNER_LIBS.values()):
+    for name in (TYPICAL_LIB, *libraries):
         if not pdk_root or not (libs / name).is_file():
             raise FlowError(f"the kit's Liberty {name} is not under PDK_ROOT ({pdk_root or 'unset'})")
     return Path(flow_home), Path(pdk_root)
@@ -203,9 +212,9 @@ def activity_count(text):
 
 # steps
 
-def run_logged(command, log, what, environment=None, cwd=None):
+def run_logged(command, log, what, environment):
     with open(log, "w") as stream:
-        result = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, env=environment, cwd=cwd)
+        result = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, env=environment)
     if result.returncode != 0:
         tail = Path(log).read_text(errors="replace").splitlines()[-15:]
         raise FlowError(f"{what} failed (exit {result.returncode}); the end of {log}:\n" + "\n".join(tail))
@@ -291,7 +300,8 @@ def main(argv=None):
     default = os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow" / "run"
     work = Path(arguments.folder or default).resolve()
     try:
-        flow_home, pdk_root = check_tools()
+        libraries = corner_libs(CONFIG.read_text())
+        flow_home, pdk_root = check_tools(libraries.values())
         if arguments.activity_cycles < 10:
             raise FlowError("at least 10 reference cycles of activity are needed")
         for stale in ("results", "logs", "objects", "reports", "activity"):
@@ -309,7 +319,7 @@ def main(argv=None):
 
         libs = pdk_root / KIT_LIB
         corners = {}
-        for corner, lib in CORNER_LIBS.items():
+        for corner, lib in libraries.items():
             text = sta_session(work, environment, f"timing_{corner}", {
                 "SAPSYN_TASK": "timing", "SAPSYN_LIB": str(libs / lib), "SAPSYN_RESULTS": str(results)})
             corners[corner] = worst_slacks(text)

@@ -158,10 +158,23 @@ def test_vcd_that_annotates_nothing_fails():
 
 # tools
 
+LIBRARIES = flow.corner_libs(flow.CONFIG.read_text())
+
+
+def test_corner_views_come_from_the_config():
+    assert LIBRARIES == {"slow": "sky130_fd_sc_hd__ss_100C_1v60.lib", "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib"}
+
+
+def test_config_without_a_fast_view_fails():
+    text = "\n".join(line for line in flow.CONFIG.read_text().splitlines() if "FAST_LIB_FILES" not in line)
+    with pytest.raises(flow.FlowError, match="fast"):
+        flow.corner_libs(text)
+
+
 def kit(tmp_path):
     libs = tmp_path / "pdk" / flow.KIT_LIB
     libs.mkdir(parents=True)
-    for name in (flow.TYPICAL_LIB, *flow.CORNER_LIBS.values()):
+    for name in (flow.TYPICAL_LIB, *LIBRARIES.values()):
         (libs / name).write_text("library () {}\n")
     orfs = tmp_path / "orfs"
     orfs.mkdir()
@@ -171,25 +184,26 @@ def kit(tmp_path):
 
 def test_tools_and_folders_that_are_present_pass(tmp_path):
     environment = kit(tmp_path)
-    flow_home, pdk_root = flow.check_tools(environment, which=lambda tool: f"/bin/{tool}")
+    flow_home, pdk_root = flow.check_tools(LIBRARIES.values(), environment, which=lambda tool: f"/bin/{tool}")
     assert str(flow_home) == environment["FLOW_HOME"]
 
 
 @pytest.mark.parametrize("missing", flow.TOOLS)
 def test_a_missing_tool_fails(tmp_path, missing):
     with pytest.raises(flow.FlowError, match=missing):
-        flow.check_tools(kit(tmp_path), which=lambda tool: None if tool == missing else f"/bin/{tool}")
+        flow.check_tools(LIBRARIES.values(), kit(tmp_path),
+                         which=lambda tool: None if tool == missing else f"/bin/{tool}")
 
 
 def test_missing_flow_home_fails(tmp_path):
     environment = kit(tmp_path)
     environment["FLOW_HOME"] = str(tmp_path / "nowhere")
     with pytest.raises(flow.FlowError, match="FLOW_HOME"):
-        flow.check_tools(environment, which=lambda tool: f"/bin/{tool}")
+        flow.check_tools(LIBRARIES.values(), environment, which=lambda tool: f"/bin/{tool}")
 
 
 def test_a_kit_without_the_corner_views_fails(tmp_path):
     environment = kit(tmp_path)
     environment["PDK_ROOT"] = str(tmp_path / "nokit")
     with pytest.raises(flow.FlowError, match="PDK_ROOT"):
-        flow.check_tools(environment, which=lambda tool: f"/bin/{tool}")
+        flow.check_tools(LIBRARIES.values(), environment, which=lambda tool: f"/bin/{tool}")
