@@ -62,13 +62,13 @@ MODE_FIGURES = {
     "spur_frac_dither_dbc": ("largest fractional spur, dithered first stage", "dBc"),
     "spur_frac_dither_ndiv": ("N of that spur", ""),
     "spur_frac_dither_is_line": ("1 when that spur is a line, 0 when it is the level a line would need", ""),
-    "jitter_frac_dither_ps": ("fractional-mode jitter, dithered first stage (model estimate from simulated device noise)",
-                              "ps"),
+    "jitter_frac_dither_ps": ("fractional-mode jitter, dithered first stage (model estimate from simulated "
+                              "device noise)", "ps"),
     "spur_frac_order3_dbc": ("largest fractional spur, third-order modulator", "dBc"),
     "spur_frac_order3_ndiv": ("N of that spur", ""),
     "spur_frac_order3_is_line": ("1 when that spur is a line, 0 when it is the level a line would need", ""),
-    "jitter_frac_order3_ps": ("fractional-mode jitter, third-order modulator (model estimate from simulated device noise)",
-                              "ps"),
+    "jitter_frac_order3_ps": ("fractional-mode jitter, third-order modulator (model estimate from simulated "
+                              "device noise)", "ps"),
     "cycle_order3": ("cycle of an odd word, third-order modulator", "cycles"),
     "spread_gain_centre_0p604_db": ("centre-spread peak reduction at 0.604 GHz", "dB"),
     "spread_gain_centre_0p9_db": ("centre-spread peak reduction at 0.9 GHz", "dB"),
@@ -517,8 +517,8 @@ def describe_startup(rows, values):
     lock = next((row for row in rows if row["name"] == "lock_time"), None)
     if lock is not None:
         cells, _, status = judge(lock, values)
-        lines += paragraph(f"Cold start to lock takes {cells['tt']} µs at tt, {cells['ss']} µs at ss and {cells['ff']} "
-                           f"µs at ff (RTL in Icarus around the model fitted at each corner), against "
+        lines += paragraph(f"Cold start to lock takes {cells['tt']} µs at tt, {cells['ss']} µs at ss and "
+                           f"{cells['ff']} µs at ff (RTL in Icarus around the model fitted at each corner), against "
                            f"{limit_text(lock)}, so the row is {status}.")
     return lines
 
@@ -590,16 +590,17 @@ def describe_power(loop, loop_origin, flow):
                            else "Power by block is not yet recorded in runs/loop_tt.txt.")
         return lines
     lines += paragraph(
-        f"Each block of sapsyn_pll is fed through its own supply meter in the loop bench's transistor run, ten "
-        f"reference cycles at 1.1875 GHz (N = 23.75, fractional) at tt, all blocks as transistors with the ring "
-        f"extracted ({loop_origin}). The V-to-I converter's branches are read from their devices and taken out of "
-        f"the bias. The ring's tap and ck driver are part of sapsyn_vco, so they are counted with the oscillator.")
+        f"In the loop bench's transistor run every block of sapsyn_pll is fed from vdd through its own 10 mΩ sense "
+        f"resistor. The run covers ten reference cycles at 1.1875 GHz (N = 23.75, fractional) at tt, with every block "
+        f"as transistors and the ring extracted, and its figures come from runs/loop_tt.txt ({loop_origin}). The "
+        f"V-to-I converter's branches are read from their devices and taken out of the bias. The ring's tap and ck "
+        f"driver are part of sapsyn_vco, so they are counted with the oscillator.")
     lines += table(["Block", "Power (mW)"], [[BLOCK_NAMES[block], fmt(value)] for block, value in blocks.items()]
                    + [["Analog total", fmt(loop["power_analog_mw"])]], [80, 20])
     rows = []
     for label, budget, members in BUDGET:
         figure = sum(blocks[member] for member in members)
-        rows.append([label, fmt(budget), fmt(figure), "within" if figure <= budget else "over"])
+        rows.append([label, fmt(budget), fmt(figure), "within" if figure <= budget else f"{fmt(figure - budget)} over"])
     logic = (flow or {}).get("logic_power_mw")
     rows.append(["Logic (flow report)", fmt(LOGIC_BUDGET_MW), fmt(logic) if isinstance(logic, float)
                  else "not yet recorded", "" if not isinstance(logic, float)

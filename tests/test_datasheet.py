@@ -121,6 +121,7 @@ def test_values_without_generator_line_or_header_fail(runs):
     ("fit_tt.json", "{\"generated\": \"x\"}", "not a usable fit"),
     ("flow.txt", "# generated\nlogic_power_mw = \n", "expected 'name = value'"),
     ("modes_tt.txt", "# generated\ncycle_order3 = 1.2.3\n", "not a number"),
+    ("modes_tt.txt", "# generated\ncycle_order3 = 4\nnote:\n", "expected 'name = value'"),
     ("tuning_tt.csv", "# generated\nband,vctrl_v,f_ghz\n0,0.45,1.2\n", "expected bands 0 to 15"),
 ])
 def test_a_garbled_recorded_run_fails(runs, name, text, message):
@@ -226,12 +227,15 @@ def test_flow_figures_stand_in_for_the_flow_rows_and_the_goal(runs):
 
 def test_mode_figures_and_words_are_listed(runs):
     (runs / "modes_tt.txt").write_text("# generated for the tests\nspur_frac_dither_dbc = -42.5\n"
-                                       "spread_gain_centre_0p604_db = illegal\n")
+                                       "spread_gain_centre_0p604_db = illegal\n"
+                                       "note: centre spread is not legal at 1.2 GHz\n")
     text = build(runs)
+    assert "\nNote that centre spread is not legal at 1.2 GHz.\n" in text
     assert table_row(text, "largest fractional spur, dithered first stage") == [
         "largest fractional spur, dithered first stage", "-42.5", "dBc"]
     assert table_row(text, "centre-spread peak reduction at 0.604 GHz")[1] == "illegal"
-    assert "5 dither, 6 third-order, 7 centre-spread" in text
+    assert "5 dither, 6 third-order, 7 centre-spread (with 2 set)" in text
+    assert "Dither and the third-order modulator need the fractional mode" in text
 
 
 def test_tuning_table_lists_every_band(runs):
@@ -247,7 +251,7 @@ def test_tuning_table_lists_every_band(runs):
 
 def test_power_by_block_is_held_against_the_budget(runs):
     text = build(runs)
-    assert table_row(text, "Oscillator and V-to-I") == ["Oscillator and V-to-I", "2.50", "2.75", "over"]
+    assert table_row(text, "Oscillator and V-to-I") == ["Oscillator and V-to-I", "2.50", "2.75", "0.250 over"]
     assert table_row(text, "Divider") == ["Divider", "1.50", "1", "within"]
     assert table_row(text, "Pump, bias, detector") == ["Pump, bias, detector", "1", "0.500", "within"]
     assert table_row(text, "Logic (flow report)")[2] == "not yet recorded"
