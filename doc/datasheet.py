@@ -703,11 +703,14 @@ def build(runs, config_path, vco_config_path, pending_path, doc, root=ROOT):
     vco_config = read_config(vco_config_path, root) if vco_config_path and Path(vco_config_path).exists() else None
     pending = read_pending(pending_path) if Path(pending_path).exists() else {}
 
-    known = {row["name"] for row in config["spec"]} | (
-        {row["name"] for row in vco_config["spec"]} if vco_config else set())
-    unknown = sorted({name for name, _ in values} - known)
+    unknown = sorted({name for name, _ in values} - {row["name"] for row in config["spec"]})
     if unknown:
         raise DatasheetError(f"{runs / 'values.csv'}: rows {unknown} are not in {config_path}")
+    if vco_values is not None:
+        ring_rows = {row["name"] for row in vco_config["spec"]} if vco_config else set()
+        unknown = sorted({name for name, _ in vco_values[0]} - ring_rows)
+        if unknown:
+            raise DatasheetError(f"{runs / 'values_vco.csv'}: rows {unknown} are not in {vco_config_path}")
 
     # the flow's figures stand in for its rows until a signoff run records them
     if flow is not None:

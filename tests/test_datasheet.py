@@ -289,3 +289,21 @@ def test_spur_plot_refuses_a_garbled_fit(tmp_path):
     assert spurs.main([str(fit), str(tmp_path / "spurs.png")]) == 1
     assert not (tmp_path / "spurs.png").exists()
     assert spurs.main([str(tmp_path / "none.json"), str(tmp_path / "spurs.png")]) == 1
+
+
+def test_drawn_ring_rows_come_from_their_own_values(runs, tmp_path):
+    vco_config = ROOT / "signoff" / "sapsyn_vco.toml"
+    text = datasheet.build(runs, CASES / "config.toml", vco_config, CASES / "pending", tmp_path, ROOT)
+    assert "Its figures are not yet recorded in runs/ (runs/values_vco.csv)." in text
+    assert result(text, "ring_band_high")["status"] == "not yet recorded"
+    (runs / "values_vco.csv").write_text("# generated for the tests\nrow,where,value,unit,netlist\n"
+                                         "ring_band_high,tt,1.689,GHz,layout\nring_band_high,ss,1.338,GHz,layout\n"
+                                         "ring_band_high,ff,2.303,GHz,layout\n")
+    ring = result(datasheet.build(runs, CASES / "config.toml", vco_config, CASES / "pending", tmp_path, ROOT),
+                  "ring_band_high")
+    assert (ring["tt"], ring["ss"], ring["ff"], ring["margin"], ring["status"]) == (
+        "1.69", "1.34", "2.30", "0.138", "met")
+    with open(runs / "values_vco.csv", "a") as stream:
+        stream.write("gain,tt,12.0,dB,layout\n")
+    with pytest.raises(datasheet.DatasheetError, match="not in"):
+        datasheet.build(runs, CASES / "config.toml", vco_config, CASES / "pending", tmp_path, ROOT)
