@@ -657,12 +657,12 @@ def describe_tuning(tuning):
     return lines
 
 
-def describe_figures_file(title, recorded, names, path):
+def describe_figures_file(title, lead, recorded, names, path):
     lines = heading(title, "-")
     if recorded is None:
-        return lines + paragraph(f"Not yet recorded ({path}).")
+        return lines + paragraph(f"{lead} The figures are not yet recorded ({path}).")
     figures, origin, notes = recorded
-    lines += paragraph(f"From {path} ({origin}).")
+    lines += paragraph(f"{lead} The figures come from {path} ({origin}).")
     rows = []
     for name, value in figures.items():
         text, unit = names.get(name, (name, ""))
@@ -750,8 +750,12 @@ def build(runs, config_path, vco_config_path, pending_path, doc, root=ROOT):
     lines += describe_power(loop, loop_origin, flow[0] if flow else None)
     lines += describe_loop(loop, loop_origin, fit, fit_origin)
     lines += describe_tuning(tuning)
-    lines += describe_figures_file("Later modes", modes, MODE_FIGURES, "runs/modes_tt.txt")
-    lines += describe_figures_file("Logic hardening", flow, FLOW_FIGURES, "runs/flow.txt")
+    lines += describe_figures_file(
+        "Later modes", "The later modes are a dithered first stage, a third-order modulator and a centre-spread "
+        "profile of ±0.25 % about N, and their figures are model estimates at tt.", modes, MODE_FIGURES, "runs/modes_tt.txt")
+    lines += describe_figures_file(
+        "Logic hardening", "sapsyn_ctrl is hardened by the kit's stock OpenROAD flow, timed at the slow and fast "
+        "corners with a 5 % derate.", flow, FLOW_FIGURES, "runs/flow.txt")
     lines += describe_plots(Path(doc))
     while lines and not lines[-1]:
         lines.pop()

@@ -76,8 +76,8 @@ def test_a_missing_required_file_fails(runs, name):
 def test_missing_optional_files_are_written_as_not_yet_recorded(runs):
     text = build(runs)
     assert "The tuning table is not yet recorded" in text
-    assert "Later modes\n-----------\n\nNot yet recorded (runs/modes_tt.txt)." in text
-    assert "Logic hardening\n---------------\n\nNot yet recorded (runs/flow.txt)." in text
+    assert "The figures are not yet recorded (runs/modes_tt.txt)." in text
+    assert "The figures are not yet recorded (runs/flow.txt)." in text
     assert "5 to 7 reserved for the later modes, not yet recorded" in text
     assert "not yet drawn (tuning_tt.png)" in text
 
