@@ -91,7 +91,7 @@ PLOTS = (
     ("lock_transient_tt.png", "Lock transient and 5 ns reference step at tt, settling run of the loop bench "
                               "(runs/loop_tt.txt), oscillator and divider fitted from the extracted ring."),
     ("phase_noise_tt.png", "Phase noise at 1.2 GHz by source at tt, model estimate from simulated device noise "
-                           "(runs/fit_tt.json). The V-to-I converter's curve lies under the total."),
+                           "(runs/fit_tt.json). The total is dashed, because the V-to-I converter's curve lies under it."),
     ("spectra_tt.png", "Output spectra at 0.604, 0.9 and 1.2 GHz carriers with spread off and with 0.5 % down-spread "
                        "in a 100 kHz resolution bandwidth, model estimate (runs/fit_tt.json). The words at 0.9 and "
                        "1.2 GHz are integers, so their spread-off spectra hold no fractional line."),

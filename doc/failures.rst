@@ -449,6 +449,18 @@ Settling run too short for the frequency figure
    at 20.08, just over its limit. The settling run keeps 250 cycles before
    the step.
 
+Supply meters of 0 V broke the transistor run's start
+   With every block behind a 0 V source to read its power, vdda touched
+   only sources, and KLU could not hold its initial condition, so ngspice
+   stopped the transient with "out of memory" right after the tuning
+   (make loop CORNER=tt). Without that initial condition the run went on,
+   but the meters' currents joined Newton's convergence test and raised
+   the iterations on an 80 ns slice of the tt transistor deck from 28,775
+   to 42,460 (92 to 134 s). Sense resistors of 10 mΩ replace the sources:
+   28,745 iterations and 107 s against 105 s without meters, block
+   currents within 0.01 % of the 0 V meters and at most 0.10 mV of drop
+   (scratch runs).
+
 Control logic
 -------------
 

@@ -40,8 +40,10 @@ def phase_noise_figure(fit, path, label):
 
     figure, axes = pyplot.subplots(figsize=(6.4, 4.0), dpi=80)
     for name, level in sources.items():
+        # total dashed, since the largest source can lie under it
         axes.semilogx(OFFSETS_HZ, level, color="black" if name == "total" else None,
-                      linewidth=2 if name == "total" else 1, label=LABELS[name])
+                      linestyle="--" if name == "total" else "-", linewidth=1.5 if name == "total" else 2,
+                      label=LABELS[name])
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_ylim(-170, -70)
