@@ -589,3 +589,30 @@ Blocks bench over its core budget on the extracted ring
    jitter_int_ps 31.46 against 31.45 at tt. The bench took 8.5
    core-minutes at tt with other runs on the machine, against 8.9 alone
    before.
+
+Logic hardening
+---------------
+
+Ripple carries at the slow view
+   After routing, setup slack at the slow view (ss, 100 °C, 1.60 V) was
+   −2.27 ns on the 6 ns clk_div: the modulator's accumulator halves, the
+   ratio's word and the triangle's carry are 9 to 10-bit ripple carries
+   at about 0.75 ns a bit, and the modulator's stages add the new value
+   of the stage before within the same clock. SSC_STEP, computed from
+   pwdata within the APB write cycle, missed by 2.01 ns on clk_ref.
+   Synthesis without the kit's adder map rebuilt the same ripple from
+   majority gates (−2.9 ns at floorplan), ABC clock periods of 2 and
+   1.5 ns changed nothing, and swapped arithmetic operators reach only
+   sums of 14 bits or more (−2.0 ns at floorplan).
+
+Unbounded repair after routing
+   The first run spent about 4 minutes in the repair after global
+   routing, chasing setup paths that it could not fix. Every repair after
+   the clock tree is now capped at 600 iterations.
+
+No VCD from the cocotb run
+   cocotb's Icarus runner passes -none to vvp unless it dumps every signal
+   itself from time zero, so the activity run wrote no VCD. The flow's
+   runner swaps it for -vcd, and the dump starts at lock: 100 and 800
+   locked cycles both gave 3.72 mW on the netlist after the clock tree.
+

@@ -14,47 +14,14 @@ ref 50 MHz -> [kit buffer] -> pfd -> up/dn -> cp -> vcp -> lf -> vctrl -> bias (
 
 ## Results
 
-Every figure below comes from `signoff run signoff/sapsyn.toml` (and, for ring_band_high, `signoff run signoff/sapsyn_vco.toml`) in the run of `.ci/run` on a clean clone at the end of this work, at commit 43205a8, at the corner named. The ring oscillator is simulated from its layout, extracted by Magic with capacitance only ("extracted ring"); every other block is a schematic with junction areas and estimated wire loads, so the blocks and loop bench figures mix the two. "Model" means the sampled loop model fitted from that corner's own blocks bench run, and its jitter is an estimate from simulated device noise. Bold figures miss their limit and stand in `signoff/pending` with their reasons; the verdicts are SIGNOFF OPEN for the synthesiser and SIGNOFF PASS for the drawn ring.
+Every row of the specification, with its figure at tt, ss and ff, its limit, margin and source, is in `doc/datasheet.rst`, which `make datasheet` generates from the runs recorded in `runs/`. `runs/values.csv` and `runs/values_vco.csv` hold every figure of `signoff run signoff/sapsyn.toml` and `signoff run signoff/sapsyn_vco.toml` in the run of `.ci/run` on a clean clone at the end of this work (`make record-values`), at the commit that their first lines name. The ring oscillator is simulated from its layout, extracted by Magic with capacitance only ("extracted ring"); every other block is a schematic with junction areas and estimated wire loads, so the blocks and loop bench figures mix the two. "Model" means the sampled loop model fitted from that corner's own blocks bench run, and its jitter is an estimate from simulated device noise. The verdicts are SIGNOFF OPEN for the synthesiser and SIGNOFF PASS for the drawn ring.
 
-| Row | Limit | tt | ss | ff | Source |
-|---|---|---|---|---|---|
-| band_low | at most 0.6 GHz | 0.383 | 0.278 | 0.549 | extracted ring, blocks bench |
-| band_high | at least 1.2 GHz | 1.70 | 1.34 | 2.31 | extracted ring, blocks bench |
-| band_overlap | at least 1.0 % | 24.7 | 19.5 | 30.0 | extracted ring, blocks bench |
-| ring_band_high (sapsyn_vco) | at least 1.2 GHz | 1.69 | 1.34 | 2.30 | extracted ring, ring bench |
-| phase_margin | at least 50 deg | 59.3 | 57.2 | 60.0 | model, blocks bench |
-| bandwidth | at least 0.7 and at most 1.3 MHz | 1.15 | 1.09 | 1.22 | model, blocks bench |
-| jitter_integer | at most 12 ps | **31.4** | **32.0** | **34.4** | model estimate from device noise, blocks bench |
-| spur_fractional | at most -35 dBc | -39.8 | -40.9 | -37.0 | model, blocks bench |
-| spread_gain | at least 10 dB | 12.3 | 12.3 | 12.3 | model, blocks bench |
-| lock_time | at most 40 µs | 27.2 | 27.2 | 27.2 | RTL in Icarus around the model, blocks bench |
-| divider_margin | at least 1.1 | 1.1 | 1.1 | 1.1 | schematic divider, extracted ring's top, blocks bench |
-| jitter_fractional (stretch) | at most 45 ps | 34.4 | 33.4 | 39.9 | model estimate, blocks bench |
-| reference_spur (stretch) | at most -40 dBc | -89.8 | -94.8 | -85.1 | model, blocks bench |
-| first_lock | at least 1 | 1 |  |  | loop bench |
-| loop_lock | at least 1 | 1 | 1 | 1 | loop bench |
-| loop_frequency | at most 20 ppm | 4.17 | 12.1 | 0.911 | loop bench |
-| model_settling | at most 20 % | 1.41 | 3.13 | 0.054 | model against the loop bench |
-| model_overshoot | at most 20 % | 7.33 | 10.5 | 5.92 | model against the loop bench |
-| power_analog | at most 14 mW | 4.95 |  |  | loop bench, ten-cycle run |
-| pump_mismatch | at most 2 % | 0.0101 | 0.0414 | 0.0105 | schematic, pump bench |
-| pump_mismatch_samples | at most 3 % | 0.166 to 1.25 (8 samples) |  |  | schematic, pump bench |
-| divider_ratios | at most 0 | 0 | 0 | 0 | schematic, divider bench |
-| divider_ratios_checked | at least 28 | 28 | 28 | 28 | schematic, divider bench |
-| reference_cycle_odd | 1,048,576 | 1,048,576 |  |  | exact reference, mash bench |
-| reference_cycle_even | 524,288 | 524,288 |  |  | exact reference, mash bench |
-| reference_cycle_even_zero_seed | at most 524287 | 262,144 |  |  | exact reference, mash bench |
-| reference_cycle_even2_zero_seed (stretch) | 524,288 | 524,288 |  |  | exact reference, mash bench |
-| logic_bench | at most 0 | 0 |  |  | RTL in Icarus, logic bench |
-| logic_bench_tests | at least 5 | 22 |  |  | RTL in Icarus, logic bench |
-| modulator_match | at most 0 | 0 |  |  | RTL in Icarus, logic bench |
-| modulator_samples | at least 65536 | 65536 |  |  | RTL in Icarus, logic bench |
-| modulator_cycle_10bit | 4,096 | 4096 |  |  | RTL in Icarus, logic bench |
-| reset_unknowns | at most 0 | 0 |  |  | RTL in Icarus, logic bench |
-| calibration_failure | at least 1 | 1 |  |  | RTL in Icarus, logic bench |
-| temperature_drift_low | at least 0.35 V | 0.659 | 0.532 | 0.597 | extracted ring, drift bench |
-| temperature_drift_high | at most 1.36 V | 1.00 | 1.17 | 1.06 | extracted ring, drift bench |
-| power_logic, flow rows, goal power_total_mw | as locked | not built | | | flow |
+Two rows miss their limits and stand in `signoff/pending` with their reasons:
+
+| Row | Limit | Best figure | Source |
+|---|---|---|---|
+| jitter_integer | at most 12 ps | 31.4 ps at tt, 32.0 at ss, 34.4 at ff | model estimate from device noise, blocks bench |
+| setup_slack | at least 0 ns | −2.27 ns at the slow view | routed layout with its parasitics, flow bench |
 
 The loop bench's other figures in that run:
 
@@ -73,7 +40,7 @@ The integer jitter is still set by the V-to-I converter, where about half of its
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the design machines and in CI. `signoff run signoff/sapsyn.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification's limits in `signoff/sapsyn.limits.toml`, an unchanged copy of the locked limits, and to the project's own drift rows in `signoff/sapsyn.toml`. It also plants three faults in copies of the project: R1 at half its length (caught by bandwidth in the blocks bench), a pump down source of the wrong width (pump_mismatch) and a reversed trim comparison in the logic (logic_bench). `signoff run signoff/sapsyn_vco.toml` judges the drawn ring alone (DRC, LVS, extraction, ring_band_high at every corner and the layout fault). The last line of each run gives its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+The project needs the `signoff` command, which is installed on the design machines and in CI. `signoff run signoff/sapsyn.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification's limits in `signoff/sapsyn.limits.toml`, an unchanged copy of the locked limits, and to the project's own drift rows in `signoff/sapsyn.toml`. Its flow bench hardens the logic with the stock OpenROAD flow and reports routing, slack, the derate, the clock periods and the logic's power. It also plants three faults in copies of the project: R1 at half its length (caught by bandwidth in the blocks bench), a pump down source of the wrong width (pump_mismatch) and a reversed trim comparison in the logic (logic_bench). `signoff run signoff/sapsyn_vco.toml` judges the drawn ring alone (DRC, LVS, extraction, ring_band_high at every corner and the layout fault). The last line of each run gives its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 | Corner | Process | vdd | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -233,6 +200,22 @@ These come from `signoff sim signoff/sapsyn_vco.toml ring` at each corner, with 
 An off bank switch leaves its capacitor's bottom plate floating, and the plate's swing reaches about 0.4 V below ground, where the switch's drain junction conducts, before it settles over about 100 ns at ss. The loop bench's tuning runs wait 120 ns for it (scratch probe of the loop bench's tuning deck at ss).
 
 ![layout of sapsyn_vco](doc/layout_vco.png)
+
+## Logic hardening
+
+sapsyn_ctrl is hardened by the kit's stock OpenROAD flow (sky130hd) from `flow/`: `config.mk` reads the SystemVerilog through read_slang and times the slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) Liberty views together, `constraint.sdc` holds the clocks, the 5 % derate and the port delays, and `flow/run.py` runs the flow, times the routed layout with its parasitics one view at a time, and reports the power. The kit has no slow view at 1.71 V, so the slow view is at a lower supply than the specification's slowest corner.
+
+| Constraint | Value |
+|---|---|
+| clk_ref | 20 ns |
+| clk_div | 6 ns |
+| Derate | 5 % early and late |
+| APB inputs and outputs | 8 ns max, 1 and 0 ns min |
+| ratio[5:0] | 1.0 ns output delay, so ratio settles 5.0 ns after clk_div, leaving 1.67 ns of the divider's four periods at N = 12 for the wire and the divider's set-up |
+| Clock crossings | 6 ns max delay each way, latency ignored, no hold check (two-flop synchronisers and Gray code) |
+| rst_n, upm, dnm | false paths |
+
+Power is reported at the typical view with clk_div at 20 ns, its rate in lock, from a VCD of the routed netlist's cold start at N = 23.75 with spread on in Icarus with the kit's cell models, dumped from lock for 1,600 cycles. The cell models run without delays, so glitches are not counted. The flow's own LVS is not run, because its `make lvs` fails as installed, and the logic's layout is not judged by signoff here; the script prints that note. `make flow` runs the script and records its figures in `runs/flow.txt`.
 
 ## Crossings
 
