@@ -41,6 +41,9 @@ MEASURED_CYCLES = 3
 RUN_CYCLES = 10
 FIRST_BOUND_HZ = 2.5e9
 FIRST_LOW_HZ = 0.8e9
+# the slow half of the bank starts its own sweep, from bounds that hold band 8 at every corner
+SLOW_HALF_BOUND_HZ = 1.6e9
+SLOW_HALF_LOW_HZ = 0.2e9
 # the ring speeds up by under this share of f per volt at the foot of its curve, and a band step is under 30 %
 GROWTH_PER_VOLT = 0.8
 SLOPE_MARGIN = 1.1
@@ -359,7 +362,7 @@ def top_deck(folder, name, title, header, netlist, body, parameters=(), control=
     return path
 
 
-def tuning_control(bands, voltages, vdd, stem, hints=None):
+def tuning_control(bands, voltages, vdd, stem, hints=None, first=(FIRST_BOUND_HZ, FIRST_LOW_HZ)):
     """One transient a band and voltage, each at 50 points a cycle of a bound carried from the last.
 
     A point with too few cycles runs again for longer, and one whose frequency beats its bound
@@ -376,7 +379,7 @@ def tuning_control(bands, voltages, vdd, stem, hints=None):
            f"meas tran tfirst when v(ck)={half} rise={SKIP_CYCLES}",
            f"meas tran tlast when v(ck)={half} rise={SKIP_CYCLES + MEASURED_CYCLES}",
            f"let fnow = {MEASURED_CYCLES}/(tlast - tfirst)", "end", 'set fnow = "$&fnow"']
-    lines = [f"set fbound = {FIRST_BOUND_HZ:.6e}", f"set flow = {FIRST_LOW_HZ:.6e}"]
+    lines = [f"set fbound = {first[0]:.6e}", f"set flow = {first[1]:.6e}"]
     for band in bands:
         lines += [f"alter vband{k}src dc = {bit * vdd:.4f}" for k, bit in zip(range(3, -1, -1), deck.bits(band, 4))]
         if band in hints:
@@ -406,9 +409,10 @@ def tuning_control(bands, voltages, vdd, stem, hints=None):
     return lines
 
 
-def run_tuning(folder, header, netlist, vdd, bands, voltages, stem, title, hints=None):
+def run_tuning(folder, header, netlist, vdd, bands, voltages, stem, title, hints=None,
+               first=(FIRST_BOUND_HZ, FIRST_LOW_HZ)):
     path = top_deck(folder, stem, title, header, netlist, "tuning.spice",
-                    control=tuning_control(bands, voltages, vdd, stem, hints))
+                    control=tuning_control(bands, voltages, vdd, stem, hints, first))
     deck.run_ngspice(path)
     table = np.zeros((len(bands), len(voltages)))
     for row, band in enumerate(bands):
@@ -696,10 +700,16 @@ def measure_blocks(folder, header, netlist, vdd, temperature):
     def pump(results):
         return run_pump(folder / "pump", header, netlist, vdd)
 
+    # the fast and slow halves of the bank in two runs side by side
     def tuning(results):
         points = sorted(set(span(results, TUNING_INNER) + [GAIN_LOW, GAIN_HIGH, MIDDLE_PARK]))
-        table = run_tuning(folder / "tuning", header, netlist, vdd, bands, points, "tune",
-                           f"sapsyn blocks bench, tuning at {temperature:g} C")
+        halves = ((bands[:8], "tuning", (FIRST_BOUND_HZ, FIRST_LOW_HZ)),
+                  (bands[8:], "tuning_slow", (SLOW_HALF_BOUND_HZ, SLOW_HALF_LOW_HZ)))
+        with futures.ThreadPoolExecutor(len(halves)) as pool:
+            jobs = [pool.submit(run_tuning, folder / name, header, netlist, vdd, half, points, "tune",
+                                f"sapsyn blocks bench, tuning of bands {half[0]} to {half[-1]} at {temperature:g} C",
+                                None, first) for half, name, first in halves]
+            table = np.vstack([job.result() for job in jobs])
         return points, table
 
     def charge(results):
@@ -841,22 +851,23 @@ def main():
     write_json(fit_path, fit)
 
     if noise is not None:
-        try:
-            from model import figures as model_figures
-            figures = model_figures.corner_figures(fit)
-            for name in MODEL_FIGURES:
-                if figures[name] is None:
-                    print(f"note: {name} is not given, because {model_figures.NOT_LEGAL}")
-                else:
-                    print_figure(name, figures[name])
-        except Exception as error:  # the model is another part's code
-            failures.append(f"model: {error}")
-        try:
-            with futures.ThreadPoolExecutor(WORKERS) as pool:
-                times = list(pool.map(lambda ratio: coldstart(fit_path, folder, ratio), COLDSTART_RATIOS))
-            print_figure("lock_time_us", max(times))
-        except BenchError as error:
-            failures.append(str(error))
+        # the cold starts run in Icarus while the model's figures are worked out here
+        with futures.ThreadPoolExecutor(len(COLDSTART_RATIOS)) as pool:
+            starts = [pool.submit(coldstart, fit_path, folder, ratio) for ratio in COLDSTART_RATIOS]
+            try:
+                from model import figures as model_figures
+                figures = model_figures.corner_figures(fit)
+                for name in MODEL_FIGURES:
+                    if figures[name] is None:
+                        print(f"note: {name} is not given, because {model_figures.NOT_LEGAL}")
+                    else:
+                        print_figure(name, figures[name])
+            except Exception as error:  # the model is another part's code
+                failures.append(f"model: {error}")
+            try:
+                print_figure("lock_time_us", max(start.result() for start in starts))
+            except BenchError as error:
+                failures.append(str(error))
     else:
         failures.append("the model figures and the cold start need the noise part of the fit")
 
