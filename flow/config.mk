@@ -7,6 +7,9 @@ export PLATFORM = sky130hd
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(sort $(wildcard $(SAPSYN_ROOT)/rtl/*.sv))
 export VERILOG_INCLUDE_DIRS = $(SAPSYN_ROOT)/rtl
+# the kit's full adders ripple at about 0.75 ns a bit on the slow view, so adders are
+# left to the prefix trees of the logic
+export ADDER_MAP_FILE =
 export SDC_FILE = $(SAPSYN_ROOT)/flow/constraint.sdc
 export SAPSYN_SDC = $(SDC_FILE)
 

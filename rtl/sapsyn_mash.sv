@@ -63,15 +63,23 @@ module sapsyn_mash #(
   // the other stages see zeros until their first input arrives. Ratio follows
   // the reference seven clocks late. The dither bit is the first adder's carry in.
   // The third order leaves stage 4 at zero, so c4 never comes.
-  assign {half1_next, low1_next} = {1'b0, low1} + {1'b0, ndiv[LOW-1:0]} + (LOW+1)'(dither_bit);
-  assign {half2_next, low2_next} = {1'b0, low2} + {1'b0, started[0] ? low1 : '0};
-  assign {half3_next, low3_next} = {1'b0, low3} + {1'b0, low2};
-  assign {half4_next, low4_next} = {1'b0, low4} + {1'b0, low3};
+  sapsyn_adder #(.WIDTH(LOW)) u_low1 (
+    .a (low1), .b (ndiv[LOW-1:0]), .carry_in (dither_bit), .sum (low1_next), .carry_out (half1_next));
+  sapsyn_adder #(.WIDTH(LOW)) u_low2 (
+    .a (low2), .b (started[0] ? low1 : '0), .carry_in (1'b0), .sum (low2_next), .carry_out (half2_next));
+  sapsyn_adder #(.WIDTH(LOW)) u_low3 (
+    .a (low3), .b (low2), .carry_in (1'b0), .sum (low3_next), .carry_out (half3_next));
+  sapsyn_adder #(.WIDTH(LOW)) u_low4 (
+    .a (low4), .b (low3), .carry_in (1'b0), .sum (low4_next), .carry_out (half4_next));
 
-  assign {c1, high1_next} = {1'b0, high1} + {1'b0, word_high_last} + (HIGH+1)'(half1);
-  assign {c2, high2_next} = {1'b0, high2} + {1'b0, started[1] ? high1 : '0} + (HIGH+1)'(half2);
-  assign {c3, high3_next} = {1'b0, high3} + {1'b0, high2} + (HIGH+1)'(half3);
-  assign {c4, high4_next} = {1'b0, high4} + {1'b0, high3} + (HIGH+1)'(half4);
+  sapsyn_adder #(.WIDTH(HIGH)) u_high1 (
+    .a (high1), .b (word_high_last), .carry_in (half1), .sum (high1_next), .carry_out (c1));
+  sapsyn_adder #(.WIDTH(HIGH)) u_high2 (
+    .a (high2), .b (started[1] ? high1 : '0), .carry_in (half2), .sum (high2_next), .carry_out (c2));
+  sapsyn_adder #(.WIDTH(HIGH)) u_high3 (
+    .a (high3), .b (high2), .carry_in (half3), .sum (high3_next), .carry_out (c3));
+  sapsyn_adder #(.WIDTH(HIGH)) u_high4 (
+    .a (high4), .b (high3), .carry_in (half4), .sum (high4_next), .carry_out (c4));
 
   // noise cancellation on carries realigned to stage 4
   assign sum3   = $signed({2'b00, c3_delay[1]}) + $signed({2'b00, c4_delay}) - $signed({2'b00, c4_last});
@@ -178,3 +186,37 @@ module sapsyn_mash #(
   end
 
 endmodule
+
+// the adder shares this file, so that every build of the modulator names one file
+/* verilator lint_off DECLFILENAME */
+module sapsyn_adder #(
+  parameter int WIDTH = 9
+) (
+  input  logic [WIDTH-1:0] a,
+  input  logic [WIDTH-1:0] b,
+  input  logic             carry_in,
+  output logic [WIDTH-1:0] sum,
+  output logic             carry_out
+);
+
+  // Kogge-Stone prefix tree with the carry in as position 0. The kit's full adders
+  // ripple at about 0.75 ns a bit on the slow view, which a 6 ns clock cannot take.
+  localparam int LEVELS = $clog2(WIDTH + 1);
+
+  logic [WIDTH:0] generate_bits [LEVELS+1];
+  logic [WIDTH:0] propagate_bits [LEVELS+1];
+
+  assign generate_bits[0]  = {a & b, carry_in};
+  assign propagate_bits[0] = {a ^ b, 1'b0};
+
+  // whole levels as vectors, so that simulators evaluate few signals
+  for (genvar level = 0; level < LEVELS; level++) begin : g_level
+    assign generate_bits[level+1]  = generate_bits[level] | (propagate_bits[level] & (generate_bits[level] << (1 << level)));
+    assign propagate_bits[level+1] = propagate_bits[level] & (propagate_bits[level] << (1 << level));
+  end
+
+  assign sum       = propagate_bits[0][WIDTH:1] ^ generate_bits[LEVELS][WIDTH-1:0];
+  assign carry_out = generate_bits[LEVELS][WIDTH];
+
+endmodule
+/* verilator lint_on DECLFILENAME */

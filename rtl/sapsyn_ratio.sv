@@ -1,3 +1,6 @@
+// Synthesis keeps this block apart, so that its adders are mapped for the divided
+// clock's own critical path rather than relaxed to the reference domain's longest one.
+(* keep_hierarchy *)
 module sapsyn_ratio #(
   parameter int WIDTH = 18
 ) (
@@ -38,7 +41,10 @@ module sapsyn_ratio #(
   logic [9:0]       offset_low, offset_high;
   logic             carry_up, carry_down;
   logic             top;
-  logic [10:0]      word_low_sum;
+  logic [9:0]       word_low_next;
+  logic             word_low_carry;
+  logic [9:0]       offset_whole_next;
+  logic [WIDTH-5:0] word_high_next;
   logic [9:0]       word_low;
   logic             word_borrow;
   logic [9:0]       offset_whole;
@@ -125,7 +131,12 @@ module sapsyn_ratio #(
 
   // word less the offset in two halves, two clocks behind the triangle; the
   // modulator reloads once the new word has come through
-  assign word_low_sum = {1'b0, ndiv[9:0]} - {1'b0, offset_low};
+  sapsyn_adder #(.WIDTH(10)) u_word_low (
+    .a (ndiv[9:0]), .b (~offset_low), .carry_in (1'b1), .sum (word_low_next), .carry_out (word_low_carry));
+  sapsyn_adder #(.WIDTH(10)) u_offset_whole (
+    .a (offset_high), .b ({10{carry_down}}), .carry_in (carry_up), .sum (offset_whole_next), .carry_out ());
+  sapsyn_adder #(.WIDTH(WIDTH-4)) u_word_high (
+    .a (ndiv_high), .b (~(WIDTH-4)'(offset_whole)), .carry_in (~word_borrow), .sum (word_high_next), .carry_out ());
 
   always_ff @(posedge clk_div or negedge rst_n) begin
     if (!rst_n) begin
@@ -135,11 +146,11 @@ module sapsyn_ratio #(
       ndiv_high    <= {6'd24, (WIDTH-10)'(0)};
       word         <= {6'd24, WIDTH'(0)};
     end else begin
-      word_low     <= word_low_sum[9:0];
-      word_borrow  <= word_low_sum[10];
-      offset_whole <= offset_high + 10'(carry_up) - 10'(carry_down);
+      word_low     <= word_low_next;
+      word_borrow  <= ~word_low_carry;
+      offset_whole <= offset_whole_next;
       ndiv_high    <= ndiv[WIDTH+5:10];
-      word         <= {ndiv_high - (WIDTH-4)'(offset_whole) - (WIDTH-4)'(word_borrow), word_low};
+      word         <= {word_high_next, word_low};
     end
   end
 

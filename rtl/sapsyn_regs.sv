@@ -58,6 +58,8 @@ module sapsyn_regs (
 
   logic        write;
   logic [23:0] new_ndiv;
+  logic [23:0] accepted_ndiv;
+  logic        ndiv_accepted;
   logic [9:0]  new_step;
   logic [47:0] step_product;
   logic        ctrl_legal, ndiv_legal, step_legal;
@@ -84,7 +86,7 @@ module sapsyn_regs (
   assign write         = psel & penable & pwrite;
   assign pready        = 1'b1;
   assign new_ndiv      = pwdata[23:0];
-  assign step_product  = 48'(new_ndiv) * 48'(STEP_SCALE) + (48'd1 << (STEP_SHIFT - 1));
+  assign step_product  = 48'(accepted_ndiv) * 48'(STEP_SCALE) + (48'd1 << (STEP_SHIFT - 1));
   assign new_step      = step_product[STEP_SHIFT +: 10];
   assign current_modes = {centre_en, order3_en, dither_en, spread_en, frac_en};
   assign ctrl_legal    = legal(ndiv, {pwdata[7:5], pwdata[2:1]}, ssc_step, 1'b1);
@@ -93,24 +95,37 @@ module sapsyn_regs (
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
-      enable       <= 1'b0;
-      frac_en      <= 1'b0;
-      spread_en    <= 1'b0;
-      centre_en    <= 1'b0;
-      dither_en    <= 1'b0;
-      order3_en    <= 1'b0;
-      relock       <= 1'b0;
-      ndiv         <= N_MAX;
-      seed         <= 18'd1;
-      ssc_step     <= 10'd39;
-      recalibrate  <= 1'b0;
-      word_written <= 1'b0;
-      lol_clear    <= 1'b0;
-      cfg_err      <= 1'b0;
+      enable        <= 1'b0;
+      frac_en       <= 1'b0;
+      spread_en     <= 1'b0;
+      centre_en     <= 1'b0;
+      dither_en     <= 1'b0;
+      order3_en     <= 1'b0;
+      relock        <= 1'b0;
+      ndiv          <= N_MAX;
+      seed          <= 18'd1;
+      ssc_step      <= 10'd39;
+      recalibrate   <= 1'b0;
+      word_written  <= 1'b0;
+      lol_clear     <= 1'b0;
+      cfg_err       <= 1'b0;
+      accepted_ndiv <= N_MAX;
+      ndiv_accepted <= 1'b0;
     end else begin
-      recalibrate  <= 1'b0;
-      word_written <= 1'b0;
-      lol_clear    <= 1'b0;
+      recalibrate   <= 1'b0;
+      word_written  <= 1'b0;
+      lol_clear     <= 1'b0;
+      ndiv_accepted <= 1'b0;
+
+      // An accepted NDIV takes effect one cycle after its write, together with the
+      // step derived from it, to keep the step's multiplier out of the write cycle.
+      // The next APB access comes two cycles later at the earliest, so it always
+      // sees both.
+      if (ndiv_accepted) begin
+        ndiv         <= accepted_ndiv;
+        ssc_step     <= new_step;
+        word_written <= 1'b1;
+      end
 
       if (write) begin
         case (paddr)
@@ -131,9 +146,8 @@ module sapsyn_regs (
           ADDR_NDIV: begin
             cfg_err <= ~ndiv_legal;
             if (ndiv_legal) begin
-              ndiv         <= new_ndiv;
-              ssc_step     <= new_step;
-              word_written <= 1'b1;
+              accepted_ndiv <= new_ndiv;
+              ndiv_accepted <= 1'b1;
             end
           end
           ADDR_SEED: begin

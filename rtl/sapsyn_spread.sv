@@ -17,32 +17,43 @@ module sapsyn_spread #(
   // carry or borrow still pending into the high half, so that no adder is
   // wider than 11 bits on the 6 ns divided clock.
   logic [10:0] phase;
+  logic [10:0] phase_next;
   logic        down;
-  logic [10:0] low_sum;
+  logic [9:0]  low_next;
+  logic        low_carry;
+  logic [9:0]  high_next;
 
-  assign top     = phase == '0;
-  assign down    = phase < 11'(HALF);
-  assign low_sum = down ? {1'b0, offset_low} + {1'b0, step} : {1'b0, offset_low} - {1'b0, step};
+  assign top        = phase == '0;
+  assign phase_next = (phase == 11'(2 * HALF - 1)) ? '0 : phase + 11'd1;
+
+  // a subtraction adds the inverted step, so its carry out is the inverted borrow
+  sapsyn_adder #(.WIDTH(10)) u_low (
+    .a (offset_low), .b (down ? step : ~step), .carry_in (~down), .sum (low_next), .carry_out (low_carry));
+  sapsyn_adder #(.WIDTH(10)) u_high (
+    .a (offset_high), .b ({10{carry_down}}), .carry_in (carry_up), .sum (high_next), .carry_out ());
 
   always_ff @(posedge clk_div or negedge rst_n) begin
     if (!rst_n) begin
       phase       <= '0;
+      down        <= 1'b1;
       offset_low  <= '0;
       offset_high <= '0;
       carry_up    <= 1'b0;
       carry_down  <= 1'b0;
     end else if (restart || !run) begin
       phase       <= '0;
+      down        <= 1'b1;
       offset_low  <= '0;
       offset_high <= '0;
       carry_up    <= 1'b0;
       carry_down  <= 1'b0;
     end else begin
-      phase       <= (phase == 11'(2 * HALF - 1)) ? '0 : phase + 11'd1;
-      offset_low  <= low_sum[9:0];
-      offset_high <= offset_high + 10'(carry_up) - 10'(carry_down);
-      carry_up    <= down & low_sum[10];
-      carry_down  <= ~down & low_sum[10];
+      phase       <= phase_next;
+      down        <= phase_next < 11'(HALF);
+      offset_low  <= low_next;
+      offset_high <= high_next;
+      carry_up    <= down & low_carry;
+      carry_down  <= ~down & ~low_carry;
     end
   end
 
