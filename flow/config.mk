@@ -15,7 +15,8 @@ export SAPSYN_SDC = $(SDC_FILE)
 
 # floorplan
 export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.60
+# a low placement density leaves detailed routing fewer violations to clear
+export PLACE_DENSITY = 0.50
 export CORE_ASPECT_RATIO = 1
 
 # the kit has no view at 1.71 V and 125 C, so the slow view is the one at 1.60 V and 100 C,

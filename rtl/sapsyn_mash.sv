@@ -1,3 +1,4 @@
+(* keep_hierarchy *)
 module sapsyn_mash #(
   parameter int WIDTH = 18,
   parameter logic [5:0] RATIO_RESET = 6'd24
@@ -189,6 +190,7 @@ endmodule
 
 // the adder shares this file, so that every build of the modulator names one file
 /* verilator lint_off DECLFILENAME */
+(* keep_hierarchy *)
 module sapsyn_adder #(
   parameter int WIDTH = 9
 ) (

@@ -1,5 +1,6 @@
-// Synthesis keeps this block apart, so that its adders are mapped for the divided
-// clock's own critical path rather than relaxed to the reference domain's longest one.
+// Synthesis keeps this block, the modulator, the triangle and every prefix adder
+// apart, because its mapper slows every path of a module down to that module's
+// longest one to save area, and the reference domain's paths are far longer.
 (* keep_hierarchy *)
 module sapsyn_ratio #(
   parameter int WIDTH = 18
@@ -43,7 +44,6 @@ module sapsyn_ratio #(
   logic             top;
   logic [9:0]       word_low_next;
   logic             word_low_carry;
-  logic [9:0]       offset_whole_next;
   logic [WIDTH-5:0] word_high_next;
   logic [9:0]       word_low;
   logic             word_borrow;
@@ -133,8 +133,6 @@ module sapsyn_ratio #(
   // modulator reloads once the new word has come through
   sapsyn_adder #(.WIDTH(10)) u_word_low (
     .a (ndiv[9:0]), .b (~offset_low), .carry_in (1'b1), .sum (word_low_next), .carry_out (word_low_carry));
-  sapsyn_adder #(.WIDTH(10)) u_offset_whole (
-    .a (offset_high), .b ({10{carry_down}}), .carry_in (carry_up), .sum (offset_whole_next), .carry_out ());
   sapsyn_adder #(.WIDTH(WIDTH-4)) u_word_high (
     .a (ndiv_high), .b (~(WIDTH-4)'(offset_whole)), .carry_in (~word_borrow), .sum (word_high_next), .carry_out ());
 
@@ -148,7 +146,7 @@ module sapsyn_ratio #(
     end else begin
       word_low     <= word_low_next;
       word_borrow  <= ~word_low_carry;
-      offset_whole <= offset_whole_next;
+      offset_whole <= offset_high + 10'(carry_up) - 10'(carry_down);
       ndiv_high    <= ndiv[WIDTH+5:10];
       word         <= {word_high_next, word_low};
     end

@@ -1,3 +1,4 @@
+(* keep_hierarchy *)
 module sapsyn_spread #(
   parameter int HALF = 800
 ) (
@@ -21,7 +22,6 @@ module sapsyn_spread #(
   logic        down;
   logic [9:0]  low_next;
   logic        low_carry;
-  logic [9:0]  high_next;
 
   assign top        = phase == '0;
   assign phase_next = (phase == 11'(2 * HALF - 1)) ? '0 : phase + 11'd1;
@@ -29,8 +29,6 @@ module sapsyn_spread #(
   // a subtraction adds the inverted step, so its carry out is the inverted borrow
   sapsyn_adder #(.WIDTH(10)) u_low (
     .a (offset_low), .b (down ? step : ~step), .carry_in (~down), .sum (low_next), .carry_out (low_carry));
-  sapsyn_adder #(.WIDTH(10)) u_high (
-    .a (offset_high), .b ({10{carry_down}}), .carry_in (carry_up), .sum (high_next), .carry_out ());
 
   always_ff @(posedge clk_div or negedge rst_n) begin
     if (!rst_n) begin
@@ -49,9 +47,9 @@ module sapsyn_spread #(
       carry_down  <= 1'b0;
     end else begin
       phase       <= phase_next;
-      down        <= phase_next < 11'(HALF);
+      down        <= (phase == 11'(HALF - 1)) ? 1'b0 : (phase == 11'(2 * HALF - 1)) ? 1'b1 : down;
       offset_low  <= low_next;
-      offset_high <= high_next;
+      offset_high <= offset_high + 10'(carry_up) - 10'(carry_down);
       carry_up    <= down & low_carry;
       carry_down  <= ~down & ~low_carry;
     end
