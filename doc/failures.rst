@@ -603,7 +603,27 @@ Ripple carries at the slow view
    Synthesis without the kit's adder map rebuilt the same ripple from
    majority gates (−2.9 ns at floorplan), ABC clock periods of 2 and
    1.5 ns changed nothing, and swapped arithmetic operators reach only
-   sums of 14 bits or more (−2.0 ns at floorplan).
+   sums of 14 bits or more (−2.0 ns at floorplan). The clk_div adders are
+   now Kogge-Stone prefix adders without the kit's adder map, and the
+   modulator, ratio, triangle and adders are synthesised as modules of
+   their own, because ABC slows every path of a module to the module's
+   longest one and the clk_ref paths had set that target. A written NDIV
+   and its step take effect one clk_ref cycle after the write. Slack at
+   the slow view became +0.19 ns after routing (make flow at 9d3c17b).
+
+Prefix adders rebuilt as ripples
+   With the kit's adder map on, synthesis found the full adders in the
+   prefix adders' logic and rebuilt the ripple (−3.64 ns at floorplan).
+   The adder map is off.
+
+Bit-by-bit adders slowed the logic bench
+   The first prefix adder, written one bit at a time, took the logic bench
+   from about 70 s to over 8 minutes in Icarus. One vector expression a
+   level of the tree restored it.
+
+Carry into 54 loads
+   The triangle's carry_down drove 54 loads through the generic adders
+   (−0.24 ns at floorplan). Plain ±1 expressions replaced them.
 
 Unbounded repair after routing
    The first run spent about 4 minutes in the repair after global

@@ -16,12 +16,11 @@ ref 50 MHz -> [kit buffer] -> pfd -> up/dn -> cp -> vcp -> lf -> vctrl -> bias (
 
 Every row of the specification, with its figure at tt, ss and ff, its limit, margin and source, is in `doc/datasheet.rst`, which `make datasheet` generates from the runs recorded in `runs/`. `runs/values.csv` and `runs/values_vco.csv` hold every figure of `signoff run signoff/sapsyn.toml` and `signoff run signoff/sapsyn_vco.toml` in the run of `.ci/run` on a clean clone at the end of this work (`make record-values`), at the commit that their first lines name. The ring oscillator is simulated from its layout, extracted by Magic with capacitance only ("extracted ring"); every other block is a schematic with junction areas and estimated wire loads, so the blocks and loop bench figures mix the two. "Model" means the sampled loop model fitted from that corner's own blocks bench run, and its jitter is an estimate from simulated device noise. The verdicts are SIGNOFF OPEN for the synthesiser and SIGNOFF PASS for the drawn ring.
 
-Two rows miss their limits and stand in `signoff/pending` with their reasons:
+One row misses its limit and stands in `signoff/pending` with its reason:
 
 | Row | Limit | Best figure | Source |
 |---|---|---|---|
 | jitter_integer | at most 12 ps | 31.4 ps at tt, 32.0 at ss, 34.4 at ff | model estimate from device noise, blocks bench |
-| setup_slack | at least 0 ns | −2.27 ns at the slow view | routed layout with its parasitics, flow bench |
 
 The loop bench's other figures in that run:
 
@@ -81,7 +80,7 @@ sapsyn_ctrl runs its sequencer, band search, trim, lock detector and registers o
 | 0x0C | SSC_STEP | 9:0, triangle step in 2^-18 a cycle; every NDIV write sets round(NDIV / 160000), which gives 0.5 % of N | 39 |
 | 0x10 | STATUS | 0 locked, 1 lol (sticky, write 1 to clear), 2 cal_fail, 3 cfg_err, 7:4 state, 11:8 band, 16:12 trim, 28:17 gain-count difference | 0 |
 
-The APB port answers in one cycle (pready is always 1). cfg_err reflects the last write to CTRL, NDIV or SSC_STEP, and a rejected write changes nothing. A write is rejected for N outside 12 to 24, or for a fraction, spread, dither or the third order in integer mode. Down-spread is rejected with N below 12.08 or with a step that would take N below 12. Centre spread is rejected when an end of its triangle (N ± 400 × SSC_STEP, in 2^-18) leaves 12 to 24, so with the step that an NDIV write sets it accepts NDIV from 3,153,728 to 6,275,856 (0.6015 to 1.1970 GHz). NDIV, SSC_STEP and every mode bit take effect together at the top of the triangle, where the modulator also reloads SEED. The state codes are 0 idle, 1 bias, 2 load, 3 search, 4 neighbour, 5 gain low, 6 gain high, 7 trim, 8 close, 9 track and 10 fail.
+The APB port answers in one cycle (pready is always 1). cfg_err reflects the last write to CTRL, NDIV or SSC_STEP, and a rejected write changes nothing. A write is rejected for N outside 12 to 24, or for a fraction, spread, dither or the third order in integer mode. Down-spread is rejected with N below 12.08 or with a step that would take N below 12. Centre spread is rejected when an end of its triangle (N ± 400 × SSC_STEP, in 2^-18) leaves 12 to 24, so with the step that an NDIV write sets it accepts NDIV from 3,153,728 to 6,275,856 (0.6015 to 1.1970 GHz). A written NDIV and the step derived from it are registered one clk_ref cycle after the write, so the next APB access sees both. NDIV, SSC_STEP and every mode bit take effect together at the top of the triangle, where the modulator also reloads SEED. The state codes are 0 idle, 1 bias, 2 load, 3 search, 4 neighbour, 5 gain low, 6 gain high, 7 trim, 8 close, 9 track and 10 fail.
 
 Start-up after enable:
 
@@ -203,7 +202,7 @@ An off bank switch leaves its capacitor's bottom plate floating, and the plate's
 
 ## Logic hardening
 
-sapsyn_ctrl is hardened by the kit's stock OpenROAD flow (sky130hd) from `flow/`: `config.mk` reads the SystemVerilog through read_slang and times the slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) Liberty views together, `constraint.sdc` holds the clocks, the 5 % derate and the port delays, and `flow/run.py` runs the flow, times the routed layout with its parasitics one view at a time, and reports the power. The kit has no slow view at 1.71 V, so the slow view is at a lower supply than the specification's slowest corner.
+sapsyn_ctrl is hardened by the kit's stock OpenROAD flow (sky130hd) from `flow/`: `config.mk` reads the SystemVerilog through read_slang and times the slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) Liberty views together, `constraint.sdc` holds the clocks, the 5 % derate and the port delays, and `flow/run.py` runs the flow, times the routed layout with its parasitics one view at a time, and reports the power. The kit has no slow view at 1.71 V, so the slow view is at a lower supply than the specification's slowest corner. The clk_div domain's adders (the modulator's accumulator halves, the ratio's word and the triangle) are Kogge-Stone prefix adders, synthesised as their own modules without the kit's full-adder cells, because a full-adder ripple runs at about 0.75 ns a bit on the slow view and ABC slows every path of a module to its longest one. `make flow` at 9d3c17b gave 0.19 ns of setup slack at the slow view and 0.09 ns of hold slack at the fast view on the routed layout with its parasitics, no routing violation, 9,551 cells and 4.03 mW (`runs/flow.txt`).
 
 | Constraint | Value |
 |---|---|
