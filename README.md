@@ -31,7 +31,7 @@ The loop bench's other figures in that run:
 | overshoot_pct, transistors and model | 13.8, 12.8 | 12.0, 10.7 | 16.4, 15.4 |
 | residual_rms_ps, transistors and model | 14.0, 14.8 | 12.2, 10.0 | 22.4, 21.6 |
 | power_analog_mw (ten-cycle transistor run) | 4.95 | 4.09 | 6.10 |
-| run_minutes | 15.8 | 14.9 | 17.1 |
+| run_minutes | 23.2 | 21.2 | 25.9 |
 
 The settling and residual figures come from noiseless runs, with the modulator's quantisation as their only disturbance, and are not random jitter.
 
@@ -41,21 +41,29 @@ The integer jitter is still set by the V-to-I converter, where about half of its
 
 The project needs the `signoff` command, which is installed on the design machines and in CI. `signoff run signoff/sapsyn.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification's limits in `signoff/sapsyn.limits.toml`, an unchanged copy of the locked limits, and to the project's own drift rows in `signoff/sapsyn.toml`. Its flow bench hardens the logic with the stock OpenROAD flow and reports routing, slack, the derate, the clock periods and the logic's power. It also plants three faults in copies of the project: R1 at half its length (caught by bandwidth in the blocks bench), a pump down source of the wrong width (pump_mismatch) and a reversed trim comparison in the logic (logic_bench). `signoff run signoff/sapsyn_vco.toml` judges the drawn ring alone (DRC, LVS, extraction, ring_band_high at every corner and the layout fault). The last line of each run gives its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
+The release check, `signoff run signoff/sapsyn.toml --release`, was run once, on a clean clone at commit 1894c44 with four cores. Its last line was:
+
+```
+SIGNOFF FAIL sapsyn (not signed off): 3 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt
+```
+
+Under the release bars an open row fails. Two rows failed in that run: jitter_integer (31.5 to 34.4 ps against 12 ps, a model estimate from device noise), which three recorded attempts on the V-to-I converter did not bring within its limit and which stays printed as unmet, and setup_slack (−2.27 ns at the slow view), which the prefix adders of 9d3c17b have met since (0.19 ns). The goal power_total_mw read 8.64 mW against 14 mW in that run.
+
 | Corner | Process | vdd | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
 | tt | tt | 1.80 V | 27 °C | typical |
 | ss | ss | 1.71 V | 125 °C | high |
 | ff | ff | 1.89 V | −40 °C | low |
 
-CI (`bash .ci/run` on a clean clone with an empty HOME and a copy of the shared folder beside it, on this 8-core machine) took 38.0 minutes of wall time and 175 core-minutes, within the 45 minutes and the 200 core-minutes that keep CI inside its limit on a 2-core machine. The benches' minutes a corner in that run, with every bench and corner running side by side:
+CI (`bash .ci/run` on a clean clone with an empty HOME and a copy of the shared folder beside it, on this 8-core machine, at commit a45657f) exited 0 after 44.8 minutes of wall time and 251 core-minutes. The wall time is within the 45 minutes, but the core time is over the 200 core-minutes that keep CI inside its limit on a 2-core machine, and this stands in `signoff/pending` (ci_core_time). The flow bench takes about 46 core-minutes of it. The benches' minutes a corner in that run, with every bench and corner running side by side:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop (wall, up to three ngspice processes) | 15.8 | 14.9 | 17.1 |
-| blocks (core-minutes, as the bench prints them) | 10.7 | 10.7 | 11.7 |
-| drift (core-minutes, as the bench prints them) | 5.7 | 4.4 | 6.5 |
+| loop (wall, up to three ngspice processes) | 23.2 | 21.2 | 25.9 |
+| blocks (core-minutes, as the bench prints them) | 11.7 | 12.1 | 13.2 |
+| drift (core-minutes, as the bench prints them) | 6.0 | 4.8 | 7.1 |
 
-The spec phase took 18.3 minutes, the three faults of `signoff/sapsyn.toml` 18.2 minutes after it (the bandwidth fault reruns the blocks bench at every corner), and the ring's DRC, LVS, extraction, ring bench and layout fault about half a minute before them. Run alone at tt, the blocks bench took 8.9 core-minutes, the drift bench 5.1 and the loop bench 17.8 (`signoff sim`, one bench at a time, with the same benches).
+The spec phase took 28.8 minutes, with the flow bench and the loop bench the longest, and the three faults of `signoff/sapsyn.toml` 14.1 minutes after it (the bandwidth fault reruns the blocks bench at every corner). The ring's DRC, LVS, extraction, ring bench and layout fault took about half a minute before them. Run alone, the blocks bench took 10.0 core-minutes at tt on a loaded machine, the loop bench 17.8 and the flow 46.1 on two cores.
 
 ## Set-up
 
