@@ -87,7 +87,7 @@ FLOW_FIGURES = {
 
 PLOTS = (
     ("tuning_tt.png", "Tuning curves of the 16 bands at tt, ring extracted from its layout, other blocks schematic "
-                      "(tuning bench, runs/tuning_tt.csv)."),
+                      "(band sweep of the blocks bench, runs/tuning_tt.csv)."),
     ("lock_transient_tt.png", "Lock transient and 5 ns reference step at tt, settling run of the loop bench "
                               "(runs/loop_tt.txt), oscillator and divider fitted from the extracted ring."),
     ("phase_noise_tt.png", "Phase noise at 1.2 GHz by source at tt, model estimate from simulated device noise "

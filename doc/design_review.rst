@@ -30,8 +30,8 @@ First review
      - The schematic with wire loads reaches at least 0.44 to 1.72 GHz at
        typical, 0.57 to 1.32 GHz at every corner, 25 % fine range, band
        steps of at most 15 %.
-     - Tuning bench (``make tuning``) at tt, table in the README. The rows
-       band_low, band_high and band_overlap wait for the blocks bench.
+     - band_low, band_high and band_overlap at every corner in the blocks
+       bench, on the extracted ring.
    * - R2
      - The band search can keep a band that needs vctrl below the pump's
        compliance, and a 4-step search never counts band 0.

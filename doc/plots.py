@@ -1,39 +1,17 @@
 #!/usr/bin/env python3
 import csv
-import re
 import sys
-from pathlib import Path
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-FIGURE = re.compile(r"^\s*f_b(\d+)_v(\d+)\s*=\s*([-+0-9.eE]+)\s*$")
-
 
 def read_comment(path):
     with open(path) as handle:
         first = handle.readline()
     return first[1:].strip() if first.startswith("#") else ""
-
-
-def record_tuning(log_path, out_path, corner, vdd):
-    points = {}
-    for line in Path(log_path).read_text().splitlines():
-        match = FIGURE.match(line)
-        if match:
-            points[(int(match[1]), int(match[2]))] = float(match[3])
-    if len(points) != 16 * 5:
-        raise SystemExit(f"{log_path}: expected 80 tuning figures, found {len(points)}")
-    vctrl = [0.35, 0.45, 0.85, 1.25, vdd - 0.35]
-    with open(out_path, "w", newline="") as handle:
-        handle.write(f"# tuning bench (make tuning), {corner}, extracted ring, other blocks schematic\n")
-        writer = csv.writer(handle)
-        writer.writerow(["band", "vctrl_v", "f_ghz"])
-        for band in range(16):
-            for index, volts in enumerate(vctrl):
-                writer.writerow([band, f"{volts:.3f}", f"{points[(band, index)] / 1e9:.5f}"])
 
 
 def plot_tuning(csv_path, png_path):
@@ -59,14 +37,10 @@ def plot_tuning(csv_path, png_path):
 
 
 def main(argv):
-    if len(argv) >= 4 and argv[1] == "record-tuning":
-        corner = argv[4] if len(argv) > 4 else "tt"
-        vdd = {"tt": 1.8, "ss": 1.71, "ff": 1.89}[corner]
-        record_tuning(argv[2], argv[3], corner, vdd)
-    elif len(argv) == 4 and argv[1] == "tuning":
+    if len(argv) == 4 and argv[1] == "tuning":
         plot_tuning(argv[2], argv[3])
     else:
-        raise SystemExit("usage: plots.py record-tuning LOG CSV [CORNER] | tuning CSV PNG")
+        raise SystemExit("usage: plots.py tuning CSV PNG")
 
 
 if __name__ == "__main__":
