@@ -2,7 +2,7 @@ PYTHON ?= .venv/bin/python
 CORNER ?= tt
 CONFIG := signoff/sapsyn.toml
 
-.PHONY: check build test signoff layout ring loop plots bench pump divider tuning mash logic blocks drift fit record-values record-modes datasheet flow coldstart model-figures first-cut trim-calibrate clean
+.PHONY: check build test signoff layout ring loop plots bench pump filter divider tuning mash logic blocks drift fit record-values record-modes datasheet flow coldstart model-figures first-cut trim-calibrate clean
 
 check: build test signoff
 
@@ -120,7 +120,7 @@ trim-calibrate: $(PYTHON)
 bench: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-pump divider mash: $(PYTHON)
+pump filter divider mash: $(PYTHON)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 clean:

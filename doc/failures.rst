@@ -636,3 +636,13 @@ No VCD from the cocotb run
    runner swaps it for -vcd, and the dump starts at lock: 100 and 800
    locked cycles both gave 3.72 mW on the netlist after the clock tree.
 
+Filter bench
+------------
+
+Results written into a plot that did not hold them
+   The first deck stored R1 and the capacitors with let const.name from
+   the .ac plot. ngspice makes no vector that way unless const already
+   holds one, so every later figure was an error and the run was void
+   (signoff sim, filter bench at tt). The deck now creates each result in
+   const, at −1, before the analyses, and prints nothing unless all are
+   positive.
