@@ -277,3 +277,104 @@ Repairs of the loop bench
        prediction of it.
      - residual_rms_ps, residual_model_ps and residual_err_pct at every
        corner.
+
+Review of the built design
+--------------------------
+
+A fourth review read the built design (netlists, benches, RTL, flow and
+recorded runs), ran its own .noise of sapsyn_bias with the ring's starver
+loads, a Yosys synthesis of the logic with a power report, and CI on a clean
+clone. Findings W1, W2, W3 and W8 are covered by the next piece of work, the
+ring's bias re-sized for jitter and the ring redrawn, and stand open until
+then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Integer jitter is 31 to 34 ps against 12 ps. The vbn bias diode, 1/6.5
+       of a starver at the same length, gives 22 ps of the V-to-I's 27 ps.
+     - serious
+     - The jitter budget by source (architecture, Budgets), met by larger,
+       longer bias diodes, filtered fixed shares and split starvers.
+     - Not covered yet. The next piece of work (the bias re-sized for
+       jitter) covers it with jitter_integer at every corner and the budget's
+       lines printed by the blocks bench. jitter_integer stands in
+       ``signoff/pending``.
+   * - W2
+     - The noise bench takes flicker as pure 1/f from one point and pools
+       the n and p bias paths by their gains.
+     - minor
+     - Flicker from 100 kHz and 1 MHz with its slope, and each path weighted
+       by the ring's own slope from a gate-step run.
+     - Not covered yet. The next piece of work covers it with the noise
+       bench's known-answer tests.
+   * - W3
+     - Only the typical corner's fit is recorded.
+     - minor
+     - The blocks bench's fit is recorded at every corner, and the
+       phase-noise-by-source plot is drawn from each.
+     - ``make record`` keeps runs/fit_tt.json, fit_ss.json and fit_ff.json
+       from one signoff run. The plots at ss and ff and the budget's lines
+       come with the next piece of work.
+   * - W4
+     - The output stays enabled through a relock or a recalibration, so
+       clk_out carries the band search's sweep.
+     - serious
+     - en_out rises at lock in Track and falls whenever the sequencer
+       leaves Track; with relock clear, loss of lock only sets lol. The
+       output buffer takes en only while its input is low.
+     - W4_CASES
+   * - W5
+     - Antenna violations are held by no row.
+     - serious
+     - The flow bench prints antenna_violations, and a missing or unparsed
+       antenna report fails it.
+     - The project row antenna_violations (max 0) and the parser tests in
+       tests/test_flow.py.
+   * - W6
+     - The logic is about twice its size and power (4.03 mW against 2.0 mW).
+     - minor
+     - One copy of each word per domain, sequential calibration arithmetic
+       and clock gates on the registers idle in Track (architecture, Logic).
+     - Not covered yet. budget_logic_power stands in ``signoff/pending``.
+   * - W7
+     - A quarter of CI's time goes on work that no row needs: a second
+       detailed routing for one antenna diode, four flow threads, the
+       blocks bench rerun at every corner for the R1 fault, a dead tuning
+       deck.
+     - minor
+     - Antenna margin at global routing, flow threads matched to the
+       machine, the R1 fault aimed at the filter bench, one tuning
+       measurement.
+     - The row pump_r1_product in the filter bench, which catches the R1
+       fault in seconds, and the core-minutes that .ci/run prints.
+   * - W8
+     - The off bank capacitors' bottom plates float and swing below ground.
+     - minor
+     - Each off bottom plate is tied high by a small device driven by the
+       band bit's complement.
+     - Not covered yet. The next piece of work (the ring redrawn) covers it
+       with the tuning's settling check and the ring's DRC and LVS.
+   * - W9
+     - The spur measurement skips ±48.8 kHz about the carrier, where the
+       near-integer words' first lines sit.
+     - minor
+     - Records of 65,536 reference cycles for the near-integer words, and
+       a figure that says how close to the carrier it sees and whether it
+       is a line or the floor's bound.
+     - W9_COVER
+   * - W10
+     - The blocks bench ran out of its 20 minutes at ff with other work on
+       the machine, and CI failed.
+     - serious
+     - Every bench at most half its limit on 8 cores with the whole of CI
+       beside it, by cutting work.
+     - The wall and core minutes of each bench and corner that .ci/run
+       prints, and the README's table of them.
