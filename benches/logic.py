@@ -1,13 +1,16 @@
 """The logic bench: sapsyn_ctrl in Icarus around the loop model fitted at tt, and the modulator in every mode.
 
 Prints failures, tests, mod_mismatches, mod_samples, cycle_10bit,
-reset_unknown_outputs and cal_fail_flagged as `name = value` lines.
+reset_unknown_outputs, cal_fail_flagged, bench_minutes and bench_wall_minutes
+as `name = value` lines.
 """
 
 import json
 import os
+import resource
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -188,7 +191,15 @@ def read_figures(path):
     return figures
 
 
+def cpu_minutes():
+    """CPU time of the bench and of the simulators it ran."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
 def main():
+    began = time.monotonic()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     try:
@@ -225,6 +236,8 @@ def main():
     print(f"cycle_10bit = {cycle}")
     print(f"reset_unknown_outputs = {figures['reset_unknown_outputs']}")
     print(f"cal_fail_flagged = {figures['cal_fail_flagged']}")
+    print(f"bench_minutes = {cpu_minutes():.6g}")
+    print(f"bench_wall_minutes = {(time.monotonic() - began) / 60:.6g}")
     return 0
 
 

@@ -221,6 +221,7 @@ module sapsyn_sequencer #(
         hold      <= 1'b1;
         park      <= 1'b1;
         park_sel  <= PARK_MIDDLE;
+        en_out    <= 1'b0;
         cal_fail  <= 1'b0;
       end else begin
         case (step)
@@ -339,6 +340,8 @@ module sapsyn_sequencer #(
             end
           end
 
+          // the output runs from lock until the sequencer leaves Track, so the
+          // band search never reaches clk_out; without relock it keeps running
           TRACK: begin
             if (lock_locked) en_out <= 1'b1;
 
@@ -351,6 +354,7 @@ module sapsyn_sequencer #(
                 hold      <= 1'b1;
                 park      <= 1'b1;
                 park_sel  <= PARK_MIDDLE;
+                en_out    <= 1'b0;
               end
             end
           end

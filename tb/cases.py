@@ -573,3 +573,91 @@ async def loss_of_lock_with_relock(dut):
 @case
 async def loss_of_lock_without_relock(dut):
     await loss_of_lock(dut, relock=False)
+
+
+# output gating
+
+class OutputWatch:
+    """en_out beside the sequencer's state and the ring's controls, at every reference cycle."""
+
+    def __init__(self, bench):
+        self.bench = bench
+        self.samples = []
+        bench.loop.on_cycle.append(self)
+
+    def __call__(self, loop):
+        sample = {name: self.bench.signal(name) for name in ("en_out", "locked", "lol", "band", "trim", "park")}
+        sample["state"] = self.bench.state()
+        sample["cycle"] = loop.cycle
+        self.samples.append(sample)
+
+    def edges(self):
+        """(cycle, level) of every change of en_out."""
+        return [(now["cycle"], now["en_out"]) for before, now in zip(self.samples, self.samples[1:])
+                if now["en_out"] != before["en_out"]]
+
+    def check(self):
+        """The output runs only in Track, from lock on, and never while the ring's controls move."""
+        for before, now in zip(self.samples, self.samples[1:]):
+            if not now["en_out"]:
+                continue
+            assert now["state"] == TRACK, f"en_out high in state {now['state']} at cycle {now['cycle']}"
+            if not before["en_out"]:
+                assert now["locked"] == 1, f"en_out rose before lock at cycle {now['cycle']}"
+                continue
+            moved = [name for name in ("band", "trim", "park") if now[name] != before[name]]
+            assert not moved, f"{', '.join(moved)} moved with the output running at cycle {now['cycle']}"
+
+
+async def output_through_loss_of_lock(dut, relock):
+    bench = Bench(dut)
+    await bench.reset()
+    await bench.cold_start(18.5, relock=relock)
+    await bench.until(lambda: bench.signal("en_out") == 1, 10, "the output starting at lock")
+    watch = OutputWatch(bench)
+    bench.loop.scale = 1.1
+    await bench.until(lambda: bench.signal("lol") == 1, 200, "loss of lock after a 10 % jump")
+    if relock:
+        await bench.until(lambda: bench.state() == SEARCH, 100, "the search restarting")
+        assert bench.signal("en_out") == 0, "the output runs through the band search"
+        await bench.until(lambda: bench.signal("locked") == 1, 2500, "lock again")
+        await bench.cycles(10)
+    else:
+        await bench.cycles(500)
+    bench.stop()
+    watch.check()
+    return bench, watch
+
+
+@case
+async def output_stopped_through_relock(dut):
+    bench, watch = await output_through_loss_of_lock(dut, relock=True)
+    assert [level for _, level in watch.edges()] == [0, 1], f"en_out changed at {watch.edges()}"
+    assert bench.signal("en_out") == 1 and bench.signal("lol") == 1
+
+
+@case
+async def output_running_without_relock(dut):
+    bench, watch = await output_through_loss_of_lock(dut, relock=False)
+    assert not watch.edges(), f"en_out changed at {watch.edges()}"
+    assert all(sample["state"] == TRACK and sample["en_out"] == 1 for sample in watch.samples)
+    assert bench.signal("lol") == 1 and bench.signal("park") == 0
+
+
+@case
+async def output_stopped_through_recalibration(dut):
+    bench = Bench(dut)
+    await bench.reset()
+    await bench.cold_start(18.5)
+    await bench.until(lambda: bench.signal("en_out") == 1, 10, "the output starting at lock")
+    watch = OutputWatch(bench)
+    await bench.write(ADDR_NDIV, ndiv_word(21.3))
+    await bench.write(ADDR_CTRL, ENABLE | FRACTIONAL | RECALIBRATE)
+    await bench.until(lambda: bench.signal("park") == 1, 10, "the loop parking")
+    assert bench.signal("en_out") == 0, "the output runs as the recalibration parks the loop"
+    await bench.until(lambda: bench.signal("locked") == 1, 2500, "lock after recalibration")
+    await bench.cycles(10)
+    bench.stop()
+    watch.check()
+    assert [level for _, level in watch.edges()] == [0, 1], f"en_out changed at {watch.edges()}"
+    assert bench.signal("en_out") == 1 and bench.signal("band") == nearest_band(bench.fit, 21.3)
