@@ -1,0 +1,43 @@
+sapsyn_outbuf gating, 1.2 GHz input with en toggled across every phase of its period
+.include ../spice/sapsyn_outbuf.spice
+.include ../spice/sapsyn_retime.spice
+
+.param fck=1.2e9
+.param tck={1/fck}
+.param steady={24*tck}
+.param events=48
+.param toggle={8*tck + tck/events}
+.csparam stop={steady + events*toggle}
+
+vsupply vdd 0 {vdd}
+vbuffer vbuffer 0 {vdd}
+vlow low 0 0
+
+* clock with 60 ps edges through a copy of the ring's output stage
+vclock tap 0 pulse(0 {vdd} 0 60p 60p {tck/2 - 60p} {tck})
+xckn ck tap 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xckp ck tap vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cck ck 0 20f
+
+* ck's other load
+xretime vdd 0 ck low fb sapsyn_retime
+
+* en high through the steady run, then low for four periods in every toggle
+* each toggle is 1/48 of a period longer than eight periods, so the en edges walk across the input period
+ven enlevel 0 pulse({vdd} 0 {steady} 50p 50p {4*tck} {toggle})
+xen enlevel 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+
+xdut vbuffer 0 en ck clk_out sapsyn_outbuf
+cload clk_out 0 0.2p
+
+.options method=trap
+.save v(ck) v(en) v(clk_out) i(vbuffer)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+* 4 ps steps, about 200 a period
+tran 4p $&stop 0 4p
+wrdata outbuf.txt v(ck) v(en) v(clk_out) i(vbuffer)
+.endc
+.end
