@@ -2,7 +2,7 @@
 
 Prints the shortest clk_out pulse as a percentage of the input period, the en windows in which clk_out
 failed to stop or to start, the duty and the slower edge of the steady run, the buffer's power and delay,
-and how close an en edge came to a rising input edge.
+how long the buffer holds live after en falls, and how close an en edge came to a rising input edge.
 """
 
 import os
@@ -19,7 +19,7 @@ from loop_deck import SimulationError, read_columns  # noqa: E402
 from model.measure import MeasureError, average_power, crossings  # noqa: E402
 
 TRACE = "outbuf.txt"
-COLUMNS = ["v(ck)", "v(en)", "v(clk_out)", "i(vbuffer)"]
+COLUMNS = ["v(ck)", "v(en)", "v(clk_out)", "i(vbuffer)", "v(xdut.live)"]
 
 # en is taken on a falling input edge, so clk_out may give one more pulse after en falls and starts
 # on the rising edge after the next falling one. An en edge that meets the sampling edge may wait a
@@ -101,7 +101,7 @@ def delay(clock_rises, output_rises):
 
 def gating_misses(enable_rises, enable_falls, output_rises, period, latency, stop):
     """en windows in which clk_out did not stop, or did not start or keep running, within
-    LATE_PERIODS and the buffer's latency."""
+    LATE_PERIODS and the buffer's latency. A window too short for that is judged by its pulses alone."""
     late = LATE_PERIODS * period + latency
     misses = 0
     for start in enable_falls:
@@ -113,6 +113,8 @@ def gating_misses(enable_rises, enable_falls, output_rises, period, latency, sto
     for start in enable_rises:
         following = enable_falls[enable_falls > start]
         end = following[0] if following.size else stop
+        if end - start < late + period:
+            continue
         inside = output_rises[(output_rises > start) & (output_rises < end)]
         wanted = int((end - start) / period)
         if not inside.size or inside[0] > start + late or inside.size < wanted - LATE_PERIODS:
@@ -120,6 +122,14 @@ def gating_misses(enable_rises, enable_falls, output_rises, period, latency, sto
         elif np.max(np.diff(inside), initial=0.0) > 1.5 * period:
             misses += 1
     return misses
+
+
+def longest_hold(enable_falls, live_falls):
+    """Longest time from an en fall to the fall of the buffer's live node after it."""
+    holds = [later - enable_falls[enable_falls < later][-1] for later in live_falls if later > enable_falls[0]]
+    if not holds:
+        raise MeasureError("live never fell after en did")
+    return float(max(holds))
 
 
 def nearest(times, marks):
@@ -146,6 +156,7 @@ def analyse(columns, vdd):
     steady_rises = clock_rises[(clock_rises >= steady_start) & (clock_rises < enable_falls[0])]
     latency = delay(steady_rises, output_rises[(output_rises > steady_start) & (output_rises < enable_falls[0])])
     power = average_power(time, -columns["i(vbuffer)"], vdd, steady_rises[0], steady_rises[-1])
+    _, live_falls = edge_times(time, columns["v(xdut.live)"], vdd / 2)
     offsets = nearest(np.concatenate([enable_rises, enable_falls]), clock_rises)
     if np.min(offsets) > NEAR_EDGE:
         raise MeasureError(f"no en edge came within {NEAR_EDGE * 1e12:.0f} ps of a rising input edge")
@@ -156,6 +167,7 @@ def analyse(columns, vdd):
         "edge_pct": edge,
         "power_mw": power * 1e3,
         "delay_ps": latency * 1e12,
+        "hold_ns": longest_hold(enable_falls, live_falls) * 1e9,
         "en_edges": int(enable_rises.size + enable_falls.size),
         "en_edge_offset_ps": float(np.min(offsets)) * 1e12,
         "input_ghz": 1e-9 / period,

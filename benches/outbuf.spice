@@ -7,7 +7,9 @@ sapsyn_outbuf gating, 1.2 GHz input with en toggled across every phase of its pe
 .param steady={24*tck}
 .param events=48
 .param toggle={8*tck + tck/events}
-.csparam stop={steady + events*toggle}
+.param pause={steady + events*toggle}
+.param held={6*toggle + 6*tck}
+.csparam stop={pause + held + 12n}
 
 vsupply vdd 0 {vdd}
 vbuffer vbuffer 0 {vdd}
@@ -24,20 +26,25 @@ xretime vdd 0 ck low fb sapsyn_retime
 
 * en high through the steady run, then low for four periods in every toggle
 * each toggle is 1/48 of a period longer than eight periods, so the en edges walk across the input period
-ven enlevel 0 pulse({vdd} 0 {steady} 50p 50p {4*tck} {toggle})
+* a pause of 46 ns with en low follows, long enough for the buffer to drop live, with three en glitches
+* of 70 ps in it, and the sweep goes on after it
+vsweep sweep 0 pulse({vdd} 0 {steady} 50p 50p {4*tck} {toggle})
+vpause pausing 0 pulse({vdd} 0 {pause} 50p 50p {held} 1)
+vglitch glitch 0 pulse(0 {vdd} {pause + 15n} 30p 30p 70p 10.3n)
+benlevel enlevel 0 v={max(v(sweep)*v(pausing)/vdd, v(glitch))}
 xen enlevel 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 
 xdut vbuffer 0 en ck clk_out sapsyn_outbuf
 cload clk_out 0 0.2p
 
 .options method=trap
-.save v(ck) v(en) v(clk_out) i(vbuffer)
+.save v(ck) v(en) v(clk_out) i(vbuffer) v(xdut.live)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * 4 ps steps, about 200 a period
 tran 4p $&stop 0 4p
-wrdata outbuf.txt v(ck) v(en) v(clk_out) i(vbuffer)
+wrdata outbuf.txt v(ck) v(en) v(clk_out) i(vbuffer) v(xdut.live)
 .endc
 .end

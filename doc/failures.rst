@@ -636,3 +636,64 @@ No VCD from the cocotb run
    runner swaps it for -vcd, and the dump starts at lock: 100 and 800
    locked cycles both gave 3.72 mW on the netlist after the clock tree.
 
+Output gating
+-------------
+
+Figures in this section come from the gating bench (``signoff sim
+signoff/sapsyn.toml outbuf``), schematic, unless a scratch run is named.
+
+Plain gate cut pulses
+   The earlier buffer gated the input with a NAND, so an en edge inside a
+   high phase cut or started that pulse. In the gating bench at tt its
+   shortest pulse was 7.3 % of the period (61 ps), and 31 of 445 pulses
+   were under 45 %. The buffer now takes en through a flop on the falling
+   input edge, so the gate's enable changes only while the input is low.
+
+Latch with a delayed gate
+   A latch open while the input is low, as in a clock gating cell, with
+   the gate opened by a copy of the input delayed by two stages, cut
+   pulses to 32 % at tt. An en edge about 100 ps before a rising input
+   edge left the latch half switched when the gate opened. With the
+   latch reopened only once the taper showed the gate shut, it never
+   opened within a 1.2 GHz low phase and clk_out never stopped. The flop
+   gives its slave the whole low phase to settle.
+
+Slow flop shortened the first pulse at ss
+   With minimum devices in the flop and 1 fF wire loads on its nodes, the
+   first pulse after an en edge 20 ps before a falling input edge was
+   43.7 % at ss. The master shut half switched, and its weak keeper was
+   still resolving when the next rising edge opened the gate. A sweep of
+   the en edge in 1 ps steps (scratch run at ss) showed first pulses
+   shortened over about 50 ps of en timing, down to 37 %. A faster
+   master and slave and clocked keepers of 1 to 2 µm shrink that window
+   below the sweep's step, and the same sweep on the final buffer gives
+   a worst first pulse of 50.2 % against 50.6 % steady. A window of this
+   kind remains, because en is asynchronous to the input.
+
+Stopped clock left the flop enabled
+   The flop takes en only on a falling input edge, so when the ring
+   stopped while enabled and en fell during the stop, the flop kept its
+   enable, and the first rising edge after the restart passed a whole
+   pulse with en low (scratch run at tt, clock held low for 30 ns, en
+   falling 5 ns into it). The node live now falls 5 to 12 ns after en and
+   clears the flop, and the same run gives no pulse. The master takes en
+   and live together, so the 0.2 to 0.3 ns that live takes to rise can
+   never open the gate inside a pulse.
+
+Bench clock skewed the duty
+   A sine through a kit inverter and a copy of the ring's output stage
+   gave the bench's input a duty of 56 % at tt, and 46.7 % without the
+   kit inverter, which hid the buffer's own skew. A pulse with 60 ps
+   edges into the copy of the output stage gives 48.4 %.
+
+Gate pfets set the duty
+   The gate's series pfets at 0.84 µm slowed the rising edge and gave a
+   duty of 44.9 % at tt, and at 1.5 µm the buffer added 1.7 % to its
+   input's duty. They are 1.3 µm.
+
+Late start counted as a miss
+   The first gating check allowed two periods from an en edge to the
+   first pulse, and at ss clk_out started 2.01 periods after an en edge
+   that met the sampling edge, because the buffer's own delay is 0.53 of
+   a period there. The allowance now adds the delay measured in the
+   steady run.

@@ -16,6 +16,7 @@ STEP = 1e-12
 STEADY = 24
 TOGGLES = 24
 DELAY = 0.3e-9
+HOLD = 2e-9
 
 
 def wave(time, edges, start_high, rise=60e-12, fall=60e-12):
@@ -55,8 +56,9 @@ def trace(gate="flop", high=0.5, rise=60e-12, fall=60e-12):
         running = [rise_at for rise_at in clock_rises if gate == "none" or enabled(en, rise_at - PERIOD / 2)]
         output = wave(time, [t + DELAY for rise_at in running for t in (rise_at, rise_at + high * PERIOD)], False,
                       rise, fall)
+    live = wave(time, [t + (HOLD if index % 2 == 0 else 0.0) for index, t in enumerate(en)], True)
     return {"time": time, "v(ck)": clock, "v(en)": enable, "v(clk_out)": output,
-            "i(vbuffer)": np.full(time.size, -1e-3)}
+            "i(vbuffer)": np.full(time.size, -1e-3), "v(xdut.live)": live}
 
 
 @pytest.fixture(scope="module")
@@ -74,6 +76,7 @@ def test_gated_clock_known(flop_trace):
     assert figures["edge_pct"] == pytest.approx(0.8 * 6.0, abs=0.1)
     assert figures["power_mw"] == pytest.approx(1.8, rel=1e-6)
     assert figures["delay_ps"] == pytest.approx(300.0, abs=1.0)
+    assert figures["hold_ns"] == pytest.approx(HOLD * 1e9, abs=0.01)
     assert figures["en_edges"] == 2 * TOGGLES
     assert figures["en_edge_offset_ps"] == pytest.approx(0.0, abs=0.5)
     assert figures["input_ghz"] == pytest.approx(1.0)
@@ -115,6 +118,21 @@ def test_late_start_misses():
     assert outbuf.gating_misses(en_rises, en_falls, running, PERIOD, 0.0, 40 * PERIOD) == 0
 
 
+def test_short_en_window_is_left_to_the_pulse_figure():
+    rises = np.arange(40) * PERIOD
+    en_rises = np.array([10.2 * PERIOD, 20.2 * PERIOD])
+    en_falls = np.array([5.2 * PERIOD, 12.0 * PERIOD, 30.2 * PERIOD])
+    running = rises[(rises < 5 * PERIOD) | ((rises > 21.5 * PERIOD) & (rises < 31 * PERIOD))]
+    assert outbuf.gating_misses(en_rises, en_falls, running, PERIOD, 0.0, 40 * PERIOD) == 0
+
+
+def test_live_that_never_falls_fails(flop_trace):
+    columns = dict(flop_trace)
+    columns["v(xdut.live)"] = np.full(columns["time"].size, VDD)
+    with pytest.raises(MeasureError, match="live never fell"):
+        outbuf.analyse(columns, VDD)
+
+
 def test_two_rising_edges_in_a_row_fail():
     with pytest.raises(MeasureError, match="same direction"):
         outbuf.pulses(np.array([1.0, 2.0]), np.array([2.5]))
@@ -147,7 +165,8 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys, flop_trace):
     assert float(printed["pulse_min_pct"]) == pytest.approx(50.0, abs=0.5)
 
 
-@pytest.mark.parametrize("text", [None, "time v(ck) v(en) v(clk_out) i(vbuffer)\n1 2 three 4 5\n6 7 8 9 10\n",
+@pytest.mark.parametrize("text", [None, "time v(ck) v(en) v(clk_out) i(vbuffer) v(xdut.live)\n1 2 three 4 5 6\n"
+                                        "6 7 8 9 10 11\n",
                                   "time v(ck)\n0 0\n1 1\n"])
 def test_main_fails_on_a_missing_or_garbled_trace(tmp_path, monkeypatch, text):
     if text is not None:
