@@ -26,7 +26,7 @@ xretime vdd 0 ck low fb sapsyn_retime
 
 * en high through the steady run, then low for four periods in every toggle
 * each toggle is 1/48 of a period longer than eight periods, so the en edges walk across the input period
-* a pause of 46 ns with en low follows, long enough for the buffer to drop live, with three en glitches
+* a pause of 45 ns with en low follows, long enough for the buffer to drop live, with three en glitches
 * of 70 ps in it, and the sweep goes on after it
 vsweep sweep 0 pulse({vdd} 0 {steady} 50p 50p {4*tck} {toggle})
 vpause pausing 0 pulse({vdd} 0 {pause} 50p 50p {held} 1)
