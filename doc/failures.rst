@@ -708,3 +708,12 @@ Late start counted as a miss
    that met the sampling edge, because the buffer's own delay is 0.53 of
    a period there. The allowance now adds the delay measured in the
    steady run.
+
+Disable cut the last pulse
+   Clearing enable dropped en_out, en_vco and en_bias on the same clk_ref
+   edge, and the ring's tap gate forces ck low at once, so a high ck was
+   cut while the buffer was still enabled. en_vco and en_bias now fall one
+   reference cycle after en_out, by which time the buffer has stopped on a
+   falling edge (logic bench case ring_outlasts_the_output_at_disable,
+   which failed on the earlier sequencer with all three falling at cycle
+   1378).

@@ -211,8 +211,9 @@ module sapsyn_sequencer #(
         hold     <= 1'b1;
         park     <= 1'b1;
         park_sel <= PARK_MIDDLE;
-        en_bias  <= 1'b0;
-        en_vco   <= 1'b0;
+        // the ring runs one cycle past en_out, so the output buffer stops on a whole pulse
+        en_bias  <= en_bias & en_out;
+        en_vco   <= en_vco & en_out;
         en_out   <= 1'b0;
       end else if (recalibrate && step != IDLE && step != BIAS) begin
         step      <= LOAD;

@@ -586,7 +586,8 @@ class OutputWatch:
         bench.loop.on_cycle.append(self)
 
     def __call__(self, loop):
-        sample = {name: self.bench.signal(name) for name in ("en_out", "locked", "lol", "band", "trim", "park")}
+        sample = {name: self.bench.signal(name)
+                  for name in ("en_out", "en_vco", "en_bias", "locked", "lol", "band", "trim", "park")}
         sample["state"] = self.bench.state()
         sample["cycle"] = loop.cycle
         self.samples.append(sample)
@@ -661,3 +662,19 @@ async def output_stopped_through_recalibration(dut):
     watch.check()
     assert [level for _, level in watch.edges()] == [0, 1], f"en_out changed at {watch.edges()}"
     assert bench.signal("en_out") == 1 and bench.signal("band") == nearest_band(bench.fit, 21.3)
+
+
+@case
+async def ring_outlasts_the_output_at_disable(dut):
+    bench = Bench(dut)
+    await bench.reset()
+    await bench.cold_start(18.5)
+    await bench.until(lambda: bench.signal("en_out") == 1, 10, "the output starting at lock")
+    watch = OutputWatch(bench)
+    await bench.write(ADDR_CTRL, FRACTIONAL)
+    await bench.until(lambda: bench.signal("en_vco") == 0, 10, "the ring stopping")
+    bench.stop()
+    stops = {name: next(sample["cycle"] for sample in watch.samples if not sample[name])
+             for name in ("en_out", "en_vco", "en_bias")}
+    assert stops["en_vco"] == stops["en_out"] + 1, f"en_out and en_vco fell at cycles {stops}"
+    assert stops["en_bias"] == stops["en_vco"], f"en_vco and en_bias fell at cycles {stops}"
