@@ -12,7 +12,6 @@ at every corner, do not depend on it.
 """
 
 import os
-import resource
 import sys
 import time
 from pathlib import Path
@@ -20,12 +19,13 @@ from pathlib import Path
 import numpy as np
 
 BENCHES = Path(__file__).resolve().parent
-if str(BENCHES) not in sys.path:
-    sys.path.insert(0, str(BENCHES))
+for path in (str(BENCHES), str(BENCHES.parent)):
+    if path not in sys.path:
+        sys.path.insert(0, path)
 
-import blocks  # noqa: E402
 import loop_deck as deck  # noqa: E402
-from loop import print_figure  # noqa: E402
+from measure import pump, tuning  # noqa: E402
+from measure.common import BenchError, Scheduler, header_at, print_bench_time, print_figure  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
 
 # measured control voltages inside the pump's compliance, besides its ends and the middle park voltage
@@ -36,8 +36,8 @@ TARGETS_HZ = tuple(np.arange(600e6, 1200e6 + 1, 10e6))
 
 def drift_choices(middle_cold, middle_hot, targets):
     """Band chosen for each target at each extreme, from every band's frequency at the middle park voltage."""
-    return ([blocks.nearest_band(middle_cold, target) for target in targets],
-            [blocks.nearest_band(middle_hot, target) for target in targets])
+    return ([tuning.nearest_band(middle_cold, target) for target in targets],
+            [tuning.nearest_band(middle_hot, target) for target in targets])
 
 
 def drift_extremes(chosen_cold, chosen_hot, curves_cold, curves_hot, targets):
@@ -54,7 +54,7 @@ def drift_extremes(chosen_cold, chosen_hot, curves_cold, curves_hot, targets):
             if band not in curves:
                 raise MeasureError(f"band {band} has no tuning curve at the other temperature")
             vctrl, frequency = curves[band]
-            held.append(blocks.vctrl_for(vctrl, frequency, target))
+            held.append(tuning.vctrl_for(vctrl, frequency, target))
     return float(min(held)), float(max(held))
 
 
@@ -63,21 +63,21 @@ def measure_drift(folder, header, netlist, vdd):
     folder = Path(folder)
     bands = list(range(16))
     cold, hot = DRIFT_TEMPERATURES
-    scheduler = blocks.Scheduler()
+    scheduler = Scheduler()
 
     def extreme(temperature_c):
         local = folder / f"drift_{temperature_c:g}"
         local.mkdir(parents=True, exist_ok=True)
-        return local, blocks.header_at(header, local, temperature_c)
+        return local, header_at(header, local, temperature_c)
 
-    def pump(results):
-        return blocks.run_pump(folder / "pump", header, netlist, vdd)
+    def currents(results):
+        return pump.run_pump(folder / "pump", header, netlist, vdd)
 
     def middle(temperature_c):
         def task(results):
             local, local_header = extreme(temperature_c)
-            table = blocks.run_tuning(local, local_header, netlist, vdd, bands, [blocks.MIDDLE_PARK], "middle",
-                                      f"sapsyn drift bench, every band at {blocks.MIDDLE_PARK} V and {temperature_c:g} C")
+            table = tuning.run_tuning(local, local_header, netlist, vdd, bands, [tuning.MIDDLE_PARK], "middle",
+                                      f"sapsyn drift bench, every band at {tuning.MIDDLE_PARK} V and {temperature_c:g} C")
             return table[:, 0]
         return task
 
@@ -89,21 +89,21 @@ def measure_drift(folder, header, netlist, vdd):
             own = results["cold_middle" if temperature_c == cold else "hot_middle"]
             low, high = results["pump"]["compliance_v"]
             points = sorted(set([round(low, 3), round(high, 3)] + [v for v in DRIFT_INNER if low < v < high]))
-            points = [v for v in points if v != blocks.MIDDLE_PARK]
+            points = [v for v in points if v != tuning.MIDDLE_PARK]
             local, local_header = extreme(temperature_c)
-            table = blocks.run_tuning(local, local_header, netlist, vdd, needed, points, "curve",
+            table = tuning.run_tuning(local, local_header, netlist, vdd, needed, points, "curve",
                                       f"sapsyn drift bench, chosen bands at {temperature_c:g} C",
                                       {band: float(own[band]) for band in needed})
             result = {}
             for row, band in enumerate(needed):
-                order = np.argsort(points + [blocks.MIDDLE_PARK])
-                vctrl = np.array(points + [blocks.MIDDLE_PARK])[order]
+                order = np.argsort(points + [tuning.MIDDLE_PARK])
+                vctrl = np.array(points + [tuning.MIDDLE_PARK])[order]
                 frequency = np.append(table[row], own[band])[order]
                 result[band] = (vctrl, frequency)
             return result
         return task
 
-    scheduler.add("pump", pump)
+    scheduler.add("pump", currents)
     scheduler.add("cold_middle", middle(cold))
     scheduler.add("hot_middle", middle(hot))
     scheduler.add("hot_curves", curves(hot), ["pump", "cold_middle", "hot_middle"])
@@ -126,15 +126,12 @@ def main():
         results = measure_drift(folder, header, netlist, vdd)
         chosen = drift_choices(results["cold_middle"], results["hot_middle"], TARGETS_HZ)
         low, high = drift_extremes(*chosen, results["cold_curves"], results["hot_curves"], TARGETS_HZ)
-    except (MeasureError, blocks.BenchError, deck.SimulationError, OSError, ValueError) as error:
+    except (MeasureError, BenchError, deck.SimulationError, OSError, ValueError) as error:
         print(f"drift: {error}", file=sys.stderr)
         return 1
     print_figure("drift_vctrl_low_v", low)
     print_figure("drift_vctrl_high_v", high)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    print_figure("bench_minutes", (usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime) / 60)
-    print_figure("bench_wall_minutes", (time.monotonic() - began) / 60)
+    print_bench_time(began)
     return 0
 
 

@@ -11,12 +11,16 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+BENCHES = Path(__file__).resolve().parent
+for path in (str(BENCHES), str(BENCHES.parent)):
+    if path not in sys.path:
+        sys.path.insert(0, path)
 
 import loop_deck as deck  # noqa: E402
-from loop_analysis import (LOCK_CYCLES, MeasureError, analyse_cycles, average_power, crossings, plot,  # noqa: E402
-                           step_settling)
-
+from loop_analysis import LOCK_CYCLES, MeasureError, analyse_cycles, average_power, plot, step_settling  # noqa: E402
+from measure import charge, loop_filter, pump  # noqa: E402
+from measure import tuning as sweep  # noqa: E402
+from measure.common import print_bench_time, print_figure  # noqa: E402
 from model import trim_law  # noqa: E402
 
 STEP = 5e-9
@@ -35,14 +39,17 @@ STARTED = ("pfd", "cp", "lf", "bias")
 STARTED_NETS = ("up", "upb", "dn", "dnb", "iref", "vpark", "vbp", "vbn", "vcp", "vctrl")
 COMPLIANCE_MARGIN = 0.35
 GAIN_VOLTAGES = (0.45, 1.25)
+TUNING_PROBES = (0, 5, 10, 15)
 # an off bank switch leaves its bottom plate to charge through the drain junction, which takes
 # about 100 ns at ss before the ring's frequency holds within TUNING_DRIFT
-TUNING_STOP = 180e-9
-TUNING_SKIP = 120e-9
-BIAS_SETTLE = 3e-6
-BIAS_NETS = ("iref", "vbp", "vbn", "vpark")
-BIAS_STEP = 1e-9
+TUNING_SETTLE = 120e-9
+TUNING_CYCLES = 50
 TUNING_DRIFT = 1e-3
+# each point's bounds from the band's frequency at the middle voltage, the curve rising by about half of f a volt
+TUNING_SLOPE = 0.5
+TUNING_BOUND = 1.1
+TUNING_LOW = 0.8
+BIAS_SETTLE = 3e-6
 SETTLING_STEPS = 10
 SETTLING_EDGE = 0.2
 WORKERS = 3
@@ -89,96 +96,17 @@ def timing_summary(log):
 
 # tuning
 
-def tuning_deck(folder, header, netlist, copies, name, bias=None):
-    """Deck of loaded rings, started from a ramp, or with the supplies up and each bias at the given state."""
-    ramp = None if bias else deck.RAMP
-    lines = [f"* sapsyn oscillator tuning, {name}", f".include {header}", f".include {netlist}",
-             ".option method=trap klu", "", deck.supply_line("vana", "vdda", ramp),
-             deck.supply_line("vdig", "vddd", ramp), deck.supply_line("vhighsrc", "highsrc", ramp),
-             "vlowsrc lowsrc 0 0", deck.buffer_line("bhigh", "highsrc", "high"),
-             deck.buffer_line("blow", "lowsrc", "low"), ""]
-    level = {1: "high", 0: "low"}
-    vectors = []
-    initial = []
-    for index, (band, vctrl, loaded) in enumerate(copies):
-        lines += [f"* band {band} at {vctrl:.3f} V",
-                  f"vctrl{index} vctrl{index} 0 {vctrl:.4f}",
-                  f"xbias{index} vdda 0 high vctrl{index} low high iref{index} vbp{index} vbn{index} vpark{index} sapsyn_bias",
-                  f"xiref{index} iref{index} iref{index} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"]
-        if band is not None:
-            band_pins = " ".join(level[bit] for bit in deck.bits(band, 4))
-            lines.append(f"xvco{index} vdda 0 high vbp{index} vbn{index} {band_pins} ck{index} sapsyn_vco")
-            vectors.append(f"v(ck{index})")
-            initial.append(f"v(xvco{index}.r1)={deck.RING_KICK:.2f}")
-        if loaded:
-            lines += [f"xretime{index} vdda 0 ck{index} low fb{index} sapsyn_retime",
-                      f"xoutbuf{index} vdda 0 high ck{index} out{index} sapsyn_outbuf",
-                      f"cload{index} out{index} 0 0.2p"]
-        if bias:
-            initial += [f"v({node.format(index)})={value}" for node, value in bias.items()]
-    if bias:
-        initial += [f"v({node})={{vdd}}" for node in ("vdda", "vddd", "highsrc")]
-    lines.append("")
-    if initial:
-        lines.append(".ic " + " ".join(initial))
-    if bias:
-        step = 1.0 / deck.FREQUENCY / 50
-        lines += [f".save {' '.join(vectors)}", ".control", "set wr_singlescale", "set wr_vecnames",
-                  f"tran {step:.4e} {TUNING_STOP:.4e} 0 {step:.4e} uic", f"wrdata {name}.txt {' '.join(vectors)}",
-                  ".endc", ".end", ""]
-    else:
-        step = BIAS_STEP
-        lines += [".control", "set filetype=ascii", f"tran {step:.4e} {BIAS_SETTLE:.4e} {BIAS_SETTLE - 2 * step:.4e} "
-                  f"{step:.4e} uic", f"write {deck.STATE_FILE}", ".endc", ".end", ""]
-    path = Path(folder) / f"{name}.sp"
-    path.write_text("\n".join(lines))
-    return path
+def band_curve(folder, header, netlist, vdd, band, points, middle_hz):
+    """One band across points, each point its own run side by side, read once the bank has settled."""
+    def point(index, volts):
+        estimate = middle_hz * (1 + TUNING_SLOPE * (volts - vdd / 2))
+        return sweep.run_tuning(Path(folder) / f"band{band}_v{index}", header, netlist, vdd, [band], [volts], "curve",
+                                f"sapsyn loop bench, band {band} at {volts:.3f} V",
+                                first=(TUNING_BOUND * estimate, TUNING_LOW * estimate), settle=TUNING_SETTLE,
+                                cycles=TUNING_CYCLES, drift=TUNING_DRIFT)[0, 0]
 
-
-def started_bias(folder, header, netlist, vdd, voltages):
-    """Node voltages of the bias at each control voltage once it has started and settled from the supply ramp.
-
-    The bias takes tens of nanoseconds to start and longer to settle, while
-    a ring runs at 50 time steps a cycle, so the rings start from this state.
-    """
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck.write_spiceinit(folder)
-    path = tuning_deck(folder, header, netlist, [(None, v, False) for v in voltages], "bias_start")
-    deck.run_ngspice(path)
-    states = {}
-    for index, vctrl in enumerate(voltages):
-        nets = tuple(f"{net}{index}" for net in BIAS_NETS)
-        state = deck.read_state(folder / deck.STATE_FILE, (f"xbias{index}.",), nets)
-        states[round(vctrl, 6)] = {(f"{name[:-len(str(index))]}{{}}" if name in nets
-                                    else "xbias{}." + name.split(".", 1)[1]): value for name, value in state.items()}
-    return states
-
-
-def ring_frequency(folder, header, netlist, copy, vdd, name, bias):
-    path = tuning_deck(folder, header, netlist, [copy], name, bias[round(copy[1], 6)])
-    deck.run_ngspice(path)
-    columns = deck.read_columns(Path(folder) / f"{name}.txt", ["ck0"])
-    edges = crossings(columns["time"], columns["ck0"], vdd / 2, "rise", 0.1 * vdd)
-    edges = edges[edges > TUNING_SKIP]
-    if edges.size < 10:
-        raise MeasureError(f"{name} does not oscillate")
-    half = edges.size // 2
-    early, late = ((half - 1) / (part[-1] - part[0]) for part in (edges[:half], edges[-half:]))
-    if abs(late / early - 1) > TUNING_DRIFT:
-        raise MeasureError(f"{name} is still settling after {TUNING_SKIP * 1e9:.0f} ns")
-    return (edges.size - 1) / (edges[-1] - edges[0])
-
-
-def tuning_frequencies(folder, header, netlist, copies, vdd, name, bias):
-    """Frequency of each (band, vctrl, loaded) copy, one ring a run.
-
-    Rings in one deck force each other's time steps, so a deck of six takes
-    far longer than six decks of one.
-    """
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = [pool.submit(ring_frequency, folder, header, netlist, copy, vdd, f"{name}{index}", bias)
-                for index, copy in enumerate(copies)]
+        jobs = [pool.submit(point, index, volts) for index, volts in enumerate(points)]
         return np.array([job.result() for job in jobs])
 
 
@@ -213,35 +141,37 @@ def tune(folder, header, netlist, vdd, target=deck.FREQUENCY):
     Four bands at the middle voltage place the target, since the period is
     close to linear in the band code. The band nearest the target there is
     then measured across the pump's compliance and at the two gain-count
-    voltages, with the retime flop and the output buffer loading ck, and its
-    neighbour on the target's side only when the target lies outside it.
+    voltages, and its neighbour on the target's side only when the target
+    lies outside it.
     """
+    folder = Path(folder)
     middle = vdd / 2
-    probes = [0, 5, 10, 15]
     points = np.union1d(np.linspace(COMPLIANCE_MARGIN, vdd - COMPLIANCE_MARGIN, 4), GAIN_VOLTAGES)
-    bias = started_bias(folder / "bias", header, netlist, vdd, np.union1d(points, [middle]))
-    first = tuning_frequencies(folder, header, netlist, [(band, middle, False) for band in probes], vdd,
-                               "tuning_probe", bias)
+    probes = list(TUNING_PROBES)
+    first = sweep.run_tuning(folder / "probe", header, netlist, vdd, probes, [middle], "probe",
+                              "sapsyn loop bench, bands across the bank at the middle voltage")[:, 0]
     fit = np.polyfit(probes, 1 / first, 2)
     codes = np.arange(16)
     nearest = int(codes[np.argmin(np.abs(np.log(np.polyval(fit, codes) * target)))])
+
+    def curve(band):
+        return band_curve(folder / "tuning", header, netlist, vdd, band, points, 1 / np.polyval(fit, band))
+
     bands = [nearest]
-    curves = [tuning_frequencies(folder, header, netlist, [(nearest, v, True) for v in points], vdd,
-                                 "tuning_curve", bias)]
+    curves = [curve(nearest)]
     # a higher code adds capacitance and runs slower
     neighbour = nearest + 1 if target < curves[0][0] else nearest - 1 if target > curves[0][-1] else None
     if neighbour is not None and 0 <= neighbour < 16:
         bands.append(neighbour)
-        curves.append(tuning_frequencies(folder, header, netlist, [(neighbour, v, True) for v in points], vdd,
-                                         "tuning_neighbour", bias))
+        curves.append(curve(neighbour))
     band, vctrl, coefficients = choose_band(bands, points, curves, target, middle)
 
     # curve about vctrl, lowest order first
-    curve = tuple(float(np.polyval(np.polyder(coefficients, order), vctrl) / math.factorial(order))
-                  for order in range(4))
+    curve_terms = tuple(float(np.polyval(np.polyder(coefficients, order), vctrl) / math.factorial(order))
+                        for order in range(4))
     frequencies = curves[bands.index(band)]
     counts = gain_counts([frequencies[np.flatnonzero(np.isclose(points, v))[0]] for v in GAIN_VOLTAGES])
-    return Tuning(band, vctrl, curve, points, frequencies, counts)
+    return Tuning(band, vctrl, curve_terms, points, frequencies, counts)
 
 
 def choose_trim(fit, tuning):
@@ -387,20 +317,16 @@ def corner_fit(tuning, vdd, corner="corner", temperature=27.0):
 
 
 def block_fit(folder, header, netlist, vdd, trim):
-    """Pump, detector and filter parts of the fit, measured with the blocks bench's own functions."""
-    try:
-        from blocks import charge_curve, run_filter, run_pump
-    except ImportError as error:
-        raise ImportError(f"the blocks bench's measurements are not available ({error})") from error
+    """Pump, detector and filter parts of the fit."""
     folder = Path(folder)
-    pump = run_pump(folder / "pump", header, netlist, vdd)
-    charge = charge_curve(folder / "charge", header, netlist, vdd, trim)
+    currents = pump.run_pump(folder / "pump", header, netlist, vdd)
+    comparison = charge.charge_curve(folder / "charge", header, netlist, vdd, trim)
     return {
-        "compliance_v": pump["compliance_v"],
-        "pump": {"icp_a": pump["icp_a"], "leak_a": pump["leak_a"], "charge_trim": trim,
-                 "charge_error_s": charge["charge_error_s"], "charge_c": charge["charge_c"]},
-        "detector": {"reset_delay_s": charge["reset_delay_s"]},
-        "filter": run_filter(folder / "filter", header, netlist, vdd),
+        "compliance_v": currents["compliance_v"],
+        "pump": {"icp_a": currents["icp_a"], "leak_a": currents["leak_a"], "charge_trim": trim,
+                 "charge_error_s": comparison["charge_error_s"], "charge_c": comparison["charge_c"]},
+        "detector": {"reset_delay_s": comparison["reset_delay_s"]},
+        "filter": loop_filter.run_filter(folder / "filter", header, netlist, vdd),
     }
 
 
@@ -428,13 +354,6 @@ def compare(data, band, trim, settling, report):
 
 
 # report
-
-def print_figure(name, value):
-    if isinstance(value, (int, np.integer)):
-        print(f"{name} = {int(value)}", flush=True)
-    else:
-        print(f"{name} = {float(value):.6g}", flush=True)
-
 
 def report_settling(figures, prefix="settling", report=print_figure):
     report(f"{prefix}_initial_error_ns", figures.initial_error * 1e9)
@@ -539,18 +458,12 @@ def bench(header, netlist, folder, vdd, corner, temperature):
                   and checks.signs_checked > 0)
         print_figure("locked", int(locked))
 
-        try:
-            fit.update(blocks.result())
-            missing = None
-        except ImportError as error:
-            missing = str(error)
+        fit.update(blocks.result())
 
     (folder / "fit.json").write_text(json.dumps(fit, indent=1))
-    if missing:
-        print(f"loop: no model comparison, {missing}", file=sys.stderr)
-    else:
-        compare(fit, tuning.band, trim, settled, print_figure)
+    compare(fit, tuning.band, trim, settled, print_figure)
     print_figure("run_minutes", (time.monotonic() - began) / 60)
+    print_bench_time(began)
 
 
 def main():

@@ -2,6 +2,7 @@ import json
 import math
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -22,11 +23,10 @@ KICK_CHARGE = 2e-15
 KICK_WIDTH = 10e-12
 KICK_EDGE = 2e-12
 KICK_SPACING = 4
+ISF_PARTS = 1
 READ_CYCLES = 3
 SETTLE_CYCLES = 12
 STEPS_PER_CYCLE = 200
-PROBE_CYCLES = 30
-PROBE_STEPS = 50
 LARGEST_GAP = 0.15
 BIAS_POINTS = 24
 OFFSET = 1e6
@@ -282,17 +282,6 @@ def _ring_copy(suffix, band, control):
             f"xoutbuf{s} vdda 0 high ck{s} out{s} sapsyn_outbuf", f"cload{s} out{s} 0 0.2p"]
 
 
-def probe_deck(folder, header, netlist, vdd, band, vctrl, guess):
-    lines = _deck_head("sapsyn ring frequency probe", header, netlist, vdd)
-    lines += [".option method=trap klu", f"vctrl vctrl 0 {vctrl:.4f}"] + _ring_copy("", band, "vctrl")
-    step = 1 / guess / PROBE_STEPS
-    lines += ["", f".ic v(xvco.{KICKED_NODE})=0", ".save v(ck)", ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran {step:.4e} {PROBE_CYCLES / guess:.4e} 0 {step:.4e}", "wrdata probe.txt v(ck)", ".endc", ".end", ""]
-    path = Path(folder) / "probe.sp"
-    path.write_text("\n".join(lines))
-    return path
-
-
 def kick_source(kicks, charge=KICK_CHARGE):
     level = charge / (KICK_WIDTH + KICK_EDGE)
     points = ["0 0"]
@@ -385,25 +374,16 @@ def _edges(columns, name, vdd):
     return np.sort(np.concatenate(both))
 
 
-def ring_frequency(folder, header, netlist, vdd, band, vctrl, guess=1.2e9):
-    run_ngspice(probe_deck(folder, header, netlist, vdd, band, vctrl, guess))
-    columns = read_columns(Path(folder) / "probe.txt", ["ck"])
-    rises = crossings(columns["time"], columns["ck"], vdd / 2, "rise", 0.1 * vdd)
-    rises = rises[rises > columns["time"][-1] / 2]
-    if rises.size < 5:
-        raise MeasureError("the ring does not oscillate")
-    return (rises.size - 1) / (rises[-1] - rises[0])
-
-
-def ring_isf(folder, header, netlist, vdd, band, vctrl, frequency, kicks=KICKS, spacing=KICK_SPACING,
-             read_cycles=READ_CYCLES, charge=KICK_CHARGE):
-    period = 1 / frequency
+def isf_part(folder, header, netlist, vdd, band, vctrl, period, kick_times, read_cycles, charge):
+    """Phase shift and node step of each kick in one run, and the reference copy's last cycle."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
     start = SETTLE_CYCLES * period
-    kick_times = start + period * (np.arange(kicks) * spacing + np.arange(kicks) / kicks)
-    stop = kick_times[-1] + spacing * period
+    stop = kick_times[-1] + KICK_SPACING * period
     path, names = isf_deck(folder, header, netlist, vdd, band, vctrl, period, kick_times, stop, charge)
     run_ngspice(path)
-    columns = read_columns(Path(folder) / "isf.txt", names)
+    columns = read_columns(folder / "isf.txt", names)
     t = columns["time"]
 
     reference = _edges(columns, "ckr", vdd)
@@ -425,7 +405,7 @@ def ring_isf(folder, header, netlist, vdd, band, vctrl, frequency, kicks=KICKS, 
     phases = kick_phases(middle, rises, period, delays)
     shifts = phase_shifts(steps, period)
 
-    # node capacitance from the step that each kick leaves on the node, the copies' delay taken out
+    # node step that each kick leaves, the copies' delay taken out
     node = columns[f"ref_{KICKED_NODE}"]
     before = kick_times - KICK_EDGE
     after = kick_times + 3 * KICK_EDGE + KICK_WIDTH
@@ -433,17 +413,40 @@ def ring_isf(folder, header, netlist, vdd, band, vctrl, frequency, kicks=KICKS, 
             - np.interp(before, t, columns[f"kicked_{KICKED_NODE}"]) + np.interp(before - delays, t, node))
     if np.any(jump <= 0):
         raise MeasureError("a kick did not raise the node")
-    capacitance = float(np.median(charge / jump))
     last = (t >= rises[-2]) & (t <= rises[-1])
     swing = float(node[last].max() - node[last].min())
-    qmax = capacitance * swing
 
     # the ring's own waveform over its last whole cycle, for the bias points
     cycle = np.arange(BIAS_POINTS) / BIAS_POINTS
     at = rises[-2] + cycle * (rises[-1] - rises[-2])
-    waveform = [np.interp(at, t, columns[f"ref_{node_name}"]) for node_name in RING_NODES]
-    return dict(period=period, phases=phases, shifts=shifts, charge=charge, capacitance=capacitance, swing=swing,
-                qmax=qmax, cycle=cycle, waveform=np.array(waveform).T)
+    waveform = np.array([np.interp(at, t, columns[f"ref_{node_name}"]) for node_name in RING_NODES]).T
+    return dict(period=period, phases=phases, shifts=shifts, jumps=jump, swing=swing, cycle=cycle, waveform=waveform)
+
+
+def ring_isf(folder, header, netlist, vdd, band, vctrl, frequency, kicks=KICKS, parts=ISF_PARTS,
+             read_cycles=READ_CYCLES, charge=KICK_CHARGE):
+    """Impulse sensitivity from kicks spread evenly over the cycle, shared out over parts runs side by side.
+
+    The kick at k / kicks of the cycle goes to run k % parts, so that each run samples the whole cycle.
+    """
+    period = 1 / frequency
+    start = SETTLE_CYCLES * period
+
+    def part(index):
+        chosen = np.arange(index, kicks, parts)
+        kick_times = start + period * (np.arange(chosen.size) * KICK_SPACING + chosen / kicks)
+        local = Path(folder) if parts == 1 else Path(folder) / f"isf{index}"
+        return isf_part(local, header, netlist, vdd, band, vctrl, period, kick_times, read_cycles, charge)
+
+    with ThreadPoolExecutor(max_workers=parts) as pool:
+        runs = list(pool.map(part, range(parts)))
+    first = runs[0]
+    jumps = np.concatenate([run["jumps"] for run in runs])
+    capacitance = float(np.median(charge / jumps))
+    return dict(period=first["period"], phases=np.concatenate([run["phases"] for run in runs]),
+                shifts=np.concatenate([run["shifts"] for run in runs]), charge=charge, capacitance=capacitance,
+                swing=first["swing"], qmax=capacitance * first["swing"], cycle=first["cycle"],
+                waveform=first["waveform"])
 
 
 def bias_points(folder, header, netlist, vdd, band, vctrl, frequency, waveform):
@@ -508,22 +511,23 @@ def pump_on_time(folder, header, netlist, vdd, trim):
     return float(np.mean(widths))
 
 
-def measure(folder, header, netlist, vdd, band, vctrl, icp_trim=17, reset_delay=None):
+def measure(folder, header, netlist, vdd, band, vctrl, frequency, icp_trim=17, reset_delay=None):
     """The fit's noise entry at one corner (model estimates from the schematic's devices).
+
+    frequency is the tuning sweep's frequency of the band at vctrl, which places the kicks.
 
     The ring's L at 1 MHz counts white and upconverted flicker noise, so
     L(f) = L(1 MHz) (1 MHz / f)^2 (1 + fc / f) / (1 + fc / 1 MHz) with fc its
     flicker corner. reset_delay, when given, is the pump's both-on time in
     lock, otherwise it is measured on the detector loaded by the pump.
     """
-    if not (0 <= band < 16 and 0 <= icp_trim < 32 and 0 < vctrl < vdd):
-        raise MeasureError(f"band {band}, trim {icp_trim} or vctrl {vctrl} V out of range")
+    if not (0 <= band < 16 and 0 <= icp_trim < 32 and 0 < vctrl < vdd and frequency > 0):
+        raise MeasureError(f"band {band}, trim {icp_trim}, vctrl {vctrl} V or frequency {frequency} Hz out of range")
     folder = Path(folder) / "noise"
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
     began = time.monotonic()
 
-    frequency = ring_frequency(folder, header, netlist, vdd, band, vctrl)
     ring = ring_isf(folder, header, netlist, vdd, band, vctrl, frequency)
     isf_minutes = (time.monotonic() - began) / 60
     frequency = 1 / ring["period"]

@@ -20,7 +20,7 @@ NOMINAL = 17
 CODES = 32
 STEP_RATIO = (49.0 / 17.0) ** (1.0 / 31.0)
 # centres the trimmed bandwidth on 1.0 MHz over N = 12 to 24 at tt, from
-# model.loop.reference_difference (python -m model.trim_law --calibrate FIT)
+# model.loop.reference_difference (python -m model.trim_calibration FIT)
 D_REF = 82.4
 COUNT_BITS = 10
 
@@ -73,24 +73,10 @@ def verilog_table():
     return "\n".join(lines) + "\n"
 
 
-def calibrate(path):
-    from model import fit, loop
-    try:
-        value = loop.reference_difference(fit.load(path), [12 + k / 32 for k in range(12 * 32 + 1)])
-    except (fit.FitError, loop.LoopError) as error:
-        print(f"trim_law: {error}", file=sys.stderr)
-        return 1
-    print(f"D_REF = {value:.1f}")
-    return 0
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="pump trim law")
     parser.add_argument("--sv", help="write the logic's threshold table here")
-    parser.add_argument("--calibrate", metavar="FIT", help="print the D_REF that this fit asks for")
     arguments = parser.parse_args(argv)
-    if arguments.calibrate:
-        return calibrate(arguments.calibrate)
     try:
         text = verilog_table()
     except TrimError as error:

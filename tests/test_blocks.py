@@ -1,14 +1,18 @@
 import importlib.util
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
 SPEC = importlib.util.spec_from_file_location("blocks_bench", ROOT / "benches" / "blocks.py")
 blocks = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(blocks)
-MeasureError = blocks.MeasureError
+
+from measure import charge, common, divider, loop_filter, pump, tuning  # noqa: E402
+from model.measure import MeasureError  # noqa: E402
 
 
 def square(frequency, cycles, points, vdd=1.8):
@@ -20,23 +24,39 @@ def square(frequency, cycles, points, vdd=1.8):
 
 def test_ring_frequency_known():
     time, ck = square(1.25e9, 12, 64)
-    assert blocks.ring_frequency(time, ck, 1.8) == pytest.approx(1.25e9, rel=1e-4)
+    assert tuning.ring_frequency(time, ck, 1.8) == pytest.approx(1.25e9, rel=1e-4)
 
 
 def test_ring_frequency_skips_the_start():
     time, ck = square(1e9, 14, 64)
     slow = time < 4e-9
     stretched = np.where(slow, time * 2, time + 4e-9)
-    assert blocks.ring_frequency(stretched, ck, 1.8) == pytest.approx(1e9, rel=1e-4)
+    assert tuning.ring_frequency(stretched, ck, 1.8) == pytest.approx(1e9, rel=1e-4)
 
 
 def test_ring_frequency_rejects_coarse_steps_and_few_edges():
     time, ck = square(1e9, 12, 40)
     with pytest.raises(MeasureError, match="coarser"):
-        blocks.ring_frequency(time, ck, 1.8)
+        tuning.ring_frequency(time, ck, 1.8)
     time, ck = square(1e9, 6, 64)
     with pytest.raises(MeasureError, match="fewer"):
-        blocks.ring_frequency(time, ck, 1.8)
+        tuning.ring_frequency(time, ck, 1.8)
+
+
+def test_ring_frequency_after_settling_checks_the_drift():
+    time, ck = square(1e9, 60, 64)
+    assert tuning.ring_frequency(time, ck, 1.8, skip=0, after=20e-9, drift=1e-3) == pytest.approx(1e9, rel=1e-4)
+    slowing = time + 0.5 * time ** 2 / 60e-9 * 0.01
+    with pytest.raises(MeasureError, match="settling"):
+        tuning.ring_frequency(slowing, ck, 1.8, skip=0, after=20e-9, drift=1e-3)
+    with pytest.raises(MeasureError, match="fewer"):
+        tuning.ring_frequency(time, ck, 1.8, after=55e-9)
+
+
+def test_settled_sweep_runs_past_the_settling_time():
+    lines = tuning.tuning_control([2], [0.45, 1.25], 1.8, "curve", {2: 1.2e9}, settle=120e-9, cycles=70)
+    assert "let tstop = 1.2000e-07 + 70/$flow" in lines
+    assert "set fbound = 1.200000e+09" in lines and "wrdata curve_b2_v1.txt v(ck)" in lines
 
 
 # pump compliance
@@ -50,7 +70,7 @@ def pump_curves(vdd=1.8):
 
 def test_compliance_edges():
     vcp, up, down = pump_curves()
-    low, high, nominal = blocks.compliance(vcp, up, down, 1.8)
+    low, high, nominal = pump.compliance(vcp, up, down, 1.8)
     # down is 2 % low at 0.292 V and up at 1.544 V
     assert low == pytest.approx(0.30, abs=1e-9)
     assert high == pytest.approx(1.54, abs=1e-9)
@@ -59,32 +79,32 @@ def test_compliance_edges():
 
 def test_compliance_swapped_halves():
     vcp, up, down = pump_curves()
-    low, high, _ = blocks.compliance(vcp, down, up, 1.8)
+    low, high, _ = pump.compliance(vcp, down, up, 1.8)
     assert (low, high) == pytest.approx((0.30, 1.54))
 
 
 def test_compliance_spread_limit():
     vcp, up, _ = pump_curves()
     sagging = 50e-6 * (1 - 0.1 * np.abs(vcp - 0.9))
-    low, high, _ = blocks.compliance(vcp, sagging, sagging, 1.8)
+    low, high, _ = pump.compliance(vcp, sagging, sagging, 1.8)
     assert (low, high) == pytest.approx((0.4, 1.4))
 
 
 def test_compliance_garbled():
     vcp, up, down = pump_curves()
     with pytest.raises(MeasureError):
-        blocks.compliance(vcp[::-1], up, down, 1.8)
+        pump.compliance(vcp[::-1], up, down, 1.8)
     with pytest.raises(MeasureError):
-        blocks.compliance(vcp, up[:-1], down, 1.8)
+        pump.compliance(vcp, up[:-1], down, 1.8)
     with pytest.raises(MeasureError):
-        blocks.compliance(vcp, up, 0.9 * up, 1.8)
+        pump.compliance(vcp, up, 0.9 * up, 1.8)
 
 
 def test_band_window():
-    assert blocks.band_window((0.3, 1.5)) == (0.45, 1.25)
-    assert blocks.band_window((0.5, 1.2)) == (0.5, 1.2)
+    assert tuning.band_window((0.3, 1.5)) == (0.45, 1.25)
+    assert tuning.band_window((0.5, 1.2)) == (0.5, 1.2)
     with pytest.raises(MeasureError):
-        blocks.band_window((1.3, 1.5))
+        tuning.band_window((1.3, 1.5))
 
 
 # band figures on a made-up table
@@ -99,7 +119,7 @@ def linear_table(tops, gain=0.5):
 
 def test_band_figures_known():
     table = linear_table([1.8e9, 1.5e9, 1.3e9])
-    low, high, overlap = blocks.band_figures(VCTRL, table, (0.45, 1.25))
+    low, high, overlap = tuning.band_figures(VCTRL, table, (0.45, 1.25))
     assert high == pytest.approx(1.8e9)
     assert low == pytest.approx(1.3e9 * 0.6)
     # band 0 starts at 1.08 GHz, band 1 ends at 1.5; band 1 starts at 0.9, band 2 ends at 1.3
@@ -107,54 +127,54 @@ def test_band_figures_known():
 
 
 def test_band_figures_smallest_overlap_either_end():
-    first = blocks.band_figures(VCTRL, linear_table([2.0e9, 1.3e9, 1.0e9]), (0.45, 1.25))[2]
-    last = blocks.band_figures(VCTRL, linear_table([2.0e9, 1.7e9, 1.1e9]), (0.45, 1.25))[2]
+    first = tuning.band_figures(VCTRL, linear_table([2.0e9, 1.3e9, 1.0e9]), (0.45, 1.25))[2]
+    last = tuning.band_figures(VCTRL, linear_table([2.0e9, 1.7e9, 1.1e9]), (0.45, 1.25))[2]
     assert first == pytest.approx(100 * (1.3 / 1.2 - 1))
     assert last == pytest.approx(100 * (1.1 / 1.02 - 1))
 
 
 def test_band_figures_narrower_window():
     table = linear_table([1.8e9, 1.5e9])
-    low, high, _ = blocks.band_figures(VCTRL, table, (0.5, 1.2))
+    low, high, _ = tuning.band_figures(VCTRL, table, (0.5, 1.2))
     assert high == pytest.approx(1.8e9 * (1 - 0.025))
     assert low == pytest.approx(1.5e9 * (1 - 0.375))
 
 
 def test_band_figures_reject_garbled_tables():
     with pytest.raises(MeasureError):
-        blocks.band_figures(VCTRL, linear_table([1.8e9])[:, :4], (0.45, 1.25))
+        tuning.band_figures(VCTRL, linear_table([1.8e9])[:, :4], (0.45, 1.25))
     table = linear_table([1.8e9, 1.5e9])
     table[1, 2] = np.nan
     with pytest.raises(MeasureError):
-        blocks.band_figures(VCTRL, table, (0.45, 1.25))
+        tuning.band_figures(VCTRL, table, (0.45, 1.25))
     table = linear_table([1.8e9, 1.5e9])
     table[0] = table[0][::-1]
     with pytest.raises(MeasureError, match="upward"):
-        blocks.band_figures(VCTRL, table, (0.45, 1.25))
+        tuning.band_figures(VCTRL, table, (0.45, 1.25))
 
 
 def test_vctrl_for_inside_and_beyond():
     vctrl = [0.35, 0.85, 1.45]
     frequency = [0.8e9, 1.0e9, 1.24e9]
-    assert blocks.vctrl_for(vctrl, frequency, 0.9e9) == pytest.approx(0.6, abs=2e-3)
-    assert blocks.vctrl_for(vctrl, frequency, 0.76e9) == pytest.approx(0.25)
-    assert blocks.vctrl_for(vctrl, frequency, 1.32e9) == pytest.approx(1.65)
+    assert tuning.vctrl_for(vctrl, frequency, 0.9e9) == pytest.approx(0.6, abs=2e-3)
+    assert tuning.vctrl_for(vctrl, frequency, 0.76e9) == pytest.approx(0.25)
+    assert tuning.vctrl_for(vctrl, frequency, 1.32e9) == pytest.approx(1.65)
 
 
 def test_nearest_band():
-    assert blocks.nearest_band([1.5e9, 1.3e9, 1.1e9], 1.19e9) == 2
-    assert blocks.nearest_band([1.5e9, 1.3e9, 1.1e9], 1.21e9) == 1
-    assert blocks.nearest_band([1.3e9, 1.1e9], 1.2e9) == 0
+    assert tuning.nearest_band([1.5e9, 1.3e9, 1.1e9], 1.19e9) == 2
+    assert tuning.nearest_band([1.5e9, 1.3e9, 1.1e9], 1.21e9) == 1
+    assert tuning.nearest_band([1.3e9, 1.1e9], 1.2e9) == 0
 
 
 def test_operating_point_and_trim():
     table = linear_table([1.8e9, 1.5e9, 1.3e9])
-    band, lock, trim = blocks.operating_point(VCTRL, table, 1.2e9)
+    band, lock, trim = tuning.operating_point(VCTRL, table, 1.2e9)
     # band 2 is 1.105 GHz at 0.85 V, band 1 1.2 GHz
     assert band == 1
     assert lock == pytest.approx(0.85, abs=1e-3)
     counts = [256 * 1.5e9 * (1 + 0.5 * (v - 1.25)) / 1.2e9 for v in (0.45, 1.25)]
-    assert trim == blocks.trim_law.trim_code(*counts)[0]
+    assert trim == tuning.trim_law.trim_code(*counts)[0]
 
 
 # charge of one comparison
@@ -165,7 +185,7 @@ def test_slot_charges_known():
     current = np.full_like(time, leak)
     current[(time >= 70e-9) & (time < 72e-9)] += 50e-6
     current[(time >= 120e-9) & (time < 121e-9)] -= 50e-6
-    charges, baseline = blocks.slot_charges(time, current, [0, 50e-9, 100e-9, 150e-9], 50e-9)
+    charges, baseline = charge.slot_charges(time, current, [0, 50e-9, 100e-9, 150e-9], 50e-9)
     assert baseline == pytest.approx(leak, rel=1e-3)
     assert charges == pytest.approx([100e-15, -50e-15, 0], abs=2e-16)
 
@@ -173,17 +193,17 @@ def test_slot_charges_known():
 def test_slot_charges_garbled():
     time = np.linspace(0, 100e-9, 1001)
     with pytest.raises(MeasureError):
-        blocks.slot_charges(time, np.zeros(1000), [0, 50e-9], 50e-9)
+        charge.slot_charges(time, np.zeros(1000), [0, 50e-9], 50e-9)
     with pytest.raises(MeasureError):
-        blocks.slot_charges(time, np.zeros(1001), [0, 80e-9], 50e-9)
+        charge.slot_charges(time, np.zeros(1001), [0, 80e-9], 50e-9)
 
 
 def test_pulse_width():
     time = np.linspace(0, 10e-9, 10001)
     value = np.where((time > 3e-9) & (time < 3.2e-9), 1.8, 0.0)
-    assert blocks.pulse_width(time, value, 1.8, 2e-9) == pytest.approx(0.2e-9, abs=2e-12)
+    assert charge.pulse_width(time, value, 1.8, 2e-9) == pytest.approx(0.2e-9, abs=2e-12)
     with pytest.raises(MeasureError):
-        blocks.pulse_width(time, value, 1.8, 4e-9)
+        charge.pulse_width(time, value, 1.8, 4e-9)
 
 
 def pwl_points(line):
@@ -193,7 +213,7 @@ def pwl_points(line):
 
 
 def test_edge_source_pulses():
-    moments, levels = pwl_points(blocks.edge_source("vx", "x", [10e-9, 30e-9], 1.8))
+    moments, levels = pwl_points(charge.edge_source("vx", "x", [10e-9, 30e-9], 1.8))
     assert moments.size == 9 and np.all(np.diff(moments) > 0)
     assert np.interp([10e-9, 10.05e-9, 12e-9, 15.05e-9, 29.99e-9, 31e-9], moments, levels) == pytest.approx(
         [0, 1.8, 1.8, 0, 0, 1.8])
@@ -201,32 +221,32 @@ def test_edge_source_pulses():
 
 def test_edge_source_grid():
     times = [10e-9, 30e-9]
-    plain = pwl_points(blocks.edge_source("vx", "x", times, 1.8))
-    moments, levels = pwl_points(blocks.edge_source("vx", "x", times, 1.8, 10e-12))
+    plain = pwl_points(charge.edge_source("vx", "x", times, 1.8))
+    moments, levels = pwl_points(charge.edge_source("vx", "x", times, 1.8, 10e-12))
     assert np.all(np.diff(moments) > 0)
     probe = np.linspace(0, 40e-9, 40001)
     assert np.interp(probe, moments, levels) == pytest.approx(np.interp(probe, *plain), abs=1e-4)
     for start in times:
-        near = moments[(moments >= start - blocks.CHARGE_LEAD) & (moments <= start + blocks.CHARGE_TAIL)]
+        near = moments[(moments >= start - charge.LEAD) & (moments <= start + charge.TAIL)]
         assert np.max(np.diff(near)) <= 10e-12 * 1.001
-        assert near[0] - (start - blocks.CHARGE_LEAD) < 1e-13
+        assert near[0] - (start - charge.LEAD) < 1e-13
     assert np.count_nonzero((moments > 12e-9) & (moments < 28e-9)) == 2
 
 
 def test_largest_step():
     time = np.concatenate((np.arange(0, 10e-9, 100e-12), np.arange(10e-9, 11e-9, 5e-12), np.arange(11e-9, 20e-9, 100e-12)))
-    assert blocks.largest_step(time, [(10e-9, 11e-9)]) == pytest.approx(5e-12, rel=1e-3)
-    assert blocks.largest_step(time, [(10e-9, 11e-9), (12e-9, 13e-9)]) == pytest.approx(100e-12, rel=1e-3)
+    assert charge.largest_step(time, [(10e-9, 11e-9)]) == pytest.approx(5e-12, rel=1e-3)
+    assert charge.largest_step(time, [(10e-9, 11e-9), (12e-9, 13e-9)]) == pytest.approx(100e-12, rel=1e-3)
     with pytest.raises(MeasureError):
-        blocks.largest_step(time, [(25e-9, 26e-9)])
+        charge.largest_step(time, [(25e-9, 26e-9)])
 
 
 def test_held_means():
     time = np.linspace(0, 4e-6, 4001)
     value = np.where(time < 2e-6, 1.0, 3.0)
-    assert blocks.held_means(time, value, [2e-6, 4e-6], 0.5e-6) == pytest.approx([1.0, 3.0], abs=5e-3)
+    assert pump.held_means(time, value, [2e-6, 4e-6], 0.5e-6) == pytest.approx([1.0, 3.0], abs=5e-3)
     with pytest.raises(MeasureError):
-        blocks.held_means(time, value, [5e-6], 0.5e-6)
+        pump.held_means(time, value, [5e-6], 0.5e-6)
 
 
 # filter values from an .ac
@@ -241,7 +261,7 @@ def filter_data(r1=11e3, c1=75e-12, c2=2.8e-12, r3=4e3, c3=1e-12):
 
 
 def test_fit_filter_known():
-    values = blocks.fit_filter(*filter_data())
+    values = loop_filter.fit_filter(*filter_data())
     assert values["r1_ohm"] == pytest.approx(11e3, rel=1e-3)
     assert values["c1_f"] == pytest.approx(75e-12, rel=1e-3)
     assert values["c2_f"] == pytest.approx(2.8e-12, rel=1e-3)
@@ -250,16 +270,16 @@ def test_fit_filter_known():
 
 
 def test_fit_filter_follows_r1():
-    assert blocks.fit_filter(*filter_data(r1=22e3))["r1_ohm"] == pytest.approx(22e3, rel=1e-3)
+    assert loop_filter.fit_filter(*filter_data(r1=22e3))["r1_ohm"] == pytest.approx(22e3, rel=1e-3)
 
 
 def test_fit_filter_garbled():
     frequency, held, vctrl, transfer = filter_data()
     with pytest.raises(MeasureError):
-        blocks.fit_filter(frequency[:-1], held, vctrl, transfer)
+        loop_filter.fit_filter(frequency[:-1], held, vctrl, transfer)
     held[5] = np.nan
     with pytest.raises(MeasureError):
-        blocks.fit_filter(frequency, held, vctrl, transfer)
+        loop_filter.fit_filter(frequency, held, vctrl, transfer)
 
 
 # divider counts
@@ -273,19 +293,19 @@ def test_divider_periods_known():
     mod = np.zeros_like(time)
     for start in starts:
         mod[(time >= start) & (time < start + 2 * period)] = 1.8
-    assert list(blocks.divider_periods(time, ck, mod, 1.8)) == ratios
+    assert list(divider.divider_periods(time, ck, mod, 1.8)) == ratios
 
 
 def test_divider_misses():
     sequence = [5] * 6 + [5, 6, 7, 32, 5, 16] + [16] * 3
     checked = range(6, 12)
     counted = [9, 9] + sequence[:-2]
-    assert blocks.divider_misses(sequence, counted, checked) == (0, 2)
+    assert divider.divider_misses(sequence, counted, checked) == (0, 2)
     wrong = list(counted)
     wrong[2 + 9] = 31
-    assert blocks.divider_misses(sequence, wrong, checked)[0] == 1
+    assert divider.divider_misses(sequence, wrong, checked)[0] == 1
     with pytest.raises(MeasureError):
-        blocks.divider_misses(sequence, counted[:5], checked)
+        divider.divider_misses(sequence, counted[:5], checked)
 
 
 # decks
@@ -293,27 +313,27 @@ def test_divider_misses():
 def test_header_at(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* tt\n.include models\n.temp 27\n.param vdd=1.8\n")
-    text = blocks.header_at(header, tmp_path, -40.0).read_text()
+    text = common.header_at(header, tmp_path, -40.0).read_text()
     assert ".temp -40\n" in text and ".temp 27" not in text
     header.write_text("* tt\n.param vdd=1.8\n")
-    with pytest.raises(blocks.BenchError):
-        blocks.header_at(header, tmp_path, 125.0)
+    with pytest.raises(common.BenchError):
+        common.header_at(header, tmp_path, 125.0)
 
 
 def test_code_sources_hold_each_code():
-    lines = blocks.code_sources([17, 16], 1.8, 1e-6, 1e-6)
+    lines = pump.code_sources([17, 16], 1.8, 1e-6, 1e-6)
     assert lines[0].startswith("vtrim4src") and "pwl(0 1.8000)" in lines[0]
     assert lines[4].startswith("vtrim0src") and "2.000000e-06 1.8000" in lines[4] and lines[4].endswith(" 0.0000)")
 
 
 def test_scheduler_order_and_missing_need():
-    scheduler = blocks.Scheduler()
+    scheduler = common.Scheduler()
     scheduler.add("a", lambda results: 1)
     scheduler.add("b", lambda results: results["a"] + 1, ["a"])
     assert scheduler.run() == {"a": 1, "b": 2}
-    scheduler = blocks.Scheduler()
+    scheduler = common.Scheduler()
     scheduler.add("b", lambda results: 1, ["nothing"])
-    with pytest.raises(blocks.BenchError):
+    with pytest.raises(common.BenchError):
         scheduler.run()
 
 

@@ -166,26 +166,6 @@ def test_whole_deck_starts_from_the_state_with_the_supplies_up(tmp_path):
     assert float(values["xpll.xretime.qb"]) == pytest.approx(1.8) and float(values["fb"]) == 0
 
 
-# tuning from a settled bias
-
-def test_bias_alone_starts_from_the_ramp_and_writes_its_state(tmp_path):
-    text = loop.tuning_deck(tmp_path, "header.spice", "cells.spice", [(None, 0.9, False)], "bias_start").read_text()
-    assert "vana vdda 0 pwl(0 0 1.0000e-09 {vdd})" in text
-    assert f"write {deck.STATE_FILE}" in text and "sapsyn_vco" not in text and ".ic" not in text
-
-
-def test_rings_start_from_the_bias_state_with_the_supplies_up(tmp_path):
-    copies = [(2, 0.45, True), (3, 1.25, False)]
-    bias = {"xbias{}.nb": "0.83", "vbp{}": "1.02"}
-    text = loop.tuning_deck(tmp_path, "header.spice", "cells.spice", copies, "ring", bias).read_text()
-    assert "vana vdda 0 {vdd}" in text and re.search(r"^tran .* uic$", text, re.M)
-    values = initial_values(text)
-    assert values["xbias0.nb"] == values["xbias1.nb"] == "0.83"
-    assert values["vbp0"] == values["vbp1"] == "1.02"
-    assert float(values["xvco1.r1"]) == pytest.approx(deck.RING_KICK)
-    assert text.count("sapsyn_retime") == 1 and "vctrl1 vctrl1 0 1.2500" in text
-
-
 def test_kit_cell_needs_the_kit_root(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(deck.SimulationError):

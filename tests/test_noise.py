@@ -231,5 +231,5 @@ def test_read_table(tmp_path):
 @pytest.mark.parametrize("band, trim, vctrl", [(16, 17, 0.9), (-1, 17, 0.9), (2, 32, 0.9), (2, 17, 1.9)])
 def test_measure_rejects_controls_out_of_range(tmp_path, band, trim, vctrl):
     with pytest.raises(MeasureError):
-        noise.measure(tmp_path, "nokit.spice", "cells.spice", 1.8, band, vctrl, trim)
+        noise.measure(tmp_path, "nokit.spice", "cells.spice", 1.8, band, vctrl, 1.2e9, trim)
     assert not (tmp_path / "noise").exists()
