@@ -74,19 +74,30 @@ def measure_blocks(folder, header, netlist, vdd, temperature):
         margin, tried = divider.divider_margin(folder / "divider", header, netlist, vdd, top)
         return {"margin": margin, "top_hz": top, "max_hz": margin * top, "tried": tried}
 
-    def noise(results):
+    # the noise bench is another part's code, so any failure there is reported
+    def ring_noise(results):
         points, table = results["tuning"]
         try:
-            return noise_part(folder, header, netlist, vdd, points, table, results["charge"]["reset_delay_s"])
-        except Exception as error:  # the noise bench is another part's code, so any failure there is reported
+            return noise_part(folder, header, netlist, vdd, points, table)
+        except Exception as error:
+            return error
+
+    def noise(results):
+        part = results["ring_noise"]
+        if isinstance(part, Exception):
+            return part
+        try:
+            return noise_bench().noise_entry(part, results["charge"]["reset_delay_s"])
+        except Exception as error:
             return error
 
     scheduler.add("pump", currents)
     scheduler.add("filter", filter_values)
     scheduler.add("tuning", sweep, ["pump"])
+    scheduler.add("ring_noise", ring_noise, ["tuning"])
     scheduler.add("charge", charge_curve, ["tuning"])
-    scheduler.add("noise", noise, ["tuning", "charge"])
     scheduler.add("divider", divider_margin, ["tuning"])
+    scheduler.add("noise", noise, ["ring_noise", "charge"])
     return scheduler.run()
 
 
@@ -130,15 +141,19 @@ def coldstart(fit_path, folder, ratio):
     return max(times)
 
 
-def noise_part(folder, header, netlist, vdd, points, table, reset_delay):
+def noise_bench():
     try:
-        import noise as noise_bench
-        measure = noise_bench.measure
-    except (ImportError, AttributeError) as error:
-        raise BenchError(f"benches/noise.py has no measure() yet ({error}), so the noise part is not measured")
+        import noise
+    except ImportError as error:
+        raise BenchError(f"benches/noise.py does not load ({error}), so the noise part is not measured")
+    return noise
+
+
+def noise_part(folder, header, netlist, vdd, points, table):
+    """The ring, V-to-I and pump noise at the band and voltage that the logic keeps for 1.2 GHz."""
     band, lock, trim = tuning.operating_point(points, table, 1.2e9)
     frequency = float(tuning.curve_at(points, table[band], lock))
-    return measure(folder, header, netlist, vdd, band, lock, frequency, icp_trim=trim, reset_delay=reset_delay)
+    return noise_bench().ring_noise(folder, header, netlist, vdd, band, lock, frequency, icp_trim=trim)
 
 
 def main():

@@ -11,6 +11,7 @@ It is a bench apart from the blocks bench, since the loop model's rows, whose fa
 at every corner, do not depend on it.
 """
 
+import concurrent.futures as futures
 import os
 import sys
 import time
@@ -32,6 +33,8 @@ from model.measure import MeasureError  # noqa: E402
 DRIFT_INNER = (0.6, 1.1)
 DRIFT_TEMPERATURES = (-40.0, 125.0)
 TARGETS_HZ = tuple(np.arange(600e6, 1200e6 + 1, 10e6))
+WORKERS = 3
+CURVE_RUNS = 3
 
 
 def drift_choices(middle_cold, middle_hot, targets):
@@ -63,51 +66,60 @@ def measure_drift(folder, header, netlist, vdd):
     folder = Path(folder)
     bands = list(range(16))
     cold, hot = DRIFT_TEMPERATURES
-    scheduler = Scheduler()
+    # the pump and both middle sweeps side by side, then both extremes' curves
+    scheduler = Scheduler(WORKERS)
 
-    def extreme(temperature_c):
+    extremes = {}
+    for temperature_c in DRIFT_TEMPERATURES:
         local = folder / f"drift_{temperature_c:g}"
         local.mkdir(parents=True, exist_ok=True)
-        return local, header_at(header, local, temperature_c)
+        extremes[temperature_c] = local, header_at(header, local, temperature_c)
 
     def currents(results):
         return pump.run_pump(folder / "pump", header, netlist, vdd)
 
     def middle(temperature_c):
         def task(results):
-            local, local_header = extreme(temperature_c)
+            local, local_header = extremes[temperature_c]
             table = tuning.run_tuning(local, local_header, netlist, vdd, bands, [tuning.MIDDLE_PARK], "middle",
                                       f"sapsyn drift bench, every band at {tuning.MIDDLE_PARK} V and {temperature_c:g} C")
             return table[:, 0]
         return task
 
-    def curves(temperature_c):
-        # the bands chosen at the other extreme, measured at this one
-        def task(results):
-            chosen_cold, chosen_hot = drift_choices(results["cold_middle"], results["hot_middle"], TARGETS_HZ)
-            needed = sorted(set(chosen_cold if temperature_c == hot else chosen_hot))
-            own = results["cold_middle" if temperature_c == cold else "hot_middle"]
-            low, high = results["pump"]["compliance_v"]
-            points = sorted(set([round(low, 3), round(high, 3)] + [v for v in DRIFT_INNER if low < v < high]))
-            points = [v for v in points if v != tuning.MIDDLE_PARK]
-            local, local_header = extreme(temperature_c)
-            table = tuning.run_tuning(local, local_header, netlist, vdd, needed, points, "curve",
-                                      f"sapsyn drift bench, chosen bands at {temperature_c:g} C",
-                                      {band: float(own[band]) for band in needed})
-            result = {}
-            for row, band in enumerate(needed):
-                order = np.argsort(points + [tuning.MIDDLE_PARK])
-                vctrl = np.array(points + [tuning.MIDDLE_PARK])[order]
-                frequency = np.append(table[row], own[band])[order]
-                result[band] = (vctrl, frequency)
-            return result
-        return task
+    def curve_table(temperature_c, bands, points, own):
+        local, local_header = extremes[temperature_c]
+        title = f"sapsyn drift bench, chosen bands {bands[0]} to {bands[-1]} at {temperature_c:g} C"
+        table = tuning.run_tuning(local / f"bands_{bands[0]}_{bands[-1]}", local_header, netlist, vdd, bands, points,
+                                  "curve", title, {band: float(own[band]) for band in bands})
+        result = {}
+        for row, band in enumerate(bands):
+            order = np.argsort(points + [tuning.MIDDLE_PARK])
+            vctrl = np.array(points + [tuning.MIDDLE_PARK])[order]
+            frequency = np.append(table[row], own[band])[order]
+            result[band] = (vctrl, frequency)
+        return result
+
+    # the bands chosen at one extreme, measured at the other, in a few runs a temperature side by side
+    def curves(results):
+        chosen_cold, chosen_hot = drift_choices(results["cold_middle"], results["hot_middle"], TARGETS_HZ)
+        low, high = results["pump"]["compliance_v"]
+        points = sorted(set([round(low, 3), round(high, 3)] + [v for v in DRIFT_INNER if low < v < high]))
+        points = [v for v in points if v != tuning.MIDDLE_PARK]
+        jobs = []
+        for temperature_c, chosen, own in ((hot, chosen_cold, results["hot_middle"]),
+                                           (cold, chosen_hot, results["cold_middle"])):
+            needed = sorted(set(chosen))
+            for part in np.array_split(needed, min(CURVE_RUNS, len(needed))):
+                jobs.append((temperature_c, [int(band) for band in part], points, own))
+        with futures.ThreadPoolExecutor(WORKERS) as pool:
+            parts = list(pool.map(lambda job: (job[0], curve_table(*job)), jobs))
+        return ({band: curve for temperature_c, part in parts if temperature_c == cold for band, curve in part.items()},
+                {band: curve for temperature_c, part in parts if temperature_c == hot for band, curve in part.items()})
 
     scheduler.add("pump", currents)
     scheduler.add("cold_middle", middle(cold))
     scheduler.add("hot_middle", middle(hot))
-    scheduler.add("hot_curves", curves(hot), ["pump", "cold_middle", "hot_middle"])
-    scheduler.add("cold_curves", curves(cold), ["pump", "cold_middle", "hot_middle"])
+    scheduler.add("curves", curves, ["pump", "cold_middle", "hot_middle"])
     return scheduler.run()
 
 
@@ -125,7 +137,7 @@ def main():
     try:
         results = measure_drift(folder, header, netlist, vdd)
         chosen = drift_choices(results["cold_middle"], results["hot_middle"], TARGETS_HZ)
-        low, high = drift_extremes(*chosen, results["cold_curves"], results["hot_curves"], TARGETS_HZ)
+        low, high = drift_extremes(*chosen, *results["curves"], TARGETS_HZ)
     except (MeasureError, BenchError, deck.SimulationError, OSError, ValueError) as error:
         print(f"drift: {error}", file=sys.stderr)
         return 1

@@ -17,7 +17,8 @@ for path in (str(BENCHES), str(BENCHES.parent)):
         sys.path.insert(0, path)
 
 import loop_deck as deck  # noqa: E402
-from loop_analysis import LOCK_CYCLES, MeasureError, analyse_cycles, average_power, plot, step_settling  # noqa: E402
+from loop_analysis import (CHECKED_CYCLES, LOCK_CYCLES, MeasureError, analyse_cycles, average_power, plot,  # noqa: E402
+                           step_settling)
 from measure import charge, loop_filter, pump  # noqa: E402
 from measure import tuning as sweep  # noqa: E402
 from measure.common import print_bench_time, print_figure  # noqa: E402
@@ -29,7 +30,8 @@ SETTLING_ANSWERED = 12
 CYCLES_BEFORE_STEP = 250
 CYCLES_AFTER_STEP = 120
 CHECK_LAG = 0.2e-9
-CHECK_CYCLES = 12
+# the compared cycles' edges and one period more, since start_time allows for the slowest start
+CHECK_CYCLES = CHECKED_CYCLES + 1
 DIVIDER_LATENCY = 2
 START_PERIODS = 32
 BIAS_START = 60e-9
@@ -43,11 +45,11 @@ TUNING_PROBES = (0, 5, 10, 15)
 # an off bank switch leaves its bottom plate to charge through the drain junction, which takes
 # about 100 ns at ss before the ring's frequency holds within TUNING_DRIFT
 TUNING_SETTLE = 120e-9
-TUNING_CYCLES = 50
+TUNING_CYCLES = 20
 TUNING_DRIFT = 1e-3
-# each point's bounds from the band's frequency at the middle voltage, the curve rising by about half of f a volt
+# each run's bounds about an estimate of its frequency, the curve rising by about half of f a volt
 TUNING_SLOPE = 0.5
-TUNING_BOUND = 1.1
+TUNING_BOUND = 1.15
 TUNING_LOW = 0.8
 BIAS_SETTLE = 3e-6
 SETTLING_STEPS = 10
@@ -96,17 +98,17 @@ def timing_summary(log):
 
 # tuning
 
-def band_curve(folder, header, netlist, vdd, band, points, middle_hz):
-    """One band across points, each point its own run side by side, read once the bank has settled."""
-    def point(index, volts):
-        estimate = middle_hz * (1 + TUNING_SLOPE * (volts - vdd / 2))
-        return sweep.run_tuning(Path(folder) / f"band{band}_v{index}", header, netlist, vdd, [band], [volts], "curve",
+def settled_frequencies(folder, header, netlist, vdd, runs):
+    """Frequency of each (band, vctrl, estimate) ring, one run each side by side, read once the bank has settled."""
+    def frequency(index, run):
+        band, volts, estimate = run
+        return sweep.run_tuning(Path(folder) / f"ring{index}", header, netlist, vdd, [band], [volts], "ring",
                                 f"sapsyn loop bench, band {band} at {volts:.3f} V",
                                 first=(TUNING_BOUND * estimate, TUNING_LOW * estimate), settle=TUNING_SETTLE,
                                 cycles=TUNING_CYCLES, drift=TUNING_DRIFT)[0, 0]
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = [pool.submit(point, index, volts) for index, volts in enumerate(points)]
+        jobs = [pool.submit(frequency, index, run) for index, run in enumerate(runs)]
         return np.array([job.result() for job in jobs])
 
 
@@ -141,21 +143,23 @@ def tune(folder, header, netlist, vdd, target=deck.FREQUENCY):
     Four bands at the middle voltage place the target, since the period is
     close to linear in the band code. The band nearest the target there is
     then measured across the pump's compliance and at the two gain-count
-    voltages, and its neighbour on the target's side only when the target
-    lies outside it.
+    voltages, once the off bank capacitors have settled, and its neighbour
+    on the target's side only when the target lies outside it.
     """
     folder = Path(folder)
     middle = vdd / 2
     points = np.union1d(np.linspace(COMPLIANCE_MARGIN, vdd - COMPLIANCE_MARGIN, 4), GAIN_VOLTAGES)
     probes = list(TUNING_PROBES)
     first = sweep.run_tuning(folder / "probe", header, netlist, vdd, probes, [middle], "probe",
-                              "sapsyn loop bench, bands across the bank at the middle voltage")[:, 0]
+                             "sapsyn loop bench, probe bands at the middle voltage")[:, 0]
     fit = np.polyfit(probes, 1 / first, 2)
     codes = np.arange(16)
     nearest = int(codes[np.argmin(np.abs(np.log(np.polyval(fit, codes) * target)))])
 
     def curve(band):
-        return band_curve(folder / "tuning", header, netlist, vdd, band, points, 1 / np.polyval(fit, band))
+        middle_hz = 1 / np.polyval(fit, band)
+        runs = [(band, volts, middle_hz * (1 + TUNING_SLOPE * (volts - middle))) for volts in points]
+        return settled_frequencies(folder / f"band{band}", header, netlist, vdd, runs)
 
     bands = [nearest]
     curves = [curve(nearest)]

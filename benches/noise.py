@@ -23,9 +23,9 @@ KICK_CHARGE = 2e-15
 KICK_WIDTH = 10e-12
 KICK_EDGE = 2e-12
 KICK_SPACING = 4
-ISF_PARTS = 1
+ISF_PARTS = 2
 READ_CYCLES = 3
-SETTLE_CYCLES = 12
+SETTLE_CYCLES = 8
 STEPS_PER_CYCLE = 200
 LARGEST_GAP = 0.15
 BIAS_POINTS = 24
@@ -515,12 +515,16 @@ def measure(folder, header, netlist, vdd, band, vctrl, frequency, icp_trim=17, r
     """The fit's noise entry at one corner (model estimates from the schematic's devices).
 
     frequency is the tuning sweep's frequency of the band at vctrl, which places the kicks.
-
-    The ring's L at 1 MHz counts white and upconverted flicker noise, so
-    L(f) = L(1 MHz) (1 MHz / f)^2 (1 + fc / f) / (1 + fc / 1 MHz) with fc its
-    flicker corner. reset_delay, when given, is the pump's both-on time in
-    lock, otherwise it is measured on the detector loaded by the pump.
+    reset_delay, when given, is the pump's both-on time in lock, otherwise it is measured
+    on the detector loaded by the pump.
     """
+    part = ring_noise(folder, header, netlist, vdd, band, vctrl, frequency, icp_trim)
+    on_time = reset_delay if reset_delay is not None else pump_on_time(part["folder"], header, netlist, vdd, icp_trim)
+    return noise_entry(part, on_time)
+
+
+def ring_noise(folder, header, netlist, vdd, band, vctrl, frequency, icp_trim=17):
+    """Everything of the noise entry but the pump's both-on time: the ring, the V-to-I and the pump on."""
     if not (0 <= band < 16 and 0 <= icp_trim < 32 and 0 < vctrl < vdd and frequency > 0):
         raise MeasureError(f"band {band}, trim {icp_trim}, vctrl {vctrl} V or frequency {frequency} Hz out of range")
     folder = Path(folder) / "noise"
@@ -540,28 +544,38 @@ def measure(folder, header, netlist, vdd, band, vctrl, frequency, icp_trim=17, r
     white_sum, flicker_sum = cyclostationary(sensitivity, ring_white, ring_flicker)
     l_1mhz, corner = ring_phase_noise(white_sum, flicker_sum)
     vn2, vtoi_corner = referred_to_control(*bias)
-
     white, flicker_k = pump_noise(folder, header, netlist, vdd, vctrl, icp_trim)
-    on_time = reset_delay if reset_delay is not None else pump_on_time(folder, header, netlist, vdd, icp_trim)
-    in2, pump_corner = pump_in_lock(white, flicker_k, on_time)
-
-    result = {
-        "vco": {"band": int(band), "freq_hz": float(frequency), "l_1mhz_dbc_hz": float(l_1mhz),
-                "flicker_corner_hz": float(corner)},
-        "pump": {"in2_a2_hz": float(in2), "flicker_corner_hz": float(pump_corner)},
-        "vtoi": {"vn2_v2_hz": float(vn2), "flicker_corner_hz": float(vtoi_corner)},
-    }
-    for part in result.values():
-        for key, value in part.items():
-            if not np.isfinite(value):
-                raise MeasureError(f"{key} is not finite")
 
     details = {"vctrl_v": vctrl, "gamma_rms": gamma_rms, "gamma_dc": gamma_dc, "qmax_c": ring["qmax"],
                "node_capacitance_f": ring["capacitance"], "swing_v": ring["swing"], "kick_charge_c": ring["charge"],
                "kick_phases": ring["phases"].tolist(), "kick_gamma": gamma.tolist(),
                "white_l_1mhz_dbc_hz": hajimiri_dbc(1.0, 1.0, white_sum, OFFSET, STAGES),
                "ring_in2_effective_a2_hz": white_sum * ring["qmax"] ** 2 / gamma_rms ** 2,
-               "pump_on_a2_hz": white, "pump_on_flicker_corner_hz": flicker_k / white, "pump_on_time_s": on_time,
+               "pump_on_a2_hz": white, "pump_on_flicker_corner_hz": flicker_k / white,
                "isf_minutes": isf_minutes, "minutes": (time.monotonic() - began) / 60}
-    (folder / "noise.json").write_text(json.dumps({"noise": result, "details": details}, indent=1) + "\n")
+    return {"folder": folder, "band": int(band), "freq_hz": float(frequency), "l_1mhz_dbc_hz": float(l_1mhz),
+            "flicker_corner_hz": float(corner), "vn2_v2_hz": float(vn2), "vtoi_corner_hz": float(vtoi_corner),
+            "pump_white": white, "pump_flicker_k": flicker_k, "details": details}
+
+
+def noise_entry(part, on_time):
+    """The fit's noise entry from the ring part and the pump's both-on time in lock, written beside the runs.
+
+    The ring's L at 1 MHz counts white and upconverted flicker noise, so
+    L(f) = L(1 MHz) (1 MHz / f)^2 (1 + fc / f) / (1 + fc / 1 MHz) with fc its
+    flicker corner.
+    """
+    in2, pump_corner = pump_in_lock(part["pump_white"], part["pump_flicker_k"], on_time)
+    result = {
+        "vco": {"band": part["band"], "freq_hz": part["freq_hz"], "l_1mhz_dbc_hz": part["l_1mhz_dbc_hz"],
+                "flicker_corner_hz": part["flicker_corner_hz"]},
+        "pump": {"in2_a2_hz": float(in2), "flicker_corner_hz": float(pump_corner)},
+        "vtoi": {"vn2_v2_hz": part["vn2_v2_hz"], "flicker_corner_hz": part["vtoi_corner_hz"]},
+    }
+    for entry in result.values():
+        for key, value in entry.items():
+            if not np.isfinite(value):
+                raise MeasureError(f"{key} is not finite")
+    details = dict(part["details"], pump_on_time_s=on_time)
+    (part["folder"] / "noise.json").write_text(json.dumps({"noise": result, "details": details}, indent=1) + "\n")
     return result

@@ -636,3 +636,33 @@ No VCD from the cocotb run
    runner swaps it for -vcd, and the dump starts at lock: 100 and 800
    locked cycles both gave 3.72 mW on the netlist after the clock tree.
 
+Bench time
+----------
+
+Loop bench's tuning over the blocks bench's sweep
+   The loop bench first tuned with the shared sweep, each point its own run
+   with its band's frequency at the middle voltage as the only hint. The
+   run's low bound was then half that frequency, so each run lasted 120 ns
+   and 70 cycles of half the ring's frequency, and the six points took 5.5
+   minutes on one core at tt. Each run is now bounded by an estimate of its
+   own frequency (1.15 and 0.8 of it) and reads 20 cycles after 120 ns.
+
+Settled probes for the loop bench's band
+   The loop bench's four probe bands first ran past the bank's settling,
+   as its curve does, since the former tuning deck started every copy from
+   zero and read band 5 up to 6 % low at ss. That cost 40 s a corner. From
+   the sweep's operating point the short reading agreed with the settled
+   one within 0.4 % at tt, ss and ff (hand-written corner headers for ss
+   and ff) and placed the same band, 2, 0 and 6, so the probes are read as
+   the blocks bench reads its bands.
+
+Impulse sensitivity shared out over two runs
+   Splitting the ring's 20 kicks over two runs side by side, each kick at
+   the same phase, raised the ring's L at 1 MHz by 0.06 dB at tt, and the
+   impulse sensitivity's mean moved from −0.040 to −0.058, most likely
+   because every kick now falls in the first 48 cycles of its run, while
+   the bank still settles (not checked apart). Shifting the kicks by half
+   their phase step moves L by 0.02 to 0.03 dB and the mean by 0.03 in
+   either form, and jitter_int_ps moved from 31.4549 to 31.4622 ps, since
+   the V-to-I sets it. The runs stay split, and the run before the first
+   kick is 8 cycles instead of 12, which moved L by 0.003 dB.

@@ -372,3 +372,23 @@ def test_record_refuses_a_garbled_fit(tmp_path):
     source.write_text("{not json")
     assert blocks.record(source, target) == 1
     assert not target.exists()
+
+
+# divider search
+
+def test_divider_search_stops_at_the_first_pass(monkeypatch, tmp_path):
+    tried = []
+
+    def works(folder, header, netlist, vdd, frequency, logic):
+        tried.append(frequency / 1e9)
+        return frequency <= 2.0e9
+
+    monkeypatch.setattr(divider.deck, "compile_logic", lambda *arguments: tmp_path / "sequence.vvp")
+    monkeypatch.setattr(divider, "divider_works", works)
+    assert divider.divider_margin(tmp_path, "header.spice", "cells.spice", 1.8, 1.8e9)[0] == divider.START
+    assert tried == pytest.approx([1.98])
+    tried.clear()
+    margin, _ = divider.divider_margin(tmp_path, "header.spice", "cells.spice", 1.8, 2.0e9)
+    assert margin == pytest.approx(divider.START - divider.STRIDE) and tried == pytest.approx([2.2, 1.6])
+    with pytest.raises(MeasureError, match="every tried"):
+        divider.divider_margin(tmp_path, "header.spice", "cells.spice", 1.8, 4.0e9)

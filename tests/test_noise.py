@@ -233,3 +233,30 @@ def test_measure_rejects_controls_out_of_range(tmp_path, band, trim, vctrl):
     with pytest.raises(MeasureError):
         noise.measure(tmp_path, "nokit.spice", "cells.spice", 1.8, band, vctrl, 1.2e9, trim)
     assert not (tmp_path / "noise").exists()
+
+
+def test_runs_side_by_side_share_the_kicks_over_the_whole_cycle(monkeypatch, tmp_path):
+    period = 1e-9
+    seen = {}
+
+    def one_run(folder, header, netlist, vdd, band, vctrl, run_period, kick_times, read_cycles, charge):
+        seen[Path(folder).name] = kick_times
+        phases = np.mod(kick_times / run_period, 1.0)
+        return dict(period=run_period, phases=phases, shifts=np.sin(2 * np.pi * phases), jumps=np.full(phases.size, 0.01),
+                    swing=1.6, cycle=np.arange(4) / 4, waveform=np.zeros((4, 3)))
+
+    monkeypatch.setattr(noise, "isf_part", one_run)
+    ring = noise.ring_isf(tmp_path, "header.spice", "cells.spice", 1.8, 2, 0.9, 1 / period, kicks=20, parts=2)
+    assert sorted(seen) == ["isf0", "isf1"] and all(times.size == 10 for times in seen.values())
+    assert np.sort(ring["phases"]) == pytest.approx(np.arange(20) / 20)
+    assert ring["capacitance"] == pytest.approx(noise.KICK_CHARGE / 0.01)
+    assert np.diff(seen["isf1"]) == pytest.approx(np.full(9, (noise.KICK_SPACING + 2 / 20) * period))
+
+
+@pytest.mark.parametrize("on_time", [0.0, 20e-9])
+def test_noise_entry_rejects_an_on_time_out_of_range(tmp_path, on_time):
+    part = {"folder": tmp_path, "band": 2, "freq_hz": 1.2e9, "l_1mhz_dbc_hz": -95.0, "flicker_corner_hz": 2e6,
+            "vn2_v2_hz": 1e-14, "vtoi_corner_hz": 4e6, "pump_white": 3e-23, "pump_flicker_k": 5e-18, "details": {}}
+    with pytest.raises(MeasureError):
+        noise.noise_entry(part, on_time)
+    assert not (tmp_path / "noise.json").exists()

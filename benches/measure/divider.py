@@ -84,34 +84,24 @@ def divider_works(folder, header, netlist, vdd, frequency, logic):
 
 
 def divider_margin(folder, header, netlist, vdd, top_hz):
-    """Highest tried multiple of the oscillator's top at which the divider counts every ratio right."""
+    """Highest tried multiple of the oscillator's top at which the divider counts every ratio right.
+
+    The search starts at the margin that the specification asks for and stops at the first pass,
+    stepping down only while the divider miscounts.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     logic = deck.compile_logic(folder, [DECKS / "sapsyn_ratio_sequence.sv"], "sapsyn_ratio_sequence")
-    passing, failing = None, None
     tried = {}
-
-    def attempt(margin):
+    margin = START
+    for _ in range(ATTEMPTS):
         tried[margin] = divider_works(folder / f"at_{margin:.3f}", header, netlist, vdd, margin * top_hz, logic)
         verdict = "counts every ratio right" if tried[margin] else "miscounts"
         print(f"the divider at {margin:.3f} times the oscillator's top {verdict}", file=sys.stderr)
-        return tried[margin]
-
-    margin = START
-    for _ in range(ATTEMPTS):
-        if attempt(margin):
-            passing = margin
-        else:
-            failing = margin
-        if failing is None:
-            margin = passing + STRIDE
-        elif passing is None:
-            margin = failing - STRIDE
-            if margin < FLOOR:
-                break
-        else:
-            margin = (passing + failing) / 2
-    if passing is None:
-        raise MeasureError(f"the divider miscounts at every tried input frequency down to "
-                           f"{min(tried) * top_hz / 1e9:.3f} GHz")
-    return passing, tried
+        if tried[margin]:
+            return margin, tried
+        margin -= STRIDE
+        if margin < FLOOR:
+            break
+    raise MeasureError(f"the divider miscounts at every tried input frequency down to "
+                       f"{min(tried) * top_hz / 1e9:.3f} GHz")
