@@ -108,7 +108,7 @@ first-cut: $(PYTHON)
 	$(PYTHON) -m model.first_cut tests/cases/tuning_tt_first_cut.csv tests/cases/fit_tt_first_cut.json
 
 trim-calibrate: $(PYTHON)
-	$(PYTHON) -m model.trim_law --calibrate $(FIT)
+	$(PYTHON) -m model.trim_calibration $(FIT)
 
 bench: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
