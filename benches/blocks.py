@@ -97,7 +97,11 @@ COLDSTART_RATIOS = ("12.08", "23.75")
 MODEL_FIGURES = ("pm_deg", "bw_mhz", "jitter_int_ps", "spur_frac_dbc", "spread_gain_db", "jitter_frac_ps",
                  "ref_spur_dbc", "spur_frac_dither_dbc", "jitter_frac_dither_ps", "spur_frac_order3_dbc",
                  "jitter_frac_order3_ps", "cycle_order3", "spread_gain_centre_0p604_db", "spread_gain_centre_0p9_db",
-                 "spread_gain_centre_1p2_db")
+                 "spread_gain_centre_1p2_db", "spur_frac_ndiv", "spur_frac_is_line", "spur_frac_offset_khz",
+                 "spur_frac_nearest_khz", "spur_frac_line_dbc", "spur_frac_dither_ndiv", "spur_frac_dither_is_line",
+                 "spur_frac_dither_offset_khz", "spur_frac_dither_nearest_khz", "spur_frac_dither_line_dbc",
+                 "spur_frac_order3_ndiv", "spur_frac_order3_is_line", "spur_frac_order3_offset_khz",
+                 "spur_frac_order3_nearest_khz", "spur_frac_order3_line_dbc")
 
 
 class BenchError(RuntimeError):

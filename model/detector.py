@@ -18,7 +18,9 @@ class Detector:
         self.ended = np.full(count, -np.inf)
 
     def _edge(self, mask, time, own):
-        time = np.broadcast_to(np.asarray(time, dtype=float), self.state.shape)
+        time = np.asarray(time, dtype=float)
+        if time.shape != self.state.shape:
+            time = np.broadcast_to(time, self.state.shape)
         starts = mask & (self.state == IDLE)
         ends = mask & (self.state == -own)
         error = np.where(ends, own * (self.since - time), 0.0)

@@ -1,12 +1,18 @@
 """Model figures of one corner's fit, as the blocks bench prints them.
 
-`python -m model.figures FIT.json` prints `name = value` lines. Every
-figure is a model estimate from the fit, with the band and trim that the
-logic would choose at each ratio.
+`python -m model.figures [--workers N] FIT.json` prints `name = value`
+lines. Every figure is a model estimate from the fit, with the band and
+trim that the logic would choose at each ratio. The sweeps run side by
+side in worker processes; each is cut into the same tasks whatever the
+worker count, so the figures do not depend on it.
 """
 
 import math
+import multiprocessing
+import os
 import sys
+from concurrent import futures
+from itertools import groupby
 
 import numpy as np
 
@@ -19,7 +25,12 @@ TOP_RATIO = 24.0
 SPUR_WORDS = 1000
 SPUR_SETTLE = 512
 SPUR_CYCLES = 8192
+NEAR_CYCLES = 65536
 SPUR_SEED = 7
+SPUR_MODES = {"": (mash.ORDER, False), "_dither": (mash.ORDER, True), "_order3": (3, False)}
+TASK_SAMPLES = 1 << 24
+PHASE_ROWS = 128
+MODEL_WORKERS = 3
 SPREAD_CARRIERS_HZ = (0.604e9, 0.7e9, 0.8e9, 0.9e9, 1.0e9, 1.1e9, 1.2e9)
 SPREAD_SETTLE = 800
 SPREAD_PERIODS = 4
@@ -46,9 +57,9 @@ def worst_bandwidth(values):
     return max(values, key=lambda value: abs(value - BANDWIDTH_CENTRE_HZ))
 
 
-def dynamics(fit):
+def dynamics(fit, ratios=None):
     results = []
-    for ndiv in RATIOS:
+    for ndiv in RATIOS if ratios is None else ratios:
         band, trim = choice(fit, ndiv)
         results.append(loop.bandwidth_phase_margin(fit, band, ndiv, trim))
     return worst_bandwidth([bw for bw, _ in results]), worst_margin([pm for _, pm in results])
@@ -89,16 +100,107 @@ def locked_runs(fit, ratios, ndivs, cycles):
     return loop.simulate(fit, bands, trims, ratios, cycles, start, initial_error_s=initial)
 
 
-def fractional_spur(fit, order=mash.ORDER, dither=False):
+def near_integer(word):
+    """True when the word's first fractional line falls where the short record is not searched.
+
+    A word d / 2^18 from an integer puts that line d SPUR_CYCLES / 2^18 bins
+    from the carrier of the short record. Its search starts past CARRIER_BINS,
+    and a line within a lobe of that edge is not measured whole.
+    """
+    unit = 1 << mash.WIDTH
+    distance = min(word % unit, unit - word % unit)
+    return distance * SPUR_CYCLES < (spectra.CARRIER_BINS + spectra.LOBE_BINS + 1) * unit
+
+
+def split_rows(rows, cycles):
+    """Rows cut into equal tasks of at most TASK_SAMPLES samples, which bounds a worker's memory.
+
+    The cut depends on the rows alone, never on the worker count, so the
+    runs and their figures are the same with any number of workers.
+    """
+    count = max(1, math.ceil(len(rows) * cycles / TASK_SAMPLES))
+    size = math.ceil(len(rows) / count)
+    return [rows[k:k + size] for k in range(0, len(rows), size)]
+
+
+def spur_levels(fit, rows, settle, cycles):
+    """Spur of each row's locked run, a row being (word, order, dither), as spectra.spur gives it."""
+    unit = 1 << mash.WIDTH
+    groups = groupby(rows, key=lambda row: row[1:])
+    ratios = np.concatenate([mash.many_ratios([word for word, _, _ in group], settle + cycles + 1,
+                                              order=order, dither=dither)
+                             for (order, dither), group in groups])
+    ndivs = [word / unit for word, _, _ in rows]
+    run = locked_runs(fit, ratios, ndivs, settle + cycles)
+
+    # a block of rows at a time, since the phase's transforms hold several copies of it
+    found = []
+    for start in range(0, len(rows), PHASE_ROWS):
+        block = slice(start, start + PHASE_ROWS)
+        phase = output_phase({key: value[block] for key, value in run.items()}, ndivs[block], fit, settle)
+        found += [spectra.spur(row, fit.reference_hz) for row in phase]
+    return found
+
+
+def spur_sweep(modes):
+    """Tasks of the spur sweep over the named modes, and the mode, word and record of each row.
+
+    Near-integer words get the long record and every other word the short
+    one, and the rows of all modes share tasks, since a run's cost is mostly
+    per cycle.
+    """
     words = spur_words()
-    ndivs = [word / (1 << mash.WIDTH) for word in words]
-    cycles = SPUR_SETTLE + SPUR_CYCLES
-    run = locked_runs(fit, mash.many_ratios(words, cycles + 1, order=order, dither=dither), ndivs, cycles)
-    phase = output_phase(run, ndivs, fit, SPUR_SETTLE)
-    # a run with no line found contributes the level a line would have needed
-    found = [spectra.spur(row, fit.reference_hz) for row in phase]
-    worst = int(np.argmax([level for level, _, _ in found]))
-    return found[worst][0], ndivs[worst], found[worst][2]
+    near = [near_integer(word) for word in words]
+    tasks, places = [], []
+    for cycles, long in ((NEAR_CYCLES, True), (SPUR_CYCLES, False)):
+        rows = [(mode, index) for mode in modes for index, flag in enumerate(near) if flag is long]
+        for part in split_rows(rows, cycles) if rows else []:
+            tasks.append((spur_levels, ([(words[index], *SPUR_MODES[mode]) for mode, index in part],
+                                        SPUR_SETTLE, cycles)))
+            places.append([(mode, index, cycles) for mode, index in part])
+    return words, tasks, places
+
+
+def spur_figures(words, places, results, reference_hz):
+    """Each mode's largest spur over the words, where it sits and how close to the carrier the search went.
+
+    A word with no line found gives the level that a line would have
+    needed, so spur_frac*_dbc is a bound where spur_frac*_is_line is 0, and
+    spur_frac*_line_dbc is the largest line found over the words.
+    """
+    found = {}
+    for place, result in zip(places, results):
+        for (mode, index, cycles), (level, offset, line) in zip(place, result):
+            found.setdefault(mode, [None] * len(words))[index] = (level, offset, line, cycles)
+    figures = {}
+    for mode, rows in found.items():
+        worst = int(np.argmax([row[0] for row in rows]))
+        level, offset, line, _ = rows[worst]
+        nearest = min(spectra.searched_from_hz(row[3], reference_hz) for row in rows)
+        prefix = f"spur_frac{mode}"
+        figures[mode] = {
+            f"{prefix}_dbc": level,
+            f"{prefix}_ndiv": words[worst] / (1 << mash.WIDTH),
+            f"{prefix}_is_line": int(line),
+            f"{prefix}_offset_khz": abs(offset) / 1e3,
+            f"{prefix}_nearest_khz": nearest / 1e3,
+            f"{prefix}_line_dbc": max((row[0] for row in rows if row[2]), default=NO_SPUR_DBC),
+        }
+    return figures
+
+
+def run_tasks(fit, tasks, workers):
+    """Results of (function, arguments) tasks in order, each called as function(fit, *arguments).
+
+    With more than one worker the tasks run in spawned processes, because
+    the blocks bench has threads running when it asks for the figures.
+    """
+    workers = min(workers, len(tasks), os.cpu_count() or 1)
+    if workers <= 1:
+        return [function(fit, *arguments) for function, arguments in tasks]
+    with futures.ProcessPoolExecutor(workers, mp_context=multiprocessing.get_context("spawn")) as pool:
+        pending = [pool.submit(function, fit, *arguments) for function, arguments in tasks]
+        return [item.result() for item in pending]
 
 
 def carrier_ratios(fit, carriers_hz):
@@ -112,32 +214,36 @@ def centre_ratios(ndiv, count):
     return mash.profile_ratios(word, mash.spread_step(word), count, centre=True)
 
 
-def spread_phases(fit, ndivs, depth=loop.SPREAD_DEPTH, centre=False):
+def spread_phases(fit, ndivs, depth=loop.SPREAD_DEPTH, centre=False, settle=None, periods=None):
     """Output phase over whole triangle periods at each ratio, with the spread at depth (0 for none).
 
     The centre profile always has the depth that an NDIV write sets.
     """
+    settle = SPREAD_SETTLE if settle is None else settle
+    periods = SPREAD_PERIODS if periods is None else periods
     period = 2 * loop.SPREAD_HALF
-    cycles = SPREAD_SETTLE + SPREAD_PERIODS * period
+    cycles = settle + periods * period
     if centre:
         ratios = np.array([centre_ratios(ndiv, cycles + 1) for ndiv in ndivs])
     else:
         ratios = np.array([loop.spread_ratios(ndiv, cycles + 1, depth=depth) for ndiv in ndivs])
-    return output_phase(locked_runs(fit, ratios, ndivs, cycles), ndivs, fit, SPREAD_SETTLE)
+    return output_phase(locked_runs(fit, ratios, ndivs, cycles), ndivs, fit, settle)
 
 
-def spread_gain(fit):
-    ndivs = carrier_ratios(fit, SPREAD_CARRIERS_HZ)
-    gains = [spectra.spread_gain_db(row, fit.reference_hz) for row in spread_phases(fit, ndivs)]
+def spread_gain(fit, carriers_hz=None, settle=None, periods=None):
+    ndivs = carrier_ratios(fit, SPREAD_CARRIERS_HZ if carriers_hz is None else carriers_hz)
+    phases = spread_phases(fit, ndivs, settle=settle, periods=periods)
+    gains = [spectra.spread_gain_db(row, fit.reference_hz) for row in phases]
     return min(gains), ndivs[int(np.argmin(gains))]
 
 
-def centre_spread_gains(fit):
+def centre_spread_gains(fit, settle=None, periods=None):
     """Centre profile's spread gain at each named carrier, None where the profile is not legal."""
     ndivs = dict(zip(CENTRE_CARRIERS_HZ, carrier_ratios(fit, CENTRE_CARRIERS_HZ.values())))
     legal = [name for name, ndiv in ndivs.items()
              if mash.centre_spread_legal(mash.ndiv_word(ndiv), mash.spread_step(mash.ndiv_word(ndiv)))]
-    phases = spread_phases(fit, [ndivs[name] for name in legal], centre=True) if legal else []
+    phases = (spread_phases(fit, [ndivs[name] for name in legal], centre=True, settle=settle, periods=periods)
+              if legal else [])
     gains = dict(zip(legal, (spectra.spread_gain_db(row, fit.reference_hz) for row in phases)))
     return {name: gains.get(name) for name in CENTRE_CARRIERS_HZ}
 
@@ -168,54 +274,75 @@ def fractional_jitter_ps(fit, band, ndiv, trim, order=mash.ORDER, dither=False):
     return math.hypot(device, modulator_jitter_ps(fit, band, ndiv, trim, order, dither))
 
 
-def mode_figures(fit):
-    """Figures of the later modes, beside the ones of the plain modulator."""
+def cycle_of(fit, word, order):
+    return mash.cycle(word, order=order)
+
+
+def sweep_figures(fit, modes, plain, workers):
+    """Spur figures of the named modes, with the spread, dynamics and later-mode figures beside them."""
+    words, tasks, places = spur_sweep(modes)
+    spread = (SPREAD_SETTLE, SPREAD_PERIODS)
+    tasks = tasks + [(centre_spread_gains, spread), (cycle_of, (ORDER3_CYCLE_WORD, 3))]
+    if plain:
+        tasks += [(spread_gain, (SPREAD_CARRIERS_HZ, *spread)), (dynamics, (RATIOS,))]
+    results = run_tasks(fit, tasks, workers)
+    spurs = spur_figures(words, places, results[:len(places)], fit.reference_hz)
+    return spurs, dict(zip(("centre", "cycle", "spread", "dynamics"), results[len(places):]))
+
+
+def later_figures(fit, spurs, others):
     band, trim = choice(fit, TOP_RATIO)
     result = {}
-    for name, order, dither in (("dither", mash.ORDER, True), ("order3", 3, False)):
-        spur, spur_ndiv, spur_line = fractional_spur(fit, order, dither)
-        result[f"spur_frac_{name}_dbc"] = spur
-        result[f"spur_frac_{name}_ndiv"] = spur_ndiv
-        result[f"spur_frac_{name}_is_line"] = int(spur_line)
+    for name in ("dither", "order3"):
+        order, dither = SPUR_MODES[f"_{name}"]
+        result.update(spurs[f"_{name}"])
         result[f"jitter_frac_{name}_ps"] = fractional_jitter_ps(fit, band, TOP_RATIO, trim, order, dither)
-    result["cycle_order3"] = mash.cycle(ORDER3_CYCLE_WORD, order=3)
-    for name, gain in centre_spread_gains(fit).items():
+    result["cycle_order3"] = others["cycle"]
+    for name, gain in others["centre"].items():
         result[f"spread_gain_centre_{name}_db"] = gain
     return result
 
 
-def corner_figures(fit):
+def mode_figures(fit, workers=MODEL_WORKERS):
+    """Figures of the later modes, beside the ones of the plain modulator."""
+    spurs, others = sweep_figures(fit, ["_dither", "_order3"], False, workers)
+    return later_figures(fit, spurs, others)
+
+
+def corner_figures(fit, workers=MODEL_WORKERS):
     """Figures of a fit, given as a Fit or as the fit file's dictionary."""
     if isinstance(fit, dict):
         fit = Fit(fit, "fit")
-    bw, pm = dynamics(fit)
+    spurs, others = sweep_figures(fit, list(SPUR_MODES), True, workers)
+    bw, pm = others["dynamics"]
+    gain, gain_ndiv = others["spread"]
     band, trim = choice(fit, TOP_RATIO)
-    spur, spur_ndiv, spur_line = fractional_spur(fit)
-    gain, gain_ndiv = spread_gain(fit)
     reference = loop.reference_spur_dbc(fit, band, TOP_RATIO, trim)
     return {
         "pm_deg": pm,
         "bw_mhz": bw / 1e6,
         "jitter_int_ps": noise.jitter_rms_ps(fit, band, TOP_RATIO, trim),
-        "spur_frac_dbc": spur,
-        "spur_frac_ndiv": spur_ndiv,
-        "spur_frac_is_line": int(spur_line),
+        **spurs[""],
         "spread_gain_db": gain,
         "spread_gain_ndiv": gain_ndiv,
         "jitter_frac_ps": noise.jitter_rms_ps(fit, band, TOP_RATIO, trim, fractional=True),
         "ref_spur_dbc": max(reference, NO_SPUR_DBC),
-        **mode_figures(fit),
+        **later_figures(fit, spurs, others),
     }
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
+    argv = list(sys.argv[1:] if argv is None else argv)
+    workers = MODEL_WORKERS
+    if len(argv) == 3 and argv[0] == "--workers" and argv[1].isdigit() and int(argv[1]) > 0:
+        workers, argv = int(argv[1]), argv[2:]
     if len(argv) != 1:
-        print("usage: python -m model.figures FIT.json", file=sys.stderr)
+        print("usage: python -m model.figures [--workers N] FIT.json", file=sys.stderr)
         return 2
     try:
-        figures = corner_figures(load(argv[0]))
-    except (FitError, loop.LoopError, spectra.SpectrumError, mash.CycleError, ValueError) as error:
+        figures = corner_figures(load(argv[0]), workers)
+    except (FitError, loop.LoopError, spectra.SpectrumError, mash.CycleError, ValueError,
+            futures.process.BrokenProcessPool) as error:
         print(f"figures: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -75,8 +75,9 @@ class Filter:
         first = growth / x
         second = (growth - x) / (x * x)
         drive = self.input * current
-        after = modal + growth * modal + duration * first * drive
-        area = (duration * first * modal + duration * duration * second * drive) @ self.vctrl_row
+        spent = duration * first
+        after = modal + growth * modal + spent * drive
+        area = (spent * modal + duration * duration * second * drive) @ self.vctrl_row
         return after, area
 
     def inject(self, modal, charge):

@@ -205,12 +205,21 @@ class Fit:
         Beyond the measured range the curve goes on with the trim's pump
         current, which is what a pulse longer than a reference period delivers.
         """
-        error_s = np.asarray(error_s, dtype=float)
-        scale = self.icp(trim) / self.icp(self.charge_trim)
+        return self.charge_curve(trim)(error_s)
+
+    def charge_curve(self, trim):
+        """charge() at a trim (or an array of them) as a function of the error alone."""
+        current = self.icp(trim)
+        scale = current / self.icp(self.charge_trim)
         low, high = self.charge_error_s[0], self.charge_error_s[-1]
-        inside = np.interp(error_s, self.charge_error_s, self.charge_c)
-        beyond = np.where(error_s > high, error_s - high, np.where(error_s < low, error_s - low, 0.0))
-        return scale * inside + self.icp(trim) * beyond
+
+        def curve(error_s):
+            error_s = np.asarray(error_s, dtype=float)
+            inside = np.interp(error_s, self.charge_error_s, self.charge_c)
+            beyond = np.where(error_s > high, error_s - high, np.where(error_s < low, error_s - low, 0.0))
+            return scale * inside + current * beyond
+
+        return curve
 
 
 def load(path, required=EVERY_PART):

@@ -153,14 +153,17 @@ class Tuning:
     """Tuning curves of each loop's band, on the fit's fine vctrl grid."""
 
     def __init__(self, fit, bands):
-        self.grid = np.stack([fit.band(code).grid_hz for code in bands])
-        self.rows = np.arange(len(bands))
-        self.top = self.grid.shape[1] - 2
+        codes, which = np.unique(np.asarray(bands), return_inverse=True)
+        grid = np.stack([fit.band(code).grid_hz for code in codes])
+        self.flat = grid.ravel()
+        self.starts = which.ravel() * grid.shape[1]
+        self.top = grid.shape[1] - 2
 
     def at(self, vctrl):
         position = np.clip(vctrl / TUNING_GRID_V, 0, self.top + 1 - 1e-9)
         index = np.minimum(position.astype(int), self.top)
-        low, high = self.grid[self.rows, index], self.grid[self.rows, index + 1]
+        first = self.starts + index
+        low, high = self.flat.take(first), self.flat.take(first + 1)
         slope = (high - low) / TUNING_GRID_V
         return low + slope * (position - index) * TUNING_GRID_V, slope
 
@@ -182,6 +185,7 @@ def simulate(fit, bands, trims, ratios, cycles, start_vctrl, initial_error_s=0.0
     network = Filter(fit.filter)
     tuning = Tuning(fit, bands)
     pump = fit.icp(np.asarray(trims))
+    charge = fit.charge_curve(np.asarray(trims))
     detector = Detector(count)
     rows = np.arange(count)
 
@@ -211,11 +215,12 @@ def simulate(fit, bands, trims, ratios, cycles, start_vctrl, initial_error_s=0.0
         span = reference - time
         _, phase_then = advanced(span)
         divided_first = phase_then >= target
-        duration = np.clip((target - phase) / frequency, 0.0, span)
+        # np.minimum and np.maximum give np.clip's values at a fraction of its call cost
+        duration = np.minimum(np.maximum((target - phase) / frequency, 0.0), span)
         for _ in range(NEWTON_STEPS):
             after, reached = advanced(duration)
             rate = frequency + gain * (network.vctrl(after) - vctrl)
-            duration = np.clip(duration - (reached - target) / rate, 0.0, span)
+            duration = np.minimum(np.maximum(duration - (reached - target) / rate, 0.0), span)
         duration = np.where(divided_first, duration, span)
         modal, phase = advanced(duration)
         phase = np.where(divided_first, target, phase)
@@ -226,16 +231,16 @@ def simulate(fit, bands, trims, ratios, cycles, start_vctrl, initial_error_s=0.0
         ended_fb, error_fb = detector.divided(divided_first, time)
         ended, error = ended_ref | ended_fb, error_ref + error_fb
         if ended.any():
-            extra = fit.charge(error, trims) - pump * error
+            extra = charge(error) - pump * error
             modal = network.inject(modal, np.where(ended, extra, 0.0))
         modal = network.clip(modal, 0.0, fit.vdd)
 
         # records
-        kept = ~divided_first & (next_ref < cycles)
-        ref_s[rows[kept], next_ref[kept]] = time[kept]
-        phase_at_ref[rows[kept], next_ref[kept]] = phase[kept]
-        kept = divided_first & (next_fb < cycles)
-        fb_s[rows[kept], next_fb[kept]] = time[kept]
+        kept = np.flatnonzero(~divided_first & (next_ref < cycles))
+        ref_s[kept, next_ref[kept]] = time[kept]
+        phase_at_ref[kept, next_ref[kept]] = phase[kept]
+        kept = np.flatnonzero(divided_first & (next_fb < cycles))
+        fb_s[kept, next_fb[kept]] = time[kept]
         target = target + np.where(divided_first, ratios[rows, np.minimum(next_fb, ratios.shape[1] - 1)], 0)
         next_ref += ~divided_first
         next_fb += divided_first

@@ -79,6 +79,11 @@ def spur(phase_rad, sample_hz):
     return 10 * np.log10(levels[peak] / carrier), offsets[peak] * sample_hz, detected
 
 
+def searched_from_hz(count, sample_hz):
+    """Nearest offset from the carrier that spur() searches in a record of count samples."""
+    return (CARRIER_BINS + 1) * sample_hz / count
+
+
 def spur_dbc(phase_rad, sample_hz):
     return spur(phase_rad, sample_hz)[0]
 

@@ -68,6 +68,7 @@ def reduced(fit):
     patch = pytest.MonkeyPatch()
     patch.setattr(figures, "SPUR_WORDS", 12)
     patch.setattr(figures, "SPUR_CYCLES", 2048)
+    patch.setattr(figures, "NEAR_CYCLES", 8192)
     patch.setattr(figures, "SPREAD_PERIODS", 2)
     patch.setattr(figures, "SPREAD_SETTLE", 200)
     result = figures.mode_figures(fit)
@@ -105,10 +106,10 @@ def test_command_notes_an_illegal_carrier(tmp_path, monkeypatch, capsys):
     path = tmp_path / "fit.json"
     path.write_text(json.dumps(data))
     monkeypatch.setattr(figures, "corner_figures",
-                        lambda fit: {"cycle_order3": 524288, "spread_gain_centre_1p2_db": None})
+                        lambda fit, workers: {"cycle_order3": 524288, "spread_gain_centre_1p2_db": None})
     assert figures.main([str(path)]) == 0
     printed = capsys.readouterr().out.splitlines()
     assert printed[0] == "cycle_order3 = 524288"
     assert printed[1].startswith("note: spread_gain_centre_1p2_db is not given")
-    monkeypatch.setattr(figures, "corner_figures", lambda fit: {"spur_frac_order3_dbc": math.nan})
+    monkeypatch.setattr(figures, "corner_figures", lambda fit, workers: {"spur_frac_order3_dbc": math.nan})
     assert figures.main([str(path)]) == 1

@@ -34,6 +34,7 @@ def test_reduced_figures_of_the_first_cut(monkeypatch):
     monkeypatch.setattr(figures, "RATIOS", [12.0, 18.5, 24.0])
     monkeypatch.setattr(figures, "SPUR_WORDS", 12)
     monkeypatch.setattr(figures, "SPUR_CYCLES", 2048)
+    monkeypatch.setattr(figures, "NEAR_CYCLES", 8192)
     monkeypatch.setattr(figures, "SPREAD_CARRIERS_HZ", (0.604e9, 1.2e9))
     monkeypatch.setattr(figures, "SPREAD_PERIODS", 2)
     monkeypatch.setattr(figures, "SPREAD_SETTLE", 200)
@@ -56,3 +57,58 @@ def test_command_fails_on_a_garbled_or_missing_fit(tmp_path, capsys):
     assert "filter" in capsys.readouterr().err
     assert figures.main([str(tmp_path / "absent.json")]) == 1
     assert figures.main([]) == 2
+
+
+def test_near_integer_words_are_those_the_short_record_cannot_see():
+    unit = 1 << mash.WIDTH
+    # 352 / 2^18 puts the first line 11 bins out in 8,192 cycles, the search's edge plus a lobe
+    assert figures.near_integer(18 * unit + 1) and figures.near_integer(19 * unit - 262)
+    assert figures.near_integer(18 * unit + 351) and not figures.near_integer(18 * unit + 352)
+    assert not figures.near_integer(18 * unit + unit // 2 + 3)
+    near = [word for word in figures.spur_words() if figures.near_integer(word)]
+    assert len(near) == 121
+    for integer in range(12, 24):
+        assert {integer * unit + step for step in (1, 3, 7, 64, 262)} <= set(near)
+
+
+def test_every_word_of_every_mode_has_one_record():
+    words, tasks, places = figures.spur_sweep(list(figures.SPUR_MODES))
+    seen = {}
+    for (function, (rows, settle, cycles)), place in zip(tasks, places):
+        assert function is figures.spur_levels and settle == figures.SPUR_SETTLE
+        assert len(rows) * cycles <= figures.TASK_SAMPLES
+        for (word, order, dither), (mode, index, record) in zip(rows, place):
+            assert word == words[index] and (order, dither) == figures.SPUR_MODES[mode] and record == cycles
+            seen[mode, index] = cycles
+    assert len(seen) == 3 * len(words)
+    for (mode, index), cycles in seen.items():
+        assert cycles == (figures.NEAR_CYCLES if figures.near_integer(words[index]) else figures.SPUR_CYCLES)
+
+
+def test_the_largest_spur_is_a_line_or_a_bound_with_the_nearest_offset_searched():
+    words = [18 << mash.WIDTH | 64, 18 << mash.WIDTH | 99999, 19 << mash.WIDTH | 12345]
+    places = [[("", 0, figures.NEAR_CYCLES)], [("", 1, figures.SPUR_CYCLES), ("", 2, figures.SPUR_CYCLES)]]
+    results = [[(-47.0, -12.2e3, True)], [(-40.0, 14e6, False), (-42.0, 3e6, True)]]
+    result = figures.spur_figures(words, places, results, 50e6)[""]
+    assert result["spur_frac_dbc"] == -40.0 and result["spur_frac_is_line"] == 0
+    assert result["spur_frac_ndiv"] == words[1] / (1 << mash.WIDTH)
+    assert result["spur_frac_offset_khz"] == pytest.approx(14e3)
+    assert result["spur_frac_line_dbc"] == -42.0
+    assert result["spur_frac_nearest_khz"] == pytest.approx(9 * 50e6 / 65536 / 1e3)
+    results = [[(-47.0, -12.2e3, False)], [(-50.0, 14e6, False), (-52.0, 3e6, False)]]
+    result = figures.spur_figures(words, places, results, 50e6)[""]
+    assert result["spur_frac_dbc"] == -47.0 and result["spur_frac_line_dbc"] == figures.NO_SPUR_DBC
+
+
+def test_the_figures_do_not_depend_on_the_worker_count(monkeypatch):
+    fit = load(FIRST_CUT)
+    monkeypatch.setattr(figures, "SPUR_WORDS", 16)
+    monkeypatch.setattr(figures, "SPUR_CYCLES", 512)
+    monkeypatch.setattr(figures, "NEAR_CYCLES", 2048)
+    monkeypatch.setattr(figures, "SPREAD_PERIODS", 2)
+    monkeypatch.setattr(figures, "SPREAD_SETTLE", 200)
+    monkeypatch.setattr(figures, "TASK_SAMPLES", 8 * 1024)
+    assert any(figures.near_integer(word) for word in figures.spur_words())
+    assert len(figures.spur_sweep(["", "_order3"])[1]) > 2
+    alone = figures.sweep_figures(fit, ["", "_order3"], False, 1)
+    assert alone == figures.sweep_figures(fit, ["", "_order3"], False, 2)

@@ -2,10 +2,11 @@ import numpy as np
 import pytest
 from scipy.special import j0, j1
 
-from model.spectra import SpectrumError, resolution_spectrum, spread_gain_db, spur, spur_dbc
+from model.spectra import SpectrumError, resolution_spectrum, searched_from_hz, spread_gain_db, spur, spur_dbc
 
 RATE = 50e6
 COUNT = 8192
+NEAR_COUNT = 65536
 TIME = np.arange(COUNT) / RATE
 
 
@@ -56,6 +57,26 @@ def test_a_tone_is_found_in_noise_and_noise_alone_gives_a_bound():
     bound, _, found = spur(noise, RATE)
     assert not found
     assert 0 < bound - 10 * np.log10(6 * 5 * 1e-6 / COUNT) < 2.5
+
+
+def test_the_search_starts_nearer_the_carrier_in_a_longer_record():
+    assert searched_from_hz(NEAR_COUNT, RATE) == pytest.approx(6866, abs=1)
+    assert searched_from_hz(COUNT, RATE) == pytest.approx(54932, abs=1)
+
+
+@pytest.mark.parametrize("offset", [10.5e3, 15e3, 19.5e3])
+def test_a_line_near_the_carrier_is_found_in_the_long_record_only(offset):
+    # -46 dBc in white phase noise near -100 dBc a lobe, as a near-integer word's first line
+    time = np.arange(NEAR_COUNT) / RATE
+    phase = 0.01 * np.sin(2 * np.pi * offset * time + 0.3) + np.random.default_rng(11).normal(0.0, 1e-3, NEAR_COUNT)
+    level, found_at, found = spur(phase, RATE)
+    assert found
+    assert level == pytest.approx(20 * np.log10(0.005), abs=0.3)
+    assert abs(found_at) == pytest.approx(offset, abs=RATE / NEAR_COUNT)
+    # the short record's search starts beyond the line, so what it reports is far below it
+    level, found_at, _ = spur(phase[:COUNT], RATE)
+    assert abs(found_at) >= searched_from_hz(COUNT, RATE)
+    assert level < 20 * np.log10(0.005) - 20
 
 
 def test_a_frequency_offset_does_not_move_the_answer():
