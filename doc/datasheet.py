@@ -62,11 +62,17 @@ MODE_FIGURES = {
     "spur_frac_dither_dbc": ("largest fractional spur, dithered first stage", "dBc"),
     "spur_frac_dither_ndiv": ("N of that spur", ""),
     "spur_frac_dither_is_line": ("1 when that spur is a line, 0 when it is the level a line would need", ""),
+    "spur_frac_dither_offset_khz": ("offset of that spur from the carrier", "kHz"),
+    "spur_frac_dither_nearest_khz": ("nearest offset from the carrier that the spur search covers", "kHz"),
+    "spur_frac_dither_line_dbc": ("largest fractional line found over the words, dithered first stage", "dBc"),
     "jitter_frac_dither_ps": ("fractional-mode jitter, dithered first stage (model estimate from simulated "
                               "device noise)", "ps"),
     "spur_frac_order3_dbc": ("largest fractional spur, third-order modulator", "dBc"),
     "spur_frac_order3_ndiv": ("N of that spur", ""),
     "spur_frac_order3_is_line": ("1 when that spur is a line, 0 when it is the level a line would need", ""),
+    "spur_frac_order3_offset_khz": ("offset of that spur from the carrier", "kHz"),
+    "spur_frac_order3_nearest_khz": ("nearest offset from the carrier that the spur search covers", "kHz"),
+    "spur_frac_order3_line_dbc": ("largest fractional line found over the words, third-order modulator", "dBc"),
     "jitter_frac_order3_ps": ("fractional-mode jitter, third-order modulator (model estimate from simulated "
                               "device noise)", "ps"),
     "cycle_order3": ("cycle of an odd word, third-order modulator", "cycles"),

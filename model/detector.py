@@ -36,6 +36,21 @@ class Detector:
     def divided(self, mask, time):
         return self._edge(mask, time, DN)
 
+    def edges(self, divided, time):
+        """One edge on every loop at once, the divided input's where divided is set, else the reference's.
+
+        The same as reference() and divided() on the two halves, in half the
+        calls. Adding 0.0 turns a -0.0 error into 0.0, as their sum would.
+        """
+        own = np.where(divided, DN, UP)
+        starts = self.state == IDLE
+        ends = self.state == -own
+        error = np.where(ends, own * (self.since - time), 0.0) + 0.0
+        self.state = np.where(starts, own, np.where(ends, IDLE, self.state))
+        self.since = np.where(starts, time, self.since)
+        self.ended = np.where(ends, time, self.ended)
+        return ends, error
+
     def monitors(self, time, reset_delay):
         """up and dn levels at time, both held high for the reset delay after a comparison."""
         resetting = time < self.ended + reset_delay

@@ -28,9 +28,10 @@ SPUR_CYCLES = 8192
 NEAR_CYCLES = 65536
 SPUR_SEED = 7
 SPUR_MODES = {"": (mash.ORDER, False), "_dither": (mash.ORDER, True), "_order3": (3, False)}
-TASK_SAMPLES = 1 << 24
+TASK_ROWS = 1024
+TASK_SAMPLES = 1 << 25
 PHASE_ROWS = 128
-MODEL_WORKERS = 3
+MODEL_WORKERS = 2
 SPREAD_CARRIERS_HZ = (0.604e9, 0.7e9, 0.8e9, 0.9e9, 1.0e9, 1.1e9, 1.2e9)
 SPREAD_SETTLE = 800
 SPREAD_PERIODS = 4
@@ -113,12 +114,15 @@ def near_integer(word):
 
 
 def split_rows(rows, cycles):
-    """Rows cut into equal tasks of at most TASK_SAMPLES samples, which bounds a worker's memory.
+    """Rows cut into equal tasks of at most TASK_ROWS rows and TASK_SAMPLES samples.
 
-    The cut depends on the rows alone, never on the worker count, so the
-    runs and their figures are the same with any number of workers.
+    The loop's event step costs about as much for one row as for a few
+    hundred, so the long records stay in one task, and the sample bound
+    keeps a worker within about 1 GB. The cut depends on the rows alone,
+    never on the worker count, so the figures are the same with any number
+    of workers.
     """
-    count = max(1, math.ceil(len(rows) * cycles / TASK_SAMPLES))
+    count = max(1, math.ceil(len(rows) / TASK_ROWS), math.ceil(len(rows) * cycles / TASK_SAMPLES))
     size = math.ceil(len(rows) / count)
     return [rows[k:k + size] for k in range(0, len(rows), size)]
 

@@ -187,7 +187,9 @@ def simulate(fit, bands, trims, ratios, cycles, start_vctrl, initial_error_s=0.0
     pump = fit.icp(np.asarray(trims))
     charge = fit.charge_curve(np.asarray(trims))
     detector = Detector(count)
+    ratios_by_cycle = np.ascontiguousarray(ratios.T).ravel()
     rows = np.arange(count)
+    last_ratio = ratios.shape[1] - 1
 
     modal = network.settled(np.broadcast_to(np.asarray(start_vctrl, dtype=float), count))
     start_hz, _ = tuning.at(network.vctrl(modal))
@@ -196,9 +198,11 @@ def simulate(fit, bands, trims, ratios, cycles, start_vctrl, initial_error_s=0.0
     target = np.zeros(count)
     next_ref = np.zeros(count, dtype=int)
     next_fb = np.zeros(count, dtype=int)
-    ref_s = np.full((count, cycles), np.nan)
-    fb_s = np.full((count, cycles), np.nan)
-    phase_at_ref = np.full((count, cycles), np.nan)
+    # ratios and records are kept cycle by row, because each step reads and writes about the same
+    # cycle of every row, and a row's neighbours are then near it in memory
+    ref_s = np.full((cycles, count), np.nan)
+    fb_s = np.full((cycles, count), np.nan)
+    phase_at_ref = np.full((cycles, count), np.nan)
 
     # a divided edge may trail the last reference edge, so two more reference edges are allowed
     while np.any(((next_ref < cycles) | (next_fb < cycles)) & (next_ref < cycles + 2)):
@@ -213,12 +217,16 @@ def simulate(fit, bands, trims, ratios, cycles, start_vctrl, initial_error_s=0.0
         # next reference edge, and the divided edge if it comes first
         reference = next_ref * period + np.where(next_ref >= step_cycle, step_s, 0.0)
         span = reference - time
-        _, phase_then = advanced(span)
-        divided_first = phase_then >= target
         # np.minimum and np.maximum give np.clip's values at a fraction of its call cost
         duration = np.minimum(np.maximum((target - phase) / frequency, 0.0), span)
-        for _ in range(NEWTON_STEPS):
-            after, reached = advanced(duration)
+
+        # the span and the first guess at the divided edge go through the filter as one call
+        after, reached = advanced(np.stack((span, duration)))
+        divided_first = reached[0] >= target
+        after, reached = after[1], reached[1]
+        for step in range(NEWTON_STEPS):
+            if step:
+                after, reached = advanced(duration)
             rate = frequency + gain * (network.vctrl(after) - vctrl)
             duration = np.minimum(np.maximum(duration - (reached - target) / rate, 0.0), span)
         duration = np.where(divided_first, duration, span)
@@ -227,9 +235,7 @@ def simulate(fit, bands, trims, ratios, cycles, start_vctrl, initial_error_s=0.0
         time = time + duration
 
         # detector, with the charge curve topping up each finished comparison
-        ended_ref, error_ref = detector.reference(~divided_first, time)
-        ended_fb, error_fb = detector.divided(divided_first, time)
-        ended, error = ended_ref | ended_fb, error_ref + error_fb
+        ended, error = detector.edges(divided_first, time)
         if ended.any():
             extra = charge(error) - pump * error
             modal = network.inject(modal, np.where(ended, extra, 0.0))
@@ -237,15 +243,20 @@ def simulate(fit, bands, trims, ratios, cycles, start_vctrl, initial_error_s=0.0
 
         # records
         kept = np.flatnonzero(~divided_first & (next_ref < cycles))
-        ref_s[kept, next_ref[kept]] = time[kept]
-        phase_at_ref[kept, next_ref[kept]] = phase[kept]
+        cycle = next_ref[kept]
+        ref_s[cycle, kept] = time[kept]
+        phase_at_ref[cycle, kept] = phase[kept]
         kept = np.flatnonzero(divided_first & (next_fb < cycles))
-        fb_s[kept, next_fb[kept]] = time[kept]
-        target = target + np.where(divided_first, ratios[rows, np.minimum(next_fb, ratios.shape[1] - 1)], 0)
+        fb_s[next_fb[kept], kept] = time[kept]
+        applied = ratios_by_cycle.take(np.minimum(next_fb, last_ratio) * count + rows)
+        target = target + np.where(divided_first, applied, 0)
         next_ref += ~divided_first
         next_fb += divided_first
 
-    return {"ref_s": ref_s, "fb_s": fb_s, "phase_cycles": phase_at_ref}
+    # back to row by cycle one record at a time, so that a long run holds one spare copy at most
+    records = {"ref_s": ref_s, "fb_s": fb_s, "phase_cycles": phase_at_ref}
+    del ref_s, fb_s, phase_at_ref
+    return {name: np.ascontiguousarray(records.pop(name).T) for name in list(records)}
 
 
 def corrected_error(run, ratios, ndiv, reference_period):

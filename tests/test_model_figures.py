@@ -76,7 +76,7 @@ def test_every_word_of_every_mode_has_one_record():
     seen = {}
     for (function, (rows, settle, cycles)), place in zip(tasks, places):
         assert function is figures.spur_levels and settle == figures.SPUR_SETTLE
-        assert len(rows) * cycles <= figures.TASK_SAMPLES
+        assert len(rows) <= figures.TASK_ROWS and len(rows) * cycles <= figures.TASK_SAMPLES
         for (word, order, dither), (mode, index, record) in zip(rows, place):
             assert word == words[index] and (order, dither) == figures.SPUR_MODES[mode] and record == cycles
             seen[mode, index] = cycles
