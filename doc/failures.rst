@@ -639,15 +639,13 @@ No VCD from the cocotb run
 Spur measurement
 ----------------
 
-Long records on three workers
-   The near-integer words' 65,536-cycle records first ran as two tasks
-   on three workers, because one task of all 363 rows took about 58 s of
-   simulation, as long as the whole model had taken before. Two tasks
-   paid the loop's per-step cost twice, and the model took 124 to 181
-   CPU seconds at tt against about 60. A third of the single task's time
-   went to cache misses: each step wrote one edge time into every row of
-   row-by-cycle records, rows 528 kB apart. The loop now keeps its
-   records and ratios cycle by row while it runs and turns them at the
-   end, with the same results to the bit, so the 363 rows take 38 s in
-   one task and the model runs on two workers.
-
+Long records slowed by the record layout
+   The near-integer words' 65,536-cycle records first took 58 s of
+   simulation for the 363 rows of the three modes, as long as the whole
+   model had taken before, and two tasks on three workers brought the
+   model to 124 to 181 CPU seconds at tt against about 60. A third of the
+   simulation went to cache misses: each step of the loop wrote one edge
+   time into every row of row-by-cycle records, rows 528 kB apart. The
+   loop now keeps its records and ratios cycle by row while it runs and
+   turns them at the end, with the same results to the bit, and the 363
+   rows take 38 s.

@@ -29,9 +29,9 @@ NEAR_CYCLES = 65536
 SPUR_SEED = 7
 SPUR_MODES = {"": (mash.ORDER, False), "_dither": (mash.ORDER, True), "_order3": (3, False)}
 TASK_ROWS = 1024
-TASK_SAMPLES = 1 << 25
+TASK_SAMPLES = 1 << 24
 PHASE_ROWS = 128
-MODEL_WORKERS = 2
+MODEL_WORKERS = 3
 SPREAD_CARRIERS_HZ = (0.604e9, 0.7e9, 0.8e9, 0.9e9, 1.0e9, 1.1e9, 1.2e9)
 SPREAD_SETTLE = 800
 SPREAD_PERIODS = 4
@@ -117,10 +117,11 @@ def split_rows(rows, cycles):
     """Rows cut into equal tasks of at most TASK_ROWS rows and TASK_SAMPLES samples.
 
     The loop's event step costs about as much for one row as for a few
-    hundred, so the long records stay in one task, and the sample bound
-    keeps a worker within about 1 GB. The cut depends on the rows alone,
-    never on the worker count, so the figures are the same with any number
-    of workers.
+    hundred, so tasks are large. The bounds keep a worker within about
+    800 MB and give the long records two tasks and the short ones three,
+    which three workers finish at about the same time. The cut depends on
+    the rows alone, never on the worker count, so the figures are the same
+    with any number of workers.
     """
     count = max(1, math.ceil(len(rows) / TASK_ROWS), math.ceil(len(rows) * cycles / TASK_SAMPLES))
     size = math.ceil(len(rows) / count)
