@@ -748,3 +748,17 @@ Impulse sensitivity shared out over two runs
    either form, and jitter_int_ps moved from 31.4549 to 31.4622 ps, since
    the V-to-I sets it. The runs stay split, and the run before the first
    kick is 8 cycles instead of 12, which moved L by 0.003 dB.
+
+Spur measurement
+----------------
+
+Long records slowed by the record layout
+   The near-integer words' 65,536-cycle records first took 58 s of
+   simulation for the 363 rows of the three modes, as long as the whole
+   model had taken before, and two tasks on three workers brought the
+   model to 124 to 181 CPU seconds at tt against about 60. A third of the
+   simulation went to cache misses: each step of the loop wrote one edge
+   time into every row of row-by-cycle records, rows 528 kB apart. The
+   loop now keeps its records and ratios cycle by row while it runs and
+   turns them at the end, with the same results to the bit, and the 363
+   rows take 38 s.

@@ -18,7 +18,9 @@ class Detector:
         self.ended = np.full(count, -np.inf)
 
     def _edge(self, mask, time, own):
-        time = np.broadcast_to(np.asarray(time, dtype=float), self.state.shape)
+        time = np.asarray(time, dtype=float)
+        if time.shape != self.state.shape:
+            time = np.broadcast_to(time, self.state.shape)
         starts = mask & (self.state == IDLE)
         ends = mask & (self.state == -own)
         error = np.where(ends, own * (self.since - time), 0.0)
@@ -33,6 +35,21 @@ class Detector:
 
     def divided(self, mask, time):
         return self._edge(mask, time, DN)
+
+    def edges(self, divided, time):
+        """One edge on every loop at once, the divided input's where divided is set, else the reference's.
+
+        The same as reference() and divided() on the two halves, in half the
+        calls. Adding 0.0 turns a -0.0 error into 0.0, as their sum would.
+        """
+        own = np.where(divided, DN, UP)
+        starts = self.state == IDLE
+        ends = self.state == -own
+        error = np.where(ends, own * (self.since - time), 0.0) + 0.0
+        self.state = np.where(starts, own, np.where(ends, IDLE, self.state))
+        self.since = np.where(starts, time, self.since)
+        self.ended = np.where(ends, time, self.ended)
+        return ends, error
 
     def monitors(self, time, reset_delay):
         """up and dn levels at time, both held high for the reset delay after a comparison."""

@@ -153,14 +153,17 @@ class Tuning:
     """Tuning curves of each loop's band, on the fit's fine vctrl grid."""
 
     def __init__(self, fit, bands):
-        self.grid = np.stack([fit.band(code).grid_hz for code in bands])
-        self.rows = np.arange(len(bands))
-        self.top = self.grid.shape[1] - 2
+        codes, which = np.unique(np.asarray(bands), return_inverse=True)
+        grid = np.stack([fit.band(code).grid_hz for code in codes])
+        self.flat = grid.ravel()
+        self.starts = which.ravel() * grid.shape[1]
+        self.top = grid.shape[1] - 2
 
     def at(self, vctrl):
         position = np.clip(vctrl / TUNING_GRID_V, 0, self.top + 1 - 1e-9)
         index = np.minimum(position.astype(int), self.top)
-        low, high = self.grid[self.rows, index], self.grid[self.rows, index + 1]
+        first = self.starts + index
+        low, high = self.flat.take(first), self.flat.take(first + 1)
         slope = (high - low) / TUNING_GRID_V
         return low + slope * (position - index) * TUNING_GRID_V, slope
 
@@ -182,8 +185,11 @@ def simulate(fit, bands, trims, ratios, cycles, start_vctrl, initial_error_s=0.0
     network = Filter(fit.filter)
     tuning = Tuning(fit, bands)
     pump = fit.icp(np.asarray(trims))
+    charge = fit.charge_curve(np.asarray(trims))
     detector = Detector(count)
+    ratios_by_cycle = np.ascontiguousarray(ratios.T).ravel()
     rows = np.arange(count)
+    last_ratio = ratios.shape[1] - 1
 
     modal = network.settled(np.broadcast_to(np.asarray(start_vctrl, dtype=float), count))
     start_hz, _ = tuning.at(network.vctrl(modal))
@@ -192,9 +198,11 @@ def simulate(fit, bands, trims, ratios, cycles, start_vctrl, initial_error_s=0.0
     target = np.zeros(count)
     next_ref = np.zeros(count, dtype=int)
     next_fb = np.zeros(count, dtype=int)
-    ref_s = np.full((count, cycles), np.nan)
-    fb_s = np.full((count, cycles), np.nan)
-    phase_at_ref = np.full((count, cycles), np.nan)
+    # ratios and records are kept cycle by row, because each step reads and writes about the same
+    # cycle of every row, and a row's neighbours are then near it in memory
+    ref_s = np.full((cycles, count), np.nan)
+    fb_s = np.full((cycles, count), np.nan)
+    phase_at_ref = np.full((cycles, count), np.nan)
 
     # a divided edge may trail the last reference edge, so two more reference edges are allowed
     while np.any(((next_ref < cycles) | (next_fb < cycles)) & (next_ref < cycles + 2)):
@@ -209,38 +217,46 @@ def simulate(fit, bands, trims, ratios, cycles, start_vctrl, initial_error_s=0.0
         # next reference edge, and the divided edge if it comes first
         reference = next_ref * period + np.where(next_ref >= step_cycle, step_s, 0.0)
         span = reference - time
-        _, phase_then = advanced(span)
-        divided_first = phase_then >= target
-        duration = np.clip((target - phase) / frequency, 0.0, span)
-        for _ in range(NEWTON_STEPS):
-            after, reached = advanced(duration)
+        # np.minimum and np.maximum give np.clip's values at a fraction of its call cost
+        duration = np.minimum(np.maximum((target - phase) / frequency, 0.0), span)
+
+        # the span and the first guess at the divided edge go through the filter as one call
+        after, reached = advanced(np.stack((span, duration)))
+        divided_first = reached[0] >= target
+        after, reached = after[1], reached[1]
+        for step in range(NEWTON_STEPS):
+            if step:
+                after, reached = advanced(duration)
             rate = frequency + gain * (network.vctrl(after) - vctrl)
-            duration = np.clip(duration - (reached - target) / rate, 0.0, span)
+            duration = np.minimum(np.maximum(duration - (reached - target) / rate, 0.0), span)
         duration = np.where(divided_first, duration, span)
         modal, phase = advanced(duration)
         phase = np.where(divided_first, target, phase)
         time = time + duration
 
         # detector, with the charge curve topping up each finished comparison
-        ended_ref, error_ref = detector.reference(~divided_first, time)
-        ended_fb, error_fb = detector.divided(divided_first, time)
-        ended, error = ended_ref | ended_fb, error_ref + error_fb
+        ended, error = detector.edges(divided_first, time)
         if ended.any():
-            extra = fit.charge(error, trims) - pump * error
+            extra = charge(error) - pump * error
             modal = network.inject(modal, np.where(ended, extra, 0.0))
         modal = network.clip(modal, 0.0, fit.vdd)
 
         # records
-        kept = ~divided_first & (next_ref < cycles)
-        ref_s[rows[kept], next_ref[kept]] = time[kept]
-        phase_at_ref[rows[kept], next_ref[kept]] = phase[kept]
-        kept = divided_first & (next_fb < cycles)
-        fb_s[rows[kept], next_fb[kept]] = time[kept]
-        target = target + np.where(divided_first, ratios[rows, np.minimum(next_fb, ratios.shape[1] - 1)], 0)
+        kept = np.flatnonzero(~divided_first & (next_ref < cycles))
+        cycle = next_ref[kept]
+        ref_s[cycle, kept] = time[kept]
+        phase_at_ref[cycle, kept] = phase[kept]
+        kept = np.flatnonzero(divided_first & (next_fb < cycles))
+        fb_s[next_fb[kept], kept] = time[kept]
+        applied = ratios_by_cycle.take(np.minimum(next_fb, last_ratio) * count + rows)
+        target = target + np.where(divided_first, applied, 0)
         next_ref += ~divided_first
         next_fb += divided_first
 
-    return {"ref_s": ref_s, "fb_s": fb_s, "phase_cycles": phase_at_ref}
+    # back to row by cycle one record at a time, so that a long run holds one spare copy at most
+    records = {"ref_s": ref_s, "fb_s": fb_s, "phase_cycles": phase_at_ref}
+    del ref_s, fb_s, phase_at_ref
+    return {name: np.ascontiguousarray(records.pop(name).T) for name in list(records)}
 
 
 def corrected_error(run, ratios, ndiv, reference_period):
