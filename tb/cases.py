@@ -645,13 +645,17 @@ async def output_running_without_relock(dut):
     assert bench.signal("lol") == 1 and bench.signal("park") == 0
 
 
-@case
-async def output_stopped_through_recalibration(dut):
+async def watched_from_lock(dut):
     bench = Bench(dut)
     await bench.reset()
     await bench.cold_start(18.5)
     await bench.until(lambda: bench.signal("en_out") == 1, 10, "the output starting at lock")
-    watch = OutputWatch(bench)
+    return bench, OutputWatch(bench)
+
+
+@case
+async def output_stopped_through_recalibration(dut):
+    bench, watch = await watched_from_lock(dut)
     await bench.write(ADDR_NDIV, ndiv_word(21.3))
     await bench.write(ADDR_CTRL, ENABLE | FRACTIONAL | RECALIBRATE)
     await bench.until(lambda: bench.signal("park") == 1, 10, "the loop parking")
@@ -666,11 +670,7 @@ async def output_stopped_through_recalibration(dut):
 
 @case
 async def ring_outlasts_the_output_at_disable(dut):
-    bench = Bench(dut)
-    await bench.reset()
-    await bench.cold_start(18.5)
-    await bench.until(lambda: bench.signal("en_out") == 1, 10, "the output starting at lock")
-    watch = OutputWatch(bench)
+    bench, watch = await watched_from_lock(dut)
     await bench.write(ADDR_CTRL, FRACTIONAL)
     await bench.until(lambda: bench.signal("en_vco") == 0, 10, "the ring stopping")
     bench.stop()
