@@ -36,6 +36,15 @@ export DETAILED_ROUTE_END_ITERATION = 30
 export SAPSYN_REPAIR_ITERATIONS = 600
 export PRE_GLOBAL_ROUTE_TCL = $(SAPSYN_ROOT)/flow/repair.tcl
 
+# antennas are repaired at global routing with a margin in percent of each ratio, so that detailed
+# routing runs once
+export SAPSYN_ANTENNA_MARGIN = 20
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+
+# no figure reads the IR drop analysis of the final report
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =
+
 # the tree is built first, then the constraints are read again with propagated clocks and repaired
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(SAPSYN_ROOT)/flow/post_cts.tcl

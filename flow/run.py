@@ -14,6 +14,7 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -22,7 +23,8 @@ CONFIG = FLOW / "config.mk"
 REPORT_TCL = FLOW / "report.tcl"
 PLATFORM = "sky130hd"
 DESIGN = "sapsyn_ctrl"
-CORES = 4
+# detailed routing gains little past two threads, and the bench shares the machine with the others
+MAX_THREADS = 2
 KIT_LIB = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 TYPICAL_LIB = "sky130_fd_sc_hd__tt_025C_1v80.lib"
 TOOLS = ("openroad", "yosys", "make", "iverilog", "vvp")
@@ -85,14 +87,31 @@ def metric(metrics, key, what):
 
 
 def route_figures(metrics):
-    """Violations left by the detailed router, and its antenna figures where it reports them."""
-    what = "detailed routing metrics"
-    figures = {"route_violations": int(metric(metrics, "detailedroute__route__drc_errors", what))}
-    for key, name in (("detailedroute__antenna__violating__nets", "antenna_violating_nets"),
-                      ("detailedroute__antenna__violating__pins", "antenna_violating_pins")):
-        if key in metrics:
-            figures[name] = int(metric(metrics, key, what))
-    return figures
+    """Violations left by the detailed router."""
+    return {"route_violations": int(metric(metrics, "detailedroute__route__drc_errors", "detailed routing metrics"))}
+
+
+ANTENNA_COUNTS = {"ANT-0001": "pin", "ANT-0002": "net"}
+
+
+def antenna_figures(text):
+    """Violating nets and pins from check_antennas on the final layout."""
+    found = {}
+    for line in text.splitlines():
+        code = next((code for code in ANTENNA_COUNTS if code in line), None)
+        if code is None:
+            continue
+        kind = ANTENNA_COUNTS[code]
+        match = re.fullmatch(rf"\[INFO {code}\] Found (\d+) {kind} violations\.", line.strip())
+        if not match:
+            raise FlowError(f"unparsed antenna line: {line.strip()}")
+        if kind in found:
+            raise FlowError(f"two antenna {kind} counts in one check")
+        found[kind] = int(match.group(1))
+    for kind in ANTENNA_COUNTS.values():
+        if kind not in found:
+            raise FlowError(f"the antenna check reported no {kind} count")
+    return {"antenna_violations": found["net"], "antenna_violating_pins": found["pin"]}
 
 
 def design_figures(metrics):
@@ -221,21 +240,31 @@ def run_logged(command, log, what, environment):
     return Path(log).read_text(errors="replace")
 
 
-def tool_environment(work, flow_home):
+def flow_threads(cores=None):
+    """Threads for the flow, never more than the cores that this process may run on."""
+    if cores is None:
+        cores = len(os.sched_getaffinity(0))
+    return max(1, min(cores, MAX_THREADS))
+
+
+def tool_environment(work, flow_home, threads):
     environment = dict(os.environ)
     home = work / "home"
     home.mkdir(parents=True, exist_ok=True)
-    environment.update(HOME=str(home), FLOW_HOME=str(flow_home), NUM_CORES=str(CORES))
+    environment.update(HOME=str(home), FLOW_HOME=str(flow_home), NUM_CORES=str(threads))
     return environment
 
 
-def harden(work, flow_home, environment):
+def harden(work, flow_home, environment, threads):
     """The stock flow from synthesis to the final report; returns the results and logs folders."""
-    command = ["make", "-C", str(flow_home), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
-               f"NUM_CORES={CORES}", "finish"]
-    run_logged(command, work / "make.log", "the OpenROAD flow", environment)
     tail = Path(PLATFORM) / DESIGN / "base"
-    return work / "results" / tail, work / "logs" / tail
+    results, logs = work / "results" / tail, work / "logs" / tail
+    # the final report's files only: no figure reads the GDS that the finish target merges in KLayout
+    targets = [str(logs / "6_report.log"), str(results / "6_final.v"), str(results / "6_final.sdc"), "elapsed"]
+    command = ["make", "-C", str(flow_home), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
+               f"NUM_CORES={threads}", *targets]
+    run_logged(command, work / "make.log", "the OpenROAD flow", environment)
+    return results, logs
 
 
 def sta_session(work, environment, name, settings):
@@ -289,6 +318,13 @@ def simulate_activity(work, results, pdk_root, cycles):
     return vcd
 
 
+def bench_times(started):
+    """Wall minutes since the start, and CPU minutes of this process and the tools that it waited for."""
+    used = os.times()
+    cpu = used.user + used.system + used.children_user + used.children_system
+    return [f"bench_wall_minutes = {(time.monotonic() - started) / 60:.3g}", f"bench_minutes = {cpu / 60:.3g}"]
+
+
 def head_commit():
     """The commit whose RTL the run hardens, taken before the flow starts."""
     found = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
@@ -305,6 +341,7 @@ def main(argv=None):
                         help="reference cycles of locked activity, one triangle period by default")
     arguments = parser.parse_args(argv)
 
+    started = time.monotonic()
     default = os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow" / "run"
     work = Path(arguments.folder or default).resolve()
     try:
@@ -316,9 +353,10 @@ def main(argv=None):
         for stale in ("results", "logs", "objects", "reports", "activity"):
             shutil.rmtree(work / stale, ignore_errors=True)
         work.mkdir(parents=True, exist_ok=True)
-        environment = tool_environment(work, flow_home)
+        threads = flow_threads()
+        environment = tool_environment(work, flow_home, threads)
 
-        results, logs = harden(work, flow_home, environment)
+        results, logs = harden(work, flow_home, environment, threads)
         figures = route_figures(read_json(logs / "5_2_route.json", "detailed routing metrics"))
         figures.update(design_figures(read_json(logs / "6_report.json", "final report metrics")))
         sdc = results / "6_final.sdc"
@@ -327,6 +365,12 @@ def main(argv=None):
         figures.update(applied_timing(sdc.read_text()))
 
         libs = pdk_root / KIT_LIB
+        # check_antennas on the routed layout after filler placement, the one that is streamed out
+        text = sta_session(work, environment, "antenna", {
+            "SAPSYN_TASK": "antenna", "SAPSYN_LIB": str(libs / TYPICAL_LIB), "SAPSYN_RESULTS": str(results),
+            "SAPSYN_ANTENNA_REPORT": str(work / "antenna.rpt")})
+        figures.update(antenna_figures(text))
+
         corners = {}
         for corner, lib in libraries.items():
             text = sta_session(work, environment, f"timing_{corner}", {
@@ -345,14 +389,15 @@ def main(argv=None):
         return 1
 
     lines = []
-    for name in ("route_violations", "setup_slack_ns", "hold_slack_ns", "derate_pct", "ref_period_ns",
-                 "div_period_ns", "logic_power_mw"):
+    for name in ("route_violations", "antenna_violations", "setup_slack_ns", "hold_slack_ns", "derate_pct",
+                 "ref_period_ns", "div_period_ns", "logic_power_mw"):
         lines.append(f"{name} = {figures.pop(name):.6g}")
     for corner, slacks in corners.items():
         lines.append(f"setup_slack_{corner}_ns = {slacks['setup']:.6g}")
         lines.append(f"hold_slack_{corner}_ns = {slacks['hold']:.6g}")
     lines += [f"{name} = {value:.6g}" for name, value in figures.items()]
-    lines.append("note: LVS of the logic is not run by the flow")
+    lines += bench_times(started)
+    lines.append("note: LVS of the logic is not run, because the flow's make lvs fails as installed")
     print("\n".join(lines))
     if arguments.record:
         title = (f"# generated by make flow (flow/run.py) at commit {commit}, "

@@ -28,9 +28,7 @@ def fixture_without(name, word):
 # route and design metrics
 
 def test_route_metrics_from_the_flow_parse():
-    figures = flow.route_figures(json.loads(fixture("5_2_route.json")))
-    assert figures["route_violations"] == 0
-    assert figures["antenna_violating_nets"] == 0
+    assert flow.route_figures(json.loads(fixture("5_2_route.json"))) == {"route_violations": 0}
 
 
 def test_route_violations_are_counted_not_clipped():
