@@ -36,10 +36,17 @@ export DETAILED_ROUTE_END_ITERATION = 30
 export SAPSYN_REPAIR_ITERATIONS = 600
 export PRE_GLOBAL_ROUTE_TCL = $(SAPSYN_ROOT)/flow/repair.tcl
 
-# antennas are repaired at global routing with a margin in percent of each ratio, so that detailed
-# routing runs once
+# routing
+export FASTROUTE_TCL = $(SAPSYN_ROOT)/flow/fastroute.tcl
+export SAPSYN_MET1_ADJUSTMENT = 0.8
+
+# antennas are repaired at global routing with a margin in percent of each ratio, and detailed routing
+# reuses the global router's pin access; the stock repair after detailed routing is replaced by one
+# that computes pin access again, which the new diodes need
 export SAPSYN_ANTENNA_MARGIN = 20
 export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+export DETAILED_ROUTE_ARGS = -droute_end_iter $(DETAILED_ROUTE_END_ITERATION) -verbose 1 -drc_report_iter_step 5 -no_pin_access
+export POST_DETAIL_ROUTE_TCL = $(SAPSYN_ROOT)/flow/post_route.tcl
 
 # no figure reads the IR drop analysis of the final report
 export PWR_NETS_VOLTAGES =
