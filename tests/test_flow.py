@@ -44,6 +44,34 @@ def test_missing_or_garbled_route_metric_fails(metrics):
         flow.route_figures(metrics)
 
 
+# antenna check on the final layout
+
+def test_clean_antenna_check_from_the_flow_parses():
+    assert flow.antenna_figures(fixture("antenna.log")) == {"antenna_violations": 0, "antenna_violating_pins": 0}
+
+
+def test_antenna_violations_are_counted():
+    assert flow.antenna_figures(fixture("antenna_violation.log")) == {"antenna_violations": 2,
+                                                                      "antenna_violating_pins": 2}
+
+
+@pytest.mark.parametrize("word", ["ANT-0001", "ANT-0002"])
+def test_antenna_check_without_a_count_fails(word):
+    with pytest.raises(flow.FlowError, match="no (pin|net) count"):
+        flow.antenna_figures(fixture_without("antenna_violation.log", word))
+
+
+def test_garbled_antenna_count_fails():
+    text = fixture("antenna_violation.log").replace("Found 2 net violations", "Found two net violations")
+    with pytest.raises(flow.FlowError, match="unparsed antenna"):
+        flow.antenna_figures(text)
+
+
+def test_two_antenna_checks_in_one_log_fail():
+    with pytest.raises(flow.FlowError, match="two antenna"):
+        flow.antenna_figures(fixture("antenna.log") + fixture("antenna_violation.log"))
+
+
 def test_design_metrics_from_the_flow_parse():
     figures = flow.design_figures(json.loads(fixture("6_report.json")))
     assert figures["cell_count"] == 9645 - 2146
@@ -205,3 +233,40 @@ def test_a_kit_without_the_corner_views_fails(tmp_path):
     environment["PDK_ROOT"] = str(tmp_path / "nokit")
     with pytest.raises(flow.FlowError, match="PDK_ROOT"):
         flow.check_tools(LIBRARIES.values(), environment, which=lambda tool: f"/bin/{tool}")
+
+
+@pytest.mark.parametrize("cores, threads", [(1, 1), (2, 2), (3, 2), (8, 2)])
+def test_flow_threads_never_exceed_the_cores(cores, threads):
+    assert flow.flow_threads(cores) == threads
+
+
+# the whole script on a finished run folder
+
+def finished_run(tmp_path, monkeypatch, antenna_log):
+    results, logs = tmp_path / "results", tmp_path / "logs"
+    results.mkdir()
+    logs.mkdir()
+    for name in ("5_2_route.json", "6_report.json"):
+        (logs / name).write_text(fixture(name))
+    (results / "6_final.sdc").write_text(fixture("6_final.sdc"))
+    sessions = {"antenna": antenna_log, "timing_slow": fixture("timing_slow.log"),
+                "timing_fast": fixture("timing_slow.log"), "power_tt": fixture("power_tt.log")}
+    monkeypatch.setattr(flow, "check_tools", lambda libraries: (tmp_path, tmp_path))
+    monkeypatch.setattr(flow, "harden", lambda work, flow_home, environment, threads: (results, logs))
+    monkeypatch.setattr(flow, "sta_session", lambda work, environment, name, settings: sessions[name])
+    monkeypatch.setattr(flow, "simulate_activity", lambda work, results, pdk_root, cycles: tmp_path / "activity.vcd")
+    return ["--folder", str(tmp_path / "run")]
+
+
+def test_a_finished_run_prints_the_antenna_figure_and_bench_times(tmp_path, monkeypatch, capsys):
+    assert flow.main(finished_run(tmp_path, monkeypatch, fixture("antenna_violation.log"))) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert "antenna_violations = 2" in printed
+    assert any(line.startswith("bench_wall_minutes = ") for line in printed)
+    assert any(line.startswith("bench_minutes = ") for line in printed)
+
+
+def test_a_run_without_the_antenna_counts_exits_non_zero(tmp_path, monkeypatch, capsys):
+    arguments = finished_run(tmp_path, monkeypatch, fixture_without("antenna_violation.log", "ANT-000"))
+    assert flow.main(arguments) == 1
+    assert "antenna check reported no" in capsys.readouterr().err
