@@ -43,7 +43,7 @@ export SAPSYN_MET1_ADJUSTMENT = 0.8
 # antennas are repaired at global routing with a margin in percent of each ratio, and detailed routing
 # reuses the global router's pin access; the stock repair after detailed routing is replaced by one
 # that computes pin access again, which the new diodes need
-export SAPSYN_ANTENNA_MARGIN = 20
+export SAPSYN_ANTENNA_MARGIN = 75
 export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 export DETAILED_ROUTE_ARGS = -droute_end_iter $(DETAILED_ROUTE_END_ITERATION) -verbose 1 -drc_report_iter_step 5 -no_pin_access
 export POST_DETAIL_ROUTE_TCL = $(SAPSYN_ROOT)/flow/post_route.tcl
