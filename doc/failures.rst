@@ -636,3 +636,31 @@ No VCD from the cocotb run
    runner swaps it for -vcd, and the dump starts at lock: 100 and 800
    locked cycles both gave 3.72 mW on the netlist after the clock tree.
 
+
+Flow
+----
+
+Antenna margin at global routing missed two nets
+   With a 20 % ratio margin at global routing and no repair after
+   detailed routing, the final check found two nets over met1's side-area
+   limit, 590 and 555 against 400 (make flow at 9577d75). The global
+   router's estimate had joined each sink's met1 to the driver's
+   diffusion, which raises the limit to 2,956, while the detailed router
+   reached those sinks through met2 and left the met1 piece on its own. A
+   margin of 75 % still left one net (make flow at a4b6c69), so diodes go
+   in after detailed routing whenever the final check finds a violation.
+
+Reused pin access for late diodes
+   Detailed routing reuses the pin access that the global router stored.
+   A diode placed after detailed routing has none, and the router stopped
+   on an assertion in its pin access table. The repair after detailed
+   routing computes pin access again, 5.6 and 6.6 CPU minutes on two
+   threads in the two runs that needed it.
+
+Met2 as the lowest signal layer
+   Global routing from met2 up took all runs off met1, but the detailed
+   router's first pass took over three times as long. Met1 now keeps a
+   fifth of its tracks for the global router. In trial routes of the
+   placed netlist at 9577d75 on one thread, holding back four fifths cut
+   the first pass from 4.6 to 3.0 CPU minutes and its violations from
+   4,971 to 2,667, and holding back nine tenths took 4.0 minutes.

@@ -40,10 +40,13 @@ export PRE_GLOBAL_ROUTE_TCL = $(SAPSYN_ROOT)/flow/repair.tcl
 export FASTROUTE_TCL = $(SAPSYN_ROOT)/flow/fastroute.tcl
 export SAPSYN_MET1_ADJUSTMENT = 0.8
 
-# antennas are repaired at global routing with a margin in percent of each ratio, and detailed routing
-# reuses the global router's pin access; the stock repair after detailed routing is replaced by one
-# that computes pin access again, which the new diodes need
+# antennas are repaired at global routing with a margin of 75 % of each ratio, because the global
+# router's estimate can credit a sink's met1 to the driver's diffusion, and 20 % left four nets for
+# the repair after detailed routing
 export SAPSYN_ANTENNA_MARGIN = 75
+
+# detailed routing reuses the global router's pin access, so the stock repair after it is replaced by
+# one that computes pin access again for the new diodes
 export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 export DETAILED_ROUTE_ARGS = -droute_end_iter $(DETAILED_ROUTE_END_ITERATION) -verbose 1 -drc_report_iter_step 5 -no_pin_access
 export POST_DETAIL_ROUTE_TCL = $(SAPSYN_ROOT)/flow/post_route.tcl

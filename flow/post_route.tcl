@@ -1,6 +1,4 @@
-# the global router's estimate can credit a sink's met1 to the driver's diffusion, so a violation can
-# still appear after detailed routing: diodes then go in and the routed layout is routed again, with
-# a fresh pin access for the diodes
+# diodes for the nets that the global router's estimate missed, routed with a fresh pin access
 if {[check_antennas] > 0} {
   repair_antennas -iterations $::env(MAX_REPAIR_ANTENNAS_ITER_DRT)
   detailed_route -output_drc $::env(REPORTS_DIR)/5_route_drc.rpt \

@@ -23,7 +23,7 @@ CONFIG = FLOW / "config.mk"
 REPORT_TCL = FLOW / "report.tcl"
 PLATFORM = "sky130hd"
 DESIGN = "sapsyn_ctrl"
-# detailed routing gains little past two threads, and the bench shares the machine with the others
+# CI may run on two cores, and the bench shares them with the other benches
 MAX_THREADS = 2
 KIT_LIB = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 TYPICAL_LIB = "sky130_fd_sc_hd__tt_025C_1v80.lib"
