@@ -23,8 +23,9 @@ CONFIG = FLOW / "config.mk"
 REPORT_TCL = FLOW / "report.tcl"
 PLATFORM = "sky130hd"
 DESIGN = "sapsyn_ctrl"
-# CI may run on two cores, and the bench shares them with the other benches
-MAX_THREADS = 2
+# one thread, because the bench shares CI's cores with the other benches, and two threads took a
+# third more CPU time for a quarter less wall time
+THREADS = 1
 KIT_LIB = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 TYPICAL_LIB = "sky130_fd_sc_hd__tt_025C_1v80.lib"
 TOOLS = ("openroad", "yosys", "make", "iverilog", "vvp")
@@ -240,13 +241,6 @@ def run_logged(command, log, what, environment):
     return Path(log).read_text(errors="replace")
 
 
-def flow_threads(cores=None):
-    """Threads for the flow, never more than the cores that this process may run on."""
-    if cores is None:
-        cores = len(os.sched_getaffinity(0))
-    return max(1, min(cores, MAX_THREADS))
-
-
 def tool_environment(work, flow_home, threads):
     environment = dict(os.environ)
     home = work / "home"
@@ -353,10 +347,9 @@ def main(argv=None):
         for stale in ("results", "logs", "objects", "reports", "activity"):
             shutil.rmtree(work / stale, ignore_errors=True)
         work.mkdir(parents=True, exist_ok=True)
-        threads = flow_threads()
-        environment = tool_environment(work, flow_home, threads)
+        environment = tool_environment(work, flow_home, THREADS)
 
-        results, logs = harden(work, flow_home, environment, threads)
+        results, logs = harden(work, flow_home, environment, THREADS)
         figures = route_figures(read_json(logs / "5_2_route.json", "detailed routing metrics"))
         figures.update(design_figures(read_json(logs / "6_report.json", "final report metrics")))
         sdc = results / "6_final.sdc"

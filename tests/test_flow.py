@@ -235,11 +235,6 @@ def test_a_kit_without_the_corner_views_fails(tmp_path):
         flow.check_tools(LIBRARIES.values(), environment, which=lambda tool: f"/bin/{tool}")
 
 
-@pytest.mark.parametrize("cores, threads", [(1, 1), (2, 2), (3, 2), (8, 2)])
-def test_flow_threads_never_exceed_the_cores(cores, threads):
-    assert flow.flow_threads(cores) == threads
-
-
 # the whole script on a finished run folder
 
 def finished_run(tmp_path, monkeypatch, antenna_log):
