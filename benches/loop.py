@@ -30,8 +30,8 @@ SETTLING_ANSWERED = 12
 CYCLES_BEFORE_STEP = 250
 CYCLES_AFTER_STEP = 120
 CHECK_LAG = 0.2e-9
-# the compared cycles' edges and one period more, since start_time allows for the slowest start
-CHECK_CYCLES = CHECKED_CYCLES + 1
+# the compared cycles' edges and two periods more: with one, the ff run ended a cycle short
+CHECK_CYCLES = CHECKED_CYCLES + 2
 DIVIDER_LATENCY = 2
 START_PERIODS = 32
 BIAS_START = 60e-9

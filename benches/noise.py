@@ -107,12 +107,19 @@ def _periodic(phases, values):
         raise MeasureError("phases must lie in [0, 1)")
     order = np.argsort(phases)
     phases, values = phases[order], values[order]
-    gaps = np.diff(np.append(phases, phases[0] + 1))
-    if np.any(gaps <= 0):
+    gap = largest_gap(phases)
+    if gap <= 0:
         raise MeasureError("two kicks share a phase")
-    if gaps.max() > LARGEST_GAP:
-        raise MeasureError(f"the kicks leave {gaps.max():.3f} of the cycle unsampled")
+    if gap > LARGEST_GAP:
+        raise MeasureError(f"the kicks leave {gap:.3f} of the cycle unsampled")
     return np.append(phases, phases[0] + 1), np.append(values, values[0])
+
+
+def largest_gap(phases):
+    """Largest share of the cycle between neighbouring kicks, or 0 when two kicks share a phase."""
+    phases = np.sort(np.asarray(phases, dtype=float))
+    gaps = np.diff(np.append(phases, phases[0] + 1))
+    return 0.0 if np.any(gaps <= 0) else float(gaps.max())
 
 
 def isf(phases, shifts, charge, qmax):
@@ -429,7 +436,25 @@ def ring_isf(folder, header, netlist, vdd, band, vctrl, frequency, kicks=KICKS, 
 
     The kick at k / kicks of the cycle goes to run k % parts, so that each run samples the whole cycle.
     """
-    period = 1 / frequency
+    runs = isf_runs(folder, header, netlist, vdd, band, vctrl, 1 / frequency, kicks, parts, read_cycles, charge)
+    phases = np.concatenate([run["phases"] for run in runs])
+    if largest_gap(phases) > LARGEST_GAP:
+        # the kicks are placed from the tuning sweep's frequency, which an interpolated curve and the
+        # bank's settling can leave a few tenths of a percent off, so the kicks walk off their phases;
+        # they are placed again once from the period that the runs measured
+        measured = float(np.mean([run["period"] for run in runs]))
+        runs = isf_runs(folder, header, netlist, vdd, band, vctrl, measured, kicks, parts, read_cycles, charge)
+        phases = np.concatenate([run["phases"] for run in runs])
+    first = runs[0]
+    jumps = np.concatenate([run["jumps"] for run in runs])
+    capacitance = float(np.median(charge / jumps))
+    return dict(period=first["period"], phases=phases,
+                shifts=np.concatenate([run["shifts"] for run in runs]), charge=charge, capacitance=capacitance,
+                swing=first["swing"], qmax=capacitance * first["swing"], cycle=first["cycle"],
+                waveform=first["waveform"])
+
+
+def isf_runs(folder, header, netlist, vdd, band, vctrl, period, kicks, parts, read_cycles, charge):
     start = SETTLE_CYCLES * period
 
     def part(index):
@@ -439,14 +464,7 @@ def ring_isf(folder, header, netlist, vdd, band, vctrl, frequency, kicks=KICKS, 
         return isf_part(local, header, netlist, vdd, band, vctrl, period, kick_times, read_cycles, charge)
 
     with ThreadPoolExecutor(max_workers=parts) as pool:
-        runs = list(pool.map(part, range(parts)))
-    first = runs[0]
-    jumps = np.concatenate([run["jumps"] for run in runs])
-    capacitance = float(np.median(charge / jumps))
-    return dict(period=first["period"], phases=np.concatenate([run["phases"] for run in runs]),
-                shifts=np.concatenate([run["shifts"] for run in runs]), charge=charge, capacitance=capacitance,
-                swing=first["swing"], qmax=capacitance * first["swing"], cycle=first["cycle"],
-                waveform=first["waveform"])
+        return list(pool.map(part, range(parts)))
 
 
 def bias_points(folder, header, netlist, vdd, band, vctrl, frequency, waveform):

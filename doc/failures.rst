@@ -738,6 +738,22 @@ Settled probes for the loop bench's band
    and ff) and placed the same band, 2, 0 and 6, so the probes are read as
    the blocks bench reads its bands.
 
+Kicks placed from the sweep's frequency at ss
+   With the noise bench's own frequency probe gone, the kicks were placed
+   from the tuning curve's value at the operating point, 1.2 GHz. In the
+   ring's own run at ss the period settled to 836.8 ps, 0.42 % longer than
+   assumed, so the kicks walked 0.17 of a cycle over each run, left 0.188
+   of the cycle unsampled, and the blocks bench failed at ss (CI run at
+   c2b23aa). The runs now place their kicks again, once, from the period
+   they measured when the first placement leaves a gap over 0.15 of the
+   cycle.
+
+Transistor run one cycle short at ff
+   The loop bench's all-transistor run was cut to stop one reference
+   period after the ten compared cycles, which held at tt, but at ff the
+   run then held ten cycles after the skipped start and the bench failed
+   (CI run at c2b23aa). It stops two periods after them again.
+
 Impulse sensitivity shared out over two runs
    Splitting the ring's 20 kicks over two runs side by side, each kick at
    the same phase, raised the ring's L at 1 MHz by 0.06 dB at tt, and the

@@ -260,3 +260,26 @@ def test_noise_entry_rejects_an_on_time_out_of_range(tmp_path, on_time):
     with pytest.raises(MeasureError):
         noise.noise_entry(part, on_time)
     assert not (tmp_path / "noise.json").exists()
+
+
+def test_kicks_are_placed_again_from_the_measured_period(monkeypatch, tmp_path):
+    true_period = 1e-9 * 1.0042
+    periods = []
+
+    def one_run(folder, header, netlist, vdd, band, vctrl, run_period, kick_times, read_cycles, charge):
+        periods.append(run_period)
+        phases = np.mod(kick_times / true_period, 1.0)
+        return dict(period=true_period, phases=phases, shifts=np.sin(2 * np.pi * phases),
+                    jumps=np.full(phases.size, 0.01), swing=1.6, cycle=np.arange(4) / 4, waveform=np.zeros((4, 3)))
+
+    monkeypatch.setattr(noise, "isf_part", one_run)
+    ring = noise.ring_isf(tmp_path, "header.spice", "cells.spice", 1.71, 0, 0.9, 1e9, kicks=20, parts=2)
+    assert periods[:2] == [pytest.approx(1e-9)] * 2
+    assert periods[2:] == [pytest.approx(true_period)] * 2
+    assert noise.largest_gap(ring["phases"]) == pytest.approx(1 / 20)
+
+
+def test_largest_gap_of_a_kick_table():
+    assert noise.largest_gap([0.0, 0.25, 0.5, 0.75]) == pytest.approx(0.25)
+    assert noise.largest_gap([0.1, 0.2, 0.9]) == pytest.approx(0.7)
+    assert noise.largest_gap([0.3, 0.3, 0.6]) == 0.0
