@@ -29,11 +29,15 @@ build/cosim/sapsyn_mash.vvp: $(PYTHON) rtl/sapsyn_mash.sv benches/cosim/sapsyn_m
 test: build
 	$(PYTHON) -m pytest -q tests
 
+# half the cores as signoff's jobs, because the blocks, drift, loop and flow benches each run two or three
+# processes, and a bench slowed by a crowded machine comes near its time limit
+SIGNOFF_JOBS ?= $(shell cores=$$(nproc); echo $$(( cores > 3 ? cores / 2 : 1 )))
+
 # the last line of signoff decides: only SIGNOFF PASS is signed off, OPEN leaves pending rows
 signoff: build
 	mkdir -p build
-	signoff run signoff/sapsyn_vco.toml 2>&1 | tee build/signoff_vco.log
-	signoff run $(CONFIG) 2>&1 | tee build/signoff.log
+	signoff run -j $(SIGNOFF_JOBS) signoff/sapsyn_vco.toml 2>&1 | tee build/signoff_vco.log
+	signoff run -j $(SIGNOFF_JOBS) $(CONFIG) 2>&1 | tee build/signoff.log
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 	@tail -n 1 build/signoff_vco.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
