@@ -83,12 +83,15 @@ MODE_FIGURES = {
 
 FLOW_FIGURES = {
     "route_violations": ("violations after detailed routing", ""),
+    "antenna_violations": ("nets that break the antenna rule in the final layout", ""),
     "setup_slack_ns": ("worst setup slack, slow and fast corners, 5 % derate", "ns"),
     "hold_slack_ns": ("worst hold slack, slow and fast corners, 5 % derate", "ns"),
     "derate_pct": ("timing derate", "%"),
     "ref_period_ns": ("clk_ref period timed", "ns"),
     "div_period_ns": ("clk_div period timed", "ns"),
     "logic_power_mw": ("logic power", "mW"),
+    "bench_wall_minutes": ("wall time of the flow", "min"),
+    "bench_minutes": ("processor time of the flow and its tools", "min"),
 }
 
 PLOTS = (
