@@ -330,7 +330,10 @@ then.
      - en_out rises at lock in Track and falls whenever the sequencer
        leaves Track; with relock clear, loss of lock only sets lol. The
        output buffer takes en only while its input is low.
-     - W4_CASES
+     - Logic bench cases output_stopped_through_relock,
+       output_running_without_relock, output_stopped_through_recalibration
+       and ring_outlasts_the_output_at_disable, and the gating bench's rows
+       output_pulse, output_gating and output_hold at every corner.
    * - W5
      - Antenna violations are held by no row.
      - serious
@@ -369,7 +372,10 @@ then.
      - Records of 65,536 reference cycles for the near-integer words, and
        a figure that says how close to the carrier it sees and whether it
        is a line or the floor's bound.
-     - W9_COVER
+     - spur_fractional with spur_frac_nearest_khz (6.87 kHz) and
+       spur_frac_is_line printed beside it at every corner, and the
+       measurement tests in tests/test_spectra.py with a line 10.5, 15 and
+       19.5 kHz out.
    * - W10
      - The blocks bench ran out of its 20 minutes at ff with other work on
        the machine, and CI failed.

@@ -14,32 +14,35 @@ ref 50 MHz -> [kit buffer] -> pfd -> up/dn -> cp -> vcp -> lf -> vctrl -> bias (
 
 ## Results
 
-Every row of the specification, with its figure at tt, ss and ff, its limit, margin and source, is in `doc/datasheet.rst`, which `make datasheet` generates from the runs recorded in `runs/`. `runs/values.csv` and `runs/values_vco.csv` hold every figure of `signoff run signoff/sapsyn.toml` and `signoff run signoff/sapsyn_vco.toml` in the run of `.ci/run` on a clean clone at the end of this work (`make record-values`), at the commit that their first lines name. The ring oscillator is simulated from its layout, extracted by Magic with capacitance only ("extracted ring"); every other block is a schematic with junction areas and estimated wire loads, so the blocks and loop bench figures mix the two. "Model" means the sampled loop model fitted from that corner's own blocks bench run, and its jitter is an estimate from simulated device noise. The verdicts are SIGNOFF OPEN for the synthesiser and SIGNOFF PASS for the drawn ring.
+Every row of the specification, with its figure at tt, ss and ff, its limit, margin and source, is in `doc/datasheet.rst`, which `make datasheet` generates from the runs recorded in `runs/`. `runs/values.csv` and `runs/values_vco.csv` hold every figure of `signoff run signoff/sapsyn.toml` and `signoff run signoff/sapsyn_vco.toml` in the run of `.ci/run` on a clean clone at the end of this work, at the commit that their first lines name (0e3cbb2). `make record` kept them, with the loop bench's figures at every corner (`runs/loop_tt.txt`, `loop_ss.txt`, `loop_ff.txt`), the blocks bench's fits (`runs/fit_tt.json`, `fit_ss.json`, `fit_ff.json`), the tuning table at tt and the flow's figures (`runs/flow.txt`), all from that one run. The ring oscillator is simulated from its layout, extracted by Magic with capacitance only ("extracted ring"); every other block is a schematic with junction areas and estimated wire loads, so the blocks and loop bench figures mix the two. "Model" means the sampled loop model fitted from that corner's own blocks bench run, and its jitter is an estimate from simulated device noise. The verdicts are SIGNOFF OPEN for the synthesiser and SIGNOFF PASS for the drawn ring.
 
 One row misses its limit and stands in `signoff/pending` with its reason:
 
 | Row | Limit | Best figure | Source |
 |---|---|---|---|
-| jitter_integer | at most 12 ps | 31.4 ps at tt, 32.0 at ss, 34.4 at ff | model estimate from device noise, blocks bench |
+| jitter_integer | at most 12 ps | 31.5 ps at tt, 32.0 at ss, 34.4 at ff | model estimate from device noise, blocks bench |
 
 The loop bench's other figures in that run:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | band, trim | 2, 15 | 0, 19 | 6, 11 |
-| settle_us, transistors and model | 1.188, 1.205 | 1.161, 1.125 | 1.167, 1.166 |
-| overshoot_pct, transistors and model | 13.8, 12.8 | 12.0, 10.7 | 16.4, 15.4 |
-| residual_rms_ps, transistors and model | 14.0, 14.8 | 12.2, 10.0 | 22.4, 21.6 |
-| power_analog_mw (ten-cycle transistor run) | 4.95 | 4.09 | 6.10 |
-| run_minutes | 23.2 | 21.2 | 25.9 |
+| settle_us, transistors and model | 1.185, 1.204 | 1.163, 1.125 | 1.166, 1.166 |
+| overshoot_pct, transistors and model | 13.7, 12.7 | 11.9, 10.7 | 16.5, 15.4 |
+| residual_rms_ps, transistors and model | 14.5, 14.8 | 12.0, 10.0 | 21.5, 21.6 |
+| fout_err_ppm | 6.26 | 11.98 | 0.91 |
+| power_analog_mw (ten-cycle transistor run) | 5.11 | 4.24 | 6.28 |
+| run_minutes | 14.1 | 11.0 | 14.9 |
 
 The settling and residual figures come from noiseless runs, with the modulator's quantisation as their only disturbance, and are not random jitter.
 
-The integer jitter is still set by the V-to-I converter, where about half of its part is the vbn bias diode's flicker (blocks bench, model estimate from device noise of the extracted ring and the schematic V-to-I); the ring itself sits at −95.7 dBc/Hz at 1 MHz at tt. Three changes to the bias, each recorded in `doc/failures.rst`, reached 20.5 ps at best in scratch runs, and the re-centred ring's doubled bias diodes gave 2.6 dB less of their noise, so the row stays in `signoff/pending`.
+The integer jitter is still set by the V-to-I converter, where about half of its part is the vbn bias diode's flicker (blocks bench, model estimate from device noise of the extracted ring and the schematic V-to-I); the ring itself sits at −95.6 dBc/Hz at 1 MHz at tt. Three changes to the bias, each recorded in `doc/failures.rst`, reached 20.5 ps at best in scratch runs, and the re-centred ring's doubled bias diodes gave 2.6 dB less of their noise, so the row stays in `signoff/pending`.
+
+`signoff/pending` also holds four of the plan's own budgets that are not met, each with its figure from the CI run at 0e3cbb2: the blocks bench's 13.3 to 16.8 core-minutes a corner against 10, the flow's 33.7 core-minutes against about 20, the logic's 4.00 mW against 2.0 mW, and CI's 201 core-minutes against 200. The ring and V-to-I draw 2.54 mW at tt (1.73 and 0.81), within the plan's raised 4.5 mW.
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the design machines and in CI. `signoff run signoff/sapsyn.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification's limits in `signoff/sapsyn.limits.toml`, an unchanged copy of the locked limits, and to the project's own drift rows in `signoff/sapsyn.toml`. Its flow bench hardens the logic with the stock OpenROAD flow and reports routing, slack, the derate, the clock periods and the logic's power. It also plants three faults in copies of the project: R1 at half its length (caught by bandwidth in the blocks bench), a pump down source of the wrong width (pump_mismatch) and a reversed trim comparison in the logic (logic_bench). `signoff run signoff/sapsyn_vco.toml` judges the drawn ring alone (DRC, LVS, extraction, ring_band_high at every corner and the layout fault). The last line of each run gives its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+The project needs the `signoff` command, which is installed on the design machines and in CI. `signoff run signoff/sapsyn.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification's limits in `signoff/sapsyn.limits.toml`, an unchanged copy of the locked limits, and to the project's own drift rows in `signoff/sapsyn.toml`. Its flow bench hardens the logic with the stock OpenROAD flow and reports routing, slack, the derate, the clock periods and the logic's power. It also holds the project's own rows on the filter, the output buffer and the flow's antenna check, and plants three faults in copies of the project: R1 at half its length (caught by pump_r1_product in the filter bench, in seconds), a pump down source of the wrong width (pump_mismatch) and a reversed trim comparison in the logic (logic_bench). `signoff run signoff/sapsyn_vco.toml` judges the drawn ring alone (DRC, LVS, extraction, ring_band_high at every corner and the layout fault). The last line of each run gives its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 The release check, `signoff run signoff/sapsyn.toml --release`, was run once, on a clean clone at commit 1894c44 with four cores. Its last line was:
 
@@ -47,7 +50,7 @@ The release check, `signoff run signoff/sapsyn.toml --release`, was run once, on
 SIGNOFF FAIL sapsyn (not signed off): 3 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt
 ```
 
-Under the release bars an open row fails. Two rows failed in that run: jitter_integer (31.5 to 34.4 ps against 12 ps, a model estimate from device noise), which three recorded attempts on the V-to-I converter did not bring within its limit and which stays printed as unmet, and setup_slack (−2.27 ns at the slow view), which the prefix adders of 9d3c17b have met since (0.19 ns). The goal power_total_mw read 8.64 mW against 14 mW in that run.
+Under the release bars an open row fails. Two rows failed in that run: jitter_integer (31.5 to 34.4 ps against 12 ps, a model estimate from device noise), which three recorded attempts on the V-to-I converter did not bring within its limit and which stays printed as unmet, and setup_slack (−2.27 ns at the slow view), which the prefix adders of 9d3c17b have met since (0.19 ns). The goal power_total_mw read 8.64 mW against 14 mW in that run, and 9.12 mW in the CI run at 0e3cbb2.
 
 | Corner | Process | vdd | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -55,26 +58,32 @@ Under the release bars an open row fails. Two rows failed in that run: jitter_in
 | ss | ss | 1.71 V | 125 °C | high |
 | ff | ff | 1.89 V | −40 °C | low |
 
-CI (`bash .ci/run` on a clean clone with an empty HOME and a copy of the shared folder beside it, on this 8-core machine, at commit a45657f) exited 0 after 44.8 minutes of wall time and 251 core-minutes. The wall time is within the 45 minutes, but the core time is over the 200 core-minutes that keep CI inside its limit on a 2-core machine, and this stands in `signoff/pending` (ci_core_time). The flow bench takes about 46 core-minutes of it. The benches' minutes a corner in that run, with every bench and corner running side by side:
+CI (`bash .ci/run` on a clean clone with an empty HOME and a copy of the shared folder beside it, on this 8-core machine, at commit 0e3cbb2) exited 0 after 33.9 minutes of wall time and 201 core-minutes. The core time is one core-minute over the 200 that keep CI inside its limit on a 2-core machine, and this stands in `signoff/pending` (ci_core_time). `make check` gives `signoff run` half the machine's cores as jobs (`-j 4` here), because the blocks, drift, loop and flow benches each run two or three processes, and with `-j 8` the machine's load reached 18 and the blocks and loop benches ran past half their limits (CI run at c2b23aa, which also failed at the blocks bench at ss and the loop bench at ff, for the reasons recorded under Bench time in `doc/failures.rst`). `.ci/run` prints each bench's wall and core minutes at every corner. In the run at 0e3cbb2, with the other benches beside them:
 
-| Bench | tt | ss | ff |
-|---|---|---|---|
-| loop (wall, up to three ngspice processes) | 23.2 | 21.2 | 25.9 |
-| blocks (core-minutes, as the bench prints them) | 11.7 | 12.1 | 13.2 |
-| drift (core-minutes, as the bench prints them) | 6.0 | 4.8 | 7.1 |
+| Bench (limit) | Minutes | tt | ss | ff |
+|---|---|---|---|---|
+| loop (30) | wall | 14.1 | 11.0 | 14.9 |
+| | core | 24.3 | 21.9 | 26.1 |
+| blocks (20) | wall | 6.9 | 8.6 | 7.3 |
+| | core | 13.3 | 16.8 | 13.9 |
+| drift (20) | wall | 3.4 | 2.7 | 4.3 |
+| | core | 7.8 | 5.9 | 10.7 |
+| flow (60, no corners) | wall, core | 19.8, 33.7 | | |
+| logic (20, no corners) | wall, core | 1.6, 1.6 | | |
+| pump, divider, outbuf, filter (decks) | wall | 0.8 to 1.3 | 0.7 to 1.0 | 0.9 to 1.0 |
 
-The spec phase took 28.8 minutes, with the flow bench and the loop bench the longest, and the three faults of `signoff/sapsyn.toml` 14.1 minutes after it (the bandwidth fault reruns the blocks bench at every corner). The ring's DRC, LVS, extraction, ring bench and layout fault took about half a minute before them. Run alone, the blocks bench took 10.0 core-minutes at tt on a loaded machine, the loop bench 17.8 and the flow 46.1 on two cores.
+Every bench stayed within half its limit, the loop bench at ff with 6 seconds to spare. The deck benches print no processor time, and each runs one ngspice process. The spec phase took 28.7 minutes and the three faults of `signoff/sapsyn.toml` 3.2 minutes after it. The R1 fault is caught in seconds by pump_r1_product in the filter bench, where it used to rerun the blocks bench at every corner. The ring's DRC, LVS, extraction, ring bench and layout fault took about half a minute before them. Run alone at tt during the work, the blocks bench took 3.8 to 4.8 minutes of wall time and the loop bench 8.1, against 6.2 and 10.7 before the measurements were shared and cut, and the loop bench took 10.1 minutes at ff beside the blocks bench at ss (signoff sim runs in this session).
 
 ## Set-up
 
 Two commands do all the set-up on a fresh machine with the design tools (ngspice, Icarus Verilog, Yosys, Magic, netgen and `signoff`):
 
 ```
-make loop         # the transistor loop at the typical corner, its figures and the lock-transient plot
+make loop         # the transistor loop at the typical corner, its figures and lock-transient plot in build/loop
 make check        # what CI runs: build, tests, signoff run
 ```
 
-Both make a virtual environment in `.venv` with the pinned packages of `requirements.txt` when it is missing. CI runs `bash .ci/run`, which installs any missing system package with apt, runs `make check`, and prints its wall time and core-minutes. `make check` compiles the co-simulated modulator, draws the ring's layout, runs the tests in `tests/`, runs `signoff run` on `signoff/sapsyn_vco.toml` and `signoff/sapsyn.toml`, prints `signoff/pending`, and fails when either verdict is FAIL or ERROR. Other targets: `make layout`, `make ring`, `make blocks`, `make drift`, `make tuning`, `make pump`, `make divider` (one bench at `CORNER=tt`, `ss` or `ff`), `make logic`, `make mash`, `make fit` (the blocks bench's fit at tt into `runs/`), `make coldstart N=18.5`, `make model-figures`, `make trim-calibrate` and `make plots`.
+Both make a virtual environment in `.venv` with the pinned packages of `requirements.txt` when it is missing. CI runs `bash .ci/run`, which installs any missing system package with apt, runs `make check`, and prints each bench's wall and core minutes at every corner, then its own wall time and core-minutes. `make check` compiles the co-simulated modulator, draws the ring's layout, runs the tests in `tests/`, runs `signoff run` on `signoff/sapsyn_vco.toml` and `signoff/sapsyn.toml`, prints `signoff/pending`, and fails when either verdict is FAIL or ERROR. Other targets: `make layout`, `make ring`, `make blocks`, `make drift`, `make pump`, `make filter`, `make divider` (one bench at `CORNER=tt`, `ss` or `ff`), `make logic`, `make mash`, `make flow`, `make fit` (the blocks bench's fit at tt into `build/fit`), `make coldstart N=18.5`, `make model-figures`, `make trim-calibrate` and `make plots`. `make record RUN=…/build/signoff/sapsyn/spec VCO_RUN=…/build/signoff/sapsyn_vco/spec` keeps the figures of one whole signoff run in `runs/` (every row's figure, the loop bench's figures and the blocks bench's fit at every corner, the tuning table at tt, the flow's figures) and the lock transient in `doc/`, then draws the plots and generates the datasheet. It reads every file first and writes nothing when one is missing or garbled. Only `make record` and `make record-modes` write to `runs/`.
 
 ## Control logic
 
@@ -104,7 +113,9 @@ Start-up after enable:
 
 During the counts the modulator is held at the integer part of N, and the counts are compared against the whole word, so the modulator's wander does not move the band choice. A target outside the chosen band's two gain counts, a clamped trim, or a clk_div domain that does not acknowledge a load within 250 cycles sets cal_fail and leaves the loop parked. Loss of lock (a window off by 2 or more, or the phase window missed 4 times) sets lol, and with relock set the sequencer starts again from the band search.
 
-The logic bench (`benches/logic.py`, 27 cases in `tb/cases.py`) runs the RTL in Icarus under cocotb around the model's plant (`model/plant.py`), fitted at tt from the recorded fit `runs/fit_tt.json`. The plant takes one sample a reference cycle, and the harness makes clk_div from the oscillator frequency and the ratio the RTL presents. The cases cover cold starts at N = 12.08, 18.5 and 23.75 with spread on and off, each end band and a target between two bands, targets beyond every band (cal_fail), a word rewritten at the bottom of the triangle, illegal words, a written seed, recalibration with spread on, spread and fraction cleared in one write, loss of lock with and without relock, cold starts and illegal words in every later mode, mode bits written at the bottom of the triangle, 2^16 samples of every modulator mode against the exact reference, the 10-bit build's cycle of 2^12, and a reset test that fails on any unknown output. The end-band and beyond-every-band cases scale the fitted ring in the harness, because no legal N lands on band 0 or 15 with the tt fit. In the case that clears spread and fraction together at N = 20, the clock stayed between 0.99557 and 1.00008 GHz (logic bench run in this session). That case counts the cycles of each 400-cycle window and allows 10 oscillator cycles a window beyond 0.995 to 1 GHz, so it accepts 0.9938 to 1.0013 GHz, which is wider than the plan's own bound. The case with a target between two bands takes its N from the fit, 40 % of the way from band 3 towards band 2 at the middle park voltage (N = 21.6 with the recorded tt fit), because the re-centred ring moved the bands away from the fixed N = 21.9 that the case used before. Lock times in the logic bench, from the enabling write, were 26.0 to 27.2 µs in every cold start (model, `make logic` on the recorded tt fit of the extracted ring).
+en_out rises at lock in Track and falls whenever the sequencer leaves Track, for a recalibration or a relock after loss of lock, so clk_out never carries the band search's sweep. With relock clear, loss of lock only sets lol and the output keeps running. When enable is cleared, en_vco and en_bias fall one reference cycle after en_out, so the ring is still running while the output buffer stops on a falling edge.
+
+The logic bench (`benches/logic.py`, 39 tests from `tb/cases.py`) runs the RTL in Icarus under cocotb around the model's plant (`model/plant.py`), fitted at tt from the recorded fit `runs/fit_tt.json`. The plant takes one sample a reference cycle, and the harness makes clk_div from the oscillator frequency and the ratio the RTL presents. The cases cover cold starts at N = 12.08, 18.5 and 23.75 with spread on and off, each end band and a target between two bands, targets beyond every band (cal_fail), a word rewritten at the bottom of the triangle, illegal words, a written seed, recalibration with spread on, spread and fraction cleared in one write, loss of lock with and without relock, en_out through a relock, through loss of lock without relock and through a recalibration (en_out high only in Track, rising only at lock, never while band, trim or park move), the ring stopping one cycle after the output at disable, cold starts and illegal words in every later mode, mode bits written at the bottom of the triangle, 2^16 samples of every modulator mode against the exact reference, the 10-bit build's cycle of 2^12, and a reset test that fails on any unknown output. The end-band and beyond-every-band cases scale the fitted ring in the harness, because no legal N lands on band 0 or 15 with the tt fit. In the case that clears spread and fraction together at N = 20, the clock stayed between 0.99557 and 1.00008 GHz (logic bench run in an earlier session). That case counts the cycles of each 400-cycle window and allows 10 oscillator cycles a window beyond 0.995 to 1 GHz, so it accepts 0.9938 to 1.0013 GHz, which is wider than the plan's own bound. The case with a target between two bands takes its N from the fit, 40 % of the way from band 3 towards band 2 at the middle park voltage (N = 21.6 with the recorded tt fit), because the re-centred ring moved the bands away from the fixed N = 21.9 that the case used before. Lock times in the logic bench, from the enabling write, were 26.0 to 27.2 µs in every cold start (model, `make logic` on the recorded tt fit of the extracted ring).
 
 ### Modulator modes
 
@@ -117,10 +128,13 @@ The logic bench (`benches/logic.py`, 27 cases in `tb/cases.py`) runs the RTL in 
 
 Dither adds the top bit of an 18-bit maximal-length LFSR (x^18 + x^11 + 1, period 262,143) to the first accumulator as its carry-in. The LFSR loads SEED at every load, and SEED's bit 0 reads 1, so the all-zero state never occurs and a written seed gives another repeatable sequence. Dither raises the mean ratio by 131,072/262,143 of an LSB (95 Hz at the output), and the cycle rows hold only without it. The third order holds the fourth accumulator at zero, and an odd word then cycles in 524,288. Centre spread lifts the triangle by half its depth, which gives ±0.25 % about N. The top of the triangle is sent as the word, so the calibration counts there.
 
-| Model at tt (`runs/modes_tt.txt`) | MASH 1-1-1-1 | Dither | Third order |
+| Model at tt (blocks bench and `runs/modes_tt.txt`) | MASH 1-1-1-1 | Dither | Third order |
 |---|---|---|---|
-| Largest spur over 1,000 words (dBc) | −39.75 | −39.87 | −41.32 |
-| Fractional jitter at 1.2 GHz (ps, estimate from device noise) | 34.41 | 34.41 | 33.27 |
+| Largest spur over 1,000 words (dBc) | −39.94 | −39.87 | −41.32 |
+| That figure is a line, or the floor's bound | bound | bound | line |
+| Largest line found over the words (dBc) | −41.15 | −41.54 | −41.32 |
+| Nearest offset searched (kHz) | 6.87 | 6.87 | 6.87 |
+| Fractional jitter at 1.2 GHz (ps, estimate from device noise) | 34.42 | 34.42 | 33.28 |
 
 Centre spread gains 12.05 dB at 0.604 GHz and 13.29 dB at 0.9 GHz (model at tt). It is not legal at 1.2 GHz, where the top of its triangle would pass N = 24, so this mode does not cover the top of the 0.604 to 1.2 GHz range over which spread_gain is judged for down-spread; it stops at 1.197 GHz. The blocks bench prints the mode figures at every corner without rows, and `make record-modes` records them at tt from the recorded fit. Every mode meets the limits of spur_fractional, jitter_fractional and spread_gain wherever it is legal.
 
@@ -132,7 +146,9 @@ Centre spread gains 12.05 dB at 0.604 GHz and 13.29 dB at 0.9 GHz (model at tt).
 
 ## The blocks bench
 
-`benches/blocks.py` measures every leaf block at the corner that `signoff` gives, writes the corner's fit to its run folder and runs the model and the logic on it. It measures the tuning of all 16 bands with the retime flop, output buffer and 0.2 pF loading the ring, between the pump's measured compliance and 0.45 to 1.25 V (the band rows are taken over the narrower of the two), the divider's highest working frequency on a short ratio list (5, 6, 7, 8, 15, 16, 31, 32, 5) at two or three frequencies, the pump current at every trim code, the detector and pump's charge curve over ±(T_ref − reset delay), the filter's elements from an .ac of sapsyn_lf, and the devices' noise. The model then gives phase margin and bandwidth at every ratio 12 to 24 after the trim the logic would choose, jitter, the largest spur over 1,000 words including near-integer ones, spread gain at carriers from 0.604 to 1.2 GHz, and `tb.coldstart` runs the RTL's cold start around the fit at N = 12.08 and 23.75. `make fit` records the fit at tt as `runs/fit_tt.json`, and `make plots` draws the phase-noise and spectra plots from it.
+The blocks, drift and loop benches are short scripts over one package of measurements, `benches/measure/`: the tuning sweep of the ring with its load (`tuning.py`), the pump's currents and compliance (`pump.py`), the detector and pump's charge curve (`charge.py`), the filter's elements from an .ac (`loop_filter.py`) and the divider's highest working frequency (`divider.py`), with figure printing and the bench times in `common.py`. `benches/blocks.py` measures every leaf block at the corner that `signoff` gives, writes the corner's fit to its run folder and runs the model and the logic on it. It measures the tuning of all 16 bands with the retime flop, output buffer and 0.2 pF loading the ring, between the pump's measured compliance and 0.45 to 1.25 V (the band rows are taken over the narrower of the two), the divider's highest working frequency on a short ratio list (5, 6, 7, 8, 15, 16, 31, 32, 5) at 1.1 times the oscillator's top, and lower only when it miscounts there, the pump current at every trim code, the detector and pump's charge curve over ±(T_ref − reset delay), the filter's elements from an .ac of sapsyn_lf, and the devices' noise, whose ring part (20 kicks in two runs side by side, at the frequency that the sweep measured) starts as soon as the tuning is known, beside the charge curve and the divider. The model then gives phase margin and bandwidth at every ratio 12 to 24 after the trim the logic would choose, jitter, the largest spur over 1,000 words including near-integer ones, spread gain at carriers from 0.604 to 1.2 GHz, and `tb.coldstart` runs the RTL's cold start around the fit at N = 12.08 and 23.75. `make fit` writes the fit at tt to `build/fit/fit_tt.json`, `make record` keeps the fits of a whole signoff run at every corner as `runs/fit_tt.json`, `fit_ss.json` and `fit_ff.json`, and `make plots` draws the phase-noise and spectra plots from the one at tt. The model's sweeps run as nine fixed tasks on three worker processes, and give the same figures with any number of workers.
+
+The spur search records 8,192 reference cycles for most of the 1,000 words and 65,536 for the 121 words within 352/2^18 of an integer, whose first fractional line falls within 67 kHz of the carrier, so it searches from 6.87 kHz outwards (spur_frac_nearest_khz). The lines of the words within 36/2^18 of an integer start below 6.87 kHz and are not measured. Where no line stands above the noise floor, the figure is the level that a line would have needed (spur_frac_is_line = 0), and spur_frac_line_dbc gives the largest line found. In the CI run at 0e3cbb2 the row's figure is such a bound at tt (−39.94 dBc, largest line −41.15 dBc) and at ff (−36.95 dBc, largest line −38.29 dBc), and a line at ss (−40.89 dBc at 616 kHz, N = 22.9876). The largest line within 55 kHz of the carrier at tt is −46.2 dBc at 49.6 kHz, N = 23.999 (model, a run of `python -m model.figures` in this session on the tt fit recorded before the CI run at 0e3cbb2).
 
 `benches/drift.py`, the drift bench, holds the two drift rows apart from the blocks bench, because a fault on a model row reruns the blocks bench at every corner and the drift rows do not depend on the model. At the corner's process and supply, it measures every band at the middle park voltage of 0.85 V at −40 and at 125 °C, chooses the band for each target from 0.6 to 1.2 GHz in 10 MHz steps at each extreme as the calibration would, measures the chosen bands at the other extreme across the pump's compliance (measured at the corner's own temperature), and prints the lowest and highest control voltage that holds a target (`make drift CORNER=tt`).
 
@@ -140,14 +156,14 @@ div_margin is the highest frequency ratio that passed, so it is a lower bound wi
 
 ## The loop bench
 
-`benches/loop.py` runs at each corner. It measures four bands at the middle voltage, picks the band nearest 1.1875 GHz from them, and measures that band across the pump's compliance and at 0.45 and 1.25 V with the bias, retime flop and output buffer loading the ring (and its neighbour too, only when the target lies outside the band); it keeps the measured band that holds the target nearest the middle of its range, and takes the trim from the logic's law. A short run then brings the detector, pump, filter and bias up from a 1 ns supply ramp with initial conditions (latch, dynamic and ring nodes at 0 V, the filter at the measured control voltage), because those nodes have no unique operating point. Two runs start from its node voltages, side by side, at N = 23.75 with the modulator co-simulated in Icarus through d_cosim:
+`benches/loop.py` runs at each corner. It measures four bands at the middle voltage with the shared tuning sweep, places 1.1875 GHz among the bands from them (the period is close to linear in the band code), and measures the nearest band across the pump's compliance and at 0.45 and 1.25 V, one run a point side by side, read once the off bank capacitors have settled, with the bias, retime flop and output buffer loading the ring (and its neighbour too, only when the target lies outside the band); it keeps the measured band that holds the target nearest the middle of its range, and takes the trim from the logic's law. A short run then brings the detector, pump, filter and bias up from a 1 ns supply ramp with initial conditions (latch, dynamic and ring nodes at 0 V, the filter at the measured control voltage), because those nodes have no unique operating point. Two runs start from its node voltages, side by side, at N = 23.75 with the modulator co-simulated in Icarus through d_cosim:
 
 - The settling run keeps the detector, pump, filter and bias as transistors and replaces the oscillator and divider with behavioural models fitted at that corner (a cubic about the operating point of the chosen band, and a counter with the transistor divider's latency), at 10 steps an oscillator cycle. After 250 reference cycles the reference steps by 5 ns, and the run goes on for 120 more. It gives `locked`, `fout_err_ppm`, `settle_us`, `overshoot_pct` and `residual_rms_ps`.
 - The transistor run has every block as transistors for ten reference cycles at 50 steps an oscillator cycle. It checks that every divided period has the count that the modulator applied and that each pump correction has the sign of the phase error, and gives `power_analog_mw`.
 
 The reference answers the divider's first divided edges (4 in the transistor run, 12 in the settling run, which also covers the modulator's start), and the checks skip them. The whole transistor loop for 370 reference cycles would take hours a corner (40 ms a time step in the first loop), so the specification's two-run alternative is the bench. The bench's `--whole` option builds that whole run, which has not been run.
 
-The divided clock's phase error is the rising edge of fb less that of ref, each reference cycle, with the modulator's quantisation phase subtracted. `locked` is 1 only when this corrected error stays within ±100 ps of its mean for at least 100 consecutive reference cycles before the step, every divided period in that window has the count that the modulator applied, and the transistor run has no count or sign error. The window is five to seven times the locked residual, which the model predicts from the bench's own fit within 14 % (residual_rms_ps against residual_model_ps). `fout_err_ppm` comes from a least-squares line through the oscillator's edge times over the same window. After the step, `settle_us` is read where the corrected error last leaves ±5 % of the step about its final value, interpolated between reference cycles, and `overshoot_pct` is the peak excursion beyond the final value as a share of the step. The bench then builds its own fit from the chosen band's tuning and its own runs of the pump, charge curve and filter (functions shared with the blocks bench), and the model's step response with the same modulator sequence and the same definitions gives `settle_err_pct` and `overshoot_err_pct`.
+The divided clock's phase error is the rising edge of fb less that of ref, each reference cycle, with the modulator's quantisation phase subtracted. `locked` is 1 only when this corrected error stays within ±100 ps of its mean for at least 100 consecutive reference cycles before the step, every divided period in that window has the count that the modulator applied, and the transistor run has no count or sign error. The window is five to seven times the locked residual, which the model predicts from the bench's own fit within 14 % (residual_rms_ps against residual_model_ps). `fout_err_ppm` comes from a least-squares line through the oscillator's edge times over the same window. After the step, `settle_us` is read where the corrected error last leaves ±5 % of the step about its final value, interpolated between reference cycles, and `overshoot_pct` is the peak excursion beyond the final value as a share of the step. The bench then builds its own fit from the chosen band's tuning and its own runs of the pump, charge curve and filter (the measurements of `benches/measure/` that the blocks bench uses), and the model's step response with the same modulator sequence and the same definitions gives `settle_err_pct` and `overshoot_err_pct`.
 
 ![lock transient at tt](doc/lock_transient_tt.png)
 
@@ -162,32 +178,61 @@ The pump's trim steps its current in equal ratios near 3.5 % about 30 µA at cod
 | ff | 0.011 | 0.097 | 30.17 | 16.79 | 48.89 | 3.33 to 3.67 |
 | tt, 8 mismatch samples | 0.17 to 1.25 | 0.32 to 1.25 | 29.83 to 30.13 | 16.58 to 16.78 | 48.49 to 48.91 | 3.16 to 4.02 |
 
-These come from `signoff sim` runs of the pump bench in this session, with an ideal 10 µA reference. The divider bench loads every ratio from 5 to 32, with 32 followed by 5 and the crossings of 7/8, 15/16 and 31/32 in both directions, 39 periods in all, clocked at 2.1, 1.6 and 2.6 GHz at tt, ss and ff.
+These come from `signoff sim` runs of the pump bench in an earlier session, with an ideal 10 µA reference, and the CI run at 0e3cbb2 gave the same mismatch_pct at every corner. The divider bench loads every ratio from 5 to 32, with 32 followed by 5 and the crossings of 7/8, 15/16 and 31/32 in both directions, 39 periods in all, clocked at 2.1, 1.6 and 2.6 GHz at tt, ss and ff.
+
+## Loop filter
+
+The loop's bandwidth is held by the product of the pump current and R1, because the pump's reference is a fraction of vdd across a res_high_po resistor matched to R1. The filter bench (`benches/filter.spice`, `make filter`) runs sapsyn_lf with sapsyn_bias and the pump at code 17 in seconds. It reads R1, R3, C1 and C2 from one .ac point at 200 kHz with the filter's output held, C3 with the V-to-I's gate from one point at 10 MHz, and Icp as the mean of the up and down currents into 0.85 V. The project's row pump_r1_product holds Icp·R1 within 0.3069 to 0.3531 V, 30 µA times 11 kΩ ±7 % as the bandwidth budget allows it, at every corner and in eight mismatch samples at tt. The planted fault that draws R1 at half its length gives about 0.18 V and fails it.
+
+| Filter bench, CI run at 0e3cbb2, schematic | tt | ss | ff |
+|---|---|---|---|
+| Icp·R1 (V) | 0.3339 | 0.3202 | 0.3493 |
+| iref (µA) | 10.06 | 8.04 | 12.61 |
+| Icp at code 17 (µA) | 30.32 | 24.31 | 37.93 |
+| R1 (kΩ) | 11.01 | 13.17 | 9.21 |
+| zero (kHz) | 193.8 | 144.5 | 262.0 |
+| third pole (MHz) | 45.7 | 34.2 | 61.5 |
+
+The eight samples gave 0.3131 to 0.3388 V. At ff the product sits 1.1 % under its ceiling, because vdd's 5 % takes most of the budget there, and the samples are drawn at tt only.
+
+## Output buffer
+
+sapsyn_outbuf takes en through a flop clocked on the falling edge of its input, so the gate opens and shuts only while the input is low and clk_out stops and starts on whole pulses. A node named live falls 5 to 12 ns after en and clears the flop, so a ring that stops while enabled cannot leave the flop enabled for a pulse at its restart. The input sees only a 0.65/1 µm inverter, as before. The gating bench (`benches/outbuf.spice` with `benches/outbuf.py`) drives the buffer alone at 1.2 GHz through a copy of the ring's output stage, loaded by the retime flop and 0.2 pF, and walks en across the input's period in steps of 1/48 of a period, with a 45 ns pause and three 70 ps glitches on en.
+
+| Gating bench, CI run at 0e3cbb2, schematic | Row and limit | tt | ss | ff |
+|---|---|---|---|---|
+| Shortest clk_out pulse (% of the period) | output_pulse, at least 45 | 49.2 | 49.4 | 49.8 |
+| en changes after which clk_out did not stop or start | output_gating, 0 | 0 | 0 | 0 |
+| en falling to live falling (ns) | output_hold, at least 4 | 7.8 | 12.2 | 5.0 |
+| Duty (%) | output_duty, 45 to 55 | 49.2 | 50.6 | 50.2 |
+| Slower 10 to 90 % edge (% of the period) | output_edges, at most 15 | 9.0 | 10.8 | 7.4 |
+
+The old NAND gate's shortest pulse in the same bench at tt was 7.3 % of the period. en is asynchronous to the input, so a metastable window remains, narrower than the 1 ps steps of a scratch sweep at ss, whose worst first pulse was 50.2 % against 50.6 % steady. The buffer draws 1.51 mW in the loop bench's transistor run at tt (CI run at 0e3cbb2), against 1.35 mW for the old gate and its 2.0 mW budget.
 
 ## Tuning
 
-The oscillator is a three-stage current-starved ring with a 4-bit binary bank of MIM capacitors on every node. The bands set the range and the control voltage tunes within a band. The table gives the frequency in GHz of every band from the tuning bench (`make tuning`, typical corner, ring extracted from its layout, other blocks schematic), recorded in `runs/tuning_tt.csv` and plotted in `doc/tuning_tt.png`.
+The oscillator is a three-stage current-starved ring with a 4-bit binary bank of MIM capacitors on every node. The bands set the range and the control voltage tunes within a band. The table gives the frequency in GHz of every band from the blocks bench's band sweep at tt in the CI run at 0e3cbb2 (ring extracted from its layout, other blocks schematic), over the pump's compliance measured in the same run, recorded in `runs/tuning_tt.csv` by `make record` and plotted in `doc/tuning_tt.png`.
 
-| Band | 0.35 V | 0.45 V | 0.85 V | 1.25 V | 1.45 V |
+| Band | 0.225 V | 0.45 V | 0.85 V | 1.25 V | 1.575 V |
 |---|---|---|---|---|---|
-| 0 | 1.168 | 1.206 | 1.452 | 1.690 | 1.794 |
-| 1 | 1.025 | 1.060 | 1.286 | 1.506 | 1.603 |
-| 2 | 0.905 | 0.936 | 1.142 | 1.345 | 1.435 |
-| 3 | 0.816 | 0.845 | 1.036 | 1.224 | 1.308 |
-| 4 | 0.735 | 0.762 | 0.936 | 1.111 | 1.189 |
-| 5 | 0.678 | 0.703 | 0.866 | 1.030 | 1.103 |
-| 6 | 0.621 | 0.644 | 0.795 | 0.947 | 1.016 |
-| 7 | 0.580 | 0.602 | 0.744 | 0.888 | 0.953 |
-| 8 | 0.536 | 0.556 | 0.688 | 0.822 | 0.883 |
-| 9 | 0.503 | 0.522 | 0.647 | 0.774 | 0.831 |
-| 10 | 0.475 | 0.493 | 0.611 | 0.732 | 0.786 |
-| 11 | 0.449 | 0.466 | 0.579 | 0.694 | 0.746 |
-| 12 | 0.423 | 0.439 | 0.546 | 0.654 | 0.704 |
-| 13 | 0.404 | 0.419 | 0.521 | 0.625 | 0.673 |
-| 14 | 0.385 | 0.399 | 0.496 | 0.596 | 0.641 |
-| 15 | 0.369 | 0.383 | 0.476 | 0.572 | 0.616 |
+| 0 | 1.151 | 1.211 | 1.456 | 1.695 | 1.856 |
+| 1 | 1.009 | 1.063 | 1.289 | 1.510 | 1.661 |
+| 2 | 0.890 | 0.939 | 1.145 | 1.348 | 1.488 |
+| 3 | 0.802 | 0.847 | 1.037 | 1.226 | 1.357 |
+| 4 | 0.722 | 0.763 | 0.938 | 1.112 | 1.233 |
+| 5 | 0.666 | 0.704 | 0.867 | 1.031 | 1.145 |
+| 6 | 0.609 | 0.645 | 0.795 | 0.948 | 1.055 |
+| 7 | 0.570 | 0.603 | 0.745 | 0.889 | 0.990 |
+| 8 | 0.526 | 0.556 | 0.688 | 0.823 | 0.917 |
+| 9 | 0.493 | 0.522 | 0.647 | 0.774 | 0.864 |
+| 10 | 0.465 | 0.493 | 0.611 | 0.732 | 0.817 |
+| 11 | 0.440 | 0.466 | 0.579 | 0.694 | 0.775 |
+| 12 | 0.415 | 0.439 | 0.546 | 0.655 | 0.732 |
+| 13 | 0.396 | 0.419 | 0.521 | 0.625 | 0.699 |
+| 14 | 0.377 | 0.399 | 0.496 | 0.596 | 0.667 |
+| 15 | 0.361 | 0.383 | 0.476 | 0.572 | 0.640 |
 
-At the typical corner the bands cover 0.369 to 1.794 GHz over the pump's compliance (0.35 V to vdd − 0.35 V) and 0.383 to 1.690 GHz between the calibration's park voltages of 0.45 and 1.25 V. The largest step between adjacent bands is 13.8 %, the smallest overlap 24.9 % and the smallest fine range 40 % within 0.45 to 1.25 V. Scratch tuning runs of the extracted ring at the crossings (once, outside CI) covered 0.283 to 1.279 GHz at ss, 1.71 V and −40 °C, 0.478 to 1.947 GHz at ff, 1.71 V and 125 °C, 0.307 to 1.593 GHz at tt with high passives and 0.483 to 1.810 GHz at tt with low passives, with steps of at most 15.9 % and fine ranges of at least 35.6 %. A share of the ring's fixed current falls with temperature, because the starved stages run faster when hot at a fixed current, so the drift rows hold at every corner. The model's trim codes, from each of those scratch runs' fits of the extracted ring, run from 4 to 21 over tt, ss, ff and the crossings, well inside 0 to 31.
+At the typical corner the bands cover 0.361 to 1.856 GHz over the pump's measured compliance (0.225 to 1.575 V) and 0.383 to 1.695 GHz between the calibration's park voltages of 0.45 and 1.25 V. The largest step between adjacent bands at 0.85 V is 13.0 %, the smallest overlap 24.7 % and the smallest fine range 40 % within 0.45 to 1.25 V. Scratch tuning runs of the extracted ring at the crossings (once, outside CI) covered 0.283 to 1.279 GHz at ss, 1.71 V and −40 °C, 0.478 to 1.947 GHz at ff, 1.71 V and 125 °C, 0.307 to 1.593 GHz at tt with high passives and 0.483 to 1.810 GHz at tt with low passives, with steps of at most 15.9 % and fine ranges of at least 35.6 %. A share of the ring's fixed current falls with temperature, because the starved stages run faster when hot at a fixed current, so the drift rows hold at every corner. The model's trim codes, from each of those scratch runs' fits of the extracted ring, run from 4 to 21 over tt, ss, ff and the crossings, well inside 0 to 31.
 
 ![tuning curves](doc/tuning_tt.png)
 
@@ -202,7 +247,7 @@ Each ring node has its own slice with its stage, its bank with the switches besi
 | ring_band_high, extracted (GHz) | 1.689 | 1.338 | 2.303 |
 | the same on the schematic (GHz) | 2.166 | 1.707 | 3.013 |
 
-These come from `signoff sim signoff/sapsyn_vco.toml ring` at each corner, with and without `--schematic`, in this session. The planted layout fault (`tests/faults/layout_bank_bits.patch`) gates the switches of bank bits 1 and 2 from each other's band line, and LVS catches it.
+These come from `signoff sim signoff/sapsyn_vco.toml ring` at each corner, with and without `--schematic`, in an earlier session, and the CI run at 0e3cbb2 gave the same extracted figures. The planted layout fault (`tests/faults/layout_bank_bits.patch`) gates the switches of bank bits 1 and 2 from each other's band line, and LVS catches it.
 
 An off bank switch leaves its capacitor's bottom plate floating, and the plate's swing reaches about 0.4 V below ground, where the switch's drain junction conducts, before it settles over about 100 ns at ss. The loop bench's tuning runs wait 120 ns for it (scratch probe of the loop bench's tuning deck at ss).
 
@@ -210,7 +255,9 @@ An off bank switch leaves its capacitor's bottom plate floating, and the plate's
 
 ## Logic hardening
 
-sapsyn_ctrl is hardened by the kit's stock OpenROAD flow (sky130hd) from `flow/`: `config.mk` reads the SystemVerilog through read_slang and times the slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) Liberty views together, `constraint.sdc` holds the clocks, the 5 % derate and the port delays, and `flow/run.py` runs the flow, times the routed layout with its parasitics one view at a time, and reports the power. The kit has no slow view at 1.71 V, so the slow view is at a lower supply than the specification's slowest corner. The clk_div domain's adders (the modulator's accumulator halves, the ratio's word and the triangle) are Kogge-Stone prefix adders, synthesised as their own modules without the kit's full-adder cells, because a full-adder ripple runs at about 0.75 ns a bit on the slow view and ABC slows every path of a module to its longest one. `make flow` at 9d3c17b gave 0.19 ns of setup slack at the slow view and 0.09 ns of hold slack at the fast view on the routed layout with its parasitics, no routing violation, 9,551 cells and 4.03 mW (`runs/flow.txt`).
+sapsyn_ctrl is hardened by the kit's stock OpenROAD flow (sky130hd) from `flow/`: `config.mk` reads the SystemVerilog through read_slang and times the slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) Liberty views together, `constraint.sdc` holds the clocks, the 5 % derate and the port delays, and `flow/run.py` runs the flow, times the routed layout with its parasitics one view at a time, and reports the power. The kit has no slow view at 1.71 V, so the slow view is at a lower supply than the specification's slowest corner. The clk_div domain's adders (the modulator's accumulator halves, the ratio's word and the triangle) are Kogge-Stone prefix adders, synthesised as their own modules without the kit's full-adder cells, because a full-adder ripple runs at about 0.75 ns a bit on the slow view and ABC slows every path of a module to its longest one. The flow bench in the CI run at 0e3cbb2 gave 0.048 ns of setup slack at the slow view and 0.106 ns of hold slack at the fast view on the routed layout with its parasitics, no routing violation, no antenna violation, 9,981 cells and 4.00 mW, in 19.8 minutes of wall time and 33.7 core-minutes on two threads (`runs/flow.txt`).
+
+Routing runs detailed routing once where it can. Global routing holds back 80 % of met1's tracks and keeps a 75 % antenna margin, and detailed routing reuses the global router's pin access. OpenROAD's check_antennas then reads the final layout, and only when it finds a violation are diodes placed and the nets routed again with a fresh pin access; that happened in every run so far, for one to four nets (three in the CI run at 0e3cbb2), because the global router credits a sink's met1 to its driver's diffusion. The bench prints antenna_violations from that final check, held by the project's row flow_antenna at 0, and a missing, repeated or unparsed count fails the bench. The flow runs two threads on four cores or more and one on fewer.
 
 | Constraint | Value |
 |---|---|
@@ -222,11 +269,11 @@ sapsyn_ctrl is hardened by the kit's stock OpenROAD flow (sky130hd) from `flow/`
 | Clock crossings | 6 ns max delay each way, latency ignored, no hold check (two-flop synchronisers and Gray code) |
 | rst_n, upm, dnm | false paths |
 
-Power is reported at the typical view with clk_div at 20 ns, its rate in lock, from a VCD of the routed netlist's cold start at N = 23.75 with spread on in Icarus with the kit's cell models, dumped from lock for 1,600 cycles. The cell models run without delays, so glitches are not counted. The flow's own LVS is not run, because its `make lvs` fails as installed, and the logic's layout is not judged by signoff here; the script prints that note. `make flow` runs the script and records its figures in `runs/flow.txt`.
+Power is reported at the typical view with clk_div at 20 ns, its rate in lock, from a VCD of the routed netlist's cold start at N = 23.75 with spread on in Icarus with the kit's cell models, dumped from lock for 1,600 cycles. The cell models run without delays, so glitches are not counted. The flow's own LVS is not run, because its `make lvs` fails as installed, and the logic's layout is not judged by signoff here; the script prints that note. `make flow` runs the script and writes its figures to `build/flow/flow.txt`, and `make record` keeps those of a CI run in `runs/flow.txt`.
 
 ## Crossings
 
-Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow: ss at 1.71 V and −40 °C, ff at 1.71 V and 125 °C with low passives, and tt with high and with low passives. All results are from the schematic. The pump row comes from the re-sized pump (pump bench, run once in this session); the other blocks did not change since their crossing runs of the first loop.
+Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow: ss at 1.71 V and −40 °C, ff at 1.71 V and 125 °C with low passives, and tt with high and with low passives. All results are from the schematic. The pump row comes from the re-sized pump (pump bench, run once in an earlier session), and the output buffer row from the gating buffer (`signoff sim signoff/sapsyn.toml outbuf --corner ss --at temp=-40` and `--corner ff --at vdd=1.71 --at temp=125`, run once in this session). The oscillator row is the first loop's schematic ring, and the drawn ring's own crossing runs are given under Tuning. The detector, retime flop and divider did not change since their crossing runs of the first loop, and the filter bench has not been run at the crossings.
 
 | Block and bench | ss, 1.71 V, −40 °C | ff, 1.71 V, 125 °C | tt, high passives | tt, low passives |
 |---|---|---|---|---|
@@ -234,7 +281,7 @@ Each block's shortest bench was run once, outside CI, at the crossings that the 
 | Pump, pump bench (`mismatch_pct`; Icp at codes 0, 17, 31) | 0.015 %; 16.5, 29.6, 48.0 µA | 0.170 %; 16.9, 30.3, 49.1 µA | 0.010 %; 16.8, 30.1, 48.8 µA | 0.010 %; 16.8, 30.1, 48.8 µA |
 | Detector, reset pulse at zero error | 261 ps | 216 ps | as tt | as tt |
 | Retime flop | works to 2.6 GHz | works to 3.5 GHz | as tt | as tt |
-| Output buffer, duty and worst edge at 1.2 GHz | 51.4 %, 11.4 % | 50.6 %, 9.9 % | as tt | as tt |
+| Output buffer, gating bench: duty, worst edge, shortest pulse, gating misses at 1.2 GHz | 46.8 %, 11.1 %, 46.7 %, 0 | 49.9 %, 9.7 %, 49.9 %, 0 | as tt | as tt |
 | Divider, divider bench | 0 errors, 28 ratios | 0 errors, 28 ratios | 0 errors, 28 ratios | 0 errors, 28 ratios |
 
-The detector, retime flop, output buffer, divider and pump contain no kit resistors or capacitors on their signal paths, so the passive crossings leave them as at tt (the pump bench feeds an ideal 10 µA reference, and in the chip Icp follows the bias's vdd/R reference by design). The two oscillator misses are against the plan's own margins, not against a row, and stand in `signoff/pending` until the oscillator is re-centred.
+The detector, retime flop, output buffer, divider and pump contain no kit resistors or capacitors on their signal paths, so the passive crossings leave them as at tt (the pump bench feeds an ideal 10 µA reference, and in the chip Icp follows the bias's vdd/R reference by design). The two oscillator misses of the first loop's ring were against the plan's own margins, not against a row, and the re-centred, drawn ring covers 0.6 to 1.2 GHz at every crossing (Tuning).
