@@ -148,7 +148,7 @@ Centre spread gains 12.05 dB at 0.604 GHz and 13.29 dB at 0.9 GHz (model at tt).
 
 The blocks, drift and loop benches are short scripts over one package of measurements, `benches/measure/`: the tuning sweep of the ring with its load (`tuning.py`), the pump's currents and compliance (`pump.py`), the detector and pump's charge curve (`charge.py`), the filter's elements from an .ac (`loop_filter.py`) and the divider's highest working frequency (`divider.py`), with figure printing and the bench times in `common.py`. `benches/blocks.py` measures every leaf block at the corner that `signoff` gives, writes the corner's fit to its run folder and runs the model and the logic on it. It measures the tuning of all 16 bands with the retime flop, output buffer and 0.2 pF loading the ring, between the pump's measured compliance and 0.45 to 1.25 V (the band rows are taken over the narrower of the two), the divider's highest working frequency on a short ratio list (5, 6, 7, 8, 15, 16, 31, 32, 5) at 1.1 times the oscillator's top, and lower only when it miscounts there, the pump current at every trim code, the detector and pump's charge curve over ±(T_ref − reset delay), the filter's elements from an .ac of sapsyn_lf, and the devices' noise, whose ring part (20 kicks in two runs side by side, at the frequency that the sweep measured) starts as soon as the tuning is known, beside the charge curve and the divider. The model then gives phase margin and bandwidth at every ratio 12 to 24 after the trim the logic would choose, jitter, the largest spur over 1,000 words including near-integer ones, spread gain at carriers from 0.604 to 1.2 GHz, and `tb.coldstart` runs the RTL's cold start around the fit at N = 12.08 and 23.75. `make fit` writes the fit at tt to `build/fit/fit_tt.json`, `make record` keeps the fits of a whole signoff run at every corner as `runs/fit_tt.json`, `fit_ss.json` and `fit_ff.json`, and `make plots` draws the phase-noise and spectra plots from the one at tt. The model's sweeps run as nine fixed tasks on three worker processes, and give the same figures with any number of workers.
 
-The spur search records 8,192 reference cycles for most of the 1,000 words and 65,536 for the 121 words within 352/2^18 of an integer, whose first fractional line falls within 67 kHz of the carrier, so it searches from 6.87 kHz outwards (spur_frac_nearest_khz). The lines of the words within 36/2^18 of an integer start below 6.87 kHz and are not measured. Where no line stands above the noise floor, the figure is the level that a line would have needed (spur_frac_is_line = 0), and spur_frac_line_dbc gives the largest line found. In the CI run at 0e3cbb2 the row's figure is such a bound at tt (−39.94 dBc, largest line −41.15 dBc) and at ff (−36.95 dBc, largest line −38.29 dBc), and a line at ss (−40.89 dBc at 616 kHz, N = 22.9876). The largest line within 55 kHz of the carrier at tt is −46.2 dBc at 49.6 kHz, N = 23.999 (model, a run of `python -m model.figures` in this session on the tt fit recorded before the CI run at 0e3cbb2).
+The spur search records 8,192 reference cycles for most of the 1,000 words and 65,536 for the 121 words within 352/2^18 of an integer, whose first fractional line falls within 67 kHz of the carrier, so it searches from 6.87 kHz outwards (spur_frac_nearest_khz). The lines of the words within 36/2^18 of an integer start below 6.87 kHz and are not measured. Where no line stands above the noise floor, the figure is the level that a line would have needed (spur_frac_is_line = 0), and spur_frac_line_dbc gives the largest line found. In the CI run at 0e3cbb2 (model, fitted from each corner's blocks bench run) the row's figure is such a bound at tt (−39.94 dBc, largest line −41.15 dBc) and at ff (−36.95 dBc, largest line −38.29 dBc), and a line at ss (−40.89 dBc at 616 kHz, N = 22.9876). The largest line within 55 kHz of the carrier at tt is −46.2 dBc at 49.6 kHz, N = 23.999 (model, a run of `python -m model.figures` in this session on the tt fit recorded before the CI run at 0e3cbb2).
 
 `benches/drift.py`, the drift bench, holds the two drift rows apart from the blocks bench, because a fault on a model row reruns the blocks bench at every corner and the drift rows do not depend on the model. At the corner's process and supply, it measures every band at the middle park voltage of 0.85 V at −40 and at 125 °C, chooses the band for each target from 0.6 to 1.2 GHz in 10 MHz steps at each extreme as the calibration would, measures the chosen bands at the other extreme across the pump's compliance (measured at the corner's own temperature), and prints the lowest and highest control voltage that holds a target (`make drift CORNER=tt`).
 
@@ -207,7 +207,7 @@ sapsyn_outbuf takes en through a flop clocked on the falling edge of its input, 
 | Duty (%) | output_duty, 45 to 55 | 49.2 | 50.6 | 50.2 |
 | Slower 10 to 90 % edge (% of the period) | output_edges, at most 15 | 9.0 | 10.8 | 7.4 |
 
-The old NAND gate's shortest pulse in the same bench at tt was 7.3 % of the period. en is asynchronous to the input, so a metastable window remains, narrower than the 1 ps steps of a scratch sweep at ss, whose worst first pulse was 50.2 % against 50.6 % steady. The buffer draws 1.51 mW in the loop bench's transistor run at tt (CI run at 0e3cbb2), against 1.35 mW for the old gate and its 2.0 mW budget.
+The old NAND gate's shortest pulse in the same bench at tt was 7.3 % of the period. en is asynchronous to the input, so a metastable window remains, narrower than the 1 ps steps of a scratch sweep at ss, whose worst first pulse was 50.2 % against 50.6 % steady. The buffer draws 1.51 mW in the loop bench's transistor run at tt (CI run at 0e3cbb2, buffer schematic, ring extracted), against 1.35 mW for the old gate and its 2.0 mW budget.
 
 ## Tuning
 
