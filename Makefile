@@ -57,7 +57,7 @@ loop: build
 plots: $(PYTHON) build/layout/sapsyn_vco.gds
 	$(PYTHON) layout/plot.py build/layout/sapsyn_vco.gds doc/layout_vco.png
 	$(PYTHON) doc/plots.py tuning runs/tuning_tt.csv doc/tuning_tt.png
-	$(PYTHON) -m model.plots phase-noise runs/fit_tt.json doc/phase_noise_tt.png
+	for corner in tt ss ff; do $(PYTHON) -m model.plots phase-noise runs/fit_$$corner.json doc/phase_noise_$$corner.png || exit 1; done
 	$(PYTHON) -m model.plots spectra runs/fit_tt.json doc/spectra_tt.png
 	$(PYTHON) doc/spurs.py runs/fit_tt.json doc/spurs_tt.png
 

@@ -27,8 +27,17 @@ SLOW_HALF_BOUND_HZ = 1.6e9
 SLOW_HALF_LOW_HZ = 0.2e9
 
 LOOP_RATIO = 23.75
+NOISE_HZ = 1.2e9
 COLDSTART_RATIOS = ("12.08", "23.75")
-MODEL_FIGURES = ("pm_deg", "bw_mhz", "jitter_int_ps", "spur_frac_dbc", "spread_gain_db", "jitter_frac_ps",
+# the lines of the jitter budget, whose root sum of squares must come within LINE_TOLERANCE of jitter_int_ps
+LINE_FIGURES = ("jitter_int_ring_ps", "jitter_int_bias_diodes_ps", "jitter_int_tuning_core_ps",
+                "jitter_int_fixed_share_ps", "jitter_int_pump_ps")
+LINE_TOLERANCE = 0.02
+# the Kvco that the ring's slopes give through the bias's .noise against the tuning sweep's, which is
+# interpolated between a few points
+GAIN_TOLERANCE = 0.1
+GAIN_SPAN_V = 0.01
+MODEL_FIGURES = ("pm_deg", "bw_mhz", "jitter_int_ps", *LINE_FIGURES, "spur_frac_dbc", "spread_gain_db", "jitter_frac_ps",
                  "ref_spur_dbc", "spur_frac_dither_dbc", "jitter_frac_dither_ps", "spur_frac_order3_dbc",
                  "jitter_frac_order3_ps", "cycle_order3", "spread_gain_centre_0p604_db", "spread_gain_centre_0p9_db",
                  "spread_gain_centre_1p2_db", "spur_frac_ndiv", "spur_frac_is_line", "spur_frac_offset_khz",
@@ -155,7 +164,7 @@ def noise_bench():
 
 def noise_part(folder, header, netlist, vdd, points, table):
     """The ring, V-to-I and pump noise at the band and voltage that the logic keeps for 1.2 GHz."""
-    band, lock, trim = tuning.operating_point(points, table, 1.2e9)
+    band, lock, trim = tuning.operating_point(points, table, NOISE_HZ)
     frequency = float(tuning.curve_at(points, table[band], lock))
     return noise_bench().ring_noise(folder, header, netlist, vdd, band, lock, frequency, icp_trim=trim)
 
@@ -212,6 +221,13 @@ def main():
     if isinstance(noise, Exception):
         failures.append(f"noise: {noise}")
         noise = None
+    else:
+        print_figure("ring_l_1mhz_dbc_hz", noise["vco"]["l_1mhz_dbc_hz"])
+        print_figure("ring_flicker_exponent", noise["vco"]["flicker_exponent"])
+        print_figure("pump_flicker_exponent", noise["pump"]["flicker_exponent"])
+        print_figure("ring_slope_vbn_ghz_v", noise["vtoi"]["slope_vbn_hz_v"] / 1e9)
+        print_figure("ring_slope_vbp_ghz_v", noise["vtoi"]["slope_vbp_hz_v"] / 1e9)
+        failures += gain_check(noise, points, table)
     fit = build_fit(results, corner, vdd, temperature, noise, f", corner {corner}, in {folder}")
     fit_path = folder / "fit.json"
     write_json(fit_path, fit)
@@ -224,10 +240,13 @@ def main():
                 from model import figures as model_figures
                 figures = model_figures.corner_figures(fit)
                 for name in MODEL_FIGURES:
-                    if figures[name] is None:
+                    if name in LINE_FIGURES and name not in figures:
+                        failures.append(f"the model gives no {name}")
+                    elif figures[name] is None:
                         print(f"note: {name} is not given, because {model_figures.NOT_LEGAL}")
                     else:
                         print_figure(name, figures[name])
+                failures += budget_check(figures)
             except Exception as error:  # the model is another part's code
                 failures.append(f"model: {error}")
             try:
@@ -241,6 +260,34 @@ def main():
     for failure in failures:
         print(f"blocks: {failure}", file=sys.stderr)
     return 1 if failures else 0
+
+
+def gain_check(noise, points, table):
+    """The Kvco that the ring's slopes give through the bias against the tuning sweep's, as a list of failures."""
+    band, lock, _ = tuning.operating_point(points, table, NOISE_HZ)
+    swept = (tuning.curve_at(points, table[band], lock + GAIN_SPAN_V)
+             - tuning.curve_at(points, table[band], lock - GAIN_SPAN_V)) / (2 * GAIN_SPAN_V)
+    slopes = noise["vtoi"]["gain_hz_v"]
+    print_figure("kvco_tuning_mhz_v", swept / 1e6)
+    print_figure("kvco_slopes_mhz_v", slopes / 1e6)
+    if not abs(slopes - swept) <= GAIN_TOLERANCE * swept:
+        return [f"the ring's slopes give a Kvco of {slopes / 1e6:.1f} MHz/V through the bias, against "
+                f"{swept / 1e6:.1f} MHz/V from the tuning sweep"]
+    return []
+
+
+def budget_check(figures):
+    """The budget lines' root sum of squares against jitter_int_ps, as a list of failures."""
+    lines = [figures.get(name) for name in LINE_FIGURES]
+    total = figures.get("jitter_int_ps")
+    if total is None or any(line is None for line in lines):
+        return ["the jitter budget's lines are not all given"]
+    summed = float(np.sqrt(np.sum(np.square(lines))))
+    print_figure("jitter_int_lines_rss_ps", summed)
+    if not abs(summed - total) <= LINE_TOLERANCE * total:
+        return [f"the budget lines add up to {summed:.3f} ps, not within {LINE_TOLERANCE:.0%} of "
+                f"jitter_int_ps ({total:.3f} ps)"]
+    return []
 
 
 def record(source, target):

@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from loop_deck import (REFERENCE_PERIOD, SimulationError, bits, buffer_line, read_columns, run_ngspice,  # noqa: E402
                        write_spiceinit)
+from model.fit import VTOI_LINES  # noqa: E402
 from model.measure import MeasureError, crossings  # noqa: E402
 
 STAGES = 3
@@ -30,10 +31,26 @@ STEPS_PER_CYCLE = 200
 LARGEST_GAP = 0.15
 BIAS_POINTS = 24
 OFFSET = 1e6
+FLICKER_OFFSETS = (1e5, 1e6)
+# the V-to-I's sweep over the jitter band and below it, points a decade, first and last offset
+VTOI_SWEEP = (4, 1e3, 3.2e7)
+# the V-to-I is swept at every sixth bias point, since the ring's load moved it by 0.015 dB at most at tt
+VTOI_EVERY = 6
+GATE_STEP_V = 0.02
+GATE_START_CYCLES = 6
+GATE_SETTLE_CYCLES = 3
+GATE_READ_CYCLES = 8
+GATE_STEPS_PER_CYCLE = 100
+GATE_EDGE = 20e-12
 PFD_STEP = 2e-12
 PFD_EDGES = (6e-9, 16e-9)
 PFD_STOP = 24e-9
 ROOT_SUM_TOLERANCE = 0.02
+
+# budget lines of the V-to-I, by the name of the device's instance inside sapsyn_bias;
+# every other device of sapsyn_bias is the fixed share (fixed and temperature shares, reference chain)
+BIAS_DIODES = ("xvbn", "xvbp")
+TUNING_CORE = ("xvin", "xpin", "xpr", "xpout", "xsum")
 
 
 # reductions
@@ -204,17 +221,104 @@ def pump_in_lock(white, flicker_k, on_time, period=REFERENCE_PERIOD):
     return duty * white, duty * flicker_k / white
 
 
-def referred_to_control(white, flicker_k, gain2):
-    """Noise referred to the control voltage, pooled over bias points by the transfer's power."""
-    white, flicker_k, gain2 = (np.asarray(v, dtype=float) for v in (white, flicker_k, gain2))
-    if not (white.shape == flicker_k.shape == gain2.shape) or white.size < 1:
-        raise MeasureError("V-to-I densities and gains differ in shape")
-    stacked = np.concatenate([white, flicker_k, gain2])
-    if np.any(stacked < 0) or not np.all(np.isfinite(stacked)):
-        raise MeasureError("V-to-I densities or gains are negative or not finite")
-    if not (white.sum() > 0 and gain2.sum() > 0):
-        raise MeasureError("the V-to-I shows no noise or no gain")
-    return white.sum() / gain2.sum(), flicker_k.sum() / white.sum()
+def flicker_exponent(low, high, offsets=FLICKER_OFFSETS):
+    """Exponent g of a flicker density k / f^g from its values at the two offsets."""
+    for value in (low, high):
+        if not (np.isfinite(value) and value > 0):
+            raise MeasureError("the flicker density must be positive at both offsets")
+    return math.log(low / high) / math.log(offsets[1] / offsets[0])
+
+
+def segment_frequencies(rises, windows):
+    """Frequency in each (start, stop) window from a line through the rising edges inside it."""
+    rises = np.asarray(rises, dtype=float)
+    result = []
+    for start, stop in windows:
+        inside = rises[(rises >= start) & (rises < stop)]
+        if inside.size < 4:
+            raise MeasureError(f"fewer than four edges from {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+        period = np.polyfit(np.arange(inside.size), inside, 1)[0]
+        result.append(1 / period)
+    return np.array(result)
+
+
+def gate_slopes(frequencies, vbn, vbp):
+    """The ring's slopes in Hz/V on vbn and vbp from four segments: vbn up, vbn down, vbp up, vbp down.
+
+    A rise in vbn speeds the ring and a rise in vbp slows it, so the slopes
+    must come out positive on vbn and negative on vbp.
+    """
+    f = np.asarray(frequencies, dtype=float)
+    vbn, vbp = np.asarray(vbn, dtype=float), np.asarray(vbp, dtype=float)
+    if f.shape != (4,) or vbn.shape != (4,) or vbp.shape != (4,):
+        raise MeasureError("the gate steps need four segments")
+    n_step, p_step = vbn[0] - vbn[1], vbp[2] - vbp[3]
+    if not (n_step > 0 and p_step > 0):
+        raise MeasureError("the gate steps did not reach the ring")
+    kn = (f[0] - f[1]) / n_step
+    kp = (f[2] - f[3]) / p_step
+    if not (kn > 0 and kp < 0):
+        raise MeasureError(f"the ring's slopes have the wrong sign ({kn / 1e9:.4g} GHz/V on vbn, "
+                           f"{kp / 1e9:.4g} GHz/V on vbp)")
+    return float(kn), float(kp)
+
+
+def budget_line(device):
+    """The V-to-I's budget line of a device of sapsyn_bias, by its instance name there."""
+    if device.startswith(BIAS_DIODES):
+        return "bias_diodes"
+    if device.startswith(TUNING_CORE):
+        return "tuning_core"
+    return "fixed_share"
+
+
+def bias_device(name):
+    """Instance inside xbias that holds a noise source, or None for a source outside sapsyn_bias."""
+    parts = name.split(".")
+    if instance(name) != "xbias":
+        return None
+    index = parts.index("xbias")
+    if index + 1 >= len(parts):
+        raise MeasureError(f"{name} names no device inside xbias")
+    return parts[index + 1]
+
+
+def vtoi_lines(tables):
+    """The V-to-I's frequency noise in Hz^2/Hz by budget line and in total, in power over the bias points.
+
+    Each table is the sweep of one bias point with Kn v(vbn) + Kp v(vbp) as
+    its output. The total is the output's noise less that of every source
+    outside sapsyn_bias, so a device that no line counts shows as a gap
+    between the lines and the total. The gain from vctrl to the output at the
+    first offset is the ring's Kvco as the slopes give it.
+    """
+    if not tables:
+        raise MeasureError("no V-to-I table")
+    offsets = None
+    lines = {line: [] for line in VTOI_LINES}
+    totals, gains = [], []
+    for table in tables:
+        frequencies = np.asarray(table.get("frequency", []), dtype=float)
+        if offsets is None:
+            offsets = frequencies
+        if frequencies.size < 2 or frequencies.shape != offsets.shape or not np.allclose(frequencies, offsets):
+            raise MeasureError("the V-to-I tables do not share their offsets")
+        point = {line: np.zeros(offsets.size) for line in VTOI_LINES}
+        outside = np.zeros(offsets.size)
+        for name, (total, _) in device_noise(table).items():
+            device = bias_device(name)
+            if device is None:
+                outside += total
+            else:
+                point[budget_line(device)] += total
+        for line in VTOI_LINES:
+            lines[line].append(point[line])
+        totals.append(np.asarray(table["onoise_spectrum"], dtype=float) ** 2 - outside)
+        gains.append(table["onoise_spectrum"][0] / table["inoise_spectrum"][0])
+    total = np.mean(totals, axis=0)
+    if not np.all(total > 0):
+        raise MeasureError("the V-to-I shows no noise at some offset")
+    return offsets, total, {line: np.mean(values, axis=0) for line, values in lines.items()}, float(np.mean(gains))
 
 
 # noise tables
@@ -279,14 +383,21 @@ def _pins(value, width):
     return " ".join("high" if bit else "low" for bit in bits(value, width))
 
 
+IREF_LOAD = "xiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+
+
+def _loads(s):
+    """The ring's loads: retime flop, output buffer and 0.2 pF."""
+    return [f"xretime{s} vdda 0 ck{s} low fb{s} sapsyn_retime",
+            f"xoutbuf{s} vdda 0 high ck{s} out{s} sapsyn_outbuf", f"cload{s} out{s} 0 0.2p"]
+
+
 def _ring_copy(suffix, band, control):
-    """Bias, ring and the ring's loads: retime flop, output buffer and 0.2 pF."""
+    """Bias, ring and the ring's loads."""
     s = suffix
     return [f"xbias{s} vdda 0 high {control} low high iref{s} vbp{s} vbn{s} vpark{s} sapsyn_bias",
-            f"xiref{s} iref{s} iref{s} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-            f"xvco{s} vdda 0 high vbp{s} vbn{s} {_pins(band, 4)} ck{s} sapsyn_vco",
-            f"xretime{s} vdda 0 ck{s} low fb{s} sapsyn_retime",
-            f"xoutbuf{s} vdda 0 high ck{s} out{s} sapsyn_outbuf", f"cload{s} out{s} 0 0.2p"]
+            IREF_LOAD.replace("iref", f"iref{s}"),
+            f"xvco{s} vdda 0 high vbp{s} vbn{s} {_pins(band, 4)} ck{s} sapsyn_vco"] + _loads(s)
 
 
 def kick_source(kicks, charge=KICK_CHARGE):
@@ -314,27 +425,83 @@ def isf_deck(folder, header, netlist, vdd, band, vctrl, period, kicks, stop, cha
     return path, ["ckr", "ckk"] + [f"ref_{node}" for node in RING_NODES] + [f"kicked_{KICKED_NODE}"]
 
 
-def bias_point_deck(folder, header, netlist, vdd, band, vctrl, frequency, points):
-    """The ring held at each bias point, with the noise current into r1 as the output.
+def bias_point_deck(folder, header, netlist, vdd, band, vctrl, frequency, points, slopes):
+    """The ring held at each bias point: its own noise into r1, and the V-to-I's as the ring's frequency noise.
 
     r1, r2 and r3 are held by sources, and the current into r1 passes
-    through a 1 ohm transresistance, so the output noise is the node's
-    short-circuit noise current. vctrl is the input, so the input-referred
-    noise gives the V-to-I transfer too. The noise decks keep the default
-    sparse solver, because KLU breaks .noise.
+    through a 1 ohm transresistance, so the ring's output noise is the node's
+    short-circuit noise current, its flicker at both offsets and its white
+    noise at the ring frequency. The V-to-I's output is Kn v(vbn) + Kp v(vbp)
+    with the ring's own slopes, so the noise that one device puts on both
+    nodes adds with its sign. The noise decks keep the default sparse solver,
+    because KLU breaks .noise.
     """
     lines = _deck_head("sapsyn ring and V-to-I noise at the cycle's bias points", header, netlist, vdd)
     lines += [f"vctrl vctrl 0 dc {vctrl:.4f} ac 1"] + _ring_copy("", band, "vctrl")
     lines += ["vhold1 hold1 0 dc 0", "vsense hold1 xvco.r1 0", "vhold2 xvco.r2 0 dc 0", "vhold3 xvco.r3 0 dc 0",
-              "hsense sense 0 vsense 1", "", ".control", "set wr_singlescale", "set wr_vecnames"]
+              "hsense sense 0 vsense 1", frequency_source(slopes), "",
+              ".control", "set wr_singlescale", "set wr_vecnames"]
+    low, high = FLICKER_OFFSETS
+    analyses = ((f"v(sense) vctrl lin 2 {low:.6e} {high:.6e} 1", "flicker"),
+                (f"v(sense) vctrl lin 2 {OFFSET:.6e} {frequency:.6e} 1", "point"),
+                (vtoi_analysis("vctrl"), "vtoi"))
     for index, voltages in enumerate(points):
         lines += [f"alter vhold{k + 1} dc = {v:.6f}" for k, v in enumerate(voltages)]
-        lines += [f"noise v(sense) vctrl lin 2 {OFFSET:.6e} {frequency:.6e} 1", "setplot noise1",
-                  f"wrdata point{index}.txt all", "destroy all"]
+        for analysis, name in analyses[:3 if index % VTOI_EVERY == 0 else 2]:
+            lines += [f"noise {analysis}", "setplot noise1", f"wrdata {name}{index}.txt all", "destroy all"]
     lines += [".endc", ".end", ""]
     path = Path(folder) / "points.sp"
     path.write_text("\n".join(lines))
     return path
+
+
+def frequency_source(slopes):
+    """The ring's frequency deviation in Hz as a node, freq = Kn v(vbn) + Kp v(vbp)."""
+    kn, kp = slopes
+    return f"bfreq freq 0 v = {kn:.6e} * v(vbn) + {kp:.6e} * v(vbp)"
+
+
+def vtoi_analysis(source):
+    per_decade, first, last = VTOI_SWEEP
+    return f"v(freq) {source} dec {per_decade} {first:.6e} {last:.6e} 1"
+
+
+def gate_step_deck(folder, header, netlist, vdd, band, vctrl, period):
+    """The ring on ideal copies of its bias voltages, stepped up and down on vbn, then on vbp.
+
+    The copies drive the ring's gates and filter capacitors at once, so each
+    step settles within the ring's own time constants, and the bias itself
+    is left undisturbed.
+    """
+    length = (GATE_SETTLE_CYCLES + GATE_READ_CYCLES) * period
+    start = GATE_START_CYCLES * period
+    segments = (("vbn", 1), ("vbn", -1), ("vbp", 1), ("vbp", -1))
+
+    def steps(node):
+        points, level = ["0 0"], 0.0
+        for k, (name, sign) in enumerate(segments):
+            time_s = start + k * length
+            new = sign * GATE_STEP_V if name == node else 0.0
+            points += [f"{time_s:.6e} {level:.4f}", f"{time_s + GATE_EDGE:.6e} {new:.4f}"]
+            level = new
+        return "pwl(" + " ".join(points) + ")"
+
+    lines = _deck_head("sapsyn ring slopes on vbn and vbp, gate steps", header, netlist, vdd)
+    lines += [".option method=trap klu", f"vctrl vctrl 0 {vctrl:.4f}",
+              "xbias vdda 0 high vctrl low high iref vbpb vbnb vpark sapsyn_bias", IREF_LOAD,
+              "ecopyn vbnc 0 vbnb 0 1", "ecopyp vbpc 0 vbpb 0 1",
+              f"vstepn vbn vbnc {steps('vbn')}", f"vstepp vbp vbpc {steps('vbp')}",
+              f"xvco vdda 0 high vbp vbn {_pins(band, 4)} ck sapsyn_vco"] + _loads("")
+    step = period / GATE_STEPS_PER_CYCLE
+    stop = start + len(segments) * length
+    lines += ["", f".ic v(xvco.{KICKED_NODE})=0", ".save v(ck) v(vbn) v(vbp)", ".control", "set wr_singlescale",
+              "set wr_vecnames", f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", "wrdata gate.txt v(ck) v(vbn) v(vbp)",
+              ".endc", ".end", ""]
+    path = Path(folder) / "gate.sp"
+    path.write_text("\n".join(lines))
+    windows = [(start + k * length + GATE_SETTLE_CYCLES * period, start + (k + 1) * length)
+               for k in range(len(segments))]
+    return path, windows
 
 
 def pump_deck(folder, header, netlist, vdd, vctrl, trim):
@@ -345,7 +512,8 @@ def pump_deck(folder, header, netlist, vdd, vctrl, trim):
               f"xcp vdda 0 high low high low iref {_pins(trim, 5)} low vpark vcp sapsyn_cp",
               "vhold hold 0 dc {vdd/2}", "vsense hold vcp 0", "hsense sense 0 vsense 1", "",
               ".control", "set wr_singlescale", "set wr_vecnames",
-              f"noise v(sense) vctrl lin 2 {OFFSET:.6e} {10 * OFFSET:.6e} 1", "setplot noise1", "wrdata pump.txt all",
+              f"noise v(sense) vctrl lin 2 {FLICKER_OFFSETS[0]:.6e} {FLICKER_OFFSETS[1]:.6e} 1", "setplot noise1",
+              "wrdata pump.txt all",
               ".endc", ".end", ""]
     path = Path(folder) / "pump.sp"
     path.write_text("\n".join(lines))
@@ -467,47 +635,64 @@ def isf_runs(folder, header, netlist, vdd, band, vctrl, period, kicks, parts, re
         return list(pool.map(part, range(parts)))
 
 
-def bias_points(folder, header, netlist, vdd, band, vctrl, frequency, waveform):
-    """Ring densities by device (white at the ring frequency, flicker at the offset) and the V-to-I's."""
-    run_ngspice(bias_point_deck(folder, header, netlist, vdd, band, vctrl, frequency, waveform))
-    ring_white, ring_flicker = {}, {}
-    bias_white, bias_flicker, gain2 = [], [], []
+def ring_slopes(folder, header, netlist, vdd, band, vctrl, frequency):
+    """The ring's slopes in Hz/V on vbn and vbp at the operating point, from one gate-step run."""
+    folder = Path(folder) / "gate"
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    path, windows = gate_step_deck(folder, header, netlist, vdd, band, vctrl, 1 / frequency)
+    run_ngspice(path)
+    columns = read_columns(folder / "gate.txt", ["ck", "vbn", "vbp"])
+    t = columns["time"]
+    rises = crossings(t, columns["ck"], vdd / 2, "rise", 0.1 * vdd)
+    frequencies = segment_frequencies(rises, windows)
+    levels = {node: np.array([np.mean(columns[node][(t >= low) & (t < high)]) for low, high in windows])
+              for node in ("vbn", "vbp")}
+    return gate_slopes(frequencies, levels["vbn"], levels["vbp"])
+
+
+def bias_points(folder, header, netlist, vdd, band, vctrl, frequency, waveform, slopes):
+    """Ring densities by device (white at the ring frequency, flicker at both offsets) and the V-to-I's lines."""
+    run_ngspice(bias_point_deck(folder, header, netlist, vdd, band, vctrl, frequency, waveform, slopes))
+    ring_white, ring_flicker = {}, ({}, {})
+    vtoi = []
     for index in range(len(waveform)):
         table = read_table(Path(folder) / f"point{index}.txt")
-        frequencies = table.get("frequency")
-        if frequencies is None or frequencies.size != 2 or abs(frequencies[0] - OFFSET) > 1:
-            raise MeasureError(f"point {index} has not the offset and ring frequencies")
-        devices = device_noise(table)
-        white = flicker = 0.0
-        for name, (total, slow) in devices.items():
-            owner = instance(name)
-            if owner == "xvco":
-                ring_white.setdefault(name, []).append(max(total[1] - slow[1], 0.0))
-                ring_flicker.setdefault(name, []).append(slow[0])
-            elif owner == "xbias":
-                white += max(total[0] - slow[0], 0.0)
-                flicker += slow[0] * OFFSET
-        output = table["onoise_spectrum"][0] ** 2
-        referred = table["inoise_spectrum"][0] ** 2
-        if not (output > 0 and referred > 0):
-            raise MeasureError(f"point {index} has no noise transfer")
-        bias_white.append(white)
-        bias_flicker.append(flicker)
-        gain2.append(output / referred)
+        slow = read_table(Path(folder) / f"flicker{index}.txt")
+        for values, expected in ((table, (OFFSET, frequency)), (slow, FLICKER_OFFSETS)):
+            found = values.get("frequency")
+            if found is None or found.size != 2 or not np.allclose(found, expected, rtol=1e-5):
+                raise MeasureError(f"point {index} has not the offsets {expected}")
+        devices, flicker = device_noise(table), device_noise(slow)
+        for name, (total, part) in devices.items():
+            if instance(name) != "xvco":
+                continue
+            if name not in flicker:
+                raise MeasureError(f"{name} is missing from the flicker table of point {index}")
+            ring_white.setdefault(name, []).append(max(total[1] - part[1], 0.0))
+            for k in range(2):
+                ring_flicker[k].setdefault(name, []).append(flicker[name][1][k])
+        if index % VTOI_EVERY == 0:
+            vtoi.append(read_table(Path(folder) / f"vtoi{index}.txt"))
     if not ring_white:
         raise MeasureError("no noise source inside the ring")
     if any(len(values) != len(waveform) for values in ring_white.values()):
         raise MeasureError("a ring device is missing at some bias point")
-    return ring_white, ring_flicker, (bias_white, bias_flicker, gain2)
+    return ring_white, ring_flicker, vtoi_lines(vtoi)
 
 
 def pump_noise(folder, header, netlist, vdd, vctrl, trim):
-    """White density and flicker constant (S = white + k / f) of the pump with both halves on."""
+    """White density, flicker constant at 1 MHz (S = white + k / f there) and flicker exponent of the pump on."""
     run_ngspice(pump_deck(folder, header, netlist, vdd, vctrl, trim))
-    devices = device_noise(read_table(Path(folder) / "pump.txt"))
-    white = sum(max(total[0] - slow[0], 0.0) for total, slow in devices.values())
-    flicker_k = sum(slow[0] for _, slow in devices.values()) * OFFSET
-    return white, flicker_k
+    table = read_table(Path(folder) / "pump.txt")
+    found = table.get("frequency")
+    if found is None or found.size != 2 or not np.allclose(found, FLICKER_OFFSETS, rtol=1e-5):
+        raise MeasureError("the pump's table has not both offsets")
+    devices = device_noise(table)
+    high = FLICKER_OFFSETS.index(OFFSET)
+    white = sum(max(total[high] - slow[high], 0.0) for total, slow in devices.values())
+    flicker = [sum(slow[k] for _, slow in devices.values()) for k in range(2)]
+    return white, flicker[high] * OFFSET, flicker_exponent(*flicker)
 
 
 def pump_on_time(folder, header, netlist, vdd, trim):
@@ -542,7 +727,11 @@ def measure(folder, header, netlist, vdd, band, vctrl, frequency, icp_trim=17, r
 
 
 def ring_noise(folder, header, netlist, vdd, band, vctrl, frequency, icp_trim=17):
-    """Everything of the noise entry but the pump's both-on time: the ring, the V-to-I and the pump on."""
+    """Everything of the noise entry but the pump's both-on time: the ring, the V-to-I and the pump on.
+
+    The gate-step run for the ring's slopes goes beside the impulse
+    sensitivity's runs, and the bias points, which need both, follow them.
+    """
     if not (0 <= band < 16 and 0 <= icp_trim < 32 and 0 < vctrl < vdd and frequency > 0):
         raise MeasureError(f"band {band}, trim {icp_trim}, vctrl {vctrl} V or frequency {frequency} Hz out of range")
     folder = Path(folder) / "noise"
@@ -550,19 +739,23 @@ def ring_noise(folder, header, netlist, vdd, band, vctrl, frequency, icp_trim=17
     write_spiceinit(folder)
     began = time.monotonic()
 
-    ring = ring_isf(folder, header, netlist, vdd, band, vctrl, frequency)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        gate = pool.submit(ring_slopes, folder, header, netlist, vdd, band, vctrl, frequency)
+        ring = ring_isf(folder, header, netlist, vdd, band, vctrl, frequency)
+        slopes = gate.result()
     isf_minutes = (time.monotonic() - began) / 60
     frequency = 1 / ring["period"]
     gamma = isf(ring["phases"], ring["shifts"], ring["charge"], ring["qmax"])
     gamma_rms, gamma_dc = isf_figures(ring["phases"], gamma)
 
-    ring_white, ring_flicker, bias = bias_points(folder, header, netlist, vdd, band, vctrl, frequency,
-                                                 ring["waveform"])
+    ring_white, ring_flicker, vtoi = bias_points(folder, header, netlist, vdd, band, vctrl, frequency,
+                                                 ring["waveform"], slopes)
     sensitivity = isf_at(ring["phases"], ring["shifts"] / ring["charge"], ring["cycle"])
-    white_sum, flicker_sum = cyclostationary(sensitivity, ring_white, ring_flicker)
-    l_1mhz, corner = ring_phase_noise(white_sum, flicker_sum)
-    vn2, vtoi_corner = referred_to_control(*bias)
-    white, flicker_k = pump_noise(folder, header, netlist, vdd, vctrl, icp_trim)
+    sums = [cyclostationary(sensitivity, ring_white, flicker) for flicker in ring_flicker]
+    white_sum = sums[0][0]
+    flicker_sums = [flicker_sum for _, flicker_sum in sums]
+    l_1mhz, corner = ring_phase_noise(white_sum, flicker_sums[FLICKER_OFFSETS.index(OFFSET)])
+    white, flicker_k, pump_exponent = pump_noise(folder, header, netlist, vdd, vctrl, icp_trim)
 
     details = {"vctrl_v": vctrl, "gamma_rms": gamma_rms, "gamma_dc": gamma_dc, "qmax_c": ring["qmax"],
                "node_capacitance_f": ring["capacitance"], "swing_v": ring["swing"], "kick_charge_c": ring["charge"],
@@ -571,28 +764,39 @@ def ring_noise(folder, header, netlist, vdd, band, vctrl, frequency, icp_trim=17
                "ring_in2_effective_a2_hz": white_sum * ring["qmax"] ** 2 / gamma_rms ** 2,
                "pump_on_a2_hz": white, "pump_on_flicker_corner_hz": flicker_k / white,
                "isf_minutes": isf_minutes, "minutes": (time.monotonic() - began) / 60}
+    offsets, total, lines, gain = vtoi
     return {"folder": folder, "band": int(band), "freq_hz": float(frequency), "l_1mhz_dbc_hz": float(l_1mhz),
-            "flicker_corner_hz": float(corner), "vn2_v2_hz": float(vn2), "vtoi_corner_hz": float(vtoi_corner),
-            "pump_white": white, "pump_flicker_k": flicker_k, "details": details}
+            "flicker_corner_hz": float(corner), "flicker_exponent": flicker_exponent(*flicker_sums),
+            "slopes": slopes, "vtoi_gain": gain, "vtoi_offsets": offsets, "vtoi_total": total, "vtoi_lines": lines,
+            "pump_white": white, "pump_flicker_k": flicker_k, "pump_exponent": pump_exponent, "details": details}
 
 
 def noise_entry(part, on_time):
     """The fit's noise entry from the ring part and the pump's both-on time in lock, written beside the runs.
 
     The ring's L at 1 MHz counts white and upconverted flicker noise, so
-    L(f) = L(1 MHz) (1 MHz / f)^2 (1 + fc / f) / (1 + fc / 1 MHz) with fc its
-    flicker corner.
+    L(f) = Lw (1 MHz / f)^2 (1 + fc / 1 MHz (1 MHz / f)^g) with fc its flicker
+    corner, g its flicker exponent and Lw = L(1 MHz) / (1 + fc / 1 MHz). The
+    pump's density is in2 (1 + fc / 1 MHz (1 MHz / f)^g) in the same way. The
+    V-to-I's lines are the ring's frequency noise in Hz^2/Hz at each offset
+    of the table, at the ring frequency freq_hz, and gain_hz_v is the ring's
+    Kvco as the .noise gives it through the slopes.
     """
     in2, pump_corner = pump_in_lock(part["pump_white"], part["pump_flicker_k"], on_time)
+    kn, kp = part["slopes"]
+    vtoi = {"slope_vbn_hz_v": kn, "slope_vbp_hz_v": kp, "gain_hz_v": part["vtoi_gain"], "offsets_hz": [float(f) for f in part["vtoi_offsets"]],
+            "total_hz2_hz": [float(v) for v in part["vtoi_total"]]}
+    vtoi.update({f"{line}_hz2_hz": [float(v) for v in part["vtoi_lines"][line]] for line in VTOI_LINES})
     result = {
         "vco": {"band": part["band"], "freq_hz": part["freq_hz"], "l_1mhz_dbc_hz": part["l_1mhz_dbc_hz"],
-                "flicker_corner_hz": part["flicker_corner_hz"]},
-        "pump": {"in2_a2_hz": float(in2), "flicker_corner_hz": float(pump_corner)},
-        "vtoi": {"vn2_v2_hz": part["vn2_v2_hz"], "flicker_corner_hz": part["vtoi_corner_hz"]},
+                "flicker_corner_hz": part["flicker_corner_hz"], "flicker_exponent": part["flicker_exponent"]},
+        "pump": {"in2_a2_hz": float(in2), "flicker_corner_hz": float(pump_corner),
+                 "flicker_exponent": part["pump_exponent"]},
+        "vtoi": vtoi,
     }
     for entry in result.values():
         for key, value in entry.items():
-            if not np.isfinite(value):
+            if not np.all(np.isfinite(value)):
                 raise MeasureError(f"{key} is not finite")
     details = dict(part["details"], pump_on_time_s=on_time)
     (part["folder"] / "noise.json").write_text(json.dumps({"noise": result, "details": details}, indent=1) + "\n")

@@ -279,6 +279,15 @@ def fractional_jitter_ps(fit, band, ndiv, trim, order=mash.ORDER, dither=False):
     return math.hypot(device, modulator_jitter_ps(fit, band, ndiv, trim, order, dither))
 
 
+def budget_figures(fit):
+    """Integer jitter of each line of the jitter budget at 1.2 GHz, when the fit gives the V-to-I by line."""
+    if not fit.has_lines:
+        return {}
+    band, trim = choice(fit, TOP_RATIO)
+    return {f"jitter_int_{line}_ps": value
+            for line, value in noise.budget_jitter_ps(fit, band, TOP_RATIO, trim).items()}
+
+
 def cycle_of(fit, word, order):
     return mash.cycle(word, order=order)
 
@@ -327,6 +336,7 @@ def corner_figures(fit, workers=MODEL_WORKERS):
         "pm_deg": pm,
         "bw_mhz": bw / 1e6,
         "jitter_int_ps": noise.jitter_rms_ps(fit, band, TOP_RATIO, trim),
+        **budget_figures(fit),
         **spurs[""],
         "spread_gain_db": gain,
         "spread_gain_ndiv": gain_ndiv,

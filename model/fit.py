@@ -12,6 +12,7 @@ TUNING_GRID_V = 1e-3
 
 DYNAMICS = ("corner", "vdd", "temp_c", "reference_hz", "compliance_v", "bands", "pump", "detector", "filter")
 EVERY_PART = DYNAMICS + ("divider", "noise")
+VTOI_LINES = ("bias_diodes", "tuning_core", "fixed_share")
 
 
 class FitError(ValueError):
@@ -157,6 +158,13 @@ class Fit:
             raise FitError("pump.charge_c does not rise with the error")
 
     def _read_noise(self, noise):
+        """The noise entry, with the V-to-I as the ring's frequency noise by budget line.
+
+        Fits recorded before the lines were measured give the V-to-I pooled,
+        as one density at vctrl with a flicker corner, and their flicker as
+        pure 1/f. They load, and the model works out their total as it did
+        then, but they have no V-to-I lines.
+        """
         vco = _part(noise, "vco", "noise")
         pump = _part(noise, "pump", "noise")
         vtoi = _part(noise, "vtoi", "noise")
@@ -169,13 +177,48 @@ class Fit:
             "pump_in2_a2_hz": _number(_part(pump, "in2_a2_hz", "noise.pump"), "noise.pump.in2_a2_hz"),
             "pump_flicker_corner_hz": _number(_part(pump, "flicker_corner_hz", "noise.pump"),
                                               "noise.pump.flicker_corner_hz"),
-            "vtoi_vn2_v2_hz": _number(_part(vtoi, "vn2_v2_hz", "noise.vtoi"), "noise.vtoi.vn2_v2_hz"),
-            "vtoi_flicker_corner_hz": _number(_part(vtoi, "flicker_corner_hz", "noise.vtoi"),
-                                              "noise.vtoi.flicker_corner_hz"),
         }
+        pooled = isinstance(vtoi, dict) and "offsets_hz" not in vtoi
+        for name, entry in (("vco", vco), ("pump", pump)):
+            if pooled:
+                self.noise[f"{name}_flicker_exponent"] = 1.0
+            else:
+                exponent = _number(_part(entry, "flicker_exponent", f"noise.{name}"), f"noise.{name}.flicker_exponent")
+                if not 0.5 <= exponent <= 1.5:
+                    raise FitError(f"noise.{name}.flicker_exponent is {exponent}, outside 0.5 to 1.5")
+                self.noise[f"{name}_flicker_exponent"] = exponent
+        if pooled:
+            self.noise["vtoi_vn2_v2_hz"] = _number(_part(vtoi, "vn2_v2_hz", "noise.vtoi"), "noise.vtoi.vn2_v2_hz")
+            self.noise["vtoi_flicker_corner_hz"] = _number(_part(vtoi, "flicker_corner_hz", "noise.vtoi"),
+                                                           "noise.vtoi.flicker_corner_hz")
+        else:
+            self._read_vtoi(vtoi)
         for key, value in self.noise.items():
             if key.endswith(("_a2_hz", "_v2_hz", "_corner_hz")) and value < 0:
                 raise FitError(f"noise entry {key} is negative")
+
+    def _read_vtoi(self, vtoi):
+        where = "noise.vtoi"
+        slopes = {node: _number(_part(vtoi, f"slope_{node}_hz_v", where), f"{where}.slope_{node}_hz_v")
+                  for node in ("vbn", "vbp")}
+        if not (slopes["vbn"] > 0 and slopes["vbp"] < 0):
+            raise FitError(f"{where} has the ring speeding down with vbn or up with vbp")
+        self.noise["vtoi_gain_hz_v"] = _number(_part(vtoi, "gain_hz_v", where), f"{where}.gain_hz_v", True)
+        offsets = _table(_part(vtoi, "offsets_hz", where), f"{where}.offsets_hz", positive=True, ascending=True)
+        tables = {name: _table(_part(vtoi, f"{name}_hz2_hz", where), f"{where}.{name}_hz2_hz", len(offsets))
+                  for name in ("total",) + VTOI_LINES}
+        for name, values in tables.items():
+            if np.any(values < 0) or (name == "total" and np.any(values <= 0)):
+                raise FitError(f"{where}.{name}_hz2_hz holds a negative or zero density")
+        self.noise["vtoi_slope_vbn_hz_v"] = slopes["vbn"]
+        self.noise["vtoi_slope_vbp_hz_v"] = slopes["vbp"]
+        self.noise["vtoi_offsets_hz"] = offsets
+        self.noise["vtoi_hz2_hz"] = tables
+
+    @property
+    def has_lines(self):
+        """True when the noise entry gives the V-to-I by budget line."""
+        return self.noise is not None and "vtoi_hz2_hz" in self.noise
 
     # derived quantities
 

@@ -12,12 +12,14 @@ import numpy as np
 
 from model import loop
 from model.filter import transimpedance
-from model.fit import FitError
+from model.fit import VTOI_LINES, FitError
 
 BOLTZMANN = 1.380649e-23
 REFERENCE_FLOOR_DBC_HZ = -150.0
 MODULATOR_ORDER = 4
 JITTER_POINTS = 2000
+FLICKER_REFERENCE_HZ = 1e6
+TINY = 1e-300
 
 
 def _resistor_transfers(values, frequency_hz):
@@ -36,11 +38,27 @@ def _resistor_transfers(values, frequency_hz):
             for name, current in injected.items()}
 
 
+def _flicker(corner_hz, exponent, offsets):
+    """Flicker over white, fc / 1 MHz (1 MHz / f)^g, which is fc / f for pure 1/f."""
+    return corner_hz / FLICKER_REFERENCE_HZ * (FLICKER_REFERENCE_HZ / offsets) ** exponent
+
+
+def _table_at(offsets_hz, values, offsets):
+    """A density table read at the offsets, by straight lines on log scales."""
+    if offsets.min() < offsets_hz[0] * (1 - 1e-9) or offsets.max() > offsets_hz[-1] * (1 + 1e-9):
+        raise FitError(f"the V-to-I table covers {offsets_hz[0]:.4g} to {offsets_hz[-1]:.4g} Hz, "
+                       f"not {offsets.min():.4g} to {offsets.max():.4g} Hz")
+    logged = np.log(np.maximum(values, TINY))
+    return np.exp(np.interp(np.log(offsets), np.log(offsets_hz), logged))
+
+
 def phase_noise_by_source(fit, band, ndiv, trim, offsets_hz, fractional=False):
-    """Output phase noise in dBc/Hz at each offset, for every source and in total.
+    """Output phase noise in dBc/Hz at each offset, for every source, in total and by V-to-I line.
 
     The ring's entry gives its whole noise at 1 MHz, white and upconverted
-    flicker, at the carrier where it was measured.
+    flicker, at the carrier where it was measured. The V-to-I's lines
+    (vtoi_bias_diodes, vtoi_tuning_core, vtoi_fixed_share) are parts of vtoi
+    and are not counted again in the total.
     """
     if fit.noise is None:
         raise FitError(f"{fit.source} has no noise entries")
@@ -55,26 +73,47 @@ def phase_noise_by_source(fit, band, ndiv, trim, offsets_hz, fractional=False):
     passed = np.abs(open_loop / (1 + open_loop)) ** 2
     # a disturbance at vctrl, in rad^2/Hz of output phase per V^2/Hz
     control = (kvco / offsets) ** 2 * rejected
+    # the ring's relative noise, carried to the carrier
+    scale = (carrier / noise["vco_freq_hz"]) ** 2
 
     # the ring's entry is its whole noise at 1 MHz, flicker included, so its white part is smaller
     corner = noise["vco_flicker_corner_hz"]
-    ring = (2 * 10 ** (noise["vco_l_1mhz_dbc_hz"] / 10) / (1 + corner / 1e6)
-            * (carrier / noise["vco_freq_hz"]) ** 2)
+    ring = 2 * 10 ** (noise["vco_l_1mhz_dbc_hz"] / 10) / (1 + corner / FLICKER_REFERENCE_HZ) * scale
     kelvin = fit.temp_c + 273.15
     resistors = _resistor_transfers(fit.filter, offsets)
     density = {
-        "ring": ring * (1e6 / offsets) ** 2 * (1 + corner / offsets) * rejected,
-        "pump": noise["pump_in2_a2_hz"] * (1 + noise["pump_flicker_corner_hz"] / offsets)
+        "ring": ring * (FLICKER_REFERENCE_HZ / offsets) ** 2
+        * (1 + _flicker(corner, noise["vco_flicker_exponent"], offsets)) * rejected,
+        "pump": noise["pump_in2_a2_hz"]
+        * (1 + _flicker(noise["pump_flicker_corner_hz"], noise["pump_flicker_exponent"], offsets))
         * np.abs(transimpedance(fit.filter, offsets)) ** 2 * control,
-        "vtoi": noise["vtoi_vn2_v2_hz"] * (1 + noise["vtoi_flicker_corner_hz"] / offsets) * control,
         "r1": 4 * BOLTZMANN * kelvin * fit.filter["r1_ohm"] * np.abs(resistors["r1"]) ** 2 * control,
         "r3": 4 * BOLTZMANN * kelvin * fit.filter["r3_ohm"] * np.abs(resistors["r3"]) ** 2 * control,
         "reference": 2 * 10 ** (REFERENCE_FLOOR_DBC_HZ / 10) * ndiv ** 2 * passed,
     }
+    lines = {}
+    if fit.has_lines:
+        # frequency noise of the ring, so its phase is S_f / f^2
+        frequency = scale / offsets ** 2 * rejected
+        tables = noise["vtoi_hz2_hz"]
+        density["vtoi"] = _table_at(noise["vtoi_offsets_hz"], tables["total"], offsets) * frequency
+        lines = {f"vtoi_{line}": _table_at(noise["vtoi_offsets_hz"], tables[line], offsets) * frequency
+                 for line in VTOI_LINES}
+    else:
+        density["vtoi"] = noise["vtoi_vn2_v2_hz"] * (1 + noise["vtoi_flicker_corner_hz"] / offsets) * control
     if fractional:
         density["modulator"] = modulator_density(offsets, fit.reference_hz) * passed
     density["total"] = sum(density.values())
-    return {name: 10 * np.log10(value / 2) for name, value in density.items()}
+    density.update(lines)
+    return {name: 10 * np.log10(np.maximum(value, TINY) / 2) for name, value in density.items()}
+
+
+def line_sources(fit):
+    """The model's sources that make up each line of the jitter budget."""
+    if not fit.has_lines:
+        raise FitError(f"{fit.source} was recorded before the V-to-I was measured by budget line")
+    return {"ring": ["ring"], **{line: [f"vtoi_{line}"] for line in VTOI_LINES},
+            "pump": ["pump", "r1", "r3", "reference"]}
 
 
 def modulator_density(offsets, reference_hz):
@@ -90,11 +129,27 @@ def modulator_density(offsets, reference_hz):
 
 def jitter_rms_ps(fit, band, ndiv, trim, low_hz=1e4, high_hz=25e6, fractional=False, sources=None):
     """rms jitter over low_hz to high_hz from the total phase noise (or the named sources)."""
+    return jitter_by_group(fit, band, ndiv, trim, {"": ["total"] if sources is None else sources},
+                           low_hz, high_hz, fractional)[""]
+
+
+def budget_jitter_ps(fit, band, ndiv, trim, low_hz=1e4, high_hz=25e6):
+    """rms jitter of each line of the jitter budget, by the line's name."""
+    return jitter_by_group(fit, band, ndiv, trim, line_sources(fit), low_hz, high_hz)
+
+
+def jitter_by_group(fit, band, ndiv, trim, groups, low_hz=1e4, high_hz=25e6, fractional=False):
+    """rms jitter of each named group of sources, over one shared grid of offsets."""
     if not 0 < low_hz < high_hz <= 0.5 * fit.reference_hz:
         raise ValueError("the jitter band must lie between zero and half the reference")
     offsets = np.geomspace(low_hz, high_hz, JITTER_POINTS)
     noise = phase_noise_by_source(fit, band, ndiv, trim, offsets, fractional)
-    names = ["total"] if sources is None else sources
-    density = sum(2 * 10 ** (noise[name] / 10) for name in names)
-    variance = np.trapezoid(density, offsets)
-    return math.sqrt(variance) / (2 * math.pi * ndiv * fit.reference_hz) * 1e12
+    result = {}
+    for group, names in groups.items():
+        missing = [name for name in names if name not in noise]
+        if missing:
+            raise FitError(f"the model has no source {', '.join(missing)} for {fit.source}")
+        density = sum(2 * 10 ** (noise[name] / 10) for name in names)
+        variance = np.trapezoid(density, offsets)
+        result[group] = math.sqrt(variance) / (2 * math.pi * ndiv * fit.reference_hz) * 1e12
+    return result

@@ -392,3 +392,35 @@ def test_divider_search_stops_at_the_first_pass(monkeypatch, tmp_path):
     assert margin == pytest.approx(divider.START - divider.STRIDE) and tried == pytest.approx([2.2, 1.6])
     with pytest.raises(MeasureError, match="every tried"):
         divider.divider_margin(tmp_path, "header.spice", "cells.spice", 1.8, 4.0e9)
+
+
+# jitter budget lines
+
+LINES = {"jitter_int_ring_ps": 4.0, "jitter_int_bias_diodes_ps": 20.0, "jitter_int_tuning_core_ps": 7.0,
+         "jitter_int_fixed_share_ps": 9.0, "jitter_int_pump_ps": 1.5}
+
+
+def test_budget_lines_that_add_up_pass(capsys):
+    total = float(np.sqrt(sum(value ** 2 for value in LINES.values())))
+    assert blocks.budget_check(dict(LINES, jitter_int_ps=total * 1.01)) == []
+    assert f"jitter_int_lines_rss_ps = {total:.6g}" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("change", [
+    lambda figures: figures.update(jitter_int_ps=figures["jitter_int_ps"] * 1.05),
+    lambda figures: figures.pop("jitter_int_fixed_share_ps"),
+    lambda figures: figures.update(jitter_int_tuning_core_ps=None),
+])
+def test_budget_lines_that_miss_the_total_fail(change):
+    figures = dict(LINES, jitter_int_ps=float(np.sqrt(sum(value ** 2 for value in LINES.values()))))
+    change(figures)
+    assert len(blocks.budget_check(figures)) == 1
+
+
+def test_gain_from_the_slopes_is_held_to_the_tuning_sweep():
+    points = [0.45, 0.85, 1.25]
+    table = np.array([[0.8e9 + 0.5e9 * (v - 0.45) + 0.1e9 * band for v in points] for band in range(16)])[::-1]
+    noise = {"vtoi": {"gain_hz_v": 0.5e9}}
+    assert blocks.gain_check(noise, points, table) == []
+    noise["vtoi"]["gain_hz_v"] = 0.25e9
+    assert len(blocks.gain_check(noise, points, table)) == 1

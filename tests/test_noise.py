@@ -174,12 +174,143 @@ def test_pump_noise_scales_with_on_fraction():
         noise.pump_in_lock(1e-22, 1e-17, 30e-9, 20e-9)
 
 
-def test_vtoi_noise_is_pooled_over_bias_points():
-    vn2, corner = noise.referred_to_control([1e-20, 4e-20, 0.0], [1e-15, 4e-15, 0.0], [1e-8, 4e-8, 0.0])
-    assert vn2 == pytest.approx(1e-12)
-    assert corner == pytest.approx(1e5)
+# flicker slope and the ring's slopes
+
+@pytest.mark.parametrize("exponent", [1.0, 0.89, 0.75])
+def test_flicker_exponent_from_two_offsets(exponent):
+    low, high = (1e-20 / offset ** exponent for offset in noise.FLICKER_OFFSETS)
+    assert noise.flicker_exponent(low, high) == pytest.approx(exponent, rel=1e-9)
     with pytest.raises(MeasureError):
-        noise.referred_to_control([1e-20], [1e-15], [0.0])
+        noise.flicker_exponent(0.0, high)
+
+
+def test_edges_give_each_window_its_frequency():
+    periods = [1.0e-9, 0.96e-9, 1.05e-9]
+    rises, start = [], 0.0
+    for period in periods:
+        rises += list(start + period * np.arange(12))
+        start += 12 * period
+    windows = [(0.0, 12e-9), (12e-9 + 1e-12, 23.5e-9), (23.6e-9, start)]
+    frequencies = noise.segment_frequencies(rises, windows)
+    assert frequencies == pytest.approx([1 / period for period in periods], rel=1e-9)
+    with pytest.raises(MeasureError):
+        noise.segment_frequencies(rises, [(0.0, 2.5e-9)])
+
+
+def test_gate_slopes_keep_their_signs_and_steps():
+    kn, kp, centre = 2.25e9, -1.20e9, 1.2e9
+    vbn = np.array([0.70, 0.66, 0.68, 0.68])
+    vbp = np.array([0.90, 0.90, 0.92, 0.88])
+    frequencies = centre + kn * (vbn - 0.68) + kp * (vbp - 0.90)
+    assert noise.gate_slopes(frequencies, vbn, vbp) == pytest.approx((kn, kp), rel=1e-9)
+    # a step of twice the size that was asked for still gives the slope, since the levels are read back
+    wide = 0.68 + 2 * (vbn - 0.68)
+    assert noise.gate_slopes(centre + kn * (wide - 0.68) + kp * (vbp - 0.90), wide, vbp)[0] == pytest.approx(kn)
+    with pytest.raises(MeasureError):
+        noise.gate_slopes(centre - kn * (vbn - 0.68) + kp * (vbp - 0.90), vbn, vbp)
+    with pytest.raises(MeasureError):
+        noise.gate_slopes(frequencies, vbn[::-1], vbp)
+
+
+@pytest.mark.parametrize("device, line", [
+    ("xvbnd", "bias_diodes"), ("xvbnm", "bias_diodes"), ("xvbpd", "bias_diodes"), ("xvin", "tuning_core"),
+    ("xvinr", "tuning_core"), ("xpin1", "tuning_core"), ("xpr2", "tuning_core"), ("xpoutm", "tuning_core"),
+    ("xsumd", "tuning_core"), ("xfixed", "fixed_share"), ("xtcf", "fixed_share"), ("xidiode", "fixed_share"),
+    ("xbetan1", "fixed_share"), ("xptail", "fixed_share"), ("xpass", "fixed_share")])
+def test_devices_of_the_bias_fall_in_their_budget_lines(device, line):
+    assert noise.budget_line(device) == line
+
+
+def test_bias_devices_are_read_from_their_vector_names():
+    assert noise.bias_device("onoise.m.xbias.xvbnd.msky130_fd_pr__nfet_01v8") == "xvbnd"
+    assert noise.bias_device("onoise_r.xbias.xrset1.x0.rbody") == "xrset1"
+    assert noise.bias_device("onoise.m.xvco.x3.msky130_fd_pr__pfet_01v8") is None
+    assert noise.bias_device("onoise.m.xbhigh.x0.msky130_fd_pr__nfet_01v8") is None
+
+
+# known answers through ngspice: a resistor of known flicker slope, and two sources with known transfers
+
+KNOWN_DECK = """* two known sources on vbn and vbp
+.model flick r (kf=1e-12 af=2 ef={exponent})
+.subckt resistor a b value=1k
+r0 a b {{value}}
+.ends
+.subckt flicker a b
+r0 a b 10k flick
+.ends
+.subckt sapsyn_bias vctrl vbn vbp
+* vctrl drives 10 uA/V into vbn, without noise
+gin 0 vbn vctrl 0 1e-5
+* the vbn diode: 10 k on vbn with a pole at 100 kHz
+xvbnd vbn 0 resistor value=10k
+cfilter vbn 0 159.155p
+* its copy puts half of vbn, inverted, on vbp, without noise of its own
+ecopy vbp fixed vbn 0 -0.5
+* a fixed share of 40 k on vbp alone
+xfixed fixed 0 resistor value=40k
+* a tuning-core device of known flicker slope on a node of its own
+xsumd quiet 0 flicker
+iquiet 0 quiet dc 10u
+.ends
+vctrl vctrl 0 dc 0 ac 1
+xbias vctrl vbn vbp sapsyn_bias
+{source}
+.control
+set wr_singlescale
+set wr_vecnames
+noise {analysis}
+setplot noise1
+wrdata vtoi.txt all
+destroy all
+noise v(xbias.quiet) vctrl lin 2 {low} {high} 1
+setplot noise1
+wrdata flicker.txt all
+.endc
+.end
+"""
+
+
+def run_known_deck(folder, slopes, exponent=0.89):
+    deck = folder / "known.sp"
+    deck.write_text(KNOWN_DECK.format(exponent=exponent, source=noise.frequency_source(slopes),
+                                      analysis=noise.vtoi_analysis("vctrl"), low=noise.FLICKER_OFFSETS[0],
+                                      high=noise.FLICKER_OFFSETS[1]))
+    noise.write_spiceinit(folder)
+    noise.run_ngspice(deck)
+    return noise.read_table(folder / "vtoi.txt"), noise.read_table(folder / "flicker.txt")
+
+
+def test_two_paths_add_with_the_ring_slopes_and_their_signs(tmp_path):
+    kn, kp = 2.25e9, -1.20e9
+    table, _ = run_known_deck(tmp_path, (kn, kp))
+    offsets, total, lines, gain = noise.vtoi_lines([table])
+    four_kt = 4 * BOLTZMANN * (27 + 273.15)
+    pole = 1 / (1 + (offsets / 1e5) ** 2)
+    # the diode reaches vbn directly and vbp through its inverting copy, so its paths add
+    assert lines["bias_diodes"] == pytest.approx((kn - 0.5 * kp) ** 2 * four_kt * 10e3 * pole, rel=2e-3)
+    assert lines["fixed_share"] == pytest.approx(kp ** 2 * four_kt * 40e3 * np.ones_like(offsets), rel=2e-3)
+    assert total == pytest.approx(sum(lines.values()), rel=2e-3)
+    assert np.all(lines["tuning_core"] == 0)
+    # pooled by their squares, or with the vbp slope's sign lost, the diode's line would read otherwise
+    assert lines["bias_diodes"][0] / (four_kt * 10e3) > 1.4 * (kn ** 2 + (0.5 * kp) ** 2)
+    swapped, _ = run_known_deck(tmp_path, (kn, -kp))
+    assert noise.vtoi_lines([swapped])[2]["bias_diodes"][0] < 0.4 * lines["bias_diodes"][0]
+    assert gain == pytest.approx((kn - 0.5 * kp) * 0.1, rel=2e-3)
+
+
+def test_a_source_of_known_flicker_slope_reads_its_exponent(tmp_path):
+    _, flicker = run_known_deck(tmp_path, (2.25e9, -1.20e9), exponent=0.89)
+    devices = noise.device_noise(flicker)
+    (name,) = [name for name in devices if noise.bias_device(name) == "xsumd"]
+    slow = devices[name][1]
+    assert noise.flicker_exponent(*slow) == pytest.approx(0.89, rel=1e-6)
+
+
+def test_a_device_missed_by_the_lines_fails():
+    values, mos, resistor = table()
+    del values[resistor + "_1overf"]
+    with pytest.raises(MeasureError):
+        noise.vtoi_lines([values])
 
 
 # noise tables
