@@ -9,6 +9,11 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import figures as model_figures  # noqa: E402
+from model import fit as fit_file  # noqa: E402
+
 CORNERS = ("tt", "ss", "ff")
 COMMAND = "make datasheet (.venv/bin/python doc/datasheet.py)"
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
@@ -29,6 +34,15 @@ BUDGET = (
     ("Pump, bias, detector", 1.0, ("pump", "bias", "detector")),
 )
 LOGIC_BUDGET_MW = 2.0
+# integer jitter budget at 1.2 GHz by line (sapsyn architecture, Budgets), in ps rms
+JITTER_BUDGET = (
+    ("ring", "Ring's own devices", 5.0),
+    ("bias_diodes", "V-to-I: the ring's bias diodes and their copies", 4.5),
+    ("tuning_core", "V-to-I: the tuning core", 4.5),
+    ("fixed_share", "V-to-I: the fixed and temperature shares and the reference chain", 2.0),
+    ("pump", "Pump, R1, R3 and reference", 2.0),
+)
+JITTER_BUDGET_TOTAL = 8.6
 BLOCK_NAMES = {
     "oscillator": "ring oscillator with its band bank, tap and ck driver (sapsyn_vco)",
     "vtoi": "V-to-I converter, the branches of sapsyn_bias that feed vbp and vbn",
@@ -99,8 +113,15 @@ PLOTS = (
                       "(band sweep of the blocks bench, runs/tuning_tt.csv)."),
     ("lock_transient_tt.png", "Lock transient and 5 ns reference step at tt, settling run of the loop bench "
                               "(runs/loop_tt.txt), oscillator and divider fitted from the extracted ring."),
-    ("phase_noise_tt.png", "Phase noise at 1.2 GHz by source at tt, model estimate from simulated device noise "
-                           "(runs/fit_tt.json). The total is dashed, because the V-to-I converter's curve lies under it."),
+    ("phase_noise_tt.png", "Phase noise at 1.2 GHz by line of the jitter budget at tt, model estimate from "
+                           "simulated device noise (runs/fit_tt.json). The total is dashed, because the largest "
+                           "line can lie under it."),
+    ("phase_noise_ss.png", "Phase noise at 1.2 GHz by line of the jitter budget at ss, model estimate from "
+                           "simulated device noise (runs/fit_ss.json). The total is dashed, because the largest "
+                           "line can lie under it."),
+    ("phase_noise_ff.png", "Phase noise at 1.2 GHz by line of the jitter budget at ff, model estimate from "
+                           "simulated device noise (runs/fit_ff.json). The total is dashed, because the largest "
+                           "line can lie under it."),
     ("spectra_tt.png", "Output spectra at 0.604, 0.9 and 1.2 GHz carriers with spread off and with 0.5 % down-spread "
                        "in a 100 kHz resolution bandwidth, model estimate (runs/fit_tt.json). The words at 0.9 and "
                        "1.2 GHz are integers, so their spread-off spectra hold no fractional line."),
@@ -651,6 +672,52 @@ def describe_loop(loop, origin, fit, fit_origin):
     return lines
 
 
+def budget_lines(path):
+    """Integer jitter of each budget line and in total from a recorded fit, or a reason why there are none."""
+    try:
+        fit = fit_file.load(path)
+    except fit_file.FitError as error:
+        raise DatasheetError(f"{path}: not a usable fit ({error})") from error
+    if not fit.has_lines:
+        return None, f"{path.name} was recorded before the blocks bench measured the V-to-I by line"
+    band, trim = model_figures.choice(fit, model_figures.TOP_RATIO)
+    lines = model_figures.noise.budget_jitter_ps(fit, band, model_figures.TOP_RATIO, trim)
+    lines["total"] = model_figures.noise.jitter_rms_ps(fit, band, model_figures.TOP_RATIO, trim)
+    return lines, None
+
+
+def describe_jitter_budget(runs, values):
+    lines = heading("Jitter budget", "-")
+    lines += paragraph(
+        "The integer jitter at 1.2 GHz, 10 kHz to 25 MHz, by line of the jitter budget (sapsyn architecture, "
+        "Budgets). Each line is worked out by the model from the corner's recorded fit (runs/fit_tt.json, "
+        "runs/fit_ss.json and runs/fit_ff.json), a model estimate from simulated device noise. The ring's line "
+        "counts every device of sapsyn_vco, the V-to-I's lines the devices of sapsyn_bias as the blocks bench "
+        "sorts them by name, and the pump's line the pump, R1, R3 and the reference's floor. The detector's own "
+        "noise is not simulated.")
+    found, reasons = {}, []
+    for corner in CORNERS:
+        path = runs / f"fit_{corner}.json"
+        if not path.is_file():
+            reasons.append(f"runs/fit_{corner}.json is not yet recorded")
+            continue
+        found[corner], reason = budget_lines(path)
+        if reason:
+            reasons.append(reason)
+    if reasons:
+        return lines + paragraph(f"The lines are not given at every corner, because {' and '.join(reasons)}.")
+    rows = [[label, f"{budget:.1f}"] + [fmt(found[corner][line]) for corner in CORNERS]
+            for line, label, budget in JITTER_BUDGET]
+    rows.append(["Root sum of squares of the lines", f"{JITTER_BUDGET_TOTAL:.1f} (aim 10)"]
+                + [fmt(math.sqrt(sum(found[corner][line] ** 2 for line, _, _ in JITTER_BUDGET)))
+                   for corner in CORNERS])
+    rows.append(["Total of the model (jitter_int_ps)", ""] + [fmt(found[corner]["total"]) for corner in CORNERS])
+    recorded = [values.get(("jitter_integer", corner)) for corner in CORNERS]
+    rows.append(["jitter_integer (runs/values.csv)", "12 (limit)"]
+                + [fmt(entry[0]) if entry else "not recorded" for entry in recorded])
+    return lines + table(["Line", "Budget (ps)", "tt (ps)", "ss (ps)", "ff (ps)"], rows, [44, 14, 14, 14, 14])
+
+
 def describe_tuning(tuning):
     lines = heading("Tuning", "-")
     if tuning is None:
@@ -732,7 +799,8 @@ def build(runs, config_path, vco_config_path, pending_path, doc, root=ROOT):
         extra += f", and the flow rows from runs/flow.txt ({flow[1]})"
 
     sources = [runs / "values.csv", runs / "fit_tt.json", runs / "loop_tt.txt"]
-    sources += [runs / name for name in ("tuning_tt.csv", "flow.txt", "modes_tt.txt", "values_vco.csv")
+    sources += [runs / name for name in ("fit_ss.json", "fit_ff.json", "tuning_tt.csv", "flow.txt", "modes_tt.txt",
+                                         "values_vco.csv")
                 if (runs / name).exists()]
     sources += config["files"] + (vco_config["files"] if vco_config else []) + [Path(pending_path)]
     shown = ", ".join(str(path.relative_to(root)) if path.is_absolute() and path.is_relative_to(root) else str(path)
@@ -758,6 +826,7 @@ def build(runs, config_path, vco_config_path, pending_path, doc, root=ROOT):
                                lambda row: "transistors; ring bench; extracted ring, other blocks schematic")
     lines += describe_power(loop, loop_origin, flow[0] if flow else None)
     lines += describe_loop(loop, loop_origin, fit, fit_origin)
+    lines += describe_jitter_budget(runs, values)
     lines += describe_tuning(tuning)
     lines += describe_figures_file(
         "Later modes", "The later modes are a dithered first stage, a third-order modulator and a centre-spread "

@@ -1,4 +1,5 @@
 import importlib.util
+import json
 import re
 import shutil
 from pathlib import Path
@@ -307,3 +308,45 @@ def test_drawn_ring_rows_come_from_their_own_values(runs, tmp_path):
         stream.write("gain,tt,12.0,dB,layout\n")
     with pytest.raises(datasheet.DatasheetError, match="not in"):
         datasheet.build(runs, CASES / "config.toml", vco_config, CASES / "pending", tmp_path, ROOT)
+
+
+# jitter budget by line
+
+def corner_copies(runs):
+    """The recorded tt fit copied as ss and ff, so that the budget table has three columns."""
+    data = json.loads((runs / "fit_tt.json").read_text())
+    for corner in ("ss", "ff"):
+        (runs / f"fit_{corner}.json").write_text(json.dumps(dict(data, corner=corner)))
+    return data
+
+
+def test_budget_lines_wait_for_every_corner(runs):
+    text = build(runs)
+    assert "The lines are not given at every corner, because runs/fit_ss.json is not yet recorded" in text
+
+
+def test_budget_lines_at_three_corners_come_from_the_fits(runs):
+    corner_copies(runs)
+    text = build(runs)
+    diodes = table_row(text, "V-to-I: the ring's bias diodes and their copies")
+    assert diodes[1] == "4.5" and diodes[2] == diodes[3] == diodes[4] == "24.6"
+    summed = table_row(text, "Root sum of squares of the lines")
+    total = table_row(text, "Total of the model (jitter_int_ps)")
+    assert summed[2:] == total[2:] == ["28.2"] * 3
+    assert "runs/fit_ss.json" in text.splitlines()[0]
+
+
+def test_a_fit_recorded_before_the_lines_is_named(runs):
+    data = corner_copies(runs)
+    data["noise"]["vtoi"] = {"vn2_v2_hz": 1.5e-14, "flicker_corner_hz": 4e6}
+    for name in ("vco", "pump"):
+        del data["noise"][name]["flicker_exponent"]
+    (runs / "fit_ff.json").write_text(json.dumps(data))
+    assert "fit_ff.json was recorded before the blocks bench measured the V-to-I by line" in build(runs)
+
+
+def test_a_garbled_corner_fit_fails(runs):
+    corner_copies(runs)
+    (runs / "fit_ss.json").write_text("{\"corner\": ")
+    with pytest.raises(datasheet.DatasheetError, match="fit_ss.json"):
+        build(runs)
