@@ -33,9 +33,9 @@ COLDSTART_RATIOS = ("12.08", "23.75")
 LINE_FIGURES = ("jitter_int_ring_ps", "jitter_int_bias_diodes_ps", "jitter_int_tuning_core_ps",
                 "jitter_int_fixed_share_ps", "jitter_int_pump_ps")
 LINE_TOLERANCE = 0.02
-# the Kvco that the ring's slopes give through the bias's .noise against the tuning sweep's, which is
-# interpolated between a few points
-GAIN_TOLERANCE = 0.1
+# the Kvco that the ring's slopes give through the bias's .noise against the tuning sweep's; the sweep's
+# curve is a monotone cubic through points 0.4 V apart, which read 6.4 % high at ff beside its bend at 0.45 V
+GAIN_TOLERANCE = 0.15
 GAIN_SPAN_V = 0.01
 MODEL_FIGURES = ("pm_deg", "bw_mhz", "jitter_int_ps", *LINE_FIGURES, "spur_frac_dbc", "spread_gain_db", "jitter_frac_ps",
                  "ref_spur_dbc", "spur_frac_dither_dbc", "jitter_frac_dither_ps", "spur_frac_order3_dbc",

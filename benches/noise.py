@@ -606,20 +606,21 @@ def ring_isf(folder, header, netlist, vdd, band, vctrl, frequency, kicks=KICKS, 
     """
     runs = isf_runs(folder, header, netlist, vdd, band, vctrl, 1 / frequency, kicks, parts, read_cycles, charge)
     phases = np.concatenate([run["phases"] for run in runs])
+    placements = 1
     if largest_gap(phases) > LARGEST_GAP:
-        # the kicks are placed from the tuning sweep's frequency, which an interpolated curve and the
-        # bank's settling can leave a few tenths of a percent off, so the kicks walk off their phases;
-        # they are placed again once from the period that the runs measured
+        # kicks that walk off their phases, because the frequency that placed them was a little off,
+        # are placed again once from the period that the runs measured
         measured = float(np.mean([run["period"] for run in runs]))
         runs = isf_runs(folder, header, netlist, vdd, band, vctrl, measured, kicks, parts, read_cycles, charge)
         phases = np.concatenate([run["phases"] for run in runs])
+        placements = 2
     first = runs[0]
     jumps = np.concatenate([run["jumps"] for run in runs])
     capacitance = float(np.median(charge / jumps))
     return dict(period=first["period"], phases=phases,
                 shifts=np.concatenate([run["shifts"] for run in runs]), charge=charge, capacitance=capacitance,
                 swing=first["swing"], qmax=capacitance * first["swing"], cycle=first["cycle"],
-                waveform=first["waveform"])
+                waveform=first["waveform"], placements=placements)
 
 
 def isf_runs(folder, header, netlist, vdd, band, vctrl, period, kicks, parts, read_cycles, charge):
@@ -636,7 +637,10 @@ def isf_runs(folder, header, netlist, vdd, band, vctrl, period, kicks, parts, re
 
 
 def ring_slopes(folder, header, netlist, vdd, band, vctrl, frequency):
-    """The ring's slopes in Hz/V on vbn and vbp at the operating point, from one gate-step run."""
+    """The ring's slopes in Hz/V on vbn and vbp at the operating point, from one gate-step run, and its frequency.
+
+    The frequency is the mean over the four segments, whose steps cancel to first order.
+    """
     folder = Path(folder) / "gate"
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
@@ -648,7 +652,7 @@ def ring_slopes(folder, header, netlist, vdd, band, vctrl, frequency):
     frequencies = segment_frequencies(rises, windows)
     levels = {node: np.array([np.mean(columns[node][(t >= low) & (t < high)]) for low, high in windows])
               for node in ("vbn", "vbp")}
-    return gate_slopes(frequencies, levels["vbn"], levels["vbp"])
+    return gate_slopes(frequencies, levels["vbn"], levels["vbp"]), float(np.mean(frequencies))
 
 
 def bias_points(folder, header, netlist, vdd, band, vctrl, frequency, waveform, slopes):
@@ -729,8 +733,10 @@ def measure(folder, header, netlist, vdd, band, vctrl, frequency, icp_trim=17, r
 def ring_noise(folder, header, netlist, vdd, band, vctrl, frequency, icp_trim=17):
     """Everything of the noise entry but the pump's both-on time: the ring, the V-to-I and the pump on.
 
-    The gate-step run for the ring's slopes goes beside the impulse
-    sensitivity's runs, and the bias points, which need both, follow them.
+    The short gate-step run for the ring's slopes goes first, and its
+    frequency places the kicks, because the tuning sweep's interpolated
+    frequency can be far enough off that the kicks walk off their phases and
+    the impulse sensitivity's runs are made twice.
     """
     if not (0 <= band < 16 and 0 <= icp_trim < 32 and 0 < vctrl < vdd and frequency > 0):
         raise MeasureError(f"band {band}, trim {icp_trim}, vctrl {vctrl} V or frequency {frequency} Hz out of range")
@@ -739,11 +745,10 @@ def ring_noise(folder, header, netlist, vdd, band, vctrl, frequency, icp_trim=17
     write_spiceinit(folder)
     began = time.monotonic()
 
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        gate = pool.submit(ring_slopes, folder, header, netlist, vdd, band, vctrl, frequency)
-        ring = ring_isf(folder, header, netlist, vdd, band, vctrl, frequency)
-        slopes = gate.result()
-    isf_minutes = (time.monotonic() - began) / 60
+    slopes, measured = ring_slopes(folder, header, netlist, vdd, band, vctrl, frequency)
+    gate_minutes = (time.monotonic() - began) / 60
+    ring = ring_isf(folder, header, netlist, vdd, band, vctrl, measured)
+    isf_minutes = (time.monotonic() - began) / 60 - gate_minutes
     frequency = 1 / ring["period"]
     gamma = isf(ring["phases"], ring["shifts"], ring["charge"], ring["qmax"])
     gamma_rms, gamma_dc = isf_figures(ring["phases"], gamma)
@@ -763,7 +768,8 @@ def ring_noise(folder, header, netlist, vdd, band, vctrl, frequency, icp_trim=17
                "white_l_1mhz_dbc_hz": hajimiri_dbc(1.0, 1.0, white_sum, OFFSET, STAGES),
                "ring_in2_effective_a2_hz": white_sum * ring["qmax"] ** 2 / gamma_rms ** 2,
                "pump_on_a2_hz": white, "pump_on_flicker_corner_hz": flicker_k / white,
-               "isf_minutes": isf_minutes, "minutes": (time.monotonic() - began) / 60}
+               "sweep_freq_hz": frequency, "gate_minutes": gate_minutes, "isf_minutes": isf_minutes,
+               "isf_placements": ring["placements"], "minutes": (time.monotonic() - began) / 60}
     offsets, total, lines, gain = vtoi
     return {"folder": folder, "band": int(band), "freq_hz": float(frequency), "l_1mhz_dbc_hz": float(l_1mhz),
             "flicker_corner_hz": float(corner), "flicker_exponent": flicker_exponent(*flicker_sums),

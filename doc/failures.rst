@@ -807,3 +807,15 @@ Met2 as the lowest signal layer
    placed netlist at 9577d75 on one thread, holding back four fifths cut
    the first pass from 4.6 to 3.0 CPU minutes and its violations from
    4,971 to 2,667, and holding back nine tenths took 4.0 minutes.
+
+
+Noise bench
+-----------
+
+Ring frequency read back from the noise tables
+   The first blocks bench run with the V-to-I weighted by the ring's
+   slopes stopped at the bias points (signoff sim at tt during the work on
+   the noise bench). The bench held the frequencies of each noise table to
+   the ring frequency within 1 Hz, but the deck gives that frequency with
+   seven significant figures, 400 Hz from the measured 1.1987 GHz. The
+   tables are now held to their offsets within 10 ppm.
