@@ -745,6 +745,7 @@ def ring_noise(folder, header, netlist, vdd, band, vctrl, frequency, icp_trim=17
     write_spiceinit(folder)
     began = time.monotonic()
 
+    swept = frequency
     slopes, measured = ring_slopes(folder, header, netlist, vdd, band, vctrl, frequency)
     gate_minutes = (time.monotonic() - began) / 60
     ring = ring_isf(folder, header, netlist, vdd, band, vctrl, measured)
@@ -768,7 +769,7 @@ def ring_noise(folder, header, netlist, vdd, band, vctrl, frequency, icp_trim=17
                "white_l_1mhz_dbc_hz": hajimiri_dbc(1.0, 1.0, white_sum, OFFSET, STAGES),
                "ring_in2_effective_a2_hz": white_sum * ring["qmax"] ** 2 / gamma_rms ** 2,
                "pump_on_a2_hz": white, "pump_on_flicker_corner_hz": flicker_k / white,
-               "sweep_freq_hz": frequency, "gate_minutes": gate_minutes, "isf_minutes": isf_minutes,
+               "sweep_freq_hz": swept, "gate_freq_hz": measured, "gate_minutes": gate_minutes, "isf_minutes": isf_minutes,
                "isf_placements": ring["placements"], "minutes": (time.monotonic() - began) / 60}
     offsets, total, lines, gain = vtoi
     return {"folder": folder, "band": int(band), "freq_hz": float(frequency), "l_1mhz_dbc_hz": float(l_1mhz),

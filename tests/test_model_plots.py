@@ -18,3 +18,9 @@ def test_plot_fails_on_a_garbled_fit(tmp_path):
     garbled.write_text("{ not json")
     assert plots.main(["phase-noise", str(garbled), str(tmp_path / "out.png")]) == 1
     assert not (tmp_path / "out.png").exists()
+
+
+def test_phase_noise_by_budget_line_from_a_fit_with_lines(tmp_path):
+    target = tmp_path / "phase_noise.png"
+    assert plots.main(["phase-noise", "tests/cases/datasheet/runs/fit_tt.json", str(target)]) == 0
+    assert target.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
