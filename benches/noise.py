@@ -32,7 +32,8 @@ LARGEST_GAP = 0.15
 BIAS_POINTS = 24
 OFFSET = 1e6
 FLICKER_OFFSETS = (1e5, 1e6)
-# the V-to-I's sweep over the jitter band and below it, points a decade, first and last offset
+# the V-to-I is kept as a table over this sweep (points a decade, first and last offset) rather than as a
+# flicker slope, because a low pass on the bias's fixed shares bends its curve below 100 kHz
 VTOI_SWEEP = (4, 1e3, 3.2e7)
 # the V-to-I is swept at every sixth bias point, since the ring's load moved it by 0.015 dB at most at tt
 VTOI_EVERY = 6
@@ -383,7 +384,8 @@ def _pins(value, width):
     return " ".join("high" if bit else "low" for bit in bits(value, width))
 
 
-IREF_LOAD = "xiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+def _iref_load(s):
+    return f"xiref{s} iref{s} iref{s} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
 
 
 def _loads(s):
@@ -396,7 +398,7 @@ def _ring_copy(suffix, band, control):
     """Bias, ring and the ring's loads."""
     s = suffix
     return [f"xbias{s} vdda 0 high {control} low high iref{s} vbp{s} vbn{s} vpark{s} sapsyn_bias",
-            IREF_LOAD.replace("iref", f"iref{s}"),
+            _iref_load(s),
             f"xvco{s} vdda 0 high vbp{s} vbn{s} {_pins(band, 4)} ck{s} sapsyn_vco"] + _loads(s)
 
 
@@ -488,7 +490,7 @@ def gate_step_deck(folder, header, netlist, vdd, band, vctrl, period):
 
     lines = _deck_head("sapsyn ring slopes on vbn and vbp, gate steps", header, netlist, vdd)
     lines += [".option method=trap klu", f"vctrl vctrl 0 {vctrl:.4f}",
-              "xbias vdda 0 high vctrl low high iref vbpb vbnb vpark sapsyn_bias", IREF_LOAD,
+              "xbias vdda 0 high vctrl low high iref vbpb vbnb vpark sapsyn_bias", _iref_load(""),
               "ecopyn vbnc 0 vbnb 0 1", "ecopyp vbpc 0 vbpb 0 1",
               f"vstepn vbn vbnc {steps('vbn')}", f"vstepp vbp vbpc {steps('vbp')}",
               f"xvco vdda 0 high vbp vbn {_pins(band, 4)} ck sapsyn_vco"] + _loads("")
