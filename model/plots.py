@@ -48,7 +48,7 @@ def phase_noise_figure(fit, path, label):
         budget = noise.budget_jitter_ps(fit, band, figures.TOP_RATIO, trim)
         shown = {f"{LINE_LABELS[line]}, {budget[line]:.2f} ps": _power_sum([sources[name] for name in names])
                  for line, names in noise.line_sources(fit).items()}
-        kind = "line of the jitter budget"
+        kind = "budget line"
     else:
         shown = {LABELS[name]: level for name, level in sources.items() if name != "total"}
         kind = "source"
