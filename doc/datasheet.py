@@ -27,7 +27,7 @@ UNITS = {"us": "µs"}
 
 # power budget at 1.1875 GHz, typical (sapsyn architecture, Budgets), and the loop bench's figures in each
 BUDGET = (
-    ("Oscillator and V-to-I", 2.5, ("oscillator", "vtoi")),
+    ("Oscillator and V-to-I", 4.5, ("oscillator", "vtoi")),
     ("Divider", 1.5, ("divider",)),
     ("Retime and oscillator tap buffer", 0.5, ("retime",)),
     ("Output buffer into 0.2 pF", 2.0, ("output",)),

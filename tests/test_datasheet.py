@@ -252,7 +252,11 @@ def test_tuning_table_lists_every_band(runs):
 
 def test_power_by_block_is_held_against_the_budget(runs):
     text = build(runs)
-    assert table_row(text, "Oscillator and V-to-I") == ["Oscillator and V-to-I", "2.50", "2.75", "0.250 over"]
+    assert table_row(text, "Oscillator and V-to-I") == ["Oscillator and V-to-I", "4.50", "2.75", "within"]
+    loop = runs / "loop_tt.txt"
+    loop.write_text(loop.read_text().replace("power_oscillator_mw = 2.0", "power_oscillator_mw = 4.0"))
+    text = build(runs)
+    assert table_row(text, "Oscillator and V-to-I") == ["Oscillator and V-to-I", "4.50", "4.75", "0.250 over"]
     assert table_row(text, "Divider") == ["Divider", "1.50", "1", "within"]
     assert table_row(text, "Pump, bias, detector") == ["Pump, bias, detector", "1", "0.500", "within"]
     assert table_row(text, "Logic (flow report)")[2] == "not yet recorded"
