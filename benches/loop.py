@@ -30,8 +30,11 @@ SETTLING_ANSWERED = 12
 CYCLES_BEFORE_STEP = 250
 CYCLES_AFTER_STEP = 120
 CHECK_LAG = 0.2e-9
-# the compared cycles' edges and two periods more: with one, the ff run ended a cycle short
-CHECK_CYCLES = CHECKED_CYCLES + 2
+# the transistor run stops half a period after its last compared reference edge, since the detector's
+# pulse there needs about 2 ns; its time bound gives each answered edge 64 oscillator periods, where
+# the slowest start so far (ff) took about 40
+CHECK_TRAIN = CHECK_LAG + (CHECKED_CYCLES + 0.5) * deck.REFERENCE_PERIOD
+CHECK_BOUND_PERIODS = 64
 DIVIDER_LATENCY = 2
 START_PERIODS = 32
 BIAS_START = 60e-9
@@ -190,9 +193,9 @@ def choose_trim(fit, tuning):
 
 # runs
 
-def start_time(frequency, hold=BIAS_START, answered=deck.ANSWERED):
+def start_time(frequency, hold=BIAS_START, answered=deck.ANSWERED, periods=START_PERIODS):
     """Time allowed for the start (the bias after a ramp, or a hold) and the divider's answered edges."""
-    return hold + answered * START_PERIODS / frequency
+    return hold + answered * periods / frequency
 
 
 def start_state(folder, header, netlist, vdd, tuning, trim):
@@ -244,12 +247,13 @@ def transistor_run(folder, header, netlist, vdd, tuning, trim, state):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck.write_spiceinit(folder)
-    stop = start_time(deck.FREQUENCY, RING_START) + CHECK_CYCLES * deck.REFERENCE_PERIOD
-    setup = deck.LoopSetup(band=tuning.band, trim=trim, vctrl=tuning.vctrl, vdd=vdd, stop=stop, lag=CHECK_LAG,
-                           start_state={f"xpll.{name}": value for name, value in state.items()})
+    bound = start_time(deck.FREQUENCY, RING_START, periods=CHECK_BOUND_PERIODS) + CHECK_TRAIN
+    setup = deck.LoopSetup(band=tuning.band, trim=trim, vctrl=tuning.vctrl, vdd=vdd, stop=bound, lag=CHECK_LAG,
+                           start_state={f"xpll.{name}": value for name, value in state.items()},
+                           train_stop=CHECK_TRAIN)
     path, names = deck.loop_deck(folder, header, netlist, setup, build_modulator(folder),
                                  "sapsyn loop, every block as transistors")
-    wall = deck.run_ngspice(path)
+    wall = deck.run_ngspice(path, stopped=True)
     seconds, points = timing_summary(path.with_suffix(".log"))
     columns = deck.read_columns(folder / setup.waveforms, names, setup.reset_release)
     figures = analyse_cycles(columns, vdd, deck.RATIO, deck.REFERENCE_PERIOD, deck.ANSWERED - 1)

@@ -53,6 +53,9 @@ VTOI_MODEL = "sky130_fd_pr__pfet_01v8_lvt"
 # log lines that mean a run cannot be trusted even when ngspice exits cleanly
 FAILURES = ("Error:", "error:", "doAnalyses:", "simulation(s) aborted", "Timestep too small", "can not be reused",
             "Unable to open input file", "mismatched XSPICE/co-simulator", "IC on non-existent node")
+# a run that ends on its stop condition reports it, and the pause line that comes with it is no failure
+TRAIN_STOP = "condition met: stop  when v(elapsed)"
+PAUSE = "doAnalyses: pause requested"
 
 
 class SimulationError(RuntimeError):
@@ -95,6 +98,7 @@ class LoopSetup:
     ring: bool = True
     start_state: dict = None
     capture: bool = False
+    train_stop: float = None
 
 
 def bits(value, width):
@@ -116,8 +120,11 @@ def compile_logic(folder, sources, name, defines=()):
     return target
 
 
-def run_ngspice(deck, log=None):
-    """Run ngspice in batch mode beside the deck and return the wall time in seconds."""
+def run_ngspice(deck, log=None, stopped=False):
+    """Run ngspice in batch mode beside the deck and return the wall time in seconds.
+
+    A deck with stopped set must end on its train stop condition, never at its time bound.
+    """
     deck = Path(deck)
     log = Path(log) if log else deck.with_suffix(".log")
     start = time.monotonic()
@@ -126,8 +133,14 @@ def run_ngspice(deck, log=None):
                                 stdout=stream, stderr=subprocess.STDOUT)
     elapsed = time.monotonic() - start
     text = log.read_text(errors="replace")
+    checked = text
+    if stopped:
+        if TRAIN_STOP not in text:
+            tail = "\n".join(text.splitlines()[-15:])
+            raise SimulationError(f"{deck.name} reached its time bound before its stop condition:\n{tail}")
+        checked = "\n".join(line for line in text.splitlines() if line.strip() != PAUSE)
     failed = result.returncode != 0 or any(
-        marker in text for marker in FAILURES)
+        marker in checked for marker in FAILURES)
     if failed:
         tail = "\n".join(text.splitlines()[-15:])
         raise SimulationError(f"ngspice failed on {deck.name} (exit {result.returncode}):\n{tail}")
@@ -165,7 +178,8 @@ def reference_source(setup, node):
     Divided edges before the reset's release get no answer. The train's start
     time is integrated in nanoseconds on a 1 F capacitor, far above the node
     tolerance. The phase step comes while the reference is low, before edge
-    setup.step_cycle of the train.
+    setup.step_cycle of the train. With setup.train_stop, the node elapsed
+    holds the train's own time in nanoseconds for the run's stop condition.
     """
     period = REFERENCE_PERIOD * 1e9
     lag = f"{setup.lag * 1e9:.6f}"
@@ -190,6 +204,8 @@ def reference_source(setup, node):
               f"aseen [{previous} danswer] [seen answer] toanalog",
               "bstart 0 start i={time > 0 && v(seen) < vdd/2 ? 1e9 : 0}", "cstart start 0 1", "rstart start 0 1e12",
               f"b{node} {node} 0 v={{v(seen) > vdd/2 ? {train} : v(answer)}}"]
+    if setup.train_stop:
+        lines.append(f"belapsed elapsed 0 v={{v(seen) > vdd/2 ? {elapsed} : 0}}")
     return lines
 
 
@@ -441,7 +457,11 @@ def loop_deck(folder, header, netlist, setup, logic_vvp, title="sapsyn loop"):
         lines += [".control", "set filetype=ascii", f"tran {step:.4e} {setup.stop:.6e} {setup.stop - 2 * step:.6e} "
                   f"{step:.4e} uic", f"write {STATE_FILE}", "rusage trantime traniter tranpoints", ".endc", ".end", ""]
     else:
-        lines += [f".save {' '.join(vectors)}", ".control", "set wr_singlescale", "set wr_vecnames",
+        # the stop condition reads its vector from the saved ones
+        saved, stop = vectors, []
+        if setup.train_stop:
+            saved, stop = vectors + ["v(elapsed)"], [f"stop when v(elapsed) > {setup.train_stop * 1e9:.6f}"]
+        lines += [f".save {' '.join(saved)}", ".control", "set wr_singlescale", "set wr_vecnames", *stop,
                   f"tran {step:.4e} {setup.stop:.6e} 0 {step:.4e} uic",
                   f"wrdata {setup.waveforms} {' '.join(vectors)}", "rusage trantime traniter tranpoints",
                   ".endc", ".end", ""]

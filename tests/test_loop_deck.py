@@ -176,3 +176,50 @@ def test_kit_cell_refuses_a_missing_kit(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(deck.SimulationError):
         deck.kit_cell(deck.BUFFER)
+
+
+# transistor run's stop on the reference train
+
+def test_train_stop_reads_the_trains_own_time(tmp_path):
+    text = write_deck(tmp_path, train_stop=loop.CHECK_TRAIN)
+    assert "belapsed elapsed 0 v={v(seen) > vdd/2 ? (time*1e9-v(start)) : 0}" in text
+    save = next(line for line in text.splitlines() if line.startswith(".save "))
+    wrdata = next(line for line in text.splitlines() if line.startswith("wrdata "))
+    assert save.endswith(" v(elapsed)") and "v(elapsed)" not in wrdata
+    assert f"stop when v(elapsed) > {loop.CHECK_TRAIN * 1e9:.6f}" in text.splitlines()
+    plain = write_deck(tmp_path)
+    assert "elapsed" not in plain and "stop when" not in plain
+
+
+def test_train_stop_follows_the_last_compared_edge():
+    period = deck.REFERENCE_PERIOD
+    last = loop.CHECK_LAG + loop.CHECKED_CYCLES * period
+    assert last + 2e-9 < loop.CHECK_TRAIN < last + period
+    assert loop.start_time(deck.FREQUENCY, loop.RING_START, periods=loop.CHECK_BOUND_PERIODS) > 200e-9
+
+
+def stopping_deck(folder, stop_ns, bound_ns):
+    folder.mkdir(parents=True, exist_ok=True)
+    deck.write_spiceinit(folder)
+    path = folder / "stop.sp"
+    path.write_text("\n".join([
+        "* stop condition", "vin in 0 1", "rin in out 1k", "cout out 0 1p", "belapsed elapsed 0 v={time*1e9}",
+        ".save v(out) v(elapsed)", ".control", "set wr_singlescale", "set wr_vecnames",
+        f"stop when v(elapsed) > {stop_ns}", f"tran 0.1n {bound_ns}n 0 0.1n uic", "wrdata out.txt v(out)",
+        ".endc", ".end", ""]))
+    return path
+
+
+def test_stopped_run_ends_on_its_condition(tmp_path):
+    path = stopping_deck(tmp_path / "short", 20, 100)
+    deck.run_ngspice(path, stopped=True)
+    columns = deck.read_columns(tmp_path / "short" / "out.txt", ["out"])
+    assert 20e-9 <= columns["time"][-1] < 21e-9
+    with pytest.raises(deck.SimulationError, match="pause requested"):
+        deck.run_ngspice(path)
+
+
+def test_stopped_run_fails_at_its_time_bound(tmp_path):
+    path = stopping_deck(tmp_path / "long", 200, 100)
+    with pytest.raises(deck.SimulationError, match="time bound"):
+        deck.run_ngspice(path, stopped=True)
