@@ -2,10 +2,11 @@
 
 The calibration picks a band once, at whatever temperature the chip then has, and the loop must hold that
 band's target as the die moves to the other end of -40 to 125 C. At the corner that signoff gives, the bench
-measures every band at the middle park voltage at -40 and at 125 C, chooses the band for each target from 0.6
-to 1.2 GHz at each extreme, and measures the chosen bands' curves at the other extreme across the pump's
-measured compliance (the pump at the corner's own temperature). It prints the lowest and highest control
-voltage that holds a target, and its own core and wall minutes.
+measures the bands at the middle park voltage at -40 and at 125 C, from band 0 to the first one below the
+lowest target, chooses the band for each target from 0.6 to 1.2 GHz at each extreme, and measures the chosen
+bands' curves at the other extreme across the pump's measured compliance (the pump at the corner's own
+temperature). It prints the lowest and highest control voltage that holds a target, and its own core and
+wall minutes.
 
 It is a bench apart from the blocks bench, since the loop model's rows, whose faults rerun the blocks bench
 at every corner, do not depend on it.
@@ -62,7 +63,7 @@ def drift_extremes(chosen_cold, chosen_hot, curves_cold, curves_hot, targets):
 
 
 def measure_drift(folder, header, netlist, vdd):
-    """Every band at the middle park voltage at each extreme, then the bands chosen at one extreme at the other."""
+    """The bands at the middle park voltage at each extreme, then the bands chosen at one extreme at the other."""
     folder = Path(folder)
     bands = list(range(16))
     cold, hot = DRIFT_TEMPERATURES
@@ -75,14 +76,19 @@ def measure_drift(folder, header, netlist, vdd):
         local.mkdir(parents=True, exist_ok=True)
         extremes[temperature_c] = local, header_at(header, local, temperature_c)
 
+    # the compliance alone, since no drift figure reads the trim codes' currents
     def currents(results):
-        return pump.run_pump(folder / "pump", header, netlist, vdd)
+        bottom, top, _ = pump.run_compliance(folder / "pump", header, netlist, vdd)
+        return {"compliance_v": [bottom, top]}
 
     def middle(temperature_c):
         def task(results):
             local, local_header = extremes[temperature_c]
+            # a higher code adds capacitance and runs slower, so no band after the first below the lowest
+            # target is ever the nearest to one
             table = tuning.run_tuning(local, local_header, netlist, vdd, bands, [tuning.MIDDLE_PARK], "middle",
-                                      f"sapsyn drift bench, every band at {tuning.MIDDLE_PARK} V and {temperature_c:g} C")
+                                      f"sapsyn drift bench, bands at {tuning.MIDDLE_PARK} V and {temperature_c:g} C",
+                                      stop_below=min(TARGETS_HZ))
             return table[:, 0]
         return task
 

@@ -57,3 +57,50 @@ def test_drift_missing_curve():
     chosen = drift.drift_choices(middle_cold, middle_hot, [1.0e9])
     with pytest.raises(MeasureError, match="band 4"):
         drift.drift_extremes(*chosen, curves_cold, curves_hot, [1.0e9])
+
+
+# middle sweep that stops below the lowest target
+
+def sweep_case(monkeypatch, middles):
+    tuning = drift.tuning
+    written = set(range(len(middles)))
+
+    def columns(path, names, start=None):
+        band = int(Path(path).name.split("_b")[1].split("_")[0])
+        if band not in written:
+            raise drift.deck.SimulationError(f"{Path(path).name} was not written")
+        time = np.linspace(0, 12 / middles[band], 12 * 64 + 1)
+        return {"time": time, "ck": 0.9 * (1 + np.tanh(4 * np.sin(2 * np.pi * middles[band] * time)))}
+
+    monkeypatch.setattr(tuning.deck, "run_ngspice", lambda path: 0.0)
+    monkeypatch.setattr(tuning.deck, "read_columns", columns)
+    return tuning, written
+
+
+def test_middle_sweep_ends_at_the_first_band_below_the_targets(monkeypatch, tmp_path):
+    middles = [1.6e9 / 1.15 ** band for band in range(16)]
+    tuning, written = sweep_case(monkeypatch, middles)
+    first_below = next(band for band, f in enumerate(middles) if f < 0.6e9)
+    written.intersection_update(range(first_below + 2))
+    table = tuning.run_tuning(tmp_path, "header.spice", "cells.spice", 1.8, list(range(16)), [0.85], "middle", "sweep",
+                              stop_below=0.6e9)
+    assert table.shape == (first_below + 1, 1)
+    assert table[-1, 0] < 0.6e9 < table[-2, 0]
+    chosen = [tuning.nearest_band(table[:, 0], target) for target in drift.TARGETS_HZ]
+    assert chosen == [tuning.nearest_band(middles, target) for target in drift.TARGETS_HZ]
+
+
+def test_middle_sweep_refuses_bands_out_of_order(monkeypatch, tmp_path):
+    middles = [1.6e9 / 1.15 ** band for band in range(16)]
+    middles[3], middles[4] = middles[4], middles[3]
+    tuning, _ = sweep_case(monkeypatch, middles)
+    with pytest.raises(MeasureError, match="slower with every code"):
+        tuning.run_tuning(tmp_path, "header.spice", "cells.spice", 1.8, list(range(16)), [0.85], "middle", "sweep",
+                          stop_below=0.6e9)
+
+
+def test_middle_sweep_stops_in_the_run_only_well_below_the_targets():
+    lines = drift.tuning.tuning_control([0, 1], [0.85], 1.8, "middle", stop_below=0.6e9)
+    assert lines.count("if sweeping > 0") == 2
+    assert f"if $ffirst < {drift.tuning.STOP_MARGIN * 0.6e9:.6e}" in lines
+    assert "if sweeping > 0" not in drift.tuning.tuning_control([0, 1], [0.85], 1.8, "middle")

@@ -62,8 +62,8 @@ def code_sources(codes, vdd, start, hold):
     return lines
 
 
-def run_pump(folder, header, netlist, vdd):
-    """Up and dn currents over vcp steps at the nominal trim, then every trim code at mid compliance.
+def run_compliance(folder, header, netlist, vdd):
+    """Compliance and nominal current from up and dn currents over vcp steps at the nominal trim.
 
     Each point is a hold in a transient, because the pump's operating point needs gmin stepping at
     every point of a dc sweep.
@@ -84,7 +84,13 @@ def run_pump(folder, header, netlist, vdd):
     columns = deck.read_columns(folder / "pump_steps.txt", ["up", "down"])
     up = held_means(columns["time"], columns["up"], ends, AVERAGE)
     down = held_means(columns["time"], -columns["down"], ends, AVERAGE)
-    bottom, top, nominal = compliance(grid, up, down, vdd)
+    return compliance(grid, up, down, vdd)
+
+
+def run_pump(folder, header, netlist, vdd):
+    """The compliance at the nominal trim, then every trim code's current at mid compliance."""
+    folder = Path(folder)
+    bottom, top, nominal = run_compliance(folder, header, netlist, vdd)
     middle = (bottom + top) / 2
 
     codes = list(range(trim_law.CODES))

@@ -28,6 +28,9 @@ SLOPE_MARGIN = 1.1
 BAND_STEP_LIMIT = 1.3
 HINT_LOW = 0.5
 RETRY_LOW = 0.25
+# the run's own three-cycle reading stops a sweep under this share of its bound, so that it never stops
+# before the band at which the longer reading here ends the rows
+STOP_MARGIN = 0.95
 
 
 def ring_frequency(time_s, ck, vdd, skip=SKIP_CYCLES, cycles=MEASURED_CYCLES, steps=STEPS_PER_CYCLE, after=0.0,
@@ -133,12 +136,13 @@ def operating_point(vctrl, table, target):
 
 
 def tuning_control(bands, voltages, vdd, stem, hints=None, first=(FIRST_BOUND_HZ, FIRST_LOW_HZ), settle=0.0,
-                   cycles=RUN_CYCLES):
+                   cycles=RUN_CYCLES, stop_below=None):
     """One transient a band and voltage, each at 50 points a cycle of a bound carried from the last.
 
     Each runs for settle seconds and then cycles of its low bound. A point with too few cycles runs
     again for longer, and one whose frequency beats its bound runs again with the bound it measured.
     hints maps a band to its frequency at the middle park voltage, and sets the bounds of its first point.
+    With stop_below, the bands after the first whose first point runs well below it are not run.
     """
     hints = hints or {}
     half = f"{vdd / 2:.4f}"
@@ -150,8 +154,10 @@ def tuning_control(bands, voltages, vdd, stem, hints=None, first=(FIRST_BOUND_HZ
            f"meas tran tfirst when v(ck)={half} rise={SKIP_CYCLES}",
            f"meas tran tlast when v(ck)={half} rise={SKIP_CYCLES + MEASURED_CYCLES}",
            f"let fnow = {MEASURED_CYCLES}/(tlast - tfirst)", "end", 'set fnow = "$&fnow"']
-    lines = [f"set fbound = {first[0]:.6e}", f"set flow = {first[1]:.6e}"]
+    lines = [f"set fbound = {first[0]:.6e}", f"set flow = {first[1]:.6e}", "let sweeping = 1"]
     for band in bands:
+        if stop_below:
+            lines.append("if sweeping > 0")
         lines += [f"alter vband{k}src dc = {bit * vdd:.4f}" for k, bit in zip(range(3, -1, -1), deck.bits(band, 4))]
         if band in hints:
             lines += [f"set fbound = {hints[band]:.6e}", f"set flow = {hints[band] * HINT_LOW:.6e}"]
@@ -177,24 +183,35 @@ def tuning_control(bands, voltages, vdd, stem, hints=None, first=(FIRST_BOUND_HZ
                 lines.append("set ffirst = $fnow")
             lines.append("destroy all")
         lines += ["set fbound = $ffirst", f"let fnext = $ffirst/{BAND_STEP_LIMIT}", 'set flow = "$&fnext"']
+        if stop_below:
+            lines += [f"if $ffirst < {STOP_MARGIN * stop_below:.6e}", "let sweeping = 0", "end", "end"]
     return lines
 
 
 def run_tuning(folder, header, netlist, vdd, bands, voltages, stem, title, hints=None,
-               first=(FIRST_BOUND_HZ, FIRST_LOW_HZ), settle=0.0, cycles=RUN_CYCLES, drift=None):
+               first=(FIRST_BOUND_HZ, FIRST_LOW_HZ), settle=0.0, cycles=RUN_CYCLES, drift=None, stop_below=None):
     """Frequency of each band (rows) at each control voltage (columns), the ring loaded as in the loop.
 
-    The frequency is read after settle seconds, and must hold within drift when that is given.
+    The frequency is read after settle seconds, and must hold within drift when that is given. With
+    stop_below, the rows end at the first band whose first point runs slower than it, and every band
+    up to it must run slower than the one before.
     """
     path = top_deck(folder, stem, title, header, netlist, "tuning.spice",
-                    control=tuning_control(bands, voltages, vdd, stem, hints, first, settle, cycles))
+                    control=tuning_control(bands, voltages, vdd, stem, hints, first, settle, cycles, stop_below))
     deck.run_ngspice(path)
-    table = np.zeros((len(bands), len(voltages)))
-    for row, band in enumerate(bands):
+    rows = []
+    for band in bands:
+        row = []
         for index in range(len(voltages)):
             columns = deck.read_columns(Path(folder) / f"{stem}_b{band}_v{index}.txt", ["ck"])
             try:
-                table[row, index] = ring_frequency(columns["time"], columns["ck"], vdd, after=settle, drift=drift)
+                row.append(ring_frequency(columns["time"], columns["ck"], vdd, after=settle, drift=drift))
             except MeasureError as error:
                 raise MeasureError(f"{stem}, band {band} at {voltages[index]:.3f} V: {error}") from error
+        rows.append(row)
+        if stop_below and row[0] < stop_below:
+            break
+    table = np.array(rows)
+    if stop_below and np.any(np.diff(table[:, 0]) >= 0):
+        raise MeasureError(f"{stem}: the bands do not run slower with every code, so the sweep cannot stop early")
     return table
