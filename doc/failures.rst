@@ -807,3 +807,40 @@ Met2 as the lowest signal layer
    placed netlist at 9577d75 on one thread, holding back four fifths cut
    the first pass from 4.6 to 3.0 CPU minutes and its violations from
    4,971 to 2,667, and holding back nine tenths took 4.0 minutes.
+
+
+CI time
+-------
+
+Coarser settling run doubled the residual
+   The loop bench's settling run at 5 steps an oscillator cycle instead
+   of 10 took 26 to 27 % fewer time points at tt and ss (scratch reruns
+   of the settling decks of a loop bench run at tt and of the CI run at
+   0e3cbb2 at ss), but residual_rms_ps rose from 14.50 to 27.78 ps at tt
+   and from 12.01 to 24.45 ps at ss, and settle_us moved by 1.0 and
+   3.7 %. The step stays at 10 steps a cycle.
+
+Resumed transient drifted from an unbroken one
+   The transistor run was first made to pause when the reference train
+   started and to resume with a stop time taken from it. In a scratch RC
+   deck the resumed run differed from an uninterrupted one by 0.26 mV on
+   1 V, so the run now stops once, on a node that holds the train's own
+   time. Up to its stop, that run's waveforms are identical to the
+   earlier run's at tt (a scratch copy of the transistor deck stopped
+   5 ns into the train). The node must also be saved, or the stop
+   condition finds no vector.
+
+Stored pin access for late diodes stopped the router
+   The repair after detailed routing was changed to give each new
+   antenna diode the pin access class of the placed cells of its master
+   and orientation, since every one of the 321 master and orientation
+   pairs of the routed layout at 0e3cbb2 had a single class, and to
+   route again without a fresh pin access. In a fresh OpenROAD session
+   on that layout, three diodes forced by a 40 % margin were routed this
+   way without a violation in 57 s (1:40 CPU minutes), against 5:45 CPU
+   minutes for the fresh pin access alone. In the flow itself (one run
+   of the flow bench with signoff sim), where the repair runs in the
+   same session as the first detailed route, the router stopped on an
+   assertion in its pin access table, most likely because it had taken
+   the diodes in without a class when they were created (not checked
+   apart). The repair computes pin access again, as before.
