@@ -154,7 +154,9 @@ def tuning_control(bands, voltages, vdd, stem, hints=None, first=(FIRST_BOUND_HZ
            f"meas tran tfirst when v(ck)={half} rise={SKIP_CYCLES}",
            f"meas tran tlast when v(ck)={half} rise={SKIP_CYCLES + MEASURED_CYCLES}",
            f"let fnow = {MEASURED_CYCLES}/(tlast - tfirst)", "end", 'set fnow = "$&fnow"']
-    lines = [f"set fbound = {first[0]:.6e}", f"set flow = {first[1]:.6e}", "let sweeping = 1"]
+    lines = [f"set fbound = {first[0]:.6e}", f"set flow = {first[1]:.6e}"]
+    if stop_below:
+        lines.append("let sweeping = 1")
     for band in bands:
         if stop_below:
             lines.append("if sweeping > 0")
