@@ -35,6 +35,13 @@ vvcp vcp 0 0.85
 
 xdut vdd vss up upb dn dnb iref trim4 trim3 trim2 trim1 trim0 park vpark vcp sapsyn_cp
 
+* Under the header's hspice compatibility ngspice solves every point of a dc sweep from cold, with gmin
+* stepping, unless the circuit holds an event-driven instance. With this bridge, which drives nothing,
+* each point starts from the last. Its input is held low so that its output never changes, because an
+* output event makes the transient's operating point iterate again and moves the pulse-pair charge.
+awarm [vss] [warm] warm_bridge
+.model warm_bridge adc_bridge(in_low=0.5 in_high=1.3)
+
 .control
 let low = 0.35
 let high = supply - 0.35
@@ -51,6 +58,16 @@ let pair_charge = 1
 let up_on = -1
 let down_on = -1
 let good = 1
+
+* tolerances outside the vcp sweeps, the header's or else ngspice's defaults
+set loose_reltol = 1e-3
+set loose_vntol = 1e-6
+if $?reltol
+  set loose_reltol = $reltol
+end
+if $?vntol
+  set loose_vntol = $vntol
+end
 
 * trim sweep at vcp 0.85, and up and down currents over vcp at codes 0, 17 and 31
 let swept = 0
@@ -92,6 +109,9 @@ while code < 32
     alter vupb dc = 0
     alter vdn dc = 0
     alter vdnb dc = $&supply
+    * a point started from the last stops after fewer iterations than a cold start, so the sweeps
+    * tighten reltol and vntol to settle the currents to the digits that a cold start gives
+    option reltol=1e-5 vntol=1e-8
     dc vvcp $&low $&high 0.01
     let const.up_current = i(vvcp)
     let const.control = v(vcp)
@@ -102,6 +122,7 @@ while code < 32
     alter vdnb dc = 0
     dc vvcp $&low $&high 0.01
     let const.down_current = -i(vvcp)
+    option reltol=$loose_reltol vntol=$loose_vntol
     setplot const
     let good = good*(length(up_current) eq points)*(length(down_current) eq points)
     let middle = (control gt 0.8499)*(control lt 0.8501)

@@ -80,6 +80,38 @@ Replica loop rang at code 0
    +0.7 % (scratch transient deck). A larger Miller capacitor stopped the
    ringing but raised the peak to +7.0 %.
 
+Pump bench spent its time in gmin stepping
+   Under signoff's hspice compatibility ngspice solves every point of a dc
+   sweep from cold, so the 64 trim points and nearly all of the 666 vcp
+   points of the pump bench fell back to gmin stepping (724 times in a run
+   at tt), and a run took about 50 s of processor time. Fixed .nodeset
+   values from a converged point at tt, code 17 and 0.85 V carried the trim
+   points but left 25 to 104 of the 111 points of a vcp sweep on gmin
+   stepping, depending on which nodes were set and how closely (vbp 11 mV
+   off left 92). An adc_bridge that drives nothing puts the sweeps back on
+   the path that starts each point from the last, and a run takes about 11 s
+   (signoff sim at tt with its eight samples).
+
+Warm sweeps moved the mismatch
+   At the default tolerances the sweeps that start each point from the last
+   gave mismatch_pct 0.0100615 % at tt against 0.0101319 % from cold starts.
+   A point that starts close stops within reltol after a few iterations, and
+   at tt the mismatch is only 1e-4 of the current. reltol 1e-5 and vntol
+   1e-8 during the vcp sweeps bring every figure back to within a few units
+   of its sixth digit. Tightened for the whole deck, they moved the
+   pulse-pair charge at tt from 0.149 to 0.140 fC, so the trim points and the
+   transient keep the header's tolerances.
+
+Bridge event moved the pulse-pair charge
+   With the bridge's input on vdd, mismatch sample 8 gave 0.13341 fC of
+   pulse-pair charge against 0.133384 fC, because the bridge's output
+   event makes the transient's operating point iterate again. With its
+   input on vss the output never changes, and the eight samples give every
+   figure as before. Decoding the trim code from one swept source with
+   B-sources moved that charge to 0.133175 fC, and a dc sweep over the
+   codes fell back to cold starts at 35 of 64 points, so the trim points
+   stay separate operating points.
+
 Oscillator and bias
 -------------------
 
