@@ -16,7 +16,7 @@ build: $(PYTHON) build/cosim/sapsyn_mash.vvp build/layout/sapsyn_vco.gds
 # the drawn ring; the GDS stays in build/
 layout: build/layout/sapsyn_vco.gds
 
-build/layout/sapsyn_vco.gds: $(PYTHON) layout/sapsyn_vco.py
+build/layout/sapsyn_vco.gds: $(PYTHON) layout/sapsyn_vco.py spice/sapsyn_vco.spice
 	mkdir -p $(dir $@)
 	$(PYTHON) layout/sapsyn_vco.py $@
 

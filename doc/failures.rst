@@ -262,6 +262,19 @@ Loop bench's tuning still settling at ss
    after 120 ns, and the loop bench locks at tt, ss and ff on the extracted
    ring.
 
+Long tie-high pfets slowed the ring
+   The first devices that tie an off bottom plate to vdd were pfets 0.42 µm
+   wide and 8, 4, 2 and 1 µm long on bits 0 to 3, about 340 kΩ for the unit
+   at tt against its 7 kΩ at 1.5 GHz. Band 0 at 0.85 V ran at 1.771 GHz
+   against 1.859 GHz with floating plates (schematic at tt), because the
+   channel of an on pfet is a distributed line whose gate capacitance (28 fF
+   at 8 µm) loads the plate at the ring frequency, and bit 0's plate swung
+   only 0.6 of its node. With one length on every bit, band 0 ran at 1.863,
+   2.004, 2.175 and 2.363 GHz for 2, 1, 0.5 and 0.25 µm, against 2.538 GHz
+   with no bank at all. The bank uses 0.5 µm, the shortest of these that
+   keeps the pfet's resistance above four times the unit's reactance at the
+   top of band 0 at ff (19 kΩ against 4.3 kΩ).
+
 Detector, retime flop and output buffer
 ---------------------------------------
 

@@ -1,21 +1,69 @@
 import sys
+from pathlib import Path
 
 import klayout.db as db
 
-# device sizes, as in spice/sapsyn_vco.spice (um)
-STARVE_P_W, STARVE_P_L, STARVE_P_NF = 78.0, 0.5, 13
-INV_P_W, INV_P_L, INV_P_NF = 30.0, 0.15, 5
-INV_N_W, INV_N_L, INV_N_NF = 15.0, 0.15, 3
-STARVE_N_W, STARVE_N_L, STARVE_N_NF = 39.0, 0.5, 13
-UNIT_CAP = 2.6
-SWITCH_W, SWITCH_L = 1.8, 0.15
-TAP_W, TAP_L = 1.0, 0.15
-OUT_P_W, OUT_N_W, OUT_L = 4.0, 2.0, 0.15
-EN_P_W, EN_N_W, EN_L = 1.0, 0.5, 0.15
-HEAD_W, HEAD_L, HEAD_NF = 60.0, 0.15, 12
-FOOT_W, FOOT_L, FOOT_NF = 30.0, 0.15, 6
-DECAP_SIDE = 20.0
-FILTER_SIDE = 22.0
+SCHEMATIC = Path(__file__).resolve().parents[1] / "spice" / "sapsyn_vco.spice"
+
+
+def device_sizes(path):
+    """w, l, nf and m of every device line, keyed by subcircuit and instance"""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        sys.exit("sapsyn_vco.py: cannot read the schematic %s: %s" % (path, error))
+    sizes, subckt = {}, None
+    for number, line in enumerate(lines, 1):
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            subckt = words[1]
+        elif words[0].lower() == ".ends":
+            subckt = None
+        elif words[0].lower().startswith("x") and subckt:
+            values = {"nf": 1.0, "m": 1.0}
+            for word in words:
+                if "=" in word:
+                    key, _, value = word.partition("=")
+                    try:
+                        values[key.lower()] = float(value)
+                    except ValueError:
+                        sys.exit("sapsyn_vco.py: %s line %d: %s is not a number" % (path, number, word))
+            sizes[subckt, words[0].lower()] = values
+    return sizes
+
+
+def size(sizes, subckt, device, *keys):
+    try:
+        values = sizes[subckt, device]
+        return tuple(int(values[key]) if key in ("nf", "m") else values[key] for key in keys)
+    except KeyError:
+        sys.exit("sapsyn_vco.py: the schematic gives no %s for %s in %s" % ("/".join(keys), device, subckt))
+
+
+# device sizes from the schematic (um)
+SIZES = device_sizes(sys.argv[2] if len(sys.argv) == 3 else SCHEMATIC)
+STARVE_P_W, STARVE_P_L, STARVE_P_NF = size(SIZES, "sapsyn_vco_stage", "xstarvep", "w", "l", "nf")
+INV_P_W, INV_P_L, INV_P_NF = size(SIZES, "sapsyn_vco_stage", "xinvp", "w", "l", "nf")
+INV_N_W, INV_N_L, INV_N_NF = size(SIZES, "sapsyn_vco_stage", "xinvn", "w", "l", "nf")
+STARVE_N_W, STARVE_N_L, STARVE_N_NF = size(SIZES, "sapsyn_vco_stage", "xstarven", "w", "l", "nf")
+UNIT_CAP, = size(SIZES, "sapsyn_vco_bank", "xcap0", "w")
+SWITCH_W, SWITCH_L = size(SIZES, "sapsyn_vco_bank", "xswitch0", "w", "l")
+TIE_W = size(SIZES, "sapsyn_vco_bank", "xtie0", "w")[0]
+TIE_L = [size(SIZES, "sapsyn_vco_bank", "xtie%d" % bit, "l")[0] for bit in range(4)]
+TAP_W, TAP_L = size(SIZES, "sapsyn_vco", "xtapn1", "w", "l")
+OUT_P_W, = size(SIZES, "sapsyn_vco", "xoutp", "w")
+OUT_N_W, OUT_L = size(SIZES, "sapsyn_vco", "xoutn", "w", "l")
+EN_P_W, = size(SIZES, "sapsyn_vco", "xeninvp", "w")
+EN_N_W, EN_L = size(SIZES, "sapsyn_vco", "xeninvn", "w", "l")
+HEAD_W, HEAD_L, HEAD_NF = size(SIZES, "sapsyn_vco", "xhead", "w", "l", "nf")
+FOOT_W, FOOT_L, FOOT_NF = size(SIZES, "sapsyn_vco", "xfoot", "w", "l", "nf")
+DECAP_SIDE, = size(SIZES, "sapsyn_vco", "xdecapp", "w")
+FILTER_SIDE, = size(SIZES, "sapsyn_vco", "xfiltp", "w")
+for bit in range(4):
+    if {size(SIZES, "sapsyn_vco_bank", name % bit, "m")[0] for name in ("xcap%d", "xswitch%d")} != {2 ** bit}:
+        sys.exit("sapsyn_vco.py: the bank is drawn binary, and bit %d of the schematic is not" % bit)
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
@@ -447,7 +495,34 @@ def switch_group(x0, y0, count, bit_y, tap_y):
     return spans[-1][1], drains
 
 
-def bank(x0, y_top, band_lines, y_levels, y_sw, tap_y, x_drop):
+def tie(x, top, length, bit_y, drain_y, tap_y):
+    """pfet from vdd to a bottom plate, channel downward from top; drain at x under the switch drain"""
+    half = TIE_W / 2
+    bottom = top - 2 * END - length
+    rect("diff", x - half, bottom, x + half, top)
+    rect("psdm", x - half - IMPLANT, bottom - IMPLANT, x + half + IMPLANT, top + IMPLANT)
+    rect("poly", x - half - 0.13, bottom + END, x + half + 0.13, top - END)
+
+    # gate contact beside the diffusion, li up to the band line
+    x_pc = x + half + 0.35
+    y_pc = snap(top - END - length / 2)
+    rect("poly", x, y_pc - 0.165, x_pc + 0.165, y_pc + 0.165)
+    square("licon", x_pc, y_pc, 0.085)
+    square("npc", x_pc, y_pc, 0.185)
+    rect("li", x_pc - 0.085, y_pc - 0.165, x_pc + 0.085, bit_y + 0.165)
+    square("mcon", x_pc, bit_y, 0.085)
+
+    y_drain = top - END / 2
+    low, high = contact_column(x, top - END, top)
+    metal1_column(x, low, high)
+    via1(x, y_drain)
+    rect("met2", x - 0.16, y_drain, x + 0.16, drain_y)
+    low, high = contact_column(x, bottom, bottom + END)
+    metal1_column(x, low, high)
+    rect("met1", x - 0.115, tap_y + 0.2, x + 0.115, high)
+
+
+def bank(x0, y_top, band_lines, y_levels, y_sw, tap_y, x_drop, tie_top, tie_tap):
     """four-bit binary MIM bank with its switches; returns the met4 landing"""
     capm_top = y_top - 0.14
     col = [x0, x0 + UNIT_PITCH, x0 + UNIT_PITCH + UNIT_CAP + PLATE_GAP + 0.28]
@@ -494,6 +569,10 @@ def bank(x0, y_top, band_lines, y_levels, y_sw, tap_y, x_drop):
     rect("nsdm", x0 - 0.14 - IMPLANT, y_sw - IMPLANT, x - DIFF_GAP + IMPLANT, y_sw + SWITCH_W + IMPLANT)
     tap_row(x0 - 0.14, x - DIFF_GAP, tap_y, "p")
 
+    # tie-high pfets below the band lines, each under its group's first drain
+    for bit, drains in ends.items():
+        tie(drains[0], tie_top, TIE_L[bit], band_lines[bit], y_sw + SWITCH_W / 2, tie_tap)
+
     # drains joined on met2 and lifted to their plates
     strap, level1, level2, level0 = y_levels
     for bit, drains in ends.items():
@@ -534,6 +613,8 @@ def main(path):
     switch_tap = strap - 0.3 - 0.41
     y_sw = switch_tap - 0.3 - SWITCH_W
     band_lines = {bit: y_sw - 0.2 - BAR - 0.35 - index * 0.5 for index, bit in enumerate((3, 2, 1, 0))}
+    tie_top = band_lines[0] - 0.6 + END / 2
+    tie_tap = tie_top - 2 * END - max(TIE_L) - 0.3 - 0.41
 
     inputs, node_pads, en_pads = [], [], []
     for index, node in enumerate(nodes):
@@ -545,7 +626,8 @@ def main(path):
         node_pads.append(x_node)
         en_pads.append(x_en)
         x_drop = snap((stage_right + tap_left) / 2)
-        y_link = bank(x0 + 0.3, bank_top, band_lines, (strap, level1, level2, level0), y_sw, switch_tap, x_drop)
+        y_link = bank(x0 + 0.3, bank_top, band_lines, (strap, level1, level2, level0), y_sw, switch_tap, x_drop,
+                      tie_top, tie_tap)
         via2(x_drop, TRACKS[node])
         via3(x_drop, TRACKS[node])
         rect("met4", x_drop - 0.2, y_link, x_drop + 0.2, TRACKS[node])
@@ -565,6 +647,15 @@ def main(path):
     for bit, y in band_lines.items():
         rect("met1", 0.0, y - 0.15, core_right, y + 0.15)
     rect("met1", 0.0, switch_tap + 0.06, core_right, switch_tap + 0.35)
+
+    # vdd taps under the tie-high pfets, fed from the vdd rail along the left edge
+    tap_row(0.0, core_right, tie_tap, "n")
+    rect("nwell", -WELL, tie_tap - WELL, core_right + WELL, tie_top + WELL)
+    x_feed = -0.45
+    rect("met1", x_feed - PAD / 2, tie_tap + 0.06, 0.3, tie_tap + 0.35)
+    via1(x_feed, tie_tap + 0.205)
+    rect("met2", x_feed - 0.16, tie_tap + 0.205, x_feed + 0.16, VDD_Y)
+    rect("met2", x_feed - 0.16, VDD_Y - RAIL / 2, 0.2, VDD_Y + RAIL / 2)
 
     right = right_block(core_right, en_pads[0], band_lines, switch_tap)
     capacitors(right, core_right)
@@ -716,6 +807,6 @@ def capacitors(block_right, core_right):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: sapsyn_vco.py OUTPUT.gds")
+    if len(sys.argv) not in (2, 3):
+        sys.exit("usage: sapsyn_vco.py OUTPUT.gds [SCHEMATIC]")
     main(sys.argv[1])

@@ -18,9 +18,9 @@ xstage2 r1 r2 vddr vssr vbp vbn vss sapsyn_vco_stage
 xstage3 r2 r3 vddr vssr vbp vbn vss sapsyn_vco_stage
 
 * band bank on every node
-xbank1 r1 vss band3 band2 band1 band0 sapsyn_vco_bank
-xbank2 r2 vss band3 band2 band1 band0 sapsyn_vco_bank
-xbank3 r3 vss band3 band2 band1 band0 sapsyn_vco_bank
+xbank1 r1 vdd vss band3 band2 band1 band0 sapsyn_vco_bank
+xbank2 r2 vdd vss band3 band2 band1 band0 sapsyn_vco_bank
+xbank3 r3 vdd vss band3 band2 band1 band0 sapsyn_vco_bank
 
 * tap
 xtapn1 tap r3 tapm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on the ring
@@ -48,7 +48,7 @@ xinvn out in sn vssr sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=4.35 as=4.35 pd
 xstarven sn vbn vssr vssr sky130_fd_pr__nfet_01v8 w=39 l=0.5 nf=13 ad=11.31 as=11.31 pd=85.54 ps=85.54 $ 6.5 bias diodes, same length so the mirror tracks
 .ends sapsyn_vco_stage
 
-.subckt sapsyn_vco_bank node vss bit3 bit2 bit1 bit0
+.subckt sapsyn_vco_bank node vdd vss bit3 bit2 bit1 bit0
 xcap0 node bottom0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ unit of 15 ff, a 13 % step at band 0 with the drawn wiring, 16 % at high passives
 xcap1 node bottom1 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 m=2 $ binary copies of the unit
 xcap2 node bottom2 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 m=4 $ binary copies of the unit
@@ -57,4 +57,8 @@ xswitch0 bottom0 bit0 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0
 xswitch1 bottom1 bit1 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 m=2 ad=0.522 as=0.522 pd=3.96 ps=3.96 $ scaled with its cap
 xswitch2 bottom2 bit2 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 m=4 ad=0.522 as=0.522 pd=3.96 ps=3.96 $ scaled with its cap
 xswitch3 bottom3 bit3 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 m=8 ad=0.522 as=0.522 pd=3.96 ps=3.96 $ scaled with its cap
+xtie0 bottom0 bit0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds an off plate near vdd, where the switch junction stays reverse biased; a longer gate loads the plate more
+xtie1 bottom1 bit1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same device on every bit
+xtie2 bottom2 bit2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same device on every bit
+xtie3 bottom3 bit3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same device on every bit
 .ends sapsyn_vco_bank
