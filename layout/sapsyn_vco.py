@@ -23,8 +23,10 @@ def device_sizes(path):
             subckt = None
         elif words[0].lower().startswith("x") and subckt:
             values = {"nf": 1.0, "m": 1.0}
-            for word in words:
-                if "=" in word:
+            for word in words[1:]:
+                if word.startswith("sky130_fd_pr__"):
+                    values["model"] = word
+                elif "=" in word:
                     key, _, value = word.partition("=")
                     try:
                         values[key.lower()] = float(value)
@@ -44,10 +46,10 @@ def size(sizes, subckt, device, *keys):
 
 # device sizes from the schematic (um)
 SIZES = device_sizes(sys.argv[2] if len(sys.argv) == 3 else SCHEMATIC)
-STARVE_P_W, STARVE_P_L, STARVE_P_NF = size(SIZES, "sapsyn_vco_stage", "xstarvep", "w", "l", "nf")
+STARVE_P_W, STARVE_P_L, STARVE_P_NF, STARVE_P_MODEL = size(SIZES, "sapsyn_vco_stage", "xstarvep", "w", "l", "nf", "model")
 INV_P_W, INV_P_L, INV_P_NF = size(SIZES, "sapsyn_vco_stage", "xinvp", "w", "l", "nf")
 INV_N_W, INV_N_L, INV_N_NF = size(SIZES, "sapsyn_vco_stage", "xinvn", "w", "l", "nf")
-STARVE_N_W, STARVE_N_L, STARVE_N_NF = size(SIZES, "sapsyn_vco_stage", "xstarven", "w", "l", "nf")
+STARVE_N_W, STARVE_N_L, STARVE_N_NF, STARVE_N_MODEL = size(SIZES, "sapsyn_vco_stage", "xstarven", "w", "l", "nf", "model")
 UNIT_CAP, = size(SIZES, "sapsyn_vco_bank", "xcap0", "w")
 SWITCH_W, SWITCH_L = size(SIZES, "sapsyn_vco_bank", "xswitch0", "w", "l")
 TIE_W = size(SIZES, "sapsyn_vco_bank", "xtie0", "w")[0]
@@ -61,6 +63,10 @@ HEAD_W, HEAD_L, HEAD_NF = size(SIZES, "sapsyn_vco", "xhead", "w", "l", "nf")
 FOOT_W, FOOT_L, FOOT_NF = size(SIZES, "sapsyn_vco", "xfoot", "w", "l", "nf")
 DECAP_SIDE, = size(SIZES, "sapsyn_vco", "xdecapp", "w")
 FILTER_SIDE, = size(SIZES, "sapsyn_vco", "xfiltp", "w")
+for subckt, device in SIZES:
+    model = SIZES[subckt, device].get("model", "")
+    if model.endswith("_lvt") and device not in ("xstarvep", "xstarven"):
+        sys.exit("sapsyn_vco.py: only the starvers are drawn with the lvt implant, and %s is %s" % (device, model))
 for bit in range(4):
     if {size(SIZES, "sapsyn_vco_bank", name % bit, "m")[0] for name in ("xcap%d", "xswitch%d")} != {2 ** bit}:
         sys.exit("sapsyn_vco.py: the bank is drawn binary, and bit %d of the schematic is not" % bit)
@@ -298,10 +304,12 @@ def half_stage(kind, x_inv, node):
         sign, edge, bias_y, tap_y = 1, P0, VBP_Y, NTAP_Y
         starve = (STARVE_P_W / STARVE_P_NF, STARVE_P_L, STARVE_P_NF)
         inverter = (INV_P_W / INV_P_NF, INV_P_L, INV_P_NF)
+        low_threshold = STARVE_P_MODEL.endswith("_lvt")
     else:
         sign, edge, bias_y, tap_y = -1, 0.0, VBN_Y, PTAP_Y
         starve = (STARVE_N_W / STARVE_N_NF, STARVE_N_L, STARVE_N_NF)
         inverter = (INV_N_W / INV_N_NF, INV_N_L, INV_N_NF)
+        low_threshold = STARVE_N_MODEL.endswith("_lvt")
 
     def far(width):
         return edge + sign * width
@@ -323,8 +331,8 @@ def half_stage(kind, x_inv, node):
         for gate in outer_gates:
             rect("poly", gate[0], bias_y, gate[1], outer_edge)
     reach = starver_reach(finger, count, length)
-    if kind == "p":
-        rect("lvtn", x_starve - WELL, P0 - WELL, spans[-1][1] + WELL, P0 + reach + WELL)
+    if low_threshold:
+        rect("lvtn", x_starve - WELL, edge - sign * WELL, spans[-1][1] + WELL, far(reach + WELL))
     rect("poly", x_starve - BIAS_PAD + 0.005, bias_y - BAR / 2, gate_spans[-1][1], bias_y + BAR / 2)
     for gate in gate_spans:
         rect("poly", gate[0], edge, gate[1], bias_y)

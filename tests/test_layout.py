@@ -65,7 +65,7 @@ def test_picture_refuses_a_missing_or_garbled_layout(tmp_path, content):
     assert not (tmp_path / "out.png").exists()
 
 
-def schematic_gate_area(text):
+def schematic_gate_area(text, low_threshold=False):
     """sum of w * l * m over the transistors of sapsyn_vco, its three stages and its three banks"""
     area, subckt = {}, None
     for line in text.splitlines():
@@ -75,22 +75,27 @@ def schematic_gate_area(text):
         if words[0] == ".subckt":
             subckt = words[1]
             area[subckt] = 0.0
-        elif words[0].startswith("x") and "fet" in line.split("$")[0]:
+        elif words[0].startswith("x") and any("fet" in word for word in words):
+            if low_threshold and not any(word.endswith("_lvt") for word in words):
+                continue
             values = dict(word.split("=") for word in words if "=" in word)
             area[subckt] += float(values["w"]) * float(values["l"]) * float(values.get("m", 1))
     return area["sapsyn_vco"] + 3 * area["sapsyn_vco_stage"] + 3 * area["sapsyn_vco_bank"]
 
 
-def drawn_gate_area(layout):
+def drawn_gate_area(layout, low_threshold=False):
     top = layout.top_cell()
-    poly = db.Region(top.begin_shapes_rec(layout.layer(66, 20)))
-    diffusion = db.Region(top.begin_shapes_rec(layout.layer(65, 20)))
-    return (poly & diffusion).area() * layout.dbu ** 2
+    gates = db.Region(top.begin_shapes_rec(layout.layer(66, 20))) & db.Region(top.begin_shapes_rec(layout.layer(65, 20)))
+    if low_threshold:
+        gates &= db.Region(top.begin_shapes_rec(layout.layer(125, 44)))
+    return gates.area() * layout.dbu ** 2
 
 
-def test_gate_area_follows_the_schematic(drawn):
-    expected = schematic_gate_area(SCHEMATIC.read_text())
-    assert drawn_gate_area(drawn[1]) == pytest.approx(expected, rel=1e-3)
+@pytest.mark.parametrize("low_threshold", [False, True])
+def test_gate_area_follows_the_schematic(drawn, low_threshold):
+    expected = schematic_gate_area(SCHEMATIC.read_text(), low_threshold)
+    assert expected > 0
+    assert drawn_gate_area(drawn[1], low_threshold) == pytest.approx(expected, rel=1e-3)
 
 
 def test_drawing_follows_longer_starvers(tmp_path):
@@ -113,7 +118,8 @@ def test_drawing_follows_longer_starvers(tmp_path):
     assert drawn_gate_area(layout) == pytest.approx(expected, rel=1e-3)
 
 
-@pytest.mark.parametrize("change", [("xtie2 ", "xwrong2 "), ("w=0.42 l=", "w=wide l=")])
+@pytest.mark.parametrize("change", [("xtie2 ", "xwrong2 "), ("w=0.42 l=", "w=wide l="),
+                                    ("sn vssr sky130_fd_pr__nfet_01v8 ", "sn vssr sky130_fd_pr__nfet_01v8_lvt ")])
 def test_a_schematic_without_a_drawn_size_is_an_error(tmp_path, change):
     schematic = tmp_path / "broken.spice"
     schematic.write_text(SCHEMATIC.read_text().replace(*change))
