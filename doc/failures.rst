@@ -275,6 +275,13 @@ Long tie-high pfets slowed the ring
    keeps the pfet's resistance above four times the unit's reactance at the
    top of band 0 at ff (19 kΩ against 4.3 kΩ).
 
+Tie-high pfets failed two rules
+   In the first drawing of the tie-high pfets, the drain contact's li sat
+   0.16 µm from the switch gate's li at the lowest band line (li.3 asks for
+   0.17 µm), and the gate's poly contact sat 0.205 µm from the pfet's
+   diffusion (licon.9 with psdm.5a asks for 0.235 µm). The pfets moved
+   0.1 µm further below the band lines and the contact 0.06 µm further out.
+
 Detector, retime flop and output buffer
 ---------------------------------------
 

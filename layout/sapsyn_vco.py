@@ -52,8 +52,7 @@ INV_N_W, INV_N_L, INV_N_NF = size(SIZES, "sapsyn_vco_stage", "xinvn", "w", "l", 
 STARVE_N_W, STARVE_N_L, STARVE_N_NF, STARVE_N_MODEL = size(SIZES, "sapsyn_vco_stage", "xstarven", "w", "l", "nf", "model")
 UNIT_CAP, = size(SIZES, "sapsyn_vco_bank", "xcap0", "w")
 SWITCH_W, SWITCH_L = size(SIZES, "sapsyn_vco_bank", "xswitch0", "w", "l")
-TIE_W = size(SIZES, "sapsyn_vco_bank", "xtie0", "w")[0]
-TIE_L = [size(SIZES, "sapsyn_vco_bank", "xtie%d" % bit, "l")[0] for bit in range(4)]
+TIES = [size(SIZES, "sapsyn_vco_bank", "xtie%d" % bit, "w", "l") for bit in range(4)]
 TAP_W, TAP_L = size(SIZES, "sapsyn_vco", "xtapn1", "w", "l")
 OUT_P_W, = size(SIZES, "sapsyn_vco", "xoutp", "w")
 OUT_N_W, OUT_L = size(SIZES, "sapsyn_vco", "xoutn", "w", "l")
@@ -503,9 +502,9 @@ def switch_group(x0, y0, count, bit_y, tap_y):
     return spans[-1][1], drains
 
 
-def tie(x, top, length, bit_y, drain_y, tap_y):
+def tie(x, top, width, length, bit_y, drain_y, tap_y):
     """pfet from vdd to a bottom plate, channel downward from top; drain at x under the switch drain"""
-    half = TIE_W / 2
+    half = width / 2
     bottom = top - 2 * END - length
     rect("diff", x - half, bottom, x + half, top)
     rect("psdm", x - half - IMPLANT, bottom - IMPLANT, x + half + IMPLANT, top + IMPLANT)
@@ -579,7 +578,7 @@ def bank(x0, y_top, band_lines, y_levels, y_sw, tap_y, x_drop, tie_top, tie_tap)
 
     # tie-high pfets below the band lines, each under its group's first drain
     for bit, drains in ends.items():
-        tie(drains[0], tie_top, TIE_L[bit], band_lines[bit], y_sw + SWITCH_W / 2, tie_tap)
+        tie(drains[0], tie_top, *TIES[bit], band_lines[bit], y_sw + SWITCH_W / 2, tie_tap)
 
     # drains joined on met2 and lifted to their plates
     strap, level1, level2, level0 = y_levels
@@ -622,7 +621,7 @@ def main(path):
     y_sw = switch_tap - 0.3 - SWITCH_W
     band_lines = {bit: y_sw - 0.2 - BAR - 0.35 - index * 0.5 for index, bit in enumerate((3, 2, 1, 0))}
     tie_top = band_lines[0] - 0.6 + END / 2
-    tie_tap = tie_top - 2 * END - max(TIE_L) - 0.3 - 0.41
+    tie_tap = tie_top - 2 * END - max(length for _, length in TIES) - 0.3 - 0.41
 
     inputs, node_pads, en_pads = [], [], []
     for index, node in enumerate(nodes):
