@@ -45,9 +45,9 @@ STARTED_NETS = ("up", "upb", "dn", "dnb", "iref", "vpark", "vbp", "vbn", "vcp", 
 COMPLIANCE_MARGIN = 0.35
 GAIN_VOLTAGES = (0.45, 1.25)
 TUNING_PROBES = (0, 5, 10, 15)
-# an off bank switch leaves its bottom plate to charge through the drain junction, which takes
-# about 100 ns at ss before the ring's frequency holds within TUNING_DRIFT
-TUNING_SETTLE = 120e-9
+# the off bank plates charge to vdd through their tie pfets, which takes about 33 ns at ss after
+# a band change before the ring's frequency holds within TUNING_DRIFT
+TUNING_SETTLE = 50e-9
 TUNING_CYCLES = 20
 TUNING_DRIFT = 1e-3
 # each run's bounds about an estimate of its frequency, the curve rising by about half of f a volt

@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 import time
@@ -253,7 +254,29 @@ def initial_conditions(setup, transistor, node, prefix):
     return initial
 
 
-def start_conditions(setup, transistor, node, prefix):
+def bank_plates(netlist, ring, band, vdd):
+    """Bottom plate of every bank unit at its held level, vdd when its bit is off and 0 V when on.
+
+    Under uic an unnamed plate starts at 0 V, and the tie pfets of the off
+    units then take tens of nanoseconds to pull it up, with the ring running
+    slow meanwhile. The extracted ring names a plate xbank1_bottom0, the
+    schematic xbank1.bottom0.
+    """
+    try:
+        text = Path(netlist).read_text(errors="replace").lower()
+    except OSError as error:
+        raise SimulationError(f"the netlist cannot be read for the bank plates ({error})") from error
+    if re.search(r"\bxbank1_bottom0\b", text):
+        separator = "_"
+    elif re.search(r"^\.subckt\s+sapsyn_vco_bank\b", text, re.M):
+        separator = "."
+    else:
+        raise SimulationError("the netlist names no bank plate of the ring (xbank1_bottom0 or a sapsyn_vco_bank)")
+    return {f"{ring}.xbank{copy}{separator}bottom{bit}": "0" if (band >> bit) & 1 else f"{vdd:.4f}"
+            for copy in (1, 2, 3) for bit in range(4)}
+
+
+def start_conditions(setup, transistor, node, prefix, netlist):
     """Node voltages at the end of a start-up run, with the filter back at the preset control voltage.
 
     The start-up run settles the bias and the pump with the ring stopped, so
@@ -270,6 +293,7 @@ def start_conditions(setup, transistor, node, prefix):
         state.update({f"xpll.vdd_{block}": f"{setup.vdd:.4f}" for block in METERED.values()})
     if "vco" in transistor:
         state[f"{prefix}vco.r1"] = f"{RING_KICK:.2f}"
+        state.update(bank_plates(netlist, f"{prefix}vco", setup.band, setup.vdd))
     if "retime" in transistor:
         # fb starts low, else the reference's answer is high at the reset's release and adds an edge
         state.update({f"{prefix}retime.qb": f"{setup.vdd:.4f}", node["fb"]: "0"})
@@ -438,7 +462,7 @@ def loop_deck(folder, header, netlist, setup, logic_vvp, title="sapsyn loop"):
     node.update(ref="ref", fb="fb")
 
     if setup.start_state:
-        preset = start_conditions(setup, transistor, node, prefix)
+        preset = start_conditions(setup, transistor, node, prefix, netlist)
     else:
         preset = initial_conditions(setup, transistor, node, prefix)
     lines += ["* preset", ".ic " + " ".join(preset), ""]

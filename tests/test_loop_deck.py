@@ -12,11 +12,17 @@ import loop_deck as deck  # noqa: E402
 from model import trim_law  # noqa: E402
 
 
-def write_deck(folder, transistor=deck.BLOCKS, **options):
+EXTRACTED_BANK = "X9 r1 xbank1_bottom0 sky130_fd_pr__cap_mim_m3_1 l=2.6 w=2.6\n"
+SCHEMATIC_BANK = ".subckt sapsyn_vco_bank node vdd vss bit3 bit2 bit1 bit0\nxcap0 node bottom0 c\n.ends\n"
+
+
+def write_deck(folder, transistor=deck.BLOCKS, cells=EXTRACTED_BANK, **options):
     logic = Path(folder) / "stand_in.vvp"
     logic.write_text("")
+    netlist = Path(folder) / "cells.spice"
+    netlist.write_text(cells)
     setup = deck.LoopSetup(band=2, trim=21, vctrl=0.905, vdd=1.8, stop=100e-9, transistor=transistor, **options)
-    path, _ = deck.loop_deck(folder, "header.spice", "cells.spice", setup, logic)
+    path, _ = deck.loop_deck(folder, "header.spice", netlist, setup, logic)
     return path.read_text()
 
 
@@ -164,6 +170,20 @@ def test_whole_deck_starts_from_the_state_with_the_supplies_up(tmp_path):
     assert all(float(values[f"xpll.vdd_{block}"]) == pytest.approx(1.8) for block in deck.METERED.values())
     assert float(values["xpll.xvco.r1"]) == pytest.approx(deck.RING_KICK)
     assert float(values["xpll.xretime.qb"]) == pytest.approx(1.8) and float(values["fb"]) == 0
+    # band 2: bit 1 on, so its plates start low and the off plates at vdd
+    for copy in (1, 2, 3):
+        assert [float(values[f"xpll.xvco.xbank{copy}_bottom{bit}"]) for bit in range(4)] == [1.8, 0.0, 1.8, 1.8]
+
+
+def test_schematic_bank_plates_are_named_through_the_bank(tmp_path):
+    state = {"xpll.vcp": "0.931000"}
+    values = initial_values(write_deck(tmp_path, cells=SCHEMATIC_BANK, start_state=state))
+    assert float(values["xpll.xvco.xbank3.bottom1"]) == 0.0 and float(values["xpll.xvco.xbank3.bottom3"]) == 1.8
+
+
+def test_a_netlist_without_bank_plates_is_refused(tmp_path):
+    with pytest.raises(deck.SimulationError, match="bank plate"):
+        write_deck(tmp_path, cells="* no ring here\n", start_state={"xpll.vcp": "0.931000"})
 
 
 def test_kit_cell_needs_the_kit_root(monkeypatch):
