@@ -172,6 +172,77 @@ Noise bench paired the wrong edges
    copies have 325 and 326 edges" at tt and ff on the third attempt above.
    Both copies are now cut between the reference's last two edges.
 
+V-to-I noise, re-sized bias
+   The integer jitter was 31.5, 32.0 and 34.4 ps at tt, ss and ff (blocks
+   bench, CI run at 0e3cbb2), 31.0 to 34.0 ps of it from the V-to-I
+   converter. Each change below was measured with a scratch .noise of
+   sapsyn_bias loaded by the ring held at a bias point, whose output is the
+   ring's frequency from its measured slopes on vbn and vbp, referred to
+   vctrl and taken through the recorded fit's closed loop at N = 24 (model
+   estimates from schematic device noise, V-to-I part only). The first
+   design gives 28.0 ps at tt this way, against 26.9 ps in the third design
+   review's own .noise.
+
+   1. Starvers and bias diodes at L = 1 and 2 µm with their widths kept:
+      the ring ran unstarved, band 0's fine range on the schematic ring at
+      tt fell from 36 % to 18 % and 8 %, and the V-to-I's gain at the lock
+      point from 0.50 to 0.23 GHz/V. Four times the width at L = 2 µm gave
+      9 %. Not kept.
+   2. The nfet starvers and their bias diodes in nfet_01v8_lvt at the same
+      size: a diode at 187 µA has 10.9 dB less relative noise at 1 MHz,
+      the band edges moved by at most 1.4 % at tt, ss and ff, and the
+      diodes' part fell from 24.8, 24.7 and 26.8 ps to 7.6, 8.4 and 7.3 ps.
+   3. A low pass of 2 MΩ and 2 pF (near 40 kHz) between the pump
+      reference's diode and the fixed, temperature and tail copies, and a
+      second one between the temperature stack and its follower: the
+      reference chain's part fell from 10.3 to 2.3 ps at tt. Transmission
+      gates bypass both until a timer opens them 0.9 to 1.5 µs after en. At
+      5 pF, with the timer at 0.85 µs at tt, the copies' gate was still
+      12 mV from the diode at 4 µs, because the bypass opened before the
+      diode's 10 µA had charged the capacitor, so the capacitors are 2 pF
+      and the timer is slower. Two 1 MΩ pieces in series, with nothing on
+      their joint, made Newton diverge in the blocks bench's tuning runs
+      ("out of range for ^" in the resistor model's body), so each
+      resistor is one piece.
+   4. 24 kΩ under the pair's mirrors (0.2 V): mirrors and resistors fell
+      from 4.4 to 1.7 ps at tt. A 4.2 µm piece of res_xhigh_po made trap
+      diverge in the loop bench's tuning runs (pout at 3 V, "the ring is
+      still settling 120 ns after its start" at 1.45 V and tt, gone under
+      gear), because that model's body depends on its voltage over a
+      short length, so the degeneration is res_high_po.
+   5. 1.2 kΩ under the sum mirror: the resistors' thermal noise replaced
+      most of what they took off the mirror (6.1 to 4.5 ps at tt) for
+      0.09 V less vsum. Not kept. The sum mirror at L = 4 µm and 1.5 times
+      its width gives 3.7 ps, with vsum at 0.76 V at 1.25 V and ss and the
+      vbp curve unchanged up to 1.25 V.
+   6. The vbn diode at three times its current (six starver fingers), the
+      vbp diode at twice (four), and the fixed share and the sum mirror's
+      copy scaled with them: the diodes' part at 4.7, 5.4 and 4.4 ps at tt,
+      ss and ff.
+
+   With 2 to 6 kept, the scratch .noise on the extracted ring gives 6.9,
+   8.0 and 6.7 ps from the V-to-I at tt, ss and ff: 4.7, 5.4 and 4.3 ps
+   from the diodes, 4.5, 5.2 and 4.5 ps from the tuning core, 2.3, 2.8 and
+   2.4 ps from the fixed shares and the reference chain.
+   The kit's res_xhigh_po body is a behavioural resistor, which ngspice
+   gives no thermal noise, so the two 2.6 MΩ filter resistors are not
+   counted: linear resistors of the same value in their place add 1.8 and
+   1.1 ps at tt and take the V-to-I part from 6.9 to 7.2, 8.0 to 8.4 and
+   6.7 to 7.0 ps at tt, ss and ff. The
+   blocks bench, with the pair's degeneration still the short xhigh piece
+   (30.8 kΩ), gave 8.11, 9.59 and 7.60 ps of integer jitter (model
+   estimates, extracted ring), with 6.9, 8.1 and 6.5 ps from the V-to-I in
+   the fit's pooled entry and 3.95, 4.73 and 3.72 ps from the ring, whose
+   low-threshold starvers are quieter too. At ss the diodes and the tuning
+   core still exceed their 4.5 ps lines of the budget. A vbn diode of eight
+   fingers and a vbp diode of six would give 7.4 ps at ss for 0.29 mA
+   more, and was not taken. From en, the filtered gates settle within
+   1 mV by 0.67, 0.94 and 0.47 µs at tt, ss and ff, against 0.12, 0.15
+   and 0.10 µs for the unfiltered copies of the first design (scratch
+   transients with the schematic ring), and the bypass's opening moves
+   them by at most 1 mV. The drift rows read 0.697
+   and 1.007 V at tt, 0.443 and 1.253 V at ss and 0.643 and 1.074 V at ff.
+
 Drawn ring
 ----------
 

@@ -57,15 +57,34 @@ xidiode idiode idiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.1
 xiout iref idiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.88 l=2 ad=1.1252 as=1.1252 pd=8.34 ps=8.34 $ trims the copy to 10 ua
 xioff idiode en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ off switch
 
+* low pass on the copies that feed the fixed, temperature and tail shares
+xcopyr idiode icopy vss sky130_fd_pr__res_xhigh_po_0p35 l=350 $ 2.6 meg in one piece, since a floating joint between pieces upset newton in the tuning runs
+xcopyc icopy vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ about 2 pf, pole near 30 khz
+xcopybn idiode bypass icopy vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ start-up bypass
+xcopybp idiode bypassb icopy vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low vt, conducts at the diode voltage
+
+* start-up timer, opens the bypass 0.9 to 1.5 us after en
+xtimersrc timer pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.25 ua from the beta multiplier
+xtimerc timer vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ about 0.3 pf
+xtimeroff timer enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ resets the timer
+xbypassn bypass timer vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic size
+xbypassp bypass timer vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
+xbypassbn bypassb bypass vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic size
+xbypassbp bypassb bypass vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
+
 * v-to-i, fixed part from the pump reference
-xfixed vbn idiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=2 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16 $ 3.5 copies, 35 ua floor that sets the gain and the trim codes
+xfixed vbn icopy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=2 nf=6 ad=12.18 as=12.18 pd=87.48 ps=87.48 $ 10.5 copies, 105 ua floor that sets the gain and the trim codes, scaled with the vbn diode
 
 * v-to-i, share that falls with temperature
-xtcsrc tctop idiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one copy, 10 ua into the stack
+xtcsrc tctop icopy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one copy, 10 ua into the stack
 xtcd2 tctop tctop tcmid vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ wide, near weak inversion for a steep vgs drift
 xtcd1 tcmid tcmid vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ second drop of the stack
-xtcf vsum tctop tcsrc vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ follower leaves about one vgs on the resistor
+xtcf vsum tcgate tcsrc vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ follower leaves about one vgs on the resistor
 xtcr tcsrc vss vss sky130_fd_pr__res_generic_nd w=0.5 l=50 $ 12 k diffusion, its rising resistance adds to the falling vgs
+xtcfr tctop tcgate vss sky130_fd_pr__res_xhigh_po_0p35 l=350 $ 2.6 meg in one piece
+xtcfc tcgate vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ about 2 pf, keeps the stack's noise off the follower
+xtcbn tctop bypass tcgate vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ start-up bypass
+xtcbp tctop bypassb tcgate vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ start-up bypass
 
 * v-to-i, upper range
 xvin vsum vctrl vsrc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ low vt, on from about 0.45 v
@@ -73,20 +92,22 @@ xvinr vsrc vinsw vss sky130_fd_pr__res_high_po_1p41 l=36 $ 8.5 k sets the slope 
 xvinsw vinsw en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off switch, under 1 % of the resistor
 
 * v-to-i, lower range
-xptail ptail idiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=7.02 ps=7.02 $ 0.8 copies, 8 ua, so the low range's gain does not exceed the nfet's and the loop bandwidth stays even
+xptail ptail icopy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=7.02 ps=7.02 $ 0.8 copies, 8 ua, so the low range's gain does not exceed the nfet's and the loop bandwidth stays even
 xpr1 ptail ps1 vss sky130_fd_pr__res_high_po_1p41 l=3.3 $ light degeneration widens the pair range
 xpr2 ptail ps2 vss sky130_fd_pr__res_high_po_1p41 l=3.3 $ light degeneration widens the pair range
 xpin1 vss vctrl ps1 ptail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ pfet pair keeps the gain below the nfet threshold
 xpin2 pout vlow ps2 ptail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ vdd/4 reference centres the pair where the nfet turns on at ss and -40 c
-xpoutd pout pout vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ low vt leaves drain room for the pair
-xpoutm vsum pout vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ one to one copy
+xpoutd pout pout poutsd vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ low vt leaves drain room for the pair and its degeneration
+xpoutm vsum pout poutsm vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ one to one copy
+xpoutrd poutsd vss vss sky130_fd_pr__res_high_po_0p69 l=50 $ 24 k, about 0.2 v, cuts the weak-inversion mirror's noise about 20 times; a short xhigh piece made trap diverge
+xpoutrm poutsm vss vss sky130_fd_pr__res_high_po_0p69 l=50 $ matches the diode side
 
 * sum and ring bias diodes
-xsumd vsum vsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ wide, keeps vsum high for the input nfet
-xsumm vbn vsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64 $ two to one copy feeds the doubled diodes
-xvbnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ 1/6.5 of a ring starver, wide because its flicker sets the jitter
-xvbnm vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ copy of the vbn diode
-xvbpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ 1/6.5 of a ring starver, wide because its flicker sets the jitter
+xsumd vsum vsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48 $ long for a lower gm/i, wide enough to keep vsum up for the input nfet
+xsumm vbn vsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=288 l=4 nf=36 ad=83.52 as=83.52 pd=596.9 ps=596.9 $ six to one copy, about 400 ua into the vbn diode
+xvbnd vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.5 nf=6 ad=5.22 as=5.22 pd=39.48 ps=39.48 $ six starver fingers in low vt, about 11 db less relative flicker than the standard nfet
+xvbnm vbp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32 $ four of the vbn diode's six fingers feed the vbp diode
+xvbpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32 $ four starver fingers, whose relative noise falls with the current they carry
 cwsum vsum vss 4f
 cwvbp vbp vss 4f
 cwvbn vbn vss 4f

@@ -42,10 +42,10 @@ xdum2p2 dum2 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 .ends sapsyn_vco
 
 .subckt sapsyn_vco_stage in out vddr vssr vbp vbn vss
-xstarvep sp vbp vddr vddr sky130_fd_pr__pfet_01v8_lvt w=78 l=0.5 nf=13 ad=22.62 as=22.62 pd=163.54 ps=163.54 $ 6.5 bias diodes, same length so the mirror tracks
+xstarvep sp vbp vddr vddr sky130_fd_pr__pfet_01v8_lvt w=78 l=0.5 nf=13 ad=22.62 as=22.62 pd=163.54 ps=163.54 $ 13 fingers of the vbp diode's own size, so the mirror tracks
 xinvp out in sp vddr sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=5 ad=8.7 as=8.7 pd=62.9 ps=62.9 $ twice the nfet, keeps band 0's fine range at ss
 xinvn out in sn vssr sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74 $ strong against its starver, so band 0 still tunes
-xstarven sn vbn vssr vssr sky130_fd_pr__nfet_01v8_lvt w=39 l=0.5 nf=13 ad=11.31 as=11.31 pd=85.54 ps=85.54 $ 6.5 bias diodes, same length so the mirror tracks
+xstarven sn vbn vssr vssr sky130_fd_pr__nfet_01v8_lvt w=39 l=0.5 nf=13 ad=11.31 as=11.31 pd=85.54 ps=85.54 $ low vt for less flicker, 13 fingers of the vbn diode's own size
 .ends sapsyn_vco_stage
 
 .subckt sapsyn_vco_bank node vdd vss bit3 bit2 bit1 bit0
