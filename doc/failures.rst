@@ -240,7 +240,16 @@ V-to-I noise, re-sized bias
    1 mV by 0.67, 0.94 and 0.47 µs at tt, ss and ff, against 0.12, 0.15
    and 0.10 µs for the unfiltered copies of the first design (scratch
    transients with the schematic ring), and the bypass's opening moves
-   them by at most 1 mV. The drift rows read 0.697
+   them by at most 1 mV. The loop bench at tt (signoff sim, final sizes)
+   judged the loop unlocked: 3 of the transistor run's 11 judged pump
+   steps had the wrong sign, with no count error, and the ring ran 4.3 %
+   under its tuning curve at the preset and crept up over about 120 ns,
+   while the same ring and bias from an operating point settle within
+   20 ns and the captured start state of the bias matches its operating
+   point within 1 mV. This is the symptom of attempt 3 of the earlier V-to-I
+   notes, and its cause is not traced yet. The loop bench printed 5.89 mW
+   of analog power, 1.70 mW for the ring and 1.62 mW for the V-to-I. With
+   the 30.8 kΩ piece, the drift rows read 0.697
    and 1.007 V at tt, 0.443 and 1.253 V at ss and 0.643 and 1.074 V at ff.
 
 Drawn ring
