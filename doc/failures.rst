@@ -233,7 +233,10 @@ V-to-I noise, re-sized bias
    (30.8 kΩ), gave 8.11, 9.59 and 7.60 ps of integer jitter (model
    estimates, extracted ring), with 6.9, 8.1 and 6.5 ps from the V-to-I in
    the fit's pooled entry and 3.95, 4.73 and 3.72 ps from the ring, whose
-   low-threshold starvers are quieter too. At ss the diodes and the tuning
+   low-threshold starvers are quieter too. With the final res_high_po
+   degeneration it gives 8.26 ps at tt (V-to-I 7.09, ring 3.95) and
+   9.82 ps at ss (V-to-I 8.40, ring 4.74) and 7.73 ps at ff. At ss the
+   diodes and the tuning
    core still exceed their 4.5 ps lines of the budget. A vbn diode of eight
    fingers and a vbp diode of six would give 7.4 ps at ss for 0.29 mA
    more, and was not taken. From en, the filtered gates settle within
