@@ -284,9 +284,8 @@ Review of the built design
 A fourth review read the built design (netlists, benches, RTL, flow and
 recorded runs), ran its own .noise of sapsyn_bias with the ring's starver
 loads, a Yosys synthesis of the logic with a power report, and CI on a clean
-clone. Findings W1, W2, W3 and W8 are covered by the next piece of work, the
-ring's bias re-sized for jitter and the ring redrawn, and stand open until
-then.
+clone. W6 stands open. The figures named below come from the CI run that
+``runs/values.csv`` names.
 
 .. list-table::
    :header-rows: 1
@@ -301,28 +300,34 @@ then.
      - Integer jitter is 31 to 34 ps against 12 ps. The vbn bias diode, 1/6.5
        of a starver at the same length, gives 22 ps of the V-to-I's 27 ps.
      - serious
-     - The jitter budget by source (architecture, Budgets), met by larger,
-       longer bias diodes, filtered fixed shares and split starvers.
-     - Not covered yet. The next piece of work (the bias re-sized for
-       jitter) covers it with jitter_integer at every corner and the budget's
-       lines printed by the blocks bench. jitter_integer stands in
-       ``signoff/pending``.
+     - Low-threshold nfet starvers and bias diodes (about 11 dB less
+       relative flicker), bias diodes at three and two times their current,
+       a 2.6 MΩ and 2 pF low pass with a start-up bypass on the reference
+       copies that make the fixed, temperature and tail shares, degenerated
+       pair mirrors and a longer sum mirror.
+     - jitter_integer at tt, ss and ff (@JITTER@ ps), and the blocks
+       bench's budget lines at every corner (jitter_int_ring_ps,
+       jitter_int_bias_diodes_ps, jitter_int_tuning_core_ps,
+       jitter_int_fixed_share_ps, jitter_int_pump_ps).
    * - W2
      - The noise bench takes flicker as pure 1/f from one point and pools
        the n and p bias paths by their gains.
      - minor
      - Flicker from 100 kHz and 1 MHz with its slope, and each path weighted
        by the ring's own slope from a gate-step run.
-     - Not covered yet. The next piece of work covers it with the noise
-       bench's known-answer tests.
+     - The noise bench's known-answer tests in ``tests/test_noise.py`` (a
+       deck of two resistors of known noise through transfers of known
+       sign, and a flicker source of exponent 0.89), and the ring's slopes
+       and flicker exponents recorded in each fit.
    * - W3
      - Only the typical corner's fit is recorded.
      - minor
      - The blocks bench's fit is recorded at every corner, and the
        phase-noise-by-source plot is drawn from each.
      - ``make record`` keeps runs/fit_tt.json, fit_ss.json and fit_ff.json
-       from one signoff run. The plots at ss and ff and the budget's lines
-       come with the next piece of work.
+       from one signoff run, ``make plots`` draws doc/phase_noise_tt.png,
+       phase_noise_ss.png and phase_noise_ff.png from them by budget line,
+       and the datasheet tables the lines at every corner.
    * - W4
      - The output stays enabled through a relock or a recalibration, so
        clk_out carries the band search's sweep.
@@ -363,8 +368,14 @@ then.
      - minor
      - Each off bottom plate is tied high by a small device driven by the
        band bit's complement.
-     - Not covered yet. The next piece of work (the ring redrawn) covers it
-       with the tuning's settling check and the ring's DRC and LVS.
+     - A pfet 0.42 µm wide and 0.5 µm long on every bank unit, gate on its
+       band bit, drawn under its switch. After a change from band 15 to
+       band 0 the extracted ring holds within 0.1 % after 25, 33 and 18 ns
+       at tt, ss and ff, against 112, 136 and 92 ns before (scratch deck),
+       and the loop bench's tuning runs hold within TUNING_DRIFT after
+       50 ns. The ring's DRC and LVS, and ring_band_high at every corner.
+       An off plate now swings to about vdd + 0.5 V, above the switch's
+       rated drain to gate voltage, and no bench checks device voltages.
    * - W9
      - The spur measurement skips ±48.8 kHz about the carrier, where the
        near-integer words' first lines sit.

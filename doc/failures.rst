@@ -281,8 +281,13 @@ V-to-I noise, re-sized bias
    under its tuning curve at the preset and crept up over about 120 ns,
    while the same ring and bias from an operating point settle within
    20 ns and the captured start state of the bias matches its operating
-   point within 1 mV. This is the symptom of attempt 3 of the earlier V-to-I
-   notes, and its cause is not traced yet. The loop bench printed 5.89 mW
+   point within 1 mV. The transistor run's preset left the bank's bottom
+   plates out, so they started at 0 V under uic while the tie pfets hold
+   an off plate at vdd. With every plate preset at its held level (vdd for
+   an off bit, 0 V for an on bit), the loop bench at tt judged all 11 signs
+   right and locked, and ss and ff were run after it (signoff sim loop,
+   figures in the README). How much of the 4.3 % the plates explain alone
+   was not measured apart. The loop bench printed 5.89 mW
    of analog power, 1.70 mW for the ring and 1.62 mW for the V-to-I. With
    the 30.8 kΩ piece, the drift rows read 0.697
    and 1.007 V at tt, 0.443 and 1.253 V at ss and 0.643 and 1.074 V at ff.
@@ -616,6 +621,18 @@ Trim two codes off at N = 23.75
    committed table was stale and gave trim 20 against 22 from the law. The
    table was generated again, and a test now compares it with the
    generator's output.
+
+Trim table of the re-sized bias broke the slow view's timing
+   The blocks bench's fit at tt of the re-sized bias asks for a reference
+   difference of 75.8 (``python -m model.trim_calibration`` on the fit of
+   ``signoff sim signoff/sapsyn.toml blocks --corner tt``), where the
+   table holds 82.4, so the trimmed bandwidth sits about 8 % above the
+   fit's centre (bw_mhz 1.16, 1.10 and 1.22 at tt, ss and ff in the worst
+   ratio, within 0.7 to 1.3 MHz). With D_REF at 75.9 and the table
+   generated again, the blocks bench at tt gave bw_mhz 0.923 and 8.21 ps,
+   but the flow bench gave −0.118 ns of setup slack at the slow view,
+   against 0.048 ns with the old table (signoff sim flow, same session), so
+   the table stays at 82.4 until the logic's timing has room for it.
 
 Loop model
 ----------

@@ -28,8 +28,10 @@ xoutbuf vdd vss a sapsyn_outbuf
 def write_whole_deck(folder, **options):
     logic = Path(folder) / "stand_in.vvp"
     logic.write_text("")
+    netlist = Path(folder) / "cells.spice"
+    netlist.write_text("X9 r1 xbank1_bottom0 sky130_fd_pr__cap_mim_m3_1 l=2.6 w=2.6\n")
     setup = deck.LoopSetup(band=2, trim=15, vctrl=0.94, vdd=1.8, stop=100e-9, **options)
-    path, names = deck.loop_deck(folder, "header.spice", "cells.spice", setup, logic)
+    path, names = deck.loop_deck(folder, "header.spice", netlist, setup, logic)
     return path.read_text(), names
 
 

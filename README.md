@@ -140,26 +140,28 @@ Centre spread gains 12.05 dB at 0.604 GHz and 13.29 dB at 0.9 GHz (model at tt).
 
 ## Loop model
 
-`model/loop.py` is a sampled loop with one sample a reference cycle. Each cycle the pump charge follows the phase error through the detector and pump's measured charge curve, scaled by the trim in use, with the detector's state carried between cycles, and the filter (R1 and C1 in series with C2 at vcp, R3 and C3 to vctrl) responds exactly, from edge to edge. The oscillator follows the fitted tuning table of its band, and the ratios come from the reference modulator and the triangle. Bandwidth and phase margin come from the continuous-time open loop with a half-period sampling delay and the third pole, which gives about 3.5° less margin than the exact sampled loop. Phase noise comes from the closed-loop transfer of each source (`model/noise.py`), the ring's from its impulse sensitivity function and .noise at 24 bias points of its cycle (`benches/noise.py`), and spurs and spread from the spectrum of the output phase and of exp(jφ) (`model/spectra.py`). Every figure of the model is a model estimate, and its jitter comes from simulated device noise.
+`model/loop.py` is a sampled loop with one sample a reference cycle. Each cycle the pump charge follows the phase error through the detector and pump's measured charge curve, scaled by the trim in use, with the detector's state carried between cycles, and the filter (R1 and C1 in series with C2 at vcp, R3 and C3 to vctrl) responds exactly, from edge to edge. The oscillator follows the fitted tuning table of its band, and the ratios come from the reference modulator and the triangle. Bandwidth and phase margin come from the continuous-time open loop with a half-period sampling delay and the third pole, which gives about 3.5° less margin than the exact sampled loop. Phase noise comes from the closed-loop transfer of each source (`model/noise.py`), the ring's from its impulse sensitivity function and .noise at 24 bias points of its cycle, and the V-to-I's as the ring's frequency noise by budget line over a table of offsets (`benches/noise.py`), and spurs and spread from the spectrum of the output phase and of exp(jφ) (`model/spectra.py`). Every figure of the model is a model estimate, and its jitter comes from simulated device noise.
 
 ![phase noise by source at tt](doc/phase_noise_tt.png)
 
+`doc/phase_noise_ss.png` and `doc/phase_noise_ff.png` show the same at ss and ff.
+
 ## The blocks bench
 
-The blocks, drift and loop benches are short scripts over one package of measurements, `benches/measure/`: the tuning sweep of the ring with its load (`tuning.py`), the pump's currents and compliance (`pump.py`), the detector and pump's charge curve (`charge.py`), the filter's elements from an .ac (`loop_filter.py`) and the divider's highest working frequency (`divider.py`), with figure printing and the bench times in `common.py`. `benches/blocks.py` measures every leaf block at the corner that `signoff` gives, writes the corner's fit to its run folder and runs the model and the logic on it. It measures the tuning of all 16 bands with the retime flop, output buffer and 0.2 pF loading the ring, between the pump's measured compliance and 0.45 to 1.25 V (the band rows are taken over the narrower of the two), the divider's highest working frequency on a short ratio list (5, 6, 7, 8, 15, 16, 31, 32, 5) at 1.1 times the oscillator's top, and lower only when it miscounts there, the pump current at every trim code, the detector and pump's charge curve over ±(T_ref − reset delay), the filter's elements from an .ac of sapsyn_lf, and the devices' noise, whose ring part (20 kicks in two runs side by side, at the frequency that the sweep measured) starts as soon as the tuning is known, beside the charge curve and the divider. The model then gives phase margin and bandwidth at every ratio 12 to 24 after the trim the logic would choose, jitter, the largest spur over 1,000 words including near-integer ones, spread gain at carriers from 0.604 to 1.2 GHz, and `tb.coldstart` runs the RTL's cold start around the fit at N = 12.08 and 23.75. `make fit` writes the fit at tt to `build/fit/fit_tt.json`, `make record` keeps the fits of a whole signoff run at every corner as `runs/fit_tt.json`, `fit_ss.json` and `fit_ff.json`, and `make plots` draws the phase-noise and spectra plots from the one at tt. The model's sweeps run as nine fixed tasks on three worker processes, and give the same figures with any number of workers.
+The blocks, drift and loop benches are short scripts over one package of measurements, `benches/measure/`: the tuning sweep of the ring with its load (`tuning.py`), the pump's currents and compliance (`pump.py`), the detector and pump's charge curve (`charge.py`), the filter's elements from an .ac (`loop_filter.py`) and the divider's highest working frequency (`divider.py`), with figure printing and the bench times in `common.py`. `benches/blocks.py` measures every leaf block at the corner that `signoff` gives, writes the corner's fit to its run folder and runs the model and the logic on it. It measures the tuning of all 16 bands with the retime flop, output buffer and 0.2 pF loading the ring, between the pump's measured compliance and 0.45 to 1.25 V (the band rows are taken over the narrower of the two), the divider's highest working frequency on a short ratio list (5, 6, 7, 8, 15, 16, 31, 32, 5) at 1.1 times the oscillator's top, and lower only when it miscounts there, the pump current at every trim code, the detector and pump's charge curve over ±(T_ref − reset delay), the filter's elements from an .ac of sapsyn_lf, and the devices' noise, whose ring part (a gate-step run for the ring's slopes on vbn and vbp and its frequency, then 20 kicks in two runs side by side at that frequency) starts as soon as the tuning is known, beside the charge curve and the divider. The V-to-I's noise is a .noise of sapsyn_bias loaded by the ring, whose output is Kn·v(vbn) + Kp·v(vbp) with the ring's own slopes, so that a diode seen on both nodes adds with its sign, kept as a table over 1 kHz to 32 MHz and split by budget line from the instance names. Device flicker of the ring and the pump is read at 100 kHz and 1 MHz with its exponent. The bench prints each line of the jitter budget beside jitter_int_ps and fails when their root sum of squares is more than 2 % from it. The model then gives phase margin and bandwidth at every ratio 12 to 24 after the trim the logic would choose, jitter, the largest spur over 1,000 words including near-integer ones, spread gain at carriers from 0.604 to 1.2 GHz, and `tb.coldstart` runs the RTL's cold start around the fit at N = 12.08 and 23.75. `make fit` writes the fit at tt to `build/fit/fit_tt.json`, `make record` keeps the fits of a whole signoff run at every corner as `runs/fit_tt.json`, `fit_ss.json` and `fit_ff.json`, and `make plots` draws the phase-noise plots from the fits at every corner and the spectra plots from the one at tt. The model's sweeps run as nine fixed tasks on three worker processes, and give the same figures with any number of workers.
 
 The spur search records 8,192 reference cycles for most of the 1,000 words and 65,536 for the 121 words within 352/2^18 of an integer, whose first fractional line falls within 67 kHz of the carrier, so it searches from 6.87 kHz outwards (spur_frac_nearest_khz). The lines of the words within 36/2^18 of an integer start below 6.87 kHz and are not measured. Where no line stands above the noise floor, the figure is the level that a line would have needed (spur_frac_is_line = 0), and spur_frac_line_dbc gives the largest line found. In the CI run at 0e3cbb2 (model, fitted from each corner's blocks bench run) the row's figure is such a bound at tt (−39.94 dBc, largest line −41.15 dBc) and at ff (−36.95 dBc, largest line −38.29 dBc), and a line at ss (−40.89 dBc at 616 kHz, N = 22.9876). The largest line within 55 kHz of the carrier at tt is −46.2 dBc at 49.6 kHz, N = 23.999 (model, a run of `python -m model.figures` in this session on the tt fit recorded before the CI run at 0e3cbb2).
 
-`benches/drift.py`, the drift bench, holds the two drift rows apart from the blocks bench, because a fault on a model row reruns the blocks bench at every corner and the drift rows do not depend on the model. At the corner's process and supply, it measures every band at the middle park voltage of 0.85 V at −40 and at 125 °C, chooses the band for each target from 0.6 to 1.2 GHz in 10 MHz steps at each extreme as the calibration would, measures the chosen bands at the other extreme across the pump's compliance (measured at the corner's own temperature), and prints the lowest and highest control voltage that holds a target (`make drift CORNER=tt`).
+`benches/drift.py`, the drift bench, holds the two drift rows apart from the blocks bench, because a fault on a model row reruns the blocks bench at every corner and the drift rows do not depend on the model. At the corner's process and supply, it measures the bands at the middle park voltage of 0.85 V at −40 and at 125 °C, from band 0 to the first band below 0.6 GHz, because a later band is never the nearest to a target, chooses the band for each target from 0.6 to 1.2 GHz in 10 MHz steps at each extreme as the calibration would, measures the chosen bands at the other extreme across the pump's compliance (measured alone, at the corner's own temperature), and prints the lowest and highest control voltage that holds a target (`make drift CORNER=tt`).
 
 div_margin is the highest frequency ratio that passed, so it is a lower bound with a resolution of about 0.3. The divider bench covers every ratio at 1.2 times the oscillator's expected top.
 
 ## The loop bench
 
-`benches/loop.py` runs at each corner. It measures four bands at the middle voltage with the shared tuning sweep, places 1.1875 GHz among the bands from them (the period is close to linear in the band code), and measures the nearest band across the pump's compliance and at 0.45 and 1.25 V, one run a point side by side, read once the off bank capacitors have settled, with the bias, retime flop and output buffer loading the ring (and its neighbour too, only when the target lies outside the band); it keeps the measured band that holds the target nearest the middle of its range, and takes the trim from the logic's law. A short run then brings the detector, pump, filter and bias up from a 1 ns supply ramp with initial conditions (latch, dynamic and ring nodes at 0 V, the filter at the measured control voltage), because those nodes have no unique operating point. Two runs start from its node voltages, side by side, at N = 23.75 with the modulator co-simulated in Icarus through d_cosim:
+`benches/loop.py` runs at each corner. It measures four bands at the middle voltage with the shared tuning sweep, places 1.1875 GHz among the bands from them (the period is close to linear in the band code), and measures the nearest band across the pump's compliance and at 0.45 and 1.25 V, one run a point side by side, read after 50 ns, once the off bank plates have settled, with the bias, retime flop and output buffer loading the ring (and its neighbour too, only when the target lies outside the band); it keeps the measured band that holds the target nearest the middle of its range, and takes the trim from the logic's law. A short run then brings the detector, pump, filter and bias up from a 1 ns supply ramp with initial conditions (latch, dynamic and ring nodes at 0 V, the filter at the measured control voltage), because those nodes have no unique operating point. Two runs start from its node voltages, side by side, at N = 23.75 with the modulator co-simulated in Icarus through d_cosim:
 
 - The settling run keeps the detector, pump, filter and bias as transistors and replaces the oscillator and divider with behavioural models fitted at that corner (a cubic about the operating point of the chosen band, and a counter with the transistor divider's latency), at 10 steps an oscillator cycle. After 250 reference cycles the reference steps by 5 ns, and the run goes on for 120 more. It gives `locked`, `fout_err_ppm`, `settle_us`, `overshoot_pct` and `residual_rms_ps`.
-- The transistor run has every block as transistors for ten reference cycles at 50 steps an oscillator cycle. It checks that every divided period has the count that the modulator applied and that each pump correction has the sign of the phase error, and gives `power_analog_mw`.
+- The transistor run has every block as transistors for ten reference cycles at 50 steps an oscillator cycle, with every bank plate preset at its held level (vdd for an off bit, 0 V for an on bit), and stops half a period after its last compared reference edge, on the reference train's own time, failing if it reaches its time bound first. It checks that every divided period has the count that the modulator applied and that each pump correction has the sign of the phase error, and gives `power_analog_mw`.
 
 The reference answers the divider's first divided edges (4 in the transistor run, 12 in the settling run, which also covers the modulator's start), and the checks skip them. The whole transistor loop for 370 reference cycles would take hours a corner (40 ms a time step in the first loop), so the specification's two-run alternative is the bench. The bench's `--whole` option builds that whole run, which has not been run.
 
@@ -178,7 +180,7 @@ The pump's trim steps its current in equal ratios near 3.5 % about 30 µA at cod
 | ff | 0.011 | 0.097 | 30.17 | 16.79 | 48.89 | 3.33 to 3.67 |
 | tt, 8 mismatch samples | 0.17 to 1.25 | 0.32 to 1.25 | 29.83 to 30.13 | 16.58 to 16.78 | 48.49 to 48.91 | 3.16 to 4.02 |
 
-These come from `signoff sim` runs of the pump bench in an earlier session, with an ideal 10 µA reference, and the CI run at 0e3cbb2 gave the same mismatch_pct at every corner. The divider bench loads every ratio from 5 to 32, with 32 followed by 5 and the crossings of 7/8, 15/16 and 31/32 in both directions, 39 periods in all, clocked at 2.1, 1.6 and 2.6 GHz at tt, ss and ff.
+These come from `signoff sim` runs of the pump bench in an earlier session, with an ideal 10 µA reference, and the CI run at 0e3cbb2 gave the same mismatch_pct at every corner. The vcp sweeps start each point from the last: an adc_bridge that drives nothing, with its input held low, puts ngspice's dc sweep back on that path under the header's hspice compatibility, which otherwise solves every point from cold with gmin stepping. The sweeps run at reltol 1e-5 and vntol 1e-8, and the trim points and the transient keep the header's tolerances. A run takes about 11 s of processor time against about 50 s before, with the same figures to their last digit or within 4e-6 of them (`signoff sim signoff/sapsyn.toml pump --corner tt -j 2`, tt and eight samples: 102.5 s against 453.2 s of processor time). The divider bench loads every ratio from 5 to 32, with 32 followed by 5 and the crossings of 7/8, 15/16 and 31/32 in both directions, 39 periods in all, clocked at 2.1, 1.6 and 2.6 GHz at tt, ss and ff.
 
 ## Loop filter
 
@@ -249,7 +251,7 @@ Each ring node has its own slice with its stage, its bank with the switches besi
 
 These come from `signoff sim signoff/sapsyn_vco.toml ring` at each corner, with and without `--schematic`, in an earlier session, and the CI run at 0e3cbb2 gave the same extracted figures. The planted layout fault (`tests/faults/layout_bank_bits.patch`) gates the switches of bank bits 1 and 2 from each other's band line, and LVS catches it.
 
-An off bank switch leaves its capacitor's bottom plate floating, and the plate's swing reaches about 0.4 V below ground, where the switch's drain junction conducts, before it settles over about 100 ns at ss. The loop bench's tuning runs wait 120 ns for it (scratch probe of the loop bench's tuning deck at ss).
+Every bank unit's bottom plate is tied to vdd by a pfet 0.42 µm wide and 0.5 µm long whose gate is on the unit's band bit, so an off plate no longer floats below ground. After a change from band 15 to band 0 at 0.85 V, the extracted ring holds within 0.1 % after 25, 33 and 18 ns at tt, ss and ff, against 112, 136 and 92 ns with floating plates (scratch deck on the extracted ring), and the loop bench's tuning runs wait 50 ns. A longer pfet loads the plate with its channel's gate capacitance and slowed the ring (`doc/failures.rst`, Drawn ring). An off plate swings to about vdd + 0.5 V (2.42 V at ff, extracted), so an off switch sees more than its 1.8 V rating from drain to gate, and no bench checks device voltages.
 
 ![layout of sapsyn_vco](doc/layout_vco.png)
 
