@@ -305,7 +305,7 @@ clone. W6 stands open. The figures named below come from the CI run that
        a 2.6 MΩ and 2 pF low pass with a start-up bypass on the reference
        copies that make the fixed, temperature and tail shares, degenerated
        pair mirrors and a longer sum mirror.
-     - jitter_integer at tt, ss and ff (@JITTER@ ps), and the blocks
+     - jitter_integer at tt, ss and ff (7.78, 8.61 and 6.93 ps), and the blocks
        bench's budget lines at every corner (jitter_int_ring_ps,
        jitter_int_bias_diodes_ps, jitter_int_tuning_core_ps,
        jitter_int_fixed_share_ps, jitter_int_pump_ps).

@@ -14,31 +14,38 @@ ref 50 MHz -> [kit buffer] -> pfd -> up/dn -> cp -> vcp -> lf -> vctrl -> bias (
 
 ## Results
 
-Every row of the specification, with its figure at tt, ss and ff, its limit, margin and source, is in `doc/datasheet.rst`, which `make datasheet` generates from the runs recorded in `runs/`. `runs/values.csv` and `runs/values_vco.csv` hold every figure of `signoff run signoff/sapsyn.toml` and `signoff run signoff/sapsyn_vco.toml` in the run of `.ci/run` on a clean clone at the end of this work, at the commit that their first lines name (0e3cbb2). `make record` kept them, with the loop bench's figures at every corner (`runs/loop_tt.txt`, `loop_ss.txt`, `loop_ff.txt`), the blocks bench's fits (`runs/fit_tt.json`, `fit_ss.json`, `fit_ff.json`), the tuning table at tt and the flow's figures (`runs/flow.txt`), all from that one run. The ring oscillator is simulated from its layout, extracted by Magic with capacitance only ("extracted ring"); every other block is a schematic with junction areas and estimated wire loads, so the blocks and loop bench figures mix the two. "Model" means the sampled loop model fitted from that corner's own blocks bench run, and its jitter is an estimate from simulated device noise. The verdicts are SIGNOFF OPEN for the synthesiser and SIGNOFF PASS for the drawn ring.
+Every row of the specification, with its figure at tt, ss and ff, its limit, margin and source, is in `doc/datasheet.rst`, which `make datasheet` generates from the runs recorded in `runs/`. `runs/values.csv` and `runs/values_vco.csv` hold every figure of `signoff run signoff/sapsyn.toml` and `signoff run signoff/sapsyn_vco.toml` in the run of `.ci/run` on a clean clone at the end of this work, at the commit that their first lines name (85493ef). `make record` kept them, with the loop bench's figures at every corner (`runs/loop_tt.txt`, `loop_ss.txt`, `loop_ff.txt`), the blocks bench's fits (`runs/fit_tt.json`, `fit_ss.json`, `fit_ff.json`), the tuning table at tt and the flow's figures (`runs/flow.txt`), all from that one run. The ring oscillator is simulated from its layout, extracted by Magic with capacitance only ("extracted ring"); every other block is a schematic with junction areas and estimated wire loads, so the blocks and loop bench figures mix the two. "Model" means the sampled loop model fitted from that corner's own blocks bench run, and its jitter is an estimate from simulated device noise. The verdicts are SIGNOFF PASS for the synthesiser and for the drawn ring.
 
-One row misses its limit and stands in `signoff/pending` with its reason:
+Every row meets its limit. The integer jitter, the row that the earlier design missed at 31.5 to 34.4 ps, is now 7.78 ps at tt, 8.61 at ss and 6.93 at ff against 12 ps. The blocks bench prints it by line of the plan's jitter budget (architecture, Budgets) at every corner, in ps rms from 10 kHz to 25 MHz at 1.2 GHz (model estimate from device noise, extracted ring and schematic V-to-I):
 
-| Row | Limit | Best figure | Source |
+| Line (budget) | tt | ss | ff |
 |---|---|---|---|
-| jitter_integer | at most 12 ps | 31.5 ps at tt, 32.0 at ss, 34.4 at ff | model estimate from device noise, blocks bench |
+| ring's own devices (5.0) | 3.87 | 4.69 | 3.67 |
+| ring's bias diodes and their copies (4.5) | 4.35 | 4.49 | 3.85 |
+| tuning core (4.5) | 4.32 | 4.66 | 3.72 |
+| fixed and temperature shares, reference chain (2.0) | 2.32 | 2.59 | 1.93 |
+| pump, R1, R3, detector and reference (2.0) | 1.53 | 1.85 | 1.43 |
+| jitter_int_ps (limit 12, aim 10) | 7.78 | 8.61 | 6.93 |
+
+The V-to-I's noise is the ring's frequency noise, weighted by the ring's own slopes on vbn and vbp from a gate-step run (2.65 and −1.02 GHz/V at tt), and device flicker is read at 100 kHz and 1 MHz with its exponent (0.885 for the ring's devices at tt). Four levers took the V-to-I from 27 ps to about 6.5 ps at tt: the ring's nfet starvers and bias diodes in the low-threshold nfet (about 11 dB less relative flicker at the same size), the bias diodes at three and two times their current, a 2.6 MΩ and 2 pF low pass with a start-up bypass on the reference copies that make the fixed, temperature and tail shares, and degenerated pair mirrors with a longer sum mirror (`doc/failures.rst`, V-to-I noise, re-sized bias). The kit's res_xhigh_po model has no thermal noise in ngspice, so the two 2.6 MΩ filter resistors are not counted; linear resistors in their place added 0.3 to 0.4 ps to the V-to-I in scratch runs. The ring and V-to-I draw 3.33 mW at tt (1.70 and 1.63), within the plan's raised 4.5 mW. Two lines sit over their share of the budget at some corner (the tuning core at ss, the fixed shares at tt and ss), and stand in `signoff/pending` (budget_jitter_lines).
 
 The loop bench's other figures in that run:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band, trim | 2, 15 | 0, 19 | 6, 11 |
-| settle_us, transistors and model | 1.185, 1.204 | 1.163, 1.125 | 1.166, 1.166 |
-| overshoot_pct, transistors and model | 13.7, 12.7 | 11.9, 10.7 | 16.5, 15.4 |
-| residual_rms_ps, transistors and model | 14.5, 14.8 | 12.0, 10.0 | 21.5, 21.6 |
-| fout_err_ppm | 6.26 | 11.98 | 0.91 |
-| power_analog_mw (ten-cycle transistor run) | 5.11 | 4.24 | 6.28 |
-| run_minutes | 14.1 | 11.0 | 14.9 |
+| band, trim | 2, 15 | 0, 21 | 6, 11 |
+| settle_us, transistors and model | 1.193, 1.207 | 1.178, 1.122 | 1.128, 1.165 |
+| overshoot_pct, transistors and model | 13.8, 12.8 | 12.0, 10.6 | 16.3, 15.3 |
+| residual_rms_ps, transistors and model | 15.0, 14.8 | 12.0, 10.0 | 22.1, 21.9 |
+| fout_err_ppm | 5.79 | 12.40 | 1.87 |
+| power_analog_mw (ten-cycle transistor run) | 5.91 | 4.73 | 7.36 |
+| run_minutes | 12.2 | 10.3 | 14.5 |
 
 The settling and residual figures come from noiseless runs, with the modulator's quantisation as their only disturbance, and are not random jitter.
 
-The integer jitter is still set by the V-to-I converter, where about half of its part is the vbn bias diode's flicker (blocks bench, model estimate from device noise of the extracted ring and the schematic V-to-I); the ring itself sits at −95.6 dBc/Hz at 1 MHz at tt. Three changes to the bias, each recorded in `doc/failures.rst`, reached 20.5 ps at best in scratch runs, and the re-centred ring's doubled bias diodes gave 2.6 dB less of their noise, so the row stays in `signoff/pending`.
+The bandwidth is trimmed with the logic's reference difference of 82.4, where the fit of the re-sized bias at tt asks for 75.8, so it sits about 8 % above its centre (1.16, 1.10 and 1.22 MHz at the worst ratio at tt, ss and ff, within 0.7 to 1.3 MHz). The table generated at 75.9 left the flow at −0.118 ns of setup slack at the slow view, so it stays in `signoff/pending` (trim_reference_difference).
 
-`signoff/pending` also holds four of the plan's own budgets that are not met, each with its figure from the CI run at 0e3cbb2: the blocks bench's 13.3 to 16.8 core-minutes a corner against 10, the flow's 33.7 core-minutes against about 20, the logic's 4.00 mW against 2.0 mW, and CI's 201 core-minutes against 200. The ring and V-to-I draw 2.54 mW at tt (1.73 and 0.81), within the plan's raised 4.5 mW.
+`signoff/pending` also holds the plan's own budgets that are not met, each with its figure from the CI run at 85493ef: the blocks bench's 15.0 to 17.4 core-minutes a corner against 10, the flow's 34.4 core-minutes against about 20, the logic's 4.00 mW against 2.0 mW, the two jitter lines over their share (the tuning core at ss and the fixed shares at tt and ss), and the trim table's reference difference.
 
 ## Sign-off
 
@@ -50,7 +57,7 @@ The release check, `signoff run signoff/sapsyn.toml --release`, was run once, on
 SIGNOFF FAIL sapsyn (not signed off): 3 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt
 ```
 
-Under the release bars an open row fails. Two rows failed in that run: jitter_integer (31.5 to 34.4 ps against 12 ps, a model estimate from device noise), which three recorded attempts on the V-to-I converter did not bring within its limit and which stays printed as unmet, and setup_slack (−2.27 ns at the slow view), which the prefix adders of 9d3c17b have met since (0.19 ns). The goal power_total_mw read 8.64 mW against 14 mW in that run, and 9.12 mW in the CI run at 0e3cbb2.
+Under the release bars an open row fails. Two rows failed in that run: jitter_integer (31.5 to 34.4 ps against 12 ps, a model estimate from device noise), which three recorded attempts on the V-to-I converter did not bring within its limit and which stays printed as unmet, and setup_slack (−2.27 ns at the slow view), which the prefix adders of 9d3c17b have met since (0.19 ns). jitter_integer has been met since the bias was re-sized (7.78 to 8.61 ps, CI run at 85493ef); the release check was not run again. The goal power_total_mw read 8.64 mW against 14 mW in that run, and 9.91 mW in the CI run at 85493ef.
 
 | Corner | Process | vdd | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -58,21 +65,21 @@ Under the release bars an open row fails. Two rows failed in that run: jitter_in
 | ss | ss | 1.71 V | 125 °C | high |
 | ff | ff | 1.89 V | −40 °C | low |
 
-CI (`bash .ci/run` on a clean clone with an empty HOME and a copy of the shared folder beside it, on this 8-core machine, at commit 0e3cbb2) exited 0 after 33.9 minutes of wall time and 201 core-minutes. The core time is one core-minute over the 200 that keep CI inside its limit on a 2-core machine, and this stands in `signoff/pending` (ci_core_time). `make check` gives `signoff run` half the machine's cores as jobs (`-j 4` here), because the blocks, drift, loop and flow benches each run two or three processes, and with `-j 8` the machine's load reached 18 and the blocks and loop benches ran past half their limits (CI run at c2b23aa, which also failed at the blocks bench at ss and the loop bench at ff, for the reasons recorded under Bench time in `doc/failures.rst`). `.ci/run` prints each bench's wall and core minutes at every corner. In the run at 0e3cbb2, with the other benches beside them:
+CI (`bash .ci/run` on a clean clone with an empty HOME and a copy of the shared folder beside it, on this 8-core machine, at commit 85493ef) exited 0 after 32.6 minutes of wall time and 192 core-minutes, within the 200 that keep CI inside its limit on a 2-core machine. `make check` gives `signoff run` half the machine's cores as jobs (`-j 4` here), because the blocks, drift, loop and flow benches each run two or three processes, and with `-j 8` the machine's load reached 18 and the blocks and loop benches ran past half their limits (CI run at c2b23aa, which also failed at the blocks bench at ss and the loop bench at ff, for the reasons recorded under Bench time in `doc/failures.rst`). `.ci/run` prints each bench's wall and core minutes at every corner. In the run at 85493ef, with the other benches beside them:
 
 | Bench (limit) | Minutes | tt | ss | ff |
 |---|---|---|---|---|
-| loop (30) | wall | 14.1 | 11.0 | 14.9 |
-| | core | 24.3 | 21.9 | 26.1 |
-| blocks (20) | wall | 6.9 | 8.6 | 7.3 |
-| | core | 13.3 | 16.8 | 13.9 |
-| drift (20) | wall | 3.4 | 2.7 | 4.3 |
-| | core | 7.8 | 5.9 | 10.7 |
-| flow (60, no corners) | wall, core | 19.8, 33.7 | | |
-| logic (20, no corners) | wall, core | 1.6, 1.6 | | |
-| pump, divider, outbuf, filter (decks) | wall | 0.8 to 1.3 | 0.7 to 1.0 | 0.9 to 1.0 |
+| loop (30) | wall | 12.2 | 10.3 | 14.5 |
+| | core | 22.2 | 21.0 | 26.5 |
+| blocks (20) | wall | 8.1 | 7.9 | 9.3 |
+| | core | 15.9 | 15.0 | 17.4 |
+| drift (20) | wall | 3.3 | 1.9 | 3.6 |
+| | core | 8.1 | 4.6 | 9.5 |
+| flow (60, no corners) | wall, core | 19.9, 34.4 | | |
+| logic (20, no corners) | wall, core | 2.0, 2.0 | | |
+| pump, divider, outbuf, filter (decks) | wall | 0.0 to 1.3 | 0.0 to 1.0 | 0.0 to 1.4 |
 
-Every bench stayed within half its limit, the loop bench at ff with 6 seconds to spare. The deck benches print no processor time, and each runs one ngspice process. The spec phase took 28.7 minutes and the three faults of `signoff/sapsyn.toml` 3.2 minutes after it. The R1 fault is caught in seconds by pump_r1_product in the filter bench, where it used to rerun the blocks bench at every corner. The ring's DRC, LVS, extraction, ring bench and layout fault took about half a minute before them. Run alone at tt during the work, the blocks bench took 3.8 to 4.8 minutes of wall time and the loop bench 8.1, against 6.2 and 10.7 before the measurements were shared and cut, and the loop bench took 10.1 minutes at ff beside the blocks bench at ss (signoff sim runs in this session).
+Every bench stayed within half its limit, the loop bench at ff with 30 seconds to spare. The deck benches print no processor time, and each runs one ngspice process. The spec phase took 29.2 minutes and the three faults of `signoff/sapsyn.toml` 1.4 minutes after it. Against the run at 0e3cbb2, the loop bench's transistor run now stops after its last compared edge and its tuning runs wait 50 ns instead of 120 ns, the drift bench measures only the bands and the pump figures that its rows read, and the pump deck's sweeps no longer solve every point from cold. The R1 fault is caught in seconds by pump_r1_product in the filter bench, where it used to rerun the blocks bench at every corner. The ring's DRC, LVS, extraction, ring bench and layout fault took about half a minute before them. Run alone at tt during the work, the blocks bench took 3.8 to 4.8 minutes of wall time and the loop bench 8.1, against 6.2 and 10.7 before the measurements were shared and cut, and the loop bench took 10.1 minutes at ff beside the blocks bench at ss (signoff sim runs in this session).
 
 ## Set-up
 
@@ -130,11 +137,11 @@ Dither adds the top bit of an 18-bit maximal-length LFSR (x^18 + x^11 + 1, perio
 
 | Model at tt (blocks bench and `runs/modes_tt.txt`) | MASH 1-1-1-1 | Dither | Third order |
 |---|---|---|---|
-| Largest spur over 1,000 words (dBc) | −39.94 | −39.87 | −41.32 |
+| Largest spur over 1,000 words (dBc) | −39.80 | −39.82 | −41.49 |
 | That figure is a line, or the floor's bound | bound | bound | line |
-| Largest line found over the words (dBc) | −41.15 | −41.54 | −41.32 |
+| Largest line found over the words (dBc) | −40.64 | −41.32 | −41.49 |
 | Nearest offset searched (kHz) | 6.87 | 6.87 | 6.87 |
-| Fractional jitter at 1.2 GHz (ps, estimate from device noise) | 34.42 | 34.42 | 33.28 |
+| Fractional jitter at 1.2 GHz (ps, estimate from device noise) | 15.96 | 15.96 | 13.32 |
 
 Centre spread gains 12.05 dB at 0.604 GHz and 13.29 dB at 0.9 GHz (model at tt). It is not legal at 1.2 GHz, where the top of its triangle would pass N = 24, so this mode does not cover the top of the 0.604 to 1.2 GHz range over which spread_gain is judged for down-spread; it stops at 1.197 GHz. The blocks bench prints the mode figures at every corner without rows, and `make record-modes` records them at tt from the recorded fit. Every mode meets the limits of spur_fractional, jitter_fractional and spread_gain wherever it is legal.
 
@@ -150,7 +157,7 @@ Centre spread gains 12.05 dB at 0.604 GHz and 13.29 dB at 0.9 GHz (model at tt).
 
 The blocks, drift and loop benches are short scripts over one package of measurements, `benches/measure/`: the tuning sweep of the ring with its load (`tuning.py`), the pump's currents and compliance (`pump.py`), the detector and pump's charge curve (`charge.py`), the filter's elements from an .ac (`loop_filter.py`) and the divider's highest working frequency (`divider.py`), with figure printing and the bench times in `common.py`. `benches/blocks.py` measures every leaf block at the corner that `signoff` gives, writes the corner's fit to its run folder and runs the model and the logic on it. It measures the tuning of all 16 bands with the retime flop, output buffer and 0.2 pF loading the ring, between the pump's measured compliance and 0.45 to 1.25 V (the band rows are taken over the narrower of the two), the divider's highest working frequency on a short ratio list (5, 6, 7, 8, 15, 16, 31, 32, 5) at 1.1 times the oscillator's top, and lower only when it miscounts there, the pump current at every trim code, the detector and pump's charge curve over ±(T_ref − reset delay), the filter's elements from an .ac of sapsyn_lf, and the devices' noise, whose ring part (a gate-step run for the ring's slopes on vbn and vbp and its frequency, then 20 kicks in two runs side by side at that frequency) starts as soon as the tuning is known, beside the charge curve and the divider. The V-to-I's noise is a .noise of sapsyn_bias loaded by the ring, whose output is Kn·v(vbn) + Kp·v(vbp) with the ring's own slopes, so that a diode seen on both nodes adds with its sign, kept as a table over 1 kHz to 32 MHz and split by budget line from the instance names. Device flicker of the ring and the pump is read at 100 kHz and 1 MHz with its exponent. The bench prints each line of the jitter budget beside jitter_int_ps and fails when their root sum of squares is more than 2 % from it. The model then gives phase margin and bandwidth at every ratio 12 to 24 after the trim the logic would choose, jitter, the largest spur over 1,000 words including near-integer ones, spread gain at carriers from 0.604 to 1.2 GHz, and `tb.coldstart` runs the RTL's cold start around the fit at N = 12.08 and 23.75. `make fit` writes the fit at tt to `build/fit/fit_tt.json`, `make record` keeps the fits of a whole signoff run at every corner as `runs/fit_tt.json`, `fit_ss.json` and `fit_ff.json`, and `make plots` draws the phase-noise plots from the fits at every corner and the spectra plots from the one at tt. The model's sweeps run as nine fixed tasks on three worker processes, and give the same figures with any number of workers.
 
-The spur search records 8,192 reference cycles for most of the 1,000 words and 65,536 for the 121 words within 352/2^18 of an integer, whose first fractional line falls within 67 kHz of the carrier, so it searches from 6.87 kHz outwards (spur_frac_nearest_khz). The lines of the words within 36/2^18 of an integer start below 6.87 kHz and are not measured. Where no line stands above the noise floor, the figure is the level that a line would have needed (spur_frac_is_line = 0), and spur_frac_line_dbc gives the largest line found. In the CI run at 0e3cbb2 (model, fitted from each corner's blocks bench run) the row's figure is such a bound at tt (−39.94 dBc, largest line −41.15 dBc) and at ff (−36.95 dBc, largest line −38.29 dBc), and a line at ss (−40.89 dBc at 616 kHz, N = 22.9876). The largest line within 55 kHz of the carrier at tt is −46.2 dBc at 49.6 kHz, N = 23.999 (model, a run of `python -m model.figures` in this session on the tt fit recorded before the CI run at 0e3cbb2).
+The spur search records 8,192 reference cycles for most of the 1,000 words and 65,536 for the 121 words within 352/2^18 of an integer, whose first fractional line falls within 67 kHz of the carrier, so it searches from 6.87 kHz outwards (spur_frac_nearest_khz). The lines of the words within 36/2^18 of an integer start below 6.87 kHz and are not measured. Where no line stands above the noise floor, the figure is the level that a line would have needed (spur_frac_is_line = 0), and spur_frac_line_dbc gives the largest line found. In the CI run at 85493ef (model, fitted from each corner's blocks bench run) the row's figure is such a bound at tt (−39.80 dBc, largest line −40.64 dBc) and at ff (−36.94 dBc, largest line −37.75 dBc), and a line at ss (−41.03 dBc at 616 kHz, N = 22.9876). The largest line within 55 kHz of the carrier at tt is −46.2 dBc at 49.6 kHz, N = 23.999 (model, a run of `python -m model.figures` in this session on the tt fit recorded before the CI run at 0e3cbb2).
 
 `benches/drift.py`, the drift bench, holds the two drift rows apart from the blocks bench, because a fault on a model row reruns the blocks bench at every corner and the drift rows do not depend on the model. At the corner's process and supply, it measures the bands at the middle park voltage of 0.85 V at −40 and at 125 °C, from band 0 to the first band below 0.6 GHz, because a later band is never the nearest to a target, chooses the band for each target from 0.6 to 1.2 GHz in 10 MHz steps at each extreme as the calibration would, measures the chosen bands at the other extreme across the pump's compliance (measured alone, at the corner's own temperature), and prints the lowest and highest control voltage that holds a target (`make drift CORNER=tt`).
 
@@ -186,7 +193,7 @@ These come from `signoff sim` runs of the pump bench in an earlier session, with
 
 The loop's bandwidth is held by the product of the pump current and R1, because the pump's reference is a fraction of vdd across a res_high_po resistor matched to R1. The filter bench (`benches/filter.spice`, `make filter`) runs sapsyn_lf with sapsyn_bias and the pump at code 17 in seconds. It reads R1, R3, C1 and C2 from one .ac point at 200 kHz with the filter's output held, C3 with the V-to-I's gate from one point at 10 MHz, and Icp as the mean of the up and down currents into 0.85 V. The project's row pump_r1_product holds Icp·R1 within 0.3069 to 0.3531 V, 30 µA times 11 kΩ ±7 % as the bandwidth budget allows it, at every corner and in eight mismatch samples at tt. The planted fault that draws R1 at half its length gives about 0.18 V and fails it.
 
-| Filter bench, CI run at 0e3cbb2, schematic | tt | ss | ff |
+| Filter bench, CI runs at 0e3cbb2 and 85493ef, schematic | tt | ss | ff |
 |---|---|---|---|
 | Icp·R1 (V) | 0.3339 | 0.3202 | 0.3493 |
 | iref (µA) | 10.06 | 8.04 | 12.61 |
@@ -195,7 +202,7 @@ The loop's bandwidth is held by the product of the pump current and R1, because 
 | zero (kHz) | 193.8 | 144.5 | 262.0 |
 | third pole (MHz) | 45.7 | 34.2 | 61.5 |
 
-The eight samples gave 0.3131 to 0.3388 V. At ff the product sits 1.1 % under its ceiling, because vdd's 5 % takes most of the budget there, and the samples are drawn at tt only.
+The eight samples gave 0.3169 to 0.3411 V at 85493ef. At ff the product sits 1.1 % under its ceiling, because vdd's 5 % takes most of the budget there, and the samples are drawn at tt only.
 
 ## Output buffer
 
@@ -209,32 +216,32 @@ sapsyn_outbuf takes en through a flop clocked on the falling edge of its input, 
 | Duty (%) | output_duty, 45 to 55 | 49.2 | 50.6 | 50.2 |
 | Slower 10 to 90 % edge (% of the period) | output_edges, at most 15 | 9.0 | 10.8 | 7.4 |
 
-The old NAND gate's shortest pulse in the same bench at tt was 7.3 % of the period. en is asynchronous to the input, so a metastable window remains, narrower than the 1 ps steps of a scratch sweep at ss, whose worst first pulse was 50.2 % against 50.6 % steady. The buffer draws 1.51 mW in the loop bench's transistor run at tt (CI run at 0e3cbb2, buffer schematic, ring extracted), against 1.35 mW for the old gate and its 2.0 mW budget.
+The old NAND gate's shortest pulse in the same bench at tt was 7.3 % of the period. en is asynchronous to the input, so a metastable window remains, narrower than the 1 ps steps of a scratch sweep at ss, whose worst first pulse was 50.2 % against 50.6 % steady. The buffer draws 1.52 mW in the loop bench's transistor run at tt (CI run at 85493ef, buffer schematic, ring extracted), against 1.35 mW for the old gate and its 2.0 mW budget.
 
 ## Tuning
 
-The oscillator is a three-stage current-starved ring with a 4-bit binary bank of MIM capacitors on every node. The bands set the range and the control voltage tunes within a band. The table gives the frequency in GHz of every band from the blocks bench's band sweep at tt in the CI run at 0e3cbb2 (ring extracted from its layout, other blocks schematic), over the pump's compliance measured in the same run, recorded in `runs/tuning_tt.csv` by `make record` and plotted in `doc/tuning_tt.png`.
+The oscillator is a three-stage current-starved ring with a 4-bit binary bank of MIM capacitors on every node. The bands set the range and the control voltage tunes within a band. The table gives the frequency in GHz of every band from the blocks bench's band sweep at tt in the CI run at 85493ef (ring extracted from its layout, other blocks schematic), over the pump's compliance measured in the same run, recorded in `runs/tuning_tt.csv` by `make record` and plotted in `doc/tuning_tt.png`.
 
 | Band | 0.225 V | 0.45 V | 0.85 V | 1.25 V | 1.575 V |
 |---|---|---|---|---|---|
-| 0 | 1.151 | 1.211 | 1.456 | 1.695 | 1.856 |
-| 1 | 1.009 | 1.063 | 1.289 | 1.510 | 1.661 |
-| 2 | 0.890 | 0.939 | 1.145 | 1.348 | 1.488 |
-| 3 | 0.802 | 0.847 | 1.037 | 1.226 | 1.357 |
-| 4 | 0.722 | 0.763 | 0.938 | 1.112 | 1.233 |
-| 5 | 0.666 | 0.704 | 0.867 | 1.031 | 1.145 |
-| 6 | 0.609 | 0.645 | 0.795 | 0.948 | 1.055 |
-| 7 | 0.570 | 0.603 | 0.745 | 0.889 | 0.990 |
-| 8 | 0.526 | 0.556 | 0.688 | 0.823 | 0.917 |
-| 9 | 0.493 | 0.522 | 0.647 | 0.774 | 0.864 |
-| 10 | 0.465 | 0.493 | 0.611 | 0.732 | 0.817 |
-| 11 | 0.440 | 0.466 | 0.579 | 0.694 | 0.775 |
-| 12 | 0.415 | 0.439 | 0.546 | 0.655 | 0.732 |
-| 13 | 0.396 | 0.419 | 0.521 | 0.625 | 0.699 |
-| 14 | 0.377 | 0.399 | 0.496 | 0.596 | 0.667 |
-| 15 | 0.361 | 0.383 | 0.476 | 0.572 | 0.640 |
+| 0 | 1.302 | 1.348 | 1.567 | 1.791 | 1.909 |
+| 1 | 1.111 | 1.155 | 1.368 | 1.583 | 1.696 |
+| 2 | 0.961 | 1.003 | 1.203 | 1.404 | 1.509 |
+| 3 | 0.850 | 0.889 | 1.077 | 1.267 | 1.367 |
+| 4 | 0.765 | 0.801 | 0.975 | 1.150 | 1.242 |
+| 5 | 0.697 | 0.731 | 0.894 | 1.059 | 1.147 |
+| 6 | 0.627 | 0.659 | 0.811 | 0.967 | 1.049 |
+| 7 | 0.583 | 0.612 | 0.755 | 0.902 | 0.980 |
+| 8 | 0.545 | 0.573 | 0.707 | 0.845 | 0.917 |
+| 9 | 0.508 | 0.535 | 0.661 | 0.791 | 0.860 |
+| 10 | 0.472 | 0.496 | 0.617 | 0.741 | 0.808 |
+| 11 | 0.446 | 0.469 | 0.583 | 0.700 | 0.763 |
+| 12 | 0.413 | 0.436 | 0.545 | 0.658 | 0.718 |
+| 13 | 0.395 | 0.417 | 0.520 | 0.627 | 0.685 |
+| 14 | 0.371 | 0.391 | 0.490 | 0.593 | 0.649 |
+| 15 | 0.358 | 0.377 | 0.471 | 0.569 | 0.623 |
 
-At the typical corner the bands cover 0.361 to 1.856 GHz over the pump's measured compliance (0.225 to 1.575 V) and 0.383 to 1.695 GHz between the calibration's park voltages of 0.45 and 1.25 V. The largest step between adjacent bands at 0.85 V is 13.0 %, the smallest overlap 24.7 % and the smallest fine range 40 % within 0.45 to 1.25 V. Scratch tuning runs of the extracted ring at the crossings (once, outside CI) covered 0.283 to 1.279 GHz at ss, 1.71 V and −40 °C, 0.478 to 1.947 GHz at ff, 1.71 V and 125 °C, 0.307 to 1.593 GHz at tt with high passives and 0.483 to 1.810 GHz at tt with low passives, with steps of at most 15.9 % and fine ranges of at least 35.6 %. A share of the ring's fixed current falls with temperature, because the starved stages run faster when hot at a fixed current, so the drift rows hold at every corner. The model's trim codes, from each of those scratch runs' fits of the extracted ring, run from 4 to 21 over tt, ss, ff and the crossings, well inside 0 to 31.
+At the typical corner the bands cover 0.358 to 1.909 GHz over the pump's measured compliance (0.225 to 1.575 V) and 0.377 to 1.791 GHz between the calibration's park voltages of 0.45 and 1.25 V. The largest step between adjacent bands at 0.85 V is 14.6 %, the smallest overlap 17.5 % and the smallest fine range 33 % within 0.45 to 1.25 V. Band 0 runs about 10 % faster than with floating bank plates, because a tied plate holds the off switch's drain junction reverse biased. The scratch tuning runs of the extracted ring at the crossings (once, outside CI) covered 0.283 to 1.279 GHz at ss, 1.71 V and −40 °C, 0.478 to 1.947 GHz at ff, 1.71 V and 125 °C, 0.307 to 1.593 GHz at tt with high passives and 0.483 to 1.810 GHz at tt with low passives, with steps of at most 15.9 % and fine ranges of at least 35.6 %, were run on the ring before the bank's plates were tied and its bias re-sized, and were not run again. A share of the ring's fixed current falls with temperature, because the starved stages run faster when hot at a fixed current, so the drift rows hold at every corner. The model's trim codes, from each of those scratch runs' fits of the extracted ring, run from 4 to 21 over tt, ss, ff and the crossings, well inside 0 to 31.
 
 ![tuning curves](doc/tuning_tt.png)
 
@@ -242,14 +249,14 @@ At the typical corner the bands cover 0.361 to 1.856 GHz over the pump's measure
 
 The ring with its band bank is the one drawn block. `layout/sapsyn_vco.py` draws it with klayout.db into `build/layout/sapsyn_vco.gds` (`make layout`; the GDS is never committed), and `signoff run signoff/sapsyn_vco.toml` checks it alone: the kit's KLayout DRC deck and Magic's full rules, Magic's extraction with capacitance only, netgen LVS against `spice/sapsyn_vco.spice`, and the row ring_band_high from the ring bench (`benches/ring.spice`: band 0, 1.25 V into the V-to-I converter, the retime flop, the output buffer and 0.2 pF on the extracted ring). The layout key of sapsyn_vco in `signoff/sapsyn.toml` makes the blocks, loop and tuning benches simulate the extracted ring, while every other block keeps its schematic with estimated wire loads.
 
-Each ring node has its own slice with its stage, its bank with the switches beside their capacitors, and its tap copy, so the tap on r3 and the dummies on r1 and r2 are identical. The nodes are joined by three met2 tracks of equal length, 1.1 µm apart. The enable, head and foot, output inverter, bias filter and rail decaps sit to the side. The stage nfets' bodies are on vssr, so they sit in a substrate-cut region tapped to vssr, and the substrate resistance between that region and the vss taps is not extracted. The layout is 103 × 62 µm (6,411 µm²), with 536 fF of extracted wiring, about 26 fF on each ring node.
+Each ring node has its own slice with its stage, its bank with the switches beside their capacitors, and its tap copy, so the tap on r3 and the dummies on r1 and r2 are identical. The nodes are joined by three met2 tracks of equal length, 1.1 µm apart. The enable, head and foot, output inverter, bias filter and rail decaps sit to the side. The stage nfets' bodies are on vssr, so they sit in a substrate-cut region tapped to vssr, and the substrate resistance between that region and the vss taps is not extracted. The layout is 104 × 65 µm (6,683 µm²), with 567 fF of extracted wiring, 26.4, 26.8 and 26.4 fF of it on r1, r2 and r3. The drawing reads every device's size from `spice/sapsyn_vco.spice`, so the two cannot differ.
 
 | Ring, drawn | tt | ss | ff |
 |---|---|---|---|
-| ring_band_high, extracted (GHz) | 1.689 | 1.338 | 2.303 |
-| the same on the schematic (GHz) | 2.166 | 1.707 | 3.013 |
+| ring_band_high, extracted (GHz) | 1.788 | 1.418 | 2.456 |
+| the same on the schematic (GHz) | 2.386 | 1.881 | 3.358 |
 
-These come from `signoff sim signoff/sapsyn_vco.toml ring` at each corner, with and without `--schematic`, in an earlier session, and the CI run at 0e3cbb2 gave the same extracted figures. The planted layout fault (`tests/faults/layout_bank_bits.patch`) gates the switches of bank bits 1 and 2 from each other's band line, and LVS catches it.
+The extracted figures come from the CI run at 85493ef, and the schematic ones from `signoff sim signoff/sapsyn_vco.toml ring --schematic` at each corner on the same design. The planted layout fault (`tests/faults/layout_bank_bits.patch`) gates the switches of bank bits 1 and 2 from each other's band line, and LVS catches it.
 
 Every bank unit's bottom plate is tied to vdd by a pfet 0.42 µm wide and 0.5 µm long whose gate is on the unit's band bit, so an off plate no longer floats below ground. After a change from band 15 to band 0 at 0.85 V, the extracted ring holds within 0.1 % after 25, 33 and 18 ns at tt, ss and ff, against 112, 136 and 92 ns with floating plates (scratch deck on the extracted ring), and the loop bench's tuning runs wait 50 ns. A longer pfet loads the plate with its channel's gate capacitance and slowed the ring (`doc/failures.rst`, Drawn ring). An off plate swings to about vdd + 0.5 V (2.42 V at ff, extracted), so an off switch sees more than its 1.8 V rating from drain to gate, and no bench checks device voltages.
 
