@@ -24,10 +24,10 @@ Every row meets its limit. The integer jitter, the row that the earlier design m
 | ring's bias diodes and their copies (4.5) | 4.35 | 4.49 | 3.85 |
 | tuning core (4.5) | 4.32 | 4.66 | 3.72 |
 | fixed and temperature shares, reference chain (2.0) | 2.32 | 2.59 | 1.93 |
-| pump, R1, R3, detector and reference (2.0) | 1.53 | 1.85 | 1.43 |
+| pump, R1, R3 and reference (2.0, with the detector) | 1.53 | 1.85 | 1.43 |
 | jitter_int_ps (limit 12, aim 10) | 7.78 | 8.61 | 6.93 |
 
-The V-to-I's noise is the ring's frequency noise, weighted by the ring's own slopes on vbn and vbp from a gate-step run (2.65 and −1.02 GHz/V at tt), and device flicker is read at 100 kHz and 1 MHz with its exponent (0.885 for the ring's devices at tt). Four levers took the V-to-I from 27 ps to about 6.5 ps at tt: the ring's nfet starvers and bias diodes in the low-threshold nfet (about 11 dB less relative flicker at the same size), the bias diodes at three and two times their current, a 2.6 MΩ and 2 pF low pass with a start-up bypass on the reference copies that make the fixed, temperature and tail shares, and degenerated pair mirrors with a longer sum mirror (`doc/failures.rst`, V-to-I noise, re-sized bias). The kit's res_xhigh_po model has no thermal noise in ngspice, so the two 2.6 MΩ filter resistors are not counted; linear resistors in their place added 0.3 to 0.4 ps to the V-to-I in scratch runs. The ring and V-to-I draw 3.33 mW at tt (1.70 and 1.63), within the plan's raised 4.5 mW. Two lines sit over their share of the budget at some corner (the tuning core at ss, the fixed shares at tt and ss), and stand in `signoff/pending` (budget_jitter_lines).
+The detector's own noise is not simulated, so the pump's line holds the pump, R1, R3 and the reference floor only. The V-to-I's noise is the ring's frequency noise, weighted by the ring's own slopes on vbn and vbp from a gate-step run (2.65 and −1.02 GHz/V at tt), and device flicker is read at 100 kHz and 1 MHz with its exponent (0.885 for the ring's devices at tt). Four levers took the V-to-I at tt from 27 ps (the design review's own .noise of the earlier bias) to 6.6 ps (root sum of squares of its three lines above, CI run at 85493ef): the ring's nfet starvers and bias diodes in the low-threshold nfet (about 11 dB less relative flicker at the same size), the bias diodes at three and two times their current, a 2.6 MΩ and 2 pF low pass with a start-up bypass on the reference copies that make the fixed, temperature and tail shares, and degenerated pair mirrors with a longer sum mirror (`doc/failures.rst`, V-to-I noise, re-sized bias). The kit's res_xhigh_po model has no thermal noise in ngspice, so the two 2.6 MΩ filter resistors are not counted; linear resistors in their place added 0.3 to 0.4 ps to the V-to-I in scratch runs. The ring and V-to-I draw 3.33 mW at tt (1.70 and 1.63), within the plan's raised 4.5 mW. Two lines sit over their share of the budget at some corner (the tuning core at ss, the fixed shares at tt and ss), and stand in `signoff/pending` (budget_jitter_lines).
 
 The loop bench's other figures in that run:
 
