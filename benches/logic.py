@@ -24,7 +24,8 @@ RECORDED_FIT = ROOT / "runs" / "fit_tt.json"
 FIRST_CUT_FIT = ROOT / "tests" / "cases" / "fit_tt_first_cut.json"
 MASH_SOURCES = [ROOT / "rtl" / "sapsyn_mash.sv", ROOT / "tb" / "sapsyn_mash_run.sv"]
 RATIO_SOURCES = [ROOT / "rtl" / name for name in ("sapsyn_ratio.sv", "sapsyn_mash.sv", "sapsyn_spread.sv",
-                                                   "sapsyn_sync.sv")] + [ROOT / "tb" / "sapsyn_ratio_run.sv"]
+                                                   "sapsyn_sync.sv", "sapsyn_clock_gate.sv")] + \
+    [ROOT / "tb" / "sapsyn_ratio_run.sv"]
 
 SAMPLES = 1 << 16
 LATENCY = 7

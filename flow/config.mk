@@ -7,6 +7,8 @@ export PLATFORM = sky130hd
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(sort $(wildcard $(SAPSYN_ROOT)/rtl/*.sv))
 export VERILOG_INCLUDE_DIRS = $(SAPSYN_ROOT)/rtl
+# clock gates are the kit's dlclkp cells
+export VERILOG_DEFINES = -D SAPSYN_KIT_CELLS
 # the kit's full adders ripple at about 0.75 ns a bit on the slow view, so adders are
 # left to the prefix trees of the logic
 export ADDER_MAP_FILE =
@@ -54,6 +56,11 @@ export POST_DETAIL_ROUTE_TCL = $(SAPSYN_ROOT)/flow/post_route.tcl
 # no figure reads the IR drop analysis of the final report
 export PWR_NETS_VOLTAGES =
 export GND_NETS_VOLTAGES =
+
+# clock tree of clkbuf_8 in clusters of up to 60 sinks: the stock clkbuf_16 in clusters of
+# the default size put 101 of them in the trees and drew 0.87 of the logic's 2.47 mW
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_8
+export CTS_CLUSTER_SIZE = 60
 
 # the tree is built first, then the constraints are read again with propagated clocks and repaired
 export SKIP_CTS_REPAIR_TIMING = 1

@@ -126,6 +126,22 @@ def design_figures(metrics):
     }
 
 
+KIT_CELL = re.compile(r"^\s*(sky130_fd_sc_hd__\w+)\s+\S+\s*\(", re.M)
+FLOP = re.compile(r"sky130_fd_sc_hd__(?:df|edf|sdf)\w*")
+CLOCK_GATE = re.compile(r"sky130_fd_sc_hd__s?dlclkp\w*")
+
+
+def netlist_figures(text):
+    """Flip-flops and integrated clock gates of the final netlist."""
+    masters = KIT_CELL.findall(text)
+    if not masters:
+        raise FlowError("the final netlist holds no kit cell")
+    flops = sum(1 for master in masters if FLOP.fullmatch(master))
+    if flops == 0:
+        raise FlowError("the final netlist holds no flip-flop")
+    return {"flop_count": flops, "clock_gate_count": sum(1 for master in masters if CLOCK_GATE.fullmatch(master))}
+
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -356,6 +372,10 @@ def main(argv=None):
         if not sdc.is_file():
             raise FlowError(f"the flow wrote no final SDC ({sdc})")
         figures.update(applied_timing(sdc.read_text()))
+        netlist = results / "6_final.v"
+        if not netlist.is_file():
+            raise FlowError(f"the flow wrote no final netlist ({netlist})")
+        figures.update(netlist_figures(netlist.read_text()))
 
         libs = pdk_root / KIT_LIB
         # check_antennas on the routed layout after filler placement, the one that is streamed out
@@ -383,7 +403,7 @@ def main(argv=None):
 
     lines = []
     for name in ("route_violations", "antenna_violations", "setup_slack_ns", "hold_slack_ns", "derate_pct",
-                 "ref_period_ns", "div_period_ns", "logic_power_mw"):
+                 "ref_period_ns", "div_period_ns", "logic_power_mw", "flop_count"):
         lines.append(f"{name} = {figures.pop(name):.6g}")
     for corner, slacks in corners.items():
         lines.append(f"setup_slack_{corner}_ns = {slacks['setup']:.6g}")

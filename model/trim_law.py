@@ -21,7 +21,7 @@ CODES = 32
 STEP_RATIO = (49.0 / 17.0) ** (1.0 / 31.0)
 # centres the trimmed bandwidth on 1.0 MHz over N = 12 to 24 at tt, from
 # model.loop.reference_difference (python -m model.trim_calibration FIT)
-D_REF = 82.4
+D_REF = 75.9
 COUNT_BITS = 10
 
 

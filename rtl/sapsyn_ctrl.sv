@@ -37,11 +37,11 @@ module sapsyn_ctrl (
   logic [23:0] ndiv;
   logic [17:0] seed;
   logic [9:0]  ssc_step;
-  logic        recalibrate, word_written, lol_clear;
+  logic        recalibrate, word_written, lol_clear, step_due;
   logic [3:0]  state;
   logic [11:0] gain_count;
 
-  logic        word_req, word_ack, word_ack_sync;
+  logic        word_req, word_ack, word_ack_sync, ready, ready_sync;
   logic [23:0] word_ndiv;
   logic [17:0] word_seed;
   logic [9:0]  word_step;
@@ -84,6 +84,7 @@ module sapsyn_ctrl (
     .recalibrate  (recalibrate),
     .word_written (word_written),
     .lol_clear    (lol_clear),
+    .step_due     (step_due),
     .cfg_err      (cfg_err)
   );
 
@@ -105,11 +106,11 @@ module sapsyn_ctrl (
     .q     ({upm_sync, dnm_sync})
   );
 
-  sapsyn_sync #(.WIDTH(13)) u_sync_div (
+  sapsyn_sync #(.WIDTH(14)) u_sync_div (
     .clk   (clk_ref),
     .rst_n (rst_ref_n),
-    .d     ({word_ack, edges_gray}),
-    .q     ({word_ack_sync, edges_gray_sync})
+    .d     ({ready, word_ack, edges_gray}),
+    .q     ({ready_sync, word_ack_sync, edges_gray_sync})
   );
 
   for (genvar i = 0; i < 12; i++) begin : g_gray
@@ -124,6 +125,7 @@ module sapsyn_ctrl (
     .recalibrate    (recalibrate),
     .word_written   (word_written),
     .lol_clear      (lol_clear),
+    .step_due       (step_due),
     .ndiv           (ndiv),
     .seed           (seed),
     .ssc_step       (ssc_step),
@@ -136,6 +138,7 @@ module sapsyn_ctrl (
     .miss           (upm_sync | dnm_sync),
     .word_req       (word_req),
     .word_ack       (word_ack_sync),
+    .ready          (ready_sync),
     .word_ndiv      (word_ndiv),
     .word_seed      (word_seed),
     .word_step      (word_step),
@@ -173,6 +176,7 @@ module sapsyn_ctrl (
     .word_order3    (word_order3),
     .word_immediate (word_immediate),
     .word_ack       (word_ack),
+    .ready          (ready),
     .edges_gray     (edges_gray),
     .ratio          (ratio)
   );

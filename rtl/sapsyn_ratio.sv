@@ -18,6 +18,7 @@ module sapsyn_ratio #(
   input  logic             word_order3,
   input  logic             word_immediate,
   output logic             word_ack,
+  output logic             ready,
   output logic [11:0]      edges_gray,
   output logic [5:0]       ratio
 );
@@ -25,23 +26,22 @@ module sapsyn_ratio #(
   logic             hold_sync;
   logic             req_sync;
   logic             req_seen;
+  logic             clk_word;
 
-  logic [WIDTH+5:0] next_ndiv, ndiv;
-  logic [WIDTH-1:0] next_seed, seed;
-  logic [9:0]       next_step, step;
-  logic             next_frac, frac;
-  logic             next_spread, spread;
-  logic             next_dither, dither;
-  logic             next_order3, order3;
-  logic             next_immediate;
-  logic             next_valid;
-  logic             capture;
+  logic [WIDTH+5:0] ndiv;
+  logic [WIDTH-1:0] seed;
+  logic [9:0]       step;
+  logic             frac;
+  logic             spread;
+  logic             dither;
+  logic             order3;
   logic             apply;
   logic [2:0]       apply_delay;
 
   logic [9:0]       offset_low, offset_high;
   logic             carry_up, carry_down;
   logic             top;
+  logic             ending;
   logic [9:0]       word_low_next;
   logic             word_low_carry;
   logic [WIDTH-5:0] word_high_next;
@@ -61,57 +61,43 @@ module sapsyn_ratio #(
     .q     ({hold_sync, req_sync})
   );
 
-  // word handshake
-  assign capture = req_sync != req_seen;
-  assign apply   = next_valid && (next_immediate || top);
+  // Word handshake. The reference domain holds the word still from its request
+  // until the acknowledgement, so the word is taken straight into use, at once
+  // for a load and otherwise at the top of the triangle, and only then
+  // acknowledged.
+  assign apply = req_sync != req_seen && (word_immediate || top);
 
   always_ff @(posedge clk_div or negedge rst_n) begin
     if (!rst_n) begin
-      req_seen       <= 1'b0;
-      word_ack       <= 1'b0;
-      next_valid     <= 1'b0;
-      next_immediate <= 1'b0;
-      next_ndiv      <= {6'd24, WIDTH'(0)};
-      next_seed      <= WIDTH'(1);
-      next_step      <= '0;
-      next_frac      <= 1'b0;
-      next_spread    <= 1'b0;
-      next_dither    <= 1'b0;
-      next_order3    <= 1'b0;
-      ndiv           <= {6'd24, WIDTH'(0)};
-      seed           <= WIDTH'(1);
-      step           <= '0;
-      frac           <= 1'b0;
-      spread         <= 1'b0;
-      dither         <= 1'b0;
-      order3         <= 1'b0;
-      apply_delay    <= '0;
+      req_seen    <= 1'b0;
+      word_ack    <= 1'b0;
+      apply_delay <= '0;
     end else begin
       word_ack    <= req_seen;
       apply_delay <= {apply_delay[1:0], apply};
+      if (apply) req_seen <= req_sync;
+    end
+  end
 
-      if (capture) begin
-        req_seen       <= req_sync;
-        next_ndiv      <= word_ndiv;
-        next_seed      <= word_seed;
-        next_step      <= word_step;
-        next_frac      <= word_frac;
-        next_spread    <= word_spread;
-        next_dither    <= word_dither;
-        next_order3    <= word_order3;
-        next_immediate <= word_immediate;
-      end
-      next_valid <= capture | (next_valid & ~apply);
+  sapsyn_clock_gate u_gate (.clk(clk_div), .enable(apply), .gated(clk_word));
 
-      if (apply) begin
-        ndiv   <= next_ndiv;
-        seed   <= next_seed;
-        step   <= next_step;
-        frac   <= next_frac;
-        spread <= next_spread;
-        dither <= next_dither;
-        order3 <= next_order3;
-      end
+  always_ff @(posedge clk_word or negedge rst_n) begin
+    if (!rst_n) begin
+      ndiv   <= {6'd24, WIDTH'(0)};
+      seed   <= WIDTH'(1);
+      step   <= '0;
+      frac   <= 1'b0;
+      spread <= 1'b0;
+      dither <= 1'b0;
+      order3 <= 1'b0;
+    end else begin
+      ndiv   <= word_ndiv;
+      seed   <= word_seed;
+      step   <= word_step;
+      frac   <= word_frac;
+      spread <= word_spread;
+      dither <= word_dither;
+      order3 <= word_order3;
     end
   end
 
@@ -126,8 +112,16 @@ module sapsyn_ratio #(
     .offset_high (offset_high),
     .carry_up    (carry_up),
     .carry_down  (carry_down),
-    .top         (top)
+    .top         (top),
+    .ending      (ending)
   );
+
+  // Words in lock are sent only near the end of the triangle, so that every
+  // field written before then takes effect together at the top.
+  always_ff @(posedge clk_div or negedge rst_n) begin
+    if (!rst_n) ready <= 1'b1;
+    else        ready <= !(spread && !hold_sync) || ending;
+  end
 
   // word less the offset in two halves, two clocks behind the triangle; the
   // modulator reloads once the new word has come through

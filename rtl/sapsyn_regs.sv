@@ -31,6 +31,7 @@ module sapsyn_regs (
   output logic        recalibrate,
   output logic        word_written,
   output logic        lol_clear,
+  output logic        step_due,
   output logic        cfg_err
 );
 
@@ -52,23 +53,29 @@ module sapsyn_regs (
   localparam logic [23:0] CENTRE_MIN  = 24'd3153728;
   localparam logic [23:0] CENTRE_MAX  = 24'd6275856;
 
-  // round(N / 160000) gives 0.5 % of N over HALF steps; exact for every N from 12 to 24
-  localparam logic [20:0] STEP_SCALE = 21'd1717987;
-  localparam int          STEP_SHIFT = 38;
+  // SSC_STEP = round(N / 160000) = floor((N / 128 + 625) / 1250), exact for every N from 12 to 24,
+  // found by comparing against the 19 bounds between steps 20 and 39
+  localparam int STEP_LOW    = 20;
+  localparam int STEP_HIGH   = 39;
+  localparam int STEP_SHIFT  = 7;
+  localparam int STEP_OFFSET = 625;
+  localparam int STEP_UNIT   = 1250;
 
   logic        write;
-  logic [23:0] new_ndiv;
-  logic [23:0] accepted_ndiv;
-  logic        ndiv_accepted;
+  logic        clk_config;
+  logic        clk_read;
+  logic [31:0] read_data;
+  logic [16:0] step_scaled;
   logic [9:0]  new_step;
-  logic [47:0] step_product;
-  logic        ctrl_legal, ndiv_legal, step_legal;
+  logic [23:0] check_ndiv;
+  logic [4:0]  check_modes;
+  logic [9:0]  check_step;
+  logic        word_legal;
   logic [4:0]  current_modes;
 
   // The ends of the triangle need no check against the step when NDIV is written,
   // since the step then set keeps down-spread above 12 for every N from 12.08, and
-  // the centre bounds hold exactly. Leaving it out keeps the step's multiplier off
-  // the path to cfg_err.
+  // the centre bounds hold exactly.
   function automatic logic legal(input logic [23:0] n, input logic [4:0] modes,
                                  input logic [9:0] step, input logic step_checked);
     logic        frac, spread, dither, order3, centre;
@@ -83,85 +90,85 @@ module sapsyn_regs (
                                                    : (n < CENTRE_MIN || n > CENTRE_MAX)));
   endfunction
 
+  always_comb begin
+    new_step = 10'(STEP_LOW);
+    for (int s = STEP_LOW + 1; s <= STEP_HIGH; s++) begin
+      if (step_scaled >= 17'(s * STEP_UNIT)) new_step = 10'(s);
+    end
+  end
+
+  // one legality check serves every register, with the written field in place of the held one
   assign write         = psel & penable & pwrite;
   assign pready        = 1'b1;
-  assign new_ndiv      = pwdata[23:0];
-  assign step_product  = 48'(accepted_ndiv) * 48'(STEP_SCALE) + (48'd1 << (STEP_SHIFT - 1));
-  assign new_step      = step_product[STEP_SHIFT +: 10];
+  assign step_scaled   = 17'(ndiv[23:STEP_SHIFT]) + 17'(STEP_OFFSET);
   assign current_modes = {centre_en, order3_en, dither_en, spread_en, frac_en};
-  assign ctrl_legal    = legal(ndiv, {pwdata[7:5], pwdata[2:1]}, ssc_step, 1'b1);
-  assign ndiv_legal    = legal(new_ndiv, current_modes, '0, 1'b0);
-  assign step_legal    = legal(ndiv, current_modes, pwdata[9:0], 1'b1);
+  assign check_ndiv    = paddr == ADDR_NDIV ? pwdata[23:0] : ndiv;
+  assign check_modes   = paddr == ADDR_CTRL ? {pwdata[7:5], pwdata[2:1]} : current_modes;
+  assign check_step    = paddr == ADDR_SSC_STEP ? pwdata[9:0] : ssc_step;
+  assign word_legal    = legal(check_ndiv, check_modes, check_step, paddr != ADDR_NDIV);
+
+  // The registers change only on a write and on the step update after an NDIV write.
+  sapsyn_clock_gate u_gate (.clk(clk_ref), .enable(write | step_due), .gated(clk_config));
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
-      enable        <= 1'b0;
-      frac_en       <= 1'b0;
-      spread_en     <= 1'b0;
-      centre_en     <= 1'b0;
-      dither_en     <= 1'b0;
-      order3_en     <= 1'b0;
-      relock        <= 1'b0;
-      ndiv          <= N_MAX;
-      seed          <= 18'd1;
-      ssc_step      <= 10'd39;
-      recalibrate   <= 1'b0;
-      word_written  <= 1'b0;
-      lol_clear     <= 1'b0;
-      cfg_err       <= 1'b0;
-      accepted_ndiv <= N_MAX;
-      ndiv_accepted <= 1'b0;
+      recalibrate  <= 1'b0;
+      word_written <= 1'b0;
+      lol_clear    <= 1'b0;
+      step_due     <= 1'b0;
     end else begin
-      recalibrate   <= 1'b0;
-      word_written  <= 1'b0;
-      lol_clear     <= 1'b0;
-      ndiv_accepted <= 1'b0;
+      // An accepted NDIV sets the step one cycle after its write, to keep the
+      // step's bounds out of the write cycle. The next APB access comes two cycles
+      // later at the earliest, so it always sees both.
+      recalibrate  <= write && paddr == ADDR_CTRL && word_legal && pwdata[3];
+      lol_clear    <= write && paddr == ADDR_STATUS && pwdata[1];
+      step_due     <= write && paddr == ADDR_NDIV && word_legal;
+      word_written <= step_due
+                      || (write && paddr == ADDR_CTRL && word_legal && {pwdata[7:5], pwdata[2:1]} != current_modes)
+                      || (write && paddr == ADDR_SEED)
+                      || (write && paddr == ADDR_SSC_STEP && word_legal);
+    end
+  end
 
-      // An accepted NDIV takes effect one cycle after its write, together with the
-      // step derived from it, to keep the step's multiplier out of the write cycle.
-      // The next APB access comes two cycles later at the earliest, so it always
-      // sees both.
-      if (ndiv_accepted) begin
-        ndiv         <= accepted_ndiv;
-        ssc_step     <= new_step;
-        word_written <= 1'b1;
-      end
+  always_ff @(posedge clk_config or negedge rst_n) begin
+    if (!rst_n) begin
+      enable    <= 1'b0;
+      frac_en   <= 1'b0;
+      spread_en <= 1'b0;
+      centre_en <= 1'b0;
+      dither_en <= 1'b0;
+      order3_en <= 1'b0;
+      relock    <= 1'b0;
+      ndiv      <= N_MAX;
+      seed      <= 18'd1;
+      ssc_step  <= 10'd39;
+      cfg_err   <= 1'b0;
+    end else begin
+      if (step_due) ssc_step <= new_step;
 
       if (write) begin
         case (paddr)
           ADDR_CTRL: begin
-            cfg_err <= ~ctrl_legal;
-            if (ctrl_legal) begin
-              enable       <= pwdata[0];
-              frac_en      <= pwdata[1];
-              spread_en    <= pwdata[2];
-              recalibrate  <= pwdata[3];
-              relock       <= pwdata[4];
-              dither_en    <= pwdata[5];
-              order3_en    <= pwdata[6];
-              centre_en    <= pwdata[7];
-              word_written <= {pwdata[7:5], pwdata[2:1]} != current_modes;
+            cfg_err <= ~word_legal;
+            if (word_legal) begin
+              enable    <= pwdata[0];
+              frac_en   <= pwdata[1];
+              spread_en <= pwdata[2];
+              relock    <= pwdata[4];
+              dither_en <= pwdata[5];
+              order3_en <= pwdata[6];
+              centre_en <= pwdata[7];
             end
           end
           ADDR_NDIV: begin
-            cfg_err <= ~ndiv_legal;
-            if (ndiv_legal) begin
-              accepted_ndiv <= new_ndiv;
-              ndiv_accepted <= 1'b1;
-            end
+            cfg_err <= ~word_legal;
+            if (word_legal) ndiv <= pwdata[23:0];
           end
-          ADDR_SEED: begin
-            seed         <= pwdata[17:0] | 18'd1;
-            word_written <= 1'b1;
-          end
+          ADDR_SEED: seed <= pwdata[17:0] | 18'd1;
           ADDR_SSC_STEP: begin
-            cfg_err <= ~step_legal;
-            if (step_legal) begin
-              ssc_step     <= pwdata[9:0];
-              word_written <= 1'b1;
-            end
+            cfg_err <= ~word_legal;
+            if (word_legal) ssc_step <= pwdata[9:0];
           end
-          ADDR_STATUS: lol_clear <= pwdata[1];
           default: ;
         endcase
       end
@@ -169,17 +176,23 @@ module sapsyn_regs (
   end
 
   always_comb begin
-    prdata = '0;
-    if (psel) begin
-      case (paddr)
-        ADDR_CTRL:     prdata = {24'd0, centre_en, order3_en, dither_en, relock, 1'b0, spread_en, frac_en, enable};
-        ADDR_NDIV:     prdata = {8'd0, ndiv};
-        ADDR_SEED:     prdata = {14'd0, seed};
-        ADDR_SSC_STEP: prdata = {22'd0, ssc_step};
-        ADDR_STATUS:   prdata = {3'd0, gain_count, trim, band, state, cfg_err, cal_fail, lol, locked};
-        default:       prdata = '0;
-      endcase
-    end
+    case (paddr)
+      ADDR_CTRL:     read_data = {24'd0, centre_en, order3_en, dither_en, relock, 1'b0, spread_en, frac_en, enable};
+      ADDR_NDIV:     read_data = {8'd0, ndiv};
+      ADDR_SEED:     read_data = {14'd0, seed};
+      ADDR_SSC_STEP: read_data = {22'd0, ssc_step};
+      ADDR_STATUS:   read_data = {3'd0, gain_count, trim, band, state, cfg_err, cal_fail, lol, locked};
+      default:       read_data = '0;
+    endcase
+  end
+
+  // Read data is taken at the end of the setup phase and held through the access
+  // phase, so that no path runs from paddr to prdata within one cycle.
+  sapsyn_clock_gate u_gate_read (.clk(clk_ref), .enable(psel & ~penable), .gated(clk_read));
+
+  always_ff @(posedge clk_read or negedge rst_n) begin
+    if (!rst_n) prdata <= '0;
+    else        prdata <= read_data;
   end
 
 endmodule

@@ -11,6 +11,7 @@ module sapsyn_sequencer #(
   input  logic        recalibrate,
   input  logic        word_written,
   input  logic        lol_clear,
+  input  logic        step_due,
   input  logic [23:0] ndiv,
   input  logic [17:0] seed,
   input  logic [9:0]  ssc_step,
@@ -25,6 +26,7 @@ module sapsyn_sequencer #(
 
   output logic        word_req,
   input  logic        word_ack,
+  input  logic        ready,
   output logic [23:0] word_ndiv,
   output logic [17:0] word_seed,
   output logic [9:0]  word_step,
@@ -84,18 +86,25 @@ module sapsyn_sequencer #(
   logic [3:0]         result;
   logic [3:0]         trial;
   logic [3:0]         tried;
-  logic [3:0]         other;
-  logic signed [39:0] error, tried_error;
-  logic [39:0]        error_size, tried_size;
+  logic [17:0]        cycles;
+  logic signed [21:0] error, tried_error;
+  logic [21:0]        error_size, tried_size;
   logic               fast;
+  logic               advance;
+  logic               clk_word, clk_search;
 
   logic               trim_start, trim_done, trim_clamped, trim_outside;
   logic [4:0]         trim_code;
   logic               lock_run, lock_locked, lock_lost;
 
+  // a word is sent only once the step of a new NDIV has been set, and in lock
+  // only when the divided-clock domain is ready for it
   assign busy      = word_req != word_ack;
-  assign send_load = step == LOAD && !busy && !load_sent;
-  assign send      = send_load || (step == TRACK && dirty && !busy);
+  assign send_load = step == LOAD && !busy && !load_sent && !step_due;
+  assign send      = send_load || (step == TRACK && dirty && !busy && !step_due && ready);
+  assign advance   = enable && !(recalibrate && step != IDLE && step != BIAS);
+  // the window keeps the high count, so the gain count reads true from the trim on
+  assign gain_count = window_count - count_low;
   assign state    = step;
   assign lock_run = step == TRACK;
   assign locked   = lock_locked;
@@ -111,12 +120,15 @@ module sapsyn_sequencer #(
     .count       (window_count)
   );
 
-  assign trial       = result | (4'd1 << bit_index);
-  assign error       = $signed({2'd0, 20'(window_count) * 20'(word_ndiv[23:18]), 18'd0})
-                     - $signed({10'd0, word_ndiv, 6'd0});
-  assign error_size  = error[39] ? 40'(-error) : 40'(error);
-  assign tried_size  = tried_error[39] ? 40'(-tried_error) : 40'(tried_error);
-  assign fast        = !error[39] && error != '0;
+  // Search error in 64ths of an oscillator cycle over the window, count * M - 64 N;
+  // a count beyond 2^15 cycles only saturates it.
+  assign trial      = result | (4'd1 << bit_index);
+  assign cycles     = 18'(window_count) * 18'(word_ndiv[23:18]);
+  assign error      = cycles[17:15] != '0 ? 22'sh1FFFFF
+                    : $signed({1'b0, cycles[14:0], 6'd0}) - $signed({4'd0, word_ndiv[23:6]});
+  assign error_size = error[21] ? 22'(-error) : 22'(error);
+  assign tried_size = tried_error[21] ? 22'(-tried_error) : 22'(tried_error);
+  assign fast       = !error[21] && error != '0;
 
   sapsyn_trim u_trim (
     .clk_ref    (clk_ref),
@@ -146,11 +158,22 @@ module sapsyn_sequencer #(
   // word. The calibration then counts at the top, as it does for down-spread.
   assign top = spread_en && centre_en ? ndiv + 24'(ssc_step) * 24'(CENTRE_LIFT) : ndiv;
 
-  // pending words go to the divided-clock domain at once for a load, or in lock to wait for the top
+  // pending words go to the divided-clock domain at once for a load, or in lock to
+  // wait for the top; the copy holds still from the request until the acknowledgement
+  sapsyn_clock_gate u_gate_word (.clk(clk_ref), .enable(send), .gated(clk_word));
+
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
-      dirty          <= 1'b0;
-      word_req       <= 1'b0;
+      dirty    <= 1'b0;
+      word_req <= 1'b0;
+    end else begin
+      dirty <= word_written | (dirty & ~send);
+      if (send) word_req <= ~word_req;
+    end
+  end
+
+  always_ff @(posedge clk_word or negedge rst_n) begin
+    if (!rst_n) begin
       word_ndiv      <= 24'd24 << 18;
       word_seed      <= 18'd1;
       word_step      <= '0;
@@ -160,18 +183,54 @@ module sapsyn_sequencer #(
       word_order3    <= 1'b0;
       word_immediate <= 1'b0;
     end else begin
-      dirty <= word_written | (dirty & ~send);
-      if (send) begin
-        word_req       <= ~word_req;
-        word_ndiv      <= top;
-        word_seed      <= seed;
-        word_step      <= ssc_step;
-        word_frac      <= frac_en;
-        word_spread    <= spread_en;
-        word_dither    <= dither_en;
-        word_order3    <= order3_en;
-        word_immediate <= send_load;
-      end
+      word_ndiv      <= top;
+      word_seed      <= seed;
+      word_step      <= ssc_step;
+      word_frac      <= frac_en;
+      word_spread    <= spread_en;
+      word_dither    <= dither_en;
+      word_order3    <= order3_en;
+      word_immediate <= send_load;
+    end
+  end
+
+  // search and gain registers, clocked only while they can change
+  sapsyn_clock_gate u_gate_search (
+    .clk    (clk_ref),
+    .enable (advance && (step == LOAD || step == SEARCH || step == GAIN_LOW)),
+    .gated  (clk_search)
+  );
+
+  always_ff @(posedge clk_search or negedge rst_n) begin
+    if (!rst_n) begin
+      count_low   <= '0;
+      bit_index   <= '0;
+      result      <= '0;
+      tried       <= '0;
+      tried_error <= '0;
+    end else if (advance) begin
+      case (step)
+        LOAD: begin
+          if (!busy && load_sent) begin
+            bit_index <= 2'd3;
+            result    <= '0;
+          end
+        end
+
+        SEARCH: begin
+          if (window_done) begin
+            tried       <= trial;
+            tried_error <= error;
+            if (bit_index != '0) begin
+              result    <= fast ? trial : result;
+              bit_index <= bit_index - 2'd1;
+            end
+          end
+        end
+
+        GAIN_LOW:  if (window_done) count_low <= window_count;
+        default: ;
+      endcase
     end
   end
 
@@ -184,13 +243,6 @@ module sapsyn_sequencer #(
       window_start   <= 1'b0;
       window_long    <= 1'b0;
       trim_start     <= 1'b0;
-      count_low      <= '0;
-      gain_count     <= '0;
-      bit_index      <= '0;
-      result         <= '0;
-      tried          <= '0;
-      other          <= '0;
-      tried_error    <= '0;
       band           <= 4'd8;
       trim           <= 5'd17;
       park           <= 1'b1;
@@ -255,8 +307,6 @@ module sapsyn_sequencer #(
               cal_fail <= 1'b1;
             end else if (!busy && load_sent) begin
               step         <= SEARCH;
-              bit_index    <= 2'd3;
-              result       <= '0;
               band         <= 4'd8;
               window_start <= 1'b1;
               window_long  <= 1'b0;
@@ -266,8 +316,6 @@ module sapsyn_sequencer #(
           // successive approximation; a band that runs fast keeps its bit
           SEARCH: begin
             if (window_done) begin
-              tried       <= trial;
-              tried_error <= error;
               if (bit_index == '0) begin
                 if (fast && trial == 4'd15) begin
                   band         <= trial;
@@ -276,23 +324,21 @@ module sapsyn_sequencer #(
                   window_start <= 1'b1;
                   window_long  <= 1'b1;
                 end else begin
-                  other        <= fast ? trial + 4'd1 : result;
                   band         <= fast ? trial + 4'd1 : result;
                   step         <= NEIGHBOUR;
                   window_start <= 1'b1;
                 end
               end else begin
-                result       <= fast ? trial : result;
-                bit_index    <= bit_index - 2'd1;
                 band         <= (fast ? trial : result) | (4'd1 << (bit_index - 2'd1));
                 window_start <= 1'b1;
               end
             end
           end
 
+          // the neighbour is the band being counted
           NEIGHBOUR: begin
             if (window_done) begin
-              band         <= error_size < tried_size ? other : tried;
+              band         <= error_size < tried_size ? band : tried;
               step         <= GAIN_LOW;
               park_sel     <= PARK_LOW;
               window_start <= 1'b1;
@@ -302,7 +348,6 @@ module sapsyn_sequencer #(
 
           GAIN_LOW: begin
             if (window_done) begin
-              count_low    <= window_count;
               step         <= GAIN_HIGH;
               park_sel     <= PARK_HIGH;
               window_start <= 1'b1;
@@ -311,7 +356,6 @@ module sapsyn_sequencer #(
 
           GAIN_HIGH: begin
             if (window_done) begin
-              gain_count <= window_count - count_low;
               step       <= TRIM;
               trim_start <= 1'b1;
             end

@@ -1,6 +1,8 @@
 (* keep_hierarchy *)
 module sapsyn_spread #(
-  parameter int HALF = 800
+  parameter int HALF  = 800,
+  parameter int LEAD  = 16,
+  parameter int GUARD = 4
 ) (
   input  logic       clk_div,
   input  logic       rst_n,
@@ -11,7 +13,8 @@ module sapsyn_spread #(
   output logic [9:0] offset_high,
   output logic       carry_up,
   output logic       carry_down,
-  output logic       top
+  output logic       top,
+  output logic       ending
 );
 
   // The offset is kept as offset_high * 1024 + offset_low with the low half's
@@ -24,6 +27,7 @@ module sapsyn_spread #(
   logic        low_carry;
 
   assign top        = phase == '0;
+  assign ending     = phase >= 11'(2 * HALF - LEAD) && phase <= 11'(2 * HALF - GUARD);
   assign phase_next = (phase == 11'(2 * HALF - 1)) ? '0 : phase + 11'd1;
 
   // a subtraction adds the inverted step, so its carry out is the inverted borrow

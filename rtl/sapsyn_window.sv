@@ -17,28 +17,30 @@ module sapsyn_window #(
 
   phase_t      phase;
   logic [8:0]  timer;
-  logic [11:0] edges_last;
   logic [11:0] first;
+  logic        clk_window;
 
-  always_ff @(posedge clk_ref or negedge rst_n) begin
+  sapsyn_clock_gate u_gate (.clk(clk_ref), .enable(start | done | phase != IDLE), .gated(clk_window));
+
+  always_ff @(posedge clk_window or negedge rst_n) begin
     if (!rst_n) begin
       phase      <= IDLE;
       timer      <= '0;
-      edges_last <= '0;
       first      <= '0;
       count      <= '0;
       done       <= 1'b0;
     end else begin
-      edges_last <= edges;
-      done       <= 1'b0;
+      done <= 1'b0;
 
       if (start) begin
         phase <= SETTLING;
         timer <= 9'(SETTLE - 1);
       end else begin
         case (phase)
+          // first follows the count until the window opens, to see the first new edge
           SETTLING: begin
             timer <= timer - 9'd1;
+            first <= edges;
             if (timer == '0) begin
               phase <= OPENING;
               timer <= 9'(WAIT);
@@ -48,9 +50,9 @@ module sapsyn_window #(
           // opened on the first edge seen, or on a dead oscillator after WAIT cycles
           OPENING: begin
             timer <= timer - 9'd1;
-            if (edges != edges_last || timer == '0) begin
+            first <= edges;
+            if (edges != first || timer == '0) begin
               phase <= COUNTING;
-              first <= edges;
               timer <= long_window ? 9'(LONG - 1) : 9'(SHORT - 1);
             end
           end

@@ -46,9 +46,11 @@ def regs_constant(name):
 
 
 def test_spread_step_is_half_a_percent_of_n_at_every_word():
-    scale, shift = regs_constant("STEP_SCALE"), regs_constant("STEP_SHIFT")
+    shift, offset, unit = regs_constant("STEP_SHIFT"), regs_constant("STEP_OFFSET"), regs_constant("STEP_UNIT")
+    low, high = regs_constant("STEP_LOW"), regs_constant("STEP_HIGH")
     words = np.arange(12 << 18, (24 << 18) + 1, dtype=np.int64)
-    steps = (words * scale + (1 << (shift - 1))) >> shift
+    scaled = (words >> shift) + offset
+    steps = low + sum((scaled >= step * unit).astype(np.int64) for step in range(low + 1, high + 1))
     assert np.array_equal(steps, (2 * words + 160000) // 320000)
     assert steps[0] == 20 and steps[-1] == 39
     assert 800 * steps[-1] == 31200
@@ -151,7 +153,7 @@ def test_nearest_band_and_trim_from_the_first_cut_fit():
     assert cases.nearest_band(fit, 12.08) == 10
     slow = harness.load_fit(ROOT / "tests" / "cases" / "fit_tt_first_cut.json", scale=cases.SLOW_RING)
     assert cases.nearest_band(slow, 24) == 0
-    assert cases.expected_trim(fit, 2, 23.75) > cases.expected_trim(fit, 2, 12.5) > 0
+    assert cases.expected_trim(fit, 2, 23.75) > cases.expected_trim(fit, 2, 16) > 0
 
 
 def test_profile_check_takes_the_triangle_and_refuses_a_bent_one():

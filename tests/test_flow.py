@@ -235,6 +235,27 @@ def test_a_kit_without_the_corner_views_fails(tmp_path):
         flow.check_tools(LIBRARIES.values(), environment, which=lambda tool: f"/bin/{tool}")
 
 
+# flip-flops of the final netlist
+
+def test_flops_and_clock_gates_are_counted_from_the_netlist():
+    figures = flow.netlist_figures(case("final_netlist.v"))
+    assert figures == {"flop_count": 3, "clock_gate_count": 1}
+
+
+@pytest.mark.parametrize("text", ["module sapsyn_ctrl (clk);\nendmodule\n",
+                                  "module sapsyn_ctrl (clk);\n sky130_fd_sc_hd__inv_1 _1_ (.A(a), .Y(b));\nendmodule\n"])
+def test_netlist_without_cells_or_flops_fails(text):
+    with pytest.raises(flow.FlowError):
+        flow.netlist_figures(text)
+
+
+def test_a_run_without_its_final_netlist_exits_non_zero(tmp_path, monkeypatch, capsys):
+    arguments = finished_run(tmp_path, monkeypatch, fixture("antenna_violation.log"))
+    (tmp_path / "results" / "6_final.v").unlink()
+    assert flow.main(arguments) == 1
+    assert "no final netlist" in capsys.readouterr().err
+
+
 # the whole script on a finished run folder
 
 def finished_run(tmp_path, monkeypatch, antenna_log):
@@ -244,6 +265,7 @@ def finished_run(tmp_path, monkeypatch, antenna_log):
     for name in ("5_2_route.json", "6_report.json"):
         (logs / name).write_text(fixture(name))
     (results / "6_final.sdc").write_text(fixture("6_final.sdc"))
+    (results / "6_final.v").write_text(case("final_netlist.v"))
     sessions = {"antenna": antenna_log, "timing_slow": fixture("timing_slow.log"),
                 "timing_fast": fixture("timing_slow.log"), "power_tt": fixture("power_tt.log")}
     monkeypatch.setattr(flow, "check_tools", lambda libraries: (tmp_path, tmp_path))
@@ -257,6 +279,7 @@ def test_a_finished_run_prints_the_antenna_figure_and_bench_times(tmp_path, monk
     assert flow.main(finished_run(tmp_path, monkeypatch, fixture("antenna_violation.log"))) == 0
     printed = capsys.readouterr().out.splitlines()
     assert "antenna_violations = 2" in printed
+    assert "flop_count = 3" in printed and "clock_gate_count = 1" in printed
     assert any(line.startswith("bench_wall_minutes = ") for line in printed)
     assert any(line.startswith("bench_minutes = ") for line in printed)
 
