@@ -160,17 +160,16 @@ module sapsyn_ratio #(
     .y       (y)
   );
 
-  // edge count for the reference domain
+  // edge count for the reference domain, held in Gray code alone
+  for (genvar i = 0; i < 12; i++) begin : g_binary
+    assign edges[i] = ^edges_gray[11:i];
+  end
+
   assign edges_next = edges + 12'd1;
 
   always_ff @(posedge clk_div or negedge rst_n) begin
-    if (!rst_n) begin
-      edges      <= '0;
-      edges_gray <= '0;
-    end else begin
-      edges      <= edges_next;
-      edges_gray <= edges_next ^ (edges_next >> 1);
-    end
+    if (!rst_n) edges_gray <= '0;
+    else        edges_gray <= edges_next ^ (edges_next >> 1);
   end
 
 endmodule

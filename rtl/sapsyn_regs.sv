@@ -64,7 +64,7 @@ module sapsyn_regs (
   logic        write;
   logic        clk_config;
   logic        clk_read;
-  logic [31:0] read_data;
+  logic [7:0]  read_address;
   logic [16:0] step_scaled;
   logic [9:0]  new_step;
   logic [23:0] check_ndiv;
@@ -175,24 +175,27 @@ module sapsyn_regs (
     end
   end
 
-  always_comb begin
-    case (paddr)
-      ADDR_CTRL:     read_data = {24'd0, centre_en, order3_en, dither_en, relock, 1'b0, spread_en, frac_en, enable};
-      ADDR_NDIV:     read_data = {8'd0, ndiv};
-      ADDR_SEED:     read_data = {14'd0, seed};
-      ADDR_SSC_STEP: read_data = {22'd0, ssc_step};
-      ADDR_STATUS:   read_data = {3'd0, gain_count, trim, band, state, cfg_err, cal_fail, lol, locked};
-      default:       read_data = '0;
-    endcase
-  end
-
-  // Read data is taken at the end of the setup phase and held through the access
-  // phase, so that no path runs from paddr to prdata within one cycle.
+  // The register is chosen at the end of the setup phase and read through the
+  // access phase, so that no path runs from paddr to prdata within one cycle.
   sapsyn_clock_gate u_gate_read (.clk(clk_ref), .enable(psel & ~penable), .gated(clk_read));
 
   always_ff @(posedge clk_read or negedge rst_n) begin
-    if (!rst_n) prdata <= '0;
-    else        prdata <= read_data;
+    if (!rst_n) read_address <= ADDR_CTRL;
+    else        read_address <= paddr;
+  end
+
+  always_comb begin
+    prdata = '0;
+    if (psel) begin
+      case (read_address)
+        ADDR_CTRL:     prdata = {24'd0, centre_en, order3_en, dither_en, relock, 1'b0, spread_en, frac_en, enable};
+        ADDR_NDIV:     prdata = {8'd0, ndiv};
+        ADDR_SEED:     prdata = {14'd0, seed};
+        ADDR_SSC_STEP: prdata = {22'd0, ssc_step};
+        ADDR_STATUS:   prdata = {3'd0, gain_count, trim, band, state, cfg_err, cal_fail, lol, locked};
+        default:       prdata = '0;
+      endcase
+    end
   end
 
 endmodule
