@@ -1007,3 +1007,61 @@ Stored pin access for late diodes stopped the router
    assertion in its pin access table, most likely because it had taken
    the diodes in without a class when they were created (not checked
    apart). The repair computes pin access again, as before.
+
+Logic size and power
+--------------------
+
+Figures in this section come from the flow bench (``signoff sim
+signoff/sapsyn.toml flow``, routed layout with its parasitics) and the
+logic bench (``signoff sim signoff/sapsyn.toml logic``), unless a line
+names a scratch run.
+
+Words waiting for the top split over two triangles
+   The first rework took a word from the reference domain straight into
+   use at the top of the triangle and acknowledged it only then, so in
+   lock a transfer stayed busy for up to a whole triangle. A second field
+   written in that time, such as CTRL's dither bit after NDIV, went out
+   only after the first had taken effect, one triangle later, where the
+   registers promise that they take effect together. No case of the
+   logic bench wrote two fields that way in lock. The divided-clock
+   domain now raises ready over the last 16 to 4 cycles before the top,
+   and always while the triangle is held, and the sequencer sends a word
+   in lock only then. The case fields_written_apart_take_effect_together
+   passes, and fails on a scratch copy without the ready condition, where
+   the dither bit stayed off at the top that took the new NDIV.
+
+Kit clock gate chosen by SYNTHESIS
+   The clock gate first picked the kit's dlclkp cell under the SYNTHESIS
+   macro. read_slang defines that macro itself, so the project's own
+   elaboration test, which reads the RTL without the kit's Liberty,
+   stopped on an unknown module. The flow now defines SAPSYN_KIT_CELLS,
+   and every other reader gets the latch model.
+
+Read mux set the slow view's setup slack
+   With the trim's products gone, the worst setup path at the slow view
+   ran from paddr through the read mux to prdata, 3.8 ns inside the 4 ns
+   that the 8 ns input and output delays leave, with 0.058 ns of slack.
+   The register address is now taken at the end of the APB setup phase
+   and read through the access phase. The worst setup path at the slow
+   view is then the divided clock's word adder, as before the rework, at
+   0.317 ns (0d7526c) and 0.301 ns (dcafbae), with the trim table at
+   D_REF 75.9, which now feeds only an 11-bit comparison on clk_ref.
+
+Word pipeline without its high register moved a band choice
+   The high half of the word was first taken straight from the applied
+   word, without its pipeline register, to save 14 flip-flops. During
+   calibration the divider then reached a new word's integer part one
+   divided period earlier, and the cold start at N = 20.3 with every mode
+   (case cold_start_with_a_mode/mode=every_mode) chose band 3 where the
+   fit's nearest band is 4, because its top lies within a count of the
+   tie between the two. The register stays.
+
+Stock clock tree drew a third of the power
+   With clock gates on the idle registers the logic drew 2.47 mW, 0.87 mW
+   of it in 101 clkbuf_16 cells of the stock clock tree. Scratch trees of
+   the placed design with the typical Liberty view and the same activity
+   gave 2.54 mW for the stock tree, 2.27 mW with clkbuf_4 alone, 2.00 mW
+   with clkbuf_8 in clusters of 60 and 1.93 mW with clkbuf_4 in clusters
+   of 30, whose hold slack before repair fell from −0.62 to −1.12 ns at
+   the slow view. The flow uses clkbuf_8 in clusters of 60, and the
+   routed layout drew 1.93 mW (0d7526c) and 1.91 mW (dcafbae).

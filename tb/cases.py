@@ -433,6 +433,28 @@ async def modes_take_effect_at_the_top(dut):
     bench.stop()
 
 
+@case
+async def fields_written_apart_take_effect_together(dut):
+    # NDIV and then the dither bit, written apart at the bottom of the triangle
+    bench = await locked_at_the_bottom(dut, 20)
+
+    def fields():
+        return [harness.value(dut.u_ratio.ndiv), harness.value(dut.u_ratio.dither)]
+    watch = ChangeWatch(dut, fields)
+    bench.loop.on_divided.append(watch)
+
+    new = ndiv_word(20.01)
+    await bench.write(ADDR_NDIV, new)
+    await bench.cycles(20)
+    await bench.write(ADDR_CTRL, ENABLE | FRACTIONAL | SPREAD | RELOCK | DITHER)
+    assert bench.signal("cfg_err") == 0
+    await bench.until(lambda: bool(watch.changes), 1700, "the new fields taking effect")
+    assert watch.changes[0] == 0, f"the fields took effect at phase {watch.changes[0]} of the triangle, not at its top"
+    assert fields() == [new, 1], f"NDIV and the dither bit took effect apart: {fields()}"
+    await hold_lock(bench, 1600)
+    bench.stop()
+
+
 async def applied_ratios(bench, count):
     bench.loop.ratios = []
     bench.loop.keep_ratios = True
