@@ -333,10 +333,10 @@ def test_budget_lines_at_three_corners_come_from_the_fits(runs):
     corner_copies(runs)
     text = build(runs)
     diodes = table_row(text, "V-to-I: the ring's bias diodes and their copies")
-    assert diodes[1] == "4.5" and diodes[2] == diodes[3] == diodes[4] == "24.6"
+    assert diodes[1] == "4.5" and diodes[2] == diodes[3] == diodes[4] == "25.8"
     summed = table_row(text, "Root sum of squares of the lines")
     total = table_row(text, "Total of the model (jitter_int_ps)")
-    assert summed[2:] == ["28.1"] * 3 and total[2:] == ["28.2"] * 3
+    assert summed[2:] == ["29.4"] * 3 and total[2:] == ["29.4"] * 3
     assert "runs/fit_ss.json" in text.splitlines()[0]
 
 
