@@ -292,6 +292,89 @@ V-to-I noise, re-sized bias
    the 30.8 kΩ piece, the drift rows read 0.697
    and 1.007 V at tt, 0.443 and 1.253 V at ss and 0.643 and 1.074 V at ff.
 
+V-to-I noise, budget lines of the tuning core and the fixed shares
+   In the CI run at 85493ef the tuning core gave 4.66 ps at ss against its
+   4.5 ps line, and the fixed and temperature shares with the reference
+   chain 2.32 and 2.59 ps at tt and ss against 2.0 ps (blocks bench, model
+   estimates, extracted ring). Each attempt below was measured with a
+   scratch .noise of sapsyn_bias loaded by the ring at four of the cycle's
+   bias points, as the blocks bench loads it, and taken through that run's
+   own fits at tt, ss and ff (model estimates, schematic bias). On the
+   design as it stood, this gives the run's own lines to within 0.01 ps.
+   The kit's res_xhigh_po has no thermal noise in ngspice, so every run
+   was repeated with linear resistors of the corner's value (2.58, 2.97
+   and 2.19 MΩ a 350 µm piece at tt, ss and ff) in place of the filter
+   resistors. Counted that way, the fixed shares were 3.21, 3.27 and
+   2.84 ps, and the copies' filter resistor alone gave 1.84 ps at tt.
+
+   Near the loop's bandwidth, where the loop passes most of the V-to-I's
+   noise, every large part was white noise: the pair's tail, the fixed
+   copy, the temperature share's follower and 12 kΩ diffusion, and the
+   sum diode. Flicker was at most a tenth of each part at 1 MHz.
+
+   1. Filter resistors at 10 MΩ with pfet and nfet MOS capacitors of
+      about 3.5 pF: the filter resistors' parts fell to 0.63 ps and
+      less, but the counted fixed shares were still 2.38 and 2.65 ps at
+      tt and ss. The tail copy at L = 8 µm and the fixed copy at L = 4 µm
+      (same W/L) gave 3.01 and 2.83 ps at tt counted instead of 3.21, since
+      their noise is white, and the fixed copy moved the V-to-I's gain by
+      0.7 to 0.9 %. Only the filters were kept.
+   2. The sum mirror at L = 5 and 6 µm (same W/L): the tuning core gave
+      4.42 and 4.15 ps at ss, but the larger gate area moved the vsum pole
+      from about 4.7 MHz to 3.1 and 2.1 MHz at ss (single-pole estimates
+      from the V-to-I's gain at 1 MHz, which fell from 0.978 to 0.951 and
+      0.907 of its dc value). That lag
+      sits at the loop's bandwidth, and the model does not see it. Not
+      kept.
+   3. The temperature share taken out of the sum mirror. Its follower
+      sank 40 µA from vsum, so the sum mirror carried it onto vbn six
+      times (244 µA at tt, the largest current in vbn), together with the
+      sum diode's noise on it. The follower is now six times as wide with
+      six of the 12 kΩ pieces in parallel and feeds its own one-to-one
+      pfet mirror into vbn, with a 10 MΩ and 3.5 pF low pass between the
+      diode and the copy, so the follower, diffusion and diode are
+      filtered. One diffusion six times as wide gave 2.5 % and 8 % less
+      share at tt and ss, because its ends do not scale; six pieces track
+      within 0.1 %. The sum diode then carries only the input and pair
+      currents (26 µA instead of 67 µA at tt), and at W/L = 7 and
+      L = 3 µm it keeps vsum at 1.25 V where it was and moves its pole
+      above the old one (0.988 of dc at 1 MHz at ss). With the copies'
+      MOS capacitor at about 6 pF as well, the counted fixed
+      shares were 1.91, 2.07 and 1.64 ps, and the tuning core 3.48, 3.74
+      and 3.01 ps at tt, ss and ff.
+   4. As 3, with about 0.15 V of res_high_po degeneration under the new
+      mirror's diode and copy: 1.77, 1.92 and 1.51 ps counted (1.68, 1.85
+      and 1.44 ps without the filter resistors), and the blocks bench at
+      tt, ss and ff met every row with the lines within their shares. The
+      drift bench at ss then missed both rows (0.267 V against at least
+      0.35 V and 1.361 V against at most 1.36 V), because at ss and
+      −40 °C the degeneration left the follower's drain 0.02 V above its
+      source, and the share fell 13 % short. Scratch operating points had
+      only been taken at each corner's own temperature. Not kept.
+   5. As 3, without the degeneration, with the new mirror's capacitor at
+      about 14 pF and the copies' filter resistor at 15 MΩ: 1.84, 2.01
+      and 1.57 ps counted (1.80, 1.97 and 1.54 ps without the filter
+      resistors), the tuning core at 3.48, 3.74 and 3.01 ps and the
+      diodes unchanged. The follower keeps 0.10 V of drain room at ss and
+      −40 °C (0.12 V in the old design), and the share is within 0.2 % of
+      the old one at ss, −40 and 125 °C. Kept.
+
+   With 5, the blocks bench (signoff sim at tt, ss and ff, model estimates,
+   extracted ring and schematic bias) gave 7.17, 7.84 and 6.45 ps of
+   integer jitter, 4.33, 4.40 and 3.84 ps from the bias diodes, 3.47,
+   3.69 and 3.01 ps from the tuning core and 1.79, 1.94 and 1.53 ps from
+   the fixed shares and the reference chain, and met every row at each
+   corner. The drift bench at ss gave 0.440 and 1.239 V, and the fit at tt
+   asks for a trim-law reference difference of 75.9, as before. The
+   copies' filter capacitor slews from vdd on the diode's 10 µA, so the
+   start-up timer's capacitor is 13 µm square instead of 12. From en,
+   every filtered gate settles within 1 mV by 1.06, 1.53 and 0.79 µs at
+   tt, ss and ff, and vbn by 1.02, 1.42 and 0.75 µs, before the bypass
+   opens at 1.38, 1.66 and 1.11 µs (scratch transients with the extracted
+   ring), and the opening moves them by at most 0.5 mV. The V-to-I draws
+   2.05 mW at tt instead of 1.68 mW (scratch operating point at the lock
+   voltage), from the new mirror's diode.
+
 Drawn ring
 ----------
 

@@ -58,14 +58,14 @@ xiout iref idiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.88 l=2 ad=1.1252 as=1.
 xioff idiode en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ off switch
 
 * low pass on the copies that feed the fixed, temperature and tail shares
-xcopyr idiode icopy vss sky130_fd_pr__res_xhigh_po_0p35 l=350 $ 2.6 meg in one piece, since a floating joint between pieces upset newton in the tuning runs
-xcopyc icopy vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ about 2 pf, pole near 30 khz
+xcopyr idiode icopy vss sky130_fd_pr__res_xhigh_po_0p35 l=2100 $ 15 meg in one piece, since a floating joint between pieces upset newton in the tuning runs
+xcopyc vdd icopy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 $ mos capacitor of about 6 pf, four times the mim density, since the resistor's noise above the corner falls with r c squared
 xcopybn idiode bypass icopy vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ start-up bypass
 xcopybp idiode bypassb icopy vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low vt, conducts at the diode voltage
 
-* start-up timer, opens the bypass 0.9 to 1.5 us after en
+* start-up timer, opens the bypass 1.1 to 1.7 us after en
 xtimersrc timer pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.25 ua from the beta multiplier
-xtimerc timer vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ about 0.3 pf
+xtimerc timer vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ about 0.35 pf, opens the bypass after the larger filter capacitors have slewed
 xtimeroff timer enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ resets the timer
 xbypassn bypass timer vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic size
 xbypassp bypass timer vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
@@ -79,12 +79,23 @@ xfixed vbn icopy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=2 nf=6 ad=12.18 as=1
 xtcsrc tctop icopy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one copy, 10 ua into the stack
 xtcd2 tctop tctop tcmid vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ wide, near weak inversion for a steep vgs drift
 xtcd1 tcmid tcmid vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ second drop of the stack
-xtcf vsum tcgate tcsrc vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ follower leaves about one vgs on the resistor
-xtcr tcsrc vss vss sky130_fd_pr__res_generic_nd w=0.5 l=50 $ 12 k diffusion, its rising resistance adds to the falling vgs
-xtcfr tctop tcgate vss sky130_fd_pr__res_xhigh_po_0p35 l=350 $ 2.6 meg in one piece
-xtcfc tcgate vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ about 2 pf, keeps the stack's noise off the follower
+xtcf tcsum tcgate tcsrc vss sky130_fd_pr__nfet_01v8_lvt w=240 l=1 nf=24 ad=69.6 as=69.6 pd=493.92 ps=493.92 $ six followers in one, so the share reaches vbn one to one instead of through the sum mirror
+xtcr1 tcsrc vss vss sky130_fd_pr__res_generic_nd w=0.5 l=50 $ 12 k diffusion, its rising resistance adds to the falling vgs
+xtcr2 tcsrc vss vss sky130_fd_pr__res_generic_nd w=0.5 l=50 $ parallel piece, since one wide diffusion does not scale at its ends
+xtcr3 tcsrc vss vss sky130_fd_pr__res_generic_nd w=0.5 l=50 $ parallel piece, since one wide diffusion does not scale at its ends
+xtcr4 tcsrc vss vss sky130_fd_pr__res_generic_nd w=0.5 l=50 $ parallel piece, since one wide diffusion does not scale at its ends
+xtcr5 tcsrc vss vss sky130_fd_pr__res_generic_nd w=0.5 l=50 $ parallel piece, since one wide diffusion does not scale at its ends
+xtcr6 tcsrc vss vss sky130_fd_pr__res_generic_nd w=0.5 l=50 $ parallel piece, since one wide diffusion does not scale at its ends
+xtcfr tctop tcgate vss sky130_fd_pr__res_xhigh_po_0p35 l=1400 $ 10 meg in one piece
+xtcfc vss tcgate vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=20 $ mos capacitor, about 4 pf, keeps the stack's noise off the follower
 xtcbn tctop bypass tcgate vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ start-up bypass
 xtcbp tctop bypassb tcgate vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ start-up bypass
+xtcmd tcsum tcsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=176 l=4 nf=22 ad=51.04 as=51.04 pd=364.76 ps=364.76 $ the sum mirror's current density, since degeneration here left the follower no drain room at ss and -40 c
+xtcmr tcsum tcmg vss sky130_fd_pr__res_xhigh_po_0p35 l=1400 $ 10 meg, keeps the follower, diffusions and diode off vbn
+xtcmc vdd tcmg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=20 $ mos capacitor of about 14 pf, which the diode's 244 ua charges quickly at start-up
+xtcmbn tcsum bypass tcmg vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ start-up bypass
+xtcmbp tcsum bypassb tcmg vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ start-up bypass
+xtcmm vbn tcmg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=176 l=4 nf=22 ad=51.04 as=51.04 pd=364.76 ps=364.76 $ one to one copy into vbn, about 244 ua
 
 * v-to-i, upper range
 xvin vsum vctrl vsrc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ low vt, on from about 0.45 v
@@ -103,8 +114,8 @@ xpoutrd poutsd vss vss sky130_fd_pr__res_high_po_0p69 l=50 $ 24 k, about 0.2 v, 
 xpoutrm poutsm vss vss sky130_fd_pr__res_high_po_0p69 l=50 $ matches the diode side
 
 * sum and ring bias diodes
-xsumd vsum vsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48 $ long for a lower gm/i, wide enough to keep vsum up for the input nfet
-xsumm vbn vsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=288 l=4 nf=36 ad=83.52 as=83.52 pd=596.9 ps=596.9 $ six to one copy, about 400 ua into the vbn diode
+xsumd vsum vsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21 l=3 nf=6 ad=6.09 as=6.09 pd=45.48 ps=45.48 $ without the temperature share, w/l keeps vsum at 1.25 v where it was and the smaller area keeps the vsum pole above 5 mhz
+xsumm vbn vsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=126 l=3 nf=36 ad=36.54 as=36.54 pd=272.88 ps=272.88 $ six to one copy, about 160 ua into the vbn diode
 xvbnd vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.5 nf=6 ad=5.22 as=5.22 pd=39.48 ps=39.48 $ six starver fingers in low vt, about 11 db less relative flicker than the standard nfet
 xvbnm vbp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32 $ four of the vbn diode's six fingers feed the vbp diode
 xvbpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32 $ four starver fingers, whose relative noise falls with the current they carry
