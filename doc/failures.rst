@@ -364,8 +364,13 @@ V-to-I noise, budget lines of the tuning core and the fixed shares
    integer jitter, 4.33, 4.40 and 3.84 ps from the bias diodes, 3.47,
    3.69 and 3.01 ps from the tuning core and 1.79, 1.94 and 1.53 ps from
    the fixed shares and the reference chain, and met every row at each
-   corner. The drift bench at ss gave 0.440 and 1.239 V, and the fit at tt
-   asks for a trim-law reference difference of 75.9, as before. The
+   corner. The drift bench gave 0.691 and 1.005 V at tt, 0.440 and
+   1.239 V at ss and 0.638 and 1.069 V at ff, and the fit at tt asks for
+   a trim-law reference difference of 75.9, as before. The loop bench at
+   tt locked with every count and sign right and printed 6.27 mW of
+   analog power (5.91 mW before), with the new mirror's 0.88 mW under the
+   bias rather than the V-to-I, since the bench meters the V-to-I by its
+   named devices. The
    copies' filter capacitor slews from vdd on the diode's 10 µA, so the
    start-up timer's capacitor is 13 µm square instead of 12. From en,
    every filtered gate settles within 1 mV by 1.06, 1.53 and 0.79 µs at
