@@ -48,7 +48,7 @@ METERED = {"xvco": "oscillator", "xmmd": "divider", "xretime": "retime", "xoutbu
            "xbias": "bias", "xpfd": "detector"}
 # the V-to-I's branches inside the bias, every one a pfet with its source on vdd; their drain currents
 # split the bias's meter, because the oscillator's budget includes the V-to-I
-VTOI_DEVICES = ("xfixed", "xtcsrc", "xptail", "xsumd", "xsumm", "xvbpd")
+VTOI_DEVICES = ("xfixed", "xtcsrc", "xptail", "xsumd", "xsumm", "xvbpd", "xtcmd", "xtcmm")
 VTOI_MODEL = "sky130_fd_pr__pfet_01v8_lvt"
 
 # log lines that mean a run cannot be trusted even when ngspice exits cleanly

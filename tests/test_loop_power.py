@@ -90,7 +90,7 @@ def test_mixed_runs_have_no_meters(tmp_path):
 
 # block powers
 
-def columns_with(currents, vtoi=(1e-4, 5e-5, 0, 0, 0, 0)):
+def columns_with(currents, vtoi=(1e-4, 5e-5, 0, 0, 0, 0, 0, 0)):
     time = np.linspace(0, 1e-6, 101)
     columns = {"time": time, "vdda": np.full(time.size, 1.8)}
     for block in deck.METERED.values():
