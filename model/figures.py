@@ -28,8 +28,8 @@ SPUR_CYCLES = 8192
 NEAR_CYCLES = 65536
 SPUR_SEED = 7
 SPUR_MODES = {"": (mash.ORDER, False), "_dither": (mash.ORDER, True), "_order3": (3, False)}
-TASK_ROWS = 1024
-TASK_SAMPLES = 1 << 24
+TASK_ROWS = 4096
+TASK_SAMPLES = 1 << 25
 PHASE_ROWS = 128
 MODEL_WORKERS = 3
 SPREAD_CARRIERS_HZ = (0.604e9, 0.7e9, 0.8e9, 0.9e9, 1.0e9, 1.1e9, 1.2e9)
@@ -98,7 +98,7 @@ def locked_runs(fit, ratios, ndivs, cycles):
     trims = np.array([trim for _, trim in choices])
     start = np.array([loop.lock_vctrl(fit, band, ndiv) for band, ndiv in zip(bands, ndivs)])
     initial = loop.quantisation_start(ratios, np.asarray(ndivs), fit.reference_hz)
-    return loop.simulate(fit, bands, trims, ratios, cycles, start, initial_error_s=initial)
+    return loop.simulate(fit, bands, trims, ratios, cycles, start, initial_error_s=initial, divided=False)
 
 
 def near_integer(word):
@@ -117,11 +117,11 @@ def split_rows(rows, cycles):
     """Rows cut into equal tasks of at most TASK_ROWS rows and TASK_SAMPLES samples.
 
     The loop's event step costs about as much for one row as for a few
-    hundred, so tasks are large. The bounds keep a worker within about
-    800 MB and give the long records two tasks and the short ones three,
-    which three workers finish at about the same time. The cut depends on
-    the rows alone, never on the worker count, so the figures are the same
-    with any number of workers.
+    hundred, so tasks are large. Without the divided edges recorded, the
+    bounds keep a task within about 1 GB and give the long records one task
+    and the short ones another, which take about 45 and 25 s on one core.
+    The cut depends on the rows alone, never on the worker count, so the
+    figures are the same with any number of workers.
     """
     count = max(1, math.ceil(len(rows) / TASK_ROWS), math.ceil(len(rows) * cycles / TASK_SAMPLES))
     size = math.ceil(len(rows) / count)
@@ -323,11 +323,15 @@ def mode_figures(fit, workers=MODEL_WORKERS):
     return later_figures(fit, spurs, others)
 
 
-def corner_figures(fit, workers=MODEL_WORKERS):
-    """Figures of a fit, given as a Fit or as the fit file's dictionary."""
+def corner_figures(fit, workers=MODEL_WORKERS, sweeps=None):
+    """Figures of a fit, given as a Fit or as the fit file's dictionary.
+
+    sweeps, when given, is what sweep_figures gave for every mode on the same
+    fit, which may lack its noise entry, since no sweep reads it.
+    """
     if isinstance(fit, dict):
         fit = Fit(fit, "fit")
-    spurs, others = sweep_figures(fit, list(SPUR_MODES), True, workers)
+    spurs, others = sweeps if sweeps is not None else sweep_figures(fit, list(SPUR_MODES), True, workers)
     bw, pm = others["dynamics"]
     gain, gain_ndiv = others["spread"]
     band, trim = choice(fit, TOP_RATIO)

@@ -68,17 +68,32 @@ class Filter:
 
     def advance(self, modal, duration, current):
         """State after duration with a constant current into vcp, and the integral of vctrl over it."""
+        return self.advance_driven(modal, duration, self.drive(current))
+
+    def drive(self, current):
+        """Modal rates of change that a current into vcp gives."""
+        return self.input * np.asarray(current, dtype=float)[..., None]
+
+    def terms(self, duration):
+        """The duration as a column, and the growth, spent time and second-order term of every mode over it."""
         duration = np.asarray(duration, dtype=float)[..., None]
-        current = np.asarray(current, dtype=float)[..., None]
         x = self.rates * (duration + SHORTEST_S)
         growth = np.expm1(x)
-        first = growth / x
         second = (growth - x) / (x * x)
-        drive = self.input * current
-        spent = duration * first
-        after = modal + growth * modal + spent * drive
-        area = (spent * modal + duration * duration * second * drive) @ self.vctrl_row
-        return after, area
+        return duration, growth, duration * (growth / x), second
+
+    def area(self, modal, drive, terms):
+        """Integral of vctrl over each duration of terms."""
+        duration, _, spent, second = terms
+        return (spent * modal + duration * duration * second * drive) @ self.vctrl_row
+
+    def after(self, modal, drive, terms):
+        _, growth, spent, _ = terms
+        return modal + growth * modal + spent * drive
+
+    def advance_driven(self, modal, duration, drive):
+        terms = self.terms(duration)
+        return self.after(modal, drive, terms), self.area(modal, drive, terms)
 
     def inject(self, modal, charge):
         """Charge dropped onto vcp at once."""

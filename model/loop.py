@@ -156,24 +156,26 @@ class Tuning:
         codes, which = np.unique(np.asarray(bands), return_inverse=True)
         grid = np.stack([fit.band(code).grid_hz for code in codes])
         self.flat = grid.ravel()
+        self.slopes = np.diff(self.flat) / TUNING_GRID_V
         self.starts = which.ravel() * grid.shape[1]
         self.top = grid.shape[1] - 2
 
     def at(self, vctrl):
-        position = np.clip(vctrl / TUNING_GRID_V, 0, self.top + 1 - 1e-9)
+        position = np.minimum(np.maximum(vctrl / TUNING_GRID_V, 0), self.top + 1 - 1e-9)
         index = np.minimum(position.astype(int), self.top)
         first = self.starts + index
-        low, high = self.flat.take(first), self.flat.take(first + 1)
-        slope = (high - low) / TUNING_GRID_V
-        return low + slope * (position - index) * TUNING_GRID_V, slope
+        slope = self.slopes.take(first)
+        return self.flat.take(first) + slope * (position - index) * TUNING_GRID_V, slope
 
 
-def simulate(fit, bands, trims, ratios, cycles, start_vctrl, initial_error_s=0.0, step_s=0.0, step_cycle=None):
+def simulate(fit, bands, trims, ratios, cycles, start_vctrl, initial_error_s=0.0, step_s=0.0, step_cycle=None,
+             divided=True):
     """Reference edges, divided edges and oscillator phase (cycles) at each reference edge.
 
     Every loop starts with its filter settled at start_vctrl and its first
     divided edge initial_error_s after the first reference edge, at time 0.
     From reference edge step_cycle on, the reference is later by step_s.
+    With divided clear, the divided edges are not recorded (no fb_s).
     """
     ratios = np.atleast_2d(np.asarray(ratios))
     count = ratios.shape[0]
@@ -201,29 +203,34 @@ def simulate(fit, bands, trims, ratios, cycles, start_vctrl, initial_error_s=0.0
     # ratios and records are kept cycle by row, because each step reads and writes about the same
     # cycle of every row, and a row's neighbours are then near it in memory
     ref_s = np.full((cycles, count), np.nan)
-    fb_s = np.full((cycles, count), np.nan)
+    fb_s = np.full((cycles, count), np.nan) if divided else None
     phase_at_ref = np.full((cycles, count), np.nan)
 
     # a divided edge may trail the last reference edge, so two more reference edges are allowed
     while np.any(((next_ref < cycles) | (next_fb < cycles)) & (next_ref < cycles + 2)):
         vctrl = network.vctrl(modal)
         frequency, gain = tuning.at(vctrl)
-        current = fit.leak_a + pump * detector.state
+        drive = network.drive(fit.leak_a + pump * detector.state)
 
         def advanced(duration):
-            after, area = network.advance(modal, duration, current)
+            after, area = network.advance_driven(modal, duration, drive)
             return after, phase + frequency * duration + gain * (area - vctrl * duration)
 
         # next reference edge, and the divided edge if it comes first
-        reference = next_ref * period + np.where(next_ref >= step_cycle, step_s, 0.0)
+        reference = next_ref * period
+        if step_s:
+            reference = reference + np.where(next_ref >= step_cycle, step_s, 0.0)
         span = reference - time
         # np.minimum and np.maximum give np.clip's values at a fraction of its call cost
         duration = np.minimum(np.maximum((target - phase) / frequency, 0.0), span)
 
-        # the span and the first guess at the divided edge go through the filter as one call
-        after, reached = advanced(np.stack((span, duration)))
+        # the span and the first guess at the divided edge go through the filter as one call,
+        # and the state after the span is not needed
+        both = np.stack((span, duration))
+        terms = network.terms(both)
+        reached = phase + frequency * both + gain * (network.area(modal, drive, terms) - vctrl * both)
         divided_first = reached[0] >= target
-        after, reached = after[1], reached[1]
+        after, reached = network.after(modal, drive, [term[1] for term in terms]), reached[1]
         for step in range(NEWTON_STEPS):
             if step:
                 after, reached = advanced(duration)
@@ -246,15 +253,18 @@ def simulate(fit, bands, trims, ratios, cycles, start_vctrl, initial_error_s=0.0
         cycle = next_ref[kept]
         ref_s[cycle, kept] = time[kept]
         phase_at_ref[cycle, kept] = phase[kept]
-        kept = np.flatnonzero(divided_first & (next_fb < cycles))
-        fb_s[next_fb[kept], kept] = time[kept]
+        if divided:
+            kept = np.flatnonzero(divided_first & (next_fb < cycles))
+            fb_s[next_fb[kept], kept] = time[kept]
         applied = ratios_by_cycle.take(np.minimum(next_fb, last_ratio) * count + rows)
         target = target + np.where(divided_first, applied, 0)
         next_ref += ~divided_first
         next_fb += divided_first
 
     # back to row by cycle one record at a time, so that a long run holds one spare copy at most
-    records = {"ref_s": ref_s, "fb_s": fb_s, "phase_cycles": phase_at_ref}
+    records = {"ref_s": ref_s, "phase_cycles": phase_at_ref}
+    if divided:
+        records["fb_s"] = fb_s
     del ref_s, fb_s, phase_at_ref
     return {name: np.ascontiguousarray(records.pop(name).T) for name in list(records)}
 

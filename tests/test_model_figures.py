@@ -3,7 +3,7 @@ import json
 import pytest
 
 from model import figures, mash
-from model.fit import load
+from model.fit import DYNAMICS, load
 
 FIRST_CUT = "tests/cases/fit_tt_first_cut.json"
 
@@ -30,14 +30,18 @@ def test_spur_words_cover_near_integer_words_at_every_integer_part():
         assert integer * unit + 1 in words and (integer + 1) * unit - 1 in words
 
 
-def test_reduced_figures_of_the_first_cut(monkeypatch):
-    monkeypatch.setattr(figures, "RATIOS", [12.0, 18.5, 24.0])
-    monkeypatch.setattr(figures, "SPUR_WORDS", 12)
-    monkeypatch.setattr(figures, "SPUR_CYCLES", 2048)
-    monkeypatch.setattr(figures, "NEAR_CYCLES", 8192)
+def reduce_sweeps(monkeypatch, ratios=(12.0, 18.5, 24.0), words=12, cycles=2048):
+    monkeypatch.setattr(figures, "RATIOS", list(ratios))
+    monkeypatch.setattr(figures, "SPUR_WORDS", words)
+    monkeypatch.setattr(figures, "SPUR_CYCLES", cycles)
+    monkeypatch.setattr(figures, "NEAR_CYCLES", 4 * cycles)
     monkeypatch.setattr(figures, "SPREAD_CARRIERS_HZ", (0.604e9, 1.2e9))
     monkeypatch.setattr(figures, "SPREAD_PERIODS", 2)
     monkeypatch.setattr(figures, "SPREAD_SETTLE", 200)
+
+
+def test_reduced_figures_of_the_first_cut(monkeypatch):
+    reduce_sweeps(monkeypatch)
     result = figures.corner_figures(json.loads(open(FIRST_CUT).read()))
     assert 55 < result["pm_deg"] < 65
     assert 0.9 < result["bw_mhz"] < 1.1
@@ -112,3 +116,12 @@ def test_the_figures_do_not_depend_on_the_worker_count(monkeypatch):
     assert len(figures.spur_sweep(["", "_order3"])[1]) > 2
     alone = figures.sweep_figures(fit, ["", "_order3"], False, 1)
     assert alone == figures.sweep_figures(fit, ["", "_order3"], False, 2)
+
+
+def test_sweeps_of_a_fit_without_noise_give_the_same_corner_figures(monkeypatch):
+    reduce_sweeps(monkeypatch, ratios=(12.0, 24.0), words=8, cycles=512)
+    data = json.loads(open(FIRST_CUT).read())
+    dynamics = load(FIRST_CUT, required=DYNAMICS)
+    dynamics.noise = None
+    sweeps = figures.sweep_figures(dynamics, list(figures.SPUR_MODES), True, 1)
+    assert figures.corner_figures(data, sweeps=sweeps) == figures.corner_figures(data, workers=1)

@@ -148,3 +148,13 @@ def test_many_words_at_once_follow_the_reference_modulator():
     together = loop.many_fractional_ratios(ndivs, 3000, seed=5)
     for row, ndiv in zip(together, ndivs):
         assert list(row) == list(loop.fractional_ratios(ndiv, 3000, seed=5))
+
+
+def test_a_run_without_divided_edges_keeps_the_same_records():
+    ratios = loop.many_fractional_ratios([23.75, 18.25], 301)
+    start = [loop.lock_vctrl(FIT, 2, 23.75), loop.lock_vctrl(FIT, 4, 18.25)]
+    whole = loop.simulate(FIT, [2, 4], [17, 15], ratios, 300, start)
+    lean = loop.simulate(FIT, [2, 4], [17, 15], ratios, 300, start, divided=False)
+    assert "fb_s" in whole and "fb_s" not in lean
+    for name in ("ref_s", "phase_cycles"):
+        assert np.array_equal(whole[name], lean[name])
