@@ -22,9 +22,10 @@ from model.measure import MeasureError  # noqa: E402
 
 # tuning sweep inside the pump's compliance
 TUNING_INNER = (0.45, 0.85, 1.25)
-# the slow half of the bank starts its own sweep, from bounds that hold band 8 at every corner
-SLOW_HALF_BOUND_HZ = 1.6e9
-SLOW_HALF_LOW_HZ = 0.2e9
+# the bank is swept in three runs side by side, each from bounds that hold its first band at every corner
+TUNING_PARTS = ((0, 5, (tuning.FIRST_BOUND_HZ, tuning.FIRST_LOW_HZ)), (5, 10, (1.15e9, 0.45e9)),
+                (10, 16, (0.8e9, 0.3e9)))
+LANES = 3
 
 LOOP_RATIO = 23.75
 NOISE_HZ = 1.2e9
@@ -47,29 +48,36 @@ MODEL_FIGURES = ("pm_deg", "bw_mhz", "jitter_int_ps", *LINE_FIGURES, "spur_frac_
                  "spur_frac_order3_nearest_khz", "spur_frac_order3_line_dbc")
 
 
-def measure_blocks(folder, header, netlist, vdd, temperature):
+def measure_blocks(folder, header, netlist, vdd, temperature, corner=None):
+    """Every block's measurement, and the model's sweeps, which need no noise, beside the noise runs."""
     folder = Path(folder)
-    bands = list(range(16))
-    scheduler = Scheduler()
+    scheduler = Scheduler(LANES)
 
     def span(results, inner):
-        low, high = results["pump"]["compliance_v"]
+        low, high = results["compliance"][:2]
         return sorted(set([round(low, 3), round(high, 3)] + [v for v in inner if low < v < high]))
 
-    def currents(results):
-        return pump.run_pump(folder / "pump", header, netlist, vdd)
+    def compliance(results):
+        return pump.run_compliance(folder / "pump", header, netlist, vdd)
 
-    # the fast and slow halves of the bank in two runs side by side
+    def currents(results):
+        bottom, top, nominal = results["compliance"]
+        return pump.run_trim(folder / "pump", header, netlist, vdd, (bottom, top), nominal)
+
+    def points(results):
+        return sorted(set(span(results, TUNING_INNER) + [tuning.GAIN_LOW, tuning.GAIN_HIGH, tuning.MIDDLE_PARK]))
+
+    def sweep_part(first_band, stop_band, bounds):
+        def run(results):
+            bands = list(range(first_band, stop_band))
+            name = "tuning" if first_band == 0 else f"tuning_{first_band}"
+            return tuning.run_tuning(folder / name, header, netlist, vdd, bands, points(results), "tune",
+                                     f"sapsyn blocks bench, tuning of bands {bands[0]} to {bands[-1]} at {temperature:g} C",
+                                     None, bounds)
+        return run
+
     def sweep(results):
-        points = sorted(set(span(results, TUNING_INNER) + [tuning.GAIN_LOW, tuning.GAIN_HIGH, tuning.MIDDLE_PARK]))
-        halves = ((bands[:8], "tuning", (tuning.FIRST_BOUND_HZ, tuning.FIRST_LOW_HZ)),
-                  (bands[8:], "tuning_slow", (SLOW_HALF_BOUND_HZ, SLOW_HALF_LOW_HZ)))
-        with futures.ThreadPoolExecutor(len(halves)) as pool:
-            jobs = [pool.submit(tuning.run_tuning, folder / name, header, netlist, vdd, half, points, "tune",
-                                f"sapsyn blocks bench, tuning of bands {half[0]} to {half[-1]} at {temperature:g} C",
-                                None, first) for half, name, first in halves]
-            table = np.vstack([job.result() for job in jobs])
-        return points, table
+        return points(results), np.vstack([results[f"tuning_{first}"] for first, _, _ in TUNING_PARTS])
 
     def charge_curve(results):
         points, table = results["tuning"]
@@ -83,7 +91,7 @@ def measure_blocks(folder, header, netlist, vdd, temperature):
 
     def divider_margin(results):
         points, table = results["tuning"]
-        top = float(tuning.curve_at(points, table[0], results["pump"]["compliance_v"][1]))
+        top = float(tuning.curve_at(points, table[0], results["compliance"][1]))
         margin, tried = divider.divider_margin(folder / "divider", header, netlist, vdd, top)
         return {"margin": margin, "top_hz": top, "max_hz": margin * top, "tried": tried}
 
@@ -104,12 +112,27 @@ def measure_blocks(folder, header, netlist, vdd, temperature):
         except Exception as error:
             return error
 
-    scheduler.add("pump", currents)
+    # the model's sweeps run in this process on one core while the noise runs go on, since its
+    # loops slow each other down when they run side by side
+    def model_sweeps(results):
+        try:
+            from model import figures as model_figures
+            from model.fit import DYNAMICS, Fit
+            fit = Fit(build_fit(results, corner, vdd, temperature), "fit", required=DYNAMICS)
+            return model_figures.sweep_figures(fit, list(model_figures.SPUR_MODES), True, 1)
+        except Exception as error:  # the model is another part's code
+            return error
+
+    scheduler.add("compliance", compliance)
     scheduler.add("filter", filter_values)
-    scheduler.add("tuning", sweep, ["pump"])
+    for first, stop, bounds in TUNING_PARTS:
+        scheduler.add(f"tuning_{first}", sweep_part(first, stop, bounds), ["compliance"])
+    scheduler.add("tuning", sweep, [f"tuning_{first}" for first, _, _ in TUNING_PARTS])
     scheduler.add("ring_noise", ring_noise, ["tuning"])
     scheduler.add("charge", charge_curve, ["tuning"])
     scheduler.add("divider", divider_margin, ["tuning"])
+    scheduler.add("pump", currents, ["compliance"])
+    scheduler.add("sweeps", model_sweeps, ["tuning", "pump", "charge", "filter"])
     scheduler.add("noise", noise, ["ring_noise", "charge"])
     return scheduler.run()
 
@@ -192,7 +215,7 @@ def main():
     failures = []
 
     try:
-        results = measure_blocks(folder, header, netlist, vdd, temperature)
+        results = measure_blocks(folder, header, netlist, vdd, temperature, corner)
         points, table = results["tuning"]
         window = tuning.band_window(results["pump"]["compliance_v"])
         low, high, overlap = tuning.band_figures(points, table, window)
@@ -233,12 +256,14 @@ def main():
     write_json(fit_path, fit)
 
     if noise is not None:
-        # the cold starts run in Icarus while the model's figures are worked out here
+        # the cold starts run in Icarus while the model's last figures are worked out here
         with futures.ThreadPoolExecutor(len(COLDSTART_RATIOS)) as pool:
             starts = [pool.submit(coldstart, fit_path, folder, ratio) for ratio in COLDSTART_RATIOS]
             try:
+                if isinstance(results["sweeps"], Exception):
+                    raise results["sweeps"]
                 from model import figures as model_figures
-                figures = model_figures.corner_figures(fit)
+                figures = model_figures.corner_figures(fit, sweeps=results["sweeps"])
                 for name in MODEL_FIGURES:
                     if name in LINE_FIGURES and name not in figures:
                         failures.append(f"the model gives no {name}")

@@ -24,7 +24,8 @@ KICK_CHARGE = 2e-15
 KICK_WIDTH = 10e-12
 KICK_EDGE = 2e-12
 KICK_SPACING = 4
-ISF_PARTS = 2
+# kicked copies beside one reference copy in the same run
+KICKED_COPIES = 2
 READ_CYCLES = 3
 SETTLE_CYCLES = 8
 STEPS_PER_CYCLE = 200
@@ -37,6 +38,7 @@ FLICKER_OFFSETS = (1e5, 1e6)
 VTOI_SWEEP = (4, 1e3, 3.2e7)
 # the V-to-I is swept at every sixth bias point, since the ring's load moved it by 0.015 dB at most at tt
 VTOI_EVERY = 6
+POINT_RUNS = 2
 GATE_STEP_V = 0.02
 GATE_START_CYCLES = 6
 GATE_SETTLE_CYCLES = 3
@@ -402,32 +404,42 @@ def _ring_copy(suffix, band, control):
             f"xvco{s} vdda 0 high vbp{s} vbn{s} {_pins(band, 4)} ck{s} sapsyn_vco"] + _loads(s)
 
 
-def kick_source(kicks, charge=KICK_CHARGE):
+def kick_source(kicks, charge=KICK_CHARGE, suffix="k"):
     level = charge / (KICK_WIDTH + KICK_EDGE)
     points = ["0 0"]
     for start in kicks:
         points += [f"{start:.6e} 0", f"{start + KICK_EDGE:.6e} {level:.6e}",
                    f"{start + KICK_EDGE + KICK_WIDTH:.6e} {level:.6e}", f"{start + 2 * KICK_EDGE + KICK_WIDTH:.6e} 0"]
-    return f"ikick 0 xvcok.{KICKED_NODE} pwl(" + " ".join(points) + ")"
+    return f"ikick{suffix} 0 xvco{suffix}.{KICKED_NODE} pwl(" + " ".join(points) + ")"
 
 
 def isf_deck(folder, header, netlist, vdd, band, vctrl, period, kicks, stop, charge=KICK_CHARGE):
-    """Reference and kicked copies, each with its own bias, so that they cannot pull each other."""
-    lines = _deck_head(f"sapsyn ring impulse sensitivity, {len(kicks)} kicks on {KICKED_NODE}", header, netlist, vdd)
+    """A reference copy and one kicked copy for each list of kick times, each copy with its own bias.
+
+    A shared bias would let the copies pull each other.
+    """
+    count = sum(len(times) for times in kicks)
+    lines = _deck_head(f"sapsyn ring impulse sensitivity, {count} kicks on {KICKED_NODE}", header, netlist, vdd)
     lines += [".option method=trap klu", f"vctrl vctrl 0 {vctrl:.4f}", "", "* reference copy"]
     lines += _ring_copy("r", band, "vctrl")
-    lines += ["", "* kicked copy"] + _ring_copy("k", band, "vctrl") + [kick_source(kicks, charge)]
-    vectors = ["v(ckr)", "v(ckk)"] + [f"v(xvcor.{node})" for node in RING_NODES] + [f"v(xvcok.{KICKED_NODE})"]
+    suffixes = [f"k{index}" for index in range(len(kicks))]
+    for suffix, times in zip(suffixes, kicks):
+        lines += ["", f"* kicked copy {suffix}"] + _ring_copy(suffix, band, "vctrl") + [kick_source(times, charge, suffix)]
+    vectors = (["v(ckr)"] + [f"v(ck{suffix})" for suffix in suffixes] + [f"v(xvcor.{node})" for node in RING_NODES]
+               + [f"v(xvco{suffix}.{KICKED_NODE})" for suffix in suffixes])
+    conditions = " ".join(f"v(xvco{suffix}.{KICKED_NODE})=0" for suffix in ["r"] + suffixes)
     step = period / STEPS_PER_CYCLE
-    lines += ["", f".ic v(xvcor.{KICKED_NODE})=0 v(xvcok.{KICKED_NODE})=0", f".save {' '.join(vectors)}",
+    lines += ["", f".ic {conditions}", f".save {' '.join(vectors)}",
               ".control", "set wr_singlescale", "set wr_vecnames", f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
               f"wrdata isf.txt {' '.join(vectors)}", ".endc", ".end", ""]
     path = Path(folder) / "isf.sp"
     path.write_text("\n".join(lines))
-    return path, ["ckr", "ckk"] + [f"ref_{node}" for node in RING_NODES] + [f"kicked_{KICKED_NODE}"]
+    names = (["ckr"] + [f"ck{suffix}" for suffix in suffixes] + [f"ref_{node}" for node in RING_NODES]
+             + [f"{suffix}_{KICKED_NODE}" for suffix in suffixes])
+    return path, names
 
 
-def bias_point_deck(folder, header, netlist, vdd, band, vctrl, frequency, points, slopes):
+def bias_point_deck(folder, header, netlist, vdd, band, vctrl, frequency, points, slopes, indices=None):
     """The ring held at each bias point: its own noise into r1, and the V-to-I's as the ring's frequency noise.
 
     r1, r2 and r3 are held by sources, and the current into r1 passes
@@ -436,7 +448,8 @@ def bias_point_deck(folder, header, netlist, vdd, band, vctrl, frequency, points
     noise at the ring frequency. The V-to-I's output is Kn v(vbn) + Kp v(vbp)
     with the ring's own slopes, so the noise that one device puts on both
     nodes adds with its sign. The noise decks keep the default sparse solver,
-    because KLU breaks .noise.
+    because KLU breaks .noise. indices picks the bias points of this deck,
+    every one when it is not given.
     """
     lines = _deck_head("sapsyn ring and V-to-I noise at the cycle's bias points", header, netlist, vdd)
     lines += [f"vctrl vctrl 0 dc {vctrl:.4f} ac 1"] + _ring_copy("", band, "vctrl")
@@ -447,8 +460,8 @@ def bias_point_deck(folder, header, netlist, vdd, band, vctrl, frequency, points
     analyses = ((f"v(sense) vctrl lin 2 {low:.6e} {high:.6e} 1", "flicker"),
                 (f"v(sense) vctrl lin 2 {OFFSET:.6e} {frequency:.6e} 1", "point"),
                 (vtoi_analysis("vctrl"), "vtoi"))
-    for index, voltages in enumerate(points):
-        lines += [f"alter vhold{k + 1} dc = {v:.6f}" for k, v in enumerate(voltages)]
+    for index in range(len(points)) if indices is None else indices:
+        lines += [f"alter vhold{k + 1} dc = {v:.6f}" for k, v in enumerate(points[index])]
         for analysis, name in analyses[:3 if index % VTOI_EVERY == 0 else 2]:
             lines += [f"noise {analysis}", "setplot noise1", f"wrdata {name}{index}.txt all", "destroy all"]
     lines += [".endc", ".end", ""]
@@ -552,44 +565,28 @@ def _edges(columns, name, vdd):
 
 
 def isf_part(folder, header, netlist, vdd, band, vctrl, period, kick_times, read_cycles, charge):
-    """Phase shift and node step of each kick in one run, and the reference copy's last cycle."""
+    """Phase shift and node step of each kick of every kicked copy in one run, and the reference's last cycle.
+
+    kick_times holds one list of kick times for each kicked copy.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
     start = SETTLE_CYCLES * period
-    stop = kick_times[-1] + KICK_SPACING * period
+    stop = max(times[-1] for times in kick_times) + KICK_SPACING * period
     path, names = isf_deck(folder, header, netlist, vdd, band, vctrl, period, kick_times, stop, charge)
     run_ngspice(path)
     columns = read_columns(folder / "isf.txt", names)
     t = columns["time"]
 
-    reference = _edges(columns, "ckr", vdd)
-    kicked = _edges(columns, "ckk", vdd)
-    if reference.size < 2:
-        raise MeasureError("the reference copy has no edges")
-
-    # the kicked copy runs a little ahead, so cut both between the reference's last two edges
-    end = (reference[-2] + reference[-1]) / 2
-    reference, kicked = reference[reference < end], kicked[kicked < end]
     rises = crossings(t, columns[f"ref_{KICKED_NODE}"], vdd / 2, "rise", 0.1 * vdd)
     if rises.size < SETTLE_CYCLES:
         raise MeasureError("the reference ring does not oscillate")
     period = float(np.mean(np.diff(rises[rises > start])))
-    delays, steps = delay_steps(reference, kicked, kick_times, period, read_cycles)
-    if abs(delays[0]) > 0.1 * np.sqrt(np.mean(steps ** 2)):
-        raise MeasureError(f"the copies differ by {delays[0] * 1e12:.3f} ps before the first kick")
-    middle = kick_times + KICK_EDGE + KICK_WIDTH / 2
-    phases = kick_phases(middle, rises, period, delays)
-    shifts = phase_shifts(steps, period)
-
-    # node step that each kick leaves, the copies' delay taken out
     node = columns[f"ref_{KICKED_NODE}"]
-    before = kick_times - KICK_EDGE
-    after = kick_times + 3 * KICK_EDGE + KICK_WIDTH
-    jump = (np.interp(after, t, columns[f"kicked_{KICKED_NODE}"]) - np.interp(after - delays, t, node)
-            - np.interp(before, t, columns[f"kicked_{KICKED_NODE}"]) + np.interp(before - delays, t, node))
-    if np.any(jump <= 0):
-        raise MeasureError("a kick did not raise the node")
+    copies = [copy_steps(columns, f"k{index}", np.asarray(times), period, rises, read_cycles, vdd)
+              for index, times in enumerate(kick_times)]
+
     last = (t >= rises[-2]) & (t <= rises[-1])
     swing = float(node[last].max() - node[last].min())
 
@@ -597,45 +594,67 @@ def isf_part(folder, header, netlist, vdd, band, vctrl, period, kick_times, read
     cycle = np.arange(BIAS_POINTS) / BIAS_POINTS
     at = rises[-2] + cycle * (rises[-1] - rises[-2])
     waveform = np.array([np.interp(at, t, columns[f"ref_{node_name}"]) for node_name in RING_NODES]).T
-    return dict(period=period, phases=phases, shifts=shifts, jumps=jump, swing=swing, cycle=cycle, waveform=waveform)
+    return dict(period=period, phases=np.concatenate([copy[0] for copy in copies]),
+                shifts=np.concatenate([copy[1] for copy in copies]),
+                jumps=np.concatenate([copy[2] for copy in copies]), swing=swing, cycle=cycle, waveform=waveform)
 
 
-def ring_isf(folder, header, netlist, vdd, band, vctrl, frequency, kicks=KICKS, parts=ISF_PARTS,
+def copy_steps(columns, suffix, kick_times, period, rises, read_cycles, vdd):
+    """Phase, phase shift and node step of each kick on one kicked copy, against the reference copy."""
+    t = columns["time"]
+    reference = _edges(columns, "ckr", vdd)
+    kicked = _edges(columns, f"ck{suffix}", vdd)
+    if reference.size < 2:
+        raise MeasureError("the reference copy has no edges")
+
+    # the kicked copy runs a little ahead, so cut both between the reference's last two edges
+    end = (reference[-2] + reference[-1]) / 2
+    reference, kicked = reference[reference < end], kicked[kicked < end]
+    delays, steps = delay_steps(reference, kicked, kick_times, period, read_cycles)
+    if abs(delays[0]) > 0.1 * np.sqrt(np.mean(steps ** 2)):
+        raise MeasureError(f"copy {suffix} differs from the reference by {delays[0] * 1e12:.3f} ps before its first kick")
+    middle = kick_times + KICK_EDGE + KICK_WIDTH / 2
+    phases = kick_phases(middle, rises, period, delays)
+    shifts = phase_shifts(steps, period)
+
+    # node step that each kick leaves, the copies' delay taken out
+    node = columns[f"ref_{KICKED_NODE}"]
+    kicked_node = columns[f"{suffix}_{KICKED_NODE}"]
+    before = kick_times - KICK_EDGE
+    after = kick_times + 3 * KICK_EDGE + KICK_WIDTH
+    jump = (np.interp(after, t, kicked_node) - np.interp(after - delays, t, node)
+            - np.interp(before, t, kicked_node) + np.interp(before - delays, t, node))
+    if np.any(jump <= 0):
+        raise MeasureError("a kick did not raise the node")
+    return phases, shifts, jump
+
+
+def ring_isf(folder, header, netlist, vdd, band, vctrl, frequency, kicks=KICKS, copies=KICKED_COPIES,
              read_cycles=READ_CYCLES, charge=KICK_CHARGE):
-    """Impulse sensitivity from kicks spread evenly over the cycle, shared out over parts runs side by side.
+    """Impulse sensitivity from kicks spread evenly over the cycle, shared out over kicked copies in one run.
 
-    The kick at k / kicks of the cycle goes to run k % parts, so that each run samples the whole cycle.
+    The kick at k / kicks of the cycle goes to copy k % copies, so that each copy samples the whole cycle.
     """
-    runs = isf_runs(folder, header, netlist, vdd, band, vctrl, 1 / frequency, kicks, parts, read_cycles, charge)
-    phases = np.concatenate([run["phases"] for run in runs])
+    run = isf_run(folder, header, netlist, vdd, band, vctrl, 1 / frequency, kicks, copies, read_cycles, charge)
     placements = 1
-    if largest_gap(phases) > LARGEST_GAP:
+    if largest_gap(run["phases"]) > LARGEST_GAP:
         # kicks that walk off their phases, because the frequency that placed them was a little off,
-        # are placed again once from the period that the runs measured
-        measured = float(np.mean([run["period"] for run in runs]))
-        runs = isf_runs(folder, header, netlist, vdd, band, vctrl, measured, kicks, parts, read_cycles, charge)
-        phases = np.concatenate([run["phases"] for run in runs])
+        # are placed again once from the period that the run measured
+        run = isf_run(folder, header, netlist, vdd, band, vctrl, run["period"], kicks, copies, read_cycles, charge)
         placements = 2
-    first = runs[0]
-    jumps = np.concatenate([run["jumps"] for run in runs])
-    capacitance = float(np.median(charge / jumps))
-    return dict(period=first["period"], phases=phases,
-                shifts=np.concatenate([run["shifts"] for run in runs]), charge=charge, capacitance=capacitance,
-                swing=first["swing"], qmax=capacitance * first["swing"], cycle=first["cycle"],
-                waveform=first["waveform"], placements=placements)
+    capacitance = float(np.median(charge / run["jumps"]))
+    return dict(period=run["period"], phases=run["phases"], shifts=run["shifts"], charge=charge,
+                capacitance=capacitance, swing=run["swing"], qmax=capacitance * run["swing"], cycle=run["cycle"],
+                waveform=run["waveform"], placements=placements)
 
 
-def isf_runs(folder, header, netlist, vdd, band, vctrl, period, kicks, parts, read_cycles, charge):
+def isf_run(folder, header, netlist, vdd, band, vctrl, period, kicks, copies, read_cycles, charge):
     start = SETTLE_CYCLES * period
-
-    def part(index):
-        chosen = np.arange(index, kicks, parts)
-        kick_times = start + period * (np.arange(chosen.size) * KICK_SPACING + chosen / kicks)
-        local = Path(folder) if parts == 1 else Path(folder) / f"isf{index}"
-        return isf_part(local, header, netlist, vdd, band, vctrl, period, kick_times, read_cycles, charge)
-
-    with ThreadPoolExecutor(max_workers=parts) as pool:
-        return list(pool.map(part, range(parts)))
+    kick_times = []
+    for index in range(copies):
+        chosen = np.arange(index, kicks, copies)
+        kick_times.append(start + period * (np.arange(chosen.size) * KICK_SPACING + chosen / kicks))
+    return isf_part(Path(folder) / "isf", header, netlist, vdd, band, vctrl, period, kick_times, read_cycles, charge)
 
 
 def ring_slopes(folder, header, netlist, vdd, band, vctrl, frequency):
@@ -657,14 +676,30 @@ def ring_slopes(folder, header, netlist, vdd, band, vctrl, frequency):
     return gate_slopes(frequencies, levels["vbn"], levels["vbp"]), float(np.mean(frequencies))
 
 
-def bias_points(folder, header, netlist, vdd, band, vctrl, frequency, waveform, slopes):
-    """Ring densities by device (white at the ring frequency, flicker at both offsets) and the V-to-I's lines."""
-    run_ngspice(bias_point_deck(folder, header, netlist, vdd, band, vctrl, frequency, waveform, slopes))
+def bias_points(folder, header, netlist, vdd, band, vctrl, frequency, waveform, slopes, runs=POINT_RUNS):
+    """Ring densities by device (white at the ring frequency, flicker at both offsets) and the V-to-I's lines.
+
+    The bias points are shared out over runs side by side, each solving its
+    own points from cold, so the tables do not depend on the split.
+    """
+    shares = np.array_split(np.arange(len(waveform)), runs)
+    places = {}
+
+    def run(share):
+        local = Path(folder) / f"points{share[0]}"
+        local.mkdir(parents=True, exist_ok=True)
+        write_spiceinit(local)
+        run_ngspice(bias_point_deck(local, header, netlist, vdd, band, vctrl, frequency, waveform, slopes,
+                                    [int(index) for index in share]))
+        places.update({int(index): local for index in share})
+
+    with ThreadPoolExecutor(max_workers=runs) as pool:
+        list(pool.map(run, shares))
     ring_white, ring_flicker = {}, ({}, {})
     vtoi = []
     for index in range(len(waveform)):
-        table = read_table(Path(folder) / f"point{index}.txt")
-        slow = read_table(Path(folder) / f"flicker{index}.txt")
+        table = read_table(places[index] / f"point{index}.txt")
+        slow = read_table(places[index] / f"flicker{index}.txt")
         for values, expected in ((table, (OFFSET, frequency)), (slow, FLICKER_OFFSETS)):
             found = values.get("frequency")
             if found is None or found.size != 2 or not np.allclose(found, expected, rtol=1e-5):
@@ -679,7 +714,7 @@ def bias_points(folder, header, netlist, vdd, band, vctrl, frequency, waveform, 
             for k in range(2):
                 ring_flicker[k].setdefault(name, []).append(flicker[name][1][k])
         if index % VTOI_EVERY == 0:
-            vtoi.append(read_table(Path(folder) / f"vtoi{index}.txt"))
+            vtoi.append(read_table(places[index] / f"vtoi{index}.txt"))
     if not ring_white:
         raise MeasureError("no noise source inside the ring")
     if any(len(values) != len(waveform) for values in ring_white.values()):

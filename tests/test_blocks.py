@@ -337,6 +337,32 @@ def test_scheduler_order_and_missing_need():
         scheduler.run()
 
 
+def test_scheduler_holds_the_lanes_of_a_wide_task():
+    import threading
+    import time
+    lock = threading.Lock()
+    running, widest = [0], [0]
+
+    def task(lanes):
+        def run(results):
+            with lock:
+                running[0] += lanes
+                widest[0] = max(widest[0], running[0])
+            time.sleep(0.05)
+            with lock:
+                running[0] -= lanes
+            return lanes
+        return run
+
+    scheduler = common.Scheduler(3)
+    scheduler.add("wide", task(2), lanes=2)
+    for name in ("a", "b", "c"):
+        scheduler.add(name, task(1))
+    scheduler.add("too wide", task(3), lanes=5)
+    assert scheduler.run() == {"wide": 2, "a": 1, "b": 1, "c": 1, "too wide": 3}
+    assert widest[0] == 3
+
+
 # recording a fit
 
 def made_up_fit():

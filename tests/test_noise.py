@@ -366,22 +366,43 @@ def test_measure_rejects_controls_out_of_range(tmp_path, band, trim, vctrl):
     assert not (tmp_path / "noise").exists()
 
 
-def test_runs_side_by_side_share_the_kicks_over_the_whole_cycle(monkeypatch, tmp_path):
+def test_kicked_copies_share_the_kicks_over_the_whole_cycle(monkeypatch, tmp_path):
     period = 1e-9
-    seen = {}
+    seen = []
 
     def one_run(folder, header, netlist, vdd, band, vctrl, run_period, kick_times, read_cycles, charge):
-        seen[Path(folder).name] = kick_times
-        phases = np.mod(kick_times / run_period, 1.0)
+        seen.append(kick_times)
+        phases = np.mod(np.concatenate(kick_times) / run_period, 1.0)
         return dict(period=run_period, phases=phases, shifts=np.sin(2 * np.pi * phases), jumps=np.full(phases.size, 0.01),
                     swing=1.6, cycle=np.arange(4) / 4, waveform=np.zeros((4, 3)))
 
     monkeypatch.setattr(noise, "isf_part", one_run)
-    ring = noise.ring_isf(tmp_path, "header.spice", "cells.spice", 1.8, 2, 0.9, 1 / period, kicks=20, parts=2)
-    assert sorted(seen) == ["isf0", "isf1"] and all(times.size == 10 for times in seen.values())
+    ring = noise.ring_isf(tmp_path, "header.spice", "cells.spice", 1.8, 2, 0.9, 1 / period, kicks=20, copies=2)
+    assert len(seen) == 1 and [times.size for times in seen[0]] == [10, 10]
     assert np.sort(ring["phases"]) == pytest.approx(np.arange(20) / 20)
     assert ring["capacitance"] == pytest.approx(noise.KICK_CHARGE / 0.01)
-    assert np.diff(seen["isf1"]) == pytest.approx(np.full(9, (noise.KICK_SPACING + 2 / 20) * period))
+    assert np.diff(seen[0][1]) == pytest.approx(np.full(9, (noise.KICK_SPACING + 2 / 20) * period))
+    assert seen[0][1] - seen[0][0] == pytest.approx(np.full(10, period / 20))
+
+
+def test_bias_point_deck_holds_only_its_share_of_the_points(tmp_path):
+    waveform = np.linspace(0.1, 1.7, 24 * 3).reshape(24, 3)
+    path = noise.bias_point_deck(tmp_path, "header.spice", "cells.spice", 1.8, 2, 0.9, 1.2e9, waveform,
+                                 (2.6e9, -1.0e9), [12, 13])
+    text = path.read_text()
+    assert "wrdata point12.txt" in text and "wrdata flicker13.txt" in text and "wrdata vtoi12.txt" in text
+    assert "point11.txt" not in text and "point14.txt" not in text and "vtoi0.txt" not in text
+    assert f"alter vhold1 dc = {waveform[12][0]:.6f}" in text
+
+
+def test_isf_deck_gives_every_kicked_copy_its_own_bias_and_kicks(tmp_path):
+    kicks = [np.array([1e-9, 5e-9]), np.array([1.5e-9, 5.5e-9])]
+    path, names = noise.isf_deck(tmp_path, "header.spice", "cells.spice", 1.8, 2, 0.9, 1e-9, kicks, 8e-9)
+    text = path.read_text()
+    for suffix in ("r", "k0", "k1"):
+        assert f"xbias{suffix} vdda" in text and f"xvco{suffix} vdda" in text
+    assert "ikickk0 0 xvcok0.r1" in text and "ikickk1 0 xvcok1.r1" in text and "ikickr" not in text
+    assert names == ["ckr", "ckk0", "ckk1", "ref_r1", "ref_r2", "ref_r3", "k0_r1", "k1_r1"]
 
 
 @pytest.mark.parametrize("on_time", [0.0, 20e-9])
@@ -399,14 +420,13 @@ def test_kicks_are_placed_again_from_the_measured_period(monkeypatch, tmp_path):
 
     def one_run(folder, header, netlist, vdd, band, vctrl, run_period, kick_times, read_cycles, charge):
         periods.append(run_period)
-        phases = np.mod(kick_times / true_period, 1.0)
+        phases = np.mod(np.concatenate(kick_times) / true_period, 1.0)
         return dict(period=true_period, phases=phases, shifts=np.sin(2 * np.pi * phases),
                     jumps=np.full(phases.size, 0.01), swing=1.6, cycle=np.arange(4) / 4, waveform=np.zeros((4, 3)))
 
     monkeypatch.setattr(noise, "isf_part", one_run)
-    ring = noise.ring_isf(tmp_path, "header.spice", "cells.spice", 1.71, 0, 0.9, 1e9, kicks=20, parts=2)
-    assert periods[:2] == [pytest.approx(1e-9)] * 2
-    assert periods[2:] == [pytest.approx(true_period)] * 2
+    ring = noise.ring_isf(tmp_path, "header.spice", "cells.spice", 1.71, 0, 0.9, 1e9, kicks=20, copies=2)
+    assert periods == [pytest.approx(1e-9), pytest.approx(true_period)]
     assert noise.largest_gap(ring["phases"]) == pytest.approx(1 / 20)
 
 

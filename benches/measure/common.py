@@ -59,25 +59,34 @@ def top_deck(folder, name, title, header, netlist, body, parameters=(), control=
 
 
 class Scheduler:
-    """Runs tasks on at most WORKERS threads once the tasks they need have finished."""
+    """Runs tasks on at most WORKERS lanes once the tasks they need have finished.
+
+    A task holds the lanes it is given while it runs, so one that starts two
+    simulations side by side counts as two. A ready task that does not fit
+    lets the next ready task start first.
+    """
 
     def __init__(self, workers=WORKERS):
         self.tasks = {}
         self.results = {}
         self.workers = workers
 
-    def add(self, name, function, needs=()):
-        self.tasks[name] = (function, tuple(needs))
+    def add(self, name, function, needs=(), lanes=1):
+        self.tasks[name] = (function, tuple(needs), max(1, min(lanes, self.workers)))
 
     def run(self):
         pending = dict(self.tasks)
         running = {}
         with futures.ThreadPoolExecutor(self.workers) as pool:
             while pending or running:
-                ready = [name for name, (_, needs) in pending.items() if all(n in self.results for n in needs)]
-                for name in ready[:self.workers - len(running)]:
-                    function, _ = pending.pop(name)
+                busy = sum(self.tasks[name][2] for name in running.values())
+                for name in [name for name, (_, needs, _) in pending.items() if all(n in self.results for n in needs)]:
+                    function, _, lanes = pending[name]
+                    if busy + lanes > self.workers:
+                        continue
+                    del pending[name]
                     running[pool.submit(function, self.results)] = name
+                    busy += lanes
                 if not running:
                     raise BenchError(f"tasks {sorted(pending)} wait on a task that never ran")
                 done, _ = futures.wait(running, return_when=futures.FIRST_COMPLETED)

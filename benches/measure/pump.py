@@ -89,8 +89,14 @@ def run_compliance(folder, header, netlist, vdd):
 
 def run_pump(folder, header, netlist, vdd):
     """The compliance at the nominal trim, then every trim code's current at mid compliance."""
-    folder = Path(folder)
     bottom, top, nominal = run_compliance(folder, header, netlist, vdd)
+    return run_trim(folder, header, netlist, vdd, (bottom, top), nominal)
+
+
+def run_trim(folder, header, netlist, vdd, compliance_v, nominal):
+    """Every trim code's current at mid compliance, and the off pump's leakage at the nominal trim."""
+    folder = Path(folder)
+    bottom, top = compliance_v
     middle = (bottom + top) / 2
 
     codes = list(range(trim_law.CODES))
