@@ -1007,3 +1007,45 @@ Stored pin access for late diodes stopped the router
    assertion in its pin access table, most likely because it had taken
    the diodes in without a class when they were created (not checked
    apart). The repair computes pin access again, as before.
+
+Blocks bench time
+-----------------
+
+Model workers slowed each other down
+   The model's sweeps ran as nine tasks on three worker processes. For the
+   same fit at tt they took 203 s of processor time side by side, against
+   118 s in one process with the same other load on the machine (python
+   -m model.figures on the fit of a blocks bench run at tt, during this
+   work), because the workers' loops slow each other down on this
+   machine. The sweeps now run on one core in the bench's own process,
+   beside the ring's noise runs, since none of them reads the noise. Their
+   runs record only the reference edges and the phase, so the near-integer
+   words and the short records make one task each, and the loop step does
+   less work with the same records to the bit: 78 s of processor time,
+   with every figure the same to its printed digit.
+
+Kicked copies beside one reference copy
+   The ring's 20 kicks now go to two kicked copies beside one reference
+   copy in one run, at the kick times of the two runs side by side that
+   they replace (Bench time, Impulse sensitivity shared out over two runs),
+   which
+   cuts a quarter of the copy time steps (30,354 against 39,812 at tt). A
+   step of the three-copy run costs about 12 % more a copy, so the
+   processor time fell by 14 % only (149.7 s against 174.7 s, scratch
+   reruns of both runs' decks one after the other), and the run takes
+   150 s of wall time against 89 s. ring_l_1mhz_dbc_hz moved by 0.001 dB
+   at tt and 0.004 dB at ss, and jitter_int_ring_ps by 0.01 % and 0.04 %
+   (blocks bench before and after).
+
+Operating points without the direct solve
+   With .option noopiter, a bias-point deck of the noise bench took 2.7 s
+   instead of 3.1 s, but the flicker tables moved by up to 1.2 %, because
+   the held ring's operating point then converges elsewhere within its
+   tolerance. The option is not used.
+
+Tuning points read over nine cycles
+   Cutting each tuning run at nine tenths of its length would save a tenth
+   of the sweep, but it moved the points by up to 0.058 % at tt and
+   0.074 % at ss (the runs' own waveforms cut short), which changed the
+   band or trim that the logic would choose at 6 and 11 of the 385 ratios.
+   The runs keep their length.
