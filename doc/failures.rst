@@ -1028,14 +1028,30 @@ Kicked copies beside one reference copy
    The ring's 20 kicks now go to two kicked copies beside one reference
    copy in one run, at the kick times of the two runs side by side that
    they replace (Bench time, Impulse sensitivity shared out over two runs),
-   which
-   cuts a quarter of the copy time steps (30,354 against 39,812 at tt). A
-   step of the three-copy run costs about 12 % more a copy, so the
-   processor time fell by 14 % only (149.7 s against 174.7 s, scratch
-   reruns of both runs' decks one after the other), and the run takes
-   150 s of wall time against 89 s. ring_l_1mhz_dbc_hz moved by 0.001 dB
-   at tt and 0.004 dB at ss, and jitter_int_ring_ps by 0.01 % and 0.04 %
-   (blocks bench before and after).
+   which cuts a quarter of the copy time steps (30,354 against 39,812 at
+   tt). Scratch reruns of the decks of a tt run took 136 s of processor
+   time for the one run against 179 s for the two, each deck alone, and
+   150 s against 175 s with the two earlier runs side by side. The one run
+   takes 136 to 150 s of wall time where the two took 89 s side by side.
+   ring_l_1mhz_dbc_hz moved by 0.001 dB at tt and 0.004 dB at ss, and
+   jitter_int_ring_ps by 0.01 % and 0.04 % (blocks bench before and after).
+
+Tuning in three runs slowed each run down
+   The bank is swept in three runs side by side (bands 0 to 4, 5 to 9 and
+   10 to 15) instead of two halves, with 3.5 % fewer time steps (55,435
+   against 57,468 at tt), because the slow half's first band no longer
+   starts from bounds wide enough for band 8. Rerun from the decks of a tt
+   run with a loop bench on the machine, the three runs side by side took
+   396 s of processor time and 143 s of wall time, against 221 s and 120 s
+   for the two halves side by side, since every run slowed down by a
+   factor of 1.7 with one more beside it. Copies of one small tuning deck
+   took 5.7 to 6.0 s of processor time each with one or two at once, and
+   9.0 to 10.0 s with four at once, beside about two other runs on the
+   machine. In the blocks bench at ss, with other benches on the machine,
+   the longest of the three took 107 s against 175 s for the longer half.
+   The three runs stay, because under CI's load the machine is past that
+   point whatever the bench does, and the shorter longest part then
+   shortens the bench (not measured in CI).
 
 Operating points without the direct solve
    With .option noopiter, a bias-point deck of the noise bench took 2.7 s
