@@ -1036,6 +1036,15 @@ Kicked copies beside one reference copy
    ring_l_1mhz_dbc_hz moved by 0.001 dB at tt and 0.004 dB at ss, and
    jitter_int_ring_ps by 0.01 % and 0.04 % (blocks bench before and after).
 
+Four kicked copies in two shorter runs
+   Two runs side by side, each with two kicked copies of five kicks beside
+   its own reference copy, would have cut the impulse sensitivity's wall
+   time, but every kick then fell within 28 cycles of the run's start,
+   while the bank still settles. In a scratch run of the noise part on the
+   netlists of a tt run, ring_l_1mhz_dbc_hz rose by 0.23 dB and
+   jitter_int_ring_ps by 2.7 %, and the runs took 96 s, so the one run
+   with two kicked copies of ten kicks stays.
+
 Tuning in three runs slowed each run down
    The bank is swept in three runs side by side (bands 0 to 4, 5 to 9 and
    10 to 15) instead of two halves, with 3.5 % fewer time steps (55,435
