@@ -52,6 +52,7 @@ def measure_blocks(folder, header, netlist, vdd, temperature, corner=None):
     """Every block's measurement, and the model's sweeps, which need no noise, beside the noise runs."""
     folder = Path(folder)
     scheduler = Scheduler(LANES)
+    used = {}
 
     def span(results, inner):
         low, high = results["compliance"][:2]
@@ -80,8 +81,9 @@ def measure_blocks(folder, header, netlist, vdd, temperature, corner=None):
         return points(results), np.vstack([results[f"tuning_{first}"] for first, _, _ in TUNING_PARTS])
 
     def charge_curve(results):
-        points, table = results["tuning"]
-        _, _, trim = tuning.operating_point(points, table, LOOP_RATIO * tuning.REFERENCE_HZ)
+        point = early_point(results, points(results), LOOP_RATIO * tuning.REFERENCE_HZ)
+        used["charge curve"] = point[:3]
+        trim = point[2]
         curve = charge.charge_curve(folder / "charge", header, netlist, vdd, trim)
         curve["charge_trim"] = trim
         return curve
@@ -90,16 +92,16 @@ def measure_blocks(folder, header, netlist, vdd, temperature, corner=None):
         return loop_filter.run_filter(folder / "filter", header, netlist, vdd)
 
     def divider_margin(results):
-        points, table = results["tuning"]
-        top = float(tuning.curve_at(points, table[0], results["compliance"][1]))
+        top = float(tuning.curve_at(points(results), results["tuning_0"][0], results["compliance"][1]))
         margin, tried = divider.divider_margin(folder / "divider", header, netlist, vdd, top)
         return {"margin": margin, "top_hz": top, "max_hz": margin * top, "tried": tried}
 
     # the noise bench is another part's code, so any failure there is reported
     def ring_noise(results):
-        points, table = results["tuning"]
+        point = early_point(results, points(results), NOISE_HZ)
+        used["noise"] = point[:3]
         try:
-            return noise_part(folder, header, netlist, vdd, points, table)
+            return noise_part(folder, header, netlist, vdd, *point)
         except Exception as error:
             return error
 
@@ -128,13 +130,17 @@ def measure_blocks(folder, header, netlist, vdd, temperature, corner=None):
     for first, stop, bounds in TUNING_PARTS:
         scheduler.add(f"tuning_{first}", sweep_part(first, stop, bounds), ["compliance"])
     scheduler.add("tuning", sweep, [f"tuning_{first}" for first, _, _ in TUNING_PARTS])
-    scheduler.add("ring_noise", ring_noise, ["tuning"])
-    scheduler.add("charge", charge_curve, ["tuning"])
-    scheduler.add("divider", divider_margin, ["tuning"])
+    scheduler.add("ring_noise", ring_noise, ["compliance"],
+                  ready=lambda results: early_point(results, points(results), NOISE_HZ) is not None)
+    scheduler.add("charge", charge_curve, ["compliance"],
+                  ready=lambda results: early_point(results, points(results), LOOP_RATIO * tuning.REFERENCE_HZ) is not None)
+    scheduler.add("divider", divider_margin, ["tuning_0"])
     scheduler.add("pump", currents, ["compliance"])
     scheduler.add("sweeps", model_sweeps, ["tuning", "pump", "charge", "filter"])
     scheduler.add("noise", noise, ["ring_noise", "charge"])
-    return scheduler.run()
+    results = scheduler.run()
+    results["early"] = used
+    return results
 
 
 def build_fit(results, corner, vdd, temperature, noise=None, source=""):
@@ -185,11 +191,44 @@ def noise_bench():
     return noise
 
 
-def noise_part(folder, header, netlist, vdd, points, table):
+def noise_part(folder, header, netlist, vdd, band, lock, trim, frequency):
     """The ring, V-to-I and pump noise at the band and voltage that the logic keeps for 1.2 GHz."""
-    band, lock, trim = tuning.operating_point(points, table, NOISE_HZ)
-    frequency = float(tuning.curve_at(points, table[band], lock))
     return noise_bench().ring_noise(folder, header, netlist, vdd, band, lock, frequency, icp_trim=trim)
+
+
+def early_point(results, points, target):
+    """Band, lock voltage, trim and frequency for a target from the tuning parts finished so far, or None.
+
+    The parts from band 0 on that have finished are enough once their last
+    band runs below the target at the middle park voltage, because every
+    later band runs slower still. early_check holds that against the whole
+    table once it is known.
+    """
+    rows = []
+    for first, _, _ in TUNING_PARTS:
+        if f"tuning_{first}" not in results:
+            break
+        rows.append(results[f"tuning_{first}"])
+    if not rows:
+        return None
+    table = np.vstack(rows)
+    if len(rows) < len(TUNING_PARTS) and not tuning.curve_at(points, table[-1], tuning.MIDDLE_PARK) < target:
+        return None
+    band, lock, trim = tuning.operating_point(points, table, target)
+    return band, lock, trim, float(tuning.curve_at(points, table[band], lock))
+
+
+def early_check(results):
+    """Failures where the whole tuning table keeps another operating point than the one used early."""
+    points, table = results["tuning"]
+    failures = []
+    for name, target in (("noise", NOISE_HZ), ("charge curve", LOOP_RATIO * tuning.REFERENCE_HZ)):
+        band, lock, trim = tuning.operating_point(points, table, target)
+        if results["early"].get(name) != (band, lock, trim):
+            failures.append(f"the {name} ran at {results['early'].get(name)} (band, vctrl, trim) before every band "
+                            f"was known, but the whole table keeps band {band} at {lock:.4f} V with trim {trim} for "
+                            f"{target / 1e9:.4f} GHz, so the bands do not run slower with every code")
+    return failures
 
 
 def main():
@@ -223,6 +262,7 @@ def main():
         print(f"blocks: {error}", file=sys.stderr)
         return 1
 
+    failures += early_check(results)
     print_figure("compliance_low_v", results["pump"]["compliance_v"][0])
     print_figure("compliance_high_v", results["pump"]["compliance_v"][1])
     print_figure("window_low_v", window[0])

@@ -450,3 +450,60 @@ def test_gain_from_the_slopes_is_held_to_the_tuning_sweep():
     assert blocks.gain_check(noise, points, table) == []
     noise["vtoi"]["gain_hz_v"] = 0.25e9
     assert len(blocks.gain_check(noise, points, table)) == 1
+
+
+# order of the bench's measurements
+
+def fake_measurements(monkeypatch, band_hz, slow_part=0.3):
+    """Measurements that return at once, but for the last tuning part, and a log of the calls in order."""
+    import time
+    log = []
+
+    def run_tuning(folder, header, netlist, vdd, bands, voltages, stem, title, hints, first):
+        if bands[0] == blocks.TUNING_PARTS[-1][0]:
+            time.sleep(slow_part)
+        log.append(f"tuning {bands[0]}")
+        return np.array([[band_hz(band) * (1 + 0.4 * (v - 0.85)) for v in voltages] for band in bands])
+
+    def noise_part(folder, header, netlist, vdd, band, lock, trim, frequency):
+        log.append(f"noise band {band}")
+        return {"band": band}
+
+    def charge_curve(folder, header, netlist, vdd, trim):
+        log.append("charge")
+        return {"charge_error_s": [-19e-9, 0.0, 19e-9], "charge_c": [-5e-13, 0.0, 5e-13], "reset_delay_s": 2e-10}
+
+    class Noise:
+        @staticmethod
+        def noise_entry(part, reset_delay):
+            return {"band": part["band"]}
+
+    from model import figures as model_figures
+    monkeypatch.setattr(blocks.pump, "run_compliance", lambda *arguments: (0.225, 1.575, 30e-6))
+    monkeypatch.setattr(blocks.pump, "run_trim", lambda folder, header, netlist, vdd, compliance, nominal: {
+        "compliance_v": list(compliance), "icp_a": [30e-6] * 32, "leak_a": 0.0, "icp_nominal_a": nominal})
+    monkeypatch.setattr(blocks.tuning, "run_tuning", run_tuning)
+    monkeypatch.setattr(blocks.charge, "charge_curve", charge_curve)
+    monkeypatch.setattr(blocks.loop_filter, "run_filter", lambda *arguments: {
+        "r1_ohm": 11e3, "c1_f": 75e-12, "c2_f": 2.8e-12, "r3_ohm": 4e3, "c3_f": 1e-12})
+    monkeypatch.setattr(blocks.divider, "divider_margin", lambda *arguments: (1.1, {1.1: True}))
+    monkeypatch.setattr(blocks, "noise_part", noise_part)
+    monkeypatch.setattr(blocks, "noise_bench", lambda: Noise)
+    monkeypatch.setattr(model_figures, "sweep_figures", lambda *arguments: ({}, {}))
+    return log
+
+
+def test_noise_starts_once_the_bands_around_its_target_are_known(monkeypatch, tmp_path):
+    log = fake_measurements(monkeypatch, lambda band: 1.7e9 * 0.88 ** band)
+    results = blocks.measure_blocks(tmp_path, "header.spice", "cells.spice", 1.8, 27.0, "tt")
+    assert log.index("noise band 3") < log.index("tuning 10")
+    assert results["early"]["noise"][0] == 3 and blocks.early_check(results) == []
+    assert results["tuning"][1].shape == (16, 5) and results["noise"] == {"band": 3}
+
+
+def test_a_band_out_of_order_is_caught_after_the_early_start(monkeypatch, tmp_path):
+    log = fake_measurements(monkeypatch, lambda band: 1.7e9 * 0.88 ** band if band != 12 else 1.2e9)
+    results = blocks.measure_blocks(tmp_path, "header.spice", "cells.spice", 1.8, 27.0, "tt")
+    assert log.index("noise band 3") < log.index("tuning 10")
+    failures = blocks.early_check(results)
+    assert len(failures) == 2 and all("do not run slower with every code" in failure for failure in failures)

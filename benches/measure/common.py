@@ -63,7 +63,8 @@ class Scheduler:
 
     A task holds the lanes it is given while it runs, so one that starts two
     simulations side by side counts as two. A ready task that does not fit
-    lets the next ready task start first.
+    lets the next ready task start first. A task given a ready function also
+    waits until that function, called with the results so far, is true.
     """
 
     def __init__(self, workers=WORKERS):
@@ -71,8 +72,12 @@ class Scheduler:
         self.results = {}
         self.workers = workers
 
-    def add(self, name, function, needs=(), lanes=1):
-        self.tasks[name] = (function, tuple(needs), max(1, min(lanes, self.workers)))
+    def add(self, name, function, needs=(), lanes=1, ready=None):
+        self.tasks[name] = (function, tuple(needs), max(1, min(lanes, self.workers)), ready)
+
+    def _ready(self, name):
+        _, needs, _, ready = self.tasks[name]
+        return all(n in self.results for n in needs) and (ready is None or ready(self.results))
 
     def run(self):
         pending = dict(self.tasks)
@@ -80,8 +85,8 @@ class Scheduler:
         with futures.ThreadPoolExecutor(self.workers) as pool:
             while pending or running:
                 busy = sum(self.tasks[name][2] for name in running.values())
-                for name in [name for name, (_, needs, _) in pending.items() if all(n in self.results for n in needs)]:
-                    function, _, lanes = pending[name]
+                for name in [name for name in pending if self._ready(name)]:
+                    function, _, lanes, _ = pending[name]
                     if busy + lanes > self.workers:
                         continue
                     del pending[name]
