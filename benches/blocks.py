@@ -22,9 +22,10 @@ from model.measure import MeasureError  # noqa: E402
 
 # tuning sweep inside the pump's compliance
 TUNING_INNER = (0.45, 0.85, 1.25)
-# the slow half of the bank starts its own sweep, from bounds that hold band 8 at every corner
-SLOW_HALF_BOUND_HZ = 1.6e9
-SLOW_HALF_LOW_HZ = 0.2e9
+# the bank is swept in three runs side by side, each from bounds that hold its first band at every corner
+TUNING_PARTS = ((0, 5, (tuning.FIRST_BOUND_HZ, tuning.FIRST_LOW_HZ)), (5, 10, (1.15e9, 0.45e9)),
+                (10, 16, (0.8e9, 0.3e9)))
+LANES = 3
 
 LOOP_RATIO = 23.75
 NOISE_HZ = 1.2e9
@@ -47,33 +48,42 @@ MODEL_FIGURES = ("pm_deg", "bw_mhz", "jitter_int_ps", *LINE_FIGURES, "spur_frac_
                  "spur_frac_order3_nearest_khz", "spur_frac_order3_line_dbc")
 
 
-def measure_blocks(folder, header, netlist, vdd, temperature):
+def measure_blocks(folder, header, netlist, vdd, temperature, corner=None):
+    """Every block's measurement, and the model's sweeps, which need no noise, beside the noise runs."""
     folder = Path(folder)
-    bands = list(range(16))
-    scheduler = Scheduler()
+    scheduler = Scheduler(LANES)
+    used = {}
 
     def span(results, inner):
-        low, high = results["pump"]["compliance_v"]
+        low, high = results["compliance"][:2]
         return sorted(set([round(low, 3), round(high, 3)] + [v for v in inner if low < v < high]))
 
-    def currents(results):
-        return pump.run_pump(folder / "pump", header, netlist, vdd)
+    def compliance(results):
+        return pump.run_compliance(folder / "pump", header, netlist, vdd)
 
-    # the fast and slow halves of the bank in two runs side by side
+    def currents(results):
+        bottom, top, nominal = results["compliance"]
+        return pump.run_trim(folder / "pump", header, netlist, vdd, (bottom, top), nominal)
+
+    def points(results):
+        return sorted(set(span(results, TUNING_INNER) + [tuning.GAIN_LOW, tuning.GAIN_HIGH, tuning.MIDDLE_PARK]))
+
+    def sweep_part(first_band, stop_band, bounds):
+        def run(results):
+            bands = list(range(first_band, stop_band))
+            name = "tuning" if first_band == 0 else f"tuning_{first_band}"
+            return tuning.run_tuning(folder / name, header, netlist, vdd, bands, points(results), "tune",
+                                     f"sapsyn blocks bench, tuning of bands {bands[0]} to {bands[-1]} at {temperature:g} C",
+                                     None, bounds)
+        return run
+
     def sweep(results):
-        points = sorted(set(span(results, TUNING_INNER) + [tuning.GAIN_LOW, tuning.GAIN_HIGH, tuning.MIDDLE_PARK]))
-        halves = ((bands[:8], "tuning", (tuning.FIRST_BOUND_HZ, tuning.FIRST_LOW_HZ)),
-                  (bands[8:], "tuning_slow", (SLOW_HALF_BOUND_HZ, SLOW_HALF_LOW_HZ)))
-        with futures.ThreadPoolExecutor(len(halves)) as pool:
-            jobs = [pool.submit(tuning.run_tuning, folder / name, header, netlist, vdd, half, points, "tune",
-                                f"sapsyn blocks bench, tuning of bands {half[0]} to {half[-1]} at {temperature:g} C",
-                                None, first) for half, name, first in halves]
-            table = np.vstack([job.result() for job in jobs])
-        return points, table
+        return points(results), np.vstack([results[f"tuning_{first}"] for first, _, _ in TUNING_PARTS])
 
     def charge_curve(results):
-        points, table = results["tuning"]
-        _, _, trim = tuning.operating_point(points, table, LOOP_RATIO * tuning.REFERENCE_HZ)
+        point = early_point(results, points(results), LOOP_RATIO * tuning.REFERENCE_HZ)
+        used["charge curve"] = point[:3]
+        trim = point[2]
         curve = charge.charge_curve(folder / "charge", header, netlist, vdd, trim)
         curve["charge_trim"] = trim
         return curve
@@ -82,16 +92,16 @@ def measure_blocks(folder, header, netlist, vdd, temperature):
         return loop_filter.run_filter(folder / "filter", header, netlist, vdd)
 
     def divider_margin(results):
-        points, table = results["tuning"]
-        top = float(tuning.curve_at(points, table[0], results["pump"]["compliance_v"][1]))
+        top = float(tuning.curve_at(points(results), results["tuning_0"][0], results["compliance"][1]))
         margin, tried = divider.divider_margin(folder / "divider", header, netlist, vdd, top)
         return {"margin": margin, "top_hz": top, "max_hz": margin * top, "tried": tried}
 
     # the noise bench is another part's code, so any failure there is reported
     def ring_noise(results):
-        points, table = results["tuning"]
+        point = early_point(results, points(results), NOISE_HZ)
+        used["noise"] = point[:3]
         try:
-            return noise_part(folder, header, netlist, vdd, points, table)
+            return noise_part(folder, header, netlist, vdd, *point)
         except Exception as error:
             return error
 
@@ -104,14 +114,33 @@ def measure_blocks(folder, header, netlist, vdd, temperature):
         except Exception as error:
             return error
 
-    scheduler.add("pump", currents)
+    # the model's sweeps run in this process on one core while the noise runs go on, since its
+    # loops slow each other down when they run side by side
+    def model_sweeps(results):
+        try:
+            from model import figures as model_figures
+            from model.fit import DYNAMICS, Fit
+            fit = Fit(build_fit(results, corner, vdd, temperature), "fit", required=DYNAMICS)
+            return model_figures.sweep_figures(fit, list(model_figures.SPUR_MODES), True, 1)
+        except Exception as error:  # the model is another part's code
+            return error
+
+    scheduler.add("compliance", compliance)
     scheduler.add("filter", filter_values)
-    scheduler.add("tuning", sweep, ["pump"])
-    scheduler.add("ring_noise", ring_noise, ["tuning"])
-    scheduler.add("charge", charge_curve, ["tuning"])
-    scheduler.add("divider", divider_margin, ["tuning"])
+    for first, stop, bounds in TUNING_PARTS:
+        scheduler.add(f"tuning_{first}", sweep_part(first, stop, bounds), ["compliance"])
+    scheduler.add("tuning", sweep, [f"tuning_{first}" for first, _, _ in TUNING_PARTS])
+    scheduler.add("ring_noise", ring_noise, ["compliance"],
+                  ready=lambda results: early_point(results, points(results), NOISE_HZ) is not None)
+    scheduler.add("charge", charge_curve, ["compliance"],
+                  ready=lambda results: early_point(results, points(results), LOOP_RATIO * tuning.REFERENCE_HZ) is not None)
+    scheduler.add("divider", divider_margin, ["tuning_0"])
+    scheduler.add("pump", currents, ["compliance"])
+    scheduler.add("sweeps", model_sweeps, ["tuning", "pump", "charge", "filter"])
     scheduler.add("noise", noise, ["ring_noise", "charge"])
-    return scheduler.run()
+    results = scheduler.run()
+    results["early"] = used
+    return results
 
 
 def build_fit(results, corner, vdd, temperature, noise=None, source=""):
@@ -162,11 +191,44 @@ def noise_bench():
     return noise
 
 
-def noise_part(folder, header, netlist, vdd, points, table):
+def noise_part(folder, header, netlist, vdd, band, lock, trim, frequency):
     """The ring, V-to-I and pump noise at the band and voltage that the logic keeps for 1.2 GHz."""
-    band, lock, trim = tuning.operating_point(points, table, NOISE_HZ)
-    frequency = float(tuning.curve_at(points, table[band], lock))
     return noise_bench().ring_noise(folder, header, netlist, vdd, band, lock, frequency, icp_trim=trim)
+
+
+def early_point(results, points, target):
+    """Band, lock voltage, trim and frequency for a target from the tuning parts finished so far, or None.
+
+    The parts from band 0 on that have finished are enough once their last
+    band runs below the target at the middle park voltage, because every
+    later band runs slower still. early_check holds that against the whole
+    table once it is known.
+    """
+    rows = []
+    for first, _, _ in TUNING_PARTS:
+        if f"tuning_{first}" not in results:
+            break
+        rows.append(results[f"tuning_{first}"])
+    if not rows:
+        return None
+    table = np.vstack(rows)
+    if len(rows) < len(TUNING_PARTS) and not tuning.curve_at(points, table[-1], tuning.MIDDLE_PARK) < target:
+        return None
+    band, lock, trim = tuning.operating_point(points, table, target)
+    return band, lock, trim, float(tuning.curve_at(points, table[band], lock))
+
+
+def early_check(results):
+    """Failures where the whole tuning table keeps another operating point than the one used early."""
+    points, table = results["tuning"]
+    failures = []
+    for name, target in (("noise", NOISE_HZ), ("charge curve", LOOP_RATIO * tuning.REFERENCE_HZ)):
+        band, lock, trim = tuning.operating_point(points, table, target)
+        if results["early"].get(name) != (band, lock, trim):
+            failures.append(f"the {name} ran at {results['early'].get(name)} (band, vctrl, trim) before every band "
+                            f"was known, but the whole table keeps band {band} at {lock:.4f} V with trim {trim} for "
+                            f"{target / 1e9:.4f} GHz, so the bands do not run slower with every code")
+    return failures
 
 
 def main():
@@ -192,7 +254,7 @@ def main():
     failures = []
 
     try:
-        results = measure_blocks(folder, header, netlist, vdd, temperature)
+        results = measure_blocks(folder, header, netlist, vdd, temperature, corner)
         points, table = results["tuning"]
         window = tuning.band_window(results["pump"]["compliance_v"])
         low, high, overlap = tuning.band_figures(points, table, window)
@@ -200,6 +262,7 @@ def main():
         print(f"blocks: {error}", file=sys.stderr)
         return 1
 
+    failures += early_check(results)
     print_figure("compliance_low_v", results["pump"]["compliance_v"][0])
     print_figure("compliance_high_v", results["pump"]["compliance_v"][1])
     print_figure("window_low_v", window[0])
@@ -233,12 +296,14 @@ def main():
     write_json(fit_path, fit)
 
     if noise is not None:
-        # the cold starts run in Icarus while the model's figures are worked out here
+        # the cold starts run in Icarus while the model's last figures are worked out here
         with futures.ThreadPoolExecutor(len(COLDSTART_RATIOS)) as pool:
             starts = [pool.submit(coldstart, fit_path, folder, ratio) for ratio in COLDSTART_RATIOS]
             try:
+                if isinstance(results["sweeps"], Exception):
+                    raise results["sweeps"]
                 from model import figures as model_figures
-                figures = model_figures.corner_figures(fit)
+                figures = model_figures.corner_figures(fit, sweeps=results["sweeps"])
                 for name in MODEL_FIGURES:
                     if name in LINE_FIGURES and name not in figures:
                         failures.append(f"the model gives no {name}")

@@ -1153,3 +1153,70 @@ Stock clock tree drew a third of the power
    of 30, whose hold slack before repair fell from −0.62 to −1.12 ns at
    the slow view. The flow uses clkbuf_8 in clusters of 60, and the
    routed layout drew 1.93 mW (0d7526c) and 1.91 mW (dcafbae).
+
+Blocks bench time
+-----------------
+
+Model workers slowed each other down
+   The model's sweeps ran as nine tasks on three worker processes. For the
+   same fit at tt they took 203 s of processor time side by side, against
+   118 s in one process with the same other load on the machine (python
+   -m model.figures on the fit of a blocks bench run at tt, during this
+   work), because the workers' loops slow each other down on this
+   machine. The sweeps now run on one core in the bench's own process,
+   beside the ring's noise runs, since none of them reads the noise. Their
+   runs record only the reference edges and the phase, so the near-integer
+   words and the short records make one task each, and the loop step does
+   less work with the same records to the bit: 78 s of processor time,
+   with every figure the same to its printed digit.
+
+Kicked copies beside one reference copy
+   The ring's 20 kicks now go to two kicked copies beside one reference
+   copy in one run, at the kick times of the two runs side by side that
+   they replace (Bench time, Impulse sensitivity shared out over two runs),
+   which cuts a quarter of the copy time steps (30,354 against 39,812 at
+   tt). Scratch reruns of the decks of a tt run took 136 s of processor
+   time for the one run against 179 s for the two, each deck alone, and
+   150 s against 175 s with the two earlier runs side by side. The one run
+   takes 136 to 150 s of wall time where the two took 89 s side by side.
+   ring_l_1mhz_dbc_hz moved by 0.001 dB at tt and 0.004 dB at ss, and
+   jitter_int_ring_ps by 0.01 % and 0.04 % (blocks bench before and after).
+
+Four kicked copies in two shorter runs
+   Two runs side by side, each with two kicked copies of five kicks beside
+   its own reference copy, would have cut the impulse sensitivity's wall
+   time, but every kick then fell within 28 cycles of the run's start,
+   while the bank still settles. In a scratch run of the noise part on the
+   netlists of a tt run, ring_l_1mhz_dbc_hz rose by 0.23 dB and
+   jitter_int_ring_ps by 2.7 %, and the runs took 96 s, so the one run
+   with two kicked copies of ten kicks stays.
+
+Tuning in three runs slowed each run down
+   The bank is swept in three runs side by side (bands 0 to 4, 5 to 9 and
+   10 to 15) instead of two halves, with 3.5 % fewer time steps (55,435
+   against 57,468 at tt), because the slow half's first band no longer
+   starts from bounds wide enough for band 8. Rerun from the decks of a tt
+   run with a loop bench on the machine, the three runs side by side took
+   396 s of processor time and 143 s of wall time, against 221 s and 120 s
+   for the two halves side by side, since every run slowed down by a
+   factor of 1.7 with one more beside it. Copies of one small tuning deck
+   took 5.7 to 6.0 s of processor time each with one or two at once, and
+   9.0 to 10.0 s with four at once, beside about two other runs on the
+   machine. In the blocks bench at ss, with other benches on the machine,
+   the longest of the three took 107 s against 175 s for the longer half.
+   The three runs stay, because under CI's load the machine is past that
+   point whatever the bench does, and the shorter longest part then
+   shortens the bench (not measured in CI).
+
+Operating points without the direct solve
+   With .option noopiter, a bias-point deck of the noise bench took 2.7 s
+   instead of 3.1 s, but the flicker tables moved by up to 1.2 %, because
+   the held ring's operating point then converges elsewhere within its
+   tolerance. The option is not used.
+
+Tuning points read over nine cycles
+   Cutting each tuning run at nine tenths of its length would save a tenth
+   of the sweep, but it moved the points by up to 0.058 % at tt and
+   0.074 % at ss (the runs' own waveforms cut short), which changed the
+   band or trim that the logic would choose at 6 and 11 of the 385 ratios.
+   The runs keep their length.
