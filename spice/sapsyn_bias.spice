@@ -73,7 +73,7 @@ xbypassbn bypassb bypass vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 a
 xbypassbp bypassb bypass vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
 
 * v-to-i, fixed part from the pump reference
-xfixed vbn icopy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=2 nf=6 ad=12.18 as=12.18 pd=87.48 ps=87.48 $ 10.5 copies, 105 ua floor that sets the gain and the trim codes, scaled with the vbn diode
+xfixed vbn icopy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=2 nf=8 ad=16.24 as=16.24 pd=116.64 ps=116.64 $ 14 copies, 140 ua floor that sets the gain and the trim codes, scaled with the vbn diode
 
 * v-to-i, share that falls with temperature
 xtcsrc tctop icopy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one copy, 10 ua into the stack
@@ -90,12 +90,12 @@ xtcfr tctop tcgate vss sky130_fd_pr__res_xhigh_po_0p35 l=1400 $ 10 meg in one pi
 xtcfc vss tcgate vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=20 $ mos capacitor, about 4 pf, keeps the stack's noise off the follower
 xtcbn tctop bypass tcgate vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ start-up bypass
 xtcbp tctop bypassb tcgate vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ start-up bypass
-xtcmd tcsum tcsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=176 l=4 nf=22 ad=51.04 as=51.04 pd=364.76 ps=364.76 $ the sum mirror's current density, since degeneration here left the follower no drain room at ss and -40 c
+xtcmd tcsum tcsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=192 l=4 nf=24 ad=55.68 as=55.68 pd=397.92 ps=397.92 $ near the sum mirror's current density, since degeneration here left the follower no drain room at ss and -40 c
 xtcmr tcsum tcmg vss sky130_fd_pr__res_xhigh_po_0p35 l=1400 $ 10 meg, keeps the follower, diffusions and diode off vbn
 xtcmc vdd tcmg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=20 $ mos capacitor of about 14 pf, which the diode's 244 ua charges quickly at start-up
 xtcmbn tcsum bypass tcmg vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ start-up bypass
 xtcmbp tcsum bypassb tcmg vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ start-up bypass
-xtcmm vbn tcmg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=176 l=4 nf=22 ad=51.04 as=51.04 pd=364.76 ps=364.76 $ one to one copy into vbn, about 244 ua
+xtcmm vbn tcmg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=256 l=4 nf=32 ad=74.24 as=74.24 pd=530.56 ps=530.56 $ four to three copy into vbn, about 325 ua, scaled with the vbn diode
 
 * v-to-i, upper range
 xvin vsum vctrl vsrc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ low vt, on from about 0.45 v
@@ -115,10 +115,10 @@ xpoutrm poutsm vss vss sky130_fd_pr__res_high_po_0p69 l=50 $ matches the diode s
 
 * sum and ring bias diodes
 xsumd vsum vsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21 l=3 nf=6 ad=6.09 as=6.09 pd=45.48 ps=45.48 $ without the temperature share, w/l keeps vsum at 1.25 v where it was and the smaller area keeps the vsum pole above 5 mhz
-xsumm vbn vsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=126 l=3 nf=36 ad=36.54 as=36.54 pd=272.88 ps=272.88 $ six to one copy, about 160 ua into the vbn diode
-xvbnd vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.5 nf=6 ad=5.22 as=5.22 pd=39.48 ps=39.48 $ six starver fingers in low vt, about 11 db less relative flicker than the standard nfet
-xvbnm vbp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32 $ four of the vbn diode's six fingers feed the vbp diode
-xvbpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32 $ four starver fingers, whose relative noise falls with the current they carry
+xsumm vbn vsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=168 l=3 nf=48 ad=48.72 as=48.72 pd=363.84 ps=363.84 $ eight to one copy, about 213 ua into the vbn diode, scaled with it
+xvbnd vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64 $ eight starver fingers in low vt, about 11 db less relative flicker than the standard nfet, and 4/3 of the current that six carried
+xvbnm vbp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.5 nf=6 ad=5.22 as=5.22 pd=39.48 ps=39.48 $ six of the vbn diode's eight fingers feed the vbp diode
+xvbpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 nf=6 ad=10.44 as=10.44 pd=75.48 ps=75.48 $ six starver fingers, whose relative noise falls with the current they carry
 cwsum vsum vss 4f
 cwvbp vbp vss 4f
 cwvbn vbn vss 4f

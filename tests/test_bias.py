@@ -23,21 +23,45 @@ def model(words):
 
 
 # a diode and its copy must share model and size, so that the copy carries the diode's current
-@pytest.mark.parametrize("diode, copy", [
-    ("xtcmd", "xtcmm"), ("xpoutd", "xpoutm"), ("xpoutrd", "xpoutrm"),
-])
+@pytest.mark.parametrize("diode, copy", [("xpoutd", "xpoutm"), ("xpoutrd", "xpoutrm")])
 def test_one_to_one_mirrors_match(diode, copy):
     found = devices()
     assert model(found[diode]) == model(found[copy])
     assert sizes(found[diode]) == sizes(found[copy])
 
 
-def test_sum_mirror_copies_six_times_at_one_length():
+def finger(words):
+    found = sizes(words)
+    return model(words), found["l"], float(found["w"]) / float(found.get("nf", 1))
+
+
+def fingers(words):
+    return int(sizes(words).get("nf", 1))
+
+
+# the shares into vbn scale with the vbn diode's fingers, so the starver currents stay put
+@pytest.mark.parametrize("diode, copy, ratio", [("xsumd", "xsumm", 8), ("xtcmd", "xtcmm", 4 / 3)])
+def test_mirrors_into_vbn_copy_in_whole_fingers(diode, copy, ratio):
     found = devices()
-    diode, copy = sizes(found["xsumd"]), sizes(found["xsumm"])
-    assert diode["l"] == copy["l"]
-    assert float(copy["w"]) / float(copy["nf"]) == float(diode["w"]) / float(diode["nf"])
-    assert float(copy["w"]) == pytest.approx(6 * float(diode["w"]))
+    assert finger(found[diode]) == finger(found[copy])
+    assert fingers(found[copy]) / fingers(found[diode]) == pytest.approx(ratio)
+
+
+# 1.75 reference copies a vbn diode finger keep the floor, and with it the gain and trim codes
+def test_fixed_share_scales_with_the_vbn_diode():
+    found = devices()
+    fixed, unit = sizes(found["xfixed"]), sizes(found["xtcsrc"])
+    assert fixed["l"] == unit["l"]
+    assert float(fixed["w"]) / float(unit["w"]) == pytest.approx(1.75 * fingers(found["xvbnd"]))
+
+
+def test_bias_diodes_are_starver_fingers():
+    ring = (SOURCE.parent / "sapsyn_vco.spice").read_text().splitlines()
+    starvers = {line.split()[0]: line.split(" $ ")[0].split() for line in ring if line.startswith("xstarve")}
+    found = devices()
+    assert finger(found["xvbnd"]) == finger(found["xvbnm"]) == finger(starvers["xstarven"])
+    assert finger(found["xvbpd"]) == finger(starvers["xstarvep"])
+    assert fingers(found["xvbpd"]) == fingers(found["xvbnm"]) < fingers(found["xvbnd"])
 
 
 def test_temperature_resistor_pieces_are_identical():
