@@ -380,6 +380,57 @@ V-to-I noise, budget lines of the tuning core and the fixed shares
    2.05 mW at tt instead of 1.68 mW (scratch operating point at the lock
    voltage), from the new mirror's diode.
 
+V-to-I noise, bias diodes at the centred bandwidth
+   With the trim table at D_REF 75.9 the loop's bandwidth sits at its
+   centre, about 8 % lower than before, and the blocks bench at tt on
+   0547ae9 gave 4.53 ps from the bias diodes against their 4.5 ps line
+   (7.43 ps of integer jitter, ring 4.01, tuning core 3.57, fixed shares
+   1.84, pump 1.58; model estimates, extracted ring and schematic bias).
+   One change was tried and kept. The vbn diode has eight starver fingers
+   instead of six, the vbp diode six instead of four, and the vbn diode's
+   copy into the vbp diode six instead of four. Every share into vbn grows
+   by 4/3 with the diode: the fixed share to 14 reference copies, the sum
+   mirror to eight to one, and the temperature share's mirror to 24 and 32
+   fingers. That mirror's diode then runs at 22/24 of its old density,
+   which gives the follower 18 mV more drain room at tt.
+
+   In a scratch operating point with replica starvers (schematic), the
+   starver currents moved by +0.025 to +0.045 % over 0.45 to 1.25 V at
+   tt and by at most 0.14 % at ss and ff at −40, 27 and 125 °C. The blocks
+   bench (signoff sim at each corner, model estimates, extracted ring and
+   schematic bias) gave:
+
+   ==========================  ======  ======  ======
+   Line (budget), ps           tt      ss      ff
+   ==========================  ======  ======  ======
+   ring (5.0)                  3.99    4.83    3.81
+   bias diodes (4.5)           3.88    3.96    3.46
+   tuning core (4.5)           3.49    3.72    3.03
+   fixed shares (2.0)          1.70    1.85    1.46
+   pump (2.0)                  1.58    1.90    1.47
+   jitter_int_ps               6.97    7.74    6.33
+   ==========================  ======  ======  ======
+
+   The band points at tt are within 0.036 % of those of the run on
+   0547ae9 between 0.45 and 1.25 V, kvco_tuning_mhz_v is 510.12 against
+   510.38, and the fit at tt still asks for D_REF 75.9. The drift bench
+   at ss gave 0.441 and 1.238 V, and pump_r1_product is 0.3339 V at tt.
+   From en, every filtered gate settles within 1 mV by 1.10, 1.51 and
+   0.83 µs at tt, ss and ff, and vbn by 1.04, 1.45 and 0.78 µs, before
+   the bypass opens at 1.35, 1.75 and 1.03 µs (scratch transients with
+   the extracted ring at vctrl 0.85 V), and they stay within 1 mV after
+   the opening.
+
+   The devices that the loop bench meters as the V-to-I draw 2.64 mW
+   instead of 2.03 mW at tt and 0.828 V (scratch operating point), so the
+   ring and V-to-I come to about 4.31 mW against 4.5 mW, an estimate from
+   the loop bench's 3.70 mW before, which was not rerun. The cost in
+   speed is the sum mirror's larger copy on vsum. At ss the V-to-I's gain
+   at 1 MHz fell from 0.991 to 0.985 of its dc value and its phase from
+   −8.1° to −10.2° (scratch .ac with replica starvers and the ring's
+   filter capacitors), about 2° of phase margin at the loop's bandwidth
+   that the model does not see.
+
 Drawn ring
 ----------
 

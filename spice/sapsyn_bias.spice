@@ -90,7 +90,7 @@ xtcfr tctop tcgate vss sky130_fd_pr__res_xhigh_po_0p35 l=1400 $ 10 meg in one pi
 xtcfc vss tcgate vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=20 $ mos capacitor, about 4 pf, keeps the stack's noise off the follower
 xtcbn tctop bypass tcgate vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ start-up bypass
 xtcbp tctop bypassb tcgate vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ start-up bypass
-xtcmd tcsum tcsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=192 l=4 nf=24 ad=55.68 as=55.68 pd=397.92 ps=397.92 $ near the sum mirror's current density, since degeneration here left the follower no drain room at ss and -40 c
+xtcmd tcsum tcsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=192 l=4 nf=24 ad=55.68 as=55.68 pd=397.92 ps=397.92 $ three quarters of the copy, no degeneration, since degeneration here left the follower no drain room at ss and -40 c
 xtcmr tcsum tcmg vss sky130_fd_pr__res_xhigh_po_0p35 l=1400 $ 10 meg, keeps the follower, diffusions and diode off vbn
 xtcmc vdd tcmg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=20 $ mos capacitor of about 14 pf, which the diode's 244 ua charges quickly at start-up
 xtcmbn tcsum bypass tcmg vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ start-up bypass
@@ -116,7 +116,7 @@ xpoutrm poutsm vss vss sky130_fd_pr__res_high_po_0p69 l=50 $ matches the diode s
 * sum and ring bias diodes
 xsumd vsum vsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21 l=3 nf=6 ad=6.09 as=6.09 pd=45.48 ps=45.48 $ without the temperature share, w/l keeps vsum at 1.25 v where it was and the smaller area keeps the vsum pole above 5 mhz
 xsumm vbn vsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=168 l=3 nf=48 ad=48.72 as=48.72 pd=363.84 ps=363.84 $ eight to one copy, about 213 ua into the vbn diode, scaled with it
-xvbnd vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64 $ eight starver fingers in low vt, about 11 db less relative flicker than the standard nfet, and 4/3 of the current that six carried
+xvbnd vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64 $ eight starver fingers in low vt, whose relative flicker falls with the current they carry; low vt gives about 11 db less than the standard nfet
 xvbnm vbp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.5 nf=6 ad=5.22 as=5.22 pd=39.48 ps=39.48 $ six of the vbn diode's eight fingers feed the vbp diode
 xvbpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 nf=6 ad=10.44 as=10.44 pd=75.48 ps=75.48 $ six starver fingers, whose relative noise falls with the current they carry
 cwsum vsum vss 4f
