@@ -421,15 +421,16 @@ V-to-I noise, bias diodes at the centred bandwidth
    the extracted ring at vctrl 0.85 V), and they stay within 1 mV after
    the opening.
 
-   The devices that the loop bench meters as the V-to-I draw 2.64 mW
-   instead of 2.03 mW at tt and 0.828 V (scratch operating point), so the
-   ring and V-to-I come to about 4.31 mW against 4.5 mW, an estimate from
-   the loop bench's 3.70 mW before, which was not rerun. The cost in
-   speed is the sum mirror's larger copy on vsum. At ss the V-to-I's gain
-   at 1 MHz fell from 0.991 to 0.985 of its dc value and its phase from
-   −8.1° to −10.2° (scratch .ac with replica starvers and the ring's
-   filter capacitors), about 2° of phase margin at the loop's bandwidth
-   that the model does not see.
+   The loop bench at tt locked and printed 1.70 mW for the ring and
+   2.59 mW for the V-to-I, 4.30 mW against 4.5 mW (about 3.70 mW before),
+   with settle_err_pct 4.07 and overshoot_err_pct 5.79 (14.14 % of
+   overshoot against the model's 13.32 %). The cost in speed is the sum
+   mirror's larger copy on vsum. The V-to-I's gain at 1 MHz fell from
+   0.994, 0.991 and 0.997 of its dc value to 0.990, 0.985 and 0.994 at
+   tt, ss and ff, and its phase there from −6.6°, −8.1° and −5.4° to
+   −8.3°, −10.2° and −6.8° (scratch .ac with replica starvers and the
+   ring's filter capacitors), up to 2° of phase margin at the loop's
+   bandwidth that the model does not see.
 
 Drawn ring
 ----------
