@@ -426,7 +426,7 @@ V-to-I noise, bias diodes at the centred bandwidth
    with settle_err_pct 4.07 and overshoot_err_pct 5.79 (14.14 % of
    overshoot against the model's 13.32 %). The cost in speed is the sum
    mirror's larger copy on vsum. The V-to-I's gain at 1 MHz fell from
-   0.994, 0.991 and 0.997 of its dc value to 0.990, 0.985 and 0.994 at
+   0.994, 0.991 and 0.996 of its dc value to 0.990, 0.985 and 0.993 at
    tt, ss and ff, and its phase there from −6.6°, −8.1° and −5.4° to
    −8.3°, −10.2° and −6.8° (scratch .ac with replica starvers and the
    ring's filter capacitors), up to 2° of phase margin at the loop's
