@@ -102,9 +102,9 @@ sapsyn_ctrl runs its sequencer, band search, trim, lock detector and registers o
 | 0x04 | NDIV | 23:0, N in 6.18 fixed point, 12 to 24 | 24.0 |
 | 0x08 | SEED | 17:0, first-stage seed, bit 0 reads 1 | 1 |
 | 0x0C | SSC_STEP | 9:0, triangle step in 2^-18 a cycle; every NDIV write sets round(NDIV / 160000), which gives 0.5 % of N | 39 |
-| 0x10 | STATUS | 0 locked, 1 lol (sticky, write 1 to clear), 2 cal_fail, 3 cfg_err, 7:4 state, 11:8 band, 16:12 trim, 28:17 gain-count difference | 0 |
+| 0x10 | STATUS | 0 locked, 1 lol (sticky, write 1 to clear), 2 cal_fail, 3 cfg_err, 7:4 state, 11:8 band, 16:12 trim, 28:17 gain-count difference, valid from the trim step on | 0 |
 
-The APB port answers in one cycle (pready is always 1). cfg_err reflects the last write to CTRL, NDIV or SSC_STEP, and a rejected write changes nothing. A write is rejected for N outside 12 to 24, or for a fraction, spread, dither or the third order in integer mode. Down-spread is rejected with N below 12.08 or with a step that would take N below 12. Centre spread is rejected when an end of its triangle (N ± 400 × SSC_STEP, in 2^-18) leaves 12 to 24, so with the step that an NDIV write sets it accepts NDIV from 3,153,728 to 6,275,856 (0.6015 to 1.1970 GHz). A written NDIV and the step derived from it are registered one clk_ref cycle after the write, so the next APB access sees both. NDIV, SSC_STEP and every mode bit take effect together at the top of the triangle, where the modulator also reloads SEED. The state codes are 0 idle, 1 bias, 2 load, 3 search, 4 neighbour, 5 gain low, 6 gain high, 7 trim, 8 close, 9 track and 10 fail.
+The APB port answers in one cycle (pready is always 1), and the register to be read is chosen at the end of the setup phase. cfg_err reflects the last write to CTRL, NDIV or SSC_STEP, and a rejected write changes nothing. A write is rejected for N outside 12 to 24, or for a fraction, spread, dither or the third order in integer mode. Down-spread is rejected with N below 12.08 or with a step that would take N below 12. Centre spread is rejected when an end of its triangle (N ± 400 × SSC_STEP, in 2^-18) leaves 12 to 24, so with the step that an NDIV write sets it accepts NDIV from 3,153,728 to 6,275,856 (0.6015 to 1.1970 GHz). A written NDIV is registered with the write and the step derived from it one clk_ref cycle later, so the next APB access sees both. NDIV, SSC_STEP and every mode bit take effect together at the top of the triangle, where the modulator also reloads SEED. In lock a word is sent to the clk_div domain only from 16 to 4 divided cycles before the top, so fields written apart take effect at the same top, and a field written later waits for the next one. The state codes are 0 idle, 1 bias, 2 load, 3 search, 4 neighbour, 5 gain low, 6 gain high, 7 trim, 8 close, 9 track and 10 fail.
 
 Start-up after enable:
 
@@ -114,7 +114,7 @@ Start-up after enable:
 | Load | the word is loaded into the clk_div domain, and the first count waits for its acknowledgement |
 | Search | successive approximation over the 4 band bits at 0.85 V, W = 64, then the neighbouring band, keeping the nearer count |
 | Gain | counts over W = 256 at 0.45 V and 1.25 V, each window opened on a clk_div edge |
-| Trim | trim = 17 + round(ln(D_REF / D) / ln 1.0347) from the count difference D, clamped to 0 to 31 (`model/trim_law.py`, whose generated table is `rtl/sapsyn_trim_table.svh`) |
+| Trim | trim = 17 + round(ln(D_REF / D) / ln 1.0347) from the count difference D, clamped to 0 to 31, with D_REF = 75.9 (`model/trim_law.py`, whose generated table is `rtl/sapsyn_trim_table.svh`), computed once by a 25-cycle restoring division and a 5-step search over the table |
 | Close | park moved back to 0.85 V, then released with the pump on |
 | Track | lock after 4 windows of 32 cycles that each count 32 ± 1 with upm and dnm low at every falling clk_ref edge |
 
@@ -122,7 +122,7 @@ During the counts the modulator is held at the integer part of N, and the counts
 
 en_out rises at lock in Track and falls whenever the sequencer leaves Track, for a recalibration or a relock after loss of lock, so clk_out never carries the band search's sweep. With relock clear, loss of lock only sets lol and the output keeps running. When enable is cleared, en_vco and en_bias fall one reference cycle after en_out, so the ring is still running while the output buffer stops on a falling edge.
 
-The logic bench (`benches/logic.py`, 39 tests from `tb/cases.py`) runs the RTL in Icarus under cocotb around the model's plant (`model/plant.py`), fitted at tt from the recorded fit `runs/fit_tt.json`. The plant takes one sample a reference cycle, and the harness makes clk_div from the oscillator frequency and the ratio the RTL presents. The cases cover cold starts at N = 12.08, 18.5 and 23.75 with spread on and off, each end band and a target between two bands, targets beyond every band (cal_fail), a word rewritten at the bottom of the triangle, illegal words, a written seed, recalibration with spread on, spread and fraction cleared in one write, loss of lock with and without relock, en_out through a relock, through loss of lock without relock and through a recalibration (en_out high only in Track, rising only at lock, never while band, trim or park move), the ring stopping one cycle after the output at disable, cold starts and illegal words in every later mode, mode bits written at the bottom of the triangle, 2^16 samples of every modulator mode against the exact reference, the 10-bit build's cycle of 2^12, and a reset test that fails on any unknown output. The end-band and beyond-every-band cases scale the fitted ring in the harness, because no legal N lands on band 0 or 15 with the tt fit. In the case that clears spread and fraction together at N = 20, the clock stayed between 0.99557 and 1.00008 GHz (logic bench run in an earlier session). That case counts the cycles of each 400-cycle window and allows 10 oscillator cycles a window beyond 0.995 to 1 GHz, so it accepts 0.9938 to 1.0013 GHz, which is wider than the plan's own bound. The case with a target between two bands takes its N from the fit, 40 % of the way from band 3 towards band 2 at the middle park voltage (N = 21.6 with the recorded tt fit), because the re-centred ring moved the bands away from the fixed N = 21.9 that the case used before. Lock times in the logic bench, from the enabling write, were 26.0 to 27.2 µs in every cold start (model, `make logic` on the recorded tt fit of the extracted ring).
+The logic bench (`benches/logic.py`, 40 tests from `tb/cases.py`) runs the RTL in Icarus under cocotb around the model's plant (`model/plant.py`), fitted at tt from the recorded fit `runs/fit_tt.json`. The plant takes one sample a reference cycle, and the harness makes clk_div from the oscillator frequency and the ratio the RTL presents. The cases cover cold starts at N = 12.08, 18.5 and 23.75 with spread on and off, each end band and a target between two bands, targets beyond every band (cal_fail), a word rewritten at the bottom of the triangle, illegal words, a written seed, recalibration with spread on, spread and fraction cleared in one write, loss of lock with and without relock, en_out through a relock, through loss of lock without relock and through a recalibration (en_out high only in Track, rising only at lock, never while band, trim or park move), the ring stopping one cycle after the output at disable, cold starts and illegal words in every later mode, mode bits written at the bottom of the triangle, fields written apart in lock that must take effect at one top, 2^16 samples of every modulator mode against the exact reference, the 10-bit build's cycle of 2^12, and a reset test that fails on any unknown output. The end-band and beyond-every-band cases scale the fitted ring in the harness, because no legal N lands on band 0 or 15 with the tt fit. In the case that clears spread and fraction together at N = 20, the clock stayed between 0.99557 and 1.00008 GHz (logic bench run in an earlier session). That case counts the cycles of each 400-cycle window and allows 10 oscillator cycles a window beyond 0.995 to 1 GHz, so it accepts 0.9938 to 1.0013 GHz, which is wider than the plan's own bound. The case with a target between two bands takes its N from the fit, 40 % of the way from band 3 towards band 2 at the middle park voltage (N = 21.6 with the recorded tt fit), because the re-centred ring moved the bands away from the fixed N = 21.9 that the case used before. Lock times in the logic bench, from the enabling write, were 26.5 to 27.2 µs in every cold start (model, `signoff sim signoff/sapsyn.toml logic` at 67ca82a on the recorded tt fit of the extracted ring).
 
 ### Modulator modes
 
@@ -241,7 +241,7 @@ The oscillator is a three-stage current-starved ring with a 4-bit binary bank of
 | 14 | 0.371 | 0.391 | 0.490 | 0.593 | 0.649 |
 | 15 | 0.358 | 0.377 | 0.471 | 0.569 | 0.623 |
 
-At the typical corner the bands cover 0.358 to 1.909 GHz over the pump's measured compliance (0.225 to 1.575 V) and 0.377 to 1.791 GHz between the calibration's park voltages of 0.45 and 1.25 V. The largest step between adjacent bands at 0.85 V is 14.6 %, the smallest overlap 17.5 % and the smallest fine range 33 % within 0.45 to 1.25 V. Band 0 runs about 10 % faster than with floating bank plates, because a tied plate holds the off switch's drain junction reverse biased. The scratch tuning runs of the extracted ring at the crossings (once, outside CI) covered 0.283 to 1.279 GHz at ss, 1.71 V and −40 °C, 0.478 to 1.947 GHz at ff, 1.71 V and 125 °C, 0.307 to 1.593 GHz at tt with high passives and 0.483 to 1.810 GHz at tt with low passives, with steps of at most 15.9 % and fine ranges of at least 35.6 %, were run on the ring before the bank's plates were tied and its bias re-sized, and were not run again. A share of the ring's fixed current falls with temperature, because the starved stages run faster when hot at a fixed current, so the drift rows hold at every corner. The model's trim codes, from each of those scratch runs' fits of the extracted ring, run from 4 to 21 over tt, ss, ff and the crossings, well inside 0 to 31.
+At the typical corner the bands cover 0.358 to 1.909 GHz over the pump's measured compliance (0.225 to 1.575 V) and 0.377 to 1.791 GHz between the calibration's park voltages of 0.45 and 1.25 V. The largest step between adjacent bands at 0.85 V is 14.6 %, the smallest overlap 17.5 % and the smallest fine range 33 % within 0.45 to 1.25 V. Band 0 runs about 10 % faster than with floating bank plates, because a tied plate holds the off switch's drain junction reverse biased. The blocks bench was run once at each of the four crossings on the extracted ring (`signoff sim` at 0547ae9 with the crossing as its corner, outside CI, before the bias diodes were taken to eight and six fingers, which moved the band points at tt by at most 0.04 %; the passive crossings from a scratch copy of the configuration with two more corners). Every row of the blocks bench was met at each of them. Within 0.45 to 1.25 V the bands covered 0.283 to 1.356 GHz at ss, 1.71 V and −40 °C, 0.466 to 2.059 GHz at ff, 1.71 V and 125 °C, 0.302 to 1.706 GHz at tt with high passives and 0.478 to 1.897 GHz at tt with low passives. The largest step between adjacent bands at 0.85 V was 18.2 % (tt, high passives), the smallest overlap 10.4 % (ff, 125 °C), and the smallest fine range 22.8 % (band 0 at ff, 125 °C, against 31.5 % or more at the other three). From each run's fit, the model's trim codes over N = 12 to 24 ran from 6 to 20, well inside 0 to 31, the trimmed bandwidth from 0.84 to 1.08 MHz and the phase margin from 58.3 to 61.0°, and integer jitter was 6.62 to 8.29 ps (model estimates from device noise, the largest at ff and 125 °C). A share of the ring's fixed current falls with temperature, because the starved stages run faster when hot at a fixed current, so the drift rows hold at every corner.
 
 ![tuning curves](doc/tuning_tt.png)
 
@@ -264,7 +264,7 @@ Every bank unit's bottom plate is tied to vdd by a pfet 0.42 µm wide and 0.5 µ
 
 ## Logic hardening
 
-sapsyn_ctrl is hardened by the kit's stock OpenROAD flow (sky130hd) from `flow/`: `config.mk` reads the SystemVerilog through read_slang and times the slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) Liberty views together, `constraint.sdc` holds the clocks, the 5 % derate and the port delays, and `flow/run.py` runs the flow, times the routed layout with its parasitics one view at a time, and reports the power. The kit has no slow view at 1.71 V, so the slow view is at a lower supply than the specification's slowest corner. The clk_div domain's adders (the modulator's accumulator halves, the ratio's word and the triangle) are Kogge-Stone prefix adders, synthesised as their own modules without the kit's full-adder cells, because a full-adder ripple runs at about 0.75 ns a bit on the slow view and ABC slows every path of a module to its longest one. The flow bench in the CI run at 0e3cbb2 gave 0.048 ns of setup slack at the slow view and 0.106 ns of hold slack at the fast view on the routed layout with its parasitics, no routing violation, no antenna violation, 9,981 cells and 4.00 mW, in 19.8 minutes of wall time and 33.7 core-minutes on two threads (`runs/flow.txt`).
+sapsyn_ctrl is hardened by the kit's stock OpenROAD flow (sky130hd) from `flow/`: `config.mk` reads the SystemVerilog through read_slang and times the slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) Liberty views together, `constraint.sdc` holds the clocks, the 5 % derate and the port delays, and `flow/run.py` runs the flow, times the routed layout with its parasitics one view at a time, and reports the power. The kit has no slow view at 1.71 V, so the slow view is at a lower supply than the specification's slowest corner. The clk_div domain's adders (the modulator's accumulator halves, the ratio's word and the triangle) are Kogge-Stone prefix adders, synthesised as their own modules without the kit's full-adder cells, because a full-adder ripple runs at about 0.75 ns a bit on the slow view and ABC slows every path of a module to its longest one. The logic idles once locked. Each configuration word is held in the register file and in one transfer copy on clk_ref, and once on clk_div. The trim is computed once, by a division and a search over the generated table, the legality of a written word by one shared check, and the band search's error in 22 bits. Seven of the kit's integrated clock gates (sky130_fd_sc_hd__dlclkp_1) stop the register file and its read address, the word's transfer copy, the search registers, the lock window, the trim and the applied word whenever they have nothing to take; `rtl/sapsyn_clock_gate.sv` instantiates the kit cell when the flow defines SAPSYN_KIT_CELLS and a latch and an AND gate in simulation. The clock trees are built from clkbuf_8 in clusters of up to 60 sinks, because the stock clkbuf_16 trees drew a third of the logic's power. The flow bench (`signoff sim signoff/sapsyn.toml flow` at dcafbae) gave 0.301 ns of setup slack at the slow view and 0.101 ns of hold slack at the fast view on the routed layout with its parasitics, no routing violation, no antenna violation, 6,359 cells, 698 flip-flops and 1.91 mW, in 11.4 minutes of wall time and 19.0 core-minutes on two threads.
 
 Routing runs detailed routing once where it can. Global routing holds back 80 % of met1's tracks and keeps a 75 % antenna margin, and detailed routing reuses the global router's pin access. OpenROAD's check_antennas then reads the final layout, and only when it finds a violation are diodes placed and the nets routed again with a fresh pin access; that happened in every run so far, for one to four nets (three in the CI run at 0e3cbb2), because the global router credits a sink's met1 to its driver's diffusion. The bench prints antenna_violations from that final check, held by the project's row flow_antenna at 0, and a missing, repeated or unparsed count fails the bench. The flow runs two threads on four cores or more and one on fewer.
 
@@ -282,7 +282,7 @@ Power is reported at the typical view with clk_div at 20 ns, its rate in lock, f
 
 ## Crossings
 
-Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow: ss at 1.71 V and −40 °C, ff at 1.71 V and 125 °C with low passives, and tt with high and with low passives. All results are from the schematic. The pump row comes from the re-sized pump (pump bench, run once in an earlier session), and the output buffer row from the gating buffer (`signoff sim signoff/sapsyn.toml outbuf --corner ss --at temp=-40` and `--corner ff --at vdd=1.71 --at temp=125`, run once in this session). The oscillator row is the first loop's schematic ring, and the drawn ring's own crossing runs are given under Tuning. The detector, retime flop and divider did not change since their crossing runs of the first loop, and the filter bench has not been run at the crossings.
+Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow: ss at 1.71 V and −40 °C, ff at 1.71 V and 125 °C with low passives, and tt with high and with low passives. All results are from the schematic. The pump row comes from the re-sized pump (pump bench, run once in an earlier session), and the output buffer row from the gating buffer (`signoff sim signoff/sapsyn.toml outbuf --corner ss --at temp=-40` and `--corner ff --at vdd=1.71 --at temp=125`, run once in this session). The oscillator row is the first loop's schematic ring, and the drawn ring's own crossing runs, with the blocks bench, are given under Tuning. The detector, retime flop and divider did not change since their crossing runs of the first loop, and the filter bench has not been run at the crossings.
 
 | Block and bench | ss, 1.71 V, −40 °C | ff, 1.71 V, 125 °C | tt, high passives | tt, low passives |
 |---|---|---|---|---|
