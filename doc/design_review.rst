@@ -284,7 +284,7 @@ Review of the built design
 A fourth review read the built design (netlists, benches, RTL, flow and
 recorded runs), ran its own .noise of sapsyn_bias with the ring's starver
 loads, a Yosys synthesis of the logic with a power report, and CI on a clean
-clone. W6 stands open. The figures named below come from the CI run that
+clone. The figures named below come from the CI run that
 ``runs/values.csv`` names.
 
 .. list-table::
@@ -301,14 +301,16 @@ clone. W6 stands open. The figures named below come from the CI run that
        of a starver at the same length, gives 22 ps of the V-to-I's 27 ps.
      - serious
      - Low-threshold nfet starvers and bias diodes (about 11 dB less
-       relative flicker), bias diodes at three and two times their current,
-       a 2.6 MΩ and 2 pF low pass with a start-up bypass on the reference
-       copies that make the fixed, temperature and tail shares, degenerated
-       pair mirrors and a longer sum mirror.
-     - jitter_integer at tt, ss and ff (7.78, 8.61 and 6.93 ps), and the blocks
+       relative flicker), the vbn and vbp diodes at eight and six starver
+       fingers, low passes with a start-up bypass on the reference copies
+       and the temperature follower, the temperature share on its own
+       filtered mirror into vbn, degenerated pair mirrors and a long sum
+       mirror.
+     - jitter_integer at tt, ss and ff (6.97, 7.74 and 6.33 ps), and the blocks
        bench's budget lines at every corner (jitter_int_ring_ps,
        jitter_int_bias_diodes_ps, jitter_int_tuning_core_ps,
-       jitter_int_fixed_share_ps, jitter_int_pump_ps).
+       jitter_int_fixed_share_ps, jitter_int_pump_ps), each within its
+       share of the plan's budget at tt, ss and ff.
    * - W2
      - The noise bench takes flicker as pure 1/f from one point and pools
        the n and p bias paths by their gains.
@@ -351,7 +353,11 @@ clone. W6 stands open. The figures named below come from the CI run that
      - minor
      - One copy of each word per domain, sequential calibration arithmetic
        and clock gates on the registers idle in Track (architecture, Logic).
-     - Not covered yet. budget_logic_power stands in ``signoff/pending``.
+     - logic_power_mw and flop_count, both printed by the flow bench
+       (1.91 mW against 2.0 mW and 698), and the logic bench's cases, with one added for
+       fields written apart in lock. Seven kit clock gates hold 310 of the
+       flip-flops. The count stays above the plan's about 500, and
+       logic_flops stands in ``signoff/pending``.
    * - W7
      - A quarter of CI's time goes on work that no row needs: a second
        detailed routing for one antenna diode, four flow threads, the

@@ -14,38 +14,38 @@ ref 50 MHz -> [kit buffer] -> pfd -> up/dn -> cp -> vcp -> lf -> vctrl -> bias (
 
 ## Results
 
-Every row of the specification, with its figure at tt, ss and ff, its limit, margin and source, is in `doc/datasheet.rst`, which `make datasheet` generates from the runs recorded in `runs/`. `runs/values.csv` and `runs/values_vco.csv` hold every figure of `signoff run signoff/sapsyn.toml` and `signoff run signoff/sapsyn_vco.toml` in the run of `.ci/run` on a clean clone at the end of this work, at the commit that their first lines name (85493ef). `make record` kept them, with the loop bench's figures at every corner (`runs/loop_tt.txt`, `loop_ss.txt`, `loop_ff.txt`), the blocks bench's fits (`runs/fit_tt.json`, `fit_ss.json`, `fit_ff.json`), the tuning table at tt and the flow's figures (`runs/flow.txt`), all from that one run. The ring oscillator is simulated from its layout, extracted by Magic with capacitance only ("extracted ring"); every other block is a schematic with junction areas and estimated wire loads, so the blocks and loop bench figures mix the two. "Model" means the sampled loop model fitted from that corner's own blocks bench run, and its jitter is an estimate from simulated device noise. The verdicts are SIGNOFF PASS for the synthesiser and for the drawn ring.
+Every row of the specification, with its figure at tt, ss and ff, its limit, margin and source, is in `doc/datasheet.rst`, which `make datasheet` generates from the runs recorded in `runs/`. `runs/values.csv` and `runs/values_vco.csv` hold every figure of `signoff run signoff/sapsyn.toml` and `signoff run signoff/sapsyn_vco.toml` in the run of `.ci/run` on a clean clone at the end of this work, at the commit that their first lines name (c4b0d4e). `make record` kept them, with the loop bench's figures at every corner (`runs/loop_tt.txt`, `loop_ss.txt`, `loop_ff.txt`), the blocks bench's fits (`runs/fit_tt.json`, `fit_ss.json`, `fit_ff.json`), the tuning table at tt and the flow's figures (`runs/flow.txt`), all from that one run. The ring oscillator is simulated from its layout, extracted by Magic with capacitance only ("extracted ring"); every other block is a schematic with junction areas and estimated wire loads, so the blocks and loop bench figures mix the two. "Model" means the sampled loop model fitted from that corner's own blocks bench run, and its jitter is an estimate from simulated device noise. The verdicts are SIGNOFF PASS for the synthesiser and for the drawn ring.
 
-Every row meets its limit. The integer jitter, the row that the earlier design missed at 31.5 to 34.4 ps, is now 7.78 ps at tt, 8.61 at ss and 6.93 at ff against 12 ps. The blocks bench prints it by line of the plan's jitter budget (architecture, Budgets) at every corner, in ps rms from 10 kHz to 25 MHz at 1.2 GHz (model estimate from device noise, extracted ring and schematic V-to-I):
+Every row meets its limit. The integer jitter, the row that the earlier design missed at 31.5 to 34.4 ps, is now 6.97 ps at tt, 7.74 at ss and 6.33 at ff against 12 ps. The blocks bench prints it by line of the plan's jitter budget (architecture, Budgets) at every corner, in ps rms from 10 kHz to 25 MHz at 1.2 GHz (model estimate from device noise, extracted ring and schematic V-to-I), and every line is within its share:
 
 | Line (budget) | tt | ss | ff |
 |---|---|---|---|
-| ring's own devices (5.0) | 3.87 | 4.69 | 3.67 |
-| ring's bias diodes and their copies (4.5) | 4.35 | 4.49 | 3.85 |
-| tuning core (4.5) | 4.32 | 4.66 | 3.72 |
-| fixed and temperature shares, reference chain (2.0) | 2.32 | 2.59 | 1.93 |
-| pump, R1, R3 and reference (2.0, with the detector) | 1.53 | 1.85 | 1.43 |
-| jitter_int_ps (limit 12, aim 10) | 7.78 | 8.61 | 6.93 |
+| ring's own devices (5.0) | 3.99 | 4.83 | 3.81 |
+| ring's bias diodes and their copies (4.5) | 3.88 | 3.96 | 3.46 |
+| tuning core (4.5) | 3.49 | 3.72 | 3.03 |
+| fixed and temperature shares, reference chain (2.0) | 1.70 | 1.85 | 1.46 |
+| pump, R1, R3 and reference (2.0, with the detector) | 1.58 | 1.90 | 1.47 |
+| jitter_int_ps (limit 12, aim 10) | 6.97 | 7.74 | 6.33 |
 
-The detector's own noise is not simulated, so the pump's line holds the pump, R1, R3 and the reference floor only. The V-to-I's noise is the ring's frequency noise, weighted by the ring's own slopes on vbn and vbp from a gate-step run (2.65 and −1.02 GHz/V at tt), and device flicker is read at 100 kHz and 1 MHz with its exponent (0.885 for the ring's devices at tt). Four levers took the V-to-I at tt from 27 ps (the design review's own .noise of the earlier bias) to 6.6 ps (root sum of squares of its three lines above, CI run at 85493ef): the ring's nfet starvers and bias diodes in the low-threshold nfet (about 11 dB less relative flicker at the same size), the bias diodes at three and two times their current, a 2.6 MΩ and 2 pF low pass with a start-up bypass on the reference copies that make the fixed, temperature and tail shares, and degenerated pair mirrors with a longer sum mirror (`doc/failures.rst`, V-to-I noise, re-sized bias). The kit's res_xhigh_po model has no thermal noise in ngspice, so the two 2.6 MΩ filter resistors are not counted; linear resistors in their place added 0.3 to 0.4 ps to the V-to-I in scratch runs. The ring and V-to-I draw 3.33 mW at tt (1.70 and 1.63), within the plan's raised 4.5 mW. Two lines sit over their share of the budget at some corner (the tuning core at ss, the fixed shares at tt and ss), and stand in `signoff/pending` (budget_jitter_lines).
+The detector's own noise is not simulated, so the pump's line holds the pump, R1, R3 and the reference floor only. The V-to-I's noise is the ring's frequency noise, weighted by the ring's own slopes on vbn and vbp from a gate-step run (2.65 and −1.02 GHz/V at tt), and device flicker is read at 100 kHz and 1 MHz with its exponent (0.886 for the ring's devices at tt). These levers took the V-to-I at tt from 27 ps (the design review's own .noise of the earlier bias) to 5.5 ps (root sum of squares of its three lines above): the ring's nfet starvers and bias diodes in the low-threshold nfet (about 11 dB less relative flicker at the same size), the vbn and vbp bias diodes at eight and six starver fingers with every share into vbn scaled with them, low passes with a start-up bypass on the reference copies that make the fixed and tail shares (15 MΩ and about 5.7 pF) and on the temperature stack's follower (10 MΩ and about 3.6 pF), the temperature share on its own one-to-one mirror into vbn behind a 10 MΩ and 14 pF low pass instead of through the sum mirror, and degenerated pair mirrors with a long sum mirror (`doc/failures.rst`, Oscillator and bias). The filter capacitors are MOS capacitors of the kit. Its res_xhigh_po model has no thermal noise in ngspice, so the three filter resistors are not counted by the bench; linear resistors in their place added 0.04 ps to the fixed shares at every corner in scratch .noise runs of the design before the diodes were re-sized. The ring and V-to-I draw 4.30 mW at tt (1.70 and 2.59, loop bench), within the plan's raised 4.5 mW. The larger sum mirror copy loads its node, so at 1 MHz the V-to-I lags by 8.3, 10.2 and 6.8° at tt, ss and ff (scratch .ac), up to 2° more than before, which the model does not see.
 
 The loop bench's other figures in that run:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band, trim | 2, 15 | 0, 21 | 6, 11 |
-| settle_us, transistors and model | 1.193, 1.207 | 1.178, 1.122 | 1.128, 1.165 |
-| overshoot_pct, transistors and model | 13.8, 12.8 | 12.0, 10.6 | 16.3, 15.3 |
-| residual_rms_ps, transistors and model | 15.0, 14.8 | 12.0, 10.0 | 22.1, 21.9 |
-| fout_err_ppm | 5.79 | 12.40 | 1.87 |
-| power_analog_mw (ten-cycle transistor run) | 5.91 | 4.73 | 7.36 |
-| run_minutes | 12.2 | 10.3 | 14.5 |
+| band, trim | 2, 13 | 0, 19 | 6, 9 |
+| settle_us, transistors and model | 1.282, 1.230 | 1.210, 1.165 | 1.181, 1.206 |
+| overshoot_pct, transistors and model | 14.1, 13.3 | 11.9, 10.6 | 17.0, 16.1 |
+| residual_rms_ps, transistors and model | 13.9, 13.7 | 11.8, 9.3 | 20.3, 20.4 |
+| fout_err_ppm | 5.93 | 12.67 | 0.61 |
+| power_analog_mw (ten-cycle transistor run) | 6.86 | 5.41 | 8.59 |
+| run_minutes | 12.0 | 8.1 | 11.7 |
 
-The settling and residual figures come from noiseless runs, with the modulator's quantisation as their only disturbance, and are not random jitter.
+The settling and residual figures come from noiseless runs, with the modulator's quantisation as their only disturbance, and are not random jitter. At ss the model's residual is 21 % under the transistors' (it was 17 % under in the CI run at 85493ef); no row holds the residual, and the settling and overshoot rows hold the model within 20 %.
 
-The bandwidth is trimmed with the logic's reference difference of 82.4, where the fit of the re-sized bias at tt asks for 75.8, so it sits about 8 % above its centre (1.16, 1.10 and 1.22 MHz at the worst ratio at tt, ss and ff, within 0.7 to 1.3 MHz). The table generated at 75.9 left the flow at −0.118 ns of setup slack at the slow view, so it stays in `signoff/pending` (trim_reference_difference).
+The bandwidth is trimmed with the reference difference that the fit at tt asks for, 75.9, so it sits at its centre: 0.925, 0.870 and 1.130 MHz at the worst ratio at tt, ss and ff, within 0.7 to 1.3 MHz. The logic takes the trim by a division and a search over the table, so the table no longer sits on the slow view's worst path.
 
-`signoff/pending` also holds the plan's own budgets that are not met, each with its figure from the CI run at 85493ef: the blocks bench's 15.0 to 17.4 core-minutes a corner against 10, the flow's 34.4 core-minutes against about 20, the logic's 4.00 mW against 2.0 mW, the two jitter lines over their share (the tuning core at ss and the fixed shares at tt and ss), and the trim table's reference difference.
+`signoff/pending` holds the plan's own budgets that are not met, each with its figure: the blocks bench's 14.8 to 16.8 core-minutes a corner against 10 (CI run at c4b0d4e), and the logic's 698 flip-flops against about 500. The logic's power (1.91 mW against 2.0), every jitter line and the flow's time (16.6 core-minutes against about 20) are now within their budgets.
 
 ## Sign-off
 
@@ -65,21 +65,23 @@ Under the release bars an open row fails. Two rows failed in that run: jitter_in
 | ss | ss | 1.71 V | 125 °C | high |
 | ff | ff | 1.89 V | −40 °C | low |
 
-CI (`bash .ci/run` on a clean clone with an empty HOME and a copy of the shared folder beside it, on this 8-core machine, at commit 85493ef) exited 0 after 32.6 minutes of wall time and 192 core-minutes, within the 200 that keep CI inside its limit on a 2-core machine. `make check` gives `signoff run` half the machine's cores as jobs (`-j 4` here), because the blocks, drift, loop and flow benches each run two or three processes, and with `-j 8` the machine's load reached 18 and the blocks and loop benches ran past half their limits (CI run at c2b23aa, which also failed at the blocks bench at ss and the loop bench at ff, for the reasons recorded under Bench time in `doc/failures.rst`). `.ci/run` prints each bench's wall and core minutes at every corner. In the run at 85493ef, with the other benches beside them:
+CI (`bash .ci/run` on a clean clone with an empty HOME and a copy of the shared folder beside it, on this 8-core machine, at commit c4b0d4e) exited 0 after 25.9 minutes of wall time and 155 core-minutes, within the 200 that keep CI inside its limit on a 2-core machine. `make check` gives `signoff run` half the machine's cores as jobs (`-j 4` here), because the blocks, drift, loop and flow benches each run two or three processes, and with `-j 8` the machine's load reached 18 and the blocks and loop benches ran past half their limits (CI run at c2b23aa, which also failed at the blocks bench at ss and the loop bench at ff, for the reasons recorded under Bench time in `doc/failures.rst`). `.ci/run` prints each bench's wall and core minutes at every corner. In the run at c4b0d4e, with the other benches beside them:
 
 | Bench (limit) | Minutes | tt | ss | ff |
 |---|---|---|---|---|
-| loop (30) | wall | 12.2 | 10.3 | 14.5 |
-| | core | 22.2 | 21.0 | 26.5 |
-| blocks (20) | wall | 8.1 | 7.9 | 9.3 |
-| | core | 15.9 | 15.0 | 17.4 |
-| drift (20) | wall | 3.3 | 1.9 | 3.6 |
-| | core | 8.1 | 4.6 | 9.5 |
-| flow (60, no corners) | wall, core | 19.9, 34.4 | | |
-| logic (20, no corners) | wall, core | 2.0, 2.0 | | |
-| pump, divider, outbuf, filter (decks) | wall | 0.0 to 1.3 | 0.0 to 1.0 | 0.0 to 1.4 |
+| loop (30) | wall | 12.0 | 8.1 | 11.7 |
+| | core | 21.8 | 17.0 | 21.0 |
+| blocks (20) | wall | 8.0 | 7.9 | 8.8 |
+| | core | 14.9 | 14.8 | 16.8 |
+| drift (20) | wall | 2.4 | 1.6 | 2.4 |
+| | core | 6.2 | 4.2 | 6.3 |
+| flow (60, no corners) | wall, core | 10.3, 16.6 | | |
+| logic (20, no corners) | wall, core | 1.4, 1.4 | | |
+| pump, divider, outbuf, filter (decks) | wall | 0.0 to 0.9 | 0.0 to 0.9 | 0.0 to 0.9 |
 
-Every bench stayed within half its limit, the loop bench at ff with 30 seconds to spare. The deck benches print no processor time, and each runs one ngspice process. The spec phase took 29.2 minutes and the three faults of `signoff/sapsyn.toml` 1.4 minutes after it. Against the run at 0e3cbb2, the loop bench's transistor run now stops after its last compared edge and its tuning runs wait 50 ns instead of 120 ns, the drift bench measures only the bands and the pump figures that its rows read, and the pump deck's sweeps no longer solve every point from cold. The R1 fault is caught in seconds by pump_r1_product in the filter bench, where it used to rerun the blocks bench at every corner. The ring's DRC, LVS, extraction, ring bench and layout fault took about half a minute before them. Run alone at tt during the work, the blocks bench took 3.8 to 4.8 minutes of wall time and the loop bench 8.1, against 6.2 and 10.7 before the measurements were shared and cut, and the loop bench took 10.1 minutes at ff beside the blocks bench at ss (signoff sim runs in this session).
+Every bench stayed within half its limit. The deck benches print no processor time, and each runs one ngspice process. The spec phase took 21.6 minutes and the three faults of `signoff/sapsyn.toml` 1.4 minutes after it. Against the run at 85493ef, the flow is smaller (the logic's rework, Logic hardening) and needed no antenna repair after detailed routing, and the blocks bench sweeps the bank in three runs, kicks two copies beside one reference copy in one run, and runs the model's sweeps on one core beside the noise runs (`doc/failures.rst`, Blocks bench time). The R1 fault is caught in seconds by pump_r1_product in the filter bench. The ring's DRC, LVS, extraction, ring bench and layout fault took about a minute before them.
+
+The blocks bench still takes 14.8 to 16.8 core-minutes a corner in CI, against the plan's 10. In signoff sim runs on the final bias, with at most one other bench beside it, it took 9.3, 11.1 and 9.8 core-minutes at ss, tt and ff, and each ngspice run's processor time rises by 1.5 to 1.8 times on this machine once more than three or four runs share it. The tuning sweep (about 40 % of its processor time) and the ring's impulse-sensitivity runs keep the lengths that their figures need: reading the tuning over nine cycles instead of ten moved the band or trim that the logic picks at 6 of 385 ratios, and four kicked copies in two shorter runs raised the ring's jitter line by 2.7 % (`doc/failures.rst`, Blocks bench time).
 
 ## Set-up
 
@@ -137,13 +139,13 @@ Dither adds the top bit of an 18-bit maximal-length LFSR (x^18 + x^11 + 1, perio
 
 | Model at tt (blocks bench and `runs/modes_tt.txt`) | MASH 1-1-1-1 | Dither | Third order |
 |---|---|---|---|
-| Largest spur over 1,000 words (dBc) | −39.80 | −39.82 | −41.49 |
+| Largest spur over 1,000 words (dBc) | −40.46 | −40.55 | −41.20 |
 | That figure is a line, or the floor's bound | bound | bound | line |
-| Largest line found over the words (dBc) | −40.64 | −41.32 | −41.49 |
+| Largest line found over the words (dBc) | −41.52 | −42.19 | −41.20 |
 | Nearest offset searched (kHz) | 6.87 | 6.87 | 6.87 |
-| Fractional jitter at 1.2 GHz (ps, estimate from device noise) | 15.96 | 15.96 | 13.32 |
+| Fractional jitter at 1.2 GHz (ps, estimate from device noise) | 14.84 | 14.84 | 12.31 |
 
-Centre spread gains 12.05 dB at 0.604 GHz and 13.29 dB at 0.9 GHz (model at tt). It is not legal at 1.2 GHz, where the top of its triangle would pass N = 24, so this mode does not cover the top of the 0.604 to 1.2 GHz range over which spread_gain is judged for down-spread; it stops at 1.197 GHz. The blocks bench prints the mode figures at every corner without rows, and `make record-modes` records them at tt from the recorded fit. Every mode meets the limits of spur_fractional, jitter_fractional and spread_gain wherever it is legal.
+Centre spread gains 12.05 dB at 0.604 GHz and 13.30 dB at 0.9 GHz (model at tt). It is not legal at 1.2 GHz, where the top of its triangle would pass N = 24, so this mode does not cover the top of the 0.604 to 1.2 GHz range over which spread_gain is judged for down-spread; it stops at 1.197 GHz. The blocks bench prints the mode figures at every corner without rows, and `make record-modes` records them at tt from the recorded fit. Every mode meets the limits of spur_fractional, jitter_fractional and spread_gain wherever it is legal.
 
 ## Loop model
 
@@ -155,9 +157,9 @@ Centre spread gains 12.05 dB at 0.604 GHz and 13.29 dB at 0.9 GHz (model at tt).
 
 ## The blocks bench
 
-The blocks, drift and loop benches are short scripts over one package of measurements, `benches/measure/`: the tuning sweep of the ring with its load (`tuning.py`), the pump's currents and compliance (`pump.py`), the detector and pump's charge curve (`charge.py`), the filter's elements from an .ac (`loop_filter.py`) and the divider's highest working frequency (`divider.py`), with figure printing and the bench times in `common.py`. `benches/blocks.py` measures every leaf block at the corner that `signoff` gives, writes the corner's fit to its run folder and runs the model and the logic on it. It measures the tuning of all 16 bands with the retime flop, output buffer and 0.2 pF loading the ring, between the pump's measured compliance and 0.45 to 1.25 V (the band rows are taken over the narrower of the two), the divider's highest working frequency on a short ratio list (5, 6, 7, 8, 15, 16, 31, 32, 5) at 1.1 times the oscillator's top, and lower only when it miscounts there, the pump current at every trim code, the detector and pump's charge curve over ±(T_ref − reset delay), the filter's elements from an .ac of sapsyn_lf, and the devices' noise, whose ring part (a gate-step run for the ring's slopes on vbn and vbp and its frequency, then 20 kicks in two runs side by side at that frequency) starts as soon as the tuning is known, beside the charge curve and the divider. The V-to-I's noise is a .noise of sapsyn_bias loaded by the ring, whose output is Kn·v(vbn) + Kp·v(vbp) with the ring's own slopes, so that a diode seen on both nodes adds with its sign, kept as a table over 1 kHz to 32 MHz and split by budget line from the instance names. Device flicker of the ring and the pump is read at 100 kHz and 1 MHz with its exponent. The bench prints each line of the jitter budget beside jitter_int_ps and fails when their root sum of squares is more than 2 % from it. The model then gives phase margin and bandwidth at every ratio 12 to 24 after the trim the logic would choose, jitter, the largest spur over 1,000 words including near-integer ones, spread gain at carriers from 0.604 to 1.2 GHz, and `tb.coldstart` runs the RTL's cold start around the fit at N = 12.08 and 23.75. `make fit` writes the fit at tt to `build/fit/fit_tt.json`, `make record` keeps the fits of a whole signoff run at every corner as `runs/fit_tt.json`, `fit_ss.json` and `fit_ff.json`, and `make plots` draws the phase-noise plots from the fits at every corner and the spectra plots from the one at tt. The model's sweeps run as nine fixed tasks on three worker processes, and give the same figures with any number of workers.
+The blocks, drift and loop benches are short scripts over one package of measurements, `benches/measure/`: the tuning sweep of the ring with its load (`tuning.py`), the pump's currents and compliance (`pump.py`), the detector and pump's charge curve (`charge.py`), the filter's elements from an .ac (`loop_filter.py`) and the divider's highest working frequency (`divider.py`), with figure printing and the bench times in `common.py`. `benches/blocks.py` measures every leaf block at the corner that `signoff` gives, writes the corner's fit to its run folder and runs the model and the logic on it. It measures the tuning of all 16 bands, in three runs side by side (bands 0 to 4, 5 to 9 and 10 to 15), with the retime flop, output buffer and 0.2 pF loading the ring, between the pump's measured compliance and 0.45 to 1.25 V (the band rows are taken over the narrower of the two), the divider's highest working frequency on a short ratio list (5, 6, 7, 8, 15, 16, 31, 32, 5) at 1.1 times the oscillator's top, and lower only when it miscounts there, the pump current at every trim code, the detector and pump's charge curve over ±(T_ref − reset delay), the filter's elements from an .ac of sapsyn_lf, and the devices' noise, whose ring part (a gate-step run for the ring's slopes on vbn and vbp and its frequency, then 20 kicks on two kicked copies beside one reference copy in one run at that frequency, then the 24 bias points in two runs side by side) starts as soon as the tuning runs that hold the bands around 1.2 GHz have finished, as the charge curve does for 1.1875 GHz and the divider for band 0, and the bench fails if the whole table keeps another band, control voltage or trim. The V-to-I's noise is a .noise of sapsyn_bias loaded by the ring, whose output is Kn·v(vbn) + Kp·v(vbp) with the ring's own slopes, so that a diode seen on both nodes adds with its sign, kept as a table over 1 kHz to 32 MHz and split by budget line from the instance names. Device flicker of the ring and the pump is read at 100 kHz and 1 MHz with its exponent. The bench prints each line of the jitter budget beside jitter_int_ps and fails when their root sum of squares is more than 2 % from it. The model then gives phase margin and bandwidth at every ratio 12 to 24 after the trim the logic would choose, jitter, the largest spur over 1,000 words including near-integer ones, spread gain at carriers from 0.604 to 1.2 GHz, and `tb.coldstart` runs the RTL's cold start around the fit at N = 12.08 and 23.75. `make fit` writes the fit at tt to `build/fit/fit_tt.json`, `make record` keeps the fits of a whole signoff run at every corner as `runs/fit_tt.json`, `fit_ss.json` and `fit_ff.json`, and `make plots` draws the phase-noise plots from the fits at every corner and the spectra plots from the one at tt. The model's spur, spread and dynamics sweeps read no noise, so the bench runs them on one core in its own process beside the noise runs; `python -m model.figures` runs the same six tasks on three worker processes, with the same figures with any number of workers.
 
-The spur search records 8,192 reference cycles for most of the 1,000 words and 65,536 for the 121 words within 352/2^18 of an integer, whose first fractional line falls within 67 kHz of the carrier, so it searches from 6.87 kHz outwards (spur_frac_nearest_khz). The lines of the words within 36/2^18 of an integer start below 6.87 kHz and are not measured. Where no line stands above the noise floor, the figure is the level that a line would have needed (spur_frac_is_line = 0), and spur_frac_line_dbc gives the largest line found. In the CI run at 85493ef (model, fitted from each corner's blocks bench run) the row's figure is such a bound at tt (−39.80 dBc, largest line −40.64 dBc) and at ff (−36.94 dBc, largest line −37.75 dBc), and a line at ss (−41.03 dBc at 616 kHz, N = 22.9876). The largest line within 55 kHz of the carrier at tt is −46.2 dBc at 49.6 kHz, N = 23.999 (model, a run of `python -m model.figures` in this session on the tt fit recorded before the CI run at 0e3cbb2).
+The spur search records 8,192 reference cycles for most of the 1,000 words and 65,536 for the 121 words within 352/2^18 of an integer, whose first fractional line falls within 67 kHz of the carrier, so it searches from 6.87 kHz outwards (spur_frac_nearest_khz). The lines of the words within 36/2^18 of an integer start below 6.87 kHz and are not measured. Where no line stands above the noise floor, the figure is the level that a line would have needed (spur_frac_is_line = 0), and spur_frac_line_dbc gives the largest line found. In the CI run at c4b0d4e (model, fitted from each corner's blocks bench run) the row's figure is such a bound at tt (−40.46 dBc, largest line −41.52 dBc) and at ff (−37.72 dBc, largest line −38.65 dBc), and a line at ss (−41.08 dBc at 616 kHz, N = 22.9876). The largest line within 55 kHz of the carrier at tt is −46.2 dBc at 49.6 kHz, N = 23.999 (model, a run of `python -m model.figures` in an earlier session on the tt fit recorded before the CI run at 0e3cbb2).
 
 `benches/drift.py`, the drift bench, holds the two drift rows apart from the blocks bench, because a fault on a model row reruns the blocks bench at every corner and the drift rows do not depend on the model. At the corner's process and supply, it measures the bands at the middle park voltage of 0.85 V at −40 and at 125 °C, from band 0 to the first band below 0.6 GHz, because a later band is never the nearest to a target, chooses the band for each target from 0.6 to 1.2 GHz in 10 MHz steps at each extreme as the calibration would, measures the chosen bands at the other extreme across the pump's compliance (measured alone, at the corner's own temperature), and prints the lowest and highest control voltage that holds a target (`make drift CORNER=tt`).
 
@@ -193,7 +195,7 @@ These come from `signoff sim` runs of the pump bench in an earlier session, with
 
 The loop's bandwidth is held by the product of the pump current and R1, because the pump's reference is a fraction of vdd across a res_high_po resistor matched to R1. The filter bench (`benches/filter.spice`, `make filter`) runs sapsyn_lf with sapsyn_bias and the pump at code 17 in seconds. It reads R1, R3, C1 and C2 from one .ac point at 200 kHz with the filter's output held, C3 with the V-to-I's gate from one point at 10 MHz, and Icp as the mean of the up and down currents into 0.85 V. The project's row pump_r1_product holds Icp·R1 within 0.3069 to 0.3531 V, 30 µA times 11 kΩ ±7 % as the bandwidth budget allows it, at every corner and in eight mismatch samples at tt. The planted fault that draws R1 at half its length gives about 0.18 V and fails it.
 
-| Filter bench, CI runs at 0e3cbb2 and 85493ef, schematic | tt | ss | ff |
+| Filter bench, CI runs at 0e3cbb2, 85493ef and c4b0d4e, schematic | tt | ss | ff |
 |---|---|---|---|
 | Icp·R1 (V) | 0.3339 | 0.3202 | 0.3493 |
 | iref (µA) | 10.06 | 8.04 | 12.61 |
@@ -202,7 +204,7 @@ The loop's bandwidth is held by the product of the pump current and R1, because 
 | zero (kHz) | 193.8 | 144.5 | 262.0 |
 | third pole (MHz) | 45.7 | 34.2 | 61.5 |
 
-The eight samples gave 0.3169 to 0.3411 V at 85493ef. At ff the product sits 1.1 % under its ceiling, because vdd's 5 % takes most of the budget there, and the samples are drawn at tt only.
+The eight samples gave 0.3143 to 0.3376 V at c4b0d4e, where the bias has more devices that draw mismatch than at 85493ef (0.3169 to 0.3411 V). At ff the product sits 1.1 % under its ceiling, because vdd's 5 % takes most of the budget there, and the samples are drawn at tt only.
 
 ## Output buffer
 
@@ -216,32 +218,32 @@ sapsyn_outbuf takes en through a flop clocked on the falling edge of its input, 
 | Duty (%) | output_duty, 45 to 55 | 49.2 | 50.6 | 50.2 |
 | Slower 10 to 90 % edge (% of the period) | output_edges, at most 15 | 9.0 | 10.8 | 7.4 |
 
-The old NAND gate's shortest pulse in the same bench at tt was 7.3 % of the period. en is asynchronous to the input, so a metastable window remains, narrower than the 1 ps steps of a scratch sweep at ss, whose worst first pulse was 50.2 % against 50.6 % steady. The buffer draws 1.52 mW in the loop bench's transistor run at tt (CI run at 85493ef, buffer schematic, ring extracted), against 1.35 mW for the old gate and its 2.0 mW budget.
+The old NAND gate's shortest pulse in the same bench at tt was 7.3 % of the period. en is asynchronous to the input, so a metastable window remains, narrower than the 1 ps steps of a scratch sweep at ss, whose worst first pulse was 50.2 % against 50.6 % steady. The buffer draws 1.52 mW in the loop bench's transistor run at tt (CI run at c4b0d4e, buffer schematic, ring extracted), against 1.35 mW for the old gate and its 2.0 mW budget.
 
 ## Tuning
 
-The oscillator is a three-stage current-starved ring with a 4-bit binary bank of MIM capacitors on every node. The bands set the range and the control voltage tunes within a band. The table gives the frequency in GHz of every band from the blocks bench's band sweep at tt in the CI run at 85493ef (ring extracted from its layout, other blocks schematic), over the pump's compliance measured in the same run, recorded in `runs/tuning_tt.csv` by `make record` and plotted in `doc/tuning_tt.png`.
+The oscillator is a three-stage current-starved ring with a 4-bit binary bank of MIM capacitors on every node. The bands set the range and the control voltage tunes within a band. The table gives the frequency in GHz of every band from the blocks bench's band sweep at tt in the CI run at c4b0d4e (ring extracted from its layout, other blocks schematic), over the pump's compliance measured in the same run, recorded in `runs/tuning_tt.csv` by `make record` and plotted in `doc/tuning_tt.png`.
 
 | Band | 0.225 V | 0.45 V | 0.85 V | 1.25 V | 1.575 V |
 |---|---|---|---|---|---|
-| 0 | 1.302 | 1.348 | 1.567 | 1.791 | 1.909 |
-| 1 | 1.111 | 1.155 | 1.368 | 1.583 | 1.696 |
-| 2 | 0.961 | 1.003 | 1.203 | 1.404 | 1.509 |
-| 3 | 0.850 | 0.889 | 1.077 | 1.267 | 1.367 |
-| 4 | 0.765 | 0.801 | 0.975 | 1.150 | 1.242 |
-| 5 | 0.697 | 0.731 | 0.894 | 1.059 | 1.147 |
-| 6 | 0.627 | 0.659 | 0.811 | 0.967 | 1.049 |
-| 7 | 0.583 | 0.612 | 0.755 | 0.902 | 0.980 |
-| 8 | 0.545 | 0.573 | 0.707 | 0.845 | 0.917 |
-| 9 | 0.508 | 0.535 | 0.661 | 0.791 | 0.860 |
-| 10 | 0.472 | 0.496 | 0.617 | 0.741 | 0.808 |
-| 11 | 0.446 | 0.469 | 0.583 | 0.700 | 0.763 |
-| 12 | 0.413 | 0.436 | 0.545 | 0.658 | 0.718 |
-| 13 | 0.395 | 0.417 | 0.520 | 0.627 | 0.685 |
-| 14 | 0.371 | 0.391 | 0.490 | 0.593 | 0.649 |
-| 15 | 0.358 | 0.377 | 0.471 | 0.569 | 0.623 |
+| 0 | 1.301 | 1.348 | 1.568 | 1.792 | 1.903 |
+| 1 | 1.109 | 1.155 | 1.369 | 1.584 | 1.691 |
+| 2 | 0.960 | 1.003 | 1.204 | 1.405 | 1.504 |
+| 3 | 0.849 | 0.890 | 1.078 | 1.267 | 1.362 |
+| 4 | 0.764 | 0.802 | 0.976 | 1.151 | 1.238 |
+| 5 | 0.697 | 0.731 | 0.895 | 1.060 | 1.143 |
+| 6 | 0.626 | 0.659 | 0.812 | 0.967 | 1.045 |
+| 7 | 0.582 | 0.613 | 0.756 | 0.903 | 0.977 |
+| 8 | 0.544 | 0.573 | 0.708 | 0.845 | 0.914 |
+| 9 | 0.508 | 0.535 | 0.662 | 0.791 | 0.857 |
+| 10 | 0.471 | 0.497 | 0.618 | 0.742 | 0.805 |
+| 11 | 0.445 | 0.470 | 0.583 | 0.701 | 0.761 |
+| 12 | 0.413 | 0.436 | 0.546 | 0.658 | 0.715 |
+| 13 | 0.395 | 0.417 | 0.521 | 0.628 | 0.682 |
+| 14 | 0.371 | 0.392 | 0.491 | 0.594 | 0.646 |
+| 15 | 0.358 | 0.377 | 0.471 | 0.570 | 0.620 |
 
-At the typical corner the bands cover 0.358 to 1.909 GHz over the pump's measured compliance (0.225 to 1.575 V) and 0.377 to 1.791 GHz between the calibration's park voltages of 0.45 and 1.25 V. The largest step between adjacent bands at 0.85 V is 14.6 %, the smallest overlap 17.5 % and the smallest fine range 33 % within 0.45 to 1.25 V. Band 0 runs about 10 % faster than with floating bank plates, because a tied plate holds the off switch's drain junction reverse biased. The blocks bench was run once at each of the four crossings on the extracted ring (`signoff sim` at 0547ae9 with the crossing as its corner, outside CI, before the bias diodes were taken to eight and six fingers, which moved the band points at tt by at most 0.04 %; the passive crossings from a scratch copy of the configuration with two more corners). Every row of the blocks bench was met at each of them. Within 0.45 to 1.25 V the bands covered 0.283 to 1.356 GHz at ss, 1.71 V and −40 °C, 0.466 to 2.059 GHz at ff, 1.71 V and 125 °C, 0.302 to 1.706 GHz at tt with high passives and 0.478 to 1.897 GHz at tt with low passives. The largest step between adjacent bands at 0.85 V was 18.2 % (tt, high passives), the smallest overlap 10.4 % (ff, 125 °C), and the smallest fine range 22.8 % (band 0 at ff, 125 °C, against 31.5 % or more at the other three). From each run's fit, the model's trim codes over N = 12 to 24 ran from 6 to 20, well inside 0 to 31, the trimmed bandwidth from 0.84 to 1.08 MHz and the phase margin from 58.3 to 61.0°, and integer jitter was 6.62 to 8.29 ps (model estimates from device noise, the largest at ff and 125 °C). A share of the ring's fixed current falls with temperature, because the starved stages run faster when hot at a fixed current, so the drift rows hold at every corner.
+At the typical corner the bands cover 0.358 to 1.903 GHz over the pump's measured compliance (0.225 to 1.575 V) and 0.377 to 1.792 GHz between the calibration's park voltages of 0.45 and 1.25 V. The largest step between adjacent bands at 0.85 V is 14.6 %, the smallest overlap 17.5 % and the smallest fine range 33 % within 0.45 to 1.25 V. Band 0 runs about 10 % faster than with floating bank plates, because a tied plate holds the off switch's drain junction reverse biased. The blocks bench was run once at each of the four crossings on the extracted ring (`signoff sim` at 0547ae9 with the crossing as its corner, outside CI, before the bias diodes were taken to eight and six fingers, which moved the band points at tt by at most 0.04 %; the passive crossings from a scratch copy of the configuration with two more corners). Every row of the blocks bench was met at each of them. Within 0.45 to 1.25 V the bands covered 0.283 to 1.356 GHz at ss, 1.71 V and −40 °C, 0.466 to 2.059 GHz at ff, 1.71 V and 125 °C, 0.302 to 1.706 GHz at tt with high passives and 0.478 to 1.897 GHz at tt with low passives. The largest step between adjacent bands at 0.85 V was 18.2 % (tt, high passives), the smallest overlap 10.4 % (ff, 125 °C), and the smallest fine range 22.8 % (band 0 at ff, 125 °C, against 31.5 % or more at the other three). From each run's fit, the model's trim codes over N = 12 to 24 ran from 6 to 20, well inside 0 to 31, the trimmed bandwidth from 0.84 to 1.08 MHz and the phase margin from 58.3 to 61.0°, and integer jitter was 6.62 to 8.29 ps (model estimates from device noise, the largest at ff and 125 °C). A share of the ring's fixed current falls with temperature, because the starved stages run faster when hot at a fixed current, so the drift rows hold at every corner.
 
 ![tuning curves](doc/tuning_tt.png)
 
@@ -253,10 +255,10 @@ Each ring node has its own slice with its stage, its bank with the switches besi
 
 | Ring, drawn | tt | ss | ff |
 |---|---|---|---|
-| ring_band_high, extracted (GHz) | 1.788 | 1.418 | 2.456 |
+| ring_band_high, extracted (GHz) | 1.789 | 1.418 | 2.458 |
 | the same on the schematic (GHz) | 2.386 | 1.881 | 3.358 |
 
-The extracted figures come from the CI run at 85493ef, and the schematic ones from `signoff sim signoff/sapsyn_vco.toml ring --schematic` at each corner on the same design. The planted layout fault (`tests/faults/layout_bank_bits.patch`) gates the switches of bank bits 1 and 2 from each other's band line, and LVS catches it.
+The extracted figures come from the CI run at c4b0d4e, and the schematic ones from `signoff sim signoff/sapsyn_vco.toml ring --schematic` at each corner on the same design. The planted layout fault (`tests/faults/layout_bank_bits.patch`) gates the switches of bank bits 1 and 2 from each other's band line, and LVS catches it.
 
 Every bank unit's bottom plate is tied to vdd by a pfet 0.42 µm wide and 0.5 µm long whose gate is on the unit's band bit, so an off plate no longer floats below ground. After a change from band 15 to band 0 at 0.85 V, the extracted ring holds within 0.1 % after 25, 33 and 18 ns at tt, ss and ff, against 112, 136 and 92 ns with floating plates (scratch deck on the extracted ring), and the loop bench's tuning runs wait 50 ns. A longer pfet loads the plate with its channel's gate capacitance and slowed the ring (`doc/failures.rst`, Drawn ring). An off plate swings to about vdd + 0.5 V (2.42 V at ff, extracted), so an off switch sees more than its 1.8 V rating from drain to gate, and no bench checks device voltages.
 
@@ -264,9 +266,9 @@ Every bank unit's bottom plate is tied to vdd by a pfet 0.42 µm wide and 0.5 µ
 
 ## Logic hardening
 
-sapsyn_ctrl is hardened by the kit's stock OpenROAD flow (sky130hd) from `flow/`: `config.mk` reads the SystemVerilog through read_slang and times the slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) Liberty views together, `constraint.sdc` holds the clocks, the 5 % derate and the port delays, and `flow/run.py` runs the flow, times the routed layout with its parasitics one view at a time, and reports the power. The kit has no slow view at 1.71 V, so the slow view is at a lower supply than the specification's slowest corner. The clk_div domain's adders (the modulator's accumulator halves, the ratio's word and the triangle) are Kogge-Stone prefix adders, synthesised as their own modules without the kit's full-adder cells, because a full-adder ripple runs at about 0.75 ns a bit on the slow view and ABC slows every path of a module to its longest one. The logic idles once locked. Each configuration word is held in the register file and in one transfer copy on clk_ref, and once on clk_div. The trim is computed once, by a division and a search over the generated table, the legality of a written word by one shared check, and the band search's error in 22 bits. Seven of the kit's integrated clock gates (sky130_fd_sc_hd__dlclkp_1) stop the register file and its read address, the word's transfer copy, the search registers, the lock window, the trim and the applied word whenever they have nothing to take; `rtl/sapsyn_clock_gate.sv` instantiates the kit cell when the flow defines SAPSYN_KIT_CELLS and a latch and an AND gate in simulation. The clock trees are built from clkbuf_8 in clusters of up to 60 sinks, because the stock clkbuf_16 trees drew a third of the logic's power. The flow bench (`signoff sim signoff/sapsyn.toml flow` at dcafbae) gave 0.301 ns of setup slack at the slow view and 0.101 ns of hold slack at the fast view on the routed layout with its parasitics, no routing violation, no antenna violation, 6,359 cells, 698 flip-flops and 1.91 mW, in 11.4 minutes of wall time and 19.0 core-minutes on two threads.
+sapsyn_ctrl is hardened by the kit's stock OpenROAD flow (sky130hd) from `flow/`: `config.mk` reads the SystemVerilog through read_slang and times the slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) Liberty views together, `constraint.sdc` holds the clocks, the 5 % derate and the port delays, and `flow/run.py` runs the flow, times the routed layout with its parasitics one view at a time, and reports the power. The kit has no slow view at 1.71 V, so the slow view is at a lower supply than the specification's slowest corner. The clk_div domain's adders (the modulator's accumulator halves, the ratio's word and the triangle) are Kogge-Stone prefix adders, synthesised as their own modules without the kit's full-adder cells, because a full-adder ripple runs at about 0.75 ns a bit on the slow view and ABC slows every path of a module to its longest one. The logic idles once locked. Each configuration word is held in the register file and in one transfer copy on clk_ref, and once on clk_div. The trim is computed once, by a division and a search over the generated table, the legality of a written word by one shared check, and the band search's error in 22 bits. Seven of the kit's integrated clock gates (sky130_fd_sc_hd__dlclkp_1) stop the register file and its read address, the word's transfer copy, the search registers, the lock window, the trim and the applied word whenever they have nothing to take; `rtl/sapsyn_clock_gate.sv` instantiates the kit cell when the flow defines SAPSYN_KIT_CELLS and a latch and an AND gate in simulation. The clock trees are built from clkbuf_8 in clusters of up to 60 sinks, because the stock clkbuf_16 trees drew a third of the logic's power. The flow bench in the CI run at c4b0d4e gave 0.301 ns of setup slack at the slow view and 0.101 ns of hold slack at the fast view on the routed layout with its parasitics, no routing violation, no antenna violation, 6,359 cells, 698 flip-flops (310 of them behind the seven clock gates) and 1.91 mW against 2.0 mW, in 10.3 minutes of wall time and 16.6 core-minutes on two threads (`runs/flow.txt`). The slow view's worst path is the clk_div domain's word adder; the trim table feeds only an 11-bit compare on clk_ref. Each gate's enable was timed in a separate OpenSTA session on the routed layout of the flow bench at dcafbae, whose logic is the same, with at least 0.539 ns of setup and 0.375 ns of hold slack; the flow bench does not print these. The plan's count of about 500 flip-flops is not reached: the reference domain keeps a 56-flop transfer copy of N, SEED and SSC_STEP, which must hold still from request to acknowledgement while software may write again, and the modulator keeps 176 (`signoff/pending`, logic_flops).
 
-Routing runs detailed routing once where it can. Global routing holds back 80 % of met1's tracks and keeps a 75 % antenna margin, and detailed routing reuses the global router's pin access. OpenROAD's check_antennas then reads the final layout, and only when it finds a violation are diodes placed and the nets routed again with a fresh pin access; that happened in every run so far, for one to four nets (three in the CI run at 0e3cbb2), because the global router credits a sink's met1 to its driver's diffusion. The bench prints antenna_violations from that final check, held by the project's row flow_antenna at 0, and a missing, repeated or unparsed count fails the bench. The flow runs two threads on four cores or more and one on fewer.
+Routing runs detailed routing once where it can. Global routing holds back 80 % of met1's tracks and keeps a 75 % antenna margin, and detailed routing reuses the global router's pin access. OpenROAD's check_antennas then reads the final layout, and only when it finds a violation are diodes placed and the nets routed again with a fresh pin access. That happened in every run of the larger logic, for one to four nets, because the global router credits a sink's met1 to its driver's diffusion; on the reworked logic it happened once in three flow bench runs, for one net, and not in the CI run at c4b0d4e. The bench prints antenna_violations from that final check, held by the project's row flow_antenna at 0, and a missing, repeated or unparsed count fails the bench. The flow runs two threads on four cores or more and one on fewer.
 
 | Constraint | Value |
 |---|---|
