@@ -51,13 +51,13 @@ The bandwidth is trimmed with the reference difference that the fit at tt asks f
 
 The project needs the `signoff` command, which is installed on the design machines and in CI. `signoff run signoff/sapsyn.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification's limits in `signoff/sapsyn.limits.toml`, an unchanged copy of the locked limits, and to the project's own drift rows in `signoff/sapsyn.toml`. Its flow bench hardens the logic with the stock OpenROAD flow and reports routing, slack, the derate, the clock periods and the logic's power. It also holds the project's own rows on the filter, the output buffer and the flow's antenna check, and plants three faults in copies of the project: R1 at half its length (caught by pump_r1_product in the filter bench, in seconds), a pump down source of the wrong width (pump_mismatch) and a reversed trim comparison in the logic (logic_bench). `signoff run signoff/sapsyn_vco.toml` judges the drawn ring alone (DRC, LVS, extraction, ring_band_high at every corner and the layout fault). The last line of each run gives its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
-The release check, `signoff run signoff/sapsyn.toml --release`, was run once, on a clean clone at commit 1894c44 with four cores. Its last line was:
+The release check, `signoff run signoff/sapsyn.toml --release`, was run on the clean clone of the CI run at c4b0d4e, after that run, with the machine's eight cores. Under the release bars an open row fails. Its last line was:
 
 ```
-SIGNOFF FAIL sapsyn (not signed off): 3 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt
+SIGNOFF PASS sapsyn: 4 passed; not applicable: logic, liberty, arcs, reference, rebuilt
 ```
 
-Under the release bars an open row fails. Two rows failed in that run: jitter_integer (31.5 to 34.4 ps against 12 ps, a model estimate from device noise), which three recorded attempts on the V-to-I converter did not bring within its limit and which stays printed as unmet, and setup_slack (−2.27 ns at the slow view), which the prefix adders of 9d3c17b have met since (0.19 ns). jitter_integer has been met since the bias was re-sized (7.78 to 8.61 ps, CI run at 85493ef); the release check was not run again. The goal power_total_mw read 8.64 mW against 14 mW in that run, and 9.91 mW in the CI run at 85493ef.
+Every one of the 47 spec items and the three faults passed, and the goal power_total_mw read 8.77 mW against 14 mW. `signoff run signoff/sapsyn_vco.toml --release` on the same clone ended `SIGNOFF PASS sapsyn_vco: 6 passed; not applicable: lef, rebuilt, goals`. The check was first run at commit 1894c44, where it failed on jitter_integer (31.5 to 34.4 ps, met since the bias was re-sized) and setup_slack (met since the prefix adders of 9d3c17b). What still stands in `signoff/pending` is the plan's own budgets (the blocks bench's core-minutes and the logic's flip-flop count), which the release bars do not judge.
 
 | Corner | Process | vdd | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
