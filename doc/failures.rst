@@ -741,6 +741,15 @@ Supply meters of 0 V broke the transistor run's start
    currents within 0.01 % of the 0 V meters and at most 0.10 mV of drop
    (scratch runs).
 
+New mirror metered under the bias
+   The loop bench splits the bias's supply meter by the drain currents of
+   a fixed list of V-to-I devices. The temperature share's own mirror
+   (xtcmd, xtcmm) was not on it, so its 0.88 mW at tt counted as bias
+   rather than V-to-I (loop bench, signoff sim at tt). Both devices are on
+   the list now, and the power test's columns have an entry for every
+   listed device, because a shorter list of currents left the new names
+   unread.
+
 Control logic
 -------------
 
