@@ -108,6 +108,14 @@ FLOW_FIGURES = {
     "bench_minutes": ("processor time of the flow and its tools", "min"),
 }
 
+# A row met by a model figure while signoff/pending says that the model leaves out a part that moves it.
+# While the pending key stands, such a met status gives the omission and the corner where it matters.
+MODEL_OMISSIONS = {
+    "phase_margin": ("vtoi_pole_in_model",
+                     "met in the model, which leaves out the V-to-I's own pole; not met at ss with the pole "
+                     "(signoff/pending)"),
+}
+
 PLOTS = (
     ("tuning_tt.png", "Tuning curves of the 16 bands at tt, ring extracted from its layout, other blocks schematic "
                       "(band sweep of the blocks bench, runs/tuning_tt.csv)."),
@@ -541,6 +549,9 @@ def describe_registers(modes):
 
 def describe_startup(rows, values):
     lines = heading("Start-up and lock", "-")
+    lines += paragraph("CTRL.enable must be set only after vdd has settled within 1.71 to 1.89 V. The bias's start-up "
+                       "timer runs from en_bias, so an enable while vdd still ramps fails, because the bias is still "
+                       "far from its operating point when the band search and the gain counts run.")
     lines += paragraph("Setting CTRL.enable starts the sequence below. Recalibration, and loss of lock with relock "
                        "set, start it again from the band search.")
     lines += table(["Step", "Action"], [
@@ -568,10 +579,13 @@ def describe_startup(rows, values):
     return lines
 
 
-def results_table(rows, values, source):
+def results_table(rows, values, source, pending=None):
     entries = []
     for row in rows:
         cells, worst, status = judge(row, values)
+        omission = MODEL_OMISSIONS.get(row["name"])
+        if status == "met" and omission and omission[0] in (pending or {}):
+            status = omission[1]
         entries.append([row["name"], row.get("about", ""), limit_text(row), cells["tt"], cells["ss"], cells["ff"],
                         "" if worst is None else fmt(worst), status, source(row)])
     return table(["Row", "Description", "Limit", "tt", "ss", "ff", "Margin", "Status", "Source"], entries,
@@ -585,7 +599,7 @@ def describe_results(rows, values, origin, config, pending, name, extra_origins)
         f"come from runs/values.csv ({origin}){extra_origins}. Margin is the worst distance inside the limit over "
         f"the corners, in the row's unit, and it is negative for a missed row. A dash marks a corner at which the "
         f"row is not held, for the reason that the limits give with the row. Stretch rows gate nothing.")
-    lines += results_table(rows, values, lambda row: source_text(row, config))
+    lines += results_table(rows, values, lambda row: source_text(row, config), pending)
     missed = [(row, judge(row, values)[2]) for row in rows]
     missed = [(row, status) for row, status in missed if "missed" in status or "not yet recorded" in status]
     if missed:

@@ -421,9 +421,9 @@ each stands in ``signoff/pending`` under the key named below.
      - Fix
      - Covered by
    * - X1
-     - The V-to-I's sum node is a pole at 6.4, 4.2 and 8.9 MHz at tt, ss
-       and ff, which neither the model nor the settling run carries. With
-       it, an independent linear loop gives 45.4° of phase margin at ss.
+     - The V-to-I's sum node is a pole near the loop's bandwidth, which
+       neither the model nor the settling run carries. With it, the phase
+       margin at ss is under 50° (figures in ``signoff/pending``).
      - serious
      - The pole above 10 MHz, its transfer in the model's open and sampled
        loop, and a settling run whose oscillator follows vbn and vbp.
@@ -478,3 +478,10 @@ each stands in ``signoff/pending`` under the key named below.
        core-minutes and 20.5 minutes of wall time on an 8-core host). The
        budgets of 80 and 200 core-minutes are not shown to be met and stand
        in ``signoff/pending`` (ci_core_minutes, blocks_bench_time).
+   * - X7
+     - After the review: the datasheet and README called phase_margin met
+       without the V-to-I's pole, and no document said that an enable
+       while vdd ramps upsets calibration.
+     - minor
+     - Both stated where a reader looks.
+     - ``tests/test_datasheet.py``

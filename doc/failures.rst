@@ -804,6 +804,28 @@ Trim table of the re-sized bias broke the slow view's timing
    against 0.048 ns with the old table (signoff sim flow, same session), so
    the table stays at 82.4 until the logic's timing has room for it.
 
+Enable while vdd still ramps was not ruled out
+   No document said when CTRL.enable may be set. Scratch runs of
+   sapsyn_bias with its top-level loads (the pump at trim 17 with up and
+   dn off, the filter, the ring with en_vco low, park_sel at 0.85 V), with
+   vdd ramped from 0 V over 20 µs and en_bias tied to vdd, at tt, ss, ff,
+   ss 1.71 V −40 °C, ff 1.71 V 125 °C and tt with high and low passives
+   (schematic; the deck is not in the project and was not run again for
+   this note), left the ring's current, read by copies of a starver finger
+   on vbn and vbp, 50 to 80 % below its operating point 40 µs after the
+   ramp. The start-up timer (0.25 µA into 0.35 pF) runs from en_bias and
+   ends the bypass about 13 µs into the ramp, before the beta multiplier
+   and vdd are up, and icopy (15 MΩ, 6 pF) and tcmg (10 MΩ, 14 pF) then
+   relax over 90 to 140 µs, so the band search and the gain counts would
+   run on a ring at about a third of its current. With en_bias set after
+   vdd has settled, or after a 20 ns ramp, the same current was within 3
+   to 9 % of its operating point at 2 µs and within 0.4 % by 20 µs at tt,
+   ss, ff and ss 1.71 V −40 °C. No bench meets the slow case: every
+   transistor run starts the bias from an operating point or a 1 ns ramp,
+   and the logic bench's plant has no bias start-up. The datasheet's
+   Start-up and lock section and the README now say that CTRL.enable must
+   be set only after vdd has settled within 1.71 to 1.89 V.
+
 Loop model
 ----------
 
@@ -828,6 +850,17 @@ Spread gain low on a flat spectrum
    A Hann window weighted the sweep's frequencies and gave 10.5 dB on a
    known flat spread of 14.77 dB. The spread gain now takes no window and
    runs over whole triangle periods.
+
+Phase margin given as met without the V-to-I's pole
+   The datasheet's Results marked phase_margin met (58.2° at ss) and the
+   README said that every row meets its limit, while the model's open loop
+   leaves out the V-to-I's own pole, with which the margin at ss falls
+   under 50° (``signoff/pending``, vtoi_pole_in_model, gives the pole and
+   the margin with it, from the present bias's scratch .ac in Oscillator
+   and bias and a scratch calculation with ``model.loop.open_loop`` on the
+   recorded fits). The datasheet now gives the row's status as met in the
+   model and not met at ss with the pole while that pending row stands,
+   and the README excepts it.
 
 Noise bench
 -----------

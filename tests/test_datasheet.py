@@ -213,6 +213,28 @@ def test_best_figure_is_the_one_nearest_inside_the_limit():
     assert datasheet.best_figure(row, values) == 1.1
 
 
+
+@pytest.mark.parametrize("pending, figures, status", [
+    ({"vtoi_pole_in_model": "reason"}, (60.0, 58.2, 60.4),
+     "met in the model, which leaves out the V-to-I's own pole; not met at ss with the pole (signoff/pending)"),
+    ({}, (60.0, 58.2, 60.4), "met"),
+    ({"vtoi_pole_in_model": "reason"}, (60.0, 48.0, 60.4), "missed"),
+])
+def test_a_model_row_names_what_the_model_leaves_out_while_pending_holds_it(pending, figures, status):
+    row = {"name": "phase_margin", "figure": "blocks.pm_deg", "min": 50, "unit": "deg"}
+    values = {("phase_margin", corner): (figure, "deg", "schematic") for corner, figure in zip(datasheet.CORNERS,
+                                                                                                figures)}
+    lines = datasheet.results_table([row], values, lambda row: "model", pending)
+    assert result("\n".join(lines), "phase_margin")["status"] == status
+
+
+def test_startup_says_when_enable_may_be_set(runs):
+    text = build(runs)
+    start = text.index("Start-up and lock\n")
+    assert text.index("CTRL.enable must be set only after vdd has settled within 1.71 to 1.89 V.", start) < \
+        text.index("Setting CTRL.enable starts the sequence below.", start)
+
+
 # optional runs once recorded
 
 def test_flow_figures_stand_in_for_the_flow_rows_and_the_goal(runs):

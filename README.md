@@ -16,7 +16,7 @@ ref 50 MHz -> [kit buffer] -> pfd -> up/dn -> cp -> vcp -> lf -> vctrl -> bias (
 
 Every row of the specification, with its figure at tt, ss and ff, its limit, margin and source, is in `doc/datasheet.rst`, which `make datasheet` generates from the runs recorded in `runs/`. `runs/values.csv` and `runs/values_vco.csv` hold every figure of `signoff run signoff/sapsyn.toml` and `signoff run signoff/sapsyn_vco.toml` in the run of `.ci/run` on a clean clone at the end of this work, at the commit that their first lines name (bc19667). `make record` kept them, with the loop bench's figures at every corner (`runs/loop_tt.txt`, `loop_ss.txt`, `loop_ff.txt`), the blocks bench's fits (`runs/fit_tt.json`, `fit_ss.json`, `fit_ff.json`), the tuning table at tt and the flow's figures (`runs/flow.txt`), all from that one run. The ring oscillator is simulated from its layout, extracted by Magic with capacitance only ("extracted ring"); every other block is a schematic with junction areas and estimated wire loads, so the blocks and loop bench figures mix the two. "Model" means the sampled loop model fitted from that corner's own blocks bench run, and its jitter is an estimate from simulated device noise. The verdicts are SIGNOFF PASS for the synthesiser and for the drawn ring.
 
-Every row meets its limit. The integer jitter, the row that the earlier design missed at 31.5 to 34.4 ps, is now 6.96 ps at tt, 7.72 at ss and 6.32 at ff against 12 ps. The blocks bench prints it by line of the plan's jitter budget (architecture, Budgets) at every corner, in ps rms from 10 kHz to 25 MHz at 1.2 GHz (model estimate from device noise, extracted ring and schematic V-to-I), and every line is within its share:
+Every row meets its limit, except phase_margin at ss: it is met in the model, which leaves out the V-to-I's own pole, and not met at ss with the pole (`signoff/pending`, vtoi_pole_in_model). The integer jitter, the row that the earlier design missed at 31.5 to 34.4 ps, is now 6.96 ps at tt, 7.72 at ss and 6.32 at ff against 12 ps. The blocks bench prints it by line of the plan's jitter budget (architecture, Budgets) at every corner, in ps rms from 10 kHz to 25 MHz at 1.2 GHz (model estimate from device noise, extracted ring and schematic V-to-I), and every line is within its share:
 
 | Line (budget) | tt | ss | ff |
 |---|---|---|---|
@@ -27,7 +27,7 @@ Every row meets its limit. The integer jitter, the row that the earlier design m
 | pump, R1, R3 and reference (2.0, with the detector) | 1.58 | 1.90 | 1.47 |
 | jitter_int_ps (limit 12, aim 10) | 6.96 | 7.72 | 6.32 |
 
-The detector's own noise is not simulated, so the pump's line holds the pump, R1, R3 and the reference floor only. The V-to-I's noise is the ring's frequency noise, weighted by the ring's own slopes on vbn and vbp from a gate-step run (2.65 and −1.02 GHz/V at tt), and device flicker is read at 100 kHz and 1 MHz with its exponent (0.888 for the ring's devices at tt). These levers took the V-to-I at tt from 27 ps (the design review's own .noise of the earlier bias) to 5.5 ps (root sum of squares of its three lines above): the ring's nfet starvers and bias diodes in the low-threshold nfet (about 11 dB less relative flicker at the same size), the vbn and vbp bias diodes at eight and six starver fingers with every share into vbn scaled with them, low passes with a start-up bypass on the reference copies that make the fixed and tail shares (15 MΩ and about 5.7 pF) and on the temperature stack's follower (10 MΩ and about 3.6 pF), the temperature share on its own one-to-one mirror into vbn behind a 10 MΩ and 14 pF low pass instead of through the sum mirror, and degenerated pair mirrors with a long sum mirror (`doc/failures.rst`, Oscillator and bias). The filter capacitors are MOS capacitors of the kit. Its res_xhigh_po model has no thermal noise in ngspice, so the three filter resistors are not counted by the bench; linear resistors in their place added 0.04 ps to the fixed shares at every corner in scratch .noise runs of the design before the diodes were re-sized. The ring and V-to-I draw 4.30 mW at tt (1.71 and 2.59, loop bench), within the plan's raised 4.5 mW. The larger sum mirror copy loads its node, so at 1 MHz the V-to-I lags by 8.3, 10.2 and 6.8° at tt, ss and ff (scratch .ac), up to 2° more than before, which the model does not see.
+The detector's own noise is not simulated, so the pump's line holds the pump, R1, R3 and the reference floor only. The V-to-I's noise is the ring's frequency noise, weighted by the ring's own slopes on vbn and vbp from a gate-step run (2.65 and −1.02 GHz/V at tt), and device flicker is read at 100 kHz and 1 MHz with its exponent (0.888 for the ring's devices at tt). These levers took the V-to-I at tt from 27 ps (the design review's own .noise of the earlier bias) to 5.5 ps (root sum of squares of its three lines above): the ring's nfet starvers and bias diodes in the low-threshold nfet (about 11 dB less relative flicker at the same size), the vbn and vbp bias diodes at eight and six starver fingers with every share into vbn scaled with them, low passes with a start-up bypass on the reference copies that make the fixed and tail shares (15 MΩ and about 5.7 pF) and on the temperature stack's follower (10 MΩ and about 3.6 pF), the temperature share on its own one-to-one mirror into vbn behind a 10 MΩ and 14 pF low pass instead of through the sum mirror, and degenerated pair mirrors with a long sum mirror (`doc/failures.rst`, Oscillator and bias). The filter capacitors are MOS capacitors of the kit. Its res_xhigh_po model has no thermal noise in ngspice, so the three filter resistors are not counted by the bench; linear resistors in their place added 0.04 ps to the fixed shares at every corner in scratch .noise runs of the design before the diodes were re-sized. The ring and V-to-I draw 4.30 mW at tt (1.71 and 2.59, loop bench), within the plan's raised 4.5 mW. The larger sum mirror copy loads its node and adds to the V-to-I's lag at the loop's bandwidth, which the model does not see (`signoff/pending`, vtoi_pole_in_model).
 
 The loop bench's other figures in that run:
 
@@ -45,7 +45,7 @@ The settling and residual figures come from noiseless runs, with the modulator's
 
 The bandwidth is trimmed with the reference difference that the fit at tt asks for, 75.9, so it sits at its centre: 0.925, 0.870 and 1.130 MHz at the worst ratio at tt, ss and ff, within 0.7 to 1.3 MHz. The logic takes the trim by a division and a search over the table, so the table no longer sits on the slow view's worst path.
 
-`signoff/pending` holds what is not met or not built, each with its reason: CI's core-minutes against the architecture's budget on the host of the run at c4b0d4e and on a slower one (Sign-off), the blocks bench's 7.1 to 8.1 core-minutes a corner on this machine against 10 on that host, the logic's 698 flip-flops against about 500, the blocks that are not drawn yet (every leaf block but the ring, each with its locked limits copied into `signoff/`), the ring's regulator, the post-divider and the output modes, and the V-to-I's own pole, which neither the model nor the settling run carries yet (design review, X1). The logic's power (1.90 mW against 2.0) and every jitter line are within their budgets.
+`signoff/pending` holds what is not met or not built, each with its reason: CI's core-minutes against the architecture's budget on the host of the run at c4b0d4e and on a slower one (Sign-off), the blocks bench's 7.1 to 8.1 core-minutes a corner on this machine against 10 on that host, the logic's 698 flip-flops against about 500, the blocks that are not drawn yet (every leaf block but the ring, each with its locked limits copied into `signoff/`), the ring's regulator, the post-divider and the output modes, and the V-to-I's own pole, which neither the model nor the settling run carries yet and with which phase_margin is not met at ss (design review, X1). The logic's power (1.90 mW against 2.0) and every jitter line are within their budgets.
 
 ## Sign-off
 
@@ -121,6 +121,8 @@ sapsyn_ctrl runs its sequencer, band search, trim, lock detector and registers o
 | 0x10 | STATUS | 0 locked, 1 lol (sticky, write 1 to clear), 2 cal_fail, 3 cfg_err, 7:4 state, 11:8 band, 16:12 trim, 28:17 gain-count difference, valid from the trim step on | 0 |
 
 The APB port answers in one cycle (pready is always 1), and the register to be read is chosen at the end of the setup phase. cfg_err reflects the last write to CTRL, NDIV or SSC_STEP, and a rejected write changes nothing. A write is rejected for N outside 12 to 24, or for a fraction, spread, dither or the third order in integer mode. Down-spread is rejected with N below 12.08 or with a step that would take N below 12. Centre spread is rejected when an end of its triangle (N ± 400 × SSC_STEP, in 2^-18) leaves 12 to 24, so with the step that an NDIV write sets it accepts NDIV from 3,153,728 to 6,275,856 (0.6015 to 1.1970 GHz). A written NDIV is registered with the write and the step derived from it one clk_ref cycle later, so the next APB access sees both. NDIV, SSC_STEP and every mode bit take effect together at the top of the triangle, where the modulator also reloads SEED. In lock a word is sent to the clk_div domain only from 16 to 4 divided cycles before the top, so fields written apart take effect at the same top, and a field written later waits for the next one. The state codes are 0 idle, 1 bias, 2 load, 3 search, 4 neighbour, 5 gain low, 6 gain high, 7 trim, 8 close, 9 track and 10 fail.
+
+CTRL.enable must be set only after vdd has settled within 1.71 to 1.89 V. The bias's start-up timer runs from en_bias, so an enable while vdd still ramps fails, because the bias is still far from its operating point when the band search and the gain counts run.
 
 Start-up after enable:
 
@@ -257,7 +259,7 @@ The oscillator is a three-stage current-starved ring with a 4-bit binary bank of
 | 14 | 0.371 | 0.392 | 0.491 | 0.594 | 0.646 |
 | 15 | 0.358 | 0.377 | 0.471 | 0.570 | 0.620 |
 
-At the typical corner the bands cover 0.358 to 1.903 GHz over the pump's measured compliance (0.225 to 1.575 V) and 0.377 to 1.792 GHz between the calibration's park voltages of 0.45 and 1.25 V. The largest step between adjacent bands at 0.85 V is 14.6 %, the smallest overlap 17.5 % and the smallest fine range 33 % within 0.45 to 1.25 V. Band 0 runs about 10 % faster than with floating bank plates, because a tied plate holds the off switch's drain junction reverse biased. The blocks bench was run once at each of the four crossings on the extracted ring (`signoff sim` at 0547ae9 with the crossing as its corner, outside CI, before the bias diodes were taken to eight and six fingers, which moved the band points at tt by at most 0.04 %; the passive crossings from a scratch copy of the configuration with two more corners). Every row of the blocks bench was met at each of them. Within 0.45 to 1.25 V the bands covered 0.283 to 1.356 GHz at ss, 1.71 V and −40 °C, 0.466 to 2.059 GHz at ff, 1.71 V and 125 °C, 0.302 to 1.706 GHz at tt with high passives and 0.478 to 1.897 GHz at tt with low passives. The largest step between adjacent bands at 0.85 V was 18.2 % (tt, high passives), the smallest overlap 10.4 % (ff, 125 °C), and the smallest fine range 22.8 % (band 0 at ff, 125 °C, against 31.5 % or more at the other three). From each run's fit, the model's trim codes over N = 12 to 24 ran from 6 to 20, well inside 0 to 31, the trimmed bandwidth from 0.84 to 1.08 MHz and the phase margin from 58.3 to 61.0°, and integer jitter was 6.62 to 8.29 ps (model estimates from device noise, the largest at ff and 125 °C). A share of the ring's fixed current falls with temperature, because the starved stages run faster when hot at a fixed current, so the drift rows hold at every corner.
+At the typical corner the bands cover 0.358 to 1.903 GHz over the pump's measured compliance (0.225 to 1.575 V) and 0.377 to 1.792 GHz between the calibration's park voltages of 0.45 and 1.25 V. The largest step between adjacent bands at 0.85 V is 14.6 %, the smallest overlap 17.5 % and the smallest fine range 33 % within 0.45 to 1.25 V. Band 0 runs about 10 % faster than with floating bank plates, because a tied plate holds the off switch's drain junction reverse biased. The blocks bench was run once at each of the four crossings on the extracted ring (`signoff sim` at 0547ae9 with the crossing as its corner, outside CI, before the bias diodes were taken to eight and six fingers, which moved the band points at tt by at most 0.04 %; the passive crossings from a scratch copy of the configuration with two more corners). Every row of the blocks bench was met at each of them. Within 0.45 to 1.25 V the bands covered 0.283 to 1.356 GHz at ss, 1.71 V and −40 °C, 0.466 to 2.059 GHz at ff, 1.71 V and 125 °C, 0.302 to 1.706 GHz at tt with high passives and 0.478 to 1.897 GHz at tt with low passives. The largest step between adjacent bands at 0.85 V was 18.2 % (tt, high passives), the smallest overlap 10.4 % (ff, 125 °C), and the smallest fine range 22.8 % (band 0 at ff, 125 °C, against 31.5 % or more at the other three). From each run's fit, the model's trim codes over N = 12 to 24 ran from 6 to 20, well inside 0 to 31, the trimmed bandwidth from 0.84 to 1.08 MHz and the phase margin from 58.3 to 61.0° without the V-to-I's own pole, and integer jitter was 6.62 to 8.29 ps (model estimates from device noise, the largest at ff and 125 °C). A share of the ring's fixed current falls with temperature, because the starved stages run faster when hot at a fixed current, so the drift rows hold at every corner.
 
 ![tuning curves](doc/tuning_tt.png)
 
