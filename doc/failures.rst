@@ -852,8 +852,9 @@ Spread gain low on a flat spectrum
    runs over whole triangle periods.
 
 Phase margin given as met without the V-to-I's pole
-   The datasheet's Results marked phase_margin met (58.2° at ss) and the
-   README said that every row meets its limit, while the model's open loop
+   The datasheet's Results marked phase_margin met (58.2° at ss, model
+   fitted from the blocks bench in the CI run at bc19667) and the README
+   said that every row meets its limit, while the model's open loop
    leaves out the V-to-I's own pole, with which the margin at ss falls
    under 50° (``signoff/pending``, vtoi_pole_in_model, gives the pole and
    the margin with it, from the present bias's scratch .ac in Oscillator

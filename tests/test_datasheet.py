@@ -213,7 +213,6 @@ def test_best_figure_is_the_one_nearest_inside_the_limit():
     assert datasheet.best_figure(row, values) == 1.1
 
 
-
 @pytest.mark.parametrize("pending, figures, status", [
     ({"vtoi_pole_in_model": "reason"}, (60.0, 58.2, 60.4),
      "met in the model, which leaves out the V-to-I's own pole; not met at ss with the pole (signoff/pending)"),
