@@ -476,8 +476,9 @@ each stands in ``signoff/pending`` under the key named below.
      - .ci/run's printed host, reference run and minutes of every bench
        and corner, and the README's table of them (CI run at bc19667: 66
        core-minutes and 20.5 minutes of wall time on an 8-core host). The
-       budgets of 80 and 200 core-minutes are not shown to be met and stand
-       in ``signoff/pending`` (ci_core_minutes, blocks_bench_time).
+       budgets of 80 and 200 core-minutes are not met (CI run at 99b02f9:
+       295 core-minutes on a host about as slow as the design review's) and
+       stand in ``signoff/pending`` (ci_core_minutes, blocks_bench_time).
    * - X7
      - After the review: the datasheet and README called phase_margin met
        without the V-to-I's pole, and no document said that an enable

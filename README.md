@@ -14,7 +14,7 @@ ref 50 MHz -> [kit buffer] -> pfd -> up/dn -> cp -> vcp -> lf -> vctrl -> bias (
 
 ## Results
 
-Every row of the specification, with its figure at tt, ss and ff, its limit, margin and source, is in `doc/datasheet.rst`, which `make datasheet` generates from the runs recorded in `runs/`. `runs/values.csv` and `runs/values_vco.csv` hold every figure of `signoff run signoff/sapsyn.toml` and `signoff run signoff/sapsyn_vco.toml` in the run of `.ci/run` on a clean clone at the end of this work, at the commit that their first lines name (bc19667). `make record` kept them, with the loop bench's figures at every corner (`runs/loop_tt.txt`, `loop_ss.txt`, `loop_ff.txt`), the blocks bench's fits (`runs/fit_tt.json`, `fit_ss.json`, `fit_ff.json`), the tuning table at tt and the flow's figures (`runs/flow.txt`), all from that one run. The ring oscillator is simulated from its layout, extracted by Magic with capacitance only ("extracted ring"); every other block is a schematic with junction areas and estimated wire loads, so the blocks and loop bench figures mix the two. "Model" means the sampled loop model fitted from that corner's own blocks bench run, and its jitter is an estimate from simulated device noise. The verdicts are SIGNOFF PASS for the synthesiser and for the drawn ring.
+Every row of the specification, with its figure at tt, ss and ff, its limit, margin and source, is in `doc/datasheet.rst`, which `make datasheet` generates from the runs recorded in `runs/`. `runs/values.csv` and `runs/values_vco.csv` hold every figure of `signoff run signoff/sapsyn.toml` and `signoff run signoff/sapsyn_vco.toml` in the run of `.ci/run` on a clean clone at the commit that their first lines name (bc19667); the later run at 99b02f9 gave the same figure for every row (Sign-off). `make record` kept them, with the loop bench's figures at every corner (`runs/loop_tt.txt`, `loop_ss.txt`, `loop_ff.txt`), the blocks bench's fits (`runs/fit_tt.json`, `fit_ss.json`, `fit_ff.json`), the tuning table at tt and the flow's figures (`runs/flow.txt`), all from that one run. The ring oscillator is simulated from its layout, extracted by Magic with capacitance only ("extracted ring"); every other block is a schematic with junction areas and estimated wire loads, so the blocks and loop bench figures mix the two. "Model" means the sampled loop model fitted from that corner's own blocks bench run, and its jitter is an estimate from simulated device noise. The verdicts are SIGNOFF PASS for the synthesiser and for the drawn ring.
 
 Every row meets its limit, except phase_margin at ss: it is met in the model, which leaves out the V-to-I's own pole, and not met at ss with the pole (`signoff/pending`, vtoi_pole_in_model). The integer jitter, the row that the earlier design missed at 31.5 to 34.4 ps, is now 6.96 ps at tt, 7.72 at ss and 6.32 at ff against 12 ps. The blocks bench prints it by line of the plan's jitter budget (architecture, Budgets) at every corner, in ps rms from 10 kHz to 25 MHz at 1.2 GHz (model estimate from device noise, extracted ring and schematic V-to-I), and every line is within its share:
 
@@ -45,7 +45,7 @@ The settling and residual figures come from noiseless runs, with the modulator's
 
 The bandwidth is trimmed with the reference difference that the fit at tt asks for, 75.9, so it sits at its centre: 0.925, 0.870 and 1.130 MHz at the worst ratio at tt, ss and ff, within 0.7 to 1.3 MHz. The logic takes the trim by a division and a search over the table, so the table no longer sits on the slow view's worst path.
 
-`signoff/pending` holds what is not met or not built, each with its reason: CI's core-minutes against the architecture's budget on the host of the run at c4b0d4e and on a slower one (Sign-off), the blocks bench's 7.1 to 8.1 core-minutes a corner on this machine against 10 on that host, the logic's 698 flip-flops against about 500, the blocks that are not drawn yet (every leaf block but the ring, each with its locked limits copied into `signoff/`), the ring's regulator, the post-divider and the output modes, and the V-to-I's own pole, which neither the model nor the settling run carries yet and with which phase_margin is not met at ss (design review, X1). The logic's power (1.90 mW against 2.0) and every jitter line are within their budgets.
+`signoff/pending` holds what is not met or not built, each with its reason: CI's core-minutes against the architecture's budget on the host of the run at c4b0d4e and on a slower one (Sign-off), the blocks bench's 7.1 to 8.1 core-minutes a corner on the AMD EPYC host of the run at bc19667 and 38.8 to 41.5 on a slower Intel Xeon host against 10 on that host, the logic's 698 flip-flops against about 500, the blocks that are not drawn yet (every leaf block but the ring, each with its locked limits copied into `signoff/`), the ring's regulator, the post-divider and the output modes, and the V-to-I's own pole, which neither the model nor the settling run carries yet and with which phase_margin is not met at ss (design review, X1). The logic's power (1.90 mW against 2.0) and every jitter line are within their budgets.
 
 ## Sign-off
 
@@ -65,14 +65,14 @@ Every one of the 47 spec items and the three faults passed, and the goal power_t
 | ss | ss | 1.71 V | 125 °C | high |
 | ff | ff | 1.89 V | −40 °C | low |
 
-CI (`bash .ci/run` on a clean clone with an empty HOME and a copy of the shared folder beside it, at commit bc19667) exited 0 after 20.5 minutes of wall time and 66 core-minutes on this machine. `.ci/run` first prints the host's processor and the time of a fixed reference run (`benches/reference.spice`, a ring of 31 kit inverters over 300,000 time steps of 2 ps, run alone on one thread), so that figures from two hosts can be compared, and at its end each bench's wall and core minutes at every corner. In that run:
+CI (`bash .ci/run` on a clean clone with an empty HOME and a copy of the shared folder beside it, at commit bc19667) exited 0 after 20.5 minutes of wall time and 66 core-minutes on an 8-core AMD EPYC host. `.ci/run` first prints the host's processor and the time of a fixed reference run (`benches/reference.spice`, a ring of 31 kit inverters over 300,000 time steps of 2 ps, run alone on one thread), so that figures from two hosts can be compared, and at its end each bench's wall and core minutes at every corner. In that run:
 
 ```
 host processor: AMD EPYC at 2696 MHz, 8 cores
 reference run: 67.2 s of transient time for 300016 time points, 76.8 s wall
 ```
 
-The same deck took 54.0 s a few hours earlier on this machine, with other runs beside it, so the machine's own speed moved by about a fifth within hours. `make check` gives `signoff run` a job for every four cores (`-j 2` here, one job on fewer than eight cores), because the blocks, drift and loop benches run two or three ngspice processes each, and with a job for every two cores a run's processor time rose 1.5 to 1.8 times (`doc/failures.rst`, CI time). The spec phase took 16.7 minutes and the three faults 0.9 minutes after it, and the ring's DRC, LVS, extraction, ring bench and layout fault about a minute before them.
+The same deck took 54.0 s a few hours earlier on that host, with other runs beside it, so the machine's own speed moved by about a fifth within hours. `make check` gives `signoff run` a job for every four cores (`-j 2` on eight cores, one job on fewer), because the blocks, drift and loop benches run two or three ngspice processes each, and with a job for every two cores a run's processor time rose 1.5 to 1.8 times (`doc/failures.rst`, CI time). The spec phase took 16.7 minutes and the three faults 0.9 minutes after it, and the ring's DRC, LVS, extraction, ring bench and layout fault about a minute before them.
 
 | Bench (limit) | Minutes | tt | ss | ff |
 |---|---|---|---|---|
@@ -95,7 +95,28 @@ The deck benches print no processor time, and each runs one ngspice process. Aga
 
 The divider's upward search added 14 to 15 runs of about 13 s a corner to the blocks bench, about 3 core-minutes, so the blocks bench stayed at 7.1 to 8.1 core-minutes a corner. The tuning sweep cannot be shortened without changing the band or trim that the logic picks at some ratio, because at tt one ratio's trim sits 8.3e-6 from a code boundary (`doc/failures.rst`, Blocks bench time).
 
-The architecture's budget (Verification) is at most 80 core-minutes on a host like the one of the run at c4b0d4e and at most 200 on one as slow as the design review's, with every bench within half its limit there. That host has no reference run, so the comparison rests on benches that ran there: the blocks bench's runs in `signoff sim`, beside at most one other bench, took about 2.2 times as long there as here, and the loop bench's tuning at tt, as it stood at c4b0d4e, took 0.62 minutes here alone against 2.9 there inside CI. By the first ratio this CI would take about 145 core-minutes on that host and 300 to 390 on one 2.1 to 2.7 times slower still, so neither budget is shown to be met, and both stand in `signoff/pending` (ci_core_minutes). The longest bench at each limit, scaled by 2.2 times 2.7, would take 23 of the loop bench's 60 minutes, 19 of the blocks bench's 40, 11 of the drift bench's 30 and 18 of the flow's 60, so each stays within half its limit on such a host. The limits of the loop, blocks and drift benches were raised from 30, 20 and 20 minutes for that reason.
+The architecture's budget (Verification) is at most 80 core-minutes on a host like the one of the run at c4b0d4e and at most 200 on one as slow as the design review's, 2.1 to 2.7 times slower, with every bench within half its limit there. The host of c4b0d4e has no reference run, so the hosts are compared by the blocks bench, which took about 2.2 times as long there as on the AMD EPYC host (its runs in `signoff sim`, beside at most one other bench) and 5.1 to 5.5 times as long on the Intel Xeon host of the run at 99b02f9 below, which is therefore about 2.3 to 2.5 times slower than the host of c4b0d4e, as slow as the design review's. On it CI took 295 core-minutes against 200, and every bench stayed within half its limit: the loop bench 18.5 of its 60 minutes, the blocks bench 17.6 of 40, the drift bench 7.4 of 30, the flow 9.8 of 60 and the logic bench 4.1 of 20. By the AMD EPYC run CI would take about 145 core-minutes on a host like the one of c4b0d4e, against 80. Neither budget is met, and both stand in `signoff/pending` (ci_core_minutes). A 2-core host as slow as the Intel Xeon one would need at least 148 minutes of wall time for 295 core-minutes, more than CI's 120. The limits of the loop, blocks and drift benches were raised from 30, 20 and 20 minutes so that each bench stays within half its limit on such a host.
+
+CI ran again on a clean clone at commit 99b02f9, whose changes since bc19667 are to documents, the datasheet's generator and its tests, with an empty HOME and a copy of the shared folder beside it, on an 8-core Intel Xeon host. It exited 0 after 86 minutes of wall time and 295 core-minutes, with SIGNOFF PASS for both configurations, and every row's figure in both signoff runs was the same as in the run at bc19667 that `runs/` holds. Its host lines:
+
+```
+host processor: Intel(R) Xeon(R) Processor @ 2.00GHz at 1995 MHz, 8 cores
+reference run: 198.8 s of transient time for 300016 time points, 236.2 s wall (benches/reference.spice alone, one thread; ring period 2.6273 ns)
+```
+
+The reference run took 3.0 times its 67.2 s on the AMD EPYC host, while the benches took 3.1 (flow) to 5.5 (blocks at ff) times their processor time there, and CI 4.5 times, so the reference run understates how much slower a host runs the benches. The tests took 3.2 minutes, the ring's signoff about 4, the spec phase 72.5 and the three faults 2.5.
+
+| Bench (limit), run at 99b02f9 | Minutes | tt | ss | ff |
+|---|---|---|---|---|
+| loop (60) | wall | 18.5 | 13.4 | 14.8 |
+| | core | 31.6 | 24.3 | 30.9 |
+| blocks (40) | wall | 17.6 | 16.5 | 14.4 |
+| | core | 41.5 | 39.6 | 38.8 |
+| drift (30) | wall | 6.0 | 5.0 | 7.4 |
+| | core | 11.6 | 8.7 | 13.9 |
+| flow (60, no corners) | wall, core | 9.8, 15.1 | | |
+| logic (20, no corners) | wall, core | 4.1, 4.1 | | |
+| pump, divider, outbuf, filter (decks) | wall | 0.0 to 1.7 | 0.0 to 1.6 | 0.0 to 1.9 |
 
 ## Set-up
 
