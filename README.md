@@ -14,7 +14,7 @@ ref 50 MHz -> [kit buffer] -> pfd -> up/dn -> cp -> vcp -> lf -> vctrl -> bias (
 
 ## Results
 
-Every row of the specification, with its figure at tt, ss and ff, its limit, margin and source, is in `doc/datasheet.rst`, which `make datasheet` generates from the runs recorded in `runs/`. `runs/values.csv` and `runs/values_vco.csv` hold every figure of `signoff run signoff/sapsyn.toml` and `signoff run signoff/sapsyn_vco.toml` in the run of `.ci/run` on a clean clone at the commit that their first lines name (bc19667); the later run at 99b02f9 gave the same figure for every row (Sign-off). `make record` kept them, with the loop bench's figures at every corner (`runs/loop_tt.txt`, `loop_ss.txt`, `loop_ff.txt`), the blocks bench's fits (`runs/fit_tt.json`, `fit_ss.json`, `fit_ff.json`), the tuning table at tt and the flow's figures (`runs/flow.txt`), all from that one run. The ring oscillator is simulated from its layout, extracted by Magic with capacitance only ("extracted ring"); every other block is a schematic with junction areas and estimated wire loads, so the blocks and loop bench figures mix the two. "Model" means the sampled loop model fitted from that corner's own blocks bench run, and its jitter is an estimate from simulated device noise. The verdicts are SIGNOFF PASS for the synthesiser and for the drawn ring.
+Every row of the specification, with its figure at tt, ss and ff, its limit, margin and source, is in `doc/datasheet.rst`, which `make datasheet` generates from the runs recorded in `runs/`. `runs/values.csv` and `runs/values_vco.csv` hold every figure of `signoff run signoff/sapsyn.toml` and `signoff run signoff/sapsyn_vco.toml` in the run of `.ci/run` on a clean clone at the commit that their first lines name (bc19667); the later runs at 99b02f9 and 1466fd8 gave the same figure for every row (Sign-off). `make record` kept them, with the loop bench's figures at every corner (`runs/loop_tt.txt`, `loop_ss.txt`, `loop_ff.txt`), the blocks bench's fits (`runs/fit_tt.json`, `fit_ss.json`, `fit_ff.json`), the tuning table at tt and the flow's figures (`runs/flow.txt`), all from that one run. The ring oscillator is simulated from its layout, extracted by Magic with capacitance only ("extracted ring"); every other block is a schematic with junction areas and estimated wire loads, so the blocks and loop bench figures mix the two. "Model" means the sampled loop model fitted from that corner's own blocks bench run, and its jitter is an estimate from simulated device noise. The verdicts are SIGNOFF PASS for the synthesiser and for the drawn ring.
 
 Every row meets its limit, except phase_margin at ss: it is met in the model, which leaves out the V-to-I's own pole, and not met at ss with the pole (`signoff/pending`, vtoi_pole_in_model). The integer jitter, the row that the earlier design missed at 31.5 to 34.4 ps, is now 6.96 ps at tt, 7.72 at ss and 6.32 at ff against 12 ps. The blocks bench prints it by line of the plan's jitter budget (architecture, Budgets) at every corner, in ps rms from 10 kHz to 25 MHz at 1.2 GHz (model estimate from device noise, extracted ring and schematic V-to-I), and every line is within its share:
 
@@ -117,6 +117,27 @@ The reference run took 3.0 times its 67.2 s on the AMD EPYC host, while the benc
 | flow (60, no corners) | wall, core | 9.8, 15.1 | | |
 | logic (20, no corners) | wall, core | 4.1, 4.1 | | |
 | pump, divider, outbuf, filter (decks) | wall | 0.0 to 1.7 | 0.0 to 1.6 | 0.0 to 1.9 |
+
+The last CI run was on a clean clone at commit 1466fd8, whose changes since 99b02f9 are to documents and a test's spacing, with an empty HOME and a copy of the shared folder beside it, on an 8-core AMD EPYC host. It exited 0 after 61 minutes of wall time and 212 core-minutes, with 639 tests passed and SIGNOFF PASS for both configurations, and every row's figure in both signoff runs was the same as in the run at bc19667. Its host lines:
+
+```
+host processor: AMD EPYC at 1996 MHz, 8 cores
+reference run: 157.3 s of transient time for 300016 time points, 186.3 s wall (benches/reference.spice alone, one thread; ring period 2.6273 ns)
+```
+
+The reference run took 2.3 times its 67.2 s at bc19667 and the blocks bench 3.3 to 3.6 times its processor time there, so by the blocks bench this host is about 1.5 to 1.7 times slower than the host of c4b0d4e. Every bench stayed within half its limit, and CI's 212 core-minutes are more than the 200 that the architecture allows even on a host 2.1 to 2.7 times slower than that one (`signoff/pending`, ci_core_minutes). The tests took 2.3 minutes, the ring's signoff about 4, the spec phase 51.2 and the three faults 1.9.
+
+| Bench (limit), run at 1466fd8 | Minutes | tt | ss | ff |
+|---|---|---|---|---|
+| loop (60) | wall | 10.1 | 10.8 | 14.1 |
+| | core | 19.2 | 19.6 | 27.7 |
+| blocks (40) | wall | 10.2 | 10.0 | 8.5 |
+| | core | 27.9 | 27.0 | 23.5 |
+| drift (30) | wall | 4.4 | 3.5 | 5.4 |
+| | core | 8.5 | 6.4 | 9.9 |
+| flow (60, no corners) | wall, core | 9.2, 14.1 | | |
+| logic (20, no corners) | wall, core | 2.4, 2.4 | | |
+| pump, divider, outbuf, filter (decks) | wall | 0.0 to 1.4 | 0.0 to 1.6 | 0.0 to 1.5 |
 
 ## Set-up
 
